@@ -32,10 +32,10 @@ XNRP2A rp2_m vc tail_r vss sg13_hv_nmos w=0.3u l=8u ng=1
 XNRP2B rl2 vc rp2_m vss sg13_hv_nmos w=0.3u l=8u ng=1
 XPLR1 rl1 rl1 vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2
 XPLR2 rl2 rl2 vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2
-XPRMA1 rma rl1 vdd vdd sg13_hv_pmos w=1.4u l=4u ng=1
-XPRMA2 nref rl2 rma vdd sg13_hv_pmos w=1.4u l=4u ng=1
-XPRMB1 rmb rl2 vdd vdd sg13_hv_pmos w=1.4u l=4u ng=1
-XPRMB2 nref rl1 rmb vdd sg13_hv_pmos w=1.4u l=4u ng=1
+XPRMA1 rma rl1 vdd vdd sg13_hv_pmos w=1.6u l=4u ng=1
+XPRMA2 nref rl2 rma vdd sg13_hv_pmos w=1.6u l=4u ng=1
+XPRMB1 rmb rl2 vdd vdd sg13_hv_pmos w=1.6u l=4u ng=1
+XPRMB2 nref rl1 rmb vdd sg13_hv_pmos w=1.6u l=4u ng=1
 XPRTA1 rta rl1 vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1
 XPRTA2 trim rl2 rta vdd sg13_hv_pmos w=0.3u l=3u ng=1
 XPRTB1 rtb rl2 vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1

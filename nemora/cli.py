@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import kit, netlist, record as records
+from .layout.plan import LayoutError
 
 SIGNOFF_CONFIG = "signoff/{cell}.toml"
 
@@ -78,7 +79,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (records.RecordError, kit.KitError) as error:
+    except (records.RecordError, LayoutError, kit.KitError) as error:
         print(f"nemora: {error}", file=sys.stderr)
         return 2
     except RuntimeError as error:

@@ -82,6 +82,8 @@ def load(path):
     for key in ("cell", "pins", "devices"):
         if key not in raw:
             raise RecordError(f"{path}: the record has no '{key}'")
+    if raw.get("kit", kit.KIT) != kit.KIT:
+        raise RecordError(f"{path}: the record is for the kit {raw['kit']!r}; nemora draws on {kit.KIT} only")
     if not isinstance(raw["cell"], str) or not NAME.fullmatch(raw["cell"]):
         raise RecordError(f"{path}: cell must be a plain name, not {raw['cell']!r}")
 

@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------
+# Makefile : builds, tests and sign-off of nemora cells
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+NEMORA  = $(PYTHON) -m nemora
+CELL    = cosine
+
+.PHONY: cosine install build netlist gds layout test signoff
+
+# the main job on the default cell
+cosine: install netlist layout signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+# netlists and GDS from the design records, as every fault build needs them
+build: netlist gds
+
+netlist:
+	$(NEMORA) netlist $(CELL)
+
+gds:
+	$(NEMORA) layout $(CELL) --no-check
+
+# draw, then signoff's drc, lvs and pex
+layout:
+	$(NEMORA) layout $(CELL)
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/$(CELL).toml

@@ -1,0 +1,33 @@
+# nemora
+
+nemora sizes, draws and signs off subthreshold bump, sine and cosine (on-centre off-surround) cells on IHP SG13G2 with the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. Its first laid-out cell, nemora_cosine, gives a Mexican-hat output current against a differential input voltage and is meant to sit beside an image sensor's column readout.
+
+## Set-up
+
+Install everything, write the cosine cell's netlist and layout from its design record, and sign it off:
+
+    make cosine
+
+Run the tests:
+
+    make test
+
+## Tools
+
+The flow needs ngspice, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/cosine.toml` runs the kit's DRC and LVS, extracts parasitics, simulates the benches in `benches/` on the extracted netlist at the corners and under mismatch, and tries each planted fault. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+
+The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules are judged only by the kit's own DRC deck inside signoff's drc check. The project keeps no script of its own for them.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| nemora/ | the package: design records, netlist writer, layout generator, bench figures |
+| designs/ | design records, one JSON file a cell |
+| cells/ | SPICE netlists written from the records (`nemora netlist cosine`) |
+| benches/ | ngspice benches for signoff (profile, step, asym) |
+| signoff/ | the signoff configuration, the locked specification and the pending list |
+| tests/ | pytest; tests/faults holds the planted faults |
+| doc/ | design notes and the design review table |
+
+The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
