@@ -133,3 +133,14 @@ def test_gds_has_every_pin_labelled_on_metal(tmp_path):
     record = records.load(RECORD)
     assert labels == set(record.pins) | set(record.probes)
     assert {line.split()[-1] for line in lines if line.startswith("child")} <= PCELLS
+
+
+@pytest.mark.klayout
+def test_layout_runs_that_start_together_all_finish(tmp_path):
+    runs = [subprocess.Popen([sys.executable, "-m", "nemora", "layout", "cosine", "--designs", str(ROOT / "designs"),
+                              "--out", str(tmp_path / f"run{k}"), "--no-check"], cwd=ROOT, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True) for k in range(3)]
+    for k, run in enumerate(runs):
+        output = run.communicate()[0]
+        assert run.returncode == 0, output
+        assert (tmp_path / f"run{k}" / "nemora_cosine.gds").stat().st_size > 0
