@@ -80,9 +80,10 @@ replica (about 5 nA), the DC leg NDC (about 50 nA) and Idc (about 18 nA), so abo
 ---------------------------------
 
 The table below gives the figures of the first whole sign-off run,
-``signoff run signoff/cosine.toml``, on the extracted netlist. Each figure is the
-worst over the three corners, or over the 40 mismatch samples where the row has
-samples.
+``signoff run signoff/cosine.toml``, as ``.ci/run`` ran it on a fresh clone with two
+cores (ten minutes in all, faults included). The benches ran on the netlist that
+signoff extracted from the layout. Each figure is the worst over the three corners,
+or over the 40 mismatch samples where the row has samples.
 
 =========================  ===========  =================  ==========
 Row                        Limit        Worst              Where
@@ -105,6 +106,28 @@ The stretch row area_stretch is missed. The first cut keeps a dummy at each row 
 a channel of Metal2 tracks between every two rows, and an n-well that reaches 1.3 um
 beyond its ties, because the kit's ntap1 draws its own nBuLay, which must lie inside
 the buried layer that the deck derives from the n-well.
+
+The planted faults of the same run are listed in the following table.
+
+=========================  =================  =====================================================
+Fault                      Entry              Result
+=========================  =================  =====================================================
+replica S equal to bump's  spec:surround      escapes (122 % to 9.7e6 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm          caught, 78.9 mV at typical
+replica S equal to bump's  spec:centre_peak   caught, 2.3e-5 nA at fast_hot
+PBCA2 four times wider     spec:supply_current  escapes (0.276 to 0.299 uA), listed
+PBCA2 four times wider     spec:fwhm          escapes (306 to 346 mV), listed
+PBCA2 four times wider     spec:peak_offset   caught, 90.6 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset   escapes (37.3 mV at fast_hot), listed
+vc shorted to iout         lvs                caught, the ports vc and iout are shorted
+a gate contact opened      lvs                caught, the gate of NCA1 floats
+a poly spacing cut         drc                caught, Gat.b on the four two-finger diodes
+=========================  =================  =====================================================
+
+The fault on PBMA2 escapes because the output's peak follows the copy of the bump
+correlator (PBCA1 to PBCB2), which sources Ibump into iout. The correlator that feeds
+the diode NDB only sets the comparator's subtraction, so a gain error there moves the
+peak by about a quarter as much.
 
 4. Layout
 ---------

@@ -52,6 +52,34 @@ def cmd_layout(args):
         return 1
 
 
+def cmd_char(args):
+    from . import char, sim
+
+    processes = [name.strip() for name in args.corners.split(",") if name.strip()]
+    try:
+        path = char.run(args.dev, processes, args.jobs, args.out)
+    except (char.CharError, sim.SimError) as error:
+        print(f"nemora char: {error}; no fit file written", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_fitcheck(args):
+    from . import char, fitcheck, sim
+
+    try:
+        cases = fitcheck.run(args.fits, args.jobs)
+    except (char.CharError, fitcheck.FitCheckError, sim.SimError) as error:
+        print(f"fitcheck: FAIL, {error}")
+        return 1
+    for case in cases:
+        print(fitcheck.line(case))
+    final, passed = fitcheck.verdict(cases)
+    print(final)
+    return 0 if passed else 1
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -72,6 +100,18 @@ def parser():
     one.add_argument("--out", default="build/gds")
     one.add_argument("--no-check", action="store_true", help="draw only; run no signoff check")
     one.set_defaults(run=cmd_layout)
+
+    one = steps.add_parser("char", help="sweep single devices in ngspice at the corners and fit their EKV model")
+    one.add_argument("--dev", required=True, help="sg13_hv_nmos or sg13_hv_pmos")
+    one.add_argument("--corners", default="tt,ss,ff")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.add_argument("--out", default="tests/cases")
+    one.set_defaults(run=cmd_char)
+
+    one = steps.add_parser("fitcheck", help="check the pMOS fits against ngspice on a current correlator")
+    one.add_argument("--fits", default="tests/cases/char_hv_pmos.json")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_fitcheck)
     return top
 
 
