@@ -85,22 +85,22 @@ cores (ten minutes in all, faults included). The benches ran on the netlist that
 signoff extracted from the layout. Each figure is the worst over the three corners,
 or over the 40 mismatch samples where the row has samples.
 
-=========================  ===========  =================  ==========
-Row                        Limit        Worst              Where
-=========================  ===========  =================  ==========
-supply_current             <= 2 uA      0.295 uA           fast_hot
-fwhm                       120-400 mV   259.8 to 262.7 mV  all
-peak_offset                +-45 mV      24.6 mV            slow_cold
-centre_peak                >= 1 nA      3.55 nA            fast_hot
-surround                   >= 5 %       14.2 %             slow_cold
-surround_mismatch          >= 5 %       9.3 %              typical
-settling                   <= 50 us     6.1 us             slow_cold
-area                       <= 2500 um2  1535 um2           layout
-fwhm_mismatch (own)        120-400 mV   208.9 to 311.4 mV  typical
-centre_peak_mismatch (own) >= 1 nA      2.37 nA            typical
-area_stretch               <= 1200 um2  1535 um2 (missed)  layout
-vdc_asymmetry (stretch)    >= 2         2.17               fast_hot
-=========================  ===========  =================  ==========
+==========================  ===========  =================  =========
+Row                         Limit        Worst              Where
+==========================  ===========  =================  =========
+supply_current              <= 2 uA      0.295 uA           fast_hot
+fwhm                        120-400 mV   259.8 to 262.7 mV  all
+peak_offset                 +-45 mV      24.6 mV            slow_cold
+centre_peak                 >= 1 nA      3.55 nA            fast_hot
+surround                    >= 5 %       14.2 %             slow_cold
+surround_mismatch           >= 5 %       9.3 %              typical
+settling                    <= 50 us     6.1 us             slow_cold
+area                        <= 2500 um2  1535 um2           layout
+fwhm_mismatch (own)         120-400 mV   208.9 to 311.4 mV  typical
+centre_peak_mismatch (own)  >= 1 nA      2.37 nA            typical
+area_stretch                <= 1200 um2  1535 um2 (missed)  layout
+vdc_asymmetry (stretch)     >= 2         2.17               fast_hot
+==========================  ===========  =================  =========
 
 The stretch row area_stretch is missed. The first cut keeps a dummy at each row end,
 a channel of Metal2 tracks between every two rows, and an n-well that reaches 1.3 um
@@ -109,20 +109,20 @@ the buried layer that the deck derives from the n-well.
 
 The planted faults of the same run are listed in the following table.
 
-=========================  =================  =====================================================
-Fault                      Entry              Result
-=========================  =================  =====================================================
-replica S equal to bump's  spec:surround      escapes (122 % to 9.7e6 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm          caught, 78.9 mV at typical
-replica S equal to bump's  spec:centre_peak   caught, 2.3e-5 nA at fast_hot
+=========================  ===================  =====================================================
+Fault                      Entry                Result
+=========================  ===================  =====================================================
+replica S equal to bump's  spec:surround        escapes (122 % to 9.7e6 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 78.9 mV at typical
+replica S equal to bump's  spec:centre_peak     caught, 2.3e-5 nA at fast_hot
 PBCA2 four times wider     spec:supply_current  escapes (0.276 to 0.299 uA), listed
-PBCA2 four times wider     spec:fwhm          escapes (306 to 346 mV), listed
-PBCA2 four times wider     spec:peak_offset   caught, 90.6 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset   escapes (37.3 mV at fast_hot), listed
-vc shorted to iout         lvs                caught, the ports vc and iout are shorted
-a gate contact opened      lvs                caught, the gate of NCA1 floats
-a poly spacing cut         drc                caught, Gat.b on the four two-finger diodes
-=========================  =================  =====================================================
+PBCA2 four times wider     spec:fwhm            escapes (306 to 346 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 90.6 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (37.3 mV at fast_hot), listed
+vc shorted to iout         lvs                  caught, the ports vc and iout are shorted
+a gate contact opened      lvs                  caught, the gate of NCA1 floats
+a poly spacing cut         drc                  caught, Gat.b on the four two-finger diodes
+=========================  ===================  =====================================================
 
 The fault on PBMA2 escapes because the output's peak follows the copy of the bump
 correlator (PBCA1 to PBCB2), which sources Ibump into iout. The correlator that feeds

@@ -17,14 +17,14 @@ from pathlib import Path
 from . import ekv, kit, sim
 
 # sweeps, every voltage a magnitude from the source and bulk
-LENGTHS  = (0.45, 1.0, 2.0, 5.0, 10.0)   # um
-WIDTHS   = (0.3, 3.0)                    # um
+LENGTHS   = (0.45, 1.0, 2.0, 5.0, 10.0)  # um
+WIDTHS    = (0.3, 3.0)                   # um
 VDS       = 1.65                         # V
 VGS_START = -0.25                        # V
 VGS_STOP  = 2.5                          # V
 VGS_STEP  = 0.005                        # V
 POINTS    = round((VGS_STOP - VGS_START) / VGS_STEP) + 1
-FLOOR_A  = 1e-12                         # least current that a fit or a check reads
+FLOOR_A   = 1e-12                        # least current that a fit or a check reads
 
 # temperatures of each process, the plan's corner first, and the corner's supply
 TEMPS = {"tt": (27.0,), "ss": (-40.0, 27.0), "ff": (85.0, 27.0)}
@@ -89,7 +89,7 @@ def check_request(device, processes):
             raise CharError(f"the kit has no corner {process!r}; cornerMOShv.lib defines "
                             f"{', '.join('mos_' + name for name in found)}")
         if process not in TEMPS:
-            raise CharError(f"nemora char runs the plan's corners {', '.join(TEMPS)}, not {process}")
+            raise CharError(f"{process} is not one of the plan's corners ({', '.join(TEMPS)}) that nemora char runs")
     if len(set(processes)) != len(processes):
         raise CharError(f"a corner is named twice in {','.join(processes)}")
 
@@ -168,7 +168,7 @@ def read_sweep(folder, geometries):
 
     curves = []
     for k, geometry in enumerate(geometries):
-        vgs = [row[0] for row in rows]
+        vgs = [row[2 * k] for row in rows]
         current = [row[2 * k + 1] for row in rows]
         for j in range(1, len(rows)):
             if current[j] < FLOOR_A and current[j - 1] < FLOOR_A:
@@ -305,8 +305,8 @@ def load(path, device):
 def model_at(record, process, temp, w, l):
     """n, VT0 and Ispec per square (A) at a size, interpolated in ln L and in 1/W.
 
-    Widths beyond the widest fit take the widest fit's figures, and narrower than the
-    narrowest take the narrowest's; a length outside the fitted lengths is refused.
+    A width outside the fitted widths takes the figures of the nearest one. A length
+    outside the fitted lengths is refused.
     """
     rows = [entry for entry in record["fits"] if entry["process"] == process and abs(entry["temp_c"] - temp) < 1e-9]
     if not rows:
@@ -407,7 +407,7 @@ def mismatch(device, nominal, samples):
     }
 
 
-def conditions(device, processes):
+def conditions(processes):
     return {
         "polarity":      "every voltage and current a magnitude; VG is measured from the source, which is at the bulk",
         "vds_v":         VDS,
@@ -455,7 +455,7 @@ def run(device, processes, workers, out_folder):
     shutil.rmtree(work)
 
     record = {"written_by": command(device, processes), "kit": kit.KIT, "kit_version": version, "device": device,
-              "conditions": conditions(device, processes), **found}
+              "conditions": conditions(processes), **found}
 
     # written beside its final name and renamed, so a failed run leaves no part of a file
     path = out_folder / fit_file(device)

@@ -58,7 +58,7 @@ def cmd_char(args):
     processes = [name.strip() for name in args.corners.split(",") if name.strip()]
     try:
         path = char.run(args.dev, processes, args.jobs, args.out)
-    except (char.CharError, sim.SimError) as error:
+    except (char.CharError, sim.SimError, kit.KitError) as error:
         print(f"nemora char: {error}; no fit file written", file=sys.stderr)
         return 1
     print(f"wrote {path}")
@@ -70,7 +70,7 @@ def cmd_fitcheck(args):
 
     try:
         cases = fitcheck.run(args.fits, args.jobs)
-    except (char.CharError, fitcheck.FitCheckError, sim.SimError) as error:
+    except (char.CharError, fitcheck.FitCheckError, sim.SimError, kit.KitError) as error:
         print(f"fitcheck: FAIL, {error}")
         return 1
     for case in cases:

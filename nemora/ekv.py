@@ -211,8 +211,8 @@ def fit(vg, i, ut_v, aspect, floor, fixed_n=None, window=(IC_LOW, IC_HIGH)):
     else:
         raise FitError(f"the fit window did not settle in {WINDOW_TRIES} refits")
 
-    if min(i) > window[0] * math.exp(start[0]):
-        raise FitError(f"the sweep starts above IC = {window[0]:g}, so the window is cut short")
+    if max(min(i), floor) > window[0] * math.exp(start[0]):
+        raise FitError(f"the sweep reads no current below IC = {window[0]:g}, so the window is cut short")
     n = start[2] if fixed_n is None else fixed_n
     return {"n": n, "vt0": start[1], "ispec_sq": math.exp(start[0]) / aspect, "rms_log": rms,
             "points": len(chosen), "i_low": chosen[0][1], "i_high": chosen[-1][1]}

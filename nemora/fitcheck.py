@@ -2,7 +2,6 @@
 # fitcheck.py : device fits against ngspice on a current correlator
 # ------------------------------------------------------------------------------
 
-import math
 import re
 import shutil
 import tempfile
@@ -25,7 +24,7 @@ TOLERANCE = 0.10
 # fingers, and one stack whose positions are each S / UNIT_S units of 2/2 um in parallel
 DIODE     = (6.0, 1.5, 2)         # W, L (um), fingers
 UNIT      = (2.0, 2.0)            # W, L (um)
-UNIT_S    = 0.25                  # unit W/L over the diode's W/L
+UNIT_S    = (UNIT[0] / UNIT[1]) / (DIODE[0] / DIODE[1])
 
 CASES = [(s, i1, i2) for s in (0.5, 1.0) for i1, i2 in ((10e-9, 40e-9), (40e-9, 10e-9), (25e-9, 25e-9))]
 
@@ -152,6 +151,8 @@ def _simulate(job):
 
 def run(fit_path, workers):
     """Every case, predicted and simulated; returns the cases."""
+    if workers < 1:
+        raise FitCheckError(f"-j must be 1 or more, not {workers}")
     record = char.load(fit_path, DEVICE)
     version = char.kit_version()
     for name in char.KIT_FILES:
