@@ -144,3 +144,24 @@ def test_layout_runs_that_start_together_all_finish(tmp_path):
         output = run.communicate()[0]
         assert run.returncode == 0, output
         assert (tmp_path / f"run{k}" / "nemora_cosine.gds").stat().st_size > 0
+
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+
+def test_crossing_stubs_get_a_free_track_between_them():
+    channel = plans.Channel(0, 10000)
+    channel.up = [plans.Terminal("a", 1000, 0, True), plans.Terminal("c", 5000, 0, True)]
+    channel.down = [plans.Terminal("b", 1000, 0, False), plans.Terminal("a", 3000, 0, False)]
+    plans._order_tracks(channel, {})
+    assert channel.tracks["b"] >= channel.tracks["a"] + 2
+    assert channel.tracks["c"] == channel.tracks["a"]
+
+
+def test_crossing_stubs_in_both_orders_are_a_cycle():
+    channel = plans.Channel(0, 10000)
+    channel.up = [plans.Terminal("a", 1000, 0, True), plans.Terminal("b", 3000, 0, True)]
+    channel.down = [plans.Terminal("b", 1000, 0, False), plans.Terminal("a", 3000, 0, False)]
+    with pytest.raises(plans.LayoutError, match="cycle"):
+        plans._order_tracks(channel, {})

@@ -319,15 +319,20 @@ def _order_tracks(channel, columns):
         for falling in channel.down:
             if rising.net != falling.net and abs(rising.x - falling.x) < STUB_CLEAR:
                 below[falling.net].add(rising.net)
+    # a stub that rises under one that falls needs a free track between their ends
     left, tracks, index = set(spans), {}, 0
     while left:
         end, placed = None, []
         for net in sorted(left, key=lambda one: spans[one][0]):
-            if below[net] & left - {net}:
+            if any(tracks.get(other, index) > index - 2 for other in below[net] - {net}):
                 continue
             if end is None or spans[net][0] >= end + SEGMENT_GAP:
                 placed.append(net)
                 end = spans[net][1]
+        waiting = any(all(other in tracks for other in below[net] - {net}) for net in left)
+        if not placed and waiting:
+            index += 1
+            continue
         if not placed:
             raise LayoutError(f"the channel at y = {channel.low / 1000:g} um has stubs that cross in a cycle "
                               f"({', '.join(sorted(left))}); move a device in its row")
