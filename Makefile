@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff
+.PHONY: cosine install build netlist gds layout test signoff char fit-check
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -26,6 +26,14 @@ gds:
 # draw, then signoff's drc, lvs and pex
 layout:
 	$(NEMORA) layout $(CELL)
+
+# device fits, written to tests/cases and committed
+char:
+	$(NEMORA) char --dev sg13_hv_nmos --corners tt,ss,ff
+	$(NEMORA) char --dev sg13_hv_pmos --corners tt,ss,ff
+
+fit-check:
+	$(NEMORA) fitcheck
 
 test:
 	$(PYTHON) -m pytest -q

@@ -11,10 +11,10 @@ ZERO_C      = 273.15
 IC_LOW  = 1e-3
 IC_HIGH = 10.0
 
-LEAST_POINTS = 20        # least sweep points inside the window
-WINDOW_TRIES = 20        # refits before the window must have settled
-STEPS        = 200       # Levenberg-Marquardt steps of one fit
-HALF_SLOPE_IC = 2.54     # gm/ID at half its weak-inversion value
+LEAST_POINTS  = 20       # least sweep points inside the window
+WINDOW_TRIES  = 20       # refits before the window must have settled
+STEPS         = 200      # Levenberg-Marquardt steps of one fit
+HALF_SLOPE_IC = 2.54     # IC where gm/ID is half its weak-inversion value
 
 
 class FitError(Exception):

@@ -75,14 +75,11 @@ def units(s):
 
 def stack(bottom, top, unit, ispec, ut_v, vd):
     """Current of a series stack, from the EKV forward and reverse currents; gates from the bulk."""
-    vp_bottom = (bottom - unit["vt0"]) / unit["n"]
-    vp_top = (top - unit["vt0"]) / unit["n"]
-
     def lower(vx):
-        return ispec * (ekv.f(vp_bottom / ut_v) - ekv.f((vp_bottom - vx) / ut_v))
+        return ekv.current(bottom, unit["n"], unit["vt0"], ispec, ut_v, vs=0.0, vd=vx)
 
     def upper(vx):
-        return ispec * (ekv.f((vp_top - vx) / ut_v) - ekv.f((vp_top - vd) / ut_v))
+        return ekv.current(top, unit["n"], unit["vt0"], ispec, ut_v, vs=vx, vd=vd)
 
     low, high = 0.0, vd
     for _ in range(BISECTIONS):

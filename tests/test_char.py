@@ -116,6 +116,7 @@ def test_weak_inversion_slope_against_hand_calculation(tmp_path, device, w, l):
 
 
 def test_pelgrom_fit_lands_near_the_kit():
+    # 100 samples an area give sigma to about 7 %, so 15 % is two standard errors
     for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
         mismatch = char.load(CASES / char.fit_file(device), device)["mismatch"]
         assert mismatch["avt_mv_um"] == pytest.approx(mismatch["kit"]["avt_mv_um"], rel=0.15), device

@@ -18,8 +18,11 @@ def test_every_fault_names_a_patch_and_a_check():
     assert FAULTS
     for entry in FAULTS:
         assert (ROOT / entry["patch"]).is_file(), entry["patch"]
-        assert entry["build"] == "make build"
-        assert entry["fails"].split(":")[0] in ("spec", "lvs", "drc")
+        if "command" in entry:
+            assert entry["says"] and "fails" not in entry
+        else:
+            assert entry["build"] == "make build"
+            assert entry["fails"].split(":")[0] in ("spec", "lvs", "drc")
 
 
 @pytest.mark.parametrize("patch", PATCHES)

@@ -30,4 +30,6 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 | tests/ | pytest; tests/faults holds the planted faults |
 | doc/ | design notes and the design review table |
 
+The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck`) compares the pMOS fits and the correlator law with ngspice on a stand-alone current correlator.
+
 The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
