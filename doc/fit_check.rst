@@ -153,3 +153,7 @@ of that. The planted fault ``tests/faults/fit_law_s_dropped.patch`` removes
 S from the law. It then reads +110 to +115 % at S = 0.5, and the check ends in
 ``fitcheck: FAIL, 3 of 6 cases outside 10 %``. At S = 1 the fault cannot show,
 which is why the check also runs at S = 0.5.
+
+The check runs on the pMOS fits only. The nMOS fits, which the comparator's nMOS
+correlator would be sized from, are not compared with an nMOS correlator in
+ngspice yet.
