@@ -165,3 +165,19 @@ def test_crossing_stubs_in_both_orders_are_a_cycle():
     channel.down = [plans.Terminal("b", 1000, 0, False), plans.Terminal("a", 3000, 0, False)]
     with pytest.raises(plans.LayoutError, match="cycle"):
         plans._order_tracks(channel, {})
+
+
+def test_stubs_of_one_net_that_nearly_meet_are_refused():
+    channel = plans.Channel(0, 10000)
+    channel.up = [plans.Terminal("a", 1000, 0, True, 900, 1100, "gate")]
+    channel.down = [plans.Terminal("a", 1300, 0, False, owner="drain"), plans.Terminal("b", 700, 0, False, owner="source")]
+    with pytest.raises(plans.LayoutError, match="too near for two vias"):
+        plans._slide_gates(channel)
+
+
+def test_a_gate_stub_moves_onto_its_own_net():
+    channel = plans.Channel(0, 10000)
+    channel.up = [plans.Terminal("a", 1000, 0, True, 800, 1400, "gate")]
+    channel.down = [plans.Terminal("a", 1300, 0, False, owner="drain"), plans.Terminal("b", 600, 0, False, owner="source")]
+    plans._slide_gates(channel)
+    assert channel.up[0].x == 1300

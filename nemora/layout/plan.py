@@ -40,17 +40,17 @@ SEGMENT_GAP  = 300    # least gap between two segments on one track
 
 # placement
 DEVICE_GAP   = 300    # Activ to Activ inside a row
-TAP_GAP      = 1000   # ntap Activ to pMOS Activ (nBuLay of the tap)
+TAP_GAP      = 800    # ntap Activ to pMOS Activ (nBuLay of the tap)
 TAP_W        = 1000
 TAP_H        = 600    # gives the tap's nBuLay its least width
-EDGE         = 2300   # ring inner edge to the first Activ of a row
+EDGE         = 2000   # ring inner edge to the first Activ of a row
 RING         = 300    # ptap ring width
 RING_GAP     = 200    # corner gap of the ring bars, filled with plain Activ and Metal1
 CHANNEL_EDGE = 350    # row edge to the nearest track centre
 WELL_SPACE   = 2000   # nMOS Activ to pMOS Activ across the n-well edge
 TGO_INSET    = 300    # ThickGateOx edge inside the ring's inner edge
 NWELL_OVER   = 1300   # n-well over tap and pMOS Activ, so that each tap's nBuLay lies inside the kit's own
-DUMMY_L      = 1.0    # um, longest dummy gate
+DUMMY_L      = 0.7    # um, longest dummy gate; shorter leaves its gate stub no room between the stubs above
 WELL_TO_RING = 800    # n-well to the substrate ring
 FIRST_CHANNEL = 1300  # ring to the first row, clear of the PCells' own ThickGateOx
 
@@ -274,29 +274,27 @@ class Channel:
 
 
 def _slide_gates(channel):
-    """Move each movable stub (gates, ring ties) along its range, away from stubs that come from the other side."""
+    """Move each movable stub (gates, ring ties) along its range until it is clear of every stub from the
+    other side, or lies exactly on one of its own net, so that their vias coincide."""
     for stub in channel.up + channel.down:
         if stub.low is None:
             continue
         facing = channel.down if stub.up else channel.up
-        blocked = [other.x for other in facing if other.net != stub.net]
-        if all(abs(stub.x - x) >= STUB_CLEAR for x in blocked):
+
+        def clear(x):
+            return all(abs(x - other.x) >= STUB_CLEAR or (other.net == stub.net and x == other.x) for other in facing)
+
+        if clear(stub.x):
             continue
-        free = [x for x in range(stub.low, stub.high + 1, 10) if all(abs(x - other) >= STUB_CLEAR for other in blocked)]
+        twins = [other.x for other in facing if other.net == stub.net and stub.low <= other.x <= stub.high]
+        free = [x for x in [*range(stub.low, stub.high + 1, 10), *twins] if clear(x)]
         if free:
             stub.x = min(free, key=lambda x: abs(x - stub.x))
-
-
-def _join_twins(channel):
-    """Put a movable stub exactly on a stub of its own net that lies too near, so that their vias coincide."""
-    stubs = channel.up + channel.down
-    for stub in stubs:
-        if stub.low is None:
-            continue
-        for other in stubs:
-            if other is not stub and other.net == stub.net and 0 < abs(other.x - stub.x) < STUB_CLEAR and stub.low <= other.x <= stub.high:
-                stub.x = other.x
-                break
+    for stub in channel.up:
+        for other in channel.down:
+            if other.net == stub.net and 0 < abs(other.x - stub.x) < STUB_CLEAR:
+                raise LayoutError(f"stubs of net {stub.net} from {stub.owner} and {other.owner} meet at x = {stub.x / 1000:g} "
+                                  f"and {other.x / 1000:g} um, too near for two vias and too far for one")
 
 
 def _order_tracks(channel, columns):
@@ -395,7 +393,6 @@ def plan(record):
             (channel.up if rising else channel.down).append(Terminal("vss", x, 0, rising, origin, inner_right - EDGE, "ring"))
     for channel in channels:
         _slide_gates(channel)
-        _join_twins(channel)
 
     spots = defaultdict(list)
     for channel in channels:
