@@ -79,28 +79,34 @@ replica (about 5 nA), the DC leg NDC (about 50 nA) and Idc (about 18 nA), so abo
 3. Figures of the first whole run
 ---------------------------------
 
-The table below gives the figures of the first whole sign-off run,
-``signoff run signoff/cosine.toml``, as ``.ci/run`` ran it on a fresh clone with two
-cores (ten minutes in all, faults included). The benches ran on the netlist that
-signoff extracted from the layout. Each figure is the worst over the three corners,
-or over the 40 mismatch samples where the row has samples.
+The table below gives the figures of the whole sign-off run of this first cut,
+``signoff run signoff/cosine.toml``, which took eight minutes on six cores, faults
+included. The benches ran on the netlist that signoff extracted from the layout.
+Each figure is the worst over the three corners, or over the 40 mismatch samples
+where the row has samples.
 
-==========================  ===========  =================  =========
-Row                         Limit        Worst              Where
-==========================  ===========  =================  =========
-supply_current              <= 2 uA      0.295 uA           fast_hot
-fwhm                        120-400 mV   259.8 to 262.7 mV  all
-peak_offset                 +-45 mV      24.6 mV            slow_cold
-centre_peak                 >= 1 nA      3.55 nA            fast_hot
-surround                    >= 5 %       14.2 %             slow_cold
-surround_mismatch           >= 5 %       9.3 %              typical
-settling                    <= 50 us     6.1 us             slow_cold
-area                        <= 2500 um2  1535 um2           layout
-fwhm_mismatch (own)         120-400 mV   208.9 to 311.4 mV  typical
-centre_peak_mismatch (own)  >= 1 nA      2.37 nA            typical
-area_stretch                <= 1200 um2  1535 um2 (missed)  layout
-vdc_asymmetry (stretch)     >= 2         2.17               fast_hot
-==========================  ===========  =================  =========
+Note that the mismatch figures move when the layout changes. The extracted netlist
+lists its devices in another order, so each seed's draw lands on other devices. An
+earlier placement of the same circuit, 1535 um2 with longer dummies, gave 24.6 mV
+for peak_offset, 9.3 % for surround_mismatch, 209 mV for fwhm_mismatch and 2.37 nA
+for centre_peak_mismatch.
+
+==========================  ===========  ===================  =========
+Row                         Limit        Worst                Where
+==========================  ===========  ===================  =========
+supply_current              <= 2 uA      0.295 uA             fast_hot
+fwhm                        120-400 mV   259.8 to 262.7 mV    all
+peak_offset                 +-45 mV      29.4 mV              slow_cold
+centre_peak                 >= 1 nA      3.55 nA              fast_hot
+surround                    >= 5 %       14.2 %               slow_cold
+surround_mismatch           >= 5 %       6.8 %                typical
+settling                    <= 50 us     6.1 us               slow_cold
+area                        <= 2500 um2  1500.7 um2           layout
+fwhm_mismatch (own)         120-400 mV   190.3 to 307.7 mV    typical
+centre_peak_mismatch (own)  >= 1 nA      2.18 nA              typical
+area_stretch                <= 1200 um2  1500.7 um2 (missed)  layout
+vdc_asymmetry (stretch)     >= 2         2.17                 fast_hot
+==========================  ===========  ===================  =========
 
 The stretch row area_stretch is missed. The first cut keeps a dummy at each row end,
 a channel of Metal2 tracks between every two rows, and an n-well that reaches 1.3 um
@@ -112,16 +118,17 @@ The planted faults of the same run are listed in the following table.
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (122 % to 9.7e6 %), listed in signoff/pending
+replica S equal to bump's  spec:surround        escapes (122 % to 1.5e7 %), listed in signoff/pending
 replica S equal to bump's  spec:fwhm            caught, 78.9 mV at typical
-replica S equal to bump's  spec:centre_peak     caught, 2.3e-5 nA at fast_hot
+replica S equal to bump's  spec:centre_peak     caught, 1.5e-5 nA at fast_hot
 PBCA2 four times wider     spec:supply_current  escapes (0.276 to 0.299 uA), listed
 PBCA2 four times wider     spec:fwhm            escapes (306 to 346 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 90.6 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (37.3 mV at fast_hot), listed
+PBCA2 four times wider     spec:peak_offset     caught, 91.6 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (33.1 mV at fast_hot), listed
 vc shorted to iout         lvs                  caught, the ports vc and iout are shorted
 a gate contact opened      lvs                  caught, the gate of NCA1 floats
 a poly spacing cut         drc                  caught, Gat.b on the four two-finger diodes
+S dropped from the law     fitcheck command     caught, fitcheck: FAIL
 =========================  ===================  =====================================================
 
 The fault on PBMA2 escapes because the output's peak follows the copy of the bump
