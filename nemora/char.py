@@ -11,7 +11,6 @@ import shutil
 import statistics
 import subprocess
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import ekv, kit, sim
@@ -195,13 +194,6 @@ def sweep(job):
     return read_sweep(folder, geometries)
 
 
-def _pool(jobs, workers):
-    if workers == 1:
-        return [sweep(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(sweep, jobs))
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -347,7 +339,7 @@ def characterise(device, processes, workers, work):
     jobs = [(device, process, temp, geometries, None, work / f"{process}_{temp:g}C") for process, temp in corners]
     jobs.append((device, "tt", 27.0, list(AREAS), None, work / "nominal"))
     jobs += [(device, "tt", 27.0, list(AREAS), seed, work / f"seed{seed}") for seed in SEEDS]
-    results = _pool(jobs, workers)
+    results = sim.each(sweep, jobs, workers)
 
     fits = []
     for (process, temp), curves in zip(corners, results):

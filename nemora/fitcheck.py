@@ -5,7 +5,6 @@
 import re
 import shutil
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -160,11 +159,7 @@ def run(fit_path, workers):
     work = Path(tempfile.mkdtemp(prefix="nemora-fitcheck-"))
     jobs = [(*case, work / f"case{k}") for k, case in enumerate(CASES)]
     try:
-        if workers == 1:
-            simulated = [_simulate(job) for job in jobs]
-        else:
-            with ProcessPoolExecutor(max_workers=workers) as pool:
-                simulated = list(pool.map(_simulate, jobs))
+        simulated = sim.each(_simulate, jobs, workers)
     except (sim.SimError, char.CharError, FitCheckError) as error:
         raise FitCheckError(f"{error} (run folders kept in {work})") from None
     shutil.rmtree(work)

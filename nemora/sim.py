@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -137,3 +138,11 @@ def run(text, cells, corner=Corner(), params=None, seed=None, folder=None, secon
     if "Doing analysis" not in done.stdout and "No. of Data Rows" not in done.stdout:
         raise SimError(f"ngspice ran no analysis in {folder}")
     return Run(folder, path, done.stdout)
+
+
+def each(function, jobs, workers):
+    """function over the jobs, in order, in a process pool of the given size."""
+    if workers == 1:
+        return [function(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, jobs))
