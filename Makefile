@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check
+.PHONY: cosine install build netlist gds layout test signoff char fit-check mc
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -40,3 +40,13 @@ test:
 
 signoff:
 	signoff run signoff/$(CELL).toml
+
+# Monte Carlo score of the extracted cell at one corner, not a gate
+CORNER ?= slow_cold
+N      ?= 40
+SEED   ?= 1001
+JOBS   ?= $(shell nproc)
+
+mc: gds
+	signoff extract signoff/$(CELL).toml
+	$(NEMORA) mc $(CELL) --corner $(CORNER) -n $(N) --seed $(SEED) -j $(JOBS)

@@ -80,6 +80,38 @@ def cmd_fitcheck(args):
     return 0 if passed else 1
 
 
+def cmd_mc(args):
+    from . import mc, sim
+
+    try:
+        found = mc.run(args.cell, args.corner, args.n, args.seed, args.jobs, args.netlist, args.out)
+    except (mc.MonteCarloError, sim.SimError, kit.KitError) as error:
+        print(f"nemora mc: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(found))
+    return 0
+
+
+def cmd_budget(args):
+    from . import budget, char, sim
+
+    design = _record(args.cell, args.designs)
+    try:
+        names = [name.strip() for name in args.corners.split(",") if name.strip()] or list(budget.corners())
+        bounds = budget.limits_of()
+        for name in names:
+            found = budget.run(design, name, args.jobs)
+            print("\n".join(budget.lines(found, bounds, args.figure, args.most)))
+            if args.mc:
+                samples = budget.monte_carlo(design, name, range(args.seed, args.seed + args.mc), args.jobs)
+                print("\n" + "\n".join(budget.comparison(found, samples, args.seed)))
+            print()
+    except (budget.BudgetError, char.CharError, sim.SimError, kit.KitError) as error:
+        print(f"nemora budget: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -112,6 +144,28 @@ def parser():
     one.add_argument("--fits", default="tests/cases/char_hv_pmos.json")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
+
+    one = steps.add_parser("budget", help="rank each device's share of the mismatch spread of r, centre and surround")
+    one.add_argument("cell")
+    one.add_argument("--designs", default="designs")
+    one.add_argument("--corners", default="", help="corners of the specification, such as slow_cold,fast_hot (default every one)")
+    one.add_argument("--figure", default="surround_pct", choices=("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct"),
+                     help="the figure whose contributors are ranked")
+    one.add_argument("--most", type=int, default=12, help="contributors listed")
+    one.add_argument("--mc", type=int, default=0, help="also run this many mismatch samples and compare their spread")
+    one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_budget)
+
+    one = steps.add_parser("mc", help="count the mismatch samples of the extracted cell outside each profile row")
+    one.add_argument("cell")
+    one.add_argument("--corner", required=True, help="a corner of signoff/CELL.limits.toml")
+    one.add_argument("-n", default="40", help="mismatch samples")
+    one.add_argument("--seed", default="1001", help="seed of the first sample; the others follow it")
+    one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
+    one.add_argument("--netlist", help="the cell's netlist (default build/extracted/nemora_CELL.spice)")
+    one.add_argument("--out", default="build/mc")
+    one.set_defaults(run=cmd_mc)
     return top
 
 

@@ -137,7 +137,7 @@ def profile_figures(table):
     # vanished lobe
     if y[top] <= 0:
         return figures | {"centre_na": 1e9 * y[top], "peak_mv": 1e3 * dv[top], "fwhm_mv": 0.0, "surround_pct": 0.0,
-                          "fwhm_open": 0}
+                          "fwhm_open": 0, "surround_left_na": 0.0, "surround_right_na": 0.0}
 
     # centre lobe
     if 0 < top < last:
@@ -171,11 +171,12 @@ def profile_figures(table):
     high = top
     while high <= last and y[high] > 0:
         high += 1
-    outside = y[:low + 1] + y[high:]
-    depth = max([0.0] + [-value for value in outside])
+    sides = (max([0.0] + [-value for value in y[:low + 1]]), max([0.0] + [-value for value in y[high:]]))
+    depth = max(sides)
 
     return figures | {"centre_na": 1e9 * centre, "peak_mv": 1e3 * peak, "fwhm_mv": 1e3 * (right - left),
-                      "surround_pct": 100 * depth / centre, "fwhm_open": open_sides}
+                      "surround_pct": 100 * depth / centre, "fwhm_open": open_sides,
+                      "surround_left_na": 1e9 * sides[0], "surround_right_na": 1e9 * sides[1]}
 
 
 # ------------------------------------------------------------------------------

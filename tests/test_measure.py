@@ -139,6 +139,13 @@ def test_surround_is_the_deeper_side(left, right):
     assert found["surround_pct"] == pytest.approx(20.0, abs=0.01)
 
 
+@pytest.mark.parametrize("left, right", [(10.0, 20.0), (20.0, 10.0)])
+def test_each_side_of_the_surround_is_read_apart(left, right):
+    found = measure.profile_figures(profile(left_pct=left, right_pct=right))
+    assert found["surround_left_na"] == pytest.approx(left / 100 * 4.5, rel=0.01)
+    assert found["surround_right_na"] == pytest.approx(right / 100 * 4.5, rel=0.01)
+
+
 @pytest.mark.parametrize("end", ["left", "right", "both"])
 def test_dc_level_is_a_median_that_ignores_outliers(end):
     plain = measure.profile_figures(profile())

@@ -22,14 +22,18 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist writer, layout generator, bench figures |
+| nemora/ | the package: design records, netlist writer, layout generator, bench figures, matching budget, Monte Carlo score |
 | designs/ | design records, one JSON file a cell |
 | cells/ | SPICE netlists written from the records (`nemora netlist cosine`) |
-| benches/ | ngspice benches for signoff (profile, step, asym) |
+| benches/ | ngspice benches for signoff (profile, step, asym) and for the matching budget (budget) |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | pytest; tests/faults holds the planted faults |
 | doc/ | design notes and the design review table |
 
 The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck`) compares the pMOS fits and the correlator law with ngspice on a stand-alone current correlator.
+
+The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
+
+`make mc CORNER=slow_cold N=200 SEED=7` scores the extracted cell under mismatch. It runs the profile bench on build/extracted/nemora_cosine.spice for N samples from the given seed and prints, for each profile row of the specification, how many samples lie outside its limit. It is a score and gates nothing.
 
 The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
