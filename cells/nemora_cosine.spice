@@ -2,9 +2,9 @@
 * nemora_cosine: 42 devices, 42 instances
 .subckt nemora_cosine vdd vss in_p in_n vc vdc ibias iout
 * bias
-XNBIAS ibias ibias vss vss sg13_hv_nmos w=0.3u l=5u ng=1
-XNTAILB tail_b ibias vss vss sg13_hv_nmos w=0.3u l=5u ng=1
-XNTAILR tail_r ibias vss vss sg13_hv_nmos w=0.3u l=5u ng=1
+XNBIAS ibias ibias vss vss sg13_hv_nmos w=0.3u l=8u ng=1
+XNTAILB tail_b ibias vss vss sg13_hv_nmos w=0.3u l=8u ng=1
+XNTAILR tail_r ibias vss vss sg13_hv_nmos w=0.3u l=8u ng=1
 * dc level
 XNDC dc_g ibias vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 XPDC dc_g dc_g vdd vdd sg13_hv_pmos w=0.3u l=2.5u ng=1
@@ -16,15 +16,15 @@ XNIN2A in2_m in_n tail_b vss sg13_hv_nmos w=0.3u l=8u ng=1
 XNIN2B bl2 in_n in2_m vss sg13_hv_nmos w=0.3u l=8u ng=1
 XPLB1 bl1 bl1 vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2
 XPLB2 bl2 bl2 vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2
-XPBMA1 bma bl1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBMA2 nbump bl2 bma vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBMB1 bmb bl2 vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBMB2 nbump bl1 bmb vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBCA1 bca bl1 vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBCA2 iout bl2 bca vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBCB1 bcb bl2 vdd vdd sg13_hv_pmos w=2u l=2u ng=1
-XPBCB2 iout bl1 bcb vdd sg13_hv_pmos w=2u l=2u ng=1
-XNDB nbump nbump vss vss sg13_hv_nmos w=2u l=2u ng=1
+XPBMA1 bma bl1 vdd vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBMA2 nbump bl2 bma vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBMB1 bmb bl2 vdd vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBMB2 nbump bl1 bmb vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBCA1 bca bl1 vdd vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBCA2 iout bl2 bca vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBCB1 bcb bl2 vdd vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XPBCB2 iout bl1 bcb vdd sg13_hv_pmos w=2.4u l=2.4u ng=1
+XNDB nbump nbump vss vss sg13_hv_nmos w=5.6u l=5.6u ng=1
 * replica
 XNRP1A rp1_m vc tail_r vss sg13_hv_nmos w=0.3u l=8u ng=1
 XNRP1B rl1 vc rp1_m vss sg13_hv_nmos w=0.3u l=8u ng=1
@@ -42,10 +42,10 @@ XPRTB1 rtb rl2 vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1
 XPRTB2 trim rl1 rtb vdd sg13_hv_pmos w=0.3u l=3u ng=1
 XPSTC nref vc trim vdd sg13_hv_pmos w=1u l=1u ng=1
 XPSTD vss vdc trim vdd sg13_hv_pmos w=1u l=1u ng=1
-XNDR nref nref vss vss sg13_hv_nmos w=2u l=2u ng=1
+XNDR nref nref vss vss sg13_hv_nmos w=5.6u l=5.6u ng=1
 * comparator
-XNCA1 cxa nbump vss vss sg13_hv_nmos w=2u l=2u ng=1
-XNCA2 iout nref cxa vss sg13_hv_nmos w=2u l=2u ng=1
-XNCB1 cxb nref vss vss sg13_hv_nmos w=2u l=2u ng=1
-XNCB2 iout nbump cxb vss sg13_hv_nmos w=2u l=2u ng=1
+XNCA1 cxa nbump vss vss sg13_hv_nmos w=5.6u l=5.6u ng=1
+XNCA2 iout nref cxa vss sg13_hv_nmos w=5.6u l=5.6u ng=1
+XNCB1 cxb nref vss vss sg13_hv_nmos w=5.6u l=5.6u ng=1
+XNCB2 iout nbump cxb vss sg13_hv_nmos w=5.6u l=5.6u ng=1
 .ends

@@ -1,5 +1,5 @@
-nemora_cosine, first cut
-========================
+nemora_cosine
+=============
 
 1. Design
 ---------
@@ -76,55 +76,241 @@ The supply current is the two tails (200 nA), the bump and its copy (2 x 12 nA),
 replica (about 5 nA), the DC leg NDC (about 50 nA) and Idc (about 18 nA), so about
 0.29 uA.
 
-3. Figures of the first whole run
----------------------------------
+The sizes above are those of the first cut. Section 3 enlarges the comparator, the
+bump correlators and the bias mirror at their W/L, which leaves this calculation as
+it stands except for the DC leg. NDC (0.3/10 um) now mirrors a 0.3/8 um NBIAS, so it
+carries about 80 nA, and the supply current rises to about 0.34 uA.
 
-The table below gives the figures of the whole sign-off run of this first cut,
-``signoff run signoff/cosine.toml``, which took eight minutes on six cores, faults
-included. The benches ran on the netlist that signoff extracted from the layout.
-Each figure is the worst over the three corners, or over the 40 mismatch samples
-where the row has samples.
+3. Matching of the comparison
+-----------------------------
+
+The surround is the small difference of the copy current and the comparator's sink,
+so a ratio error in the comparison moves it far more than it moves the centre peak.
+On the first cut's extracted netlist, 2 of 40 mismatch samples at slow_cold put the
+surround under 5 % (2.86 % in the worst). The repair is sized by a matching budget of
+the cell, ``nemora budget cosine``, which the sizing step of the cosine cell will
+reuse.
+
+The budget takes the Pelgrom sigma of each device from the fitted AVT and Abeta of
+its type in tests/cases (nMOS 6.99 mV um and 0.62 % um, pMOS 4.54 mV um and
+0.64 % um), divided by the square root of W L and of the number of parallel copies.
+It then shifts one device at a time by plus and minus one sigma in a bench copy of
+the schematic and runs the budget bench (benches/budget.sp, the profile ramp with
+ammeters in the diodes NDB and NDR). A VT shift is a source in series with the gate,
+and a beta shift is a current-controlled source across drain and source, inside the
+diode's ammeter. Half the difference of the two runs is the device's term, and the
+terms add in squares. A corner takes 169 runs, about 25 s on eight cores.
+
+The budget's figures are defined as follows.
+
+============  ====================================================================
+Figure        Definition
+============  ====================================================================
+r             NDR current over the NDB current at the peak of the NDB current
+centre_na     the profile's centre peak above the DC level (nA)
+fwhm_mv       the profile's centre lobe width (mV)
+surround_na   the mean depth of the two surround lobes below the DC level (nA)
+surround_pct  surround_na in percent of centre_na
+============  ====================================================================
+
+r is read at the bump's peak rather than at dV = 0, because mismatch moves the peak
+and would otherwise add a second-order term that a linear budget cannot hold. The
+ratio surround_pct is not linear in the mismatch even where its two parts are, so its
+3 sigma bound is the ratio x at which surround_na - x centre_na / 100 lies exactly
+3 sigma from zero. The linear sigma of surround_pct itself is printed but not used.
+
+3.1 Budget of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run ``nemora budget cosine --corners slow_cold,fast_hot`` on the first cut's
+record gave a lower 3 sigma bound of the surround of -3.0 % at slow_cold and 4.0 %
+at fast_hot, and 0.85 nA for the centre peak at fast_hot, all outside their rows.
+Its contributors to the surround at slow_cold are listed in the following table,
+each term in percentage points of the surround.
+
+========  ==========  ===========  ========  =====
+Device    Area (um2)  VT sigma     VT term   Share
+========  ==========  ===========  ========  =====
+NDB       4           3.5 mV       4.68 %    33.8 %
+NDR       4           3.5 mV       3.39 %    17.8 %
+NCA1      4           3.5 mV       -2.41 %   9.0 %
+NCB2      4           3.5 mV       -2.32 %   8.3 %
+NTAILR    1.5         5.71 mV      -1.77 %   4.9 %
+NCB1      4           3.5 mV       -1.76 %   4.8 %
+NTAILB    1.5         5.71 mV      1.72 %    4.6 %
+NCA2      4           3.5 mV       -1.59 %   3.9 %
+PBC*      4 each      2.27 mV      1.1 %     7.6 % together
+========  ==========  ===========  ========  =====
+
+The two diodes weigh twice as much as the stack devices, because each of them drives
+a gate of both stacks. The beta terms are under 0.15 points each, so in weak inversion
+only the gate area buys matching.
+
+3.2 The repair
+~~~~~~~~~~~~~~
+
+Every device that is compared with a diode must keep that diode's unit, because the
+threshold and the specific current of the hv devices move with L, so a device of the
+same W/L but another L would add a systematic ratio error. The six comparator devices
+therefore share one unit, and the eight devices of the bump's main and copy
+correlators another. The devices were enlarged at their former W/L, so that their
+inversion level and the nominal figures stay close to those of the first cut. The bias
+mirror (NBIAS, NTAILB and NTAILR) was lengthened instead, which raises its inversion
+level and so lowers gm/ID as well as sigma VT.
+
+A first step (comparator units of 6/6 and 4/4 um, mirror of 0.3/10 um) was budgeted in
+full. A short study script, which is not part of the package, then scaled each term of
+that budget by the square root of its area ratio over a grid of the three unit sizes,
+drew each candidate with the layout planner, and kept the one of least bounding box
+whose 3 sigma bounds lay inside the rows at slow_cold and fast_hot. The mirror was
+set to 0.3/8 um, so that the bias row stays narrower than the comparator row, and the
+chosen record was budgeted again in full (section 3.3).
+
+The sizes before and after are given in the following table.
+
+============================================  ============  ===========
+Devices                                       First cut     Repaired
+============================================  ============  ===========
+NDB, NDR, NCA1, NCA2, NCB1, NCB2              2/2 um        5.6/5.6 um
+PBMA1, PBMA2, PBMB1, PBMB2, PBCA1 to PBCB2    2/2 um        2.4/2.4 um
+NBIAS, NTAILB, NTAILR                         0.3/5 um      0.3/8 um
+cell bounding box                             1500.7 um2    1763.4 um2
+============================================  ============  ===========
+
+3.3 Budget of the repaired cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run ``nemora budget cosine --corners slow_cold,fast_hot,typical`` on the
+repaired record gave the figures of the following table, each as the nominal value
+and its bounds at minus and plus 3 sigma.
+
+============  ==========  ===================  ===================  ===================
+Figure        Row         slow_cold            fast_hot             typical
+============  ==========  ===================  ===================  ===================
+r                         0.378 (0.286-0.469)  0.541 (0.445-0.638)  0.480 (0.379-0.580)
+centre_na     >= 1        4.65 (2.67-6.63)     3.27 (1.77-4.78)     3.74 (2.02-5.46)
+fwhm_mv       120-400     257 (218-296)        261 (214-308)        255 (211-300)
+surround_pct  >= 5        15.5 (5.50-36.4)     32.7 (15.5-75.0)     25.7 (11.1-60.8)
+============  ==========  ===================  ===================  ===================
+
+Its contributors to the surround at slow_cold are now spread more evenly, as the
+following table shows (terms in percentage points of the surround).
+
+========  ==========  ===========  ========  =====
+Device    Area (um2)  VT sigma     VT term   Share
+========  ==========  ===========  ========  =====
+NDB       31.4        1.25 mV      1.89 %    18.8 %
+NDR       31.4        1.25 mV      1.33 %    9.4 %
+NTAILB    2.4         4.52 mV      1.13 %    6.8 %
+NTAILR    2.4         4.52 mV      -1.13 %   6.8 %
+PBCA2     5.76        1.89 mV      1.06 %    6.0 %
+PBCB2     5.76        1.89 mV      1.06 %    5.9 %
+PBCA1     5.76        1.89 mV      1.03 %    5.6 %
+PBCB1     5.76        1.89 mV      1.03 %    5.6 %
+NCB2      31.4        1.25 mV      -0.946 %  4.7 %
+NCA1      31.4        1.25 mV      -0.943 %  4.7 %
+========  ==========  ===========  ========  =====
+
+3.4 Budget against Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget's sigma was compared with the sample standard deviation of mismatch runs
+of the same bench on the repaired schematic at slow_cold, by
+``nemora budget cosine --corners slow_cold --mc 40 --seed 1`` and the same with
+``--mc 200``. The error is the budget's sigma over the sample deviation, less one.
+
+============  ======  ==========================  ===========================
+Figure        Budget  40 samples (seeds 1-40)     200 samples (seeds 1-200)
+============  ======  ==========================  ===========================
+r             0.0305  0.0382 (-20.3 %)            0.0342 (-10.9 %)
+centre_na     0.660   0.627 (+5.2 %)              0.696 (-5.2 %)
+fwhm_mv       13.0    12.4 (+5.2 %)               14.0 (-7.1 %)
+surround_na   0.135   0.103 (+31.5 %)             0.136 (-0.5 %)
+============  ======  ==========================  ===========================
+
+The test holds r and the surround depth to 25 % of the 40-sample deviation. The
+surround depth misses it with seeds 1 to 40, whose deviation lies 24 % under that of
+200 samples, and the miss is listed as ``nemora:miss:budget_spread_surround_na``. On
+the first cut's record, ``nemora budget cosine --corners slow_cold --mc 160 --seed 1``
+gave -11.2 % for r and -5.7 % for the surround depth. The budget thus runs about
+10 % low on r. The kit's width mismatch of 3 nm on the 0.3 um tails, which the fitted
+Abeta holds only in part, may explain it. This was not checked.
+
+4. Figures of the whole run
+---------------------------
+
+The table below gives the figures of the whole sign-off run of the repaired cell,
+``signoff run signoff/cosine.toml``, which took about six minutes on eight cores,
+faults included. The benches ran on the netlist that signoff extracted from the layout.
+Each figure is the worst over the three corners, or over the 40 mismatch samples at
+each corner where the row has samples. The first cut's figures come from its own
+whole run.
 
 Note that the mismatch figures move when the layout changes. The extracted netlist
-lists its devices in another order, so each seed's draw lands on other devices. An
-earlier placement of the same circuit, 1535 um2 with longer dummies, gave 24.6 mV
-for peak_offset, 9.3 % for surround_mismatch, 209 mV for fwhm_mismatch and 2.37 nA
-for centre_peak_mismatch.
+lists its devices in another order, so each seed's draw lands on other devices.
 
-==========================  ===========  ===================  =========
-Row                         Limit        Worst                Where
-==========================  ===========  ===================  =========
-supply_current              <= 2 uA      0.295 uA             fast_hot
-fwhm                        120-400 mV   259.8 to 262.7 mV    all
-peak_offset                 +-45 mV      29.4 mV              slow_cold
-centre_peak                 >= 1 nA      3.55 nA              fast_hot
-surround                    >= 5 %       14.2 %               slow_cold
-surround_mismatch           >= 5 %       6.8 %                typical
-settling                    <= 50 us     6.1 us               slow_cold
-area                        <= 2500 um2  1500.7 um2           layout
-fwhm_mismatch (own)         120-400 mV   190.3 to 307.7 mV    typical
-centre_peak_mismatch (own)  >= 1 nA      2.18 nA              typical
-area_stretch                <= 1200 um2  1500.7 um2 (missed)  layout
-vdc_asymmetry (stretch)     >= 2         2.17                 fast_hot
-==========================  ===========  ===================  =========
+====================  ===========  ===================  ===================  =========
+Row                   Limit        First cut            Repaired             Where
+====================  ===========  ===================  ===================  =========
+supply_current        <= 2 uA      0.295 uA             0.346 uA             fast_hot
+fwhm                  120-400 mV   259.8 to 262.7 mV    255.1 to 259.3 mV    all
+peak_offset           +-45 mV      29.4 mV              30.9 mV              slow_cold
+centre_peak           >= 1 nA      3.55 nA              3.24 nA              fast_hot
+surround              >= 5 %       14.2 %               15.6 %               slow_cold
+surround_mismatch     >= 5 %       2.86 % (fails)       10.1 %               slow_cold
+fwhm_mismatch         120-400 mV   not run              220.5 to 286.3 mV    all
+centre_peak_mismatch  >= 1 nA      not run              2.18 nA              fast_hot
+settling              <= 50 us     6.1 us               19.9 us              slow_cold
+area                  <= 2500 um2  1500.7 um2           1763.4 um2           layout
+area_stretch          <= 1200 um2  1500.7 um2 (missed)  1763.4 um2 (missed)  layout
+vdc_asymmetry         >= 2         2.17                 2.21                 fast_hot
+====================  ===========  ===================  ===================  =========
 
-The stretch row area_stretch is missed. The first cut keeps a dummy at each row end,
-a channel of Metal2 tracks between every two rows, and an n-well that reaches 1.3 um
-beyond its ties, because the kit's ntap1 draws its own nBuLay, which must lie inside
-the buried layer that the deck derives from the n-well.
+The first cut's whole run held the mismatch rows at typical only, where the surround
+read 6.8 %, fwhm_mismatch 190.3 to 307.7 mV and centre_peak_mismatch 2.18 nA. Its
+surround_mismatch figure at slow_cold, 2.86 %, was read with signoff's seeds on its
+extracted netlist once the rows were locked at every corner, and was not rerun for
+this table. The settling grew, most likely because the comparator's devices now have
+about eight times the gate area at the same nA currents.
+
+The stretch row area_stretch is missed. Besides the larger comparator, the layout
+keeps a dummy at each row end, a channel of Metal2 tracks between every two rows, and
+an n-well that reaches 1.3 um beyond its ties, because the kit's ntap1 draws its own
+nBuLay, which must lie inside the buried layer that the deck derives from the n-well.
+
+The Monte Carlo score of the repaired cell was taken with seeds that signoff does not
+use, by ``make mc CORNER=slow_cold N=200 SEED=1001`` and the same at fast_hot and
+typical, on the extracted netlist. No sample of the 200 at any corner lies outside a
+row. The worst samples are given in the following table, with their seeds in
+parentheses.
+
+====================  ===================  ===================  ===================
+Row                   slow_cold            fast_hot             typical
+====================  ===================  ===================  ===================
+surround_mismatch     6.43 % (1002)        16.8 % (1002)        11.9 % (1002)
+fwhm_mismatch         212.2 mV (1192)      205.0 mV (1199)      205.1 mV (1192)
+centre_peak_mismatch  2.73 nA (1192)       1.82 nA (1192)       2.13 nA (1192)
+peak_offset, 3 sigma  23.4 mV              21.0 mV              21.8 mV
+supply_current        0.380 uA (1084)      0.384 uA (1084)      0.382 uA (1084)
+====================  ===================  ===================  ===================
+
+The score's own command, ``nemora mc cosine --corner slow_cold -n 40 --seed 1``, on
+the same netlist gave exactly the worst surround (10.08 % at seed 29) and the
+peak_offset figure (30.87 mV) of the whole run, so the score and signoff read the same
+netlist and draw the same samples.
 
 The planted faults of the same run are listed in the following table.
 
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (122 % to 1.5e7 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 78.9 mV at typical
-replica S equal to bump's  spec:centre_peak     caught, 1.5e-5 nA at fast_hot
-PBCA2 four times wider     spec:supply_current  escapes (0.276 to 0.299 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (306 to 346 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 91.6 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (33.1 mV at fast_hot), listed
+replica S equal to bump's  spec:surround        escapes (175 % to 9.1e6 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 44.9 mV at typical
+replica S equal to bump's  spec:centre_peak     caught, 2.3e-5 nA at fast_hot
+PBCA2 four times wider     spec:supply_current  escapes (0.338 to 0.349 uA), listed
+PBCA2 four times wider     spec:fwhm            escapes (304 to 346 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 95.3 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (42.3 mV at fast_hot), listed
 vc shorted to iout         lvs                  caught, the ports vc and iout are shorted
 a gate contact opened      lvs                  caught, the gate of NCA1 floats
 a poly spacing cut         drc                  caught, Gat.b on the four two-finger diodes
@@ -134,9 +320,10 @@ S dropped from the law     fitcheck command     caught, fitcheck: FAIL
 The fault on PBMA2 escapes because the output's peak follows the copy of the bump
 correlator (PBCA1 to PBCB2), which sources Ibump into iout. The correlator that feeds
 the diode NDB only sets the comparator's subtraction, so a gain error there moves the
-peak by about a quarter as much.
+peak by less. With the larger correlator devices of the repair it comes within
+2.7 mV of the row's limit.
 
-4. Layout
+5. Layout
 ---------
 
 ``nemora layout cosine`` places the kit's nmosHV and pmosHV PCells in seven rows

@@ -4,7 +4,7 @@ Design review table
 1. Scope
 --------
 
-This table carries the findings of the design review of the plan (R1 to R7) and
+This table carries the findings of the design review of the plan (R1 to R8) and
 the cases of the second review of the plan (S1 onwards) into the project. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
@@ -87,13 +87,33 @@ The findings are listed in the order of the review.
      - Not built yet. The prediction-check issue covers it with the fault
        ``s_factor_dropped``, held open as ``nemora:fault:s_factor_dropped`` and
        ``nemora:prediction_check``.
+   * - R8
+     - On the first cut's extracted netlist, 2 of 40 mismatch samples at slow_cold
+       put the surround under 5 % (2.86 % with signoff's seeds), while the mismatch
+       rows ran at the typical corner only. The surround is a small difference of the
+       copy current and the comparator's sink, so the comparator's ratio error moves
+       it strongly, and it is largest at -40 C, where n UT is smallest.
+     - serious
+     - The mismatch rows of the surround, the centre lobe width and the centre peak
+       run at every corner in the locked specification. The matching budget
+       (``nemora budget cosine``) ranked the diodes NDB and NDR and the comparator's
+       stacks first, then the copy correlator and the tails. Every device that is
+       compared with a diode keeps that diode's unit, so the six comparator devices
+       became one 5.6/5.6 um unit, the eight bump correlator devices 2.4/2.4 um, and
+       the bias mirror 0.3/8 um, each at its former W/L, until the budget's 3 sigma
+       lay inside the rows at slow_cold and fast_hot. The area grew from 1500.7 to
+       1763.4 um2.
+     - The sign-off rows ``surround_mismatch``, ``fwhm_mismatch`` and
+       ``centre_peak_mismatch`` (40 samples at each corner), ``tests/test_budget.py``
+       (the budget's sigma of r and of the surround depth against 40 samples at
+       slow_cold, the surround held open as ``nemora:miss:budget_spread_surround_na``),
+       and ``make mc``.
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and
-       120 mV while the locked rows, which hold ``fwhm`` and ``centre_peak`` only
-       without mismatch, still pass.
+       120 mV while the rows that hold ``fwhm`` and ``centre_peak`` without mismatch
+       still pass.
      - serious
-     - Two own sign-off rows, ``fwhm_mismatch`` and ``centre_peak_mismatch``, hold
-       both figures to the specification's limits in each of the 40 samples at the
-       typical corner. The output stage's nMOS devices were sized at 2/2 um and the
-       pMOS correlators at 2/2 um so that r stays inside its window.
-     - The sign-off rows ``fwhm_mismatch`` and ``centre_peak_mismatch``.
+     - The first cut added two own sign-off rows, ``fwhm_mismatch`` and
+       ``centre_peak_mismatch``, at the typical corner. The locked specification now
+       holds both rows at every corner, so the own rows were dropped.
+     - The locked sign-off rows ``fwhm_mismatch`` and ``centre_peak_mismatch``.
