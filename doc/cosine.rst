@@ -131,15 +131,15 @@ each term in percentage points of the surround.
 ========  ==========  ===========  ========  =====
 Device    Area (um2)  VT sigma     VT term   Share
 ========  ==========  ===========  ========  =====
-NDB       4           3.5 mV       4.68 %    33.8 %
-NDR       4           3.5 mV       3.39 %    17.8 %
-NCA1      4           3.5 mV       -2.41 %   9.0 %
-NCB2      4           3.5 mV       -2.32 %   8.3 %
-NTAILR    1.5         5.71 mV      -1.77 %   4.9 %
-NCB1      4           3.5 mV       -1.76 %   4.8 %
-NTAILB    1.5         5.71 mV      1.72 %    4.6 %
-NCA2      4           3.5 mV       -1.59 %   3.9 %
-PBC*      4 each      2.27 mV      1.1 %     7.6 % together
+NDB       4           3.5 mV       4.68      33.8 %
+NDR       4           3.5 mV       3.39      17.8 %
+NCA1      4           3.5 mV       -2.41     9.0 %
+NCB2      4           3.5 mV       -2.32     8.3 %
+NTAILR    1.5         5.71 mV      -1.77     4.9 %
+NCB1      4           3.5 mV       -1.76     4.8 %
+NTAILB    1.5         5.71 mV      1.72      4.6 %
+NCA2      4           3.5 mV       -1.59     3.9 %
+PBC*      4 each      2.27 mV      1.1       7.6 % together
 ========  ==========  ===========  ========  =====
 
 The two diodes weigh twice as much as the stack devices, because each of them drives
@@ -158,13 +158,24 @@ inversion level and the nominal figures stay close to those of the first cut. Th
 mirror (NBIAS, NTAILB and NTAILR) was lengthened instead, which raises its inversion
 level and so lowers gm/ID as well as sigma VT.
 
-A first step (comparator units of 6/6 and 4/4 um, mirror of 0.3/10 um) was budgeted in
-full. A short study script, which is not part of the package, then scaled each term of
+A first step (comparator units of 6/6 and 4/4 um, mirror of 0.3/10 um, NDC of
+0.3/5 um) was budgeted in full. A short study script, which is not part of the package, then scaled each term of
 that budget by the square root of its area ratio over a grid of the three unit sizes,
 drew each candidate with the layout planner, and kept the one of least bounding box
 whose 3 sigma bounds lay inside the rows at slow_cold and fast_hot. The mirror was
-set to 0.3/8 um, so that the bias row stays narrower than the comparator row, and the
-chosen record was budgeted again in full (section 3.3).
+then set to 0.3/8 um and NDC back to 0.3/10 um, which keeps the DC leg near 80 nA and
+the bias row narrower than the comparator row, and the chosen record was budgeted
+again in full (section 3.3).
+
+Full budgets of three smaller candidates (``nemora budget cosine --corners
+slow_cold,fast_hot`` on each record) bound the choice. With the correlator unit at
+2.2/2.2 um the lower L lowers r and the nominal surround, and the slow_cold bound fell
+to 4.75 % (comparator units 5.4 and 4.8 um, 1696 um2) and 4.85 % (both 5.4 um,
+1709 um2). A comparator unit of 5.2 um with the 2.4 um correlators held 5.19 % for
+1740 um2. The 5.6 um unit was kept for its bound of 5.50 %, since the budget runs
+about 10 % low on r (section 3.4). It costs only 1.3 % of the box, because the bump
+row is nearly as wide as the comparator row and would set the width of the smaller
+cell.
 
 The sizes before and after are given in the following table.
 
@@ -199,16 +210,16 @@ following table shows (terms in percentage points of the surround).
 ========  ==========  ===========  ========  =====
 Device    Area (um2)  VT sigma     VT term   Share
 ========  ==========  ===========  ========  =====
-NDB       31.4        1.25 mV      1.89 %    18.8 %
-NDR       31.4        1.25 mV      1.33 %    9.4 %
-NTAILB    2.4         4.52 mV      1.13 %    6.8 %
-NTAILR    2.4         4.52 mV      -1.13 %   6.8 %
-PBCA2     5.76        1.89 mV      1.06 %    6.0 %
-PBCB2     5.76        1.89 mV      1.06 %    5.9 %
-PBCA1     5.76        1.89 mV      1.03 %    5.6 %
-PBCB1     5.76        1.89 mV      1.03 %    5.6 %
-NCB2      31.4        1.25 mV      -0.946 %  4.7 %
-NCA1      31.4        1.25 mV      -0.943 %  4.7 %
+NDB       31.4        1.25 mV      1.89      18.8 %
+NDR       31.4        1.25 mV      1.33      9.4 %
+NTAILB    2.4         4.52 mV      1.13      6.8 %
+NTAILR    2.4         4.52 mV      -1.13     6.8 %
+PBCA2     5.76        1.89 mV      1.06      6.0 %
+PBCB2     5.76        1.89 mV      1.06      5.9 %
+PBCA1     5.76        1.89 mV      1.03      5.6 %
+PBCB1     5.76        1.89 mV      1.03      5.6 %
+NCB2      31.4        1.25 mV      -0.946    4.7 %
+NCA1      31.4        1.25 mV      -0.943    4.7 %
 ========  ==========  ===========  ========  =====
 
 3.4 Budget against Monte Carlo
