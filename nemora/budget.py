@@ -6,11 +6,10 @@ import math
 import shutil
 import statistics
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import char, mc, measure, record as records, sim
+from . import char, mc, measure, netlist, sim
 
 BENCH      = Path("benches/budget.sp")
 LIMITS     = Path("signoff/cosine.limits.toml")
@@ -126,13 +125,6 @@ def pelgrom(design, fits_folder=FITS):
     return devices
 
 
-def _limits(limits):
-    try:
-        return tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BudgetError(f"{limits}: cannot be read ({error})") from None
-
-
 def corners(limits=LIMITS):
     """The corner names of the specification."""
     try:
@@ -151,12 +143,16 @@ def corner(name, limits=LIMITS):
 
 def limits_of(limits=LIMITS):
     """{budget figure: (min, max)} from the specification's mismatch rows."""
-    rows = {row.get("name"): row for row in _limits(limits).get("spec", [])}
+    try:
+        rows = {row.name: row for row in mc.load(limits)[1]}
+    except mc.MonteCarloError as error:
+        raise BudgetError(str(error)) from None
     found = {}
     for figure, name in BOUNDED.items():
         if name not in rows:
             raise BudgetError(f"{limits}: no row {name}")
-        found[figure] = (rows[name].get("min", -math.inf), rows[name].get("max", math.inf))
+        least, most = rows[name].minimum, rows[name].maximum
+        found[figure] = (-math.inf if least is None else least, math.inf if most is None else most)
     return found
 
 
@@ -203,10 +199,7 @@ def bench_cell(design, shift=None):
             lines.append(f"Vshift_{one.name} gate_{one.name} {nets['g']} {sign * shift[2]:.9g}")
             nets["g"] = f"gate_{one.name}"
 
-        terminals = " ".join(nets[terminal] for terminal in records.TERMINALS)
-        for copy in range(one.count):
-            name = f"X{one.name}" + (f"_{copy}" if one.count > 1 else "")
-            lines.append(f"{name} {terminals} {one.model} w={one.w:g}u l={one.l:g}u ng={one.ng}")
+        lines += netlist.instances(one, nets)
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -117,6 +117,8 @@ def cmd_budget(args):
 # ------------------------------------------------------------------------------
 
 def parser():
+    from . import budget
+
     top = argparse.ArgumentParser(prog="nemora", description="Size, draw and sign off subthreshold receptive-field cells.")
     steps = top.add_subparsers(dest="step", required=True)
 
@@ -149,7 +151,7 @@ def parser():
     one.add_argument("cell")
     one.add_argument("--designs", default="designs")
     one.add_argument("--corners", default="", help="corners of the specification, such as slow_cold,fast_hot (default every one)")
-    one.add_argument("--figure", default="surround_pct", choices=("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct"),
+    one.add_argument("--figure", default="surround_pct", choices=budget.FIGURES,
                      help="the figure whose contributors are ranked")
     one.add_argument("--most", type=int, default=12, help="contributors listed")
     one.add_argument("--mc", type=int, default=0, help="also run this many mismatch samples and compare their spread")

@@ -21,13 +21,17 @@ def text(record, command):
     for block in blocks:
         lines.append(f"* {block.replace('_', ' ') or 'devices'}")
         for one in (one for one in record.devices if one.block == block):
-            for copy in range(one.count):
-                # parallel copies are repeated instances, since ngspice can drop m= on a subcircuit
-                name = f"X{one.name}" + (f"_{copy}" if one.count > 1 else "")
-                nets = " ".join(one.nets[terminal] for terminal in records.TERMINALS)
-                lines.append(f"{name} {nets} {one.model} w={_um(one.w)} l={_um(one.l)} ng={one.ng}")
+            lines += instances(one)
     lines += [".ends", ""]
     return "\n".join(lines)
+
+
+def instances(device, nets=None):
+    """The instance lines of one device, on its own nets or on the nets given."""
+    nets = " ".join((nets or device.nets)[terminal] for terminal in records.TERMINALS)
+    # parallel copies are repeated instances, since ngspice can drop m= on a subcircuit
+    return [f"X{device.name}" + (f"_{copy}" if device.count > 1 else "") +
+            f" {nets} {device.model} w={_um(device.w)} l={_um(device.l)} ng={device.ng}" for copy in range(device.count)]
 
 
 def _um(value):
