@@ -4,6 +4,9 @@
 
 import math
 
+import numpy as np
+from scipy import optimize
+
 BOLTZMANN_Q = 8.617333262e-5     # k/q (V/K)
 ZERO_C      = 273.15
 
@@ -13,7 +16,9 @@ IC_HIGH = 10.0
 
 LEAST_POINTS  = 20       # least sweep points inside the window
 WINDOW_TRIES  = 20       # refits before the window must have settled
-STEPS         = 200      # Levenberg-Marquardt steps of one fit
+EVALUATIONS   = 1000     # most model evaluations of one fit
+TOLERANCE     = 1e-12    # of the fit's cost, step and gradient
+LEAST_N       = 0.5      # lower bound of a free n
 HALF_SLOPE_IC = 2.54     # IC where gm/ID is half its weak-inversion value
 
 
@@ -82,32 +87,13 @@ def gm_over_id(ic, n, ut_v):
 # Least squares
 # ------------------------------------------------------------------------------
 
-def _solve(matrix, vector):
-    """Gaussian elimination with partial pivoting on a small system."""
-    size = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise FitError("the fit's normal equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for i in range(column + 1, size):
-            factor = rows[i][column] / rows[column][column]
-            for j in range(column, size + 1):
-                rows[i][j] -= factor * rows[column][j]
-    result = [0.0] * size
-    for i in reversed(range(size)):
-        result[i] = (rows[i][size] - sum(rows[i][j] * result[j] for j in range(i + 1, size))) / rows[i][i]
-    return result
-
-
-def _residuals(points, params, ut_v, fixed_n):
+def _residuals(params, points, ut_v, fixed_n):
     log_ispec, vt0, n = params if fixed_n is None else (*params, fixed_n)
     ispec = math.exp(log_ispec)
-    return [log_current(vg, n, vt0, ispec, ut_v) - math.log(i) for vg, i in points]
+    return np.array([log_current(vg, n, vt0, ispec, ut_v) - math.log(i) for vg, i in points])
 
 
-def _jacobian(points, params, ut_v, fixed_n):
+def _jacobian(params, points, ut_v, fixed_n):
     log_ispec, vt0, n = params if fixed_n is None else (*params, fixed_n)
     rows = []
     for vg, _ in points:
@@ -117,40 +103,21 @@ def _jacobian(points, params, ut_v, fixed_n):
         if fixed_n is None:
             row.append(-slope * x / n)
         rows.append(row)
-    return rows
+    return np.array(rows)
 
 
 def least_squares(points, start, ut_v, fixed_n=None):
-    """Levenberg-Marquardt on ln ID over (ln Ispec, VT0[, n]); returns the parameters and rms."""
-    params = list(start)
-    residuals = _residuals(points, params, ut_v, fixed_n)
-    cost = sum(r * r for r in residuals)
-    damping = 1e-3
-    for _ in range(STEPS):
-        jacobian = _jacobian(points, params, ut_v, fixed_n)
-        size = len(params)
-        normal = [[sum(row[i] * row[j] for row in jacobian) for j in range(size)] for i in range(size)]
-        gradient = [sum(row[i] * r for row, r in zip(jacobian, residuals)) for i in range(size)]
-        while True:
-            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(size)] for i in range(size)]
-            step = _solve(damped, [-g for g in gradient])
-            trial = [p + s for p, s in zip(params, step)]
-            if fixed_n is None and trial[2] <= 0.5:
-                damping *= 10
-            else:
-                trial_residuals = _residuals(points, trial, ut_v, fixed_n)
-                trial_cost = sum(r * r for r in trial_residuals)
-                if trial_cost <= cost:
-                    break
-                damping *= 10
-            if damping > 1e12:
-                return params, math.sqrt(cost / len(points))
-        done = all(abs(s) <= 1e-9 * max(1.0, abs(p)) for s, p in zip(step, params)) or cost - trial_cost <= 1e-14 * cost
-        params, residuals, cost = trial, trial_residuals, trial_cost
-        damping = max(damping / 10, 1e-12)
-        if done:
-            return params, math.sqrt(cost / len(points))
-    raise FitError(f"the fit did not settle in {STEPS} steps")
+    """Least squares on ln ID over (ln Ispec, VT0[, n]); returns the parameters and rms."""
+    if fixed_n is None:
+        bounds = ([-math.inf, -math.inf, LEAST_N], [math.inf, math.inf, math.inf])
+    else:
+        bounds = (-math.inf, math.inf)
+    found = optimize.least_squares(_residuals, start, jac=_jacobian, bounds=bounds, method="trf",
+                                   ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, max_nfev=EVALUATIONS,
+                                   args=(points, ut_v, fixed_n))
+    if found.status <= 0:
+        raise FitError(f"the fit did not converge ({found.message})")
+    return found.x.tolist(), math.sqrt(float(np.mean(found.fun ** 2)))
 
 
 # ------------------------------------------------------------------------------

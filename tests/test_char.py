@@ -59,6 +59,23 @@ def test_fit_with_n_held_recovers_the_threshold():
     assert found["ispec_sq"] == pytest.approx(90e-9, rel=SYNTHETIC)
 
 
+@pytest.mark.parametrize("fixed_n", [None, 1.45])
+def test_least_squares_recovers_the_model(fixed_n):
+    n, vt0, ispec, ut_v = 1.45, 0.55, 40e-9, ekv.ut(27.0)
+    points = [(vg, math.exp(ekv.log_current(vg, n, vt0, ispec, ut_v)))
+              for vg in (vt0 - 0.25 + 0.005 * k for k in range(95))]
+    assert 1e-3 < points[0][1] / ispec < 2e-3 and 5 < points[-1][1] / ispec < 10
+
+    start = [math.log(2 * ispec), vt0 + 0.05] + ([1.2] if fixed_n is None else [])
+    params, rms = ekv.least_squares(points, start, ut_v, fixed_n)
+    assert math.exp(params[0]) == pytest.approx(ispec, rel=SYNTHETIC)
+    assert params[1] == pytest.approx(vt0, rel=SYNTHETIC)
+    assert len(params) == (3 if fixed_n is None else 2)
+    if fixed_n is None:
+        assert params[2] == pytest.approx(n, rel=SYNTHETIC)
+    assert rms < 1e-6
+
+
 def test_a_fit_fails_against_a_curve_with_n_doubled():
     vgs, current = synthetic(1.4, 0.6, 100e-9, 0.3)
     found = char.fit_curve(vgs, current, 27.0, 0.3, 1.0)
