@@ -33,7 +33,7 @@ char:
 	$(NEMORA) char --dev sg13_hv_pmos --corners tt,ss,ff
 
 fit-check:
-	$(NEMORA) fitcheck
+	$(NEMORA) fitcheck --dev all
 
 test:
 	$(PYTHON) -m pytest -q

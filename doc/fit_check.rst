@@ -106,16 +106,19 @@ files.
 2. Fit check
 ------------
 
-``nemora fitcheck`` compares the pMOS fits with ngspice on a stand-alone current
-correlator at tt and 27 C. Two diode-connected pMOS devices of 6/1.5 um in two
-fingers, as in the cosine cell's bump, carry I1 and I2. One series stack of two
-pMOS devices has its lower gate on the I1 diode and its upper gate on the I2 diode,
-and its drain is held at 1.65 V by an ammeter. Each stack position is a set of
-2/2 um units in parallel, so its W/L is S times the diode's (two units for S = 0.5,
-four for S = 1). A single stack is used rather than the cell's two swapped stacks,
-because a single stack in moderate inversion is not symmetric, so the two orders of
-unequal currents give different outputs. The swapped pair of the cell is the mean
-of the two orders.
+``nemora fitcheck`` compares the device fits with ngspice on a stand-alone current
+correlator of each device at tt and 27 C. The pMOS correlator is checked by
+default, ``--dev sg13_hv_nmos`` checks the nMOS correlator and ``--dev all`` checks
+both. The fit file defaults to the committed file of the device checked.
+
+In the pMOS correlator two diode-connected devices of 6/1.5 um in two fingers, as
+in the cosine cell's bump, carry I1 and I2. One series stack of two pMOS devices
+has its lower gate on the I1 diode and its upper gate on the I2 diode, and its drain
+is held at 1.65 V by an ammeter. Each stack position is a set of 2/2 um units in
+parallel, so its W/L is S times the diode's (two units for S = 0.5, four for S = 1).
+A single stack is used rather than the cell's two swapped stacks, because a single
+stack in moderate inversion is not symmetric, so the two orders of unequal currents
+give different outputs. The swapped pair of the cell is the mean of the two orders.
 
 The prediction of the fitted model takes the diode gate voltages from the fit at
 3/1.5 um, then solves the stack for its middle node with the forward and reverse
@@ -131,8 +134,12 @@ input pair and the rest of the cell.
 
 The check prints one line for each case and a final line that starts with
 ``fitcheck: PASS`` or ``fitcheck: FAIL``, and exits non-zero on any case outside
-10 %. A missing or garbled fit file, fits made from other kit model files, a
-missing ngspice or a failed run also end in ``fitcheck: FAIL`` and a non-zero exit.
+10 %. With ``--dev all`` the cases of each device follow a line that names it
+(``sg13_hv_pmos correlator``), and the final line covers all twelve cases. A missing
+or garbled fit file, fits made from other kit model files, a device other than the
+two, a missing ngspice or a failed run also end in ``fitcheck: FAIL`` and a
+non-zero exit.
+
 The figures of ``nemora fitcheck`` on the committed fits are given in the following
 table.
 
@@ -154,6 +161,45 @@ S from the law. It then reads +110 to +115 % at S = 0.5, and the check ends in
 ``fitcheck: FAIL, 3 of 6 cases outside 10 %``. At S = 1 the fault cannot show,
 which is why the check also runs at S = 0.5.
 
-The check runs on the pMOS fits only. The nMOS fits, which the comparator's nMOS
-correlator would be sized from, are not compared with an nMOS correlator in
-ngspice yet.
+3. nMOS correlator
+------------------
+
+The nMOS correlator is sized like the cosine cell's comparator, whose diodes and
+stack units are 5.6/5.6 um sg13_hv_nmos. Each diode is 11.2/5.6 um in two fingers,
+fed from vdd by I1 or I2, with its source and bulk at vss. The stack runs from the
+output node down to vss with both bulks at vss, and each position is a set of
+5.6/5.6 um units in parallel (one unit for S = 0.5, two for S = 1). The output is
+held at 1.65 V by an ammeter, as in the pMOS correlator, and the prediction and the
+10 % limit are the same.
+
+Both widths lie above the fitted 3 um, so the model takes the figures of the 3 um
+fits, and L = 5.6 um is interpolated between the fits at 5 and 10 um. At that size
+the fit gives n = 1.272, VT0 = 0.544 V and Ispec_sq = 154.0 nA, so the diodes run at
+IC = 0.03 to 0.13. Because the diode fingers and the stack units are the same size,
+the fitted model gives exactly the law at equal currents, and those cases test only
+the law against ngspice.
+
+Started from 0 V on its diode gates, ngspice needed gmin stepping for the nMOS
+operating point, which the check refuses. The nMOS deck therefore sets both diode
+gates to 0.5 V with ``.nodeset`` as a first guess. A guess of 0.4 V moved the output
+of the first case in its seventh digit.
+
+The figures of ``nemora fitcheck --dev sg13_hv_nmos -j 2`` on the committed fits
+are given in the following table.
+
+====  ======  ======  =============  ==========  ==========  ========
+S     I1      I2      ngspice        EKV stack   Law         Result
+====  ======  ======  =============  ==========  ==========  ========
+0.5   10 nA   40 nA   4.099 nA       -0.5 %      -2.4 %      pass
+0.5   40 nA   10 nA   4.021 nA       -2.0 %      -0.5 %      pass
+0.5   25 nA   25 nA   6.336 nA       -1.4 %      -1.4 %      pass
+1     10 nA   40 nA   8.198 nA       -0.5 %      -2.4 %      pass
+1     40 nA   10 nA   8.043 nA       -2.0 %      -0.5 %      pass
+1     25 nA   25 nA   12.673 nA      -1.4 %      -1.4 %      pass
+====  ======  ======  =============  ==========  ==========  ========
+
+The fitted model reads 0.5 to 2.0 % low and the law 0.5 to 2.4 % low.
+``nemora fitcheck --dev all -j 2`` gave the figures of both tables and ended in
+``fitcheck: PASS, 12 of 12 cases within 10 %``. With the planted fault the law of
+the nMOS reads +95 to +99 % at S = 0.5, and the check of both devices ends in
+``fitcheck: FAIL, 6 of 12 cases outside 10 %``.

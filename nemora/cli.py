@@ -68,13 +68,21 @@ def cmd_char(args):
 def cmd_fitcheck(args):
     from . import char, fitcheck, sim
 
+    devices = list(fitcheck.DEVICES) if args.dev == "all" else [args.dev]
+    cases = []
     try:
-        cases = fitcheck.run(args.fits, args.jobs)
+        if args.fits is not None and len(devices) > 1:
+            raise fitcheck.FitCheckError("--fits names the file of one device, so --dev all cannot take it")
+        for device in devices:
+            found = fitcheck.run(args.fits, args.jobs, device)
+            if len(devices) > 1:
+                print(f"{device} correlator")
+            for case in found:
+                print(fitcheck.line(case))
+            cases += found
     except (char.CharError, fitcheck.FitCheckError, sim.SimError, kit.KitError) as error:
         print(f"fitcheck: FAIL, {error}")
         return 1
-    for case in cases:
-        print(fitcheck.line(case))
     final, passed = fitcheck.verdict(cases)
     print(final)
     return 0 if passed else 1
@@ -142,8 +150,9 @@ def parser():
     one.add_argument("--out", default="tests/cases")
     one.set_defaults(run=cmd_char)
 
-    one = steps.add_parser("fitcheck", help="check the pMOS fits against ngspice on a current correlator")
-    one.add_argument("--fits", default="tests/cases/char_hv_pmos.json")
+    one = steps.add_parser("fitcheck", help="check the device fits against ngspice on a current correlator")
+    one.add_argument("--dev", default="sg13_hv_pmos", help="sg13_hv_pmos, sg13_hv_nmos or all")
+    one.add_argument("--fits", help="fit file of the device (default its own in tests/cases)")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
 

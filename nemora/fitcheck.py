@@ -10,20 +10,14 @@ from pathlib import Path
 
 from . import char, ekv, sim
 
-DEVICE    = "sg13_hv_pmos"
-FIT_FILE  = Path("tests/cases") / char.fit_file(DEVICE)
+DEVICE    = "sg13_hv_pmos"       # the device checked by default
 CORNER    = sim.Corner("tt", 3.3, 27.0)
 VOUT      = 1.65                  # output held by an ammeter (V)
+NODESET   = 0.5                   # first guess of the nMOS diode gates (V)
 
 # The sizing step must predict the cell within 25 %. A correlator's output within
 # 10 % leaves 15 % of that for the bump's pair and the rest of the cell.
 TOLERANCE = 0.10
-
-# the devices of the cosine cell's bump correlator: pMOS diodes of 6/1.5 um in two
-# fingers, and one stack whose positions are each S / UNIT_S units of 2/2 um in parallel
-DIODE     = (6.0, 1.5, 2)         # W, L (um), fingers
-UNIT      = (2.0, 2.0)            # W, L (um)
-UNIT_S    = (UNIT[0] / UNIT[1]) / (DIODE[0] / DIODE[1])
 
 CASES = [(s, i1, i2) for s in (0.5, 1.0) for i1, i2 in ((10e-9, 40e-9), (40e-9, 10e-9), (25e-9, 25e-9))]
 
@@ -34,8 +28,40 @@ class FitCheckError(Exception):
     """A fit check that cannot be run."""
 
 
+@dataclass(frozen=True)
+class Device:
+    model: str
+    kind:  str        # n or p, the polarity of the deck
+    diode: tuple      # W, L (um), fingers
+    unit:  tuple      # W, L (um)
+
+    @property
+    def fit_file(self):
+        return Path("tests/cases") / char.fit_file(self.model)
+
+    @property
+    def unit_s(self):
+        w, l, _ = self.diode
+        return (self.unit[0] / self.unit[1]) / (w / l)
+
+    def units(self, s):
+        count = s / self.unit_s
+        if count < 1 or abs(count - round(count)) > 1e-9:
+            raise FitCheckError(f"S = {s:g} is not a whole number of units of {self.unit_s:g}")
+        return round(count)
+
+
+# the correlators of the cosine cell, diodes in two fingers and each stack position
+# S / unit_s units in parallel: the bump's pMOS and the comparator's nMOS
+DEVICES = {
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", diode=(6.0, 1.5, 2),  unit=(2.0, 2.0)),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", diode=(11.2, 5.6, 2), unit=(5.6, 5.6)),
+}
+
+
 @dataclass
 class Case:
+    device:  str
     s:       float
     i1:      float
     i2:      float
@@ -61,11 +87,10 @@ def law(i1, i2, s):
     return s * i1 * i2 / (i1 + i2)
 
 
-def units(s):
-    count = s / UNIT_S
-    if count < 1 or abs(count - round(count)) > 1e-9:
-        raise FitCheckError(f"S = {s:g} is not a whole number of units of {UNIT_S:g}")
-    return round(count)
+def device_of(name):
+    if name not in DEVICES:
+        raise FitCheckError(f"{name} is not a device of the fit check ({', '.join(DEVICES)})")
+    return DEVICES[name]
 
 
 # ------------------------------------------------------------------------------
@@ -90,15 +115,15 @@ def stack(bottom, top, unit, ispec, ut_v, vd):
     return lower((low + high) / 2)
 
 
-def predict(record, s, i1, i2):
+def predict(record, device, s, i1, i2):
     """Output of the stack on the fitted model, I1's diode driving the lower gate."""
     ut_v = ekv.ut(CORNER.temp)
-    w, l, fingers = DIODE
+    w, l, fingers = device.diode
     diode = char.model_at(record, CORNER.process, CORNER.temp, w / fingers, l)
-    unit = char.model_at(record, CORNER.process, CORNER.temp, *UNIT)
+    unit = char.model_at(record, CORNER.process, CORNER.temp, *device.unit)
     gates = [ekv.gate_voltage(i, diode["n"], diode["vt0"], diode["ispec_sq"] * w / l, ut_v) for i in (i1, i2)]
-    ispec = unit["ispec_sq"] * UNIT[0] / UNIT[1] * units(s)
-    vd = CORNER.vdd - VOUT
+    ispec = unit["ispec_sq"] * device.unit[0] / device.unit[1] * device.units(s)
+    vd = CORNER.vdd - VOUT if device.kind == "p" else VOUT
     return stack(gates[0], gates[1], unit, ispec, ut_v, vd)
 
 
@@ -106,28 +131,41 @@ def predict(record, s, i1, i2):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def correlator(s, i1, i2):
+def correlator(device, s, i1, i2):
     """A deck body of the stand-alone correlator; the ammeter vout reads its output."""
-    w, l, fingers = DIODE
+    w, l, fingers = device.diode
+    model = device.model
+    p = device.kind == "p"
+
+    # sources and bulks at vdd for the pMOS, at ground for the nMOS
+    rail = "vdd" if p else "0"
     lines = ["Vsup  vdd   0    {vdd}",
              f"Vout  out   0    {VOUT}",
-             f"I1    bl1   0    {i1:g}",
-             f"I2    bl2   0    {i2:g}",
-             f"XD1   bl1 bl1 vdd vdd {DEVICE} w={w:g}u l={l:g}u ng={fingers}",
-             f"XD2   bl2 bl2 vdd vdd {DEVICE} w={w:g}u l={l:g}u ng={fingers}"]
+             f"I1    bl1   0    {i1:g}" if p else f"I1    vdd   bl1  {i1:g}",
+             f"I2    bl2   0    {i2:g}" if p else f"I2    vdd   bl2  {i2:g}",
+             f"XD1   bl1 bl1 {rail} {rail} {model} w={w:g}u l={l:g}u ng={fingers}",
+             f"XD2   bl2 bl2 {rail} {rail} {model} w={w:g}u l={l:g}u ng={fingers}"]
 
     # parallel units are repeated instances, as the netlist writer does
-    size = f"w={UNIT[0]:g}u l={UNIT[1]:g}u ng=1"
-    for k in range(units(s)):
-        lines += [f"XM1_{k} mid bl1 vdd vdd {DEVICE} {size}",
-                  f"XM2_{k} out bl2 mid vdd {DEVICE} {size}"]
-    lines += [char.OPTIONS, ".control", "op", "let iout = i(vout)", "print iout", ".endc"]
+    size = f"w={device.unit[0]:g}u l={device.unit[1]:g}u ng=1"
+    for k in range(device.units(s)):
+        lines += [f"XM1_{k} mid bl1 {rail} {rail} {model} {size}",
+                  f"XM2_{k} out bl2 mid {rail} {model} {size}"]
+
+    # The nMOS diode gates start near their voltage, because from 0 V the operating
+    # point needed gmin stepping, which the check refuses.
+    if not p:
+        lines.append(f".nodeset v(bl1)={NODESET} v(bl2)={NODESET}")
+
+    # the nMOS stack draws its current out of the ammeter
+    reading = "i(vout)" if p else "-i(vout)"
+    lines += [char.OPTIONS, ".control", "op", f"let iout = {reading}", "print iout", ".endc"]
     return "\n".join(lines)
 
 
 def _simulate(job):
-    s, i1, i2, folder = job
-    log = sim.run(correlator(s, i1, i2), [], CORNER, folder=folder).log
+    model, s, i1, i2, folder = job
+    log = sim.run(correlator(DEVICES[model], s, i1, i2), [], CORNER, folder=folder).log
     char.check_converged(log, folder)
     match = re.search(r"(?m)^iout\s*=\s*(\S+)", log)
     if not match:
@@ -145,25 +183,29 @@ def _simulate(job):
 # Check
 # ------------------------------------------------------------------------------
 
-def run(fit_path, workers):
-    """Every case, predicted and simulated; returns the cases."""
+def run(fit_path, workers, device=DEVICE):
+    """Every case of one device, predicted and simulated; returns the cases."""
+    entry = device_of(device)
     if workers < 1:
         raise FitCheckError(f"-j must be 1 or more, not {workers}")
-    record = char.load(fit_path, DEVICE)
+    if fit_path is None:
+        fit_path = entry.fit_file
+    record = char.load(fit_path, device)
     version = char.kit_version()
     for name in char.KIT_FILES:
         if record["kit_version"].get(name) != version[name]:
             raise FitCheckError(f"{fit_path} was fitted on another {name} than the kit's; rerun `{record['written_by']}`")
-    predicted = [(predict(record, *case), law(case[1], case[2], case[0])) for case in CASES]
+    predicted = [(predict(record, entry, *case), law(case[1], case[2], case[0])) for case in CASES]
 
     work = Path(tempfile.mkdtemp(prefix="nemora-fitcheck-"))
-    jobs = [(*case, work / f"case{k}") for k, case in enumerate(CASES)]
+    jobs = [(device, *case, work / f"case{k}") for k, case in enumerate(CASES)]
     try:
         simulated = sim.each(_simulate, jobs, workers)
     except (sim.SimError, char.CharError, FitCheckError) as error:
         raise FitCheckError(f"{error} (run folders kept in {work})") from None
     shutil.rmtree(work)
-    return [Case(s, i1, i2, found, model, plain) for (s, i1, i2), found, (model, plain) in zip(CASES, simulated, predicted)]
+    return [Case(device, s, i1, i2, found, model, plain)
+            for (s, i1, i2), found, (model, plain) in zip(CASES, simulated, predicted)]
 
 
 def line(case):
@@ -178,6 +220,8 @@ def verdict(cases):
         return "fitcheck: FAIL, no case was run", False
     missed = [case for case in cases if not case.passed]
     if missed:
+        several = len({case.device for case in cases}) > 1
+        names = [f"{case.device} {case.name}" if several else case.name for case in missed]
         return (f"fitcheck: FAIL, {len(missed)} of {len(cases)} cases outside {100 * TOLERANCE:g} % "
-                f"({', '.join(case.name for case in missed)})"), False
+                f"({', '.join(names)})"), False
     return f"fitcheck: PASS, {len(cases)} of {len(cases)} cases within {100 * TOLERANCE:g} %", True
