@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check mc
+.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump predict
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -31,6 +31,13 @@ layout:
 char:
 	$(NEMORA) char --dev sg13_hv_nmos --corners tt,ss,ff
 	$(NEMORA) char --dev sg13_hv_pmos --corners tt,ss,ff
+
+# the bump, sized on the fits, and the prediction check of its model
+bump:
+	$(NEMORA) size bump --fwhm 0.25 --ib 100n
+
+predict:
+	$(NEMORA) predict bump
 
 fit-check:
 	$(NEMORA) fitcheck --dev all

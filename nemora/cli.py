@@ -120,6 +120,61 @@ def cmd_budget(args):
     return 0
 
 
+def quantity(text):
+    """A number with an optional SI prefix, such as 100n or 0.25."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    body = text.strip()
+    scale = scales.get(body[-1:], 1.0) if body else 1.0
+    try:
+        value = float(body[:-1] if scale != 1.0 else body) * scale
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number such as 0.25 or 100n") from None
+    if not value > 0 or value == float("inf"):
+        raise argparse.ArgumentTypeError(f"{text!r} must be above zero")
+    return value
+
+
+def cmd_size(args):
+    from . import bump, char, datasheet, schematic, size, sim
+
+    if args.cell != "bump":
+        print(f"nemora size: only the bump is sized by this release, not {args.cell!r}; nothing written", file=sys.stderr)
+        return 1
+    target = size.Target(args.fwhm, args.ib, args.s)
+    try:
+        fits = bump.load_fits()
+        conditions = bump.conditions(ib=args.ib)
+        sizes, found = size.size(target, fits, conditions)
+        written = size.write(target, sizes, found, Path(args.root))
+    except (size.SizeError, bump.BumpError, char.CharError, sim.SimError, schematic.SchematicError,
+            datasheet.DatasheetError, records.RecordError) as error:
+        print(f"nemora size: {error}; nothing written", file=sys.stderr)
+        return 1
+    print("\n".join(size.lines(target, sizes, found)))
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def cmd_predict(args):
+    from . import bump, char, predict, sim
+
+    if args.cell != "bump":
+        print(f"predict: FAIL, the prediction check covers the bump only, not {args.cell!r}")
+        return 1
+    try:
+        cases = predict.run(args.record, args.jobs)
+    except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, kit.KitError,
+            records.RecordError) as error:
+        print(f"predict: FAIL, {error}")
+        return 1
+    for case in cases:
+        print(predict.line(case))
+    final, passed = predict.verdict(cases)
+    print(final)
+    return 0 if passed else 1
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -155,6 +210,20 @@ def parser():
     one.add_argument("--fits", help="fit file of the device (default its own in tests/cases)")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
+
+    one = steps.add_parser("size", help="size a cell for least gate area on the device fits")
+    one.add_argument("cell", help="bump")
+    one.add_argument("--fwhm", type=quantity, required=True, help="bump width at half height at tt (V), such as 0.25")
+    one.add_argument("--ib", type=quantity, required=True, help="tail current, such as 100n")
+    one.add_argument("--s", type=quantity, default=0.5, help="correlator ratio S of the bump")
+    one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
+    one.set_defaults(run=cmd_size)
+
+    one = steps.add_parser("predict", help="check the sizing model's FWHM and peak against ngspice at tt")
+    one.add_argument("cell", help="bump")
+    one.add_argument("--record", default="designs/bump.json")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_predict)
 
     one = steps.add_parser("budget", help="rank each device's share of the mismatch spread of r, centre and surround")
     one.add_argument("cell")

@@ -1,0 +1,301 @@
+# ------------------------------------------------------------------------------
+# datasheet.py : CACE datasheet of the bump and its run
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import kit, mc, schematic
+
+ROOT     = Path(__file__).resolve().parents[1]
+FOLDER   = Path("cace")
+LIMITS   = Path("signoff") / "cosine.limits.toml"
+TYPICAL  = "typical"
+TEMPLATE = "bump_dc.sch"
+BUILD    = Path("build") / "cace"
+SECONDS  = 1800
+
+# what the bench measures, in the unit of its row and the SI unit it writes
+MEASURES = {
+    "fwhm":   {"unit": "mV", "scale": 1e-3, "display": "Bump width (FWHM)"},
+    "peak":   {"unit": "nA", "scale": 1e-9, "display": "Peak output current"},
+    "offset": {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
+}
+ROW_FIELDS = ("name", "description", "unit", "minimum", "maximum", "predicted")
+
+PIN_TYPES = {
+    "supply": {"type": "power",  "direction": "inout"},
+    "input":  {"type": "signal", "direction": "input"},
+    "output": {"type": "signal", "direction": "output"},
+}
+
+SYSTEMATIC = ("The bench has no mismatch, so this is the systematic offset only. The random part is left to the "
+              "Monte Carlo score.")
+
+
+class DatasheetError(Exception):
+    """A datasheet that cannot be written, or a CACE run that gave no result."""
+
+
+@dataclass
+class Run:
+    folder:  Path
+    values:  dict
+    passed:  dict
+    seconds: float
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def _row(entry, corners):
+    if not isinstance(entry, dict):
+        raise DatasheetError(f"a row is a table of {', '.join(ROW_FIELDS)}, not {entry!r}")
+    if missing := [key for key in ROW_FIELDS if key not in entry]:
+        raise DatasheetError(f"row {entry.get('name', '?')} has no {', '.join(missing)}")
+    name = entry["name"]
+    if name not in MEASURES:
+        raise DatasheetError(f"row {name!r}: the bench measures {', '.join(MEASURES)} only")
+    if entry["unit"] != MEASURES[name]["unit"]:
+        raise DatasheetError(f"row {name}: the unit is {MEASURES[name]['unit']}, not {entry['unit']!r}")
+    if not isinstance(entry["description"], str) or not entry["description"].strip():
+        raise DatasheetError(f"row {name}: the description is empty")
+
+    limits = {key: None if entry[key] is None else _number(entry[key], f"row {name}: {key}")
+              for key in ("minimum", "maximum")}
+    if None not in limits.values() and limits["minimum"] > limits["maximum"]:
+        raise DatasheetError(f"row {name}: minimum {limits['minimum']:g} is above maximum {limits['maximum']:g}")
+
+    predicted = entry["predicted"]
+    if not isinstance(predicted, dict):
+        raise DatasheetError(f"row {name}: predicted is a table of corner and value, not {predicted!r}")
+    if unknown := sorted(set(predicted) - set(corners)):
+        raise DatasheetError(f"row {name}: no corner {', '.join(map(str, unknown))}; the corners are "
+                             f"{', '.join(corners)}")
+    if TYPICAL not in predicted:
+        raise DatasheetError(f"row {name}: no predicted value at {TYPICAL}")
+    predicted = {corner: _number(value, f"row {name}: predicted at {corner}") for corner, value in predicted.items()}
+    return name, entry["description"].strip(), limits, predicted
+
+
+def _conditions(limits):
+    try:
+        corners, _ = mc.load(limits)
+        corner, params = mc.corner(corners, TYPICAL)
+    except mc.MonteCarloError as error:
+        raise DatasheetError(str(error)) from None
+    if missing := [key for key in ("vcm", "vout", "iref") if key not in params]:
+        raise DatasheetError(f"{limits}: the corner {TYPICAL} sets no {', '.join(missing)}")
+    conditions = {
+        "corner":      {"display": "Process corner",       "typical": corner.process},
+        "temperature": {"display": "Temperature",          "unit": "°C", "typical": corner.temp},
+        "vdd":         {"display": "Supply",               "unit": "V",  "typical": corner.vdd},
+        "vcm":         {"display": "Input common mode",    "unit": "V",  "typical": float(params["vcm"])},
+        "vout":        {"display": "Output held at",       "unit": "V",  "typical": float(params["vout"])},
+        "ibias":       {"display": "Reference into ibias", "unit": "nA", "typical": round(float(params["iref"]) * 1e9, 6)},
+    }
+    return list(corners), corner, conditions
+
+
+def datasheet(record, rows, root, limits=LIMITS):
+    """The CACE datasheet of the bump as a dictionary, its paths relative to root."""
+    corners, corner, conditions = _conditions(limits)
+    if not isinstance(rows, list) or not rows:
+        raise DatasheetError("the datasheet needs a list of rows")
+    checked = [_row(entry, corners) for entry in rows]
+    if len({name for name, *_ in checked}) != len(checked):
+        raise DatasheetError("a row is named twice")
+
+    pins = {}
+    for entry in record.raw.get("pins", []):
+        kind = PIN_TYPES.get(entry.get("kind", "supply"))
+        if kind is None:
+            raise DatasheetError(f"{record.path}: pin {entry['name']} is of kind {entry.get('kind')!r}")
+        pins[entry["name"]] = {"description": entry.get("about", entry["name"]), **kind}
+
+    parameters = {}
+    for name, description, bounds, predicted in checked:
+        spec = {}
+        if bounds["minimum"] is not None:
+            spec["minimum"] = {"value": bounds["minimum"]}
+        spec["typical"] = {"value": predicted[TYPICAL]}
+        if bounds["maximum"] is not None:
+            spec["maximum"] = {"value": bounds["maximum"]}
+        parameters[name] = {
+            "display":     MEASURES[name]["display"],
+            "description": description + (" " + SYSTEMATIC if name == "offset" else ""),
+            "unit":        MEASURES[name]["unit"],
+            "spec":        {name: spec},
+            "tool":        {"ngspice": {"template": TEMPLATE, "spiceinit_path": "cace/spiceinit",
+                                        "format": "ascii", "suffix": ".data", "variables": list(MEASURES)}},
+        }
+
+    return {
+        "name":        record.cell,
+        "description": (f"Bump cell of {len(record.devices)} devices on {kit.KIT}, measured by a DC sweep of the "
+                        f"differential input at the {TYPICAL} corner ({corner.process}, {corner.temp:g} C, "
+                        f"{corner.vdd:g} V). The typical value of each parameter is the sizing model's prediction "
+                        "at that corner, and the minimum and maximum are its limits."),
+        "PDK":         kit.KIT,
+        "cace_format": 5.2,
+        "paths": {
+            "root":      root,
+            "schematic": "xschem",
+            "netlist":   (BUILD / "netlist").as_posix(),
+            "templates": "cace/templates",
+            "runs":      (BUILD / "runs").as_posix(),
+        },
+        "pins":               pins,
+        "default_conditions": conditions,
+        "parameters":         parameters,
+    }
+
+
+def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS):
+    """The text of the CACE datasheet of the bump that lives in folder, with the rows as its parameters."""
+    command = command or record.raw.get("sized_by")
+    if not command:
+        raise DatasheetError(f"{record.path} names no command that sized it, so the datasheet needs one")
+    root = Path(os.path.relpath(ROOT, Path(folder).resolve())).as_posix()
+    text = yaml.safe_dump(datasheet(record, rows, root, limits), sort_keys=False, allow_unicode=True, width=100)
+    return f"# written by `{command}` from {record.path.as_posix()}; do not edit\n" + text
+
+
+def write_cace(record, rows, folder=FOLDER, command=None, limits=LIMITS):
+    """folder/<cell>.yaml, the CACE datasheet of the bump; returns its path."""
+    text = cace_text(record, rows, folder, command, limits)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{record.cell}.yaml"
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def _summary(path, names):
+    """{parameter: passed} from the status column of CACE's summary table."""
+    if not path.is_file():
+        raise DatasheetError(f"CACE wrote no summary {path}")
+    passed = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 4 or cells[2] not in names:
+            continue
+        if cells[-1].startswith("Pass"):
+            passed[cells[2]] = True
+        elif cells[-1].startswith("Fail"):
+            passed[cells[2]] = False
+        else:
+            raise DatasheetError(f"CACE gives {cells[2]} the status '{cells[-1]}' in {path}")
+    if missing := [name for name in names if name not in passed]:
+        raise DatasheetError(f"CACE's summary {path} has no row of {', '.join(missing)}")
+    return passed
+
+
+def _measured(run, name):
+    """The value of one parameter, in its row's unit, from the data file that CACE read."""
+    path = run / "parameters" / name / "run_0" / f"{Path(TEMPLATE).stem}_0.data"
+    if not path.is_file():
+        raise DatasheetError(f"CACE left no result of {name} ({path})")
+    words = path.read_text().split()
+    if len(words) != len(MEASURES):
+        raise DatasheetError(f"{path} holds {len(words)} values where the bench writes {len(MEASURES)}")
+    try:
+        value = float(words[list(MEASURES).index(name)])
+    except ValueError:
+        raise DatasheetError(f"{path}: {name} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {name} is {value}")
+    return value / MEASURES[name]["scale"]
+
+
+def _check_dut(root, paths, cell):
+    """The netlist that CACE made of the schematic must be the one that the bench includes."""
+    made = root / paths["netlist"] / "schematic" / f"{cell}.spice"
+    written = root / "cells" / f"{cell}.spice"
+    for path in (made, written):
+        if not path.is_file():
+            raise DatasheetError(f"no netlist {path}")
+    try:
+        differences = schematic.compare(made.read_text(), written.read_text())
+    except schematic.SchematicError as error:
+        raise DatasheetError(str(error)) from None
+    if differences:
+        raise DatasheetError(f"the schematic that CACE netlisted is not cells/{cell}.spice: {differences[0]}"
+                             + (f" (and {len(differences) - 1} more)" if len(differences) > 1 else ""))
+
+
+def run_cace(folder=FOLDER, cell="nemora_bump"):
+    """Run CACE on folder/<cell>.yaml without a window; returns the measured values and CACE's verdicts."""
+    path = Path(folder) / f"{cell}.yaml"
+    if not path.is_file():
+        raise DatasheetError(f"no datasheet {path}")
+    for tool in ("cace", "ngspice", "xschem"):
+        if shutil.which(tool) is None:
+            raise DatasheetError(f"{tool} is not on PATH")
+    try:
+        pdk_root = kit.pdk_root()
+    except kit.KitError as error:
+        raise DatasheetError(str(error)) from None
+    try:
+        sheet = yaml.safe_load(path.read_text())
+        names = list(sheet["parameters"])
+        paths = sheet["paths"]
+        root = (path.parent / paths["root"]).resolve()
+    except (yaml.YAMLError, TypeError, KeyError) as error:
+        raise DatasheetError(f"{path} is not a datasheet with parameters and paths ({error})") from None
+
+    (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="run-", dir=ROOT / BUILD))
+
+    # xschem exits 1 without a netlist when HOME has no .xschem folder, so CACE gets a home of its own
+    home = work / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1", COLUMNS="200")
+    environment.pop("SPICE_USERINIT_DIR", None)
+
+    # one parameter at a time, because xschem runs started together can fail
+    command = ["cace", str(path.resolve()), "--run-path", str(work / "runs"), "--source", "schematic",
+               "--jobs", "1", "--parallel-parameters", "1", "--no-progress-bar", "--no-plot"]
+    start = time.monotonic()
+    try:
+        done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=SECONDS)
+    except subprocess.TimeoutExpired:
+        raise DatasheetError(f"CACE ran for more than {SECONDS} s in {work}") from None
+    seconds = time.monotonic() - start
+    (work / "cace.log").write_text(done.stdout)
+
+    # CACE exits 2 when a parameter misses its limits, which is a result and not a failed run
+    runs = sorted((work / "runs").glob("RUN_*"))
+    if done.returncode not in (0, 2):
+        logs = [run / "error.log" for run in runs if (run / "error.log").is_file()]
+        errors = [line for log in logs for line in log.read_text().splitlines() if line.strip()]
+        errors = errors or [line.strip() for line in done.stdout.splitlines() if "ERROR" in line]
+        raise DatasheetError(f"CACE stopped with exit code {done.returncode} in {work}: "
+                             f"{errors[0] if errors else done.stdout.strip()[-300:]}")
+    if len(runs) != 1:
+        raise DatasheetError(f"CACE made {len(runs)} run folders in {work / 'runs'}, not one")
+
+    passed = _summary(runs[0] / "summary.md", names)
+    values = {name: _measured(runs[0], name) for name in names}
+    _check_dut(root, paths, cell)
+    return Run(runs[0], values, passed, seconds)
