@@ -83,10 +83,17 @@ The findings are listed in the order of the review.
      - Dropping the S factor from the correlator law can escape the prediction
        check when the sized cell has S near 1.
      - minor
-     - The prediction check also runs on fixed test correlators with S = 0.5 and 2.
-     - Not built yet. The prediction-check issue covers it with the fault
-       ``s_factor_dropped``, held open as ``nemora:fault:s_factor_dropped`` and
-       ``nemora:prediction_check``.
+     - ``nemora predict bump`` also runs two fixed test correlators, S = 0.5 and
+       S = 2, built from one pair and one unit device, so that a law without S is off
+       by a factor of 2 on each. The model applies the law with the cell's whole S to
+       each of the two swapped stacks, which carry half each, so S = 2 is not blind
+       to the fault either.
+     - The fault entry ``s_factor_dropped`` (the patch drops S from ``bump.law``;
+       signoff's faults check runs ``nemora predict bump`` on the patched copy and
+       expects ``predict: FAIL``), and ``tests/test_bump.py``
+       (``test_law_without_s_fails_on_both_test_correlators`` and
+       ``test_planted_fault_is_caught``). The cosine and sine cells are not covered
+       yet (``nemora:prediction_check``).
    * - R8
      - On the first cut's extracted netlist, 2 of 40 mismatch samples at slow_cold
        put the surround under 5 % (2.86 % with signoff's seeds), while the mismatch

@@ -132,7 +132,10 @@ def run(record_path, workers, fit_paths=None):
     design = records.load(record_path)
     sizes = bump.sizes_of(design)
     fits = bump.load_fits(fit_paths)
-    condition, = bump.conditions(("typical",))
+    ib = design.raw.get("ibias_na")
+    if isinstance(ib, bool) or not isinstance(ib, (int, float)) or not ib > 0:
+        raise PredictError(f"{record_path}: the record gives no tail current ibias_na, but {ib!r}")
+    condition, = bump.conditions(("typical",), ib=1e-9 * ib)
     cells = {"sized bump": sizes, **TEST_CELLS}
 
     work = Path(tempfile.mkdtemp(prefix="nemora-predict-"))

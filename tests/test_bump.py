@@ -356,3 +356,36 @@ def test_prediction_check_without_its_fits_fails(tmp_path, change):
         paths[bump.NMOS].write_text(text)
     with pytest.raises(char.CharError):
         predict.run(RECORD, 1, paths)
+
+
+@pytest.mark.sim
+def test_model_sigma_of_the_peak_against_40_mismatch_samples(tmp_path, fits, corners):
+    # a second simulation of the offset figure: seeds 1 to 40 of the kit's mismatch at tt
+    design = record.load(RECORD)
+    cell = predict.netlist.write(design, tmp_path / "cell", "test")
+    typical = corners[0]
+
+    def centre(seed):
+        params = {"vout": typical.vout, "vcm": typical.vcm, "iref": typical.ib}
+        body = predict.BENCH.format(cell=bump.CELL, span=predict.SPAN_V, step=predict.STEP_V)
+        run = predict.sim.run(body, cell, predict.sim.Corner(typical.process, typical.vdd, typical.temp), params,
+                              seed=seed, folder=tmp_path / f"seed{seed}")
+        return predict.curve_figures(*predict.read_curve(run.folder / "bump.dat"))["centre"]
+
+    samples = [centre(seed) for seed in range(1, 41)]
+    _, sigma, _ = bump.build(bump.sizes_of(design), typical, fits).offset()
+    assert np.std(samples, ddof=1) == pytest.approx(sigma, rel=0.25)
+    assert abs(np.mean(samples)) < sigma / 2
+
+
+@pytest.mark.parametrize("value", [None, "100n", 0, True])
+def test_record_without_a_tail_current_fails_the_check(tmp_path, value):
+    raw = json.loads(RECORD.read_text())
+    if value is None:
+        del raw["ibias_na"]
+    else:
+        raw["ibias_na"] = value
+    path = tmp_path / "bump.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(predict.PredictError, match="ibias_na"):
+        predict.run(path, 1)

@@ -22,15 +22,19 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist writer, layout generator, bench figures, matching budget, Monte Carlo score |
+| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator, bench figures, matching budget, Monte Carlo score |
 | designs/ | design records, one JSON file a cell |
-| cells/ | SPICE netlists written from the records (`nemora netlist cosine`) |
+| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`) |
+| xschem/ | xschem schematics and symbols written from the records |
+| cace/ | CACE datasheets and their testbenches |
 | benches/ | ngspice benches for signoff (profile, step, asym) and for the matching budget (budget) |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | pytest; tests/faults holds the planted faults |
 | doc/ | design notes and the design review table |
 
-The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck`) compares the pMOS fits and the correlator law with ngspice on a stand-alone current correlator.
+The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck --dev all`) compares the pMOS and nMOS fits and the correlator law with ngspice on stand-alone current correlators.
+
+`make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `make predict` (`nemora predict bump`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace.
 
 The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
 
