@@ -8,6 +8,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy import optimize
+
 from . import char, ekv, sim
 
 DEVICE    = "sg13_hv_pmos"       # the device checked by default
@@ -20,9 +22,6 @@ NODESET   = 0.5                   # first guess of the nMOS diode gates (V)
 TOLERANCE = 0.10
 
 CASES = [(s, i1, i2) for s in (0.5, 1.0) for i1, i2 in ((10e-9, 40e-9), (40e-9, 10e-9), (25e-9, 25e-9))]
-
-BISECTIONS = 200
-
 
 class FitCheckError(Exception):
     """A fit check that cannot be run."""
@@ -105,14 +104,8 @@ def stack(bottom, top, unit, ispec, ut_v, vd):
     def upper(vx):
         return ekv.current(top, unit["n"], unit["vt0"], ispec, ut_v, vs=vx, vd=vd)
 
-    low, high = 0.0, vd
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if lower(middle) < upper(middle):
-            low = middle
-        else:
-            high = middle
-    return lower((low + high) / 2)
+    middle = optimize.brentq(lambda vx: lower(vx) - upper(vx), 0.0, vd, xtol=1e-15, rtol=1e-15, maxiter=200)
+    return lower(middle)
 
 
 def predict(record, device, s, i1, i2):
