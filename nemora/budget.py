@@ -9,6 +9,8 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy import optimize
+
 from . import char, mc, measure, netlist, sim
 
 BENCH      = Path("benches/budget.sp")
@@ -80,11 +82,7 @@ class Budget:
             far = middle + side * step
             if step > 1e6:
                 raise BudgetError(f"the centre lobe reaches zero within {spread:g} sigma, so the surround has no bound")
-        near = middle
-        for _ in range(100):
-            half = (near + far) / 2
-            near, far = (half, far) if margin(half) < 0 else (near, half)
-        return (near + far) / 2
+        return optimize.brentq(margin, min(middle, far), max(middle, far), xtol=1e-12, rtol=1e-12, maxiter=200)
 
     def ranking(self, figure):
         """(device, variance share) of one figure, largest first."""
