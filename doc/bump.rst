@@ -146,12 +146,25 @@ reads twice the ngspice peak on the S = 0.5 cells and half of it on the S = 2 ce
 so the check fails on every cell. signoff's faults check runs the check on the
 patched copy and expects ``predict: FAIL``.
 
-The model's sigma of the peak position is compared with 40 mismatch samples of
-ngspice (seeds 1 to 40, the kit's mismatch section) at tt in
-``tests/test_bump.py``, within 25 %. The model reads about 13 % low (11.07 mV
-against 12.70 mV in the run of that test's bench at tt), so the offset of the model
-is not a bound with margin. The 40 samples put abs(mean) + 3 sigma at 39.2 mV at
-typical, 41.6 mV at slow_cold and 37.7 mV at fast_hot, inside 45 mV.
+The model's sigma of the peak position is set beside the kit's mismatch samples by
+``nemora predict bump --mc 200 --seed 1``, which runs the same bench once for each
+seed at every corner. ``tests/test_bump.py`` holds the model within 25 % of seeds
+1 to 40 at tt. The runs with seeds 1 to 200 and 201 to 400 gave the following
+figures.
+
+==========  ===========  ==============  ==============  ===========  ==============  ==============
+Corner      Model sigma  Seeds 1 to 200  Seeds 201 to    Model        Seeds 1 to 200  Seeds 201 to
+            (mV)         sigma (mV)      400 sigma (mV)  offset (mV)  offset (mV)     400 offset (mV)
+==========  ===========  ==============  ==============  ===========  ==============  ==============
+typical     11.07        12.28           11.67           33.2         36.9            35.1
+slow_cold   11.54        13.10           12.51           34.6         39.3            37.5
+fast_hot    10.78        11.79           11.16           32.3         35.4            33.5
+==========  ===========  ==============  ==============  ===========  ==============  ==============
+
+The model reads 4 to 12 % low, so its offset is not a bound with margin. In this
+cell the offset does not bind and the samples stay inside 45 mV. When the offset
+binds, the sizing holds it at 45 mV on the model, which at 12 % low would be about
+51 mV in ngspice.
 
 6. Datasheet
 ------------

@@ -170,6 +170,14 @@ def cmd_predict(args):
         return 1
     for case in cases:
         print(predict.line(case))
+    if args.mc:
+        seeds = range(args.seed, args.seed + args.mc)
+        try:
+            found = predict.spread(args.record, seeds, args.jobs)
+        except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, records.RecordError) as error:
+            print(f"predict: FAIL, {error}")
+            return 1
+        print("\n".join(predict.spread_lines(found, list(seeds))))
     final, passed = predict.verdict(cases)
     print(final)
     return 0 if passed else 1
@@ -222,6 +230,8 @@ def parser():
     one = steps.add_parser("predict", help="check the sizing model's FWHM and peak against ngspice at tt")
     one.add_argument("cell", help="bump")
     one.add_argument("--record", default="designs/bump.json")
+    one.add_argument("--mc", type=int, default=0, help="also set the model's offset beside this many mismatch samples")
+    one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_predict)
 

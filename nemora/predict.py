@@ -154,6 +154,74 @@ def run(record_path, workers, fit_paths=None):
 
 
 # ------------------------------------------------------------------------------
+# Offset against mismatch samples
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Spread:
+    corner:       str
+    model_mean:   float
+    model_sigma:  float
+    samples:      list
+
+    @property
+    def mean(self):
+        return float(np.mean(self.samples))
+
+    @property
+    def sigma(self):
+        return float(np.std(self.samples, ddof=1))
+
+    def offset(self):
+        return abs(self.mean) + 3 * self.sigma
+
+    def model_offset(self):
+        return abs(self.model_mean) + 3 * self.model_sigma
+
+
+def _centre(job):
+    cells, condition, seed, folder = job
+    params = {"vout": condition.vout, "vcm": condition.vcm, "iref": condition.ib}
+    body = BENCH.format(cell=bump.CELL, span=SPAN_V, step=STEP_V)
+    run = sim.run(body, cells, sim.Corner(condition.process, condition.vdd, condition.temp), params, seed=seed,
+                  folder=folder)
+    return curve_figures(*read_curve(run.folder / "bump.dat"))["centre"]
+
+
+def spread(record_path, seeds, workers, fit_paths=None):
+    """The peak position's mean and sigma on the model and over the kit's mismatch seeds, at every corner."""
+    seeds = list(seeds)
+    if len(seeds) < 2 or workers < 1:
+        raise PredictError(f"the spread needs 2 seeds or more and -j of 1 or more, not {len(seeds)} and {workers}")
+    design = records.load(record_path)
+    sizes = bump.sizes_of(design)
+    fits = bump.load_fits(fit_paths)
+    conditions = bump.conditions(ib=1e-9 * design.raw.get("ibias_na", 100))
+    work = Path(tempfile.mkdtemp(prefix="nemora-spread-"))
+    try:
+        cells = netlist.write(design, work / "cell", "nemora predict bump --mc")
+        jobs = [(cells, condition, seed, work / f"{condition.name}_seed{seed}") for condition in conditions for seed in seeds]
+        centres = sim.each(_centre, jobs, workers)
+    except (sim.SimError, PredictError) as error:
+        raise PredictError(f"{error} (run folders kept in {work})") from None
+    shutil.rmtree(work)
+    found = []
+    for k, condition in enumerate(conditions):
+        mean, sigma, _ = bump.build(sizes, condition, fits).offset()
+        found.append(Spread(condition.name, mean, sigma, centres[k * len(seeds):(k + 1) * len(seeds)]))
+    return found
+
+
+def spread_lines(found, seeds):
+    lines = [f"peak position over seeds {seeds[0]} to {seeds[-1]} against the model (mV)",
+             f"  {'corner':10} {'model sigma':>12} {'samples sigma':>14} {'model offset':>13} {'samples offset':>15}"]
+    for one in found:
+        lines.append(f"  {one.corner:10} {1e3 * one.model_sigma:12.2f} {1e3 * one.sigma:14.2f} "
+                     f"{1e3 * one.model_offset():13.1f} {1e3 * one.offset():15.1f}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 

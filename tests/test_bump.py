@@ -359,23 +359,28 @@ def test_prediction_check_without_its_fits_fails(tmp_path, change):
 
 
 @pytest.mark.sim
-def test_model_sigma_of_the_peak_against_40_mismatch_samples(tmp_path, fits, corners):
-    # a second simulation of the offset figure: seeds 1 to 40 of the kit's mismatch at tt
-    design = record.load(RECORD)
-    cell = predict.netlist.write(design, tmp_path / "cell", "test")
-    typical = corners[0]
+def test_model_sigma_of_the_peak_against_40_mismatch_samples():
+    # a second simulation of the offset figure: seeds 1 to 40 of the kit's mismatch
+    found = predict.spread(RECORD, range(1, 41), 2)
+    assert [one.corner for one in found] == ["typical", "slow_cold", "fast_hot"]
+    for one in found:
+        assert len(one.samples) == 40
+        assert one.sigma == pytest.approx(one.model_sigma, rel=0.25)
+        assert abs(one.mean) < one.model_sigma / 2
 
-    def centre(seed):
-        params = {"vout": typical.vout, "vcm": typical.vcm, "iref": typical.ib}
-        body = predict.BENCH.format(cell=bump.CELL, span=predict.SPAN_V, step=predict.STEP_V)
-        run = predict.sim.run(body, cell, predict.sim.Corner(typical.process, typical.vdd, typical.temp), params,
-                              seed=seed, folder=tmp_path / f"seed{seed}")
-        return predict.curve_figures(*predict.read_curve(run.folder / "bump.dat"))["centre"]
 
-    samples = [centre(seed) for seed in range(1, 41)]
-    _, sigma, _ = bump.build(bump.sizes_of(design), typical, fits).offset()
-    assert np.std(samples, ddof=1) == pytest.approx(sigma, rel=0.25)
-    assert abs(np.mean(samples)) < sigma / 2
+def test_spread_figures_of_known_samples():
+    one = predict.Spread("typical", 0.001, 0.01, [0.01, -0.01, 0.02, -0.02])
+    assert one.mean == pytest.approx(0.0)
+    assert one.sigma == pytest.approx(math.sqrt(0.001 / 3))
+    assert one.offset() == pytest.approx(3 * math.sqrt(0.001 / 3))
+    assert one.model_offset() == pytest.approx(0.031)
+
+
+@pytest.mark.parametrize("seeds, workers", [([1], 1), ([], 1), ([1, 2], 0)])
+def test_spread_needs_two_seeds_and_a_worker(seeds, workers):
+    with pytest.raises(predict.PredictError, match="2 seeds or more"):
+        predict.spread(RECORD, seeds, workers)
 
 
 @pytest.mark.parametrize("value", [None, "100n", 0, True])

@@ -34,7 +34,9 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck --dev all`) compares the pMOS and nMOS fits and the correlator law with ngspice on stand-alone current correlators.
 
-`make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `make predict` (`nemora predict bump`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace.
+`make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `make predict` (`nemora predict bump`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace. `nemora predict bump --mc 200` also sets the model's sigma and offset of the peak beside 200 mismatch samples at every corner.
+
+The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
 The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
 
