@@ -112,12 +112,26 @@ def cell_netlist(sizes, folder, name):
     return netlist.write(records.load(path), folder, f"nemora predict bump ({name})")
 
 
-def _simulate(job):
-    cells, condition, folder = job
+def curve(cells, condition, folder, seed=None):
+    """(dV, Iout) of one bench run of the cell at a corner, with the kit's mismatch for a seed."""
     params = {"vout": condition.vout, "vcm": condition.vcm, "iref": condition.ib}
     body = BENCH.format(cell=bump.CELL, span=SPAN_V, step=STEP_V)
-    run = sim.run(body, cells, sim.Corner(condition.process, condition.vdd, condition.temp), params, folder=folder)
-    return curve_figures(*read_curve(run.folder / "bump.dat"))
+    run = sim.run(body, cells, sim.Corner(condition.process, condition.vdd, condition.temp), params, seed=seed,
+                  folder=folder)
+    return read_curve(run.folder / "bump.dat")
+
+
+def _simulate(job):
+    cells, condition, seed, folder = job
+    return curve_figures(*curve(cells, condition, folder, seed))
+
+
+def tail_current(design):
+    """The tail current (A) that the record was sized for."""
+    ib = design.raw.get("ibias_na")
+    if isinstance(ib, bool) or not isinstance(ib, (int, float)) or not ib > 0:
+        raise PredictError(f"{design.path}: the record gives no tail current ibias_na, but {ib!r}")
+    return 1e-9 * ib
 
 
 def model_figures(sizes, condition, fits):
@@ -132,10 +146,7 @@ def run(record_path, workers, fit_paths=None):
     design = records.load(record_path)
     sizes = bump.sizes_of(design)
     fits = bump.load_fits(fit_paths)
-    ib = design.raw.get("ibias_na")
-    if isinstance(ib, bool) or not isinstance(ib, (int, float)) or not ib > 0:
-        raise PredictError(f"{record_path}: the record gives no tail current ibias_na, but {ib!r}")
-    condition, = bump.conditions(("typical",), ib=1e-9 * ib)
+    condition, = bump.conditions(("typical",), ib=tail_current(design))
     cells = {"sized bump": sizes, **TEST_CELLS}
 
     work = Path(tempfile.mkdtemp(prefix="nemora-predict-"))
@@ -144,7 +155,7 @@ def run(record_path, workers, fit_paths=None):
         for k, (name, one) in enumerate(cells.items()):
             path = cell_netlist(one, work / f"cell{k}", name) if name in TEST_CELLS else \
                 netlist.write(design, work / f"cell{k}", f"nemora predict bump ({name})")
-            jobs.append((path, condition, work / f"run{k}"))
+            jobs.append((path, condition, None, work / f"run{k}"))
         simulated = sim.each(_simulate, jobs, workers)
     except (sim.SimError, PredictError, records.RecordError) as error:
         raise PredictError(f"{error} (run folders kept in {work})") from None
@@ -179,15 +190,6 @@ class Spread:
         return abs(self.model_mean) + 3 * self.model_sigma
 
 
-def _centre(job):
-    cells, condition, seed, folder = job
-    params = {"vout": condition.vout, "vcm": condition.vcm, "iref": condition.ib}
-    body = BENCH.format(cell=bump.CELL, span=SPAN_V, step=STEP_V)
-    run = sim.run(body, cells, sim.Corner(condition.process, condition.vdd, condition.temp), params, seed=seed,
-                  folder=folder)
-    return curve_figures(*read_curve(run.folder / "bump.dat"))["centre"]
-
-
 def spread(record_path, seeds, workers, fit_paths=None):
     """The peak position's mean and sigma on the model and over the kit's mismatch seeds, at every corner."""
     seeds = list(seeds)
@@ -196,12 +198,12 @@ def spread(record_path, seeds, workers, fit_paths=None):
     design = records.load(record_path)
     sizes = bump.sizes_of(design)
     fits = bump.load_fits(fit_paths)
-    conditions = bump.conditions(ib=1e-9 * design.raw.get("ibias_na", 100))
+    conditions = bump.conditions(ib=tail_current(design))
     work = Path(tempfile.mkdtemp(prefix="nemora-spread-"))
     try:
         cells = netlist.write(design, work / "cell", "nemora predict bump --mc")
         jobs = [(cells, condition, seed, work / f"{condition.name}_seed{seed}") for condition in conditions for seed in seeds]
-        centres = sim.each(_centre, jobs, workers)
+        centres = [found["centre"] for found in sim.each(_simulate, jobs, workers)]
     except (sim.SimError, PredictError) as error:
         raise PredictError(f"{error} (run folders kept in {work})") from None
     shutil.rmtree(work)

@@ -65,14 +65,9 @@ class Measured:
 
 
 def _run(job):
-    condition = job.condition
-    params = {"vout": condition.vout, "vcm": condition.vcm, "iref": condition.ib}
-    body = predict.BENCH.format(cell=bump.CELL, span=predict.SPAN_V, step=predict.STEP_V)
     start = time.perf_counter()
     try:
-        done = sim.run(body, job.cell, sim.Corner(condition.process, condition.vdd, condition.temp), params,
-                       seed=job.seed, folder=job.folder)
-        curve = predict.read_curve(done.folder / "bump.dat")
+        curve = predict.curve(job.cell, job.condition, job.folder, job.seed)
     except (sim.SimError, predict.PredictError, OSError) as error:
         return Outcome(None, str(error), None, time.perf_counter() - start)
     seconds = time.perf_counter() - start
