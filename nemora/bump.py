@@ -95,9 +95,9 @@ TOPOLOGY = {
 }
 
 
-def record(sizes, command, extra=None):
+def record(sizes, command, extra=None, ib=100e-9):
     """The design record of the cell as a dict; its first field names the command."""
-    return {"sized_by": command, "cell": CELL, "kit": kit.KIT, "supply_v": 3.3, "ibias_na": 100,
+    return {"sized_by": command, "cell": CELL, "kit": kit.KIT, "supply_v": 3.3, "ibias_na": round(1e9 * ib, 6),
             "s_ratio": {"bump": round(sizes.s_total(), 6)}, "topology": TOPOLOGY, **(extra or {}),
             "pins": PINS, "devices": devices(sizes)}
 

@@ -257,8 +257,7 @@ def write(target, sizes, found, root):
     from . import datasheet, netlist, record as records, schematic
 
     command = target.command()
-    raw = bump.record(sizes, command, extra(target, sizes, found))
-    raw["ibias_na"] = round(1e9 * target.ib, 6)
+    raw = bump.record(sizes, command, extra(target, sizes, found), target.ib)
     paths = {"record": root / bump.RECORD, "netlist": root / "cells" / f"{bump.CELL}.spice",
              "schematic": root / schematic.FOLDER / f"{bump.CELL}.sch",
              "symbol": root / schematic.FOLDER / f"{bump.CELL}.sym",
