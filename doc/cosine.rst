@@ -345,3 +345,42 @@ the channel below their row and gates rise into the channel above, where each ne
 takes one Metal2 track. Nets that reach more than one channel are joined by Metal3
 columns. Four ptap1 bars, joined at the corners, close a substrate ring around the
 cell. Every pin and the probes nref and nbump are labelled on Metal2 in the top cell.
+
+6. Sizing step
+--------------
+
+``nemora size cosine --s-bump 0.5 --s-bias 0.48`` sizes the cell on a model of the
+whole cell, built from the device fits. The model solves the pair's common source,
+each series stack from the forward and reverse EKV currents of its two devices, the
+replica, the trim's steering pair and the comparator, over the profile bench's dV
+sweep in 2 mV steps. Its profile is read by the same figure code as the bench. Its
+mismatch budget shifts every device by one sigma of VT and of beta, as the ngspice
+budget does. Settling is ln(100) times the time constant of the slowest diode node at
+the step levels, with the gate capacitance of weak inversion, (n - 1) / n of the
+oxide's.
+
+The model was set beside ngspice on one candidate (pair halves 0.3/5 um, mirror
+0.3/8 um, unit 1.5/1.5 um, replica stacks 1.5/3.3 um, comparator 5.6/5.6 um) with the
+profile bench at the three corners. The centre peak read 3.5 to 4.8 % high, the centre
+lobe width within 4 %, and the surround depth 6 to 8 % low. Its budget at slow_cold
+and fast_hot gave the same sigmas as ``nemora budget`` on the netlist of that
+candidate within 5 % (sigma of r 0.0307 against 0.0315 at slow_cold, of the centre
+peak 0.88 against 0.89 nA).
+
+The command first reports the given ratio. At S_bias / S_bump = 0.96 on the first
+start point the model gives a centre peak of 0.31, 0.90 and 0.00 nA at typical,
+slow_cold and fast_hot, and 33, 16 and 50 % of mismatch samples without a centre
+lobe, so the ratio breaks centre_peak and fwhm at every corner. The search then
+chooses r and the sizes for the least area of the drawn plan, with every row of the
+specification as a constraint at every corner and the budget's 3 sigma bounds inside
+the mismatch rows. Each pass holds the mismatch terms of its start point and moves at
+most 0.25 in ln of a size, because the terms change with r.
+
+The search has not yet landed a record. From three start points it ended at 1547.3,
+1554.1 and 1674.1 um2 of drawn plan on the model (runs of ``size_cosine.search`` on
+this machine), all above the 1500.7 um2 of the landed hand-sized cell, with r near 0.52
+at slow_cold and 0.60 at fast_hot. The binding rows were the surround at slow_cold and
+the centre peak at typical and fast_hot. The trim's S spreads r over the corners,
+because vdc = vdd/2 switches the trim off at slow_cold and on at fast_hot, and that
+spread narrows the window that the two binding rows leave. designs/cosine.json
+therefore stays the hand-sized record of sections 2 and 3.

@@ -135,10 +135,16 @@ def quantity(text):
 
 
 def cmd_size(args):
+    if args.cell == "cosine":
+        return _size_cosine(args)
     from . import bump, char, datasheet, schematic, size, sim
 
     if args.cell != "bump":
-        print(f"nemora size: only the bump is sized by this release, not {args.cell!r}; nothing written", file=sys.stderr)
+        print(f"nemora size: the cells sized by this release are bump and cosine, not {args.cell!r}; nothing written",
+              file=sys.stderr)
+        return 1
+    if args.fwhm is None:
+        print("nemora size: the bump needs --fwhm; nothing written", file=sys.stderr)
         return 1
     target = size.Target(args.fwhm, args.ib, args.s)
     try:
@@ -156,12 +162,38 @@ def cmd_size(args):
     return 0
 
 
+def _size_cosine(args):
+    from . import budget, bump, char, cosine, datasheet, schematic, size, size_cosine
+
+    target = size_cosine.Target(args.s_bump, args.s_bias, args.ib)
+    try:
+        fits = bump.load_fits()
+        conditions = bump.conditions(ib=args.ib)
+        start, report = size_cosine.ratio_report(target, fits, conditions)
+        print("\n".join(size_cosine.ratio_lines(target, start, report)), flush=True)
+        result = size_cosine.search(target, fits, conditions, log=lambda text: print(f"  {text}", flush=True))
+        prediction = size_cosine.predicted(result, conditions, fits)
+        written = size_cosine.write(target, result, report, prediction, Path(args.root))
+    except (size_cosine.SizeError, size.SizeError, cosine.CosineError, budget.BudgetError, bump.BumpError,
+            char.CharError, schematic.SchematicError, datasheet.DatasheetError, records.RecordError,
+            LayoutError) as error:
+        print(f"nemora size: {error}; nothing written", file=sys.stderr)
+        return 1
+    print("\n".join(size_cosine.lines(target, result, prediction)))
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def cmd_predict(args):
     from . import bump, char, predict, sim
 
+    if args.cell == "cosine":
+        return _predict_cosine(args)
     if args.cell != "bump":
-        print(f"predict: FAIL, the prediction check covers the bump only, not {args.cell!r}")
+        print(f"predict: FAIL, the prediction check covers the bump and the cosine cell, not {args.cell!r}")
         return 1
+    args.record = args.record or "designs/bump.json"
     try:
         cases = predict.run(args.record, args.jobs)
     except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, kit.KitError,
@@ -179,6 +211,21 @@ def cmd_predict(args):
             return 1
         print("\n".join(predict.spread_lines(found, list(seeds))))
     final, passed = predict.verdict(cases)
+    print(final)
+    return 0 if passed else 1
+
+
+def _predict_cosine(args):
+    from . import bump, char, predict, predict_cosine, sim
+
+    try:
+        case = predict_cosine.run(args.record or "designs/cosine.json")
+    except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, kit.KitError,
+            records.RecordError) as error:
+        print(f"predict: FAIL, {error}")
+        return 1
+    print(predict_cosine.line(case))
+    final, passed = predict_cosine.verdict(case)
     print(final)
     return 0 if passed else 1
 
@@ -219,17 +266,21 @@ def parser():
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
 
-    one = steps.add_parser("size", help="size a cell for least gate area on the device fits")
-    one.add_argument("cell", help="bump")
-    one.add_argument("--fwhm", type=quantity, required=True, help="bump width at half height at tt (V), such as 0.25")
-    one.add_argument("--ib", type=quantity, required=True, help="tail current, such as 100n")
+    one = steps.add_parser("size", help="size a cell on the device fits: the bump for least gate area, the cosine "
+                                        "cell for least layout area")
+    one.add_argument("cell", help="bump or cosine")
+    one.add_argument("--fwhm", type=quantity, help="bump width at half height at tt (V), such as 0.25; the bump only")
+    one.add_argument("--ib", type=quantity, default=100e-9, help="tail current, such as 100n")
     one.add_argument("--s", type=quantity, default=0.5, help="correlator ratio S of the bump")
+    one.add_argument("--s-bump", type=quantity, default=0.5, help="correlator ratio S of the cosine cell's bump")
+    one.add_argument("--s-bias", type=quantity, default=0.48,
+                     help="the replica's S to report on before r is searched; the paper's 0.48")
     one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
     one.set_defaults(run=cmd_size)
 
     one = steps.add_parser("predict", help="check the sizing model's FWHM and peak against ngspice at tt")
-    one.add_argument("cell", help="bump")
-    one.add_argument("--record", default="designs/bump.json")
+    one.add_argument("cell", help="bump or cosine")
+    one.add_argument("--record", help="design record (default designs/CELL.json)")
     one.add_argument("--mc", type=int, default=0, help="also set the model's offset beside this many mismatch samples")
     one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")

@@ -19,16 +19,38 @@ ROOT     = Path(__file__).resolve().parents[1]
 FOLDER   = Path("cace")
 LIMITS   = Path("signoff") / "cosine.limits.toml"
 TYPICAL  = "typical"
-TEMPLATE = "bump_dc.sch"
 BUILD    = Path("build") / "cace"
 SECONDS  = 1800
 
-# what the bench measures, in the unit of its row and the SI unit it writes
-MEASURES = {
+
+@dataclass(frozen=True)
+class Sheet:
+    """The bench of one cell's datasheet: its template, what it measures and what the sheet says of it."""
+    template:   str
+    measures:   dict     # row: unit of the row, scale from that unit to the SI value the bench writes, display
+    systematic: tuple    # rows that the bench, without mismatch, reads only in part
+    about:      str
+
+
+BUMP = Sheet("bump_dc.sch", {
     "fwhm":   {"unit": "mV", "scale": 1e-3, "display": "Bump width (FWHM)"},
     "peak":   {"unit": "nA", "scale": 1e-9, "display": "Peak output current"},
     "offset": {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
-}
+}, ("offset",), "Bump cell")
+
+COSINE = Sheet("cosine_dc.sch", {
+    "supply_current": {"unit": "uA", "scale": 1e-6, "display": "Supply current"},
+    "fwhm":           {"unit": "mV", "scale": 1e-3, "display": "Centre lobe width (FWHM)"},
+    "peak_offset":    {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
+    "centre_peak":    {"unit": "nA", "scale": 1e-9, "display": "Centre lobe height"},
+    "surround":       {"unit": "%",  "scale": 1e-2, "display": "Surround depth"},
+}, ("peak_offset",), "Cosine cell")
+
+SHEETS = {"nemora_bump": BUMP, "nemora_cosine": COSINE}
+
+# kept for the bump's callers
+TEMPLATE = BUMP.template
+MEASURES = BUMP.measures
 ROW_FIELDS = ("name", "description", "unit", "minimum", "maximum", "predicted")
 
 PIN_TYPES = {
@@ -63,16 +85,16 @@ def _number(value, where):
     return float(value)
 
 
-def _row(entry, corners):
+def _row(entry, corners, sheet=BUMP):
     if not isinstance(entry, dict):
         raise DatasheetError(f"a row is a table of {', '.join(ROW_FIELDS)}, not {entry!r}")
     if missing := [key for key in ROW_FIELDS if key not in entry]:
         raise DatasheetError(f"row {entry.get('name', '?')} has no {', '.join(missing)}")
     name = entry["name"]
-    if name not in MEASURES:
-        raise DatasheetError(f"row {name!r}: the bench measures {', '.join(MEASURES)} only")
-    if entry["unit"] != MEASURES[name]["unit"]:
-        raise DatasheetError(f"row {name}: the unit is {MEASURES[name]['unit']}, not {entry['unit']!r}")
+    if name not in sheet.measures:
+        raise DatasheetError(f"row {name!r}: the bench measures {', '.join(sheet.measures)} only")
+    if entry["unit"] != sheet.measures[name]["unit"]:
+        raise DatasheetError(f"row {name}: the unit is {sheet.measures[name]['unit']}, not {entry['unit']!r}")
     if not isinstance(entry["description"], str) or not entry["description"].strip():
         raise DatasheetError(f"row {name}: the description is empty")
 
@@ -112,12 +134,12 @@ def _conditions(limits):
     return list(corners), corner, conditions
 
 
-def datasheet(record, rows, root, limits=LIMITS):
-    """The CACE datasheet of the bump as a dictionary, its paths relative to root."""
+def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
+    """The CACE datasheet of a cell as a dictionary, its paths relative to root."""
     corners, corner, conditions = _conditions(limits)
     if not isinstance(rows, list) or not rows:
         raise DatasheetError("the datasheet needs a list of rows")
-    checked = [_row(entry, corners) for entry in rows]
+    checked = [_row(entry, corners, sheet) for entry in rows]
     if len({name for name, *_ in checked}) != len(checked):
         raise DatasheetError("a row is named twice")
 
@@ -137,17 +159,17 @@ def datasheet(record, rows, root, limits=LIMITS):
         if bounds["maximum"] is not None:
             spec["maximum"] = {"value": bounds["maximum"]}
         parameters[name] = {
-            "display":     MEASURES[name]["display"],
-            "description": description + (" " + SYSTEMATIC if name == "offset" else ""),
-            "unit":        MEASURES[name]["unit"],
+            "display":     sheet.measures[name]["display"],
+            "description": description + (" " + SYSTEMATIC if name in sheet.systematic else ""),
+            "unit":        sheet.measures[name]["unit"],
             "spec":        {name: spec},
-            "tool":        {"ngspice": {"template": TEMPLATE, "spiceinit_path": "cace/spiceinit",
-                                        "format": "ascii", "suffix": ".data", "variables": list(MEASURES)}},
+            "tool":        {"ngspice": {"template": sheet.template, "spiceinit_path": "cace/spiceinit",
+                                        "format": "ascii", "suffix": ".data", "variables": list(sheet.measures)}},
         }
 
     return {
         "name":        record.cell,
-        "description": (f"Bump cell of {len(record.devices)} devices on {kit.KIT}, measured by a DC sweep of the "
+        "description": (f"{sheet.about} of {len(record.devices)} devices on {kit.KIT}, measured by a DC sweep of the "
                         f"differential input at the {TYPICAL} corner ({corner.process}, {corner.temp:g} C, "
                         f"{corner.vdd:g} V). The typical value of each parameter is the sizing model's prediction "
                         "at that corner, and the minimum and maximum are its limits."),
@@ -166,13 +188,13 @@ def datasheet(record, rows, root, limits=LIMITS):
     }
 
 
-def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS):
-    """The text of the CACE datasheet of the bump that lives in folder, with the rows as its parameters."""
+def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS, sheet=BUMP):
+    """The text of the CACE datasheet of a cell that lives in folder, with the rows as its parameters."""
     command = command or record.raw.get("sized_by")
     if not command:
         raise DatasheetError(f"{record.path} names no command that sized it, so the datasheet needs one")
     root = Path(os.path.relpath(ROOT, Path(folder).resolve())).as_posix()
-    text = yaml.safe_dump(datasheet(record, rows, root, limits), sort_keys=False, allow_unicode=True, width=100)
+    text = yaml.safe_dump(datasheet(record, rows, root, limits, sheet), sort_keys=False, allow_unicode=True, width=100)
     return f"# written by `{command}` from {record.path.as_posix()}; do not edit\n" + text
 
 
@@ -184,6 +206,31 @@ def write_cace(record, rows, folder=FOLDER, command=None, limits=LIMITS):
     path = folder / f"{record.cell}.yaml"
     path.write_text(text)
     return path
+
+
+def cosine_rows(predicted, limits=LIMITS):
+    """The datasheet rows of the cosine cell: the specification's rows that the DC bench reads, with the
+    sizing model's prediction at every corner."""
+    try:
+        rows = {row.name: row for row in mc.load(limits)[1]}
+    except mc.MonteCarloError as error:
+        raise DatasheetError(str(error)) from None
+    figures = {"supply_current": ("supply_current_ua", "Largest current into vdd over the sweep"),
+               "fwhm":           ("fwhm_mv", "Width of the centre lobe at half its height above the DC level"),
+               "peak_offset":    ("peak_offset_mv", "Input at the output peak; the prediction is abs(mean) + 3 sigma "
+                                                    "of the model's budget"),
+               "centre_peak":    ("centre_na", "Height of the centre lobe above the DC level"),
+               "surround":       ("surround_pct", "Depth of the surround below the DC level, in percent of the centre "
+                                                  "peak")}
+    found = []
+    for name, (key, description) in figures.items():
+        if name not in rows:
+            raise DatasheetError(f"{limits}: no row {name}")
+        row = rows[name]
+        found.append({"name": name, "description": description, "unit": COSINE.measures[name]["unit"],
+                      "minimum": row.minimum, "maximum": row.maximum,
+                      "predicted": {corner: values[key] for corner, values in predicted.items()}})
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -210,21 +257,21 @@ def _summary(path, names):
     return passed
 
 
-def _measured(run, name):
+def _measured(run, name, sheet=BUMP):
     """The value of one parameter, in its row's unit, from the data file that CACE read."""
-    path = run / "parameters" / name / "run_0" / f"{Path(TEMPLATE).stem}_0.data"
+    path = run / "parameters" / name / "run_0" / f"{Path(sheet.template).stem}_0.data"
     if not path.is_file():
         raise DatasheetError(f"CACE left no result of {name} ({path})")
     words = path.read_text().split()
-    if len(words) != len(MEASURES):
-        raise DatasheetError(f"{path} holds {len(words)} values where the bench writes {len(MEASURES)}")
+    if len(words) != len(sheet.measures):
+        raise DatasheetError(f"{path} holds {len(words)} values where the bench writes {len(sheet.measures)}")
     try:
-        value = float(words[list(MEASURES).index(name)])
+        value = float(words[list(sheet.measures).index(name)])
     except ValueError:
         raise DatasheetError(f"{path}: {name} is not a number") from None
     if not math.isfinite(value):
         raise DatasheetError(f"{path}: {name} is {value}")
-    return value / MEASURES[name]["scale"]
+    return value / sheet.measures[name]["scale"]
 
 
 def _check_dut(root, paths, cell):
@@ -296,6 +343,7 @@ def run_cace(folder=FOLDER, cell="nemora_bump"):
         raise DatasheetError(f"CACE made {len(runs)} run folders in {work / 'runs'}, not one")
 
     passed = _summary(runs[0] / "summary.md", names)
-    values = {name: _measured(runs[0], name) for name in names}
+    sheet = SHEETS.get(cell, BUMP)
+    values = {name: _measured(runs[0], name, sheet) for name in names}
     _check_dut(root, paths, cell)
     return Run(runs[0], values, passed, seconds)

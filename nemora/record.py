@@ -77,6 +77,12 @@ def load(path):
         raw = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise RecordError(f"{path}: not a JSON design record ({error})") from None
+    return from_raw(raw, path)
+
+
+def from_raw(raw, path):
+    """A checked record from the parsed JSON of a design record; path names it in messages."""
+    path = Path(path)
     if not isinstance(raw, dict):
         raise RecordError(f"{path}: a design record is a JSON object")
     for key in ("cell", "pins", "devices"):

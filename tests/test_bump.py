@@ -245,8 +245,14 @@ def test_garbled_quantity_is_refused(tmp_path, value):
 
 
 def test_other_cells_are_not_sized_yet(tmp_path):
-    done = nemora("size", "cosine", "--fwhm", "0.25", "--ib", "100n", "--root", str(tmp_path))
-    assert done.returncode == 1 and "only the bump" in done.stderr
+    done = nemora("size", "sine", "--fwhm", "0.25", "--ib", "100n", "--root", str(tmp_path))
+    assert done.returncode == 1 and "bump and cosine" in done.stderr
+
+
+def test_the_bump_needs_its_width(tmp_path):
+    done = nemora("size", "bump", "--ib", "100n", "--root", str(tmp_path))
+    assert done.returncode == 1 and "needs --fwhm" in done.stderr
+    assert not any((tmp_path / name).exists() for name in WRITTEN)
 
 
 # ------------------------------------------------------------------------------

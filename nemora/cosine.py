@@ -1,0 +1,504 @@
+# ------------------------------------------------------------------------------
+# cosine.py : the cosine cell, its record and its sizing model
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import budget, bump, char, ekv, kit, measure
+
+CELL   = "nemora_cosine"
+RECORD = Path("designs") / "cosine.json"
+NMOS   = bump.NMOS
+PMOS   = bump.PMOS
+
+PINS = [
+    {"name": "vdd",   "kind": "supply", "about": "3.3 V supply"},
+    {"name": "vss",   "kind": "supply", "about": "ground and substrate"},
+    {"name": "in_p",  "kind": "input",  "about": "differential input V1"},
+    {"name": "in_n",  "kind": "input",  "about": "differential input V2"},
+    {"name": "vc",    "kind": "input",  "about": "centre voltage of the replica inputs"},
+    {"name": "vdc",   "kind": "input",  "about": "lobe balance control, trims Iref, nominally vdd/2"},
+    {"name": "ibias", "kind": "input",  "about": "bias reference, 100 nA sunk into the diode NBIAS"},
+    {"name": "iout",  "kind": "output", "about": "output current into a node held near vdd/2"},
+]
+PROBES = ["nref", "nbump"]
+
+# Gate capacitance per area of the thick oxide (F/um2), from the kit's toxo of 7.43 nm
+# (nMOS) and 6.95 nm (pMOS) at a relative permittivity of 3.9. In weak inversion the
+# gate sees the oxide in series with the depletion layer, (n - 1) / n of COX.
+COX = {NMOS: 4.65e-15, PMOS: 4.97e-15}
+
+SETTLE_TAUS = math.log(100)    # time constants to settle within 1 %
+STEP_LEVELS = (0.0, 0.1, 0.2, 0.3)   # V, the levels of dV that the step bench holds
+
+
+class CosineError(Exception):
+    """A cosine cell that cannot be built or modelled."""
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sizes:
+    """Drawn sizes (um) of the cosine cell.
+
+    The bump's loads, its two correlators and the replica's loads are fingers of one
+    unit, so that the bump's S is a ratio of finger counts and the replica's limbs sit
+    at the bump's operating point at its peak. The replica's stacks are single devices
+    of their own width and length, which set r.
+    """
+    pair_w:   float     # each of the two series halves of a pair device
+    pair_l:   float
+    tail_w:   float
+    tail_l:   float
+    unit_w:   float
+    unit_l:   float
+    ref_w:    float
+    ref_l:    float
+    trim_l:   float
+    comp_w:   float
+    comp_l:   float
+    load_ng:  int   = 4
+    corr_ng:  int   = 1
+    trim_w:   float = 0.3
+    rpair_w:  float = 0.3
+    rpair_l:  float = 1.0
+    steer_w:  float = 1.0
+    steer_l:  float = 1.0
+    dc_w:     float = 0.3
+    dc_l:     float = 1.0
+    dc_ng:    int   = 4
+
+    def s_bump(self):
+        return 2 * self.corr_ng / self.load_ng
+
+    def s_reference(self):
+        """S of the replica's fixed stacks, from the drawn W/L of their devices and the loads."""
+        return 2 * (self.ref_w / self.ref_l) / (self.load_ng * self.unit_w / self.unit_l)
+
+    def s_trim(self):
+        return 2 * (self.trim_w / self.trim_l) / (self.load_ng * self.unit_w / self.unit_l)
+
+
+def _grid(value):
+    return round(round(value / kit.GRID_UM) * kit.GRID_UM, 4)
+
+
+def devices(sizes):
+    """The device list of the cell, as design record entries."""
+    def one(name, block, model, d, g, s, w, l, ng=1):
+        return {"name": name, "block": block, "model": model, "d": d, "g": g, "s": s,
+                "b": "vss" if model == NMOS else "vdd", "w": _grid(w), "l": _grid(l), "ng": ng, "count": 1}
+
+    z = sizes
+    unit_w = _grid(z.unit_w)
+    load_w, corr_w = unit_w * z.load_ng, unit_w * z.corr_ng
+    dc_w = _grid(z.dc_w)
+    return [
+        # bias and DC level
+        one("NBIAS",  "bias",       NMOS, "ibias",  "ibias", "vss",    z.tail_w, z.tail_l),
+        one("NTAILB", "bias",       NMOS, "tail_b", "ibias", "vss",    z.tail_w, z.tail_l),
+        one("NTAILR", "bias",       NMOS, "tail_r", "ibias", "vss",    z.tail_w, z.tail_l),
+        one("NDC",    "dc_level",   NMOS, "dc_g",   "ibias", "vss",    z.tail_w, z.tail_l),
+        one("PDC",    "dc_level",   PMOS, "dc_g",   "dc_g",  "vdd",    dc_w * z.dc_ng, z.dc_l, z.dc_ng),
+        one("PDO",    "dc_level",   PMOS, "iout",   "dc_g",  "vdd",    dc_w, z.dc_l),
+
+        # bump
+        one("NIN1A",  "bump",       NMOS, "in1_m",  "in_p",  "tail_b", z.pair_w, z.pair_l),
+        one("NIN1B",  "bump",       NMOS, "bl1",    "in_p",  "in1_m",  z.pair_w, z.pair_l),
+        one("NIN2A",  "bump",       NMOS, "in2_m",  "in_n",  "tail_b", z.pair_w, z.pair_l),
+        one("NIN2B",  "bump",       NMOS, "bl2",    "in_n",  "in2_m",  z.pair_w, z.pair_l),
+        one("PLB1",   "bump",       PMOS, "bl1",    "bl1",   "vdd",    load_w, z.unit_l, z.load_ng),
+        one("PLB2",   "bump",       PMOS, "bl2",    "bl2",   "vdd",    load_w, z.unit_l, z.load_ng),
+        one("PBMA1",  "bump",       PMOS, "bma",    "bl1",   "vdd",    corr_w, z.unit_l, z.corr_ng),
+        one("PBMA2",  "bump",       PMOS, "nbump",  "bl2",   "bma",    corr_w, z.unit_l, z.corr_ng),
+        one("PBMB1",  "bump",       PMOS, "bmb",    "bl2",   "vdd",    corr_w, z.unit_l, z.corr_ng),
+        one("PBMB2",  "bump",       PMOS, "nbump",  "bl1",   "bmb",    corr_w, z.unit_l, z.corr_ng),
+        one("PBCA1",  "bump",       PMOS, "bca",    "bl1",   "vdd",    corr_w, z.unit_l, z.corr_ng),
+        one("PBCA2",  "bump",       PMOS, "iout",   "bl2",   "bca",    corr_w, z.unit_l, z.corr_ng),
+        one("PBCB1",  "bump",       PMOS, "bcb",    "bl2",   "vdd",    corr_w, z.unit_l, z.corr_ng),
+        one("PBCB2",  "bump",       PMOS, "iout",   "bl1",   "bcb",    corr_w, z.unit_l, z.corr_ng),
+        one("NDB",    "bump",       NMOS, "nbump",  "nbump", "vss",    z.comp_w, z.comp_l),
+
+        # replica
+        one("NRP1",   "replica",    NMOS, "rl1",    "vc",    "tail_r", z.rpair_w, z.rpair_l),
+        one("NRP2",   "replica",    NMOS, "rl2",    "vc",    "tail_r", z.rpair_w, z.rpair_l),
+        one("PLR1",   "replica",    PMOS, "rl1",    "rl1",   "vdd",    load_w, z.unit_l, z.load_ng),
+        one("PLR2",   "replica",    PMOS, "rl2",    "rl2",   "vdd",    load_w, z.unit_l, z.load_ng),
+        one("PRMA1",  "replica",    PMOS, "rma",    "rl1",   "vdd",    z.ref_w, z.ref_l),
+        one("PRMA2",  "replica",    PMOS, "nref",   "rl2",   "rma",    z.ref_w, z.ref_l),
+        one("PRMB1",  "replica",    PMOS, "rmb",    "rl2",   "vdd",    z.ref_w, z.ref_l),
+        one("PRMB2",  "replica",    PMOS, "nref",   "rl1",   "rmb",    z.ref_w, z.ref_l),
+        one("PRTA1",  "replica",    PMOS, "rta",    "rl1",   "vdd",    z.trim_w, z.trim_l),
+        one("PRTA2",  "replica",    PMOS, "trim",   "rl2",   "rta",    z.trim_w, z.trim_l),
+        one("PRTB1",  "replica",    PMOS, "rtb",    "rl2",   "vdd",    z.trim_w, z.trim_l),
+        one("PRTB2",  "replica",    PMOS, "trim",   "rl1",   "rtb",    z.trim_w, z.trim_l),
+        one("PSTC",   "replica",    PMOS, "nref",   "vc",    "trim",   z.steer_w, z.steer_l),
+        one("PSTD",   "replica",    PMOS, "vss",    "vdc",   "trim",   z.steer_w, z.steer_l),
+        one("NDR",    "replica",    NMOS, "nref",   "nref",  "vss",    z.comp_w, z.comp_l),
+
+        # comparator
+        one("NCA1",   "comparator", NMOS, "cxa",    "nbump", "vss",    z.comp_w, z.comp_l),
+        one("NCA2",   "comparator", NMOS, "iout",   "nref",  "cxa",    z.comp_w, z.comp_l),
+        one("NCB1",   "comparator", NMOS, "cxb",    "nref",  "vss",    z.comp_w, z.comp_l),
+        one("NCB2",   "comparator", NMOS, "iout",   "nbump", "cxb",    z.comp_w, z.comp_l),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Layout rows
+# ------------------------------------------------------------------------------
+
+# The nMOS rows lie below the pMOS rows, which share one n-well. Each arrangement
+# is a list of rows; the sizing keeps the one of least drawn area.
+ROWS = {
+    "bias":     ["NTAILB", "NBIAS", "NTAILR"],
+    "pair_a":   ["NIN1A", "NIN2A", "NRP1", "NRP2"],
+    "pair_b":   ["NIN2B", "NIN1B", "NDC"],
+    "compare":  ["NDB", "NCA1", "NCA2", "NCB1", "NCB2", "NDR"],
+    "bump":     ["PLB1", "PBMA1", "PBMA2", "PBCA1", "PBCA2", "PBCB1", "PBCB2", "PBMB1", "PBMB2", "PLB2"],
+    "replica":  ["PLR1", "PRMA1", "PRMA2", "PRMB1", "PRMB2", "PLR2"],
+    "trim":     ["PRTA1", "PRTA2", "PRTB1", "PRTB2", "PSTC", "PSTD", "PDC", "PDO"],
+}
+# The two halves of each pair device sit in two rows, crossed, so that the pair is
+# common-centroid; a row that joins pair_b keeps it first for that reason.
+ARRANGEMENTS = {
+    "seven rows":        [["bias"], ["pair_a"], ["pair_b"], ["compare"], ["bump"], ["replica"], ["trim"]],
+    "bias with pair_b":  [["pair_b", "bias"], ["pair_a"], ["compare"], ["bump"], ["replica"], ["trim"]],
+    "replica with trim": [["bias"], ["pair_a"], ["pair_b"], ["compare"], ["bump"], ["replica", "trim"]],
+    "both joined":       [["pair_b", "bias"], ["pair_a"], ["compare"], ["bump"], ["replica", "trim"]],
+}
+DUMMIES = "one at each row end, of the neighbour's finger width, one gate of the neighbour's L but at most 0.7 um, every terminal on the row's rail"
+
+
+def layout(arrangement):
+    rows = []
+    for group in ARRANGEMENTS[arrangement]:
+        rows.append({"name": "_".join(group), "devices": [name for part in group for name in ROWS[part]]})
+    return {"arrangement": arrangement, "rows": rows, "dummies": DUMMIES}
+
+
+TOPOLOGY = {
+    "bump": "nMOS pair NIN1/NIN2, each two series halves A and B, on the tail NTAILB, pMOS diode loads PLB1 and PLB2, and two correlators of two "
+            "swapped stacks of the loads' unit: the main one into the diode NDB, a copy into iout",
+    "replica": "the bump rebuilt with both inputs at vc and the tail NTAILR; its stacks PRMA/PRMB of their own length "
+               "feed the diode NDR and set r; its trim stacks PRTA/PRTB feed the pMOS pair PSTC/PSTD, which steers by "
+               "vdc - vc between nref and vss",
+    "comparator": "a correlator of two swapped nMOS stacks on the diodes NDB and NDR, of ratio 2, sinks "
+                  "2 Ibump Iref / (Ibump + Iref) from iout, so that iout - Idc = Ibump (Ibump - Iref) / (Ibump + Iref)",
+    "dc_level": "NDC mirrors ibias into the pMOS diode PDC of several fingers; PDO, one finger, sources the DC level into iout",
+    "bias": "every current is mirrored from the diode NBIAS, which sinks the ibias reference",
+}
+
+
+def record(sizes, command, extra=None, ib=100e-9, arrangement="seven rows"):
+    """The design record of the cell as a dict; its first field names the command."""
+    ratios = {"bump": round(sizes.s_bump(), 6), "bias": round(sizes.s_reference() + sizes.s_trim() / 2, 6),
+              "trim": round(sizes.s_trim(), 6), "comparator": 2.0, "dc_level": round(1 / sizes.dc_ng, 6)}
+    return {"sized_by": command, "cell": CELL, "kit": kit.KIT, "supply_v": 3.3, "ibias_na": round(1e9 * ib, 6),
+            "s_ratio": ratios, "topology": TOPOLOGY, **(extra or {}), "pins": PINS, "probes": PROBES,
+            "devices": devices(sizes), "layout": layout(arrangement)}
+
+
+def sizes_of(design):
+    """The Sizes of a cosine design record."""
+    one = design.device
+    groups = (("NIN1A", "NIN1B", "NIN2A", "NIN2B"), ("NBIAS", "NTAILB", "NTAILR", "NDC"), ("PLB1", "PLB2", "PLR1", "PLR2"),
+              ("PBMA1", "PBMA2", "PBMB1", "PBMB2", "PBCA1", "PBCA2", "PBCB1", "PBCB2"),
+              ("PRMA1", "PRMA2", "PRMB1", "PRMB2"), ("PRTA1", "PRTA2", "PRTB1", "PRTB2"), ("NRP1", "NRP2"),
+              ("PSTC", "PSTD"), ("NDB", "NDR", "NCA1", "NCA2", "NCB1", "NCB2"))
+    try:
+        for group in groups:
+            drawn = {(one(name).w, one(name).l, one(name).ng) for name in group}
+            if len(drawn) != 1:
+                raise CosineError(f"{design.path}: the devices {', '.join(group)} must be of one size")
+        if any(device.count != 1 for device in design.devices):
+            raise CosineError(f"{design.path}: every device of the cosine cell is one instance")
+        load, corr, ref, trim, dc, out = one("PLB1"), one("PBMA1"), one("PRMA1"), one("PRTA1"), one("PDC"), one("PDO")
+    except Exception as error:
+        if isinstance(error, CosineError):
+            raise
+        raise CosineError(str(error)) from None
+    if abs(load.finger_w - corr.finger_w) > 1e-9 or abs(load.l - corr.l) > 1e-9 or ref.ng != 1:
+        raise CosineError(f"{design.path}: the loads and the bump's correlators must be fingers of one unit, "
+                          "and the replica's stacks single fingers")
+    if abs(dc.finger_w - out.w) > 1e-9 or abs(dc.l - out.l) > 1e-9 or out.ng != 1:
+        raise CosineError(f"{design.path}: PDO must be one finger of PDC's unit")
+    pair, tail, rpair, steer, comp = one("NIN1A"), one("NTAILB"), one("NRP1"), one("PSTC"), one("NDB")
+    return Sizes(pair.w, pair.l, tail.w, tail.l, load.finger_w, load.l, ref.w, ref.l, trim.l, comp.w, comp.l,
+                 load.ng, corr.ng, trim.w, rpair.w, rpair.l, steer.w, steer.l, dc.finger_w, dc.l, dc.ng)
+
+
+# ------------------------------------------------------------------------------
+# Vector EKV
+# ------------------------------------------------------------------------------
+
+def _f(v):
+    return np.logaddexp(0.0, np.asarray(v) / 2) ** 2
+
+
+def _f_inverse(ic):
+    root = np.sqrt(np.asarray(ic, dtype=float))
+    small = 2 * np.log(np.expm1(np.minimum(root, 20.0)))
+    large = 2 * (root + np.log(-np.expm1(-np.maximum(root, 1e-300))))
+    return np.where(root > 20, large, small)
+
+
+def _f_slope(v):
+    half = np.asarray(v) / 2
+    return np.logaddexp(0.0, half) * 0.5 * (1 + np.tanh(half / 2))
+
+
+NEWTON_STEPS = 12
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+SERIES   = {"NIN1": ("NIN1A", "NIN1B"), "NIN2": ("NIN2A", "NIN2B")}
+GRID_V   = 0.002     # V, the model's dV step
+SPAN_V   = 1.0       # V, either side of zero, as the profile bench
+
+FIGURES  = ("centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv", "r", "idd_ua")
+
+
+@dataclass
+class Model:
+    """The fitted devices of one sized cosine cell at one corner."""
+    sizes:     Sizes
+    condition: bump.Condition
+    devices:   dict
+    entries:   dict
+    sigma:     dict = field(default_factory=dict)
+    vc:        float = 1.65
+    vdc:       float = None
+
+    @property
+    def ut(self):
+        return ekv.ut(self.condition.temp)
+
+    def _device(self, name, shift):
+        if name in SERIES:
+            # two series halves act as one device of twice the length, with their mean shift
+            halves = [shift.get(half, (0.0, 0.0)) for half in SERIES[name]]
+            change = tuple(sum(part[k] for part in halves) / 2 for k in range(2))
+            device = self.devices[SERIES[name][0]]
+            return device["n"], device["vt0"] + change[0], device["ispec"] / 2 * (1 + change[1])
+        device = self.devices[name]
+        change = shift.get(name, (0.0, 0.0))
+        return device["n"], device["vt0"] + change[0], device["ispec"] * (1 + change[1])
+
+    def _current(self, name, gate, shift, vs=0.0, vd=np.inf):
+        n, vt0, ispec = self._device(name, shift)
+        vp = (gate - vt0) / n
+        reverse = 0.0 if np.isscalar(vd) and vd == np.inf else _f((vp - vd) / self.ut)
+        return ispec * (_f((vp - vs) / self.ut) - reverse)
+
+    def _gate(self, name, current, shift):
+        n, vt0, ispec = self._device(name, shift)
+        return vt0 + n * self.ut * _f_inverse(current / ispec)
+
+    def _pair(self, names, gates, tail, shift):
+        """Limb currents of a pair with a common source, solved for that source by Newton's method.
+
+        The tail's excess is convex and falling in the source voltage, and the start,
+        the weak-inversion solution, lies at or above the root, so every step after the
+        first lands below it and the steps then rise to it without passing it.
+        """
+        ut_v = self.ut
+        parts = []
+        for name, gate in zip(names, gates):
+            n, vt0, ispec = self._device(name, shift)
+            parts.append(((np.asarray(gate) - vt0) / n / ut_v, ispec))
+        x = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(tail)
+        for _ in range(NEWTON_STEPS):
+            excess = sum(ispec * _f(vp - x) for vp, ispec in parts) - tail
+            slope = sum(ispec * _f_slope(vp - x) for vp, ispec in parts)
+            x = x + excess / slope
+        return [ispec * _f(vp - x) for vp, ispec in parts]
+
+    def _stack(self, lower, upper, gate_low, gate_high, vd, shift):
+        """Current of a series stack from the forward and reverse currents of both devices.
+
+        The mismatch of the two currents is concave and rising in the middle node's
+        voltage, so Newton's method from the weak-inversion solution never passes the
+        root after its first step.
+        """
+        ut_v = self.ut
+        n_low, vt_low, is_low = self._device(lower, shift)
+        n_high, vt_high, is_high = self._device(upper, shift)
+        a = (np.asarray(gate_low) - vt_low) / n_low / ut_v
+        b = (np.asarray(gate_high) - vt_high) / n_high / ut_v
+        d = vd / ut_v
+        x = np.logaddexp(0.0, np.log(is_high) + b - np.log(is_low) - a)
+        top = is_high * _f(b - d)
+        for _ in range(NEWTON_STEPS):
+            excess = is_low * (_f(a) - _f(a - x)) - is_high * _f(b - x) + top
+            slope = is_low * _f_slope(a - x) + is_high * _f_slope(b - x)
+            x = np.clip(x - excess / slope, 0.0, d)
+        return is_low * (_f(a) - _f(a - x))
+
+    def profile(self, shift=None, dv=None):
+        """{column: array} of the cell over dV, as the profile bench writes it, with the diode currents."""
+        shift = shift or {}
+        c = self.condition
+        dv = np.arange(-SPAN_V, SPAN_V + GRID_V / 2, GRID_V) if dv is None else np.asarray(dv, dtype=float)
+        vdc = c.vdd / 2 if self.vdc is None else self.vdc
+
+        # bias mirror
+        bias_gate = self._gate("NBIAS", c.ib, shift)
+        tail_b = self._current("NTAILB", bias_gate, shift)
+        tail_r = self._current("NTAILR", bias_gate, shift)
+        dc_leg = self._current("NDC", bias_gate, shift)
+        dc_gate = self._gate("PDC", dc_leg, shift)
+        idc = self._current("PDO", dc_gate, shift)
+
+        # bump and its two correlators, pMOS voltages as magnitudes from vdd
+        limbs = self._pair(("NIN1", "NIN2"), (c.vcm + dv / 2, c.vcm - dv / 2), tail_b, shift)
+        loads = [self._gate(name, limb, shift) for name, limb in zip(("PLB1", "PLB2"), limbs)]
+        nbump_guess = 0.6
+        main = (self._stack("PBMA1", "PBMA2", loads[0], loads[1], c.vdd - nbump_guess, shift)
+                + self._stack("PBMB1", "PBMB2", loads[1], loads[0], c.vdd - nbump_guess, shift))
+        copy = (self._stack("PBCA1", "PBCA2", loads[0], loads[1], c.vdd - c.vout, shift)
+                + self._stack("PBCB1", "PBCB2", loads[1], loads[0], c.vdd - c.vout, shift))
+        nbump = self._gate("NDB", main, shift)
+
+        # replica, both inputs at vc
+        rlimbs = self._pair(("NRP1", "NRP2"), (np.array(self.vc), np.array(self.vc)), tail_r, shift)
+        rloads = [self._gate(name, limb, shift) for name, limb in zip(("PLR1", "PLR2"), rlimbs)]
+        fixed = (self._stack("PRMA1", "PRMA2", rloads[0], rloads[1], c.vdd - nbump_guess, shift)
+                 + self._stack("PRMB1", "PRMB2", rloads[1], rloads[0], c.vdd - nbump_guess, shift))
+        trim = (self._stack("PRTA1", "PRTA2", rloads[0], rloads[1], c.vdd - vdc, shift)
+                + self._stack("PRTB1", "PRTB2", rloads[1], rloads[0], c.vdd - vdc, shift))
+        steered = self._pair(("PSTC", "PSTD"), (np.array(c.vdd - self.vc), np.array(c.vdd - vdc)), trim, shift)
+        reference = fixed + steered[0]
+        nref = self._gate("NDR", reference, shift)
+
+        # comparator and output
+        sink = (self._stack("NCA1", "NCA2", nbump, nref, c.vout, shift)
+                + self._stack("NCB1", "NCB2", nref, nbump, c.vout, shift))
+        iout = copy + idc - sink
+        idd = tail_b + tail_r + main + copy + fixed + trim + dc_leg + idc
+        ones = np.ones_like(dv)
+        return {"dv": dv, "iout": iout, "idd": idd * ones, "nref": nref * ones,
+                "ibump": main, "ireplica": reference * ones, "idc": idc * ones, "nbump": nbump,
+                "limbs": limbs}
+
+    def figures(self, shift=None):
+        """The profile bench's figures of the model, with r and the budget's surround depth."""
+        table = self.profile(shift)
+        try:
+            found = measure.profile_figures({key: list(table[key]) for key in measure.PROFILE_COLUMNS})
+        except measure.MeasureError as error:
+            raise CosineError(f"the model's profile at {self.condition.name} gives no figures: {error}") from None
+        bump_current, reference = table["ibump"], table["ireplica"]
+        top = int(np.argmax(bump_current))
+        found["r"] = float(reference[top] / bump_current[top])
+        found["surround_na"] = (found["surround_left_na"] + found["surround_right_na"]) / 2
+        found["idc_na"] = float(1e9 * table["idc"][0])
+        return found
+
+    # settling from the slowest node
+    def settling(self):
+        """(seconds to settle within 1 %, node, level of dV) from the slowest diode node at the step levels."""
+        table = self.profile(dv=np.array(STEP_LEVELS))
+        worst = (0.0, "", 0.0)
+        nodes = {"nbump": ("NDB", ("NDB", "NCA1", "NCB2"), table["ibump"]),
+                 "bl1":   ("PLB1", ("PLB1", "PBMA1", "PBMB2", "PBCA1", "PBCB2"), table["limbs"][0]),
+                 "bl2":   ("PLB2", ("PLB2", "PBMA2", "PBMB1", "PBCA2", "PBCB1"), table["limbs"][1])}
+        for node, (diode, gates, currents) in nodes.items():
+            capacitance = sum(COX[self.entries[name]["model"]] * self.entries[name]["w"] * self.entries[name]["l"]
+                              * (self.devices[name]["n"] - 1) / self.devices[name]["n"] for name in gates)
+            device = self.devices[diode]
+            for level, current in zip(STEP_LEVELS, np.broadcast_to(currents, (len(STEP_LEVELS),))):
+                ic = current / device["ispec"]
+                gm = current * ekv.gm_over_id(ic, device["n"], self.ut)
+                tau = capacitance / gm
+                if SETTLE_TAUS * tau > worst[0]:
+                    worst = (SETTLE_TAUS * tau, node, level)
+        return worst
+
+    # inversion levels
+    def inversion(self):
+        """{group: largest inversion coefficient} of the bump's loads and the comparator's diodes."""
+        table = self.profile(dv=np.array([0.0]))
+        load = self.devices["PLB1"]
+        comp = self.devices["NDB"]
+        return {"loads": float(np.max(table["limbs"][0]) / load["ispec"]),
+                "comparator": float(np.max(table["ibump"]) / comp["ispec"])}
+
+
+def build(sizes, condition, fits, vdc=None):
+    """The model of a sized cosine cell at one corner from the device fits {model name: fit record}."""
+    found, sigma, entries = {}, {}, {}
+    for entry in devices(sizes):
+        record = fits[entry["model"]]
+        finger = entry["w"] / entry["ng"]
+        try:
+            one = char.model_at(record, condition.process, condition.temp, finger, entry["l"])
+        except char.CharError as error:
+            raise CosineError(f"{entry['name']}: {error}") from None
+        one["ispec"] = one["ispec_sq"] * entry["w"] / entry["l"]
+        found[entry["name"]] = one
+        entries[entry["name"]] = entry
+        area = math.sqrt(entry["w"] * entry["l"])
+        constants = record["mismatch"]
+        sigma[entry["name"]] = (1e-3 * constants["avt_mv_um"] / area, 1e-2 * constants["abeta_pct_um"] / area)
+    return Model(sizes, condition, found, entries, sigma, vc=condition.vcm, vdc=vdc)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch budget on the model
+# ------------------------------------------------------------------------------
+
+# devices whose mismatch moves no figure: the DC leg only sets the DC level
+SILENT = ("NDC", "PDC", "PDO")
+BUDGET_FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv")
+
+
+def sensitivities(model):
+    """{device: {figure: (change per volt of VT, change per unit of beta)}}, central differences at
+    one sigma, as the ngspice budget shifts them."""
+    found = {}
+    for name in model.devices:
+        if name in SILENT:
+            continue
+        vt_sigma, beta_sigma = model.sigma[name]
+        moved = []
+        for k, step in enumerate((vt_sigma, beta_sigma)):
+            change = [0.0, 0.0]
+            change[k] = step
+            plus = model.figures({name: tuple(change)})
+            change[k] = -step
+            minus = model.figures({name: tuple(change)})
+            moved.append({figure: (plus[figure] - minus[figure]) / (2 * step) for figure in BUDGET_FIGURES})
+        found[name] = {figure: (moved[0][figure], moved[1][figure]) for figure in BUDGET_FIGURES}
+    return found
+
+
+def model_budget(model, nominal, slopes):
+    """A budget.Budget of the model at its corner, from sensitivities and the model's sigmas."""
+    terms = {figure: {} for figure in BUDGET_FIGURES}
+    devices = []
+    for name, by_figure in slopes.items():
+        vt_sigma, beta_sigma = model.sigma[name]
+        entry = model.entries[name]
+        devices.append(budget.Device(name, entry["model"], entry["w"] * entry["l"], vt_sigma, beta_sigma))
+        for figure in BUDGET_FIGURES:
+            vt, beta = by_figure[figure]
+            terms[figure][name] = (vt * vt_sigma, beta * beta_sigma)
+    return budget.Budget(model.condition.name, nominal, devices, terms)
+
+
+def offset(found_budget):
+    """abs(mean) + 3 sigma of the peak position (mV)."""
+    return abs(found_budget.nominal["peak_mv"]) + 3 * found_budget.sigma("peak_mv")
+
+

@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------------------
+# test_cosine.py : the cosine model, its ratio report and the sizing's checks
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nemora import budget, bump, char, cosine, datasheet, predict_cosine, record as records, size_cosine
+from nemora.layout import plan as plans
+
+ROOT    = Path(__file__).resolve().parents[1]
+WRITTEN = ("designs/cosine.json", "cells/nemora_cosine.spice", "xschem/nemora_cosine.sch",
+           "xschem/nemora_cosine.sym", "cace/nemora_cosine.yaml")
+
+
+@pytest.fixture(scope="module")
+def fits():
+    return bump.load_fits({model: ROOT / path for model, path in bump.FITS.items()})
+
+
+@pytest.fixture(scope="module")
+def conditions():
+    return bump.conditions(limits=ROOT / bump.LIMITS)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return size_cosine.spec_limits(ROOT / size_cosine.LIMITS)
+
+
+def nemora(*args, cwd=ROOT):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "nemora", *args], cwd=cwd, env=environment, capture_output=True,
+                          text=True)
+
+
+# ------------------------------------------------------------------------------
+# Model against the comparator law
+# ------------------------------------------------------------------------------
+
+def test_centre_and_surround_follow_the_comparator_law(fits, conditions):
+    # Iout - Idc = Ib (Ib - Iref) / (Ib + Iref): the centre is Ipk (1 - r) / (1 + r) and the
+    # deepest surround 0.172 r Ipk, with Ipk the copy's peak; the stacks leave weak inversion
+    # a little, so the hand figures hold to 10 %
+    model = cosine.build(size_cosine.START, conditions[0], fits)
+    table = model.profile()
+    found = model.figures()
+    peak, r = 1e9 * max(table["ibump"]), found["r"]
+    assert found["centre_na"] == pytest.approx(peak * (1 - r) / (1 + r), rel=0.10)
+    assert found["surround_na"] == pytest.approx(0.1716 * r * peak, rel=0.10)
+
+
+def test_ratio_sets_the_order_of_centre_and_surround(fits, conditions):
+    low = cosine.build(dataclasses.replace(size_cosine.START, ref_l=4.0), conditions[0], fits).figures()
+    high = cosine.build(dataclasses.replace(size_cosine.START, ref_l=2.5), conditions[0], fits).figures()
+    assert low["r"] < high["r"]
+    assert low["centre_na"] > high["centre_na"] and low["surround_pct"] < high["surround_pct"]
+
+
+def test_series_halves_act_as_one_device_of_their_mean_shift(fits, conditions):
+    model = cosine.build(size_cosine.START, conditions[0], fits)
+    both = model._device("NIN1", {"NIN1A": (0.002, 0.01), "NIN1B": (0.0, 0.0)})
+    plain = model._device("NIN1", {})
+    assert both[1] - plain[1] == pytest.approx(0.001)
+    assert both[2] / plain[2] == pytest.approx(1.005)
+
+
+def test_settling_follows_the_slowest_node(fits, conditions):
+    model = cosine.build(size_cosine.START, conditions[1], fits)
+    seconds, node, level = model.settling()
+    # the bump's diode at the widest step level carries the least current
+    assert node == "nbump" and level == pytest.approx(0.3)
+    larger = cosine.build(dataclasses.replace(size_cosine.START, comp_w=11.2), conditions[1], fits).settling()[0]
+    assert larger == pytest.approx(2 * seconds, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Ratio report
+# ------------------------------------------------------------------------------
+
+def test_the_papers_ratio_is_reported_failing(fits, conditions):
+    target = size_cosine.Target(0.5, 0.48)
+    _, cases = size_cosine.ratio_report(target, fits, conditions, ROOT / size_cosine.LIMITS)
+    assert [case.corner for case in cases] == ["typical", "slow_cold", "fast_hot"]
+    # the trim is off at slow_cold and on at fast_hot, which moves r by its S about 0.96
+    for case in cases:
+        assert case.nominal["r"] == pytest.approx(0.96, abs=0.12)
+        assert "centre_peak" in case.broken and case.vanished > 0.1
+    lines = size_cosine.ratio_lines(target, *size_cosine.ratio_report(target, fits, conditions[:1],
+                                                                     ROOT / size_cosine.LIMITS))
+    assert "FAILS" in lines[-1] and "recomputed" in lines[-1]
+
+
+def test_an_equal_ratio_is_reported_as_a_vanished_lobe(fits, conditions):
+    target = size_cosine.Target(0.5, 0.5)
+    _, cases = size_cosine.ratio_report(target, fits, conditions[:1], ROOT / size_cosine.LIMITS)
+    assert {"centre_peak", "fwhm", "centre_peak_mismatch"} <= set(cases[0].broken)
+    assert cases[0].vanished >= 0.3
+
+
+# ------------------------------------------------------------------------------
+# Margins of the search
+# ------------------------------------------------------------------------------
+
+def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4, fwhm=(200.0, 250.0)):
+    nominal = {"idd_ua": idd, "idc_na": 25.0}
+    bounds = {"centre_na": (centre_low, 5.0), "fwhm_mv": fwhm, "surround_pct": (surround_low, 50.0),
+              "surround_na": (0.5, 1.5)}
+    return size_cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", 0.3),
+                              {"loads": 0.1, "comparator": 0.1})
+
+
+@pytest.mark.parametrize("change, name", [
+    ({"centre_low": 1.0 * (1 + size_cosine.CENTRE_MARGIN) - 0.01}, "centre_peak_typical"),
+    ({"surround_low": 4.99}, "surround_typical"),
+    ({"offset": 45 / (1 + size_cosine.OFFSET_MARGIN) + 0.01}, "peak_offset_typical"),
+    ({"settle": 50.01e-6}, "settling_typical"),
+    ({"idd": 2.001}, "supply_current_typical"),
+    ({"fwhm": (120 * (1 + size_cosine.FWHM_MARGIN) - 0.1, 250.0)}, "fwhm_low_typical"),
+    ({"fwhm": (200.0, 400 / (1 + size_cosine.FWHM_MARGIN) + 0.1)}, "fwhm_high_typical"),
+])
+def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
+    assert size_cosine.broken(size_cosine.margins([corner()], rows)) == []
+    assert size_cosine.broken(size_cosine.margins([corner(**change)], rows)) == [name]
+
+
+def test_a_figure_just_inside_its_limit_passes(rows):
+    inside = corner(centre_low=1.0 * (1 + size_cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6)
+    assert size_cosine.broken(size_cosine.margins([inside], rows)) == []
+
+
+def test_a_row_missing_from_the_specification_fails(tmp_path):
+    text = (ROOT / size_cosine.LIMITS).read_text().replace('name   = "settling"', 'name   = "settle_time"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(size_cosine.SizeError, match="no row settling"):
+        size_cosine.margins([corner()], size_cosine.spec_limits(path))
+
+
+def test_a_garbled_specification_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(size_cosine.SizeError):
+        size_cosine.spec_limits(path)
+
+
+# ------------------------------------------------------------------------------
+# Record, area and layout
+# ------------------------------------------------------------------------------
+
+def test_the_record_gives_back_its_sizes():
+    design = size_cosine.design(size_cosine.START, "seven rows")
+    assert cosine.sizes_of(design) == size_cosine.START
+
+
+def test_a_record_of_unmatched_units_is_refused(tmp_path):
+    raw = cosine.record(size_cosine.START, "test")
+    for entry in raw["devices"]:
+        if entry["name"] == "PBCA2":
+            entry["w"] = 4 * entry["w"]
+    with pytest.raises(cosine.CosineError, match="PBCA2"):
+        cosine.sizes_of(records.from_raw(raw, tmp_path / "cosine.json"))
+
+
+def test_the_estimate_follows_the_drawn_plan():
+    start = size_cosine.START
+    moved = dataclasses.replace(start, comp_w=4.5, comp_l=4.8, unit_w=2.0, tail_l=7.0, pair_l=6.0)
+    estimate = size_cosine.Estimate.of(start, "seven rows")
+    drawn = plans.plan(size_cosine.design(moved, "seven rows")).area_um2
+    assert estimate.area(start) == pytest.approx(size_cosine.area(start, "seven rows"))
+    assert estimate.area(moved) == pytest.approx(drawn, rel=0.15)
+
+
+def test_the_input_pair_stays_common_centroid_in_every_arrangement():
+    for arrangement in cosine.ARRANGEMENTS:
+        laid = plans.plan(size_cosine.design(size_cosine.START, arrangement))
+        where = {tile.name: x + tile.width / 2 for row in laid.rows for tile, x in zip(row.tiles, row.xs)}
+        assert where["NIN1A"] + where["NIN1B"] == pytest.approx(where["NIN2A"] + where["NIN2B"])
+
+
+# ------------------------------------------------------------------------------
+# Command, datasheet and prediction check
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", ["missing", "garbled"])
+def test_a_bad_fit_file_writes_nothing(tmp_path, change):
+    for folder in ("signoff", "tests/cases"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    path = tmp_path / "tests" / "cases" / char.fit_file(cosine.PMOS)
+    if change == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:4000])
+    done = nemora("size", "cosine", "--s-bump", "0.5", "--s-bias", "0.48", "--root", str(tmp_path), cwd=tmp_path)
+    assert done.returncode == 1 and "nothing written" in done.stderr
+    assert {"missing": "no such fit file", "garbled": "not a JSON fit file"}[change] in done.stderr
+    assert not any((tmp_path / name).exists() for name in WRITTEN)
+
+
+def test_an_s_bump_that_is_no_finger_ratio_writes_nothing(tmp_path):
+    for folder in ("signoff", "tests/cases"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    done = nemora("size", "cosine", "--s-bump", "0.3", "--s-bias", "0.48", "--root", str(tmp_path), cwd=tmp_path)
+    assert done.returncode == 1 and "finger counts" in done.stderr
+    assert not any((tmp_path / name).exists() for name in WRITTEN)
+
+
+def test_the_datasheet_rows_mirror_the_specification(rows):
+    predicted = {name: {"supply_current_ua": 0.36, "fwhm_mv": 210.0, "peak_offset_mv": 27.0, "centre_na": 3.3,
+                        "surround_pct": 30.0} for name in ("typical", "slow_cold", "fast_hot")}
+    found = {row["name"]: row for row in datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS)}
+    assert set(found) == set(datasheet.COSINE.measures)
+    for name, row in found.items():
+        assert (row["minimum"], row["maximum"]) == (rows[name].minimum, rows[name].maximum)
+    design = size_cosine.design(size_cosine.START, "seven rows")
+    text = datasheet.cace_text(design, list(found.values()), ROOT / "cace", "test", ROOT / datasheet.LIMITS,
+                               sheet=datasheet.COSINE)
+    assert "cosine_dc.sch" in text and "Cosine cell" in text
+    assert (ROOT / "cace" / "templates" / datasheet.COSINE.template).is_file()
+
+
+def prediction(fwhm=1.0, centre=1.0, depth=1.0):
+    ngspice = {"fwhm": 200.0, "centre": 3.0, "depth": 1.0}
+    model = {"fwhm": 200.0 * fwhm, "centre": 3.0 * centre, "depth": 1.0 * depth}
+    return predict_cosine.Case("sized cosine", model, ngspice)
+
+
+@pytest.mark.parametrize("figure", ["fwhm", "centre", "depth"])
+@pytest.mark.parametrize("ratio", [1.2501, 0.7499])
+def test_prediction_just_past_25_percent_fails(figure, ratio):
+    final, passed = predict_cosine.verdict(prediction(**{figure: ratio}))
+    assert not passed and "1 of 3" in final
+
+
+@pytest.mark.parametrize("ratio", [1.2499, 0.7501])
+def test_prediction_just_inside_25_percent_passes(ratio):
+    final, passed = predict_cosine.verdict(prediction(fwhm=ratio, centre=ratio, depth=ratio))
+    assert passed and final.startswith("predict: PASS")
+
+
+def test_prediction_without_a_figure_fails():
+    case = prediction()
+    case.ngspice["depth"] = 0.0
+    final, passed = predict_cosine.verdict(case)
+    assert not passed and "surround depth" in final
