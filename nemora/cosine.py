@@ -295,11 +295,10 @@ class Model:
         change = shift.get(name, (0.0, 0.0))
         return device["n"], device["vt0"] + change[0], device["ispec"] * (1 + change[1])
 
-    def _current(self, name, gate, shift, vs=0.0, vd=np.inf):
+    def _current(self, name, gate, shift):
+        """Current of a saturated device with its source at the bulk."""
         n, vt0, ispec = self._device(name, shift)
-        vp = (gate - vt0) / n
-        reverse = 0.0 if np.isscalar(vd) and vd == np.inf else _f((vp - vd) / self.ut)
-        return ispec * (_f((vp - vs) / self.ut) - reverse)
+        return ispec * _f((gate - vt0) / n / self.ut)
 
     def _gate(self, name, current, shift):
         n, vt0, ispec = self._device(name, shift)

@@ -51,13 +51,14 @@ class Case:
     s:       float
     model:   dict
     ngspice: dict
+    figures: tuple = FIGURES
 
     def error(self, figure):
         return self.model[figure] / self.ngspice[figure] - 1
 
     @property
     def passed(self):
-        return all(abs(self.error(figure)) <= TOLERANCE for figure in FIGURES)
+        return all(abs(self.error(figure)) <= TOLERANCE for figure in self.figures)
 
 
 # ------------------------------------------------------------------------------

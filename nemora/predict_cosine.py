@@ -5,11 +5,10 @@
 import math
 import shutil
 import tempfile
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import bump, cosine, measure, mc, netlist, record as records, sim
-from .predict import TOLERANCE, PredictError, tail_current
+from .predict import TOLERANCE, Case, PredictError, tail_current
 
 BENCH   = Path("benches/profile.sp")
 LIMITS  = Path("signoff/cosine.limits.toml")
@@ -23,18 +22,9 @@ FIGURES = {
 }
 
 
-@dataclass
-class Case:
-    name:    str
-    model:   dict
-    ngspice: dict
-
-    def error(self, figure):
-        return self.model[figure] / self.ngspice[figure] - 1
-
-    @property
-    def passed(self):
-        return all(abs(self.error(figure)) <= TOLERANCE for figure in FIGURES)
+def case(name, model, ngspice):
+    """A prediction case of the cosine cell, whose S is not one figure."""
+    return Case(name, None, model, ngspice, tuple(FIGURES))
 
 
 def figures_of(profile):
@@ -75,7 +65,7 @@ def run(record_path, fit_paths=None, limits=LIMITS):
     except (sim.SimError, PredictError) as error:
         raise PredictError(f"{error} (run folders kept in {work})") from None
     shutil.rmtree(work)
-    return Case("sized cosine", model, found)
+    return case("sized cosine", model, found)
 
 
 def line(case):

@@ -228,7 +228,7 @@ def test_the_datasheet_rows_mirror_the_specification(rows):
 def prediction(fwhm=1.0, centre=1.0, depth=1.0):
     ngspice = {"fwhm": 200.0, "centre": 3.0, "depth": 1.0}
     model = {"fwhm": 200.0 * fwhm, "centre": 3.0 * centre, "depth": 1.0 * depth}
-    return predict_cosine.Case("sized cosine", model, ngspice)
+    return predict_cosine.case("sized cosine", model, ngspice)
 
 
 @pytest.mark.parametrize("figure", ["fwhm", "centre", "depth"])
