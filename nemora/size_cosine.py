@@ -329,7 +329,7 @@ def search(target, fits, conditions, limits=LIMITS, log=None):
         slopes = _slopes(sizes, conditions, fits)
         arrangement, _ = best_arrangement(sizes)
         estimate = Estimate.of(sizes, arrangement)
-        start_margin = min(margins(evaluate(sizes, conditions, fits, rows, slopes)[0], rows).values())
+        start_margin = min(evaluate(sizes, conditions, fits, rows, slopes)[1].values())
         here_low, here_high = np.maximum(low, x - TRUST), np.minimum(high, x + TRUST)
         cache = {}
 
@@ -338,7 +338,7 @@ def search(target, fits, conditions, limits=LIMITS, log=None):
             key = tuple(np.round(point, 12))
             if key not in cache:
                 try:
-                    found = margins(evaluate(sizes_at(point, target), conditions, fits, rows, slopes)[0], rows)
+                    found = evaluate(sizes_at(point, target), conditions, fits, rows, slopes)[1]
                     cache[key] = np.array(list(found.values())) - SLACK
                 except (cosine.CosineError, budget.BudgetError, ValueError, ZeroDivisionError, FloatingPointError):
                     cache[key] = np.full(count or 30, -1.0)
