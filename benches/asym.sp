@@ -1,10 +1,10 @@
 asymmetry of the nemora_cosine cell
 * ------------------------------------------------------------------------------
-* asym.sp : profiles at vdc above and below vdd/2
+* asym.sp : profiles at vdc above and below vc
 * ------------------------------------------------------------------------------
 
 * defaults for a run by hand
-.param vdd=3.3 vcm=1.65 vout=1.65 iref=100n
+.param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n
 .param hold=2m ramp=40m
 .param trim=0.3
 
@@ -14,7 +14,7 @@ Vidd    supply  vdd     0
 Vss     vss     0       0
 Ibias   0       ibias   {iref}
 Vc      vc      0       {vcm}
-Vdc     vdc     0       {vdd/2+trim}
+Vdc     vdc     0       {vdc+trim}
 
 * differential input
 Vdv     dv      0       PWL(0 -1 {hold} -1 {hold+ramp} 1)
@@ -38,7 +38,7 @@ xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine
 set wr_singlescale
 set wr_vecnames
 
-* vdc above vdd/2
+* vdc above vc
 run
 let dv   = v(dv)
 let iout = i(vmeas)
@@ -46,7 +46,7 @@ let idd  = i(vidd)
 let nref = v(xdut.nref)
 wrdata asym_high.dat dv iout idd nref
 
-* vdc below vdd/2
+* vdc below vc
 alterparam trim=-0.3
 reset
 run

@@ -4,7 +4,7 @@ profile of the nemora_cosine cell
 * ------------------------------------------------------------------------------
 
 * defaults for a run by hand
-.param vdd=3.3 vcm=1.65 vout=1.65 iref=100n
+.param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n
 .param hold=2m ramp=40m
 
 * supply and bias
@@ -13,7 +13,7 @@ Vidd    supply  vdd     0
 Vss     vss     0       0
 Ibias   0       ibias   {iref}
 Vc      vc      0       {vcm}
-Vdc     vdc     0       {vdd/2}
+Vdc     vdc     0       {vdc}
 
 * differential input
 Vdv     dv      0       PWL(0 -1 {hold} -1 {hold+ramp} 1)

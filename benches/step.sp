@@ -4,7 +4,7 @@ step response of the nemora_cosine cell
 * ------------------------------------------------------------------------------
 
 * defaults for a run by hand
-.param vdd=3.3 vcm=1.65 vout=1.65 iref=100n vstep=0.1
+.param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n vstep=0.1
 .param hold=500u edge=10n
 
 * supply and bias
@@ -13,7 +13,7 @@ Vidd    supply  vdd     0
 Vss     vss     0       0
 Ibias   0       ibias   {iref}
 Vc      vc      0       {vcm}
-Vdc     vdc     0       {vdd/2}
+Vdc     vdc     0       {vdc}
 
 * dV levels 0, 1, 2, 3, 2, 1, 0 times vstep
 Vdv     dv      0       PWL(0 0

@@ -146,6 +146,7 @@ class Condition:
     vcm:     float = 1.65
     vout:    float = 1.65
     ib:      float = 100e-9
+    vdc:     float = 1.65
 
 
 @dataclass
@@ -283,8 +284,10 @@ def conditions(names=("typical", "slow_cold", "fast_hot"), ib=100e-9, limits=LIM
         found = []
         for name in names:
             corner, params = mc.corner(corners, name)
+            if "vdc" not in params:
+                raise BumpError(f"{limits}: the corner {name} holds no parameter vdc")
             found.append(Condition(name, corner.process, corner.vdd, corner.temp, float(params.get("vcm", 1.65)),
-                                   float(params.get("vout", 1.65)), ib))
+                                   float(params.get("vout", 1.65)), ib, float(params["vdc"])))
     except mc.MonteCarloError as error:
         raise BumpError(str(error)) from None
     return found

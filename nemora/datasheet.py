@@ -30,6 +30,7 @@ class Sheet:
     measures:   dict     # row: unit of the row, scale from that unit to the SI value the bench writes, display
     systematic: tuple    # rows that the bench, without mismatch, reads only in part
     about:      str
+    levels:     tuple = ("vcm", "vout", "iref")   # corner parameters that the bench reads
 
 
 BUMP = Sheet("bump_dc.sch", {
@@ -44,7 +45,7 @@ COSINE = Sheet("cosine_dc.sch", {
     "peak_offset":    {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
     "centre_peak":    {"unit": "nA", "scale": 1e-9, "display": "Centre lobe height"},
     "surround":       {"unit": "%",  "scale": 1e-2, "display": "Surround depth"},
-}, ("peak_offset",), "Cosine cell")
+}, ("peak_offset",), "Cosine cell", ("vcm", "vdc", "vout", "iref"))
 
 SHEETS = {"nemora_bump": BUMP, "nemora_cosine": COSINE}
 
@@ -115,13 +116,13 @@ def _row(entry, corners, sheet=BUMP):
     return name, entry["description"].strip(), limits, predicted
 
 
-def _conditions(limits):
+def _conditions(limits, levels=BUMP.levels):
     try:
         corners, _ = mc.load(limits)
         corner, params = mc.corner(corners, TYPICAL)
     except mc.MonteCarloError as error:
         raise DatasheetError(str(error)) from None
-    if missing := [key for key in ("vcm", "vout", "iref") if key not in params]:
+    if missing := [key for key in levels if key not in params]:
         raise DatasheetError(f"{limits}: the corner {TYPICAL} sets no {', '.join(missing)}")
     conditions = {
         "corner":      {"display": "Process corner",       "typical": corner.process},
@@ -131,12 +132,14 @@ def _conditions(limits):
         "vout":        {"display": "Output held at",       "unit": "V",  "typical": float(params["vout"])},
         "ibias":       {"display": "Reference into ibias", "unit": "nA", "typical": round(float(params["iref"]) * 1e9, 6)},
     }
+    if "vdc" in levels:
+        conditions["vdc"] = {"display": "Lobe balance control", "unit": "V", "typical": float(params["vdc"])}
     return list(corners), corner, conditions
 
 
 def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
     """The CACE datasheet of a cell as a dictionary, its paths relative to root."""
-    corners, corner, conditions = _conditions(limits)
+    corners, corner, conditions = _conditions(limits, sheet.levels)
     if not isinstance(rows, list) or not rows:
         raise DatasheetError("the datasheet needs a list of rows")
     checked = [_row(entry, corners, sheet) for entry in rows]

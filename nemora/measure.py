@@ -234,7 +234,7 @@ def step_figures(table, steps=STEPS):
 # ------------------------------------------------------------------------------
 
 def asym_figures(high, low):
-    """Surround ratio of the profiles at vdc above and below vdd/2."""
+    """Surround ratio of the profiles at vdc above and below vc."""
     above, below = profile_figures(high), profile_figures(low)
     if below["surround_pct"] <= 0:
         raise MeasureError(f"the surround at the low vdc is {below['surround_pct']:.3g} %, so there is no ratio")

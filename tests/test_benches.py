@@ -57,6 +57,48 @@ def profiles(tmp_path_factory, typical):
 
 
 # ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+# each source of a level and the corner parameter that it must read
+LEVELS = {"Vsup": "vdd", "Ibias": "iref", "Vc": "vcm", "Vdc": "vdc", "Vcm": "vcm", "Vout": "vout"}
+
+
+def own_levels(text):
+    """Sources of a deck that set a level of their own, or are missing."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] in LEVELS:
+            found[parts[0]] = parts[3] if len(parts) > 3 else ""
+    wrong = []
+    for source, name in LEVELS.items():
+        value = found.get(source)
+        if value is None:
+            wrong.append(f"{source} is missing")
+        elif not re.fullmatch(rf"\{{{name}([+-][a-z]\w*)?\}}", value):
+            wrong.append(f"{source} = {value}, not the corner's {name}")
+    return wrong
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+def test_every_bench_reads_its_levels_from_the_corner(deck):
+    assert own_levels((ROOT / "benches" / deck).read_text()) == []
+
+
+@pytest.mark.parametrize("old, new, wrong", [
+    ("Vdc     vdc     0       {vdc}", "Vdc     vdc     0       {vdd/2}", "Vdc = {vdd/2}, not the corner's vdc"),
+    ("Vdc     vdc     0       {vdc}", "Vdc     vdc     0       1.65", "Vdc = 1.65, not the corner's vdc"),
+    ("Vc      vc      0       {vcm}", "Vc      vc      0       {vdc}", "Vc = {vdc}, not the corner's vcm"),
+    ("Vdc     vdc     0       {vdc}\n", "", "Vdc is missing"),
+])
+def test_a_bench_that_sets_a_level_itself_is_caught(old, new, wrong):
+    text = (ROOT / "benches" / "profile.sp").read_text()
+    assert old in text
+    assert own_levels(text.replace(old, new)) == [wrong]
+
+
+# ------------------------------------------------------------------------------
 # Profile
 # ------------------------------------------------------------------------------
 
@@ -146,7 +188,7 @@ def test_step_bench_prints_its_settling(tmp_path, typical):
 def test_asym_bench_prints_its_ratio(tmp_path, typical):
     found = bench("asym", tmp_path / "asym", typical)
 
-    # vdc above vdd/2 deepens the surround
+    # vdc above vc deepens the surround
     assert found["lobe_ratio_span"] > 1, f"lobe_ratio_span = {found['lobe_ratio_span']}"
     assert found["lobe_ratio_span"] == pytest.approx(found["surround_high_pct"] / found["surround_low_pct"], rel=1e-4)
 

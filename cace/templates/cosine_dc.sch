@@ -22,13 +22,13 @@ C {code_shown.sym} -600 -900 0 0 {name=bench only_toplevel=false value="* kit mo
 .include CACE\{root\}/cells/nemora_cosine.spice
 .temp CACE\{temperature\}
 
-* supply through an ammeter, the reference sunk into ibias, vc and vdc as the benches set them
+* supply through an ammeter, the reference sunk into ibias, vc and vdc at the corner's levels
 Vsup  supply 0      CACE\{vdd\}
 Vidd  supply vdd    0
 Vss   vss    0      0
 Ibias 0      ibias  CACE\{ibias\}
 Vc    vc     0      CACE\{vcm\}
-Vdc   vdc    0      \{CACE\{vdd\}/2\}
+Vdc   vdc    0      CACE\{vdc\}
 
 * the input as two halves about vcm, iout held at vout through the ammeter Vmeas
 Vdv   dv     0      0
