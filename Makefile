@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump predict
+.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump size-cosine predict
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -36,8 +36,13 @@ char:
 bump:
 	$(NEMORA) size bump --fwhm 0.25 --ib 100n
 
+# the cosine cell, sized for least layout area on its model
+size-cosine:
+	$(NEMORA) size cosine --s-bump 0.5 --s-bias 0.48
+
 predict:
 	$(NEMORA) predict bump
+	$(NEMORA) predict cosine
 
 fit-check:
 	$(NEMORA) fitcheck --dev all

@@ -18,12 +18,11 @@ current-mode comparator needs no differential pair, so it has no headroom proble
 nA levels, and the law holds as long as the nMOS correlator stays in weak inversion.
 The DC level Idc is a fixed mirror of ibias (NDC, PDC and PDO).
 
-vdc steers a trim correlator of the replica (S = 0.05) through the pMOS pair
-PSTC/PSTD, which compares vdc with vc. The half that passes PSTC adds to Iref, so vdc
-trims r between 0.35 and 0.45 times the bump's S (0.5). At slow_cold, vdc = vdd/2 =
-1.5 V lies below vc, so the trim is off, and at fast_hot it is on. r is therefore
-smallest at the narrowest corner, which widens the centre lobe where the bump is
-narrowest.
+vdc steers a trim correlator of the replica through the pMOS pair PSTC/PSTD, which
+compares vdc with vc. The part that passes PSTC adds to Iref. vdc is neutral at vc,
+where half the trim counts in, and the benches hold it at the corner's vdc, which is
+vc at every corner. r therefore does not follow the supply. A control referenced to
+vdd/2 would sit 150 mV off vc at the extreme supplies and switch the trim fully.
 
 The cell's pins are listed in the following table.
 
@@ -35,7 +34,7 @@ vss      supply  ground and substrate
 in_p     input   differential input V1
 in_n     input   differential input V2
 vc       input   centre voltage of the replica's inputs
-vdc      input   lobe balance, trims Iref, nominally vdd/2
+vdc      input   lobe balance, trims Iref, neutral at vc
 ibias    input   100 nA sunk into the diode NBIAS
 iout     output  output current into a node held near vdd/2
 =======  ======  ===================================================================
@@ -46,9 +45,11 @@ in the top cell, so that the benches can probe them on the extracted netlist.
 2. Hand calculation of the first cut
 ------------------------------------
 
-The sizes in designs/cosine.json come from the hand calculation below. The pair
-length and the replica's S were then set after short ngspice runs of the schematic
-at tt, slow_cold and fast_hot, and the record says so.
+The hand-sized record, which designs/cosine.json held until the sizing step of
+section 6 replaced it, came from the hand calculation below. The pair length and the
+replica's S were then set after short ngspice runs of the schematic at tt, slow_cold
+and fast_hot. Sections 2 and 3 describe that record, with vdc at vdd/2 as its
+benches then held it.
 
 The tail of each pair is a 1:1 mirror of ibias, so Ib = 100 nA and each limb carries
 50 nA at balance. The bump correlator has S = 0.5 (each of its two stacks is a quarter
@@ -247,12 +248,15 @@ gave -11.2 % for r and -5.7 % for the surround depth. The budget thus runs about
 10 % low on r. The kit's width mismatch of 3 nm on the 0.3 um tails, which the fitted
 Abeta holds only in part, may explain it. This was not checked.
 
-4. Figures of the whole run
----------------------------
+4. Figures of the hand-sized records
+------------------------------------
 
-The table below gives the figures of the whole sign-off run of the repaired cell,
-``signoff run signoff/cosine.toml``, which took about six minutes on eight cores,
-faults included. The benches ran on the netlist that signoff extracted from the layout.
+The table below gives the figures of the whole sign-off run of the repaired
+hand-sized cell, ``signoff run signoff/cosine.toml``, which took about six minutes
+on eight cores, faults included. Its benches held vdc at vdd/2, as they did before
+the specification fixed vdc at vc, so these figures are not those of the present
+benches. Section 6.4 gives the whole run of the sized cell that replaced this
+record. The benches ran on the netlist that signoff extracted from the layout.
 Each figure is the worst over the three corners, or over the 40 mismatch samples at
 each corner where the row has samples. The first cut's figures come from its own
 whole run.
@@ -350,37 +354,197 @@ cell. Every pin and the probes nref and nbump are labelled on Metal2 in the top 
 --------------
 
 ``nemora size cosine --s-bump 0.5 --s-bias 0.48`` sizes the cell on a model of the
-whole cell, built from the device fits. The model solves the pair's common source,
-each series stack from the forward and reverse EKV currents of its two devices, the
-replica, the trim's steering pair and the comparator, over the profile bench's dV
-sweep in 2 mV steps. Its profile is read by the same figure code as the bench. Its
-mismatch budget shifts every device by one sigma of VT and of beta, as the ngspice
-budget does. Settling is ln(100) times the time constant of the slowest diode node at
-the step levels, with the gate capacitance of weak inversion, (n - 1) / n of the
-oxide's.
+whole cell, built from the device fits, and writes designs/cosine.json, the netlist,
+the xschem schematic and symbol, and the CACE datasheet (cace/nemora_cosine.yaml).
+``make size-cosine`` runs the same command. The netlist is written again by
+``nemora netlist cosine`` in every build, and the committed copy is that one.
 
-The model was set beside ngspice on one candidate (pair halves 0.3/5 um, mirror
-0.3/8 um, unit 1.5/1.5 um, replica stacks 1.5/3.3 um, comparator 5.6/5.6 um) with the
-profile bench at the three corners. The centre peak read 3.5 to 4.8 % high, the centre
-lobe width within 4 %, and the surround depth 6 to 8 % low. Its budget at slow_cold
-and fast_hot gave the same sigmas as ``nemora budget`` on the netlist of that
-candidate within 5 % (sigma of r 0.0307 against 0.0315 at slow_cold, of the centre
-peak 0.88 against 0.89 nA).
+6.1 Model
+~~~~~~~~~
 
-The command first reports the given ratio. At S_bias / S_bump = 0.96 on the first
-start point the model gives a centre peak of 0.31, 0.90 and 0.00 nA at typical,
-slow_cold and fast_hot, and 33, 16 and 50 % of mismatch samples without a centre
-lobe, so the ratio breaks centre_peak and fwhm at every corner. The search then
-chooses r and the sizes for the least area of the drawn plan, with every row of the
-specification as a constraint at every corner and the budget's 3 sigma bounds inside
-the mismatch rows. Each pass holds the mismatch terms of its start point and moves at
-most 0.25 in ln of a size, because the terms change with r.
+The model solves the pair's common source, each series stack from the forward and
+reverse EKV currents of its two devices, the replica, the trim's steering pair and
+the comparator, over the profile bench's dV sweep in 2 mV steps, with vdc at the
+corner's vdc. Its profile is read by the same figure code as the bench. Its mismatch
+budget shifts every device by one sigma of VT and of beta, as the ngspice budget
+does. Settling is ln(100) times the time constant of the slowest diode node at the
+step levels, with the gate capacitance of weak inversion, (n - 1) / n of the oxide's.
 
-The search has not yet landed a record. From three start points it ended at 1547.3,
-1554.1 and 1674.1 um2 of drawn plan on the model (runs of ``size_cosine.search`` on
-this machine), all above the 1500.7 um2 of the landed hand-sized cell, with r near 0.52
-at slow_cold and 0.60 at fast_hot. The binding rows were the surround at slow_cold and
-the centre peak at typical and fast_hot. The trim's S spreads r over the corners,
-because vdc = vdd/2 switches the trim off at slow_cold and on at fast_hot, and that
-spread narrows the window that the two binding rows leave. designs/cosine.json
-therefore stays the hand-sized record of sections 2 and 3.
+The replica's input pair sits at balance, so a VT step between NRP1 and NRP2 lowers
+Iref at second order and has no linear term in the budget. A first sized candidate
+with the pair at the least size, 0.3/1 um (1514.4 um2), showed the gap. On its
+schematic at slow_cold, ``nemora budget cosine --corners slow_cold --mc 200 --seed 1``
+gave a sigma of r of 0.0457 in the budget against 0.0772 in the 200 samples
+(-40.8 %), and of the centre peak 0.864 against 1.197 nA (-27.8 %). With the pair
+lengthened to 0.3/10 um on the same sizes, the same run gave -3.9 % and +3.1 %.
+The model therefore evaluates the figures with the pair's VT step at plus and minus
+3 sigma, takes the larger change of each figure as a 3 sigma term of its own, and
+adds it to the budget's spread in squares. The pair's length is a variable of the
+search.
+
+6.2 Ratio report
+~~~~~~~~~~~~~~~~
+
+The command first reports the given ratio on the first start point. At
+S_bias / S_bump = 0.96 the model gives the figures of the following table, with the
+share of mismatch samples, from the budget's sigma of the centre peak, in which the
+centre lobe would vanish.
+
+=========  =========  =========  ==========  =======
+Corner     Centre     Width      Surround    No lobe
+=========  =========  =========  ==========  =======
+typical    0.313 nA   58.7 mV    654 %       33.4 %
+slow_cold  0.210 nA   41.1 mV    994 %       40.2 %
+fast_hot   0.374 nA   72.1 mV    542 %       27.5 %
+=========  =========  =========  ==========  =======
+
+The ratio breaks centre_peak, centre_peak_mismatch, fwhm and fwhm_mismatch at every
+corner, and surround_mismatch at slow_cold, so r is recomputed by the search.
+
+6.3 Search
+~~~~~~~~~~
+
+The search chooses r, through the replica's stacks, and the sizes of the pair, the
+bias mirror, the unit of the loads and bump correlators, the trim's length, the
+comparator and the replica pair, for the least box of the drawn plan. Its
+constraints are every binding row at every corner, with the budget's 3 sigma bounds
+inside the mismatch rows. The margins on the model's nominal figures are 6 % on the
+centre peak, 5 % on the width and 15 % on the offset, and the sigmas are scaled by
+1.10. Each pass holds the mismatch terms of its start point and moves at most 0.25
+in ln of a size, because the terms change with r.
+
+The output must also fall by 0.2 nA or more through every step of the step bench,
+outwards from the centre, at every corner. A search without this constraint reached
+1495.6 um2 with a narrower bump, whose surround minimum lay between 200 and 300 mV.
+On that cell the 200 to 300 mV step moved iout by 53 pA at tt on the schematic, under
+the 0.1 nA that the step bench's test asks, and the change had opposite signs at
+slow_cold and fast_hot on the model, so it passes through zero between them. Its
+whole run still passed settling, with 41.7 us at slow_cold. With the constraint the
+surround minimum lies beyond 300 mV at every corner, and settling falls to 17.0 us.
+
+The box is the widest row times the rows and channels, so the local search ends at
+another corner of that maximum from each start. The command runs seven starts, one
+process each (``-j``), and keeps the least box. The run that wrote the record took
+166 s on seven cores and ended as the following table shows.
+
+======================  ==================================================
+Start                   Result
+======================  ==================================================
+first cut               1573.2 um2
+short unit              no sizes (centre_peak at slow_cold in every rounding)
+short unit, wide tail   1567.9 um2
+wide unit, short comp.  1562.8 um2
+widest unit             1540.7 um2
+long pair               1549.9 um2
+long pair, widest unit  1525.4 um2, kept
+======================  ==================================================
+
+The sizes that it chose are given in the following table.
+
+=====================================  ===========================================
+Devices                                Size
+=====================================  ===========================================
+NIN1A to NIN2B (two halves a device)   0.32/8.41 um each
+NBIAS, NTAILB, NTAILR, NDC             0.3/8.6 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.89/1.03 um unit
+PBMA1 to PBCB2                         1 finger of the unit each
+PRMA1 to PRMB2                         2.87/1.61 um
+PRTA1 to PRTB2, steered by PSTC/PSTD   0.3/2.53 um, pair 1/1 um
+NDB, NDR, NCA1 to NCB2                 6.67/4.38 um
+NRP1, NRP2                             0.3/5.34 um
+PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
+=====================================  ===========================================
+
+r is 0.549 at typical, 0.530 at slow_cold and 0.558 at fast_hot on the model. The
+drawn S_bias / S_bump is 0.656, because the replica's stacks are longer than the
+unit, and the specific current and threshold of these devices move with L. The
+window is narrow at slow_cold, where the centre peak's lower bound (1.07 nA against
+the 1.06 nA that the margin asks) and the surround's lower bound (5.06 % against
+5 %) both bind. A higher r would deepen the surround and lower the centre peak, and
+a lower r the reverse. In the ngspice budget of the sized schematic at slow_cold
+(section 6.4), the largest terms of the surround are NDB (13.1 %), the four devices
+of the copy correlator (35 % together) and NDR (8.8 %).
+
+The box misses the first cut's 1500.7 um2 by 24.7 um2 (1.6 %). Besides the run
+above, a batch of eight starts about the widest and longest sizes ended at best at
+1525.4 um2, and a batch of eight more about that result at 1525.8 um2. The rows of
+the chosen cell are between 31.8 and 37.5 um wide, and the eight Metal2 channels
+take 19.8 um of the 38.25 um height, so the layout's packing sets what remains.
+
+6.4 Whole run of the sized cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole run ``signoff run signoff/cosine.toml`` on the sized record passed DRC,
+LVS and all 11 binding rows of the specification on the extracted netlist, and the
+box is 1525.4 um2 (39.88 by 38.25 um), 13.5 % under the hand-sized cell's
+1763.4 um2. The model's figures are set beside the run's in the following table, at
+typical, slow_cold and fast_hot. The model's mismatch figure is its 3 sigma bound,
+and the run's the worst of its 40 samples.
+
+====================  ===================  ======================  ======================
+Row                   Limit                Model                   Whole run
+====================  ===================  ======================  ======================
+supply_current        <= 2 uA              0.357, 0.357, 0.357     0.362, 0.359, 0.366
+fwhm                  120-400 mV           242.2, 232.1, 257.2     238.5, 224.8, 256.3
+centre_peak           >= 1 nA              3.63, 3.83, 3.54        3.51, 3.69, 3.48
+surround              >= 5 %               32.5, 29.8, 33.9        36.8, 32.8, 37.3
+peak_offset           +-45 mV              26.2, 29.9, 24.3        25.8, 29.5, 23.8
+surround_mismatch     >= 5 %               9.39, 5.06, 12.45       22.6, 18.0, 24.7
+fwhm_mismatch         120-400 mV           182.4, 166.8, 200.5     165.5, 147.5, 187.7
+centre_peak_mismatch  >= 1 nA              1.36, 1.07, 1.57        1.45, 1.33, 1.63
+settling              <= 50 us             6.7, 7.7, 6.2           12.4, 17.0, 10.5
+vdc_asymmetry         >= 2 (stretch)       1.37, 1.49, 1.31        1.40, 1.53, 1.33
+====================  ===================  ======================  ======================
+
+The model reads the centre peak 3 to 4 % high and the surround 9 to 12 % shallow,
+within its margins. The budget's surround bound lies far under the worst sample,
+because the surround in percent is a ratio whose 3 sigma bound is taken where the
+centre peak is also low. The worst width sample lies under the model's bound at every
+corner (147.5 against 166.8 mV at slow_cold), with 27 mV left to the row. The
+settling model reads low by a factor of 1.7 to 2.2, because it takes ln(100) time
+constants whatever the step's change.
+
+The stretch row vdc_asymmetry is missed (1.33 to 1.53 against 2). With vdc at vc the
+trim swings Iref by half the trim's S either way, and the sized trim is 0.021 of
+the bump's S, so its swing is small.
+
+The budget of the sized schematic against 200 mismatch samples (seeds 1 to 200) was
+run with ``nemora budget cosine --corners slow_cold --mc 200 --seed 1`` and the same
+at fast_hot. The budget's sigma lay within 6 % of the samples' deviation for r, the
+centre peak, the width and the surround depth at both corners (r -4.8 and -4.5 %,
+centre peak +2.7 and +1.7 %, width -0.3 and -0.1 %, surround depth +5.2 and +5.0 %).
+
+The prediction check, ``nemora predict cosine``, compares the model with the profile
+bench on the schematic at tt. It read a width of 242.2 against 238.5 mV (+1.5 %), a
+centre peak of 3.63 against 3.51 nA (+3.6 %) and a surround depth of 1.18 against
+1.29 nA (-8.5 %), all within its 25 %. The test of the committed datasheet runs CACE
+at tt and holds its width and centre peak within 2 % of the profile bench.
+
+6.5 Faults on the sized record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three faults planted in the record were redrawn on the sized record. The
+replica's stacks have their own length, and at that length the threshold and the
+specific current differ from the unit's. On a first sized candidate, stacks widened
+to S_bias = 0.5 at their own length gave r of about 0.85, not 1, and left a centre
+lobe of 0.91 to 1.29 nA and 122 to 127 mV, which the fwhm entry let through. The patch
+therefore gives the replica's stacks the unit's length (2.83/1.03 um), so that the
+replica's S equals the bump's as drawn and as built. The results of the whole run are
+given in the following table.
+
+=========================  ===================  =====================================================
+Fault                      Entry                Result
+=========================  ===================  =====================================================
+replica S equal to bump's  spec:surround        escapes (7329 % to 9.6e6 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 34.9 mV at typical
+replica S equal to bump's  spec:centre_peak     caught, 2.5e-5 nA at fast_hot
+PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.370 uA), listed
+PBCA2 four times wider     spec:fwhm            escapes (298 to 349 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 93.9 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (42.9 mV at slow_cold), listed
+vc shorted to iout         lvs                  caught
+a gate contact opened      lvs                  caught
+a poly spacing cut         drc                  caught
+S dropped from the law     fitcheck command     caught
+S dropped from the bump    predict command      caught
+=========================  ===================  =====================================================

@@ -5,7 +5,7 @@ Design review table
 --------
 
 This table carries the findings of the design review of the plan (R1 to R8) and
-the cases of the second review of the plan (S1 onwards) into the project. Each row
+the cases found in the project's own work (S1 onwards) into the project. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
 names the pending row that holds it open.
@@ -124,3 +124,17 @@ The findings are listed in the order of the review.
        ``centre_peak_mismatch``, at the typical corner. The locked specification now
        holds both rows at every corner, so the own rows were dropped.
      - The locked sign-off rows ``fwhm_mismatch`` and ``centre_peak_mismatch``.
+   * - S2
+     - The replica's input pair sits at balance, where a VT step between NRP1 and
+       NRP2 lowers Iref at second order only, so the linear matching budget gives it
+       no term. A sized candidate with the pair at 0.3/1 um read a sigma of r of
+       0.0457 in the budget against 0.0772 in 200 mismatch samples at slow_cold, and
+       of the centre peak 0.864 against 1.197 nA.
+     - serious
+     - The sizing model evaluates the figures with the pair's VT step at plus and
+       minus 3 sigma and adds the larger change to the budget's spread in squares,
+       and the pair's length is a variable of the search (0.3/5.34 um in the sized
+       record). The budget of the sized record lies within 6 % of 200 samples at
+       slow_cold and fast_hot.
+     - ``tests/test_cosine.py`` (the pair's step lowers r at either sign, less for a
+       longer pair, and widens the bounds) and the sign-off mismatch rows.

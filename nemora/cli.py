@@ -171,7 +171,8 @@ def _size_cosine(args):
         conditions = bump.conditions(ib=args.ib)
         start, report = size_cosine.ratio_report(target, fits, conditions)
         print("\n".join(size_cosine.ratio_lines(target, start, report)), flush=True)
-        result = size_cosine.search(target, fits, conditions, log=lambda text: print(f"  {text}", flush=True))
+        result = size_cosine.search_starts(target, fits, conditions, log=lambda text: print(f"  {text}", flush=True),
+                                           jobs=args.jobs)
         prediction = size_cosine.predicted(result, conditions, fits)
         written = size_cosine.write(target, result, report, prediction, Path(args.root))
     except (size_cosine.SizeError, size.SizeError, cosine.CosineError, budget.BudgetError, bump.BumpError,
@@ -276,6 +277,7 @@ def parser():
     one.add_argument("--s-bias", type=quantity, default=0.48,
                      help="the replica's S to report on before r is searched; the paper's 0.48")
     one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="starts of the cosine search at a time")
     one.set_defaults(run=cmd_size)
 
     one = steps.add_parser("predict", help="check the sizing model's FWHM and peak against ngspice at tt")

@@ -21,7 +21,7 @@ PINS = [
     {"name": "in_p",  "kind": "input",  "about": "differential input V1"},
     {"name": "in_n",  "kind": "input",  "about": "differential input V2"},
     {"name": "vc",    "kind": "input",  "about": "centre voltage of the replica inputs"},
-    {"name": "vdc",   "kind": "input",  "about": "lobe balance control, trims Iref, nominally vdd/2"},
+    {"name": "vdc",   "kind": "input",  "about": "lobe balance control, trims Iref, neutral at vc"},
     {"name": "ibias", "kind": "input",  "about": "bias reference, 100 nA sunk into the diode NBIAS"},
     {"name": "iout",  "kind": "output", "about": "output current into a node held near vdd/2"},
 ]
@@ -199,8 +199,11 @@ TOPOLOGY = {
 
 def record(sizes, command, extra=None, ib=100e-9, arrangement="seven rows"):
     """The design record of the cell as a dict; its first field names the command."""
-    ratios = {"bump": round(sizes.s_bump(), 6), "bias": round(sizes.s_reference() + sizes.s_trim() / 2, 6),
-              "trim": round(sizes.s_trim(), 6), "comparator": 2.0, "dc_level": round(1 / sizes.dc_ng, 6)}
+    def digits(value):
+        return float(f"{value:.9g}")
+
+    ratios = {"bump": digits(sizes.s_bump()), "bias": digits(sizes.s_reference() + sizes.s_trim() / 2),
+              "trim": digits(sizes.s_trim()), "comparator": 2.0, "dc_level": digits(1 / sizes.dc_ng)}
     return {"sized_by": command, "cell": CELL, "kit": kit.KIT, "supply_v": 3.3, "ibias_na": round(1e9 * ib, 6),
             "s_ratio": ratios, "topology": TOPOLOGY, **(extra or {}), "pins": PINS, "probes": PROBES,
             "devices": devices(sizes), "layout": layout(arrangement)}
@@ -349,7 +352,7 @@ class Model:
         shift = shift or {}
         c = self.condition
         dv = np.arange(-SPAN_V, SPAN_V + GRID_V / 2, GRID_V) if dv is None else np.asarray(dv, dtype=float)
-        vdc = c.vdd / 2 if self.vdc is None else self.vdc
+        vdc = c.vdc if self.vdc is None else self.vdc
 
         # bias mirror
         bias_gate = self._gate("NBIAS", c.ib, shift)
@@ -424,6 +427,15 @@ class Model:
                     worst = (SETTLE_TAUS * tau, node, level)
         return worst
 
+    # The output must fall through every step of the step bench, away from the
+    # centre. A step that straddles the surround minimum changes iout by little, and
+    # settling to 1 % of a change near zero takes far longer than the node's time
+    # constant suggests; its sign also flips between the corners.
+    def falls(self):
+        """(nA, ...) the fall of iout from each step level of dV to the next, outwards."""
+        iout = self.profile(dv=np.array(STEP_LEVELS))["iout"]
+        return tuple(float(value) for value in 1e9 * (iout[:-1] - iout[1:]))
+
     # inversion levels
     def inversion(self):
         """{group: largest inversion coefficient} of the bump's loads and the comparator's diodes."""
@@ -494,6 +506,20 @@ def model_budget(model, nominal, slopes):
             vt, beta = by_figure[figure]
             terms[figure][name] = (vt * vt_sigma, beta * beta_sigma)
     return budget.Budget(model.condition.name, nominal, devices, terms)
+
+
+# The replica's pair sits at balance, where a VT step between its two devices
+# lowers Iref at second order and so has no linear term; it is taken apart at
+# plus and minus the budget's spread of that step.
+REPLICA_PAIR = ("NRP1", "NRP2")
+
+
+def replica_pair_shift(model, nominal, spread=budget.SPREAD):
+    """{figure: (least change, greatest change)} of the budget figures with the replica pair's VT step at -+ spread sigma."""
+    step = spread * math.hypot(*(model.sigma[name][0] for name in REPLICA_PAIR))
+    moved = [model.figures({REPLICA_PAIR[0]: (sign * step, 0.0)}) for sign in (-1, 1)]
+    return {figure: (min(0.0, *(one[figure] - nominal[figure] for one in moved)),
+                     max(0.0, *(one[figure] - nominal[figure] for one in moved))) for figure in BUDGET_FIGURES}
 
 
 def offset(found_budget):

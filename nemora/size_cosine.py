@@ -11,17 +11,18 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
-from . import budget, bump, cosine, mc, record as records, size
+from . import budget, bump, cosine, mc, record as records, sim, size
 from .layout import plan as plans
 
 LIMITS = Path("signoff") / "cosine.limits.toml"
 
 # the variables of the search and their bounds (um)
-VARIABLES = ("pair_w", "pair_l", "tail_w", "tail_l", "unit_w", "unit_l", "ref_w", "ref_l", "trim_l", "comp_w", "comp_l")
-LEAST     = (0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 1.0, 0.3, 1.0)
-MOST      = (12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 10.0, 12.0, 10.0)
+VARIABLES = ("pair_w", "pair_l", "tail_w", "tail_l", "unit_w", "unit_l", "ref_w", "ref_l", "trim_l", "comp_w", "comp_l",
+             "rpair_l")
+LEAST     = (0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 1.0, 0.3, 1.0, 1.0)
+MOST      = (12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 10.0, 12.0, 10.0, 10.0)
 START     = cosine.Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, unit_l=1.5, ref_w=1.5, ref_l=3.3,
-                         trim_l=3.0, comp_w=5.6, comp_l=5.6)
+                         trim_l=3.0, comp_w=5.6, comp_l=5.6, rpair_l=6.0)
 
 # Margins on the model's nominal figures, from its run against ngspice on the first
 # start point, where it read the centre peak 4 to 5 % high and the centre lobe up to
@@ -32,6 +33,7 @@ FWHM_MARGIN   = 0.05
 OFFSET_MARGIN = 0.15
 SIGMA_SCALE   = 1.10
 WEAK_IC       = 0.5        # loads and comparator diodes at their largest current
+STEP_FALL     = 0.2        # nA, least fall of iout through each step of the step bench
 
 OUTER       = 12           # most relinearisations of the mismatch terms
 TRUST       = 0.25         # largest move of a pass, in ln of a size
@@ -71,6 +73,7 @@ class Corner:
     offset:    float             # mV
     settle:    tuple             # (s, node, dV)
     inversion: dict
+    falls:     tuple = ()        # nA, the fall of iout through each step of the step bench, away from the centre
 
 
 @dataclass
@@ -127,12 +130,19 @@ def corner_figures(sizes, condition, fits, slopes=None):
     found = cosine.model_budget(model, nominal, slopes)
     for figure in found.terms:
         found.terms[figure] = {name: (SIGMA_SCALE * vt, SIGMA_SCALE * beta) for name, (vt, beta) in found.terms[figure].items()}
+    # The replica pair's change at the spread is itself a 3 sigma figure of a term
+    # independent of the others, so it adds to their spread in squares.
+    pair = cosine.replica_pair_shift(model, nominal)
     bounds = {}
     for figure in ("centre_na", "fwhm_mv", "surround_na", "r", "peak_mv"):
         spread = budget.SPREAD * found.sigma(figure)
-        bounds[figure] = (nominal[figure] - spread, nominal[figure] + spread)
-    bounds["surround_pct"] = (found.ratio_bound(-1), found.ratio_bound(1))
-    return Corner(condition.name, nominal, found, bounds, cosine.offset(found), model.settling(), model.inversion())
+        bounds[figure] = (nominal[figure] - math.hypot(spread, pair[figure][0]),
+                          nominal[figure] + math.hypot(spread, pair[figure][1]))
+    middle = nominal["surround_pct"]
+    bounds["surround_pct"] = (middle - math.hypot(middle - found.ratio_bound(-1), pair["surround_pct"][0]),
+                              middle + math.hypot(found.ratio_bound(1) - middle, pair["surround_pct"][1]))
+    return Corner(condition.name, nominal, found, bounds, cosine.offset(found), model.settling(), model.inversion(),
+                  model.falls())
 
 
 def margins(corners, rows):
@@ -156,6 +166,7 @@ def margins(corners, rows):
         found[f"weak_loads_{one.name}"] = (WEAK_IC - one.inversion["loads"]) / WEAK_IC
         found[f"weak_comparator_{one.name}"] = (WEAK_IC - one.inversion["comparator"]) / WEAK_IC
         found[f"dc_level_{one.name}"] = (one.nominal["idc_na"] - bounds["surround_na"][1]) / one.nominal["idc_na"]
+        found[f"step_fall_{one.name}"] = (min(one.falls) - STEP_FALL) / STEP_FALL
     return found
 
 
@@ -310,14 +321,14 @@ def _on_grid(x, rounding):
     return np.log(values)
 
 
-def search(target, fits, conditions, limits=LIMITS, log=None):
-    """The least-area sizes that meet every constraint on the model; returns a Result."""
+def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
+    """The least-area sizes from one start that meet every constraint on the model; returns a Result."""
     rows = spec_limits(limits)
     if not target.ib > 0:
         raise SizeError(f"the tail current must be above zero, not {target.ib:g} A")
     size.fingers(target.s_bump)
     low, high = np.log(LEAST), np.log(MOST)
-    x = np.log([getattr(START, name) for name in VARIABLES])
+    x = np.log([getattr(start, name) for name in VARIABLES])
     count = None
 
     # Each pass holds the mismatch terms of its start point and moves at most TRUST,
@@ -378,16 +389,74 @@ def search(target, fits, conditions, limits=LIMITS, log=None):
 
 
 # ------------------------------------------------------------------------------
+# Starts
+# ------------------------------------------------------------------------------
+
+# The search is local, and the box is its widest row times its rows and channels,
+# so each start ends at another corner of that maximum. The starts differ in the
+# unit's length and the comparator's aspect, which set the widths of the bump row
+# and the comparator row, the two widest.
+STARTS = {
+    "first cut":                   START,
+    "short unit":                  replace(START, unit_w=2.4, unit_l=1.0, ref_w=2.4, ref_l=1.97, comp_w=7.0, comp_l=4.5),
+    "short unit, wide tail":       replace(START, tail_w=0.5, tail_l=6.0, unit_w=2.4, unit_l=1.0, ref_w=2.4, ref_l=1.97,
+                                           comp_w=9.0, comp_l=3.5),
+    "wide unit, short comparator": replace(START, pair_l=6.2, tail_l=8.5, unit_w=2.4, unit_l=1.12, ref_w=2.34, ref_l=1.82,
+                                           trim_l=2.73, comp_w=9.0, comp_l=3.6),
+    "widest unit":                 replace(START, pair_l=6.5, tail_l=8.5, unit_w=2.8, unit_l=1.0, ref_w=2.5, ref_l=1.7,
+                                           trim_l=2.7, comp_w=7.0, comp_l=4.4),
+    "long pair":                   replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_w=2.6, ref_l=1.75,
+                                           trim_l=2.5, comp_w=6.0, comp_l=4.0),
+    "long pair, widest unit":      replace(START, pair_w=0.35, pair_l=8.0, tail_l=9.0, unit_w=3.2, unit_l=1.0, ref_w=2.8,
+                                           ref_l=1.6, trim_l=2.5, comp_w=6.5, comp_l=3.8),
+}
+FAILED = (SizeError, cosine.CosineError, budget.BudgetError, plans.LayoutError)
+
+
+def _from_start(job):
+    name, target, fits, conditions, limits = job
+    passes = []
+    try:
+        return name, search(target, fits, conditions, limits, passes.append, STARTS[name]), "", passes
+    except FAILED as error:
+        return name, None, str(error), passes
+
+
+def search_starts(target, fits, conditions, limits=LIMITS, log=None, jobs=1, names=None):
+    """The least-area Result of the search over its starts, one process a start."""
+    names = list(STARTS) if names is None else list(names)
+    log = log or (lambda text: None)
+    if unknown := [name for name in names if name not in STARTS]:
+        raise SizeError(f"no start named {', '.join(unknown)}")
+    found = sim.each(_from_start, [(name, target, fits, conditions, limits) for name in names],
+                     max(1, min(jobs, len(names))))
+    best = None
+    for name, result, error, passes in found:
+        for line in passes:
+            log(f"{name}: {line}")
+        if result is None:
+            log(f"{name}: no sizes, {error}")
+            continue
+        log(f"{name}: {result.area:.1f} um2")
+        if best is None or (result.area, name) < (best[1].area, best[0]):
+            best = (name, result)
+    if best is None:
+        raise SizeError("the search found no sizes from any start: " + "; ".join(f"{name}: {error}" for name, _, error, _ in found))
+    log(f"kept the start {best[0]!r}")
+    return best[1]
+
+
+# ------------------------------------------------------------------------------
 # Stretch row
 # ------------------------------------------------------------------------------
 
-VDC_SWING = 0.3     # V about vdd/2, as the asym bench
+VDC_SWING = 0.3     # V about the corner's vdc, as the asym bench
 
 
 def vdc_asymmetry(sizes, condition, fits):
-    """The surround-to-peak ratio at vdc = vdd/2 + 0.3 V over the ratio at vdd/2 - 0.3 V, on the model."""
-    high = cosine.build(sizes, condition, fits, vdc=condition.vdd / 2 + VDC_SWING).figures()
-    low = cosine.build(sizes, condition, fits, vdc=condition.vdd / 2 - VDC_SWING).figures()
+    """The surround-to-peak ratio at vdc = vc + 0.3 V over the ratio at vc - 0.3 V, on the model."""
+    high = cosine.build(sizes, condition, fits, vdc=condition.vdc + VDC_SWING).figures()
+    low = cosine.build(sizes, condition, fits, vdc=condition.vdc - VDC_SWING).figures()
     if not low["surround_pct"] > 0:
         raise SizeError(f"the surround at the low vdc is {low['surround_pct']:.3g} % at {condition.name}, so there is no ratio")
     return high["surround_pct"] / low["surround_pct"]

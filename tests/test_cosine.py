@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import math
 import os
 import shutil
 import subprocess
@@ -80,6 +81,59 @@ def test_settling_follows_the_slowest_node(fits, conditions):
     assert larger == pytest.approx(2 * seconds, rel=0.15)
 
 
+def test_the_falls_follow_the_profile_at_the_step_levels(fits, conditions):
+    model = cosine.build(size_cosine.START, conditions[0], fits)
+    table = model.profile()
+    at = {round(level, 3): 1e9 * table["iout"][int(round((level + cosine.SPAN_V) / cosine.GRID_V))]
+          for level in cosine.STEP_LEVELS}
+    falls = model.falls()
+    assert len(falls) == 3
+    for k, fall in enumerate(falls):
+        upper, lower = cosine.STEP_LEVELS[k], cosine.STEP_LEVELS[k + 1]
+        assert fall == pytest.approx(at[round(upper, 3)] - at[round(lower, 3)], abs=1e-6)
+
+
+def test_a_step_across_the_surround_minimum_is_refused(fits, conditions, rows):
+    # a narrow bump puts the surround minimum inside 200 to 300 mV, where iout rises again
+    narrow = dataclasses.replace(size_cosine.START, pair_l=2.0)
+    found = size_cosine.corner_figures(narrow, conditions[0], fits)
+    assert found.falls[2] < size_cosine.STEP_FALL
+    assert "step_fall_typical" in size_cosine.broken(size_cosine.margins([found], rows))
+
+
+def test_the_replica_pair_lowers_r_at_either_sign_of_its_step(fits, conditions):
+    model = cosine.build(dataclasses.replace(size_cosine.START, rpair_l=1.0), conditions[1], fits)
+    nominal = model.figures()
+    shift = cosine.replica_pair_shift(model, nominal)
+    assert shift["r"][0] < -0.01 and shift["r"][1] == 0.0
+    assert shift["centre_na"][0] == 0.0 and shift["centre_na"][1] > 0
+    for sign in (-1, 1):
+        moved = model.figures({"NRP1": (sign * 0.01, 0.0)})
+        assert moved["r"] < nominal["r"]
+
+
+@pytest.mark.parametrize("short, long", [(1.0, 4.0), (4.0, 1.0)])
+def test_a_longer_replica_pair_moves_r_less(fits, conditions, short, long):
+    shifts = {}
+    for length in (short, long):
+        model = cosine.build(dataclasses.replace(size_cosine.START, rpair_l=length), conditions[1], fits)
+        shifts[length] = cosine.replica_pair_shift(model, model.figures())["r"][0]
+    assert abs(shifts[max(short, long)]) < abs(shifts[min(short, long)])
+
+
+def test_the_replica_pair_widens_the_bounds(fits, conditions):
+    found = size_cosine.corner_figures(size_cosine.START, conditions[1], fits)
+    model = cosine.build(size_cosine.START, conditions[1], fits)
+    shift = cosine.replica_pair_shift(model, found.nominal)
+    spread = budget.SPREAD * found.budget.sigma("centre_na")
+    assert found.bounds["centre_na"][1] == pytest.approx(found.nominal["centre_na"] + math.hypot(spread, shift["centre_na"][1]))
+    assert found.bounds["centre_na"][0] == pytest.approx(found.nominal["centre_na"] - spread)
+    middle = found.nominal["surround_pct"]
+    assert found.bounds["surround_pct"][0] == pytest.approx(
+        middle - math.hypot(middle - found.budget.ratio_bound(-1), shift["surround_pct"][0]))
+    assert found.bounds["surround_pct"][0] < found.budget.ratio_bound(-1)
+
+
 # ------------------------------------------------------------------------------
 # Ratio report
 # ------------------------------------------------------------------------------
@@ -88,7 +142,7 @@ def test_the_papers_ratio_is_reported_failing(fits, conditions):
     target = size_cosine.Target(0.5, 0.48)
     _, cases = size_cosine.ratio_report(target, fits, conditions, ROOT / size_cosine.LIMITS)
     assert [case.corner for case in cases] == ["typical", "slow_cold", "fast_hot"]
-    # the trim is off at slow_cold and on at fast_hot, which moves r by its S about 0.96
+    # vdc sits at vc at every corner, so half the trim counts in and r stays near 0.96
     for case in cases:
         assert case.nominal["r"] == pytest.approx(0.96, abs=0.12)
         assert "centre_peak" in case.broken and case.vanished > 0.1
@@ -108,12 +162,13 @@ def test_an_equal_ratio_is_reported_as_a_vanished_lobe(fits, conditions):
 # Margins of the search
 # ------------------------------------------------------------------------------
 
-def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4, fwhm=(200.0, 250.0)):
+def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4, fwhm=(200.0, 250.0),
+           falls=(1.5, 2.5, 0.5)):
     nominal = {"idd_ua": idd, "idc_na": 25.0}
     bounds = {"centre_na": (centre_low, 5.0), "fwhm_mv": fwhm, "surround_pct": (surround_low, 50.0),
               "surround_na": (0.5, 1.5)}
     return size_cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", 0.3),
-                              {"loads": 0.1, "comparator": 0.1})
+                              {"loads": 0.1, "comparator": 0.1}, falls)
 
 
 @pytest.mark.parametrize("change, name", [
@@ -124,6 +179,9 @@ def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4
     ({"idd": 2.001}, "supply_current_typical"),
     ({"fwhm": (120 * (1 + size_cosine.FWHM_MARGIN) - 0.1, 250.0)}, "fwhm_low_typical"),
     ({"fwhm": (200.0, 400 / (1 + size_cosine.FWHM_MARGIN) + 0.1)}, "fwhm_high_typical"),
+    ({"falls": (1.5, 2.5, size_cosine.STEP_FALL - 0.001)}, "step_fall_typical"),
+    ({"falls": (size_cosine.STEP_FALL - 0.001, 2.5, 0.5)}, "step_fall_typical"),
+    ({"falls": (1.5, 2.5, -0.3)}, "step_fall_typical"),
 ])
 def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
     assert size_cosine.broken(size_cosine.margins([corner()], rows)) == []
@@ -131,7 +189,8 @@ def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
 
 
 def test_a_figure_just_inside_its_limit_passes(rows):
-    inside = corner(centre_low=1.0 * (1 + size_cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6)
+    inside = corner(centre_low=1.0 * (1 + size_cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6,
+                    falls=(size_cosine.STEP_FALL + 0.001, 2.5, size_cosine.STEP_FALL + 0.001))
     assert size_cosine.broken(size_cosine.margins([inside], rows)) == []
 
 
@@ -182,6 +241,62 @@ def test_the_input_pair_stays_common_centroid_in_every_arrangement():
         laid = plans.plan(size_cosine.design(size_cosine.START, arrangement))
         where = {tile.name: x + tile.width / 2 for row in laid.rows for tile, x in zip(row.tiles, row.xs)}
         assert where["NIN1A"] + where["NIN1B"] == pytest.approx(where["NIN2A"] + where["NIN2B"])
+
+
+def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditions, rows):
+    design = records.load(ROOT / cosine.RECORD)
+    assert design.raw["sized_by"] == size_cosine.Target().command()
+    corners, found = size_cosine.evaluate(cosine.sizes_of(design), conditions, fits, rows)
+    assert [one.name for one in corners] == ["typical", "slow_cold", "fast_hot"]
+    assert len(found) == 11 * len(corners)
+    assert size_cosine.broken(found) == []
+
+
+# ------------------------------------------------------------------------------
+# Starts of the search
+# ------------------------------------------------------------------------------
+
+def fake_search(areas, failing=()):
+    def search(target, fits, conditions, limits, log, start):
+        name = next(key for key, value in size_cosine.STARTS.items() if value is start)
+        log(f"pass 1 of {name}")
+        if name in failing:
+            raise size_cosine.SizeError(f"{name} ended on broken sizes")
+        return size_cosine.Result(start, [], areas[name], "seven rows")
+    return search
+
+
+@pytest.mark.parametrize("areas", [(1500.0, 1400.0), (1400.0, 1500.0)])
+def test_the_least_area_of_the_starts_is_kept(monkeypatch, areas):
+    names = list(size_cosine.STARTS)[:2]
+    monkeypatch.setattr(size_cosine, "search", fake_search(dict(zip(names, areas))))
+    lines = []
+    found = size_cosine.search_starts(size_cosine.Target(), {}, [], log=lines.append, names=names)
+    kept = names[areas.index(min(areas))]
+    assert found.area == min(areas) and found.sizes is size_cosine.STARTS[kept]
+    assert lines[-1] == f"kept the start {kept!r}" and f"{names[0]}: pass 1 of {names[0]}" in lines
+
+
+def test_a_failed_start_is_reported_and_passed_over(monkeypatch):
+    names = list(size_cosine.STARTS)[:3]
+    areas = dict(zip(names, (1300.0, 1500.0, 1400.0)))
+    monkeypatch.setattr(size_cosine, "search", fake_search(areas, failing=names[:1]))
+    lines = []
+    found = size_cosine.search_starts(size_cosine.Target(), {}, [], log=lines.append, names=names)
+    assert found.area == 1400.0
+    assert f"{names[0]}: no sizes, {names[0]} ended on broken sizes" in lines
+
+
+def test_no_start_that_ends_fails(monkeypatch):
+    names = list(size_cosine.STARTS)[:2]
+    monkeypatch.setattr(size_cosine, "search", fake_search({}, failing=names))
+    with pytest.raises(size_cosine.SizeError, match="from any start"):
+        size_cosine.search_starts(size_cosine.Target(), {}, [], names=names)
+
+
+def test_an_unknown_start_fails():
+    with pytest.raises(size_cosine.SizeError, match="no start named nowhere"):
+        size_cosine.search_starts(size_cosine.Target(), {}, [], names=["nowhere"])
 
 
 # ------------------------------------------------------------------------------
@@ -249,3 +364,37 @@ def test_prediction_without_a_figure_fails():
     case.ngspice["depth"] = 0.0
     final, passed = predict_cosine.verdict(case)
     assert not passed and "surround depth" in final
+
+
+@pytest.mark.sim
+def test_the_committed_record_passes_the_prediction_check(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    case = predict_cosine.run(cosine.RECORD)
+    final, passed = predict_cosine.verdict(case)
+    assert passed, f"{final}: {predict_cosine.line(case)}"
+
+
+@pytest.mark.sim
+def test_cace_runs_the_committed_datasheet_as_the_profile_bench_does(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    run = datasheet.run_cace(ROOT / "cace", cosine.CELL)
+    assert run.passed == dict.fromkeys(datasheet.COSINE.measures, True)
+    bench = predict_cosine.simulate(ROOT / "cells" / f"{cosine.CELL}.spice", tmp_path / "profile")
+    assert run.values["fwhm"] == pytest.approx(bench["fwhm"], rel=0.02)
+    assert run.values["centre_peak"] == pytest.approx(bench["centre"], rel=0.02)
+
+
+def test_the_cosine_sheet_holds_vdc_at_the_corner(tmp_path, rows):
+    predicted = {name: {"supply_current_ua": 0.36, "fwhm_mv": 210.0, "peak_offset_mv": 27.0, "centre_na": 3.3,
+                        "surround_pct": 30.0} for name in ("typical", "slow_cold", "fast_hot")}
+    design = size_cosine.design(size_cosine.START, "seven rows")
+    found = datasheet.datasheet(design, datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS), "..",
+                                ROOT / datasheet.LIMITS, datasheet.COSINE)
+    assert found["default_conditions"]["vdc"]["typical"] == 1.65
+    assert "CACE\\{vdc\\}" in (ROOT / "cace" / "templates" / datasheet.COSINE.template).read_text()
+
+    limits = tmp_path / "cosine.limits.toml"
+    limits.write_text((ROOT / datasheet.LIMITS).read_text().replace("vdc = 1.65, ", ""))
+    with pytest.raises(datasheet.DatasheetError, match="sets no vdc"):
+        datasheet.datasheet(design, datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS), "..", limits,
+                            datasheet.COSINE)

@@ -85,7 +85,8 @@ def test_mixed_row_is_refused(tmp_path, raw):
 
 
 def test_unplaced_device_is_refused(tmp_path, raw):
-    raw["layout"]["rows"][0]["devices"].remove("NDC")
+    row, = [row for row in raw["layout"]["rows"] if "NDC" in row["devices"]]
+    row["devices"].remove("NDC")
     refused(tmp_path, raw, "NDC is in no layout row")
 
 

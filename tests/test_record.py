@@ -82,7 +82,11 @@ def test_s_ratios_agree_with_the_sizes(raw):
     assert 2 * ratio("PRTA1") / ratio("PLR1") == pytest.approx(raw["s_ratio"]["trim"])
     assert 2 * ratio("PRMA1") / ratio("PLR1") + raw["s_ratio"]["trim"] / 2 == pytest.approx(raw["s_ratio"]["bias"])
     assert 2 * ratio("NCA1") / ratio("NDB") == pytest.approx(raw["s_ratio"]["comparator"])
-    assert 0.25 <= raw["s_ratio"]["bias"] / raw["s_ratio"]["bump"] <= 0.45 + 1e-9
+    # The drawn ratio is not r, because the replica's stacks have a length of their own;
+    # the model's r at each corner lies between the plan's surround limit (0.2) and
+    # the lobe width limit of its first cut (0.7).
+    assert raw["s_ratio"]["bias"] < raw["s_ratio"]["bump"]
+    assert all(0.2 <= corner["r"] <= 0.7 for corner in raw["predicted"].values())
 
 
 # ------------------------------------------------------------------------------

@@ -235,3 +235,14 @@ def test_xschem_writing_no_netlist_fails(tmp_path, monkeypatch):
     fake_xschem(tmp_path, monkeypatch, "exit 0")
     with pytest.raises(schematic.SchematicError, match="wrote no netlist"):
         schematic.netlist(path, tmp_path / "netlist")
+
+
+def test_committed_cosine_schematic_netlists_to_the_committed_netlist(tmp_path):
+    out = schematic.netlist(ROOT / "xschem" / "nemora_cosine.sch", tmp_path)
+    assert schematic.compare(out.read_text(), (ROOT / "cells" / "nemora_cosine.spice").read_text()) == []
+
+
+def test_cosine_record_and_its_schematic_hold_the_same_devices(tmp_path):
+    record = records.load(ROOT / "designs" / "cosine.json")
+    out = schematic.netlist(schematic.write(record, tmp_path / "sch", "test"), tmp_path / "netlist")
+    assert schematic.compare(out.read_text(), netlist.text(record, "test")) == []

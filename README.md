@@ -24,7 +24,7 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 |---|---|
 | nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator, bench figures, matching budget, Monte Carlo score |
 | designs/ | design records, one JSON file a cell |
-| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`) |
+| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size cosine`) |
 | xschem/ | xschem schematics and symbols written from the records |
 | cace/ | CACE datasheets and their testbenches |
 | benches/ | ngspice benches for signoff (profile, step, asym) and for the matching budget (budget) |
@@ -37,6 +37,8 @@ The device fits that the sizing steps use are written by `make char` (`nemora ch
 `make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `make predict` (`nemora predict bump`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace. `nemora predict bump --mc 200` also sets the model's sigma and offset of the peak beside 200 mismatch samples at every corner.
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
+
+`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from seven starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml, and took 166 s on seven cores. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
 
 The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
 
