@@ -73,7 +73,7 @@ class Corner:
     offset:    float             # mV
     settle:    tuple             # (s, node, dV)
     inversion: dict
-    falls:     tuple = ()        # nA, the fall of iout through each step of the step bench, away from the centre
+    falls:     tuple             # nA, the fall of iout through each step of the step bench, away from the centre
 
 
 @dataclass
@@ -394,8 +394,8 @@ def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
 
 # The search is local, and the box is its widest row times its rows and channels,
 # so each start ends at another corner of that maximum. The starts differ in the
-# unit's length and the comparator's aspect, which set the widths of the bump row
-# and the comparator row, the two widest.
+# lengths of the pair and the unit and in the comparator's aspect, which set the
+# widths of the pair, bump and comparator rows.
 STARTS = {
     "first cut":                   START,
     "short unit":                  replace(START, unit_w=2.4, unit_l=1.0, ref_w=2.4, ref_l=1.97, comp_w=7.0, comp_l=4.5),
