@@ -6,7 +6,7 @@ description: Cosine cell of 40 devices on ihp-sg13g2, measured by a DC sweep of 
 PDK: ihp-sg13g2
 cace_format: 5.2
 paths:
-  root: ..
+  root: ../../../../work/main
   schematic: xschem
   netlist: build/cace/netlist
   templates: cace/templates
@@ -80,7 +80,7 @@ parameters:
     spec:
       supply_current:
         typical:
-          value: 0.3573
+          value: 0.3578
         maximum:
           value: 2.0
     tool:
@@ -104,7 +104,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 242.2
+          value: 247.4
         maximum:
           value: 400.0
     tool:
@@ -130,7 +130,7 @@ parameters:
         minimum:
           value: -45.0
         typical:
-          value: 26.19
+          value: 25.28
         maximum:
           value: 45.0
     tool:
@@ -154,7 +154,7 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.634
+          value: 3.932
     tool:
       ngspice:
         template: cosine_dc.sch
@@ -176,7 +176,7 @@ parameters:
         minimum:
           value: 5.0
         typical:
-          value: 32.47
+          value: 28.48
     tool:
       ngspice:
         template: cosine_dc.sch

@@ -367,8 +367,25 @@ reverse EKV currents of its two devices, the replica, the trim's steering pair a
 the comparator, over the profile bench's dV sweep in 2 mV steps, with vdc at the
 corner's vdc. Its profile is read by the same figure code as the bench. Its mismatch
 budget shifts every device by one sigma of VT and of beta, as the ngspice budget
-does. Settling is ln(100) times the time constant of the slowest diode node at the
-step levels, with the gate capacitance of weak inversion, (n - 1) / n of the oxide's.
+does.
+
+Settling is taken for each of the six steps of the step bench (0 to 300 mV in
+100 mV steps and back). The slowest node is the bump's diode nbump. After a step the
+copy into iout follows at once, while the comparator's sink follows nbump. In the
+diode's log law the part (I - I_new) / I of its current that is still to go decays
+as exp(-t / tau), with tau = C / gm at the new level, so the step is settled after
+tau ln(excursion / 1 % of the change), where the excursion is that part at the
+step's start times I_new times the sink's slope against the diode current. The
+loads' nodes move both correlators, so all of a change lags them, and they count
+ln(100) of their time constants. C holds the weak-inversion gate, (n - 1) / n of the
+oxide's, the overlap of each gate edge and the junction of each diffusion on the
+node, with per-width constants read from the kit's models at the operating point
+(section 7). A step that moves iout by less than 1 pA cannot be timed, and the model
+fails on it as the bench's post does.
+
+The replica's fixed stacks PRMA/PRMB and its trim stacks PRTA/PRTB are fingers of
+one unit, so the trim's share of the fixed current is the ratio of their finger
+counts at every corner (section 7).
 
 The replica's input pair sits at balance, so a VT step between NRP1 and NRP2 lowers
 Iref at second order and has no linear term in the budget. A first sized candidate
@@ -385,166 +402,245 @@ search.
 6.2 Ratio report
 ~~~~~~~~~~~~~~~~
 
-The command first reports the given ratio on the first start point. At
-S_bias / S_bump = 0.96 the model gives the figures of the following table, with the
-share of mismatch samples, from the budget's sigma of the centre peak, in which the
-centre lobe would vanish.
+The command first reports the given ratio on the first start point. The given
+S_bias / S_bump stands for a current ratio, so the report sets the replica's unit to
+the bump's finger width and to the length at which r is 0.96 at typical (1.5/3.17 um
+in the run of section 6.3). A unit of another width or length than the bump's does
+not carry the current that its drawn W/L gives. The model then gives the figures of
+the following table, with the share of mismatch samples, from the budget's sigma of
+the centre peak, in which the centre lobe would vanish.
 
 =========  =========  =========  ==========  =======
 Corner     Centre     Width      Surround    No lobe
 =========  =========  =========  ==========  =======
-typical    0.313 nA   58.7 mV    654 %       33.4 %
-slow_cold  0.210 nA   41.1 mV    994 %       40.2 %
-fast_hot   0.374 nA   72.1 mV    542 %       27.5 %
+typical    0.263 nA   53.9 mV    784 %       35.7 %
+slow_cold  0.502 nA   62.8 mV    396 %       28.4 %
+fast_hot   0.156 nA   46.9 mV    1349 %      39.5 %
 =========  =========  =========  ==========  =======
 
 The ratio breaks centre_peak, centre_peak_mismatch, fwhm and fwhm_mismatch at every
-corner, and surround_mismatch at slow_cold, so r is recomputed by the search.
+corner, and surround_mismatch at fast_hot, so r is recomputed by the search.
 
 6.3 Search
 ~~~~~~~~~~
 
-The search chooses r, through the replica's stacks, and the sizes of the pair, the
-bias mirror, the unit of the loads and bump correlators, the trim's length, the
-comparator and the replica pair, for the least box of the drawn plan. Its
+The search chooses r, through the replica's unit, and the sizes of the pair, the bias
+mirror, the unit of the loads and bump correlators, the comparator, the replica pair
+and the trim's steering pair, for the least box of the drawn plan. The replica's
+fixed stacks are two fingers of their unit by default and the trim's stacks one
+finger of it (section 7); two starts take three and four fixed fingers. Its
 constraints are every binding row at every corner, with the budget's 3 sigma bounds
 inside the mismatch rows. The margins on the model's nominal figures are 6 % on the
 centre peak, 5 % on the width and 15 % on the offset, and the sigmas are scaled by
 1.10. Each pass holds the mismatch terms of its start point and moves at most 0.25
-in ln of a size, because the terms change with r.
+in ln of a size, because the terms change with r. A pass that ends on a point where
+the model has no figures (a vanished lobe) keeps the best point it evaluated, and
+each rounding onto the grid also tries the replica's length one and two grid steps
+either way, because one step moves r by up to 1 %.
 
 The output must also fall by 0.2 nA or more through every step of the step bench,
 outwards from the centre, at every corner. A search without this constraint reached
 1495.6 um2 with a narrower bump, whose surround minimum lay between 200 and 300 mV.
-On that cell the 200 to 300 mV step moved iout by 53 pA at tt on the schematic, under
-the 0.1 nA that the step bench's test asks, and the change had opposite signs at
-slow_cold and fast_hot on the model, so it passes through zero between them. Its
-whole run still passed settling, with 41.7 us at slow_cold. With the constraint the
-surround minimum lies beyond 300 mV at every corner, and settling falls to 17.0 us.
+On that cell the 200 to 300 mV step moved iout by 53 pA at tt on the schematic, and
+the change had opposite signs at slow_cold and fast_hot on the model, so it passes
+through zero between them.
 
 The box is the widest row times the rows and channels, so the local search ends at
-another corner of that maximum from each start. The command runs seven starts, one
+another corner of that maximum from each start. The command runs ten starts, one
 process each (``-j``), and keeps the least box. The run that wrote the record took
-166 s on seven cores and ended as the following table shows.
+about 8 minutes on eight cores and ended as the following table shows. The start
+"wide unit, short comparator, refined" is the end of "wide unit, short comparator" in
+an earlier run of nine starts, with a wider and shorter comparator.
 
-======================  ==================================================
-Start                   Result
-======================  ==================================================
-first cut               1573.2 um2
-short unit              no sizes (centre_peak at slow_cold in every rounding)
-short unit, wide tail   1567.9 um2
-wide unit, short comp.  1562.8 um2
-widest unit             1540.7 um2
-long pair               1549.9 um2
-long pair, widest unit  1525.4 um2, kept
-======================  ==================================================
+======================================  ==================================================
+Start                                   Result
+======================================  ==================================================
+first cut                               1737.0 um2
+short unit                              1552.0 um2
+short unit, wide tail                   1727.2 um2
+wide unit, short comparator             1526.5 um2
+widest unit                             1530.4 um2
+long pair                               1573.9 um2
+long pair, widest unit                  2206.4 um2
+wide unit, short comparator, refined    1521.6 um2, kept
+long pair, three fixed fingers          1732.2 um2
+long pair, four fixed fingers           2097.1 um2
+======================================  ==================================================
 
 The sizes that it chose are given in the following table.
 
 =====================================  ===========================================
 Devices                                Size
 =====================================  ===========================================
-NIN1A to NIN2B (two halves a device)   0.32/8.41 um each
-NBIAS, NTAILB, NTAILR, NDC             0.3/8.6 um
-PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.89/1.03 um unit
+NIN1A to NIN2B (two halves a device)   0.3/8.03 um each
+NBIAS, NTAILB, NTAILR, NDC             0.31/9.27 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 3.32/1 um unit
 PBMA1 to PBCB2                         1 finger of the unit each
-PRMA1 to PRMB2                         2.87/1.61 um
-PRTA1 to PRTB2, steered by PSTC/PSTD   0.3/2.53 um, pair 1/1 um
-NDB, NDR, NCA1 to NCB2                 6.67/4.38 um
-NRP1, NRP2                             0.3/5.34 um
+PRMA1 to PRMB2                         2 fingers of the 0.74/1.28 um replica unit
+PRTA1 to PRTB2                         1 finger of the replica unit
+PSTC, PSTD                             0.82/1.25 um
+NDB, NDR, NCA1 to NCB2                 6.82/4.07 um
+NRP1, NRP2                             0.3/5.44 um
 PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
 =====================================  ===========================================
 
-r is 0.549 at typical, 0.530 at slow_cold and 0.558 at fast_hot on the model. The
-drawn S_bias / S_bump is 0.656, because the replica's stacks are longer than the
-unit, and the specific current and threshold of these devices move with L. The
-window is narrow at slow_cold, where the centre peak's lower bound (1.07 nA against
-the 1.06 nA that the margin asks) and the surround's lower bound (5.06 % against
+r is 0.521 at typical, 0.533 at slow_cold and 0.513 at fast_hot on the model. The
+window is narrow at slow_cold, where the centre peak's lower bound (1.064 nA against
+the 1.06 nA that the margin asks) and the surround's lower bound (5.12 % against
 5 %) both bind. A higher r would deepen the surround and lower the centre peak, and
-a lower r the reverse. In the ngspice budget of the sized schematic at slow_cold
-(section 6.4), the largest terms of the surround are NDB (13.1 %), the four devices
-of the copy correlator (35 % together) and NDR (8.8 %).
+a lower r the reverse. On the schematic's budget bench r is 0.479, 0.477 and 0.478,
+9 to 12 % under the model (section 7).
 
-The box misses the first cut's 1500.7 um2 by 24.7 um2 (1.6 %). Besides the run
-above, a batch of eight starts about the widest and longest sizes ended at best at
-1525.4 um2, and a batch of eight more about that result at 1525.8 um2. The rows of
-the chosen cell are between 31.8 and 37.5 um wide, and the eight Metal2 channels
-take 19.8 um of the 38.25 um height, so the layout's packing sets what remains.
+The box misses the first cut's 1500.7 um2 by 20.9 um2 (1.4 %), and lies 3.8 um2 under
+the 1525.4 um2 of the record before the repair of section 7. The searches on the
+repaired model that led to it ended at 1728.4 um2 (nine starts of three and four
+fixed fingers), 1530.4 um2 (eleven starts of two to four) and 1526.5 um2 (nine
+starts, two fixed fingers by default); a batch of four starts about the last result
+gave the refined start.
 
 6.4 Whole run of the sized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole run ``signoff run signoff/cosine.toml`` on the sized record passed DRC,
 LVS and all 11 binding rows of the specification on the extracted netlist, and the
-box is 1525.4 um2 (39.88 by 38.25 um), 13.5 % under the hand-sized cell's
-1763.4 um2. The model's figures are set beside the run's in the following table, at
-typical, slow_cold and fast_hot. The model's mismatch figure is its 3 sigma bound,
-and the run's the worst of its 40 samples.
+box is 1521.6 um2. The model's figures are set beside the run's in the following
+table, at typical, slow_cold and fast_hot. The model's mismatch figure is its 3 sigma
+bound, and the run's the worst of its 40 samples.
 
 ====================  ===================  ======================  ======================
 Row                   Limit                Model                   Whole run
 ====================  ===================  ======================  ======================
-supply_current        <= 2 uA              0.357, 0.357, 0.357     0.362, 0.359, 0.366
-fwhm                  120-400 mV           242.2, 232.1, 257.2     238.5, 224.8, 256.3
-centre_peak           >= 1 nA              3.63, 3.83, 3.54        3.51, 3.69, 3.48
-surround              >= 5 %               32.5, 29.8, 33.9        36.8, 32.8, 37.3
-peak_offset           +-45 mV              26.2, 29.9, 24.3        25.8, 29.5, 23.8
-surround_mismatch     >= 5 %               9.39, 5.06, 12.45       22.6, 18.0, 24.7
-fwhm_mismatch         120-400 mV           182.4, 166.8, 200.5     165.5, 147.5, 187.7
-centre_peak_mismatch  >= 1 nA              1.36, 1.07, 1.57        1.45, 1.33, 1.63
-settling              <= 50 us             6.7, 7.7, 6.2           12.4, 17.0, 10.5
-vdc_asymmetry         >= 2 (stretch)       1.37, 1.49, 1.31        1.40, 1.53, 1.33
+supply_current        <= 2 uA              0.358, 0.358, 0.358     0.362, 0.359, 0.365
+fwhm                  120-400 mV           247.4, 226.9, 269.0     253.1, 232.3, 276.0
+centre_peak           >= 1 nA              3.93, 3.80, 4.02        4.19, 4.17, 4.29
+surround              >= 5 %               28.5, 30.2, 27.5        27.5, 26.9, 26.3
+peak_offset           +-45 mV              25.3, 28.9, 23.5        22.7, 25.2, 21.4
+surround_mismatch     >= 5 %               8.50, 5.12, 10.58       14.7, 12.5, 15.4
+fwhm_mismatch         120-400 mV           192.7, 163.1, 218.9     232.2, 210.3, 256.1
+centre_peak_mismatch  >= 1 nA              1.70, 1.06, 2.08        3.33, 3.13, 3.50
+settling              <= 50 us             8.9, 13.6, 7.4          11.9, 17.2, 9.9
+vdc_asymmetry         >= 2 (stretch)       2.68, 2.75, 2.63        2.55, 2.53, 2.58
 ====================  ===================  ======================  ======================
 
-The model reads the centre peak 3 to 4 % high and the surround 9 to 12 % shallow,
-within its margins. The budget's surround bound lies far under the worst sample,
-because the surround in percent is a ratio whose 3 sigma bound is taken where the
-centre peak is also low. The worst width sample lies under the model's bound at every
-corner (147.5 against 166.8 mV at slow_cold), with 27 mV left to the row. The
-settling model reads low by a factor of 1.7 to 2.2, because it takes ln(100) time
-constants whatever the step's change.
+The model reads the centre peak 6 to 9 % low and the surround up to 12 % deep,
+because it reads r 9 to 12 % high on this replica unit (section 7). Both errors lie
+on the safe side for the centre peak and on the unsafe side for the surround, where
+the worst of the 40 samples still lies at 12.5 %. The budget's bounds lie under the
+worst samples at every corner, as before: the surround in percent is a ratio whose
+3 sigma bound is taken where the centre peak is also low. The run's settling on the
+extracted netlist is 17.2 us at slow_cold against 14.6 us on the schematic.
 
-The stretch row vdc_asymmetry is missed (1.33 to 1.53 against 2). With vdc at vc the
-trim swings Iref by half the trim's S either way, and the sized trim is 0.021 of
-the bump's S, so its swing is small.
+The stretch row vdc_asymmetry is met, 2.53 to 2.58 against 2. The trim carries half
+of the fixed current, so vdc swings Iref by a quarter of it either way of balance.
 
-The budget of the sized schematic against 200 mismatch samples (seeds 1 to 200) was
-run with ``nemora budget cosine --corners slow_cold --mc 200 --seed 1`` and the same
-at fast_hot. The budget's sigma lay within 6 % of the samples' deviation for r, the
-centre peak, the width and the surround depth at both corners (r -4.8 and -4.5 %,
-centre peak +2.7 and +1.7 %, width -0.3 and -0.1 %, surround depth +5.2 and +5.0 %).
+The budget of the sized schematic at slow_cold against 40 mismatch samples (seeds 1
+to 40), ``nemora budget cosine --corners slow_cold --mc 40 --seed 1``, lay within
+25 % of the samples' deviation for r (-24.0 %), the centre peak (-2.9 %), the width
+(-1.6 %) and the surround in percent (-7.1 %), and outside it for the surround
+depth (+37.4 %, listed as ``nemora:miss:budget_spread_surround_na``).
 
 The prediction check, ``nemora predict cosine``, compares the model with the profile
-bench on the schematic at tt. It read a width of 242.2 against 238.5 mV (+1.5 %), a
-centre peak of 3.63 against 3.51 nA (+3.6 %) and a surround depth of 1.18 against
-1.29 nA (-8.5 %), all within its 25 %. The test of the committed datasheet runs CACE
-at tt and holds its width and centre peak within 2 % of the profile bench.
+bench on the schematic at tt. It read a width of 247.4 against 253.1 mV (-2.3 %), a
+centre peak of 3.93 against 4.19 nA (-6.2 %) and a surround depth of 1.12 against
+1.15 nA (-2.8 %), all within its 25 %.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three faults planted in the record were redrawn on the sized record. The
-replica's stacks have their own length, and at that length the threshold and the
-specific current differ from the unit's. On a first sized candidate, stacks widened
-to S_bias = 0.5 at their own length gave r of about 0.85, not 1, and left a centre
-lobe of 0.91 to 1.29 nA and 122 to 127 mV, which the fwhm entry let through. The patch
-therefore gives the replica's stacks the unit's length (2.83/1.03 um), so that the
-replica's S equals the bump's as drawn and as built. The results of the whole run are
-given in the following table.
+The three faults planted in the record were redrawn on the sized record. The patch
+of the replica's S gives the replica's unit the bump unit's length, 1 um, at the
+finger width (1.33 um) at which the replica's S at balance equals the bump's as drawn.
+The results of the whole run are given in the following table.
 
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (7329 % to 9.6e6 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 34.9 mV at typical
+replica S equal to bump's  spec:surround        escapes (8296 % to 1.05e7 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 33.9 mV at typical
 replica S equal to bump's  spec:centre_peak     caught, 2.5e-5 nA at fast_hot
-PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.370 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (298 to 349 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 93.9 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (42.9 mV at slow_cold), listed
+PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.369 uA), listed
+PBCA2 four times wider     spec:fwhm            escapes (299 to 355 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 92.4 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (43.3 mV at slow_cold), listed
 vc shorted to iout         lvs                  caught
 a gate contact opened      lvs                  caught
 a poly spacing cut         drc                  caught
 S dropped from the law     fitcheck command     caught
 S dropped from the bump    predict command      caught
 =========================  ===================  =====================================================
+
+7. Repair of the settling model and the trim
+--------------------------------------------
+
+This section follows the findings R10 and R12 of the design review (Design review
+table, section 2). Its figures were taken on the schematic of the sized record unless
+a figure names another record or netlist.
+
+7.1 Settling
+~~~~~~~~~~~~
+
+The earlier model took ln(100) time constants of the slowest node at the step
+levels, with the gate capacitance of weak inversion alone. On the record before the
+repair it read 7.7 us at slow_cold against 17.0 us in the whole run. The repaired
+model of section 6.1 times each step. The node bench (benches/node.sp) drives a test
+current into nbump at dV = 0.3 V and reads its admittance. At slow_cold it gave
+45.0 nS and 109.1 fF (2.42 us), against 95.0 fF and 2.18 us in the model. The
+overlap and junction constants of section 6.1 were read with ngspice's ``show`` on
+NDB and PBMA2 of the record before the repair, at slow_cold and dV = 0.3 V. The gate's
+part is the one the model still reads low: there the kit's model gave 30.6 fF of gate
+capacitance on NDB (6.67/4.38 um) where the weak-inversion formula gives 27.1 fF.
+
+The step bench and the model at slow_cold give the settling and change of each step
+in the following table.
+
+===============  ================  ================  ================  ================
+Step of dV       Bench settling    Model settling    Bench change      Model change
+===============  ================  ================  ================  ================
+0 to 100 mV      1.15 us           0.92 us           -1.599 nA         -1.516 nA
+100 to 200 mV    2.39 us           1.93 us           -2.978 nA         -2.843 nA
+200 to 300 mV    14.57 us          13.63 us          -0.438 nA         -0.249 nA
+300 to 200 mV    4.69 us           4.09 us           0.438 nA          0.249 nA
+200 to 100 mV    1.48 us           1.20 us           2.978 nA          2.843 nA
+100 to 0 mV      0.97 us           0.81 us           1.599 nA          1.516 nA
+===============  ================  ================  ================  ================
+
+The slowest step is the same in both, and its time lies 6.5 % under the bench. The
+model's change of that step reads 43 % low, because the model reads r high
+(section 7.2); the test that holds the changes within 25 % is listed as
+``nemora:miss:model_step_change``.
+
+7.2 Trim
+~~~~~~~~
+
+The trim stacks were 0.3/2.53 um beside fixed stacks of 2.87/1.61 um, and the fixed
+stacks had their own length. On that record's schematic the budget bench, with vdc at
+vc and 1 V either side of it, read r as the following table gives; the trim carried
+0.109 to 0.181 of the fixed current against a drawn 0.066. The fixed and trim stacks
+are now two fingers and one finger of one replica unit, so the trim's share is a
+ratio of finger counts. On a unit of a given number of fingers r still drifts over
+the corners by the unit's own width and length: with two fingers and r at 0.50 on
+the model of one sized candidate, the spread over the three corners was 0.124 at 0.3 um wide, 0.009 at 1 um
+and 0.065 at 2.5 um. The search chose 0.74/1.28 um.
+
+=================  =======================  =======================
+r at               Before (2.87/1.61 um)    After (0.74/1.28 um)
+=================  =======================  =======================
+typical, balance   0.540                    0.479
+slow_cold          0.520                    0.477
+fast_hot           0.550                    0.478
+trim share         0.133, 0.181, 0.109      0.491, 0.489, 0.491
+=================  =======================  =======================
+
+The model reads r 0.521, 0.533 and 0.513 on the new record, 9 to 12 % over the
+bench, where on the earlier record, whose stacks were 2.87 um wide, it read within
+2 %. The test that holds the model's r within 5 % of the bench is listed as
+``nemora:miss:model_r_narrow_unit``. The trim's share on the model is the finger ratio
+exactly, and the bench reads it within 2 %.
+
+The steering pair PSTC/PSTD is a variable of the search, and the budget is taken at
+vdc = vc, where the pair splits the trim in halves. A VT step of one of its devices
+then moves a quarter of the trim current over n UT. At slow_cold the ngspice budget's
+VT terms of r for PSTC and PSTD agree with that hand calculation within 25 % (the
+test of the steering pair in the budget's tests). The pair did not rank among the
+fourteen largest terms of r, which are led by the tails NTAILR and NTAILB (13.8 and
+13.5 %).

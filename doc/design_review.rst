@@ -4,8 +4,10 @@ Design review table
 1. Scope
 --------
 
-This table carries the findings of the design review of the plan (R1 to R8) and
-the cases found in the project's own work (S1 onwards) into the project. Each row
+This table carries the findings of the design review of the plan (R1 to R10 and
+R12) and the cases found in the project's own work (S1 onwards) into the project.
+R11, on split comparator stacks in the layout, is not carried yet, because the
+layout draws no split stacks so far. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
 names the pending row that holds it open.
@@ -115,6 +117,54 @@ The findings are listed in the order of the review.
        (the budget's sigma of r and of the surround depth against 40 samples at
        slow_cold, the surround held open as ``nemora:miss:budget_spread_surround_na``),
        and ``make mc``.
+   * - R9
+     - The benches held vdc at vdd/2 while vc stays at 1.65 V, so vdc sat 150 mV under
+       vc at slow_cold and 150 mV over it at fast_hot, and the trim pair switched fully.
+       r spread from 0.38 to 0.54 over the corners, which kept the sizing search above
+       the hand-sized area.
+     - serious
+     - The lock's corners hold vdc = 1.65 V, and every bench (profile, step, budget,
+       the node bench and the CACE template) reads the corner's vdc, the asym bench
+       vdc plus and minus its trim. The sizing model takes vdc from the corner.
+     - ``tests/test_benches.py`` (every bench reads each level from the corner, and a
+       deck that sets vdc to vdd/2, to a number, to another parameter or not at all
+       is caught) and the whole run's rows at three corners.
+   * - R10
+     - The step from 200 to 300 mV can straddle the surround minimum, where its
+       change of iout passes through zero and 1 % of it is a fraction of a pA, while
+       the sizing model took ln(100) time constants whatever the change.
+     - serious
+     - iout must fall by 0.2 nA or more through every step of the step bench at
+       every corner (a constraint of the search). The model times each of the six
+       steps as tau ln(excursion / 1 % of the change), with tau of nbump at the
+       step's new level and the excursion from the diode's log law and the sink's
+       slope, and adds the overlap and junction capacitance of the node. On the
+       sized schematic at slow_cold it gives 13.6 us for the slowest step against
+       14.6 us on the step bench, and its nbump capacitance is 95.0 fF against
+       109.1 fF on the node bench. A step that moves iout by less than 1 pA fails
+       the model as it fails the bench's post.
+     - ``tests/test_cosine.py`` (the steps in both directions, the diode law by
+       hand, a change near zero refused and one just above 0.2 nA met, a step too
+       small to time), ``tests/test_settling.py`` (the capacitance and time
+       constant against the node bench, the slowest step against the step bench)
+       and the sign-off row ``settling``. The model's change of that step reads
+       43 % low (``nemora:miss:model_step_change``).
+   * - R12
+     - The trim stacks, 0.3/2.53 um beside fixed stacks of 2.87/1.61 um, carried
+       0.133, 0.181 and 0.109 of the fixed current at typical, slow_cold and
+       fast_hot on the sized schematic against a drawn 0.066, so r at balance was
+       0.540, 0.520 and 0.550. The steering pair at balance adds to the spread of r.
+     - minor
+     - The fixed stacks are two fingers and the trim stacks one finger of one
+       unit, so the trim's share is a ratio of finger counts. The steering pair's
+       size is a variable of the search, and the budget is taken at vdc = vc, where
+       the pair splits the trim in halves. On the sized schematic the share is 0.491,
+       0.489 and 0.491, and r at balance 0.479, 0.477 and 0.478.
+     - ``tests/test_settling.py`` (the share of the trim at three corners on the
+       budget bench), ``tests/test_cosine.py`` (the share on the model for two,
+       three and four fixed fingers, and a record whose trim is of another unit is
+       refused), and ``tests/test_budget.py`` (the steering pair's VT terms of r
+       against a hand calculation at slow_cold).
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and
        120 mV while the rows that hold ``fwhm`` and ``centre_peak`` without mismatch

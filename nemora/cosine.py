@@ -32,8 +32,22 @@ PROBES = ["nref", "nbump"]
 # gate sees the oxide in series with the depletion layer, (n - 1) / n of COX.
 COX = {NMOS: 4.65e-15, PMOS: 4.97e-15}
 
-SETTLE_TAUS = math.log(100)    # time constants to settle within 1 %
+# Capacitance of a node beside the weak-inversion gate: the overlap of each gate edge
+# whose diffusion lies on another net, and the junction of a drain or source on the
+# node, with the kit's diffusion area (w / ng) (z1 + (ng - 1) / 2 z2). The constants
+# were read with ngspice's `show` at the operating point of the schematic sized before
+# the trim repair, at slow_cold with dV at 0.3 V: cgsol 2.63 fF and cjd 2.06 fF on NDB (nMOS, 6.67/4.38 um),
+# cgsol 0.479 fF and cjd 0.696 fF on PBMA2 (pMOS, 2.89/1.03 um).
+OVERLAP  = {NMOS: 0.394e-15, PMOS: 0.166e-15}    # F per um of width, one edge
+JUNCTION = {NMOS: 0.908e-15, PMOS: 0.708e-15}    # F per um2 of diffusion
+DIFFUSION_Z = (0.34, 0.38)                       # um, the kit's z1 and z2
+
+SETTLE_BAND = 0.01                   # settled within this part of the step's change
+SETTLE_TAUS = math.log(1 / SETTLE_BAND)
 STEP_LEVELS = (0.0, 0.1, 0.2, 0.3)   # V, the levels of dV that the step bench holds
+# the steps of the step bench, out to 0.3 V and back
+STEPS = tuple(zip(STEP_LEVELS, STEP_LEVELS[1:])) + tuple(zip(STEP_LEVELS[:0:-1], STEP_LEVELS[-2::-1]))
+LEAST_CHANGE = 1e-12                 # A, the least change of iout that the step bench can time
 
 
 class CosineError(Exception):
@@ -50,8 +64,9 @@ class Sizes:
 
     The bump's loads, its two correlators and the replica's loads are fingers of one
     unit, so that the bump's S is a ratio of finger counts and the replica's limbs sit
-    at the bump's operating point at its peak. The replica's stacks are single devices
-    of their own width and length, which set r.
+    at the bump's operating point at its peak. The replica's fixed and trim stacks are
+    fingers of a second unit of their own width and length, which sets r; the trim's
+    share of the fixed current is then a ratio of finger counts at every corner.
     """
     pair_w:   float     # each of the two series halves of a pair device
     pair_l:   float
@@ -59,14 +74,14 @@ class Sizes:
     tail_l:   float
     unit_w:   float
     unit_l:   float
-    ref_w:    float
+    ref_w:    float     # one finger of the replica's stacks
     ref_l:    float
-    trim_l:   float
     comp_w:   float
     comp_l:   float
     load_ng:  int   = 4
     corr_ng:  int   = 1
-    trim_w:   float = 0.3
+    ref_ng:   int   = 2     # fingers of each fixed stack device
+    trim_ng:  int   = 1     # fingers of each trim stack device
     rpair_w:  float = 0.3
     rpair_l:  float = 1.0
     steer_w:  float = 1.0
@@ -78,12 +93,15 @@ class Sizes:
     def s_bump(self):
         return 2 * self.corr_ng / self.load_ng
 
+    def _s_of(self, fingers):
+        return 2 * fingers * (self.ref_w / self.ref_l) / (self.load_ng * self.unit_w / self.unit_l)
+
     def s_reference(self):
-        """S of the replica's fixed stacks, from the drawn W/L of their devices and the loads."""
-        return 2 * (self.ref_w / self.ref_l) / (self.load_ng * self.unit_w / self.unit_l)
+        """S of the replica's fixed stacks, from the drawn W/L of their fingers and the loads."""
+        return self._s_of(self.ref_ng)
 
     def s_trim(self):
-        return 2 * (self.trim_w / self.trim_l) / (self.load_ng * self.unit_w / self.unit_l)
+        return self._s_of(self.trim_ng)
 
 
 def _grid(value):
@@ -97,8 +115,9 @@ def devices(sizes):
                 "b": "vss" if model == NMOS else "vdd", "w": _grid(w), "l": _grid(l), "ng": ng, "count": 1}
 
     z = sizes
-    unit_w = _grid(z.unit_w)
+    unit_w, ref_w = _grid(z.unit_w), _grid(z.ref_w)
     load_w, corr_w = unit_w * z.load_ng, unit_w * z.corr_ng
+    fixed_w, trim_w = ref_w * z.ref_ng, ref_w * z.trim_ng
     dc_w = _grid(z.dc_w)
     return [
         # bias and DC level
@@ -131,14 +150,14 @@ def devices(sizes):
         one("NRP2",   "replica",    NMOS, "rl2",    "vc",    "tail_r", z.rpair_w, z.rpair_l),
         one("PLR1",   "replica",    PMOS, "rl1",    "rl1",   "vdd",    load_w, z.unit_l, z.load_ng),
         one("PLR2",   "replica",    PMOS, "rl2",    "rl2",   "vdd",    load_w, z.unit_l, z.load_ng),
-        one("PRMA1",  "replica",    PMOS, "rma",    "rl1",   "vdd",    z.ref_w, z.ref_l),
-        one("PRMA2",  "replica",    PMOS, "nref",   "rl2",   "rma",    z.ref_w, z.ref_l),
-        one("PRMB1",  "replica",    PMOS, "rmb",    "rl2",   "vdd",    z.ref_w, z.ref_l),
-        one("PRMB2",  "replica",    PMOS, "nref",   "rl1",   "rmb",    z.ref_w, z.ref_l),
-        one("PRTA1",  "replica",    PMOS, "rta",    "rl1",   "vdd",    z.trim_w, z.trim_l),
-        one("PRTA2",  "replica",    PMOS, "trim",   "rl2",   "rta",    z.trim_w, z.trim_l),
-        one("PRTB1",  "replica",    PMOS, "rtb",    "rl2",   "vdd",    z.trim_w, z.trim_l),
-        one("PRTB2",  "replica",    PMOS, "trim",   "rl1",   "rtb",    z.trim_w, z.trim_l),
+        one("PRMA1",  "replica",    PMOS, "rma",    "rl1",   "vdd",    fixed_w, z.ref_l, z.ref_ng),
+        one("PRMA2",  "replica",    PMOS, "nref",   "rl2",   "rma",    fixed_w, z.ref_l, z.ref_ng),
+        one("PRMB1",  "replica",    PMOS, "rmb",    "rl2",   "vdd",    fixed_w, z.ref_l, z.ref_ng),
+        one("PRMB2",  "replica",    PMOS, "nref",   "rl1",   "rmb",    fixed_w, z.ref_l, z.ref_ng),
+        one("PRTA1",  "replica",    PMOS, "rta",    "rl1",   "vdd",    trim_w, z.ref_l, z.trim_ng),
+        one("PRTA2",  "replica",    PMOS, "trim",   "rl2",   "rta",    trim_w, z.ref_l, z.trim_ng),
+        one("PRTB1",  "replica",    PMOS, "rtb",    "rl2",   "vdd",    trim_w, z.ref_l, z.trim_ng),
+        one("PRTB2",  "replica",    PMOS, "trim",   "rl1",   "rtb",    trim_w, z.ref_l, z.trim_ng),
         one("PSTC",   "replica",    PMOS, "nref",   "vc",    "trim",   z.steer_w, z.steer_l),
         one("PSTD",   "replica",    PMOS, "vss",    "vdc",   "trim",   z.steer_w, z.steer_l),
         one("NDR",    "replica",    NMOS, "nref",   "nref",  "vss",    z.comp_w, z.comp_l),
@@ -187,8 +206,8 @@ def layout(arrangement):
 TOPOLOGY = {
     "bump": "nMOS pair NIN1/NIN2, each two series halves A and B, on the tail NTAILB, pMOS diode loads PLB1 and PLB2, and two correlators of two "
             "swapped stacks of the loads' unit: the main one into the diode NDB, a copy into iout",
-    "replica": "the bump rebuilt with both inputs at vc and the tail NTAILR; its stacks PRMA/PRMB of their own length "
-               "feed the diode NDR and set r; its trim stacks PRTA/PRTB feed the pMOS pair PSTC/PSTD, which steers by "
+    "replica": "the bump rebuilt with both inputs at vc and the tail NTAILR; its stacks PRMA/PRMB, fingers of a unit of "
+               "their own length, feed the diode NDR and set r; its trim stacks PRTA/PRTB, fingers of the same unit, feed the pMOS pair PSTC/PSTD, which steers by "
                "vdc - vc between nref and vss",
     "comparator": "a correlator of two swapped nMOS stacks on the diodes NDB and NDR, of ratio 2, sinks "
                   "2 Ibump Iref / (Ibump + Iref) from iout, so that iout - Idc = Ibump (Ibump - Iref) / (Ibump + Iref)",
@@ -228,14 +247,18 @@ def sizes_of(design):
         if isinstance(error, CosineError):
             raise
         raise CosineError(str(error)) from None
-    if abs(load.finger_w - corr.finger_w) > 1e-9 or abs(load.l - corr.l) > 1e-9 or ref.ng != 1:
-        raise CosineError(f"{design.path}: the loads and the bump's correlators must be fingers of one unit, "
-                          "and the replica's stacks single fingers")
+    if abs(load.finger_w - corr.finger_w) > 1e-9 or abs(load.l - corr.l) > 1e-9:
+        raise CosineError(f"{design.path}: the loads and the bump's correlators must be fingers of one unit")
+    if abs(ref.finger_w - trim.finger_w) > 1e-9 or abs(ref.l - trim.l) > 1e-9:
+        raise CosineError(f"{design.path}: the replica's trim stacks PRT* must be fingers of the fixed stacks' unit "
+                          f"(PRMA1 {ref.finger_w:g}/{ref.l:g} um, PRTA1 {trim.finger_w:g}/{trim.l:g} um)")
     if abs(dc.finger_w - out.w) > 1e-9 or abs(dc.l - out.l) > 1e-9 or out.ng != 1:
         raise CosineError(f"{design.path}: PDO must be one finger of PDC's unit")
     pair, tail, rpair, steer, comp = one("NIN1A"), one("NTAILB"), one("NRP1"), one("PSTC"), one("NDB")
-    return Sizes(pair.w, pair.l, tail.w, tail.l, load.finger_w, load.l, ref.w, ref.l, trim.l, comp.w, comp.l,
-                 load.ng, corr.ng, trim.w, rpair.w, rpair.l, steer.w, steer.l, dc.finger_w, dc.l, dc.ng)
+    return Sizes(pair_w=pair.w, pair_l=pair.l, tail_w=tail.w, tail_l=tail.l, unit_w=load.finger_w, unit_l=load.l,
+                 ref_w=ref.finger_w, ref_l=ref.l, comp_w=comp.w, comp_l=comp.l, load_ng=load.ng, corr_ng=corr.ng,
+                 ref_ng=ref.ng, trim_ng=trim.ng, rpair_w=rpair.w, rpair_l=rpair.l, steer_w=steer.w, steer_l=steer.l,
+                 dc_w=dc.finger_w, dc_l=dc.l, dc_ng=dc.ng)
 
 
 # ------------------------------------------------------------------------------
@@ -347,8 +370,11 @@ class Model:
             x = np.clip(x - excess / slope, 0.0, d)
         return is_low * (_f(a) - _f(a - x))
 
-    def profile(self, shift=None, dv=None):
-        """{column: array} of the cell over dV, as the profile bench writes it, with the diode currents."""
+    def profile(self, shift=None, dv=None, held=None):
+        """{column: array} of the cell over dV, as the profile bench writes it, with the diode currents.
+
+        held, when given, is the current of the bump's diode NDB that sets the sink,
+        in place of the main correlator's, as while nbump lags a step."""
         shift = shift or {}
         c = self.condition
         dv = np.arange(-SPAN_V, SPAN_V + GRID_V / 2, GRID_V) if dv is None else np.asarray(dv, dtype=float)
@@ -370,7 +396,7 @@ class Model:
                 + self._stack("PBMB1", "PBMB2", loads[1], loads[0], c.vdd - nbump_guess, shift))
         copy = (self._stack("PBCA1", "PBCA2", loads[0], loads[1], c.vdd - c.vout, shift)
                 + self._stack("PBCB1", "PBCB2", loads[1], loads[0], c.vdd - c.vout, shift))
-        nbump = self._gate("NDB", main, shift)
+        nbump = self._gate("NDB", main if held is None else np.asarray(held, dtype=float), shift)
 
         # replica, both inputs at vc
         rlimbs = self._pair(("NRP1", "NRP2"), (np.array(self.vc), np.array(self.vc)), tail_r, shift)
@@ -407,25 +433,66 @@ class Model:
         found["idc_na"] = float(1e9 * table["idc"][0])
         return found
 
-    # settling from the slowest node
+    # settling
+    def capacitance(self, node):
+        """Capacitance (F) of a node: weak-inversion gates, gate overlaps and diffusions."""
+        z1, z2 = DIFFUSION_Z
+        total = 0.0
+        for name, entry in self.entries.items():
+            model, w, ng = entry["model"], entry["w"], entry["ng"]
+            if entry["g"] == node:
+                n = self.devices[name]["n"]
+                total += COX[model] * w * entry["l"] * (n - 1) / n
+                total += OVERLAP[model] * w * sum(entry[side] != node for side in "ds")
+            for side in "ds":
+                if entry[side] == node:
+                    total += JUNCTION[model] * (w / ng) * (z1 + (ng - 1) / 2 * z2)
+                    total += OVERLAP[model] * w * (entry["g"] != node)
+        return total
+
+    def time_constant(self, node, diode, current):
+        """C / gm of a diode-loaded node at the diode's current."""
+        device = self.devices[diode]
+        gm = current * ekv.gm_over_id(current / device["ispec"], device["n"], self.ut)
+        return self.capacitance(node) / gm
+
+    # The bump's diode NDB is the slowest node. After a step of dV the copy into iout
+    # follows at once, while the sink follows nbump; in the diode's log law the part
+    # (I - I_new) / I of its current that is still to go decays as exp(-t / tau) with
+    # tau at the new level. iout is settled once the sink's lag, that part times
+    # I_new d(sink)/d(I), is within 1 % of the step's change: t = tau ln(excursion /
+    # (1 % of the change)). The loads' nodes move both correlators, so all of a change
+    # lags them, which is ln(100) of their time constants.
+    def step_settling(self):
+        """[(from V, to V, seconds, node, change of iout in A)] of every step of the step bench."""
+        levels = np.array(STEP_LEVELS)
+        table = self.profile(dv=levels)
+        at = {round(level, 6): k for k, level in enumerate(STEP_LEVELS)}
+        found = []
+        for start, end in STEPS:
+            a, b = at[round(start, 6)], at[round(end, 6)]
+            change = float(table["iout"][b] - table["iout"][a])
+            if abs(change) < LEAST_CHANGE:
+                raise CosineError(f"the step of dV from {start:g} to {end:g} V moves iout by {1e12 * change:.3g} pA "
+                                  f"at {self.condition.name}, too little to time")
+            band = SETTLE_BAND * abs(change)
+
+            before, after = float(table["ibump"][a]), float(table["ibump"][b])
+            nudge = 1e-3 * after
+            held = self.profile(dv=np.array([end, end]), held=np.array([after, after + nudge]))["iout"]
+            excursion = abs((before - after) / before) * after * abs(float(held[1] - held[0])) / nudge
+            tau = self.time_constant("nbump", "NDB", after)
+            worst = (tau * math.log(excursion / band) if excursion > band else 0.0, "nbump")
+            for k, (node, diode) in enumerate((("bl1", "PLB1"), ("bl2", "PLB2"))):
+                seconds = SETTLE_TAUS * self.time_constant(node, diode, float(table["limbs"][k][b]))
+                worst = max(worst, (seconds, node))
+            found.append((start, end, worst[0], worst[1], change))
+        return found
+
     def settling(self):
-        """(seconds to settle within 1 %, node, level of dV) from the slowest diode node at the step levels."""
-        table = self.profile(dv=np.array(STEP_LEVELS))
-        worst = (0.0, "", 0.0)
-        nodes = {"nbump": ("NDB", ("NDB", "NCA1", "NCB2"), table["ibump"]),
-                 "bl1":   ("PLB1", ("PLB1", "PBMA1", "PBMB2", "PBCA1", "PBCB2"), table["limbs"][0]),
-                 "bl2":   ("PLB2", ("PLB2", "PBMA2", "PBMB1", "PBCA2", "PBCB1"), table["limbs"][1])}
-        for node, (diode, gates, currents) in nodes.items():
-            capacitance = sum(COX[self.entries[name]["model"]] * self.entries[name]["w"] * self.entries[name]["l"]
-                              * (self.devices[name]["n"] - 1) / self.devices[name]["n"] for name in gates)
-            device = self.devices[diode]
-            for level, current in zip(STEP_LEVELS, np.broadcast_to(currents, (len(STEP_LEVELS),))):
-                ic = current / device["ispec"]
-                gm = current * ekv.gm_over_id(ic, device["n"], self.ut)
-                tau = capacitance / gm
-                if SETTLE_TAUS * tau > worst[0]:
-                    worst = (SETTLE_TAUS * tau, node, level)
-        return worst
+        """(seconds to settle within 1 %, node, (from V, to V)) of the slowest step of the step bench."""
+        slowest = max(self.step_settling(), key=lambda step: step[2])
+        return slowest[2], slowest[3], slowest[:2]
 
     # The output must fall through every step of the step bench, away from the
     # centre. A step that straddles the surround minimum changes iout by little, and

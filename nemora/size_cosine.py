@@ -17,12 +17,12 @@ from .layout import plan as plans
 LIMITS = Path("signoff") / "cosine.limits.toml"
 
 # the variables of the search and their bounds (um)
-VARIABLES = ("pair_w", "pair_l", "tail_w", "tail_l", "unit_w", "unit_l", "ref_w", "ref_l", "trim_l", "comp_w", "comp_l",
-             "rpair_l")
-LEAST     = (0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 1.0, 0.3, 1.0, 1.0)
-MOST      = (12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 10.0, 12.0, 10.0, 10.0)
-START     = cosine.Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, unit_l=1.5, ref_w=1.5, ref_l=3.3,
-                         trim_l=3.0, comp_w=5.6, comp_l=5.6, rpair_l=6.0)
+VARIABLES = ("pair_w", "pair_l", "tail_w", "tail_l", "unit_w", "unit_l", "ref_w", "ref_l", "comp_w", "comp_l",
+             "rpair_l", "steer_w", "steer_l")
+LEAST     = (0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 1.0, 0.3, 1.0)
+MOST      = (12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 10.0, 12.0, 10.0)
+START     = cosine.Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, unit_l=1.5, ref_w=1.0, ref_l=4.28,
+                         comp_w=5.6, comp_l=5.6, rpair_l=6.0)
 
 # Margins on the model's nominal figures, from its run against ngspice on the first
 # start point, where it read the centre peak 4 to 5 % high and the centre lobe up to
@@ -71,7 +71,7 @@ class Corner:
     budget:    budget.Budget
     bounds:    dict              # figure: (low, high) at -+3 sigma
     offset:    float             # mV
-    settle:    tuple             # (s, node, dV)
+    settle:    tuple             # (s, node, (from V, to V)) of the slowest step
     inversion: dict
     falls:     tuple             # nA, the fall of iout through each step of the step bench, away from the centre
 
@@ -114,10 +114,11 @@ def _limit(rows, name, side):
 # Figures of a point
 # ------------------------------------------------------------------------------
 
-def sizes_at(x, target):
+def sizes_at(x, target, base=START):
+    """The sizes at a point of the search, with the finger counts of base other than the bump's."""
     values = dict(zip(VARIABLES, (round(float(value), 6) for value in np.exp(x))))
     load_ng, corr_ng = size.fingers(target.s_bump)
-    return replace(START, **values, load_ng=load_ng, corr_ng=corr_ng)
+    return replace(base, **values, load_ng=load_ng, corr_ng=corr_ng)
 
 
 def corner_figures(sizes, condition, fits, slopes=None):
@@ -229,13 +230,25 @@ class Estimate:
 # Ratio report
 # ------------------------------------------------------------------------------
 
-def at_ratio(sizes, target):
-    """The sizes with the replica's fixed stacks set for S_bias, half the trim counted in."""
-    trim = 2 * (sizes.trim_w / sizes.trim_l) / (sizes.load_ng * sizes.unit_w / sizes.unit_l)
-    fixed = target.s_bias - trim / 2
-    if not fixed > 0:
-        raise SizeError(f"S_bias = {target.s_bias:g} leaves no current for the fixed stacks beside the trim's {trim:g}")
-    return replace(sizes, ref_l=round(2 * sizes.ref_w * sizes.unit_l / (sizes.load_ng * sizes.unit_w * fixed), 4))
+def at_ratio(sizes, target, fits, condition):
+    """The sizes with the replica's unit at the bump's finger width and the length at which r, the replica's current
+    over the bump's at its peak with half the trim counted in, is S_bias / S_bump at the condition.
+
+    The drawn W/L of a unit of another length or width than the bump's does not give
+    its current ratio, so the given ratio is taken as the current ratio it stands for."""
+    def excess(length):
+        return cosine.build(replace(sizes, ref_w=sizes.unit_w, ref_l=length), condition, fits).figures()["r"] - target.ratio
+
+    low, high = LEAST[VARIABLES.index("ref_l")], MOST[VARIABLES.index("ref_l")]
+    try:
+        ends = excess(low), excess(high)
+        if not ends[0] > 0 > ends[1]:
+            raise SizeError(f"no replica length from {low:g} to {high:g} um gives r = {target.ratio:.3g} at "
+                            f"{condition.name} (r - ratio {ends[0]:+.3g} and {ends[1]:+.3g})")
+        length = optimize.brentq(excess, low, high, xtol=1e-4)
+    except cosine.CosineError as error:
+        raise SizeError(f"the replica at r = {target.ratio:.3g}: {error}") from None
+    return replace(sizes, ref_w=sizes.unit_w, ref_l=round(length, 4))
 
 
 @dataclass
@@ -250,7 +263,7 @@ def ratio_report(target, fits, conditions, limits=LIMITS):
     """The model's figures at the given S_bias / S_bump on the start sizes, at every corner."""
     rows = spec_limits(limits)
     load_ng, corr_ng = size.fingers(target.s_bump)
-    sizes = at_ratio(replace(START, load_ng=load_ng, corr_ng=corr_ng), target)
+    sizes = at_ratio(replace(START, load_ng=load_ng, corr_ng=corr_ng), target, fits, conditions[0])
     cases = []
     for condition in conditions:
         model = cosine.build(sizes, condition, fits)
@@ -283,7 +296,7 @@ def ratio_report(target, fits, conditions, limits=LIMITS):
 
 def ratio_lines(target, sizes, cases):
     lines = [f"the given ratio S_bias / S_bump = {target.s_bias:g} / {target.s_bump:g} = {target.ratio:.3g} "
-             f"on the start sizes (replica stacks {sizes.unit_w:g}/{sizes.ref_l:g} um):",
+             f"as r on the start sizes (replica unit {sizes.ref_w:g}/{sizes.ref_l:g} um):",
              f"  {'corner':10} {'centre nA':>10} {'fwhm mV':>8} {'surround %':>11} {'no lobe':>8}  rows broken"]
     for case in cases:
         f = case.nominal
@@ -309,6 +322,18 @@ def _slopes(sizes, conditions, fits):
     return {condition.name: cosine.sensitivities(cosine.build(sizes, condition, fits)) for condition in conditions}
 
 
+def _best_visited(cache, failed, objective):
+    """The visited point of least area that meets every constraint, or else the one nearest to meeting them."""
+    good = [(min(margins), key) for key, margins in cache.items() if key not in failed]
+    if not good:
+        raise SizeError("no point of the pass gave the model's figures")
+    met = [key for least, key in good if least >= 0]
+    if met:
+        return min(met, key=lambda key: (objective(np.array(key)), key))
+    return max(good)[1]
+
+
+REF_L_STEPS = (0, 1, -1, 2, -2)     # grid steps of the replica's length tried beside a rounding
 UP = {"nearest": (), "matched up": ("tail_w", "tail_l", "comp_w", "comp_l"), "all up": VARIABLES}
 
 
@@ -336,30 +361,31 @@ def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
     # every margin met on the terms of the point itself.
     previous = None
     for outer in range(OUTER):
-        sizes = sizes_at(x, target)
+        sizes = sizes_at(x, target, start)
         slopes = _slopes(sizes, conditions, fits)
         arrangement, _ = best_arrangement(sizes)
         estimate = Estimate.of(sizes, arrangement)
         start_margin = min(evaluate(sizes, conditions, fits, rows, slopes)[1].values())
         here_low, here_high = np.maximum(low, x - TRUST), np.minimum(high, x + TRUST)
-        cache = {}
+        cache, failed = {}, set()
 
         def constraints(point):
             point = np.clip(point, here_low, here_high)
             key = tuple(np.round(point, 12))
             if key not in cache:
                 try:
-                    found = evaluate(sizes_at(point, target), conditions, fits, rows, slopes)[1]
+                    found = evaluate(sizes_at(point, target, start), conditions, fits, rows, slopes)[1]
                     cache[key] = np.array(list(found.values())) - SLACK
                 except (cosine.CosineError, budget.BudgetError, ValueError, ZeroDivisionError, FloatingPointError):
                     cache[key] = np.full(count or 30, -1.0)
+                    failed.add(key)
             return cache[key]
 
         count = len(constraints(x))
 
         def objective(point):
             try:
-                return estimate.area(sizes_at(np.clip(point, here_low, here_high), target))
+                return estimate.area(sizes_at(np.clip(point, here_low, here_high), target, start))
             except plans.LayoutError:
                 return UNDRAWN
 
@@ -370,6 +396,10 @@ def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
                                   constraints=[{"type": "ineq", "fun": constraints}],
                                   options={"maxiter": ITERATIONS, "rhobeg": STEP, "tol": TOLERANCE})
         x = np.clip(found.x, here_low, here_high)
+        if tuple(np.round(x, 12)) in failed:
+            # COBYLA can stop on a point whose model has no figures (a vanished
+            # lobe); the pass then keeps the best point it evaluated
+            x = np.array(_best_visited(cache, failed, objective))
         previous = current
         if log:
             log(f"pass {outer + 1}: {objective(x):.1f} um2 ({arrangement}), margin at its start {start_margin:+.3f}, "
@@ -377,13 +407,21 @@ def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
                 + ", ".join(f"{name} {value:.3g}" for name, value in zip(VARIABLES, np.exp(x))))
 
     # the point on the grid, checked with fresh mismatch terms; the nearest rounding
-    # first, then the comparator and the bias mirror rounded up, then every size up
+    # first, then the comparator and the bias mirror rounded up, then every size up.
+    # One grid step of the replica's length moves r by up to 1 %, which the slack
+    # does not always cover, so each rounding also tries its neighbours in that length.
+    found = {}
     for rounding in ("nearest", "matched up", "all up"):
-        sizes = sizes_at(_on_grid(x, rounding), target)
-        corners, found = evaluate(sizes, conditions, fits, rows)
-        if not broken(found):
-            arrangement, drawn = best_arrangement(sizes)
-            return Result(sizes, corners, drawn, arrangement, found)
+        on_grid = sizes_at(_on_grid(x, rounding), target, start)
+        for steps in REF_L_STEPS:
+            sizes = replace(on_grid, ref_l=round(on_grid.ref_l + steps * size.GRID, 4))
+            try:
+                corners, found = evaluate(sizes, conditions, fits, rows)
+            except (cosine.CosineError, budget.BudgetError):
+                continue
+            if not broken(found):
+                arrangement, drawn = best_arrangement(sizes)
+                return Result(sizes, corners, drawn, arrangement, found)
     raise SizeError(f"the search ended on sizes that break {', '.join(broken(found))} on the model in every "
                     "rounding onto the grid")
 
@@ -395,20 +433,30 @@ def search(target, fits, conditions, limits=LIMITS, log=None, start=START):
 # The search is local, and the box is its widest row times its rows and channels,
 # so each start ends at another corner of that maximum. The starts differ in the
 # lengths of the pair and the unit and in the comparator's aspect, which set the
-# widths of the pair, bump and comparator rows.
+# widths of the pair, bump and comparator rows, and in the fingers of the replica's
+# fixed stacks against the trim's one, which set the trim's share of the replica
+# current and the width of the replica row.
 STARTS = {
     "first cut":                   START,
-    "short unit":                  replace(START, unit_w=2.4, unit_l=1.0, ref_w=2.4, ref_l=1.97, comp_w=7.0, comp_l=4.5),
-    "short unit, wide tail":       replace(START, tail_w=0.5, tail_l=6.0, unit_w=2.4, unit_l=1.0, ref_w=2.4, ref_l=1.97,
-                                           comp_w=9.0, comp_l=3.5),
-    "wide unit, short comparator": replace(START, pair_l=6.2, tail_l=8.5, unit_w=2.4, unit_l=1.12, ref_w=2.34, ref_l=1.82,
-                                           trim_l=2.73, comp_w=9.0, comp_l=3.6),
-    "widest unit":                 replace(START, pair_l=6.5, tail_l=8.5, unit_w=2.8, unit_l=1.0, ref_w=2.5, ref_l=1.7,
-                                           trim_l=2.7, comp_w=7.0, comp_l=4.4),
-    "long pair":                   replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_w=2.6, ref_l=1.75,
-                                           trim_l=2.5, comp_w=6.0, comp_l=4.0),
-    "long pair, widest unit":      replace(START, pair_w=0.35, pair_l=8.0, tail_l=9.0, unit_w=3.2, unit_l=1.0, ref_w=2.8,
-                                           ref_l=1.6, trim_l=2.5, comp_w=6.5, comp_l=3.8),
+    "short unit":                  replace(START, unit_w=2.4, unit_l=1.0, ref_l=1.82, comp_w=7.0, comp_l=4.5),
+    "short unit, wide tail":       replace(START, tail_w=0.5, tail_l=6.0, unit_w=2.4, unit_l=1.0, ref_l=1.82, comp_w=9.0,
+                                           comp_l=3.5),
+    "wide unit, short comparator": replace(START, pair_l=6.2, tail_l=8.5, unit_w=2.4, unit_l=1.12, ref_l=2.09, comp_w=9.0,
+                                           comp_l=3.6),
+    "widest unit":                 replace(START, pair_l=6.5, tail_l=8.5, unit_w=2.8, unit_l=1.0, ref_l=1.62, comp_w=7.0,
+                                           comp_l=4.4),
+    "long pair":                   replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=1.73, comp_w=6.0,
+                                           comp_l=4.0),
+    "long pair, widest unit":      replace(START, pair_w=0.35, pair_l=8.0, tail_l=9.0, unit_w=3.2, unit_l=1.0, ref_l=1.47,
+                                           comp_w=6.5, comp_l=3.8),
+    # the end of "wide unit, short comparator" with a wider, shorter comparator
+    "wide unit, short comparator, refined": replace(START, pair_l=7.99, tail_w=0.31, tail_l=9.59, unit_w=3.15, unit_l=1.0,
+                                                    ref_w=0.74, ref_l=1.33, comp_w=7.0, comp_l=4.0, rpair_l=5.95,
+                                                    steer_w=0.85, steer_l=1.12),
+    "long pair, three fixed fingers": replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=2.28, comp_w=6.0,
+                                              comp_l=4.0, ref_ng=3),
+    "long pair, four fixed fingers":  replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=2.82, comp_w=6.0,
+                                              comp_l=4.0, ref_ng=4),
 }
 FAILED = (SizeError, cosine.CosineError, budget.BudgetError, plans.LayoutError)
 
@@ -482,6 +530,7 @@ def predicted(result, conditions, fits):
             "surround_pct": _round(f["surround_pct"]), "surround_low_pct": _round(b["surround_pct"][0]),
             "surround_na": _round(f["surround_na"]), "peak_offset_mv": _round(one.offset),
             "settling_us": _round(1e6 * one.settle[0]), "slowest_node": one.settle[1],
+            "slowest_step_mv": [round(1e3 * level) for level in one.settle[2]],
             "dc_level_na": _round(f["idc_na"]), "vdc_asymmetry": _round(vdc_asymmetry(result.sizes, condition, fits)),
             "load_ic": _round(one.inversion["loads"], 3), "comparator_ic": _round(one.inversion["comparator"], 3)}
     return found
@@ -536,8 +585,8 @@ def lines(target, result, prediction):
            f"  bias NBIAS/NTAIL*/NDC     {z.tail_w:g}/{z.tail_l:g} um",
            f"  loads PLB*/PLR*           {z.load_ng} fingers of {z.unit_w:g}/{z.unit_l:g} um",
            f"  bump correlators PB*      {z.corr_ng} finger of {z.unit_w:g}/{z.unit_l:g} um, two stacks swapped, twice",
-           f"  replica stacks PRM*       {z.ref_w:g}/{z.ref_l:g} um",
-           f"  trim stacks PRT*          {z.trim_w:g}/{z.trim_l:g} um, steered by PSTC/PSTD {z.steer_w:g}/{z.steer_l:g} um",
+           f"  replica stacks PRM*       {z.ref_ng} fingers of {z.ref_w:g}/{z.ref_l:g} um",
+           f"  trim stacks PRT*          {z.trim_ng} finger of the same unit, steered by PSTC/PSTD {z.steer_w:g}/{z.steer_l:g} um",
            f"  comparator ND*/NC*        {z.comp_w:g}/{z.comp_l:g} um",
            f"  replica pair NRP1/NRP2    {z.rpair_w:g}/{z.rpair_l:g} um",
            f"  DC leg PDC/PDO            {z.dc_ng} fingers and 1 finger of {z.dc_w:g}/{z.dc_l:g} um",

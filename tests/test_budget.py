@@ -279,3 +279,22 @@ def test_tail_terms_of_r_against_hand_calculation(slow_cold):
 
     assert beta_term == pytest.approx(r * device.sigma_beta, rel=0.25)
     assert vt_term == pytest.approx(-r * gm_id * device.sigma_vt, rel=0.25)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("device, sign", [("PSTC", -1), ("PSTD", 1)])
+def test_the_steering_pair_at_balance_against_hand_calculation(slow_cold, device, sign):
+    # vdc sits at vc, so the pair splits the trim current in halves, and a VT step of
+    # one side moves a quarter of the trim over n UT: a higher |VT| of PSTC passes less
+    # of the trim into nref and lowers r, one of PSTD passes more
+    found, _ = slow_cold
+    design = record.load(DESIGN)
+    fixed, trim = design.device("PRMA1"), design.device("PRTA1")
+    share = (trim.ng / fixed.ng) / (1 + trim.ng / fixed.ng / 2)
+    one = next(entry for entry in found.devices if entry.name == device)
+    fits = char.load(FITS / "char_hv_pmos.json", "sg13_hv_pmos")
+    steer = design.device(device)
+    n = char.model_at(fits, "ss", -40.0, steer.w, steer.l)["n"]
+    vt_term = found.terms["r"][device][0]
+    assert device in [name for name, _ in found.ranking("r")]
+    assert vt_term == pytest.approx(sign * found.nominal["r"] * share * one.sigma_vt / (4 * n * ekv.ut(-40.0)), rel=0.25)

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from scipy import optimize
 
 from nemora import budget, bump, char, cosine, datasheet, predict_cosine, record as records, size_cosine
 from nemora.layout import plan as plans
@@ -74,11 +75,62 @@ def test_series_halves_act_as_one_device_of_their_mean_shift(fits, conditions):
 
 def test_settling_follows_the_slowest_node(fits, conditions):
     model = cosine.build(size_cosine.START, conditions[1], fits)
-    seconds, node, level = model.settling()
-    # the bump's diode at the widest step level carries the least current
-    assert node == "nbump" and level == pytest.approx(0.3)
+    seconds, node, step = model.settling()
+    # the bump's diode carries the least current at the widest step level, and the
+    # step out to it is the slowest
+    assert node == "nbump" and step == pytest.approx((0.2, 0.3))
     larger = cosine.build(dataclasses.replace(size_cosine.START, comp_w=11.2), conditions[1], fits).settling()[0]
     assert larger == pytest.approx(2 * seconds, rel=0.15)
+
+
+def test_every_step_of_the_bench_is_timed_in_both_directions(fits, conditions):
+    steps = cosine.build(size_cosine.START, conditions[0], fits).step_settling()
+    assert [step[:2] for step in steps] == [(0.0, 0.1), (0.1, 0.2), (0.2, 0.3), (0.3, 0.2), (0.2, 0.1), (0.1, 0.0)]
+    for out, back in zip(steps[:3], steps[:2:-1]):
+        assert back[4] == pytest.approx(-out[4])
+    assert all(step[2] > 0 for step in steps)
+
+
+def test_the_settling_follows_the_diode_law_by_hand(fits, conditions):
+    # for the step out to 0.3 V, with the sink linear in the diode's current, the lag
+    # is (I_old - I_new) / I_old of I_new times the sink's slope, and the time
+    # tau ln(lag / 1 % of the change), with tau = C n UT / I_new in weak inversion
+    model = cosine.build(size_cosine.START, conditions[1], fits)
+    table = model.profile(dv=[0.2, 0.3])
+    old, new = table["ibump"]
+    change = abs(table["iout"][1] - table["iout"][0])
+    held = model.profile(dv=[0.3, 0.3], held=[new, 1.01 * new])["iout"]
+    slope = abs(held[1] - held[0]) / (0.01 * new)
+    device = model.devices["NDB"]
+    tau = model.capacitance("nbump") * device["n"] * model.ut / new
+    hand = tau * math.log((old - new) / old * new * slope / (0.01 * change))
+    seconds = next(step[2] for step in model.step_settling() if step[:2] == (0.2, 0.3))
+    assert seconds == pytest.approx(hand, rel=0.10)
+
+
+def test_a_step_that_barely_moves_iout_cannot_be_timed(fits, conditions, monkeypatch):
+    model = cosine.build(size_cosine.START, conditions[0], fits)
+    profile = model.profile
+
+    def flat(shift=None, dv=None, held=None):
+        table = profile(shift, dv, held)
+        table["iout"] = table["iout"] * 0 + 20e-9 + 1e-13 * (table["dv"] > 0.25)
+        return table
+    monkeypatch.setattr(model, "profile", flat)
+    with pytest.raises(cosine.CosineError, match="too little to time"):
+        model.step_settling()
+
+
+def test_a_gate_adds_its_weak_inversion_part_and_overlaps_to_its_node(fits, conditions):
+    model = cosine.build(size_cosine.START, conditions[0], fits)
+    entry, device = model.entries["NCA1"], model.devices["NCA1"]
+    alone = {"NCA1": entry}
+    model.entries = alone
+    hand = (cosine.COX[cosine.NMOS] * entry["w"] * entry["l"] * (device["n"] - 1) / device["n"]
+            + 2 * cosine.OVERLAP[cosine.NMOS] * entry["w"])
+    assert model.capacitance("nbump") == pytest.approx(hand)
+    drain = cosine.JUNCTION[cosine.NMOS] * entry["w"] * cosine.DIFFUSION_Z[0] + cosine.OVERLAP[cosine.NMOS] * entry["w"]
+    assert model.capacitance("cxa") == pytest.approx(drain)
 
 
 def test_the_falls_follow_the_profile_at_the_step_levels(fits, conditions):
@@ -99,6 +151,27 @@ def test_a_step_across_the_surround_minimum_is_refused(fits, conditions, rows):
     found = size_cosine.corner_figures(narrow, conditions[0], fits)
     assert found.falls[2] < size_cosine.STEP_FALL
     assert "step_fall_typical" in size_cosine.broken(size_cosine.margins([found], rows))
+
+
+def fall_at(sizes, condition, fits):
+    return cosine.build(sizes, condition, fits).falls()[2]
+
+
+@pytest.mark.parametrize("fall, low, high, passes", [(0.02, 0.0, 0.03, False),
+                                                     (size_cosine.STEP_FALL + 0.01, size_cosine.STEP_FALL, 0.23, True)])
+def test_a_step_change_near_zero_is_refused_and_one_above_the_least_fall_met(fits, conditions, rows, fall, low, high,
+                                                                              passes):
+    # a higher r deepens the surround until the 200 to 300 mV change of iout passes
+    # through zero at slow_cold; the replica's length sets r, on the 0.01 um grid
+    design = records.load(ROOT / cosine.RECORD)
+    sizes = cosine.sizes_of(design)
+    slow = conditions[1]
+    length = optimize.brentq(lambda l: fall_at(dataclasses.replace(sizes, ref_l=l), slow, fits) - fall,
+                             0.6 * sizes.ref_l, sizes.ref_l, xtol=1e-5)
+    moved = dataclasses.replace(sizes, ref_l=length)
+    assert low < fall_at(moved, slow, fits) < high
+    found = size_cosine.corner_figures(moved, slow, fits)
+    assert ("step_fall_slow_cold" not in size_cosine.broken(size_cosine.margins([found], rows))) == passes
 
 
 def test_the_replica_pair_lowers_r_at_either_sign_of_its_step(fits, conditions):
@@ -167,7 +240,7 @@ def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4
     nominal = {"idd_ua": idd, "idc_na": 25.0}
     bounds = {"centre_na": (centre_low, 5.0), "fwhm_mv": fwhm, "surround_pct": (surround_low, 50.0),
               "surround_na": (0.5, 1.5)}
-    return size_cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", 0.3),
+    return size_cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", (0.2, 0.3)),
                               {"loads": 0.1, "comparator": 0.1}, falls)
 
 
@@ -224,6 +297,26 @@ def test_a_record_of_unmatched_units_is_refused(tmp_path):
         if entry["name"] == "PBCA2":
             entry["w"] = 4 * entry["w"]
     with pytest.raises(cosine.CosineError, match="PBCA2"):
+        cosine.sizes_of(records.from_raw(raw, tmp_path / "cosine.json"))
+
+
+@pytest.mark.parametrize("ref_ng, trim_ng", [(3, 1), (4, 1), (2, 1)])
+def test_the_trim_carries_its_finger_ratio_at_every_corner_on_the_model(fits, conditions, ref_ng, trim_ng):
+    sizes = dataclasses.replace(size_cosine.STARTS["long pair"], ref_ng=ref_ng, trim_ng=trim_ng)
+    assert sizes.s_trim() / sizes.s_reference() == pytest.approx(trim_ng / ref_ng)
+    for condition in conditions:
+        off = cosine.build(sizes, condition, fits, vdc=condition.vdc - 1.0).figures()["r"]
+        full = cosine.build(sizes, condition, fits, vdc=condition.vdc + 1.0).figures()["r"]
+        assert full / off - 1 == pytest.approx(trim_ng / ref_ng, rel=0.01)
+
+
+@pytest.mark.parametrize("size", ["l", "w"])
+def test_a_trim_of_another_unit_is_refused(tmp_path, size):
+    raw = cosine.record(size_cosine.START, "test")
+    for entry in raw["devices"]:
+        if entry["name"].startswith("PRT"):
+            entry[size] = round(entry[size] + 0.5, 2)
+    with pytest.raises(cosine.CosineError, match="fingers of the fixed stacks' unit"):
         cosine.sizes_of(records.from_raw(raw, tmp_path / "cosine.json"))
 
 

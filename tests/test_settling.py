@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# test_settling.py : the sizing model's settling and trim against ngspice
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nemora import budget, bump, cosine, measure, record as records, sim
+
+ROOT   = Path(__file__).resolve().parents[1]
+CELL   = ROOT / "cells" / "nemora_cosine.spice"
+CORNER = "slow_cold"
+LEVEL  = 0.3       # V of dV, where the bump's diode carries the least current of the step bench
+
+pytestmark = pytest.mark.sim
+
+
+@pytest.fixture(scope="module")
+def model():
+    fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
+    condition = next(one for one in bump.conditions(limits=ROOT / bump.LIMITS) if one.name == CORNER)
+    return cosine.build(cosine.sizes_of(records.load(ROOT / cosine.RECORD)), condition, fits)
+
+
+def run(deck, folder, **params):
+    corner, levels = budget.corner(CORNER, ROOT / budget.LIMITS)
+    sim.run(sim.body(ROOT / "benches" / deck), CELL, corner, levels | params, folder=folder)
+    return folder
+
+
+def listed(miss):
+    """An expected failure while signoff/pending lists the miss, and a failure once it passes."""
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    return pytest.mark.xfail(f"nemora:miss:{miss}" in rows, reason=f"listed miss nemora:miss:{miss}", strict=True)
+
+
+# ------------------------------------------------------------------------------
+# Time constant of nbump
+# ------------------------------------------------------------------------------
+
+def admittance(folder):
+    """(G in S, C in F) of nbump from the node bench: G at its lowest frequency, C at 1 kHz."""
+    table = measure.read_table(folder / "node.dat", ("frequency", "z_re", "z_im"))
+    frequency = np.array(table["frequency"])
+    y = 1 / (np.array(table["z_re"]) + 1j * np.array(table["z_im"]))
+    k = int(np.argmin(abs(frequency - 1e3)))
+    return float(y.real[0]), float(y.imag[k] / (2 * np.pi * frequency[k]))
+
+
+@pytest.fixture(scope="module")
+def node(tmp_path_factory):
+    return admittance(run("node.sp", tmp_path_factory.mktemp("node") / "run", level=LEVEL))
+
+
+def test_the_node_capacitance_against_the_node_bench(model, node):
+    # the model leaves out the gate's inversion charge beyond weak inversion and
+    # the fringe of the wires, so it reads somewhat low
+    _, capacitance = node
+    assert model.capacitance("nbump") == pytest.approx(capacitance, rel=0.20)
+
+
+def test_the_time_constant_against_the_node_bench(model, node):
+    conductance, capacitance = node
+    current = float(model.profile(dv=[LEVEL])["ibump"][0])
+    assert model.time_constant("nbump", "NDB", current) == pytest.approx(capacitance / conductance, rel=0.20)
+
+
+# ------------------------------------------------------------------------------
+# Settling of each step
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = run("step.sp", tmp_path_factory.mktemp("step") / "run")
+    return measure.step_figures(measure.read_table(folder / measure.STEP_FILE, measure.STEP_COLUMNS))
+
+
+def test_the_slowest_step_against_the_step_bench(model, bench):
+    steps = model.step_settling()
+    bench_times = [bench[f"step{number}_settle_us"] for number in range(1, len(steps) + 1)]
+    slowest = max(range(len(steps)), key=lambda k: steps[k][2])
+    assert slowest == max(range(len(steps)), key=bench_times.__getitem__)
+    assert 1e6 * steps[slowest][2] == pytest.approx(bench["settle_us"], rel=0.25)
+
+
+@listed("model_step_change")
+def test_the_changes_of_the_steps_against_the_step_bench(model, bench):
+    for number, step in enumerate(model.step_settling(), start=1):
+        assert 1e9 * step[4] == pytest.approx(bench[f"step{number}_change_na"], rel=0.25, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def replica():
+    """{corner: (r with the trim off, at balance, fully on)} on the schematic's budget bench, vdc at vc and 1 V
+    either side of it."""
+    design = records.load(ROOT / cosine.RECORD)
+    text = budget.bench_cell(design)
+    jobs = []
+    names = budget.corners(ROOT / budget.LIMITS)
+    for name in names:
+        corner, levels = budget.corner(name, ROOT / budget.LIMITS)
+        jobs += [(text, corner, levels | {"vdc": levels["vdc"] + side}, None) for side in (-1.0, 0.0, 1.0)]
+    found = budget.simulate(jobs, 6)
+    return {name: tuple(found[3 * k + j]["r"] for j in range(3)) for k, name in enumerate(names)}
+
+
+def test_the_trim_carries_its_finger_ratio_at_every_corner(replica):
+    # the trim's share of the fixed current is the ratio of the trim's fingers to the
+    # fixed stacks', as the model has it
+    sizes = cosine.sizes_of(records.load(ROOT / cosine.RECORD))
+    for name, (off, _, full) in replica.items():
+        assert full / off - 1 == pytest.approx(sizes.trim_ng / sizes.ref_ng, rel=0.10), name
+
+
+@listed("model_r_narrow_unit")
+def test_the_model_r_against_the_budget_bench_at_every_corner(replica):
+    fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
+    sizes = cosine.sizes_of(records.load(ROOT / cosine.RECORD))
+    for condition in bump.conditions(limits=ROOT / bump.LIMITS):
+        r = cosine.build(sizes, condition, fits).figures()["r"]
+        assert r == pytest.approx(replica[condition.name][1], rel=0.05), condition.name

@@ -38,7 +38,7 @@ The device fits that the sizing steps use are written by `make char` (`nemora ch
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
-`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from seven starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml, and took 166 s on seven cores. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
+`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml, and took about 8 minutes on eight cores. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
 
 The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
 
