@@ -6,7 +6,7 @@ description: Cosine cell of 40 devices on ihp-sg13g2, measured by a DC sweep of 
 PDK: ihp-sg13g2
 cace_format: 5.2
 paths:
-  root: ../../../../work/main
+  root: ..
   schematic: xschem
   netlist: build/cace/netlist
   templates: cace/templates

@@ -191,12 +191,13 @@ def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
     }
 
 
-def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS, sheet=BUMP):
-    """The text of the CACE datasheet of a cell that lives in folder, with the rows as its parameters."""
+def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS, sheet=BUMP, project=ROOT):
+    """The text of the CACE datasheet of a cell that lives in folder, with the rows as its parameters and its
+    paths relative to the project whose views it names."""
     command = command or record.raw.get("sized_by")
     if not command:
         raise DatasheetError(f"{record.path} names no command that sized it, so the datasheet needs one")
-    root = Path(os.path.relpath(ROOT, Path(folder).resolve())).as_posix()
+    root = Path(os.path.relpath(Path(project).resolve(), Path(folder).resolve())).as_posix()
     text = yaml.safe_dump(datasheet(record, rows, root, limits, sheet), sort_keys=False, allow_unicode=True, width=100)
     return f"# written by `{command}` from {record.path.as_posix()}; do not edit\n" + text
 

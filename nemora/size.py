@@ -271,7 +271,8 @@ def write(target, sizes, found, root):
                  "netlist":   netlist.text(design, command),
                  "schematic": schematic.text(design, command),
                  "symbol":    schematic.symbol_text(design, command),
-                 "datasheet": datasheet.cace_text(design, rows(target, found), paths["datasheet"].parent, command)}
+                 "datasheet": datasheet.cace_text(design, rows(target, found), paths["datasheet"].parent, command,
+                                                  project=root)}
     for name, path in paths.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(texts[name])

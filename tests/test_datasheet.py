@@ -87,6 +87,13 @@ def test_paths_lead_from_the_datasheet_to_the_project(tmp_path, bump, rows):
     assert sheet["paths"]["root"] == "../.."
 
 
+def test_a_sizing_written_under_another_root_leads_to_that_root(tmp_path, bump, rows):
+    # the sizing commands write every view under --root, so the datasheet's root is
+    # that folder and not this checkout
+    text = datasheet.cace_text(bump, rows, tmp_path / "out" / datasheet.FOLDER, "test", project=tmp_path / "out")
+    assert yaml.safe_load(text)["paths"]["root"] == ".."
+
+
 def test_bench_labels_sit_on_the_pins_of_the_cell_symbol():
     symbol = (ROOT / "xschem" / "nemora_bump.sym").read_text()
     pins = {match[4]: ((float(match[0]) + float(match[2])) / 2, (float(match[1]) + float(match[3])) / 2)
