@@ -450,11 +450,13 @@ class Model:
                     total += OVERLAP[model] * w * (entry["g"] != node)
         return total
 
+    def _gm(self, diode, current):
+        device = self.devices[diode]
+        return current * ekv.gm_over_id(current / device["ispec"], device["n"], self.ut)
+
     def time_constant(self, node, diode, current):
         """C / gm of a diode-loaded node at the diode's current."""
-        device = self.devices[diode]
-        gm = current * ekv.gm_over_id(current / device["ispec"], device["n"], self.ut)
-        return self.capacitance(node) / gm
+        return self.capacitance(node) / self._gm(diode, current)
 
     # The bump's diode NDB is the slowest node. After a step of dV the copy into iout
     # follows at once, while the sink follows nbump; in the diode's log law the part
@@ -467,6 +469,15 @@ class Model:
         """[(from V, to V, seconds, node, change of iout in A)] of every step of the step bench."""
         levels = np.array(STEP_LEVELS)
         table = self.profile(dv=levels)
+        bump_current = table["ibump"]
+
+        # the sink's slope against the diode's current at each level, with nbump held
+        nudge = 1e-3 * bump_current
+        held = self.profile(dv=np.concatenate([levels, levels]),
+                            held=np.concatenate([bump_current, bump_current + nudge]))["iout"]
+        slope = np.abs(held[len(levels):] - held[:len(levels)]) / nudge
+        capacitance = {node: self.capacitance(node) for node in ("nbump", "bl1", "bl2")}
+
         at = {round(level, 6): k for k, level in enumerate(STEP_LEVELS)}
         found = []
         for start, end in STEPS:
@@ -477,14 +488,12 @@ class Model:
                                   f"at {self.condition.name}, too little to time")
             band = SETTLE_BAND * abs(change)
 
-            before, after = float(table["ibump"][a]), float(table["ibump"][b])
-            nudge = 1e-3 * after
-            held = self.profile(dv=np.array([end, end]), held=np.array([after, after + nudge]))["iout"]
-            excursion = abs((before - after) / before) * after * abs(float(held[1] - held[0])) / nudge
-            tau = self.time_constant("nbump", "NDB", after)
+            before, after = float(bump_current[a]), float(bump_current[b])
+            excursion = abs((before - after) / before) * after * float(slope[b])
+            tau = capacitance["nbump"] / self._gm("NDB", after)
             worst = (tau * math.log(excursion / band) if excursion > band else 0.0, "nbump")
             for k, (node, diode) in enumerate((("bl1", "PLB1"), ("bl2", "PLB2"))):
-                seconds = SETTLE_TAUS * self.time_constant(node, diode, float(table["limbs"][k][b]))
+                seconds = SETTLE_TAUS * capacitance[node] / self._gm(diode, float(table["limbs"][k][b]))
                 worst = max(worst, (seconds, node))
             found.append((start, end, worst[0], worst[1], change))
         return found
