@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump size-cosine predict
+.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump size-cosine predict verify
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -43,6 +43,10 @@ size-cosine:
 predict:
 	$(NEMORA) predict bump
 	$(NEMORA) predict cosine
+
+# the datasheet's benches at every corner and over its mismatch seeds, with CACE
+verify: netlist
+	$(NEMORA) verify $(CELL) -j $(JOBS)
 
 fit-check:
 	$(NEMORA) fitcheck --dev all

@@ -1,15 +1,16 @@
 # written by `nemora size cosine --s-bump 0.5 --s-bias 0.48` from designs/cosine.json; do not edit
 name: nemora_cosine
-description: Cosine cell of 40 devices on ihp-sg13g2, measured by a DC sweep of the differential input
-  at the typical corner (tt, 27 C, 3.3 V). The typical value of each parameter is the sizing model's prediction
-  at that corner, and the minimum and maximum are its limits.
+description: Cosine cell of 40 devices on ihp-sg13g2. Each bench runs at every corner of the specification
+  without mismatch and over fixed mismatch seeds.
 PDK: ihp-sg13g2
 cace_format: 5.2
 paths:
   root: ..
   schematic: xschem
+  layout: build/gds
   netlist: build/cace/netlist
   templates: cace/templates
+  scripts: cace/scripts
   runs: build/cace/runs
 pins:
   vdd:
@@ -48,6 +49,9 @@ default_conditions:
   corner:
     display: Process corner
     typical: tt
+  seed:
+    display: Mismatch seed
+    typical: 1
   temperature:
     display: Temperature
     unit: °C
@@ -57,7 +61,11 @@ default_conditions:
     unit: V
     typical: 3.3
   vcm:
-    display: Input common mode
+    display: Input common mode and vc
+    unit: V
+    typical: 1.65
+  vdc:
+    display: Lobe balance control
     unit: V
     typical: 1.65
   vout:
@@ -68,118 +76,79 @@ default_conditions:
     display: Reference into ibias
     unit: nA
     typical: 100.0
-  vdc:
-    display: Lobe balance control
+  vstep:
+    display: Step of dV
     unit: V
-    typical: 1.65
+    typical: 0.1
 parameters:
-  supply_current:
-    display: Supply current
-    description: Largest current into vdd over the sweep
-    unit: uA
+  profile_typical:
+    display: profile typical
+    description: The profile bench at the typical corner (tt, 27 C, 3.3 V) without mismatch. The typical
+      value is the sizing model's prediction.
     spec:
       supply_current:
+        display: Supply current
+        unit: uA
         typical:
           value: 0.3578
         maximum:
           value: 2.0
-    tool:
-      ngspice:
-        template: cosine_dc.sch
-        spiceinit_path: cace/spiceinit
-        format: ascii
-        suffix: .data
-        variables:
-        - supply_current
-        - fwhm
-        - peak_offset
-        - centre_peak
-        - surround
-  fwhm:
-    display: Centre lobe width (FWHM)
-    description: Width of the centre lobe at half its height above the DC level
-    unit: mV
-    spec:
       fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
         minimum:
           value: 120.0
         typical:
           value: 247.4
         maximum:
           value: 400.0
-    tool:
-      ngspice:
-        template: cosine_dc.sch
-        spiceinit_path: cace/spiceinit
-        format: ascii
-        suffix: .data
-        variables:
-        - supply_current
-        - fwhm
-        - peak_offset
-        - centre_peak
-        - surround
-  peak_offset:
-    display: Input offset of the peak
-    description: Input at the output peak; the prediction is abs(mean) + 3 sigma of the model's budget
-      The bench has no mismatch, so this is the systematic offset only. The random part is left to the
-      Monte Carlo score.
-    unit: mV
-    spec:
       peak_offset:
-        minimum:
-          value: -45.0
-        typical:
-          value: 25.28
-        maximum:
-          value: 45.0
-    tool:
-      ngspice:
-        template: cosine_dc.sch
-        spiceinit_path: cace/spiceinit
-        format: ascii
-        suffix: .data
-        variables:
-        - supply_current
-        - fwhm
-        - peak_offset
-        - centre_peak
-        - surround
-  centre_peak:
-    display: Centre lobe height
-    description: Height of the centre lobe above the DC level
-    unit: nA
-    spec:
+        display: Input offset of the peak
+        unit: mV
       centre_peak:
+        display: Centre lobe height
+        unit: nA
         minimum:
           value: 1.0
         typical:
           value: 3.932
-    tool:
-      ngspice:
-        template: cosine_dc.sch
-        spiceinit_path: cace/spiceinit
-        format: ascii
-        suffix: .data
-        variables:
-        - supply_current
-        - fwhm
-        - peak_offset
-        - centre_peak
-        - surround
-  surround:
-    display: Surround depth
-    description: Depth of the surround below the DC level, in percent of the centre peak
-    unit: '%'
-    spec:
       surround:
+        display: Surround depth
+        unit: '%'
         minimum:
           value: 5.0
         typical:
           value: 28.48
+    conditions:
+      corner:
+        typical: tt
+      temperature:
+        unit: °C
+        typical: 27.0
+      vdd:
+        unit: V
+        typical: 3.3
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
     tool:
       ngspice:
-        template: cosine_dc.sch
+        template: cosine_profile.sch
         spiceinit_path: cace/spiceinit
         format: ascii
         suffix: .data
@@ -189,3 +158,694 @@ parameters:
         - peak_offset
         - centre_peak
         - surround
+  profile_typical_mismatch:
+    display: profile typical mismatch
+    description: The profile bench at the typical corner (tt, 27 C, 3.3 V) over the mismatch seeds 1 to
+      40. Every sample is held to the limits.
+    spec:
+      supply_current:
+        display: Supply current
+        unit: uA
+        maximum:
+          value: 2.0
+      fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
+        minimum:
+          value: 120.0
+        maximum:
+          value: 400.0
+      peak_offset:
+        display: Input offset of the peak
+        unit: mV
+      peak_offset_3sigma:
+        display: Peak offset, abs(mean) + 3 sigma
+        unit: mV
+        typical:
+          value: 25.28
+        maximum:
+          value: 45.0
+      centre_peak:
+        display: Centre lobe height
+        unit: nA
+        minimum:
+          value: 1.0
+      surround:
+        display: Surround depth
+        unit: '%'
+        minimum:
+          value: 5.0
+    conditions:
+      corner:
+        typical: tt_mismatch
+      temperature:
+        unit: °C
+        typical: 27.0
+      vdd:
+        unit: V
+        typical: 3.3
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_profile.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - supply_current
+        - fwhm
+        - peak_offset
+        - centre_peak
+        - surround
+        collate: seed
+        script: offset_spread.py
+        script_variables:
+        - peak_offset_3sigma
+  profile_slow_cold:
+    display: profile slow_cold
+    description: The profile bench at the slow_cold corner (ss, -40 C, 3 V) without mismatch. The typical
+      value is the sizing model's prediction.
+    spec:
+      supply_current:
+        display: Supply current
+        unit: uA
+        typical:
+          value: 0.358
+        maximum:
+          value: 2.0
+      fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
+        minimum:
+          value: 120.0
+        typical:
+          value: 226.9
+        maximum:
+          value: 400.0
+      peak_offset:
+        display: Input offset of the peak
+        unit: mV
+      centre_peak:
+        display: Centre lobe height
+        unit: nA
+        minimum:
+          value: 1.0
+        typical:
+          value: 3.798
+      surround:
+        display: Surround depth
+        unit: '%'
+        minimum:
+          value: 5.0
+        typical:
+          value: 30.21
+    conditions:
+      corner:
+        typical: ss
+      temperature:
+        unit: °C
+        typical: -40.0
+      vdd:
+        unit: V
+        typical: 3.0
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
+    tool:
+      ngspice:
+        template: cosine_profile.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - supply_current
+        - fwhm
+        - peak_offset
+        - centre_peak
+        - surround
+  profile_slow_cold_mismatch:
+    display: profile slow_cold mismatch
+    description: The profile bench at the slow_cold corner (ss, -40 C, 3 V) over the mismatch seeds 1
+      to 40. Every sample is held to the limits.
+    spec:
+      supply_current:
+        display: Supply current
+        unit: uA
+        maximum:
+          value: 2.0
+      fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
+        minimum:
+          value: 120.0
+        maximum:
+          value: 400.0
+      peak_offset:
+        display: Input offset of the peak
+        unit: mV
+      peak_offset_3sigma:
+        display: Peak offset, abs(mean) + 3 sigma
+        unit: mV
+        typical:
+          value: 28.86
+        maximum:
+          value: 45.0
+      centre_peak:
+        display: Centre lobe height
+        unit: nA
+        minimum:
+          value: 1.0
+      surround:
+        display: Surround depth
+        unit: '%'
+        minimum:
+          value: 5.0
+    conditions:
+      corner:
+        typical: ss_mismatch
+      temperature:
+        unit: °C
+        typical: -40.0
+      vdd:
+        unit: V
+        typical: 3.0
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_profile.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - supply_current
+        - fwhm
+        - peak_offset
+        - centre_peak
+        - surround
+        collate: seed
+        script: offset_spread.py
+        script_variables:
+        - peak_offset_3sigma
+  profile_fast_hot:
+    display: profile fast_hot
+    description: The profile bench at the fast_hot corner (ff, 85 C, 3.6 V) without mismatch. The typical
+      value is the sizing model's prediction.
+    spec:
+      supply_current:
+        display: Supply current
+        unit: uA
+        typical:
+          value: 0.3577
+        maximum:
+          value: 2.0
+      fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
+        minimum:
+          value: 120.0
+        typical:
+          value: 269.0
+        maximum:
+          value: 400.0
+      peak_offset:
+        display: Input offset of the peak
+        unit: mV
+      centre_peak:
+        display: Centre lobe height
+        unit: nA
+        minimum:
+          value: 1.0
+        typical:
+          value: 4.016
+      surround:
+        display: Surround depth
+        unit: '%'
+        minimum:
+          value: 5.0
+        typical:
+          value: 27.46
+    conditions:
+      corner:
+        typical: ff
+      temperature:
+        unit: °C
+        typical: 85.0
+      vdd:
+        unit: V
+        typical: 3.6
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
+    tool:
+      ngspice:
+        template: cosine_profile.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - supply_current
+        - fwhm
+        - peak_offset
+        - centre_peak
+        - surround
+  profile_fast_hot_mismatch:
+    display: profile fast_hot mismatch
+    description: The profile bench at the fast_hot corner (ff, 85 C, 3.6 V) over the mismatch seeds 1
+      to 40. Every sample is held to the limits.
+    spec:
+      supply_current:
+        display: Supply current
+        unit: uA
+        maximum:
+          value: 2.0
+      fwhm:
+        display: Centre lobe width (FWHM)
+        unit: mV
+        minimum:
+          value: 120.0
+        maximum:
+          value: 400.0
+      peak_offset:
+        display: Input offset of the peak
+        unit: mV
+      peak_offset_3sigma:
+        display: Peak offset, abs(mean) + 3 sigma
+        unit: mV
+        typical:
+          value: 23.49
+        maximum:
+          value: 45.0
+      centre_peak:
+        display: Centre lobe height
+        unit: nA
+        minimum:
+          value: 1.0
+      surround:
+        display: Surround depth
+        unit: '%'
+        minimum:
+          value: 5.0
+    conditions:
+      corner:
+        typical: ff_mismatch
+      temperature:
+        unit: °C
+        typical: 85.0
+      vdd:
+        unit: V
+        typical: 3.6
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_profile.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - supply_current
+        - fwhm
+        - peak_offset
+        - centre_peak
+        - surround
+        collate: seed
+        script: offset_spread.py
+        script_variables:
+        - peak_offset_3sigma
+  step_typical:
+    display: step typical
+    description: The step bench at the typical corner (tt, 27 C, 3.3 V) without mismatch. The typical
+      value is the sizing model's prediction.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        typical:
+          value: 8.929
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: tt
+      temperature:
+        unit: °C
+        typical: 27.0
+      vdd:
+        unit: V
+        typical: 3.3
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+  step_typical_mismatch:
+    display: step typical mismatch
+    description: The step bench at the typical corner (tt, 27 C, 3.3 V) over the mismatch seeds 1 to 40.
+      Every sample is held to the limits.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: tt_mismatch
+      temperature:
+        unit: °C
+        typical: 27.0
+      vdd:
+        unit: V
+        typical: 3.3
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+        collate: seed
+  step_slow_cold:
+    display: step slow_cold
+    description: The step bench at the slow_cold corner (ss, -40 C, 3 V) without mismatch. The typical
+      value is the sizing model's prediction.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        typical:
+          value: 13.63
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: ss
+      temperature:
+        unit: °C
+        typical: -40.0
+      vdd:
+        unit: V
+        typical: 3.0
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+  step_slow_cold_mismatch:
+    display: step slow_cold mismatch
+    description: The step bench at the slow_cold corner (ss, -40 C, 3 V) over the mismatch seeds 1 to
+      40. Every sample is held to the limits.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: ss_mismatch
+      temperature:
+        unit: °C
+        typical: -40.0
+      vdd:
+        unit: V
+        typical: 3.0
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+        collate: seed
+  step_fast_hot:
+    display: step fast_hot
+    description: The step bench at the fast_hot corner (ff, 85 C, 3.6 V) without mismatch. The typical
+      value is the sizing model's prediction.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        typical:
+          value: 7.437
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: ff
+      temperature:
+        unit: °C
+        typical: 85.0
+      vdd:
+        unit: V
+        typical: 3.6
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: unused without mismatch
+        typical: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+  step_fast_hot_mismatch:
+    display: step fast_hot mismatch
+    description: The step bench at the fast_hot corner (ff, 85 C, 3.6 V) over the mismatch seeds 1 to
+      40. Every sample is held to the limits.
+    spec:
+      settling:
+        display: Settling after a 100 mV step
+        unit: us
+        maximum:
+          value: 50.0
+    conditions:
+      corner:
+        typical: ff_mismatch
+      temperature:
+        unit: °C
+        typical: 85.0
+      vdd:
+        unit: V
+        typical: 3.6
+      vcm:
+        unit: V
+        typical: 1.65
+      vdc:
+        unit: V
+        typical: 1.65
+      vout:
+        unit: V
+        typical: 1.65
+      ibias:
+        unit: nA
+        typical: 100.0
+      vstep:
+        unit: V
+        typical: 0.1
+      seed:
+        description: fixed mismatch seeds
+        minimum: 1
+        maximum: 40
+        step: linear
+        stepsize: 1
+    tool:
+      ngspice:
+        template: cosine_step.sch
+        spiceinit_path: cace/spiceinit
+        format: ascii
+        suffix: .data
+        variables:
+        - settling
+        collate: seed

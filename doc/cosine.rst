@@ -644,3 +644,117 @@ VT terms of r for PSTC and PSTD agree with that hand calculation within 25 % (th
 test of the steering pair in the budget's tests). The pair did not rank among the
 fourteen largest terms of r, which are led by the tails NTAILR and NTAILB (13.8 and
 13.5 %).
+
+8. Verification
+---------------
+
+``nemora verify cosine`` characterises the cell with CACE on the cell's datasheet,
+which the sizing step writes. The datasheet holds two xschem testbenches that
+instantiate the cell's symbol. The profile testbench ramps dV from -1 V to 1 V in
+40 ms after a 2 ms hold at -1 V, as signoff's profile bench does, and the step
+testbench steps dV by 100 mV between 0 and 300 mV and times each step to 1 % of its
+change in ngspice's own measures. Each testbench runs at the three corners of the
+specification without mismatch and again for the mismatch seeds 1 to 40, which the
+datasheet names. The levels of every run (vdd, temperature, vcm, vc, vdc, vout,
+ibias and the step) are the corner's parameters in the specification, with vdc at
+vc. Where CACE is not installed or stops, the same testbenches are netlisted by
+xschem and run in plain ngspice with the same conditions and seeds.
+
+The figures of each run are collected in the verification report (Verification
+of the cosine cell), one table a figure, with the value at each corner, the worst
+of the samples and the specification's limit beside it. The report's sections
+name the command and the engine that made them.
+
+8.1 Corners and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both runs passed every row with CACE. The worst of the 40 samples of each figure
+is given in the following table, at slow_cold unless another corner is named. The
+schematic and the extracted netlist draw their mismatch in a different order of
+devices, so a seed does not give the same sample on both.
+
+===============================  ====================  ====================
+Figure                           Schematic             Extracted netlist
+===============================  ====================  ====================
+centre lobe width, least         171 mV (seed 24)      210 mV (seed 5)
+centre peak, least               1.73 nA (seed 24)     3.13 nA (seed 25)
+surround, least                  15.2 % (seed 11)      12.7 % (seed 33)
+abs(mean) + 3 sigma of offset    24.4 mV               25.2 mV
+settling, slowest                33.6 us (seed 36)     36.5 us (seed 31)
+supply current, largest         0.384 uA (fast_hot)   0.401 uA (slow_cold)
+===============================  ====================  ====================
+
+The schematic run (``nemora verify cosine``) took 321 s and the extracted run
+(``nemora verify cosine --source extracted``) 495 s, each for 246 runs on eight
+cores. The smallest centre peak of the schematic, 1.73 nA, lies above the
+budget's 3 sigma bound of 1.06 nA at slow_cold. Settling under mismatch is not a
+row of the specification, and its slowest sample takes 37 us of the 50 us that the
+row allows without mismatch.
+
+The first version of the profile testbench was a DC sweep with raised iteration
+limits. At slow_cold three samples of the schematic gave a single wrong point
+where ngspice's gmin stepping failed, and failed three rows that the ramp holds
+(design review, case S3). The testbench is therefore a ramp, at about 1 s a run
+on the schematic.
+
+8.2 Agreement
+~~~~~~~~~~~~~
+
+``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
+schematic with CACE and with plain ngspice, and found every figure of every run
+equal in both (0 % difference against a bar of 1 %), because both engines run the
+same xschem netlist of the testbench with the same conditions. It then ran the
+typical corner on the extracted netlist with CACE and set each figure beside
+signoff's last whole run, whose mismatch samples use the same seeds 1 to 40 on the
+same netlist. The following table gives the differences, all under 0.1 % against a
+bar of 2 %.
+
+==============================  ==========  ==========  ==========
+Row                             Verify      Signoff     Difference
+==============================  ==========  ==========  ==========
+supply_current                  0.3617 uA   0.3617 uA   0 %
+fwhm                            253.15 mV   253.12 mV   0.009 %
+centre_peak                     4.190 nA    4.190 nA    0.017 %
+surround                        27.50 %     27.53 %     0.078 %
+settling                        11.868 us   11.868 us   0.002 %
+peak_offset (3 sigma)           22.744 mV   22.744 mV   0.000 %
+fwhm_mismatch (worst)           291.60 mV   291.58 mV   0.007 %
+centre_peak_mismatch (worst)    3.330 nA    3.329 nA    0.021 %
+surround_mismatch (worst)       14.72 %     14.73 %     0.089 %
+==============================  ==========  ==========  ==========
+
+No difference reaches the bar, so none was traced. One known difference of method
+is the DC level, which the testbench takes as the mean of the outer 200 mV and
+signoff's post-processing as their median.
+
+8.3 Crossings
+~~~~~~~~~~~~~
+
+``nemora verify cosine --crossings`` ran each testbench once on the extracted
+netlist at the crossings of the ranges that are not corners of the specification:
+slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
+3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
+typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
+Every row held at every crossing (194 s). The narrowest centre lobe is 214 mV and
+the slowest step 30.5 us, both fast and cold. The deepest surround is 31.2 % and
+the shallowest 25.1 %. No crossing was added to the project's own rows, because
+none missed.
+
+8.4 Input range
+~~~~~~~~~~~~~~~
+
+The cell will sit behind a pixel column whose source followers move the common
+mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1`` moved vcm, vc and vdc
+together at the typical corner on the schematic, from 0.9 V to 2.1 V in 100 mV
+steps with 1.65 V added, and ran both testbenches without mismatch and for the 40
+mismatch samples at each point (1148 runs, 1305 s).
+
+Every row of the specification that the testbenches measure holds from
+vcm = 1.0 V to 2.1 V, the top of the sweep. This is the input range that the
+pixel column of the next release must hold its common mode in. At 0.9 V the worst
+sample's centre lobe is 114 mV wide and 0.50 nA high, so the rows fwhm_mismatch and
+centre_peak_mismatch fail there, while the cell without mismatch still reads
+186 mV and 1.65 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak
+by 10 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that
+fall was not traced. The range was taken at the typical corner only, so the
+pixel column must not rely on the ends of it at slow_cold or fast_hot.

@@ -188,3 +188,20 @@ The findings are listed in the order of the review.
        slow_cold and fast_hot.
      - ``tests/test_cosine.py`` (the pair's step lowers r at either sign, less for a
        longer pair, and widens the bounds) and the sign-off mismatch rows.
+   * - S3
+     - A DC sweep of dV with the iteration limits itl1 and itl2 raised to 500 ran
+       clean on the cell without mismatch, but under mismatch at slow_cold three of
+       40 samples of the schematic (seeds 26, 32 and 36) read a single wrong point
+       near the start of the sweep, where ngspice's dynamic and true gmin stepping
+       both failed. The point was taken for the centre lobe, so the samples read a
+       width of 2 mV, a peak at -0.77 to -0.97 V and a surround of 1.4 to 3.4 %, and
+       the verification failed three rows that signoff's ramp holds.
+     - serious
+     - The CACE profile testbench drives dV as the same slow ramp as signoff's
+       profile bench (2 V in 40 ms after 2 ms at -1 V) and reads only the ramp. On
+       the same seeds the worst samples at slow_cold then read 171 mV, 1.73 nA and
+       15.2 %, and every row holds.
+     - ``nemora verify cosine`` on the schematic and the extracted netlist, and
+       ``tests/test_verify.py`` (seeds 26 to 36 at slow_cold on the schematic hold
+       their width and surround, and the testbench's width and centre peak lie
+       within 2 % of signoff's bench at typical without mismatch).

@@ -6,6 +6,7 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import kit, netlist, record as records
@@ -231,6 +232,60 @@ def _predict_cosine(args):
     return 0 if passed else 1
 
 
+def cmd_verify(args):
+    from . import verify
+
+    if args.cell != "cosine":
+        print(f"nemora verify: the verified cell is cosine, not {args.cell!r}", file=sys.stderr)
+        return 1
+    modes = [name for name in ("crossings", "vcm", "agreement") if getattr(args, name)]
+    source = args.source or ("extracted" if args.crossings else "schematic")
+    command = " ".join(["nemora verify cosine"] + (["--source", args.source] if args.source else [])
+                       + (["--engine", args.engine] if args.engine != "auto" else [])
+                       + (["--crossings"] if args.crossings else []) + (["--vcm", args.vcm] if args.vcm else [])
+                       + (["--agreement"] if args.agreement else [])
+                       + (["--sheet", args.sheet] if args.sheet != "cace/nemora_cosine.yaml" else [])
+                       + (["--report", args.report] if args.report != "doc/verify_cosine.rst" else []))
+    start = time.monotonic()
+    try:
+        if len(modes) > 1:
+            raise verify.VerifyError("--crossings, --vcm and --agreement each make a run of their own")
+        jobs = verify.mc.whole(args.jobs, "job count (-j)")
+        points = verify.vcm_range(args.vcm) if args.vcm else None
+        inputs = verify.prepare(source, args.sheet, args.record)
+        verify.ensure_symbol(inputs.design)
+        print(f"$ {command}", flush=True)
+        log = lambda text: print(text, flush=True)
+        if args.crossings:
+            found, failed, outcome = verify.crossings(inputs, command, jobs, args.engine, args.report, log)
+        elif points:
+            held, found, outcome = verify.input_range(inputs, command, jobs, points, args.engine, args.report, log)
+            failed = [] if held[0] is not None else [None]
+            low, high = held[:2]
+            print(f"input range: {low:g} V to {high:g} V" if low is not None else "input range: none")
+        elif args.agreement:
+            engines, engine_pass, compared = verify.agreement(inputs, command, jobs, report=args.report, log=log)
+            for name, (gap, key) in engines.items():
+                print(f"  engines  {name:20} {100 * gap:.3g} %")
+            for row, ours, theirs, gap in compared:
+                print(f"  signoff  {row:20} {ours:.5g} against {theirs:.5g}, {100 * gap:.3g} %")
+            print(f"wrote {args.report}")
+            print(f"agreement: {'PASS' if engine_pass else 'FAIL'} ({time.monotonic() - start:.0f} s)")
+            return 0 if engine_pass else 1
+        else:
+            found, failed, outcome = verify.corners(inputs, command, jobs, args.engine, args.report, log)
+    except (verify.VerifyError, verify.mc.MonteCarloError, verify.datasheet.DatasheetError, kit.KitError,
+            records.RecordError) as error:
+        print(f"nemora verify: {error}", file=sys.stderr)
+        return 1
+    if not args.vcm:
+        print("\n".join(verify.figure_tables(found)))
+    print(f"wrote {args.report}")
+    verdict = "PASS" if not failed else "FAIL"
+    print(f"verify: {verdict} with {outcome.engine} ({time.monotonic() - start:.0f} s)")
+    return 0 if not failed else 1
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -309,6 +364,26 @@ def parser():
     one.add_argument("--netlist", help="the cell's netlist (default build/extracted/nemora_CELL.spice)")
     one.add_argument("--out", default="build/mc")
     one.set_defaults(run=cmd_mc)
+
+    one = steps.add_parser("verify", help="characterise the cosine cell with CACE, or plain ngspice where CACE "
+                                          "cannot run, at every corner and over the datasheet's mismatch seeds")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--source", choices=["schematic", "extracted"],
+                     help="the netlist simulated: cells/ or the one that `signoff extract` writes (default schematic, "
+                          "extracted for --crossings)")
+    one.add_argument("--engine", default="auto", choices=["auto", "cace", "ngspice"],
+                     help="auto runs CACE and falls back to plain ngspice where CACE cannot run")
+    one.add_argument("--crossings", action="store_true", help="run each bench once at every crossing of the ranges")
+    one.add_argument("--vcm", help="sweep vcm, vc and vdc together at typical, FIRST:LAST:STEP in volts, such as "
+                                   "0.9:2.1:0.1, and report the range where every row holds")
+    one.add_argument("--agreement", action="store_true",
+                     help="set CACE beside plain ngspice at typical, and the extracted netlist beside signoff's run")
+    one.add_argument("--sheet", default="cace/nemora_cosine.yaml", help="the CACE datasheet")
+    one.add_argument("--record", default="designs/cosine.json", help="the design record")
+    one.add_argument("--report", default="doc/verify_cosine.rst", help="the report, whose section of this run is "
+                                                                        "rewritten")
+    one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_verify)
     return top
 
 

@@ -2,12 +2,14 @@
 # datasheet.py : CACE datasheet of the bump and its run
 # ------------------------------------------------------------------------------
 
+import copy
 import math
 import os
 import shutil
 import subprocess
 import tempfile
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,15 +41,7 @@ BUMP = Sheet("bump_dc.sch", {
     "offset": {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
 }, ("offset",), "Bump cell")
 
-COSINE = Sheet("cosine_dc.sch", {
-    "supply_current": {"unit": "uA", "scale": 1e-6, "display": "Supply current"},
-    "fwhm":           {"unit": "mV", "scale": 1e-3, "display": "Centre lobe width (FWHM)"},
-    "peak_offset":    {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
-    "centre_peak":    {"unit": "nA", "scale": 1e-9, "display": "Centre lobe height"},
-    "surround":       {"unit": "%",  "scale": 1e-2, "display": "Surround depth"},
-}, ("peak_offset",), "Cosine cell", ("vcm", "vdc", "vout", "iref"))
-
-SHEETS = {"nemora_bump": BUMP, "nemora_cosine": COSINE}
+SHEETS = {"nemora_bump": BUMP}
 
 # kept for the bump's callers
 TEMPLATE = BUMP.template
@@ -137,6 +131,17 @@ def _conditions(limits, levels=BUMP.levels):
     return list(corners), corner, conditions
 
 
+def _pins(record):
+    """{pin: description, type and direction} of a record's pins."""
+    pins = {}
+    for entry in record.raw.get("pins", []):
+        kind = PIN_TYPES.get(entry.get("kind", "supply"))
+        if kind is None:
+            raise DatasheetError(f"{record.path}: pin {entry['name']} is of kind {entry.get('kind')!r}")
+        pins[entry["name"]] = {"description": entry.get("about", entry["name"]), **kind}
+    return pins
+
+
 def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
     """The CACE datasheet of a cell as a dictionary, its paths relative to root."""
     corners, corner, conditions = _conditions(limits, sheet.levels)
@@ -146,12 +151,7 @@ def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
     if len({name for name, *_ in checked}) != len(checked):
         raise DatasheetError("a row is named twice")
 
-    pins = {}
-    for entry in record.raw.get("pins", []):
-        kind = PIN_TYPES.get(entry.get("kind", "supply"))
-        if kind is None:
-            raise DatasheetError(f"{record.path}: pin {entry['name']} is of kind {entry.get('kind')!r}")
-        pins[entry["name"]] = {"description": entry.get("about", entry["name"]), **kind}
+    pins = _pins(record)
 
     parameters = {}
     for name, description, bounds, predicted in checked:
@@ -212,29 +212,228 @@ def write_cace(record, rows, folder=FOLDER, command=None, limits=LIMITS):
     return path
 
 
-def cosine_rows(predicted, limits=LIMITS):
-    """The datasheet rows of the cosine cell: the specification's rows that the DC bench reads, with the
-    sizing model's prediction at every corner."""
+# ------------------------------------------------------------------------------
+# Cosine sheet
+# ------------------------------------------------------------------------------
+# One parameter for each bench and corner, without mismatch and over the
+# mismatch seeds, with the corner's levels as its conditions.
+
+@dataclass(frozen=True)
+class Figure:
+    name:    str     # CACE result, written by the bench in SI units
+    bench:   str
+    spec:    str     # figure of the specification's rows
+    unit:    str
+    scale:   float   # SI value of one unit
+    display: str
+
+
+FIGURES = (
+    Figure("supply_current", "profile", "profile.idd_ua",       "uA", 1e-6, "Supply current"),
+    Figure("fwhm",           "profile", "profile.fwhm_mv",      "mV", 1e-3, "Centre lobe width (FWHM)"),
+    Figure("peak_offset",    "profile", "profile.peak_mv",      "mV", 1e-3, "Input offset of the peak"),
+    Figure("centre_peak",    "profile", "profile.centre_na",    "nA", 1e-9, "Centre lobe height"),
+    Figure("surround",       "profile", "profile.surround_pct", "%",  1e-2, "Surround depth"),
+    Figure("settling",       "step",    "step.settle_us",       "us", 1e-6, "Settling after a 100 mV step"),
+)
+SPREAD   = "peak_offset_3sigma"
+BENCHES  = {"profile": "cosine_profile.sch", "step": "cosine_step.sch"}
+SCRIPT   = "offset_spread.py"
+SEEDS    = (1, 40)
+MISMATCH = "_mismatch"
+PREDICTED = {"supply_current": "supply_current_ua", "fwhm": "fwhm_mv", "centre_peak": "centre_na",
+             "surround": "surround_pct", "settling": "settling_us"}
+LEVELS = {   # condition: (corner parameter, unit, display)
+    "vcm":   ("vcm",   "V",  "Input common mode and vc"),
+    "vdc":   ("vdc",   "V",  "Lobe balance control"),
+    "vout":  ("vout",  "V",  "Output held at"),
+    "ibias": ("iref",  "nA", "Reference into ibias"),
+    "vstep": ("vstep", "V",  "Step of dV"),
+}
+
+
+def spec_limits(limits=LIMITS):
+    """{figure name: {"nominal": (min, max) or None, "samples": (min, max, statistic) or None}} of the
+    specification's rows that the benches read."""
+    path = Path(limits)
     try:
-        rows = {row.name: row for row in mc.load(limits)[1]}
+        entries = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    found = {figure.name: {"nominal": None, "samples": None} for figure in FIGURES}
+    by_spec = {figure.spec: figure.name for figure in FIGURES}
+    for entry in entries:
+        name = by_spec.get(entry.get("figure"))
+        if name is None or entry.get("stretch"):
+            continue
+        where = f"{path} row {entry.get('name')}"
+        bounds = tuple(None if key not in entry else _number(entry[key], f"{where}: {key}") for key in ("min", "max"))
+        if bounds == (None, None):
+            raise DatasheetError(f"{where}: neither min nor max")
+        kind = "samples" if "samples" in entry else "nominal"
+        if found[name][kind] is not None:
+            raise DatasheetError(f"{where}: a second {kind} row of {name}")
+        found[name][kind] = bounds + ((entry.get("statistic"),) if kind == "samples" else ())
+    for name, kinds in found.items():
+        if kinds == {"nominal": None, "samples": None}:
+            raise DatasheetError(f"{path} holds no row of {name}")
+    return found
+
+
+def corner_conditions(limits=LIMITS):
+    """{corner name: {condition: value}} of every corner of the specification, in CACE's units."""
+    try:
+        corners, _ = mc.load(limits)
     except mc.MonteCarloError as error:
         raise DatasheetError(str(error)) from None
-    figures = {"supply_current": ("supply_current_ua", "Largest current into vdd over the sweep"),
-               "fwhm":           ("fwhm_mv", "Width of the centre lobe at half its height above the DC level"),
-               "peak_offset":    ("peak_offset_mv", "Input at the output peak; the prediction is abs(mean) + 3 sigma "
-                                                    "of the model's budget"),
-               "centre_peak":    ("centre_na", "Height of the centre lobe above the DC level"),
-               "surround":       ("surround_pct", "Depth of the surround below the DC level, in percent of the centre "
-                                                  "peak")}
-    found = []
-    for name, (key, description) in figures.items():
-        if name not in rows:
-            raise DatasheetError(f"{limits}: no row {name}")
-        row = rows[name]
-        found.append({"name": name, "description": description, "unit": COSINE.measures[name]["unit"],
-                      "minimum": row.minimum, "maximum": row.maximum,
-                      "predicted": {corner: values[key] for corner, values in predicted.items()}})
+    found = {}
+    for name in corners:
+        try:
+            corner, params = mc.corner(corners, name)
+        except (mc.MonteCarloError, ValueError) as error:
+            raise DatasheetError(str(error)) from None
+        if missing := [key for key, _, _ in LEVELS.values() if key not in params]:
+            raise DatasheetError(f"{limits}: the corner {name} sets no {', '.join(missing)}")
+        levels = {condition: _number(params[key], f"{limits}: corner {name} {key}")
+                  for condition, (key, _, _) in LEVELS.items()}
+        levels["ibias"] = round(levels["ibias"] * 1e9, 6)
+        found[name] = {"corner": corner.process, "temperature": corner.temp, "vdd": corner.vdd} | levels
     return found
+
+
+def _spec(figure, bounds, typical=None):
+    spec = {"display": figure.display, "unit": figure.unit}
+    if bounds is not None and bounds[0] is not None:
+        spec["minimum"] = {"value": bounds[0]}
+    if typical is not None:
+        spec["typical"] = {"value": typical}
+    if bounds is not None and bounds[1] is not None:
+        spec["maximum"] = {"value": bounds[1]}
+    return spec
+
+
+def _cosine_conditions(values, seeds=None):
+    units = {"temperature": "°C", "vdd": "V"} | {name: unit for name, (_, unit, _) in LEVELS.items()}
+    found = {name: ({"unit": units[name]} if name in units else {}) | {"typical": value}
+             for name, value in values.items()}
+    if seeds is None:
+        found["seed"] = {"description": "unused without mismatch", "typical": SEEDS[0]}
+    else:
+        found["seed"] = {"description": "fixed mismatch seeds", "minimum": seeds[0], "maximum": seeds[1],
+                         "step": "linear", "stepsize": 1}
+    return found
+
+
+def _bounds(limits, name, kind):
+    """(min, max) of a figure's nominal or sample row, or of the other where the specification has one only."""
+    other = "samples" if kind == "nominal" else "nominal"
+    found = limits[name][kind] or limits[name][other]
+    return found[:2]
+
+
+def cosine_parameters(corners, limits, predicted=None, seeds=SEEDS, benches=tuple(BENCHES)):
+    """The parameters of the cosine sheet: each bench at each corner, and again over the seeds."""
+    predicted = predicted or {}
+    parameters = {}
+    for bench in benches:
+        figures = [figure for figure in FIGURES if figure.bench == bench]
+        tool = {"template": BENCHES[bench], "spiceinit_path": "cace/spiceinit", "format": "ascii",
+                "suffix": ".data", "variables": [figure.name for figure in figures]}
+        for corner, values in corners.items():
+            about = f"{values['corner']}, {values['temperature']:g} C, {values['vdd']:g} V"
+            guess = predicted.get(corner, {})
+
+            # The offset row of the specification is a statistic of the samples,
+            # so the nominal offset is shown and not judged.
+            spec = {}
+            for figure in figures:
+                bounds = None if figure.name == "peak_offset" else _bounds(limits, figure.name, "nominal")
+                spec[figure.name] = _spec(figure, bounds, guess.get(PREDICTED.get(figure.name)))
+            parameters[f"{bench}_{corner}"] = {
+                "display":     f"{bench} {corner}",
+                "description": f"The {bench} bench at the {corner} corner ({about}) without mismatch. The typical "
+                               "value is the sizing model's prediction.",
+                "spec":        spec,
+                "conditions":  _cosine_conditions(values),
+                "tool":        {"ngspice": copy.deepcopy(tool)},
+            }
+            if seeds is None:
+                continue
+
+            spec = {}
+            for figure in figures:
+                if figure.name == "peak_offset":
+                    spread = Figure(SPREAD, bench, "", figure.unit, figure.scale, "Peak offset, abs(mean) + 3 sigma")
+                    spec[figure.name] = _spec(figure, None)
+                    spec[SPREAD] = _spec(spread, (None, _bounds(limits, figure.name, "samples")[1]),
+                                         guess.get("peak_offset_mv"))
+                else:
+                    spec[figure.name] = _spec(figure, _bounds(limits, figure.name, "samples"))
+            script = {"script": SCRIPT, "script_variables": [SPREAD]} if bench == "profile" else {}
+            parameters[f"{bench}_{corner}{MISMATCH}"] = {
+                "display":     f"{bench} {corner} mismatch",
+                "description": f"The {bench} bench at the {corner} corner ({about}) over the mismatch seeds "
+                               f"{seeds[0]} to {seeds[1]}. Every sample is held to the limits.",
+                "spec":        spec,
+                "conditions":  _cosine_conditions(values | {"corner": values["corner"] + MISMATCH}, seeds),
+                "tool":        {"ngspice": copy.deepcopy(tool) | {"collate": "seed"} | script},
+            }
+    return parameters
+
+
+def cosine_sheet(record, predicted, root, limits=LIMITS, seeds=SEEDS):
+    """The CACE datasheet of the cosine cell as a dictionary, its paths relative to root."""
+    corners = corner_conditions(limits)
+    if TYPICAL not in corners:
+        raise DatasheetError(f"{limits} has no corner {TYPICAL}")
+    if not isinstance(predicted, dict):
+        raise DatasheetError(f"the prediction is a table of corners, not {predicted!r}"[:300])
+    if unknown := sorted(map(str, set(predicted) - set(corners))):
+        raise DatasheetError(f"the prediction names {', '.join(unknown)}, which is no corner of {limits}")
+    if seeds is not None and not (isinstance(seeds, tuple) and len(seeds) == 2 and
+                                  all(isinstance(seed, int) and not isinstance(seed, bool) for seed in seeds) and
+                                  2 <= seeds[1] - seeds[0] + 1 and seeds[0] >= 1):
+        raise DatasheetError(f"the seeds are a pair of whole numbers, the first 1 or more, spanning 2 or more, "
+                             f"not {seeds!r}")
+    pins = _pins(record)
+
+    typical = corners[TYPICAL]
+    defaults = {"corner": {"display": "Process corner", "typical": typical["corner"]},
+                "seed": {"display": "Mismatch seed", "typical": SEEDS[0]},
+                "temperature": {"display": "Temperature", "unit": "°C", "typical": typical["temperature"]},
+                "vdd": {"display": "Supply", "unit": "V", "typical": typical["vdd"]}}
+    defaults |= {name: {"display": display, "unit": unit, "typical": typical[name]}
+                 for name, (_, unit, display) in LEVELS.items()}
+    return {
+        "name":        record.cell,
+        "description": (f"Cosine cell of {len(record.devices)} devices on {kit.KIT}. Each bench runs at every corner "
+                        "of the specification without mismatch and over fixed mismatch seeds."),
+        "PDK":         kit.KIT,
+        "cace_format": 5.2,
+        "paths": {
+            "root":      root,
+            "schematic": "xschem",
+            "layout":    "build/gds",
+            "netlist":   (BUILD / "netlist").as_posix(),
+            "templates": "cace/templates",
+            "scripts":   "cace/scripts",
+            "runs":      (BUILD / "runs").as_posix(),
+        },
+        "pins":               pins,
+        "default_conditions": defaults,
+        "parameters":         cosine_parameters(corners, spec_limits(limits), predicted, seeds),
+    }
+
+
+def cosine_text(record, predicted, folder=FOLDER, command=None, limits=LIMITS, project=ROOT, seeds=SEEDS):
+    """The text of the cosine cell's CACE datasheet, which lives in folder."""
+    command = command or record.raw.get("sized_by")
+    if not command:
+        raise DatasheetError(f"{record.path} names no command that sized it, so the datasheet needs one")
+    root = Path(os.path.relpath(Path(project).resolve(), Path(folder).resolve())).as_posix()
+    text = yaml.safe_dump(cosine_sheet(record, predicted, root, limits, seeds), sort_keys=False, allow_unicode=True,
+                          width=100)
+    return f"# written by `{command}` from {record.path.as_posix()}; do not edit\n" + text
 
 
 # ------------------------------------------------------------------------------

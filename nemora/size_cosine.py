@@ -569,8 +569,8 @@ def write(target, result, report, prediction, root):
                  "netlist":   netlist.text(design, command),
                  "schematic": schematic.text(design, command),
                  "symbol":    schematic.symbol_text(design, command),
-                 "datasheet": datasheet.cace_text(design, datasheet.cosine_rows(prediction), paths["datasheet"].parent,
-                                                  command, sheet=datasheet.COSINE, project=root)}
+                 "datasheet": datasheet.cosine_text(design, prediction, paths["datasheet"].parent, command,
+                                                    project=root)}
     for name, path in paths.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(texts[name])

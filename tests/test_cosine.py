@@ -419,20 +419,6 @@ def test_an_s_bump_that_is_no_finger_ratio_writes_nothing(tmp_path):
     assert not any((tmp_path / name).exists() for name in WRITTEN)
 
 
-def test_the_datasheet_rows_mirror_the_specification(rows):
-    predicted = {name: {"supply_current_ua": 0.36, "fwhm_mv": 210.0, "peak_offset_mv": 27.0, "centre_na": 3.3,
-                        "surround_pct": 30.0} for name in ("typical", "slow_cold", "fast_hot")}
-    found = {row["name"]: row for row in datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS)}
-    assert set(found) == set(datasheet.COSINE.measures)
-    for name, row in found.items():
-        assert (row["minimum"], row["maximum"]) == (rows[name].minimum, rows[name].maximum)
-    design = size_cosine.design(size_cosine.START, "seven rows")
-    text = datasheet.cace_text(design, list(found.values()), ROOT / "cace", "test", ROOT / datasheet.LIMITS,
-                               sheet=datasheet.COSINE)
-    assert "cosine_dc.sch" in text and "Cosine cell" in text
-    assert (ROOT / "cace" / "templates" / datasheet.COSINE.template).is_file()
-
-
 def prediction(fwhm=1.0, centre=1.0, depth=1.0):
     ngspice = {"fwhm": 200.0, "centre": 3.0, "depth": 1.0}
     model = {"fwhm": 200.0 * fwhm, "centre": 3.0 * centre, "depth": 1.0 * depth}
@@ -465,29 +451,3 @@ def test_the_committed_record_passes_the_prediction_check(monkeypatch):
     case = predict_cosine.run(cosine.RECORD)
     final, passed = predict_cosine.verdict(case)
     assert passed, f"{final}: {predict_cosine.line(case)}"
-
-
-@pytest.mark.sim
-def test_cace_runs_the_committed_datasheet_as_the_profile_bench_does(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    run = datasheet.run_cace(ROOT / "cace", cosine.CELL)
-    assert run.passed == dict.fromkeys(datasheet.COSINE.measures, True)
-    bench = predict_cosine.simulate(ROOT / "cells" / f"{cosine.CELL}.spice", tmp_path / "profile")
-    assert run.values["fwhm"] == pytest.approx(bench["fwhm"], rel=0.02)
-    assert run.values["centre_peak"] == pytest.approx(bench["centre"], rel=0.02)
-
-
-def test_the_cosine_sheet_holds_vdc_at_the_corner(tmp_path, rows):
-    predicted = {name: {"supply_current_ua": 0.36, "fwhm_mv": 210.0, "peak_offset_mv": 27.0, "centre_na": 3.3,
-                        "surround_pct": 30.0} for name in ("typical", "slow_cold", "fast_hot")}
-    design = size_cosine.design(size_cosine.START, "seven rows")
-    found = datasheet.datasheet(design, datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS), "..",
-                                ROOT / datasheet.LIMITS, datasheet.COSINE)
-    assert found["default_conditions"]["vdc"]["typical"] == 1.65
-    assert "CACE\\{vdc\\}" in (ROOT / "cace" / "templates" / datasheet.COSINE.template).read_text()
-
-    limits = tmp_path / "cosine.limits.toml"
-    limits.write_text((ROOT / datasheet.LIMITS).read_text().replace("vdc = 1.65, ", ""))
-    with pytest.raises(datasheet.DatasheetError, match="sets no vdc"):
-        datasheet.datasheet(design, datasheet.cosine_rows(predicted, ROOT / datasheet.LIMITS), "..", limits,
-                            datasheet.COSINE)

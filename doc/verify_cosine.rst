@@ -1,0 +1,239 @@
+..  written by `nemora verify cosine`; each section is rewritten by the command named in it
+
+Verification of the cosine cell
+===============================
+
+Each section below holds the figures of one run of ``nemora verify cosine``, with the command, the engine and the seeds that made it. The limits are the specification's.
+
+.. section: schematic
+
+Corners on the schematic
+------------------------
+
+Run by ``nemora verify cosine`` with CACE, 246 runs with mismatch seeds 1 to 40, in 321 s.
+
+The figures below were taken on the schematic (cells/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
+
+Supply current (supply_current).
+
+=========  ===========  =======  =======  =======  ===================  =======  =======
+corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
+=========  ===========  =======  =======  =======  ===================  =======  =======
+typical    0.3617 uA    <= 2 uA  pass     40       0.3832 uA (22)       <= 2 uA  pass
+slow_cold  0.359 uA     <= 2 uA  pass     40       0.3836 uA (22)       <= 2 uA  pass
+fast_hot   0.3649 uA    <= 2 uA  pass     40       0.3842 uA (22)       <= 2 uA  pass
+=========  ===========  =======  =======  =======  ===================  =======  =======
+
+Centre lobe width (FWHM) (fwhm).
+
+=========  ===========  =============  =======  =======  ===================  =============  =======
+corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
+=========  ===========  =============  =======  =======  ===================  =============  =======
+typical    253.2 mV     120 to 400 mV  pass     40       200.2 mV (24)        120 to 400 mV  pass
+slow_cold  232.1 mV     120 to 400 mV  pass     40       171 mV (24)          120 to 400 mV  pass
+fast_hot   277.9 mV     120 to 400 mV  pass     40       308.5 mV (12)        120 to 400 mV  pass
+=========  ===========  =============  =======  =======  ===================  =============  =======
+
+Input offset of the peak (peak_offset).
+
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+corner     no mismatch    limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+typical    -0.0006444 mV  --     --       40       16.69 mV (18)        21.75 mV             <= 45 mV  pass
+slow_cold  -0.0004826 mV  --     --       40       18.03 mV (18)        24.43 mV             <= 45 mV  pass
+fast_hot   -0.0007825 mV  --     --       40       15.87 mV (18)        20.33 mV             <= 45 mV  pass
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+
+Centre lobe height (centre_peak).
+
+=========  ===========  =======  =======  =======  ===================  =======  =======
+corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
+=========  ===========  =======  =======  =======  ===================  =======  =======
+typical    4.191 nA     >= 1 nA  pass     40       2.121 nA (24)        >= 1 nA  pass
+slow_cold  4.161 nA     >= 1 nA  pass     40       1.727 nA (24)        >= 1 nA  pass
+fast_hot   4.337 nA     >= 1 nA  pass     40       2.499 nA (24)        >= 1 nA  pass
+=========  ===========  =======  =======  =======  ===================  =======  =======
+
+Surround depth (surround).
+
+=========  ===========  ======  =======  =======  ===================  ======  =======
+corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
+=========  ===========  ======  =======  =======  ===================  ======  =======
+typical    27.48 %      >= 5 %  pass     40       17.05 % (11)         >= 5 %  pass
+slow_cold  27.09 %      >= 5 %  pass     40       15.17 % (11)         >= 5 %  pass
+fast_hot   25.08 %      >= 5 %  pass     40       16.6 % (11)          >= 5 %  pass
+=========  ===========  ======  =======  =======  ===================  ======  =======
+
+Settling after a 100 mV step (settling).
+
+=========  ===========  ========  =======  =======  ===================  ========  =======
+corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
+=========  ===========  ========  =======  =======  ===================  ========  =======
+typical    10.12 us     <= 50 us  pass     40       19.7 us (24)         <= 50 us  pass
+slow_cold  14.57 us     <= 50 us  pass     40       33.61 us (36)        <= 50 us  pass
+fast_hot   8.465 us     <= 50 us  pass     40       12.89 us (13)        <= 50 us  pass
+=========  ===========  ========  =======  =======  ===================  ========  =======
+
+Every figure holds its limits.
+
+.. section: extracted
+
+Corners on the extracted netlist
+--------------------------------
+
+Run by ``nemora verify cosine --source extracted`` with CACE, 246 runs with mismatch seeds 1 to 40, in 495 s.
+
+The figures below were taken on the extracted netlist (build/extracted/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
+
+Supply current (supply_current).
+
+=========  ===========  =======  =======  =======  ===================  =======  =======
+corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
+=========  ===========  =======  =======  =======  ===================  =======  =======
+typical    0.3617 uA    <= 2 uA  pass     40       0.3985 uA (39)       <= 2 uA  pass
+slow_cold  0.3594 uA    <= 2 uA  pass     40       0.401 uA (39)        <= 2 uA  pass
+fast_hot   0.3649 uA    <= 2 uA  pass     40       0.398 uA (39)        <= 2 uA  pass
+=========  ===========  =======  =======  =======  ===================  =======  =======
+
+Centre lobe width (FWHM) (fwhm).
+
+=========  ===========  =============  =======  =======  ===================  =============  =======
+corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
+=========  ===========  =============  =======  =======  ===================  =============  =======
+typical    253.1 mV     120 to 400 mV  pass     40       291.6 mV (33)        120 to 400 mV  pass
+slow_cold  232.3 mV     120 to 400 mV  pass     40       210.2 mV (5)         120 to 400 mV  pass
+fast_hot   276 mV       120 to 400 mV  pass     40       312.6 mV (33)        120 to 400 mV  pass
+=========  ===========  =============  =======  =======  ===================  =============  =======
+
+Input offset of the peak (peak_offset).
+
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+corner     no mismatch    limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+typical    -0.0004773 mV  --     --       40       15.52 mV (29)        22.74 mV             <= 45 mV  pass
+slow_cold  -0.0003377 mV  --     --       40       16.67 mV (29)        25.22 mV             <= 45 mV  pass
+fast_hot   -0.001153 mV   --     --       40       14.87 mV (29)        21.44 mV             <= 45 mV  pass
+=========  =============  =====  =======  =======  ===================  ===================  ========  =======
+
+Centre lobe height (centre_peak).
+
+=========  ===========  =======  =======  =======  ===================  =======  =======
+corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
+=========  ===========  =======  =======  =======  ===================  =======  =======
+typical    4.19 nA      >= 1 nA  pass     40       3.33 nA (5)          >= 1 nA  pass
+slow_cold  4.166 nA     >= 1 nA  pass     40       3.134 nA (25)        >= 1 nA  pass
+fast_hot   4.285 nA     >= 1 nA  pass     40       3.505 nA (5)         >= 1 nA  pass
+=========  ===========  =======  =======  =======  ===================  =======  =======
+
+Surround depth (surround).
+
+=========  ===========  ======  =======  =======  ===================  ======  =======
+corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
+=========  ===========  ======  =======  =======  ===================  ======  =======
+typical    27.5 %       >= 5 %  pass     40       14.72 % (33)         >= 5 %  pass
+slow_cold  26.95 %      >= 5 %  pass     40       12.68 % (33)         >= 5 %  pass
+fast_hot   26.35 %      >= 5 %  pass     40       15.38 % (33)         >= 5 %  pass
+=========  ===========  ======  =======  =======  ===================  ======  =======
+
+Settling after a 100 mV step (settling).
+
+=========  ===========  ========  =======  =======  ===================  ========  =======
+corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
+=========  ===========  ========  =======  =======  ===================  ========  =======
+typical    11.87 us     <= 50 us  pass     40       21.77 us (31)        <= 50 us  pass
+slow_cold  17.22 us     <= 50 us  pass     40       36.52 us (31)        <= 50 us  pass
+fast_hot   9.917 us     <= 50 us  pass     40       15.31 us (31)        <= 50 us  pass
+=========  ===========  ========  =======  =======  ===================  ========  =======
+
+Every figure holds its limits.
+
+.. section: crossings
+
+Crossings
+---------
+
+Run by ``nemora verify cosine --crossings`` with CACE, 16 runs with no mismatch samples, in 194 s.
+
+Each bench ran once, without mismatch, on build/extracted/nemora_cosine.spice at each crossing of the process, supply and temperature ranges that is not a corner of the specification, with the typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
+
+=============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
+crossing       process  vdd    temp   supply_current (uA)  fwhm (mV)  peak_offset (mV)  centre_peak (nA)  surround (%)  settling (us)  missed
+=============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
+slow_cold_3v6  ss       3.6 V  -40 C  0.3618               232.4      -0.0003783        4.216             26.69         17.34          none
+slow_hot_3v0   ss       3 V    85 C   0.36                 294.1      -0.0001858        4.385             25.14         8.105          none
+slow_hot_3v6   ss       3.6 V  85 C   0.362                293.8      -0.0001639        4.416             25.1          8.092          none
+fast_cold_3v0  ff       3 V    -40 C  0.3625               214.4      -0.000919         3.878             31.19         30.48          none
+fast_cold_3v6  ff       3.6 V  -40 C  0.3652               214.5      -0.0008791        3.925             30.93         30.11          none
+fast_hot_3v0   ff       3 V    85 C   0.3625               275.7      -0.0009502        4.242             26.71         9.95           none
+sf_27          sf       3.3 V  27 C   0.3614               255.1      -0.0005724        4.143             27.96         11.18          none
+fs_27          fs       3.3 V  27 C   0.362                251.4      -0.0003706        4.253             26.89         12.65          none
+=============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
+
+Every figure holds its limits.
+
+.. section: range
+
+Input range
+-----------
+
+Run by ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 1305 s.
+
+vcm, vc and vdc moved together at the typical corner on cells/nemora_cosine.spice, with the other levels of the corner, and the corner's own vcm of 1.65 V added to the sweep. Each cell gives the figure without mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).
+
+======  ===================  =============  ==================  ================  =============  =============  =================
+vcm     supply_current (uA)  fwhm (mV)      peak_offset (mV)    centre_peak (nA)  surround (%)   settling (us)  missed
+======  ===================  =============  ==================  ================  =============  =============  =================
+0.9 V   0.3238 / 0.3419      186.3 / 114.3  -0.005592 / 23.2    1.651 / 0.5044    62.74 / 34.73  34.63 / 39.19  fwhm, centre_peak
+1 V     0.3406 / 0.3589      232.4 / 175.5  -0.001854 / 22.37   3.082 / 1.432     35.95 / 21.97  13.16 / 29.09  none
+1.1 V   0.3534 / 0.3738      248 / 194.2    -0.0008149 / 21.81  3.875 / 1.929     29.01 / 17.99  11.03 / 23.65  none
+1.2 V   0.3568 / 0.378       250.6 / 197.3  -0.000667 / 21.71   4.049 / 2.03      27.96 / 17.32  10.64 / 23.79  none
+1.3 V   0.3584 / 0.3797      251.5 / 198.3  -0.0006155 / 21.71  4.104 / 2.064     27.73 / 17.18  10.46 / 21.82  none
+1.4 V   0.3596 / 0.381       252.1 / 199    -0.0006457 / 21.72  4.137 / 2.085     27.62 / 17.12  10.34 / 20.94  none
+1.5 V   0.3605 / 0.382       252.6 / 199.6  -0.0006351 / 21.73  4.161 / 2.101     27.55 / 17.08  10.24 / 20.35  none
+1.6 V   0.3613 / 0.3828      253 / 200      -0.0006623 / 21.75  4.182 / 2.114     27.5 / 17.06   10.16 / 19.89  none
+1.65 V  0.3617 / 0.3832      253.2 / 200.2  -0.0006444 / 21.75  4.191 / 2.121     27.48 / 17.05  10.12 / 19.7   none
+1.7 V   0.362 / 0.3836       253.3 / 200.4  -0.0006234 / 21.76  4.199 / 2.126     27.46 / 17.04  10.08 / 19.5   none
+1.8 V   0.3627 / 0.3843      253.7 / 200.8  -0.0005349 / 21.78  4.214 / 2.137     27.43 / 17.02  10.01 / 19.15  none
+1.9 V   0.3633 / 0.3849      254.1 / 201.2  -0.0006614 / 21.8   4.228 / 2.147     27.4 / 17.01   9.933 / 18.91  none
+2 V     0.3638 / 0.3854      254.4 / 201.6  -0.0006306 / 21.81  4.241 / 2.156     27.37 / 17     9.862 / 18.7   none
+2.1 V   0.3643 / 0.386       254.8 / 202    -0.0006679 / 21.83  4.252 / 2.164     27.35 / 16.99  9.791 / 18.49  none
+======  ===================  =============  ==================  ================  =============  =============  =================
+
+Every row holds from vcm = 1 V to 2.1 V. Below, at 0.9 V, fwhm is the first row to fail. The sweep ends above before a row fails.
+
+.. section: agreement
+
+Agreement
+---------
+
+Run by ``nemora verify cosine --agreement``. CACE took 88 s and plain ngspice 78 s for the same 82 runs at the typical corner on the schematic, with mismatch seeds 1 to 40. The table gives the largest difference of each figure between the two, over every run, against a bar of 1 %.
+
+==================  ==================  =========================================
+figure              largest difference  run
+==================  ==================  =========================================
+supply_current      0 %                 profile_typical without mismatch
+fwhm                0 %                 profile_typical without mismatch
+peak_offset         0 %                 profile_typical without mismatch
+centre_peak         0 %                 profile_typical without mismatch
+surround            0 %                 profile_typical without mismatch
+peak_offset_3sigma  0 %                 profile_typical_mismatch over the samples
+settling            0 %                 step_typical without mismatch
+==================  ==================  =========================================
+
+The engines agree within 1 %.
+
+On the extracted netlist at typical, CACE ran the sheet's benches and the figures are set beside those of signoff's last whole run (build/signoff/cosine/spec/values.csv), row by row, against a bar of 2 %. The mismatch rows give the worst sample of seeds 1 to 40, which both runs use.
+
+====================  =========  =========  ==========  =======
+row                   verify     signoff    difference  verdict
+====================  =========  =========  ==========  =======
+supply_current        0.3617 uA  0.3617 uA  0 %         within
+fwhm                  253.1 mV   253.1 mV   0.00948 %   within
+centre_peak           4.19 nA    4.19 nA    0.0167 %    within
+surround              27.5 %     27.53 %    0.0781 %    within
+settling              11.87 us   11.87 us   0.00169 %   within
+peak_offset           22.74 mV   22.74 mV   0.000139 %  within
+fwhm_mismatch         291.6 mV   291.6 mV   0.00652 %   within
+centre_peak_mismatch  3.33 nA    3.329 nA   0.0207 %    within
+surround_mismatch     14.72 %    14.73 %    0.0889 %    within
+====================  =========  =========  ==========  =======

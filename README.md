@@ -22,11 +22,11 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator, bench figures, matching budget, Monte Carlo score |
+| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
 | designs/ | design records, one JSON file a cell |
 | cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size cosine`) |
 | xschem/ | xschem schematics and symbols written from the records |
-| cace/ | CACE datasheets and their testbenches |
+| cace/ | CACE datasheets, their testbenches and the post-processing script of the offset's spread |
 | benches/ | ngspice benches for signoff (profile, step, asym) and for the matching budget (budget) |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | pytest; tests/faults holds the planted faults |
@@ -38,7 +38,9 @@ The device fits that the sizing steps use are written by `make char` (`nemora ch
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
-`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml, and took about 8 minutes on eight cores. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
+`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml. It took about 8 minutes on eight cores in one run and 3 minutes in another. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
+
+`make verify` (`nemora verify cosine`) characterises the cosine cell with CACE. It runs the datasheet cace/nemora_cosine.yaml, whose xschem testbenches in cace/templates instantiate the cell's symbol: the profile (a slow ramp of dV, as in signoff's bench) and the step response, each at the three corners of the specification without mismatch and again for each of the mismatch seeds 1 to 40 that the datasheet names. Where CACE is not installed or stops, the same testbenches run in plain ngspice with the same conditions and seeds, and the report names the engine that ran. It writes one table a figure, with the value at each corner and the worst sample beside the specification's limit, to a section of doc/verify_cosine.rst, and every figure to build/verify/cosine_schematic.csv. It took 5.4 minutes on eight cores. `--source extracted` runs the netlist that `signoff extract signoff/cosine.toml` writes, `--crossings` runs each testbench once on it at the crossings of the process, supply and temperature ranges, `--vcm 0.9:2.1:0.1` moves vcm, vc and vdc together at typical and reports the input range over which every row holds, and `--agreement` sets CACE beside plain ngspice at typical and the extracted netlist's figures beside those of signoff's last whole run. CI runs the tests of these commands but not the commands themselves.
 
 The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
 
