@@ -324,7 +324,7 @@ def _cosine_conditions(values, seeds=None):
     return found
 
 
-def _bounds(limits, name, kind):
+def row_bounds(limits, name, kind):
     """(min, max) of a figure's nominal or sample row, or of the other where the specification has one only."""
     other = "samples" if kind == "nominal" else "nominal"
     found = limits[name][kind] or limits[name][other]
@@ -347,7 +347,7 @@ def cosine_parameters(corners, limits, predicted=None, seeds=SEEDS, benches=tupl
             # so the nominal offset is shown and not judged.
             spec = {}
             for figure in figures:
-                bounds = None if figure.name == "peak_offset" else _bounds(limits, figure.name, "nominal")
+                bounds = None if figure.name == "peak_offset" else row_bounds(limits, figure.name, "nominal")
                 spec[figure.name] = _spec(figure, bounds, guess.get(PREDICTED.get(figure.name)))
             parameters[f"{bench}_{corner}"] = {
                 "display":     f"{bench} {corner}",
@@ -365,10 +365,10 @@ def cosine_parameters(corners, limits, predicted=None, seeds=SEEDS, benches=tupl
                 if figure.name == "peak_offset":
                     spread = Figure(SPREAD, bench, "", figure.unit, figure.scale, "Peak offset, abs(mean) + 3 sigma")
                     spec[figure.name] = _spec(figure, None)
-                    spec[SPREAD] = _spec(spread, (None, _bounds(limits, figure.name, "samples")[1]),
+                    spec[SPREAD] = _spec(spread, (None, row_bounds(limits, figure.name, "samples")[1]),
                                          guess.get("peak_offset_mv"))
                 else:
-                    spec[figure.name] = _spec(figure, _bounds(limits, figure.name, "samples"))
+                    spec[figure.name] = _spec(figure, row_bounds(limits, figure.name, "samples"))
             script = {"script": SCRIPT, "script_variables": [SPREAD]} if bench == "profile" else {}
             parameters[f"{bench}_{corner}{MISMATCH}"] = {
                 "display":     f"{bench} {corner} mismatch",
@@ -477,10 +477,9 @@ def _measured(run, name, sheet=BUMP):
     return value / sheet.measures[name]["scale"]
 
 
-def _check_dut(root, paths, cell):
-    """The netlist that CACE made of the schematic must be the one that the bench includes."""
-    made = root / paths["netlist"] / "schematic" / f"{cell}.spice"
-    written = root / "cells" / f"{cell}.spice"
+def check_netlisted(made, written):
+    """The netlist that CACE made of the schematic must be the one that the benches include."""
+    made, written = Path(made), Path(written)
     for path in (made, written):
         if not path.is_file():
             raise DatasheetError(f"no netlist {path}")
@@ -489,8 +488,12 @@ def _check_dut(root, paths, cell):
     except schematic.SchematicError as error:
         raise DatasheetError(str(error)) from None
     if differences:
-        raise DatasheetError(f"the schematic that CACE netlisted is not cells/{cell}.spice: {differences[0]}"
+        raise DatasheetError(f"the schematic that CACE netlisted is not {written.name}: {differences[0]}"
                              + (f" (and {len(differences) - 1} more)" if len(differences) > 1 else ""))
+
+
+def _check_dut(root, paths, cell):
+    check_netlisted(root / paths["netlist"] / "schematic" / f"{cell}.spice", root / "cells" / f"{cell}.spice")
 
 
 def run_cace(folder=FOLDER, cell="nemora_bump"):

@@ -89,9 +89,8 @@ def _environment(work):
     return environment
 
 
-def _cace_parameter(parameter):
-    """The sheet's entry of a parameter, as verify runs it."""
-    spec = datasheet.spec_limits(LIMITS)
+def _cace_parameter(parameter, spec):
+    """The sheet's entry of a parameter that the committed sheet does not hold, with the specification's limits."""
     levels = {key: value for key, (value, _) in parameter.conditions.items()}
     seeds = (parameter.seeds[0], parameter.seeds[-1]) if parameter.seeds else None
     entry = datasheet.cosine_parameters({parameter.corner: levels}, spec, seeds=seeds, benches=(parameter.bench,))
@@ -110,9 +109,13 @@ def run_sheet(sheet, parameters, netlist, source, work):
     copy["paths"] = dict(sheet["paths"]) | {"root": str(root), "netlist": str(Path(work).resolve() / "netlist"),
                                             "runs": str(Path(work).resolve() / "runs")}
     copy["parameters"] = {}
+    spec = None
     for one in parameters:
-        copy["parameters"][one.name] = (sheet["parameters"][one.name] if one.name in sheet["parameters"]
-                                        else _cace_parameter(one))
+        if one.name in sheet["parameters"]:
+            copy["parameters"][one.name] = sheet["parameters"][one.name]
+            continue
+        spec = spec or datasheet.spec_limits(LIMITS)
+        copy["parameters"][one.name] = _cace_parameter(one, spec)
     if source == "extracted":
         # CACE extracts a layout itself unless its netlist is newer than the
         # GDS, so the extracted netlist is put where it looks.
@@ -122,7 +125,7 @@ def run_sheet(sheet, parameters, netlist, source, work):
         shutil.copyfile(netlist, placed)
     path = Path(work) / f"{CELL}.yaml"
     path.write_text(yaml.safe_dump(copy, sort_keys=False, allow_unicode=True, width=100))
-    return path
+    return path, copy
 
 
 def _cace_values(run, parameter):
@@ -177,7 +180,7 @@ def run_cace(sheet, parameters, netlist, source, work, jobs):
     """Every parameter run by CACE, or EngineError."""
     if shutil.which("cace") is None:
         raise EngineError("cace is not on PATH")
-    path = run_sheet(sheet, parameters, netlist, source, work)
+    path, run_copy = run_sheet(sheet, parameters, netlist, source, work)
     command = ["cace", str(path), "--run-path", str(Path(work).resolve() / "runs"),
                "--source", "schematic" if source == "schematic" else "layout", "--jobs", str(jobs),
                "--parallel-parameters", "1", "--no-progress-bar", "--no-plot", "-p", *[one.name for one in parameters]]
@@ -202,24 +205,14 @@ def run_cace(sheet, parameters, netlist, source, work, jobs):
     for one in parameters:
         values |= _cace_values(runs[0], one)
     if source == "schematic":
-        _check_dut(Path(work) / "netlist" / "schematic" / f"{CELL}.spice", netlist)
+        try:
+            datasheet.check_netlisted(Path(work) / "netlist" / "schematic" / f"{CELL}.spice", netlist)
+        except datasheet.DatasheetError as error:
+            raise EngineError(str(error)) from None
     elif (Path(work) / "netlist" / "layout" / f"{CELL}.spice").read_bytes() != Path(netlist).read_bytes():
         raise EngineError(f"CACE extracted the layout itself in {work}, so its runs are not of {netlist}")
-    run_copy = yaml.safe_load(path.read_text())
     statuses = summary_statuses(runs[0] / "summary.md", run_copy)
     return Outcome("CACE", values, statuses, time.monotonic() - start)
-
-
-def _check_dut(made, written):
-    """The netlist that CACE made of the schematic is the one that the fallback simulates."""
-    if not Path(made).is_file():
-        raise EngineError(f"CACE made no netlist {made}")
-    try:
-        differences = schematic.compare(Path(made).read_text(), Path(written).read_text())
-    except schematic.SchematicError as error:
-        raise EngineError(str(error)) from None
-    if differences:
-        raise EngineError(f"the schematic that CACE netlisted is not {written}: {differences[0]}")
 
 
 # ------------------------------------------------------------------------------
@@ -319,7 +312,7 @@ def run_ngspice(parameters, netlist, work, jobs, log=print):
 
     work_list = []
     for one in parameters:
-        for number, seed in enumerate(one.runs()):
+        for seed in one.runs():
             folder = work / "runs" / one.name / (f"seed_{seed}" if seed is not None else "nominal")
             values = {key: si(value, unit) for key, (value, unit) in one.conditions.items()}
             values |= {"seed": seed if seed is not None else datasheet.SEEDS[0], "DUT_path": Path(netlist).resolve(),

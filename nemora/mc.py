@@ -140,19 +140,31 @@ def check_netlist(path, cell):
 # Counting
 # ------------------------------------------------------------------------------
 
+def outside_bounds(value, bounds):
+    """A value past either of (min, max), where None is no limit; one on the limit is inside."""
+    low, high = bounds
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def margin_bounds(value, bounds):
+    """Distance inside the nearer of (min, max); below zero is outside."""
+    low, high = bounds
+    sides = []
+    if low is not None:
+        sides.append(value - low)
+    if high is not None:
+        sides.append(high - value)
+    return min(sides)
+
+
 def outside(value, row):
-    """A value past either limit; one on the limit is inside."""
-    return (row.minimum is not None and value < row.minimum) or (row.maximum is not None and value > row.maximum)
+    """A value past either limit of a row; one on the limit is inside."""
+    return outside_bounds(value, (row.minimum, row.maximum))
 
 
 def margin(value, row):
-    """Distance inside the nearer limit; below zero is outside."""
-    sides = []
-    if row.minimum is not None:
-        sides.append(value - row.minimum)
-    if row.maximum is not None:
-        sides.append(row.maximum - value)
-    return min(sides)
+    """Distance inside the nearer limit of a row; below zero is outside."""
+    return margin_bounds(value, (row.minimum, row.maximum))
 
 
 def worst(values, row):

@@ -6,7 +6,6 @@ import csv
 import io
 import math
 import re
-import statistics
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -282,9 +281,8 @@ def range_parameters(parameters, points, benches=tuple(datasheet.BENCHES)):
     return found
 
 
-def select(parameters, corner=None, benches=None):
-    found = [one for one in parameters if (corner is None or one.corner == corner) and
-             (benches is None or one.bench in benches)]
+def select(parameters, corner):
+    found = [one for one in parameters if one.corner == corner]
     if not found:
         raise VerifyError(f"the datasheet has no parameter at {corner}")
     return found
@@ -295,11 +293,11 @@ def select(parameters, corner=None, benches=None):
 # ------------------------------------------------------------------------------
 
 def spread(values):
-    """abs(mean) + 3 sigma, with the sample deviation."""
-    values = list(values)
-    if len(values) < 2:
-        raise VerifyError(f"3 sigma needs 2 samples or more, not {len(values)}")
-    return abs(statistics.fmean(values)) + 3 * statistics.stdev(values)
+    """abs(mean) + 3 sigma, with the sample deviation, as the Monte Carlo score takes it."""
+    try:
+        return mc.three_sigma(values)
+    except mc.MonteCarloError as error:
+        raise VerifyError(str(error)) from None
 
 
 def simulate(sheet, parameters, netlist, source, work, jobs, engine="auto", log=print):
@@ -319,23 +317,6 @@ def simulate(sheet, parameters, netlist, source, work, jobs, engine="auto", log=
 # Judgement
 # ------------------------------------------------------------------------------
 
-def outside(value, bounds):
-    """A value past either limit; one on the limit is inside."""
-    low, high = bounds
-    return (low is not None and value < low) or (high is not None and value > high)
-
-
-def margin(value, bounds):
-    """Distance inside the nearer limit; below zero is outside."""
-    low, high = bounds
-    sides = []
-    if low is not None:
-        sides.append(value - low)
-    if high is not None:
-        sides.append(high - value)
-    return min(sides)
-
-
 def worst(values, bounds=None):
     """(seed, value) of the sample nearest to or farthest past a limit, or of the largest magnitude where there
     is no limit; ties go to the lower seed."""
@@ -344,7 +325,7 @@ def worst(values, bounds=None):
     if bounds is None or bounds == (None, None):
         seed = min(values, key=lambda seed: (-abs(values[seed]), seed))
     else:
-        seed = min(values, key=lambda seed: (margin(values[seed], bounds), seed))
+        seed = min(values, key=lambda seed: (mc.margin_bounds(values[seed], bounds), seed))
     return seed, values[seed]
 
 
@@ -362,7 +343,7 @@ class Line:
     def nominal_pass(self):
         if self.nominal is None or self.bounds is None:
             return None
-        return not outside(self.nominal, self.bounds)
+        return not mc.outside_bounds(self.nominal, self.bounds)
 
     @property
     def worst(self):
@@ -373,8 +354,8 @@ class Line:
         if not self.samples or self.sample_bounds is None:
             return None
         if self.spread is not None:
-            return not outside(self.spread, self.sample_bounds) and not outside(-self.spread, self.sample_bounds)
-        return not outside(self.worst[1], self.sample_bounds)
+            return not mc.outside_bounds(self.spread, self.sample_bounds) and not mc.outside_bounds(-self.spread, self.sample_bounds)
+        return not mc.outside_bounds(self.worst[1], self.sample_bounds)
 
     @property
     def passed(self):
@@ -400,8 +381,8 @@ def lines(parameters, values, limits=LIMITS):
             statistic = spec[figure.name]["samples"][2] if spec[figure.name]["samples"] else None
             if samples and statistic == "3sigma":
                 spread_value = spread(samples.values())
-            bounds = None if figure.name == "peak_offset" else datasheet._bounds(spec, figure.name, "nominal")
-            sample_bounds = datasheet._bounds(spec, figure.name, "samples")
+            bounds = None if figure.name == "peak_offset" else datasheet.row_bounds(spec, figure.name, "nominal")
+            sample_bounds = datasheet.row_bounds(spec, figure.name, "samples")
             found.append(Line(figure, corner, nominal, bounds, samples, sample_bounds, spread_value))
     return found
 
@@ -414,14 +395,14 @@ def check_statuses(statuses, parameters, values, limits=LIMITS):
         one = by_name[name]
         if result == datasheet.SPREAD:
             value = values[(name, "spread")][result] / 1e-3
-            bounds = (None, datasheet._bounds(spec, "peak_offset", "samples")[1])
-            expected = not outside(value, bounds)
+            bounds = (None, datasheet.row_bounds(spec, "peak_offset", "samples")[1])
+            expected = not mc.outside_bounds(value, bounds)
         elif result == "peak_offset":
             expected = True
         else:
             figure = next(figure for figure in datasheet.FIGURES if figure.name == result)
-            bounds = datasheet._bounds(spec, result, "samples" if one.seeds else "nominal")
-            expected = not any(outside(values[(name, seed)][result] / figure.scale, bounds) for seed in one.runs())
+            bounds = datasheet.row_bounds(spec, result, "samples" if one.seeds else "nominal")
+            expected = not any(mc.outside_bounds(values[(name, seed)][result] / figure.scale, bounds) for seed in one.runs())
         if expected != passed:
             raise VerifyError(f"CACE judges {name} {result} {'pass' if passed else 'fail'}, where its values "
                               f"{'pass' if expected else 'fail'} the specification's limits")
