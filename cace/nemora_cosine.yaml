@@ -1,6 +1,6 @@
 # written by `nemora size cosine --s-bump 0.5 --s-bias 0.48` from designs/cosine.json; do not edit
 name: nemora_cosine
-description: Cosine cell of 40 devices on ihp-sg13g2. Each bench runs at every corner of the specification
+description: Cosine cell of 48 devices on ihp-sg13g2. Each bench runs at every corner of the specification
   without mismatch and over fixed mismatch seeds.
 PDK: ihp-sg13g2
 cace_format: 5.2
@@ -90,7 +90,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3578
+          value: 0.358
         maximum:
           value: 2.0
       fwhm:
@@ -99,7 +99,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 247.4
+          value: 242.9
         maximum:
           value: 400.0
       peak_offset:
@@ -111,14 +111,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.932
+          value: 3.769
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 28.48
+          value: 30.6
     conditions:
       corner:
         typical: tt
@@ -182,7 +182,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 25.28
+          value: 25.75
         maximum:
           value: 45.0
       centre_peak:
@@ -250,7 +250,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.358
+          value: 0.3581
         maximum:
           value: 2.0
       fwhm:
@@ -259,7 +259,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 226.9
+          value: 225.2
         maximum:
           value: 400.0
       peak_offset:
@@ -271,14 +271,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.798
+          value: 3.754
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 30.21
+          value: 30.81
     conditions:
       corner:
         typical: ss
@@ -342,7 +342,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 28.86
+          value: 29.28
         maximum:
           value: 45.0
       centre_peak:
@@ -410,7 +410,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3577
+          value: 0.358
         maximum:
           value: 2.0
       fwhm:
@@ -419,7 +419,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 269.0
+          value: 262.8
         maximum:
           value: 400.0
       peak_offset:
@@ -431,14 +431,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.016
+          value: 3.798
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 27.46
+          value: 30.2
     conditions:
       corner:
         typical: ff
@@ -502,7 +502,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 23.49
+          value: 23.95
         maximum:
           value: 45.0
       centre_peak:
@@ -570,7 +570,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 8.929
+          value: 8.035
         maximum:
           value: 50.0
     conditions:
@@ -666,7 +666,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 13.63
+          value: 12.45
         maximum:
           value: 50.0
     conditions:
@@ -762,7 +762,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 7.437
+          value: 6.68
         maximum:
           value: 50.0
     conditions:

@@ -341,14 +341,179 @@ peak by less. With the larger correlator devices of the repair it comes within
 5. Layout
 ---------
 
-``nemora layout cosine`` places the kit's nmosHV and pmosHV PCells in seven rows
-(bias, the two halves of the input pairs, the comparator, and three pMOS rows), with
-a dummy at each row end and an ntap1 tie at each end of a pMOS row. Each gate gets a
-poly strap with contacts above its fingers. Sources and drains drop Metal1 stubs into
-the channel below their row and gates rise into the channel above, where each net
-takes one Metal2 track. Nets that reach more than one channel are joined by Metal3
-columns. Four ptap1 bars, joined at the corners, close a substrate ring around the
-cell. Every pin and the probes nref and nbump are labelled on Metal2 in the top cell.
+``nemora layout cosine`` draws the record with the kit's nmosHV, pmosHV, ptap1 and
+ntap1 PCells in KLayout. The structures are small functions of their own under
+nemora/layout/: chains of PCells on one diffusion (stack.py), the common-centroid
+finger array (array.py), the channel and over-row router (route.py), the ring and
+the n-well (rings.py), and the placement of the whole cell (plan.py). The record's
+layout field lists the rows, and each row lists its chains in diffusion order.
+
+5.1 Stacks and chains
+~~~~~~~~~~~~~~~~~~~~~
+
+A chain is a row of PCells on one diffusion. Each PCell is flipped so that it meets
+its left neighbour on one net, and two neighbours that meet share that source or
+drain column. Two PCells of equal finger width overlap on one contacted column, so a
+series stack is two PCells on one shared, contacted middle diffusion with no wire
+between them. A net whose only terminals are the two sides of one shared column (a
+stack's middle, such as cxa_0, bma or in1_m) gets no wire at all, and its column's
+Metal1 is widened to 0.4 um to meet the least Metal1 area.
+
+Two PCells of unequal finger width cannot overlap, because their contact rows lie at
+different heights and would merge into shapes that are no contact. The second PCell
+is then placed 40 nm past the end of the first, which keeps the two contact columns
+0.18 um apart, and Activ and Metal1 are drawn across the gap up to the height of the
+shorter column. The middle diffusion is then 0.64 um wide and contacted on both
+sides, and each gate keeps its own width, since the Activ under it is that of its
+own PCell. This is how the fault copies build where one device of a stack is four
+times wider (9.6 um against 2.4 um in the test, 12.76 um against 3.19 um in the
+middle_wide faults). Bottom edges are aligned, so the taller column stands above the
+join.
+
+A diode's gate (the loads, NDB, NDR, NBIAS, PDC) is joined in Metal1 to one of its
+own drain columns whose neighbours are its own gates or the chain's end, so it needs
+no stub. Every dummy has its gate and both columns joined in Metal1 above its Activ.
+nMOS dummies are tied to the ring beside them by a Metal1 strap. pMOS dummies are
+joined across the 0.22 um gap to their neighbour's outer column where that column is
+on vdd, and otherwise keep one terminal on vdd.
+
+The series stacks are drawn as follows.
+
+* The input pair is one chain, bl1 NIN1B in1_m NIN1A tail_b NIN2A in2_m NIN2B bl2,
+  mirrored about the shared tail column.
+* The bump's main correlator and its copy form one chain of eight gates, with the
+  main correlator's stacks at both ends and the copy's between them (ABBA), sharing
+  the vdd and iout columns: nbump PBMA2 bma PBMA1 vdd PBCA1 bca PBCA2 iout PBCB2
+  bcb PBCB1 vdd PBMB1 bmb PBMB2 nbump.
+* The replica's fixed stacks lie around its trim stacks on one diffusion of twelve
+  gates, so that the fixed and the trim current share one centroid.
+
+A stack whose devices have several fingers is carried in the record as one pair of
+devices a finger, each pair on its own middle net (PRMA1_0 and PRMA2_0 on rma_0), as
+repeated instances. The kit's LVS merges parallel devices only, so a stack of two
+fingers with one middle net could not be drawn as two shared columns (design review
+R11). ``cosine.logical`` folds the fingers back into the devices of the sizing model.
+
+5.2 Comparator array
+~~~~~~~~~~~~~~~~~~~~
+
+The comparator's stacks and its two diodes are split into F equal fingers (F = 2 in
+the record, each finger 2.265/5.43 um) and interleaved in one array of F rows. Row k
+holds finger k of every device as one chain, in order on even rows and reversed on
+odd rows, as the following drawing of the record's array shows (gates in capitals,
+shared columns between them, top row first).
+
+::
+
+    row 1:  nref  NDR_1 vss NCB1_1 cxb_1 NCB2_1 iout NCA2_1 cxa_1 NCA1_1 vss NDB_1 nbump
+    row 0:  nbump NDB_0 vss NCA1_0 cxa_0 NCA2_0 iout NCB2_0 cxb_0 NCB1_0 vss NDR_0 nref
+            slot:   0          1            2            3            4          5
+
+Every device has one finger in each row, so its centroid lies on the middle between
+the rows, and its slots in the two rows are s and 5 - s, so its centroid lies on the
+middle column. Each row is closed by a dummy at both ends. An odd F leaves one row
+without its reversed partner, so ``nemora.layout.array.interleave`` refuses it with
+a message, and ``tests/test_layout.py`` holds the centroid of every device's fingers
+within 5 nm (one grid step) of the array's centre for F = 2, 4 and 6 on the drawn
+plan.
+
+The effect of a linear VT gradient g across the array on r follows from the slot
+pitch p (the gate length plus 0.38 um, 5.81 um) and the row pitch q (3.885 um). A
+finger at (x, y) from the array's centre sees a shift g (x, y). Each device's two
+fingers lie at plus and minus (x, y), so the first-order term cancels in every
+device, and the only first-order residue is that of the centroid's grid error e
+(5 nm): g e / (n UT) = 1.9e-5 of r for g = 0.1 mV/um at slow_cold (n UT = 26 mV),
+which is 0.002 %. At second order a device's current grows by (g d / n UT)^2 / 2,
+where d is the distance of its fingers from the centre. NDB and NDR lie at the same
+distance (slots 0 and 5), and so do NCA1 and NCB1 (slots 1 and 4), and NCA2 and NCB2
+(slots 2 and 3), so the second-order terms also cancel between the bump's and the
+reference's side. What remains is a gain error of both stacks against their diodes,
+which shifts the comparator's balance as r would by 2 eps, with
+eps = ((1.5^2 + 0.5^2) / 2 - 2.5^2) (g p / n UT)^2 / 2 = -2.5 (g p / n UT)^2. For
+g = 0.01 mV/um along the rows (0.39 mV across the array) this is 5 (0.058 / 26)^2
+= 2.5e-5 of r, or 0.0025 %, and it stays under 0.1 % of r for any gradient under
+0.063 mV/um (2.4 mV across the array's 37.9 um). A gradient along the columns
+moves every device alike, since every device has one finger in each row.
+
+5.3 Rows, tracks and channels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The record's rows are, from the bottom: the tail mirrors NTAILB and NTAILR beside the
+replica pair, the input pair, the bias diode NBIAS with NDC, the two rows of the
+comparator array, the pMOS row of the bump's loads, its correlators and the
+replica's loads, and the pMOS row of the replica's stacks, the steering pair and the
+DC leg. The sizing step picks this arrangement among three as the least box.
+
+Sources and drains are wired on Metal2 tracks over their own row where the fingers
+are tall enough: a track needs 0.44 um of finger height, and every column carries a
+via on a Metal1 landing at its track. Nets whose spans do not overlap share a track,
+and the nets that end first are placed first. A net that finds no track over its
+row drops a Metal1 stub into the channel below, as in the earlier layout. Gates rise
+into the channel above their row, so each channel carries the gates of the row below
+it and the spilled sources and drains of the row above it, and no channel is drawn
+for one row alone. Nets that reach more than one track are joined by Metal3 columns,
+each of which keeps a lane's distance from a column of another net at the same x.
+
+Every pMOS row lies in one n-well, which reaches 0.62 um beyond the pMOS Activ and
+the tap line. One ntap1 line across the top of the well ties it to vdd. nMOS rows
+start 0.6 um from the ring and pMOS rows 1.0 um, which keeps the n-well and the
+PCells' thick oxide clear of the ring's Activ. The nMOS and pMOS Activ lie at least
+1.3 um apart across the well's edge. Four ptap1 bars, joined at the corners by Activ
+and Metal1, close one substrate ring around the cell.
+
+5.4 Guard ring check
+~~~~~~~~~~~~~~~~~~~~
+
+``nemora ringcheck cosine`` reads the GDS in KLayout's Python module and checks
+that the p+ tap (Activ under pSD, outside the n-well and any gate) forms one closed
+loop, that the Metal1 over it forms one closed loop as well, that every transistor's
+Activ lies inside the loop's hole, and that every n-well holds an ntap whose contact
+reaches the net labelled vdd. It prints ``ring: PASS``, or ``ring: FAIL`` with the
+first gap, uncovered device or untied well. A missing, garbled or truncated file
+fails with exit code 2. ``nemora layout cosine`` runs it after drawing, before
+signoff's checks. The planted fault guard_ring_removed draws the cell without the
+ring, and the check reports it.
+
+5.5 Area
+~~~~~~~~
+
+The area and the gate share before and after the packing are given in the following
+table. The gate area is the sum of W L over every device of the record.
+
+==============================  ===========  ===========  ==========  ==========================================
+Record and layout               Box (um2)    Gate (um2)   Share       Run
+==============================  ===========  ===========  ==========  ==========================================
+repaired hand-sized, 7 rows     1763.4       369          21 %        signoff's whole run of the repair
+sized, 7 rows                   1521.6       285.5        18.8 %      signoff's whole run of that record
+same sizes, packed              1034.5       285.5        27.6 %      the plan of ``nemora layout`` on those sizes
+re-sized, packed                1023.0       270.2        26.4 %      signoff's whole run in section 6.4
+==============================  ===========  ===========  ==========  ==========================================
+
+The packed box is 39.82 by 25.69 um. The cell is 32.8 % under the sized record of
+the row layout and 42.0 % under the repaired cell, and it meets the stretch row's
+1200 um2. The remaining area lies in the channels (11.5 um of the height), the thin
+rows of the long bias, pair and replica pair devices (W of 0.3 um, L of 6.6 to 9.8
+um, three rows of 0.8 um and their channels), the dummies and gaps at the row ends,
+and the ring and well margins. The plan's target of a 40 % gate share and the aim of
+600 um2 are not met (section 5.6).
+
+5.6 What the packing leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input pair is not common-centroid. Its two devices are each a series stack of two
+halves on the shared tail, and a stack on one shared diffusion cannot also be split
+across two rows, since the halves are one finger of the least width each. The pair is
+drawn mirrored about its tail, so a gradient g along the row moves the peak by g
+times the distance of the two stacks' centroids, 16.8 um, which is 1.7 mV at
+g = 0.1 mV/um against the 45 mV of peak_offset. The pending row
+``nemora:pair_centroid`` holds this open.
+
+The gate share of 26.4 % is under the plan's target of 40 %. The thin devices (W of
+0.3 um) take three rows of their own, whose channels and margins cost about as much
+as their gates' length, and the search cannot widen them, since their W/L sets the
+bump's width and the mirror's current. A layout that turns them to run along the
+columns, or one that folds the pair, would be needed for the 40 % and the 600 um2
+aim, and neither is built (``nemora:gate_share``).
 
 6. Sizing step
 --------------
@@ -446,25 +611,30 @@ the change had opposite signs at slow_cold and fast_hot on the model, so it pass
 through zero between them.
 
 The box is the widest row times the rows and channels, so the local search ends at
-another corner of that maximum from each start. The command runs ten starts, one
-process each (``-j``), and keeps the least box. The run that wrote the record took
-about 8 minutes on eight cores and ended as the following table shows. The start
-"wide unit, short comparator, refined" is the end of "wide unit, short comparator" in
-an earlier run of nine starts, with a wider and shorter comparator.
+another corner of that maximum from each start. The estimate of each pass takes the
+rows' widths and heights from the chains of section 5, with the channels' height
+taken from the plan drawn at the pass's start, and ``tests/test_layout.py`` holds it
+within 15 % of the drawn box of the record from starts 0.25 in ln of a size either
+way. The command runs eleven starts, one process each (``-j``), and keeps the least
+box. The start "landed on rows" is the record of the seven-row layout, with the
+comparator in two fingers. The run that wrote the record,
+``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 8``, took 9.8 minutes on eight
+cores while other jobs ran, and ended as the following table shows.
 
 ======================================  ==================================================
 Start                                   Result
 ======================================  ==================================================
-first cut                               1737.0 um2
-short unit                              1552.0 um2
-short unit, wide tail                   1727.2 um2
-wide unit, short comparator             1526.5 um2
-widest unit                             1530.4 um2
-long pair                               1573.9 um2
-long pair, widest unit                  2206.4 um2
-wide unit, short comparator, refined    1521.6 um2, kept
-long pair, three fixed fingers          1732.2 um2
-long pair, four fixed fingers           2097.1 um2
+first cut                               1263.6 um2
+short unit                              1202.8 um2
+short unit, wide tail                   1158.6 um2
+wide unit, short comparator             1068.1 um2
+widest unit                             1023.0 um2, kept
+long pair                               1036.9 um2
+long pair, widest unit                  1030.1 um2
+wide unit, short comparator, refined    1115.0 um2
+long pair, three fixed fingers          1437.0 um2
+long pair, four fixed fingers           no sizes on the grid (centre peak and step fall at slow_cold)
+landed on rows                          1026.6 um2
 ======================================  ==================================================
 
 The sizes that it chose are given in the following table.
@@ -472,38 +642,35 @@ The sizes that it chose are given in the following table.
 =====================================  ===========================================
 Devices                                Size
 =====================================  ===========================================
-NIN1A to NIN2B (two halves a device)   0.3/8.03 um each
-NBIAS, NTAILB, NTAILR, NDC             0.31/9.27 um
-PLB1, PLB2, PLR1, PLR2                 4 fingers of the 3.32/1 um unit
+NIN1A to NIN2B (two halves a device)   0.3/8 um each
+NBIAS, NTAILB, NTAILR, NDC             0.32/9.8 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 3.19/1 um unit
 PBMA1 to PBCB2                         1 finger of the unit each
-PRMA1 to PRMB2                         2 fingers of the 0.74/1.28 um replica unit
+PRMA1 to PRMB2                         2 fingers of the 0.95/1.44 um replica unit
 PRTA1 to PRTB2                         1 finger of the replica unit
-PSTC, PSTD                             0.82/1.25 um
-NDB, NDR, NCA1 to NCB2                 6.82/4.07 um
-NRP1, NRP2                             0.3/5.44 um
+PSTC, PSTD                             0.9/1.11 um
+NDB, NDR, NCA1 to NCB2                 4.53/5.43 um, 2 fingers of 2.265 um
+NRP1, NRP2                             0.3/6.63 um
 PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
 =====================================  ===========================================
 
-r is 0.521 at typical, 0.533 at slow_cold and 0.513 at fast_hot on the model. The
-window is narrow at slow_cold, where the centre peak's lower bound (1.064 nA against
-the 1.06 nA that the margin asks) and the surround's lower bound (5.12 % against
+r is 0.536 at typical, 0.537 at slow_cold and 0.533 at fast_hot on the model. The
+window is narrow at slow_cold, where the centre peak's lower bound (1.06 nA against
+the 1.06 nA that the margin asks) and the surround's lower bound (5.08 % against
 5 %) both bind. A higher r would deepen the surround and lower the centre peak, and
-a lower r the reverse. On the schematic's budget bench r is 0.479, 0.477 and 0.478,
-9 to 12 % under the model (section 7).
+a lower r the reverse.
 
-The box misses the first cut's 1500.7 um2 by 20.9 um2 (1.4 %), and lies 3.8 um2 under
-the 1525.4 um2 of the record before the repair of section 7. The searches on the
-repaired model that led to it ended at 1728.4 um2 (nine starts of three and four
-fixed fingers), 1530.4 um2 (eleven starts of two to four) and 1526.5 um2 (nine
-starts, two fixed fingers by default); a batch of four starts about the last result
-gave the refined start.
+The box lies 477.0 um2 (31.8 %) under the first cut's 1500.7 um2, which the sizing
+step was to beat, and 498.6 um2 (32.8 %) under the 1521.6 um2 of the record sized on
+the seven-row layout. Most of that comes from the layout (section 5.5); the
+re-sizing on the packed footprints took a further 11.5 um2 off the packed old sizes.
 
 6.4 Whole run of the sized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole run ``signoff run signoff/cosine.toml`` on the sized record passed DRC,
 LVS and all 11 binding rows of the specification on the extracted netlist, and the
-box is 1521.6 um2. The model's figures are set beside the run's in the following
+box is 1023.0 um2. The model's figures are set beside the run's in the following
 table, at typical, slow_cold and fast_hot. The model's mismatch figure is its 3 sigma
 bound, and the run's the worst of its 40 samples.
 
@@ -511,63 +678,61 @@ bound, and the run's the worst of its 40 samples.
 Row                   Limit                Model                   Whole run
 ====================  ===================  ======================  ======================
 supply_current        <= 2 uA              0.358, 0.358, 0.358     0.362, 0.359, 0.365
-fwhm                  120-400 mV           247.4, 226.9, 269.0     253.1, 232.3, 276.0
-centre_peak           >= 1 nA              3.93, 3.80, 4.02        4.19, 4.17, 4.29
-surround              >= 5 %               28.5, 30.2, 27.5        27.5, 26.9, 26.3
-peak_offset           +-45 mV              25.3, 28.9, 23.5        22.7, 25.2, 21.4
-surround_mismatch     >= 5 %               8.50, 5.12, 10.58       14.7, 12.5, 15.4
-fwhm_mismatch         120-400 mV           192.7, 163.1, 218.9     232.2, 210.3, 256.1
-centre_peak_mismatch  >= 1 nA              1.70, 1.06, 2.08        3.33, 3.13, 3.50
-settling              <= 50 us             8.9, 13.6, 7.4          11.9, 17.2, 9.9
-vdc_asymmetry         >= 2 (stretch)       2.68, 2.75, 2.63        2.55, 2.53, 2.58
+fwhm                  120-400 mV           242.9, 225.2, 262.8     249.8, 232.1, 270.5
+centre_peak           >= 1 nA              3.77, 3.75, 3.80        4.06, 4.17, 4.09
+surround              >= 5 %               30.6, 30.8, 30.2        28.9, 26.7, 28.5
+peak_offset           +-45 mV              25.8, 29.3, 24.0        24.6, 27.6, 23.0
+surround_mismatch     >= 5 %               8.86, 5.08, 11.29       18.5, 15.1, 19.8
+fwhm_mismatch         120-400 mV           187.3, 162.1, 211.3     214.0, 191.4, 238.5
+centre_peak_mismatch  >= 1 nA              1.57, 1.06, 1.90        2.66, 2.46, 2.88
+settling              <= 50 us             8.0, 12.5, 6.7          12.1, 17.6, 10.1
+area                  <= 2500 um2          1023.0                  1023.0
+area_stretch          <= 1200 um2          1023.0                  1023.0 (met)
+vdc_asymmetry         >= 2 (stretch)       2.76, 2.77, 2.74        2.62, 2.53, 2.67
 ====================  ===================  ======================  ======================
 
-The model reads the centre peak 6 to 9 % low and the surround up to 12 % deep,
-because it reads r 9 to 12 % high on this replica unit (section 7). Both errors lie
-on the safe side for the centre peak and on the unsafe side for the surround, where
-the worst of the 40 samples still lies at 12.5 %. The budget's bounds lie under the
-worst samples at every corner, as before: the surround in percent is a ratio whose
-3 sigma bound is taken where the centre peak is also low. The run's settling on the
-extracted netlist is 17.2 us at slow_cold against 14.6 us on the schematic.
-
-The stretch row vdc_asymmetry is met, 2.53 to 2.58 against 2. The trim carries half
-of the fixed current, so vdc swings Iref by a quarter of it either way of balance.
-
-The budget of the sized schematic at slow_cold against 40 mismatch samples (seeds 1
-to 40), ``nemora budget cosine --corners slow_cold --mc 40 --seed 1``, lay within
-25 % of the samples' deviation for r (-24.0 %), the centre peak (-2.9 %), the width
-(-1.6 %) and the surround in percent (-7.1 %), and outside it for the surround
-depth (+37.4 %, listed as ``nemora:miss:budget_spread_surround_na``).
-
-The prediction check, ``nemora predict cosine``, compares the model with the profile
-bench on the schematic at tt. It read a width of 247.4 against 253.1 mV (-2.3 %), a
-centre peak of 3.93 against 4.19 nA (-6.2 %) and a surround depth of 1.12 against
-1.15 nA (-2.8 %), all within its 25 %.
+The model reads the centre peak 7 to 10 % low and the surround up to 15 % deep, as
+on the earlier record, because it reads r high on the narrow replica unit (section
+7). The budget's bounds lie under the worst samples at every corner. With the
+comparator split into two fingers a device, the worst surround of the 40 samples at
+slow_cold rose from 12.5 % to 15.1 % at a slightly smaller comparator (4.53/5.43 um
+against 6.82/4.07 um). The run's settling on the extracted netlist is 17.6 us at
+slow_cold. The stretch rows are both met.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The three faults planted in the record were redrawn on the sized record. The patch
 of the replica's S gives the replica's unit the bump unit's length, 1 um, at the
-finger width (1.33 um) at which the replica's S at balance equals the bump's as drawn.
-The results of the whole run are given in the following table.
+finger width (1.275 um) at which the replica's S at balance equals the bump's as
+drawn. The three faults planted in the layout generator were redrawn on the
+structures of section 5: the gate contact of NCA1_0 is left out, the gate strap of
+every multi-finger PCell is cut into one strap a finger, and every vc terminal is
+wired to iout. The guard_ring_removed fault draws the cell without its ring. The
+results of the whole run are given in the following table.
 
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (8296 % to 1.05e7 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 33.9 mV at typical
-replica S equal to bump's  spec:centre_peak     caught, 2.5e-5 nA at fast_hot
+replica S equal to bump's  spec:surround        escapes (9184 % to 1.04e8 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 35.3 mV at typical
+replica S equal to bump's  spec:centre_peak     caught, 2.5e-6 nA at fast_hot
 PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.369 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (299 to 355 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 92.4 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (43.3 mV at slow_cold), listed
+PBCA2 four times wider     spec:fwhm            escapes (298 to 352 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 93.0 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (34.1 mV at slow_cold), listed
 vc shorted to iout         lvs                  caught
 a gate contact opened      lvs                  caught
 a poly spacing cut         drc                  caught
+guard ring removed         ringcheck command    caught
 S dropped from the law     fitcheck command     caught
 S dropped from the bump    predict command      caught
 =========================  ===================  =====================================================
+
+Both middle_wide copies build on the unequal join of section 5.1. Each copy, built
+with ``make build`` and checked with ``signoff run signoff/cosine.toml --only
+drc,lvs`` outside the whole run, passed DRC and LVS, since the fault's wider device
+keeps its own width under its gate.
 
 7. Repair of the settling model and the trim
 --------------------------------------------

@@ -4,10 +4,8 @@ Design review table
 1. Scope
 --------
 
-This table carries the findings of the design review of the plan (R1 to R10 and
-R12) and the cases found in the project's own work (S1 onwards) into the project.
-R11, on split comparator stacks in the layout, is not carried yet, because the
-layout draws no split stacks so far. Each row
+This table carries the findings of the design review of the plan (R1 to R12) and
+the cases found in the project's own work (S1 onwards) into the project. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
 names the pending row that holds it open.
@@ -31,8 +29,11 @@ The findings are listed in the order of the review.
        weak inversion, so the bump peak sits off zero with no mismatch at all.
      - fatal
      - Every correlator (bump, its copy, replica, trim and the comparator) is two
-       stacks of S/2 with the gate order swapped, placed ABBA in its row. The input
-       pairs are cross-quads of two series halves each.
+       stacks of S/2 with the gate order swapped. The bump's main correlator sits
+       around its copy on one diffusion (ABBA), the replica's fixed stacks around its
+       trim stacks, and the comparator is a common-centroid array. The input pair's
+       halves lie on one diffusion, mirrored about the shared tail; it is not
+       common-centroid (``nemora:pair_centroid``).
      - ``tests/test_benches.py`` (peak of the schematic's profile at tt within
        5 mV of zero) and the sign-off row ``peak_offset`` (40 samples at each corner).
    * - R2
@@ -165,6 +166,26 @@ The findings are listed in the order of the review.
        three and four fixed fingers, and a record whose trim is of another unit is
        refused), and ``tests/test_budget.py`` (the steering pair's VT terms of r
        against a hand calculation at slow_cold).
+   * - R11
+     - Splitting the comparator stack NCA1 over NCA2 into two fingers gives two
+       stacks with two middle nets, where the record held one stack on the net cxa.
+       The kit's LVS merges parallel devices only, so the netlists differ. The kit's
+       PCells contact every source and drain, and the middle_wide faults put a
+       12.76 um device against a 3.19 um one in one stack, where two PCells cannot
+       overlap on one column.
+     - serious
+     - The record carries every finger of a split stack as its own pair of devices
+       on its own middle net (NCA1_0 and NCA2_0 on cxa_0), and the comparator's
+       diodes as repeated instances. A stack of equal fingers is two PCells on one
+       shared, contacted column. Two PCells of unequal width are placed 40 nm apart
+       and joined by Activ and Metal1 across the gap, so the middle is one contacted
+       diffusion and each gate keeps its own width.
+     - Signoff's LVS on the cell (whole run of section 6.4 of the cosine notes) and
+       on every fault copy, ``tests/test_layout.py`` (the drawn GDS of a stack of
+       equal widths and of unequal widths in both orders gives the record's W and L
+       on one contacted Activ; the common centroid of the array for 2, 4 and 6
+       fingers; an odd finger count refused) and ``tests/test_cosine.py`` (the split
+       record gives back its sizes, a middle net a finger).
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and
        120 mV while the rows that hold ``fwhm`` and ``centre_peak`` without mismatch

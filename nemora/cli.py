@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, netlist, record as records
+from . import kit, netlist, record as records, ringcheck
 from .layout.plan import LayoutError
 
 SIGNOFF_CONFIG = "signoff/{cell}.toml"
@@ -44,6 +44,10 @@ def cmd_layout(args):
     print(f"wrote {gds}")
     if args.no_check:
         return 0
+    line, code = ringcheck.run(gds, record.cell)
+    print(line, flush=True)
+    if code:
+        return code
     command = ["signoff", "run", SIGNOFF_CONFIG.format(cell=args.cell), "--only", "drc,lvs,pex"]
     print("$ " + " ".join(command), flush=True)
     try:
@@ -51,6 +55,17 @@ def cmd_layout(args):
     except FileNotFoundError:
         print("nemora: the signoff command is not on PATH", file=sys.stderr)
         return 1
+
+
+def cmd_ringcheck(args):
+    try:
+        record = _record(args.cell, args.designs)
+    except (records.RecordError, kit.KitError) as error:
+        print(ringcheck.FAIL_PREFIX + str(error))
+        return 2
+    line, code = ringcheck.run(args.gds or ringcheck.GDS.format(top=record.cell), record.cell)
+    print(line)
+    return code
 
 
 def cmd_char(args):
@@ -302,12 +317,20 @@ def parser():
     one.add_argument("--out", default="cells")
     one.set_defaults(run=cmd_netlist)
 
-    one = steps.add_parser("layout", help="draw a cell's layout from its design record, then run signoff's drc, lvs and pex")
+    one = steps.add_parser("layout", help="draw a cell's layout from its design record, then check its guard ring and run "
+                                          "signoff's drc, lvs and pex")
     one.add_argument("cell")
     one.add_argument("--designs", default="designs")
     one.add_argument("--out", default="build/gds")
-    one.add_argument("--no-check", action="store_true", help="draw only; run no signoff check")
+    one.add_argument("--no-check", action="store_true", help="draw only; run neither the ring check nor signoff")
     one.set_defaults(run=cmd_layout)
+
+    one = steps.add_parser("ringcheck", help="check that one closed p+ guard ring, on Activ and Metal1, holds every "
+                                             "device and that every n-well has an ntap on vdd")
+    one.add_argument("cell")
+    one.add_argument("--designs", default="designs")
+    one.add_argument("--gds", help="the GDS file (default build/gds/ and the record's cell, such as nemora_cosine.gds)")
+    one.set_defaults(run=cmd_ringcheck)
 
     one = steps.add_parser("char", help="sweep single devices in ngspice at the corners and fit their EKV model")
     one.add_argument("--dev", required=True, help="sg13_hv_nmos or sg13_hv_pmos")

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
+from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import budget, bump, char, ekv, kit, measure
+from .layout import array
 
 CELL   = "nemora_cosine"
 RECORD = Path("designs") / "cosine.json"
@@ -89,6 +92,7 @@ class Sizes:
     dc_w:     float = 0.3
     dc_l:     float = 1.0
     dc_ng:    int   = 4
+    comp_fingers: int = 2   # fingers of each comparator device, rows of its array
 
     def s_bump(self):
         return 2 * self.corr_ng / self.load_ng
@@ -119,6 +123,7 @@ def devices(sizes):
     load_w, corr_w = unit_w * z.load_ng, unit_w * z.corr_ng
     fixed_w, trim_w = ref_w * z.ref_ng, ref_w * z.trim_ng
     dc_w = _grid(z.dc_w)
+    comp_w, fingers = _grid(z.comp_w / z.comp_fingers) * z.comp_fingers, z.comp_fingers
     return [
         # bias and DC level
         one("NBIAS",  "bias",       NMOS, "ibias",  "ibias", "vss",    z.tail_w, z.tail_l),
@@ -143,7 +148,7 @@ def devices(sizes):
         one("PBCA2",  "bump",       PMOS, "iout",   "bl2",   "bca",    corr_w, z.unit_l, z.corr_ng),
         one("PBCB1",  "bump",       PMOS, "bcb",    "bl2",   "vdd",    corr_w, z.unit_l, z.corr_ng),
         one("PBCB2",  "bump",       PMOS, "iout",   "bl1",   "bcb",    corr_w, z.unit_l, z.corr_ng),
-        one("NDB",    "bump",       NMOS, "nbump",  "nbump", "vss",    z.comp_w, z.comp_l),
+        one("NDB",    "bump",       NMOS, "nbump",  "nbump", "vss",    comp_w, z.comp_l, fingers),
 
         # replica
         one("NRP1",   "replica",    NMOS, "rl1",    "vc",    "tail_r", z.rpair_w, z.rpair_l),
@@ -160,46 +165,147 @@ def devices(sizes):
         one("PRTB2",  "replica",    PMOS, "trim",   "rl1",   "rtb",    trim_w, z.ref_l, z.trim_ng),
         one("PSTC",   "replica",    PMOS, "nref",   "vc",    "trim",   z.steer_w, z.steer_l),
         one("PSTD",   "replica",    PMOS, "vss",    "vdc",   "trim",   z.steer_w, z.steer_l),
-        one("NDR",    "replica",    NMOS, "nref",   "nref",  "vss",    z.comp_w, z.comp_l),
+        one("NDR",    "replica",    NMOS, "nref",   "nref",  "vss",    comp_w, z.comp_l, fingers),
 
         # comparator
-        one("NCA1",   "comparator", NMOS, "cxa",    "nbump", "vss",    z.comp_w, z.comp_l),
-        one("NCA2",   "comparator", NMOS, "iout",   "nref",  "cxa",    z.comp_w, z.comp_l),
-        one("NCB1",   "comparator", NMOS, "cxb",    "nref",  "vss",    z.comp_w, z.comp_l),
-        one("NCB2",   "comparator", NMOS, "iout",   "nbump", "cxb",    z.comp_w, z.comp_l),
+        one("NCA1",   "comparator", NMOS, "cxa",    "nbump", "vss",    comp_w, z.comp_l, fingers),
+        one("NCA2",   "comparator", NMOS, "iout",   "nref",  "cxa",    comp_w, z.comp_l, fingers),
+        one("NCB1",   "comparator", NMOS, "cxb",    "nref",  "vss",    comp_w, z.comp_l, fingers),
+        one("NCB2",   "comparator", NMOS, "iout",   "nbump", "cxb",    comp_w, z.comp_l, fingers),
     ]
+
+
+# ------------------------------------------------------------------------------
+# Split devices
+# ------------------------------------------------------------------------------
+
+# Series stacks (device on the rail, device on the output, middle net). A stack whose
+# devices have several fingers is carried as one pair of devices a finger, each pair
+# on its own middle net, because the kit's LVS merges parallel devices only and a
+# shared middle diffusion is drawn once a pair.
+STACKS = (("NCA1", "NCA2", "cxa"), ("NCB1", "NCB2", "cxb"), ("PRMA1", "PRMA2", "rma"), ("PRMB1", "PRMB2", "rmb"),
+          ("PRTA1", "PRTA2", "rta"), ("PRTB1", "PRTB2", "rtb"), ("PBMA1", "PBMA2", "bma"), ("PBMB1", "PBMB2", "bmb"),
+          ("PBCA1", "PBCA2", "bca"), ("PBCB1", "PBCB2", "bcb"))
+# parallel fingers, carried as repeated instances
+REPEATED = ("NDB", "NDR")
+SPLIT = re.compile(r"(?P<base>[A-Z0-9]+)_(?P<finger>\d+)")
+
+
+def split(entries):
+    """Record entries with every multi-finger stack device split into one device a finger
+    and every repeated device as count instances of one finger."""
+    middle = {name: net for upper, lower, net in STACKS for name in (upper, lower)}
+    out = []
+    for entry in entries:
+        fingers = entry["ng"]
+        if fingers > 1 and entry["name"] in middle:
+            for k in range(fingers):
+                one = dict(entry, name=f"{entry['name']}_{k}", w=_grid(entry["w"] / fingers), ng=1)
+                for terminal in ("d", "s"):
+                    if one[terminal] == middle[entry["name"]]:
+                        one[terminal] = f"{one[terminal]}_{k}"
+                out.append(one)
+        elif fingers > 1 and entry["name"] in REPEATED:
+            out.append(dict(entry, w=_grid(entry["w"] / fingers), ng=1, count=fingers))
+        else:
+            out.append(entry)
+    return out
+
+
+@dataclass
+class Logical:
+    """A device of the cell as the model sees it, with its fingers folded back."""
+    name: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def finger_w(self):
+        return self.w / self.ng
+
+
+def logical(design):
+    """{name: Logical} of a cosine record, with split stacks and repeated devices folded back."""
+    parts = defaultdict(list)
+    folded = {name for stack in STACKS for name in stack[:2]} | set(REPEATED)
+    for one in design.devices:
+        found = SPLIT.fullmatch(one.name)
+        parts[found["base"] if found and found["base"] in folded else one.name].append(one)
+    out = {}
+    for name, group in parts.items():
+        if len({(one.w / one.ng, one.l) for one in group}) != 1:
+            raise CosineError(f"{design.path}: the fingers of {name} differ in size")
+        out[name] = Logical(name, sum(one.w * one.count for one in group), group[0].l,
+                            sum(one.ng * one.count for one in group))
+    return out
 
 
 # ------------------------------------------------------------------------------
 # Layout rows
 # ------------------------------------------------------------------------------
 
+def _named(name, fingers, k):
+    return name if fingers == 1 else f"{name}_{k}"
+
+
+def chains(sizes):
+    """{chain: [instances in diffusion order]}. Neighbours meet on one net, so every
+    stack's middle is one shared diffusion with no wire."""
+    z = sizes
+    found = {
+        "tails":  ["NTAILB", "NTAILR"],
+        "mirror": ["NDC", "NBIAS"],
+        # the pair halves around their shared tail, mirrored
+        "pair":   ["NIN1B", "NIN1A", "NIN2A", "NIN2B"],
+        "rpair":  ["NRP1", "NRP2"],
+        "loads_bump":    ["PLB1", "PLB2"],
+        "loads_replica": ["PLR1", "PLR2"],
+        "steer":  ["PSTC", "PSTD"],
+        "dc":     ["PDC", "PDO"],
+    }
+    # the main correlator's stacks at the ends, the copy's between them (ABBA)
+    order = ["PBMA2", "PBMA1", "PBCA1", "PBCA2", "PBCB2", "PBCB1", "PBMB1", "PBMB2"]
+    found["correlators"] = [_named(name, z.corr_ng, k) for k in range(z.corr_ng) for name in order]
+    # the replica's fixed stacks around its trim stacks, every unit on one diffusion
+    fixed = [stack for k in range(z.ref_ng) for stack in (("PRMA1", "PRMA2", k), ("PRMB1", "PRMB2", k))]
+    trims = [stack for k in range(z.trim_ng) for stack in (("PRTA1", "PRTA2", k), ("PRTB1", "PRTB2", k))]
+    half = len(fixed) // 2
+    units = fixed[:half] + trims + fixed[half:][::-1]
+    sequence = []
+    for position, (upper, lower, k) in enumerate(units):
+        fingers = z.ref_ng if upper.startswith("PRM") else z.trim_ng
+        pair = [_named(upper, fingers, k), _named(lower, fingers, k)]
+        sequence += pair if position % 2 == 0 else pair[::-1]
+    found["replica"] = sequence
+    # the comparator and its diodes: one common-centroid array, a row a finger
+    for k, row in enumerate(array.interleave(["NDB", "NCA1", "NCA2", "NCB2", "NCB1", "NDR"], z.comp_fingers)):
+        found[f"compare_{k}"] = [f"{name}_{k}" for name in row]
+    return found
+
+
 # The nMOS rows lie below the pMOS rows, which share one n-well. Each arrangement
-# is a list of rows; the sizing keeps the one of least drawn area.
-ROWS = {
-    "bias":     ["NTAILB", "NBIAS", "NTAILR"],
-    "pair_a":   ["NIN1A", "NIN2A", "NRP1", "NRP2"],
-    "pair_b":   ["NIN2B", "NIN1B", "NDC"],
-    "compare":  ["NDB", "NCA1", "NCA2", "NCB1", "NCB2", "NDR"],
-    "bump":     ["PLB1", "PBMA1", "PBMA2", "PBCA1", "PBCA2", "PBCB1", "PBCB2", "PBMB1", "PBMB2", "PLB2"],
-    "replica":  ["PLR1", "PRMA1", "PRMA2", "PRMB1", "PRMB2", "PLR2"],
-    "trim":     ["PRTA1", "PRTA2", "PRTB1", "PRTB2", "PSTC", "PSTD", "PDC", "PDO"],
-}
-# The two halves of each pair device sit in two rows, crossed, so that the pair is
-# common-centroid; a row that joins pair_b keeps it first for that reason.
+# is a list of rows of chains; "compare" stands for the comparator array's rows. The
+# sizing keeps the arrangement of least drawn area.
 ARRANGEMENTS = {
-    "seven rows":        [["bias"], ["pair_a"], ["pair_b"], ["compare"], ["bump"], ["replica"], ["trim"]],
-    "bias with pair_b":  [["pair_b", "bias"], ["pair_a"], ["compare"], ["bump"], ["replica"], ["trim"]],
-    "replica with trim": [["bias"], ["pair_a"], ["pair_b"], ["compare"], ["bump"], ["replica", "trim"]],
-    "both joined":       [["pair_b", "bias"], ["pair_a"], ["compare"], ["bump"], ["replica", "trim"]],
+    "thin rows apart": [["tails", "rpair"], ["pair"], ["mirror"], ["compare"],
+                        ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
+    "mirror beside the pair": [["tails", "rpair"], ["mirror", "pair"], ["compare"],
+                               ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
+    "three pMOS rows": [["tails", "rpair"], ["pair"], ["mirror"], ["compare"],
+                        ["loads_bump", "correlators"], ["loads_replica", "steer"], ["replica", "dc"]],
 }
-DUMMIES = "one at each row end, of the neighbour's finger width, one gate of the neighbour's L but at most 0.7 um, every terminal on the row's rail"
+DUMMIES = ("one at each row end, of the neighbour's finger width, one gate of the neighbour's L but at most 0.45 um, its gate and "
+           "both columns joined in Metal1 and tied to the ring (nMOS) or to vdd (pMOS)")
 
 
-def layout(arrangement):
-    rows = []
+def layout(arrangement, sizes):
+    found, rows = chains(sizes), []
     for group in ARRANGEMENTS[arrangement]:
-        rows.append({"name": "_".join(group), "devices": [name for part in group for name in ROWS[part]]})
+        if group == ["compare"]:
+            rows += [{"name": f"compare_{k}", "chains": [found[f"compare_{k}"]]} for k in range(sizes.comp_fingers)]
+        else:
+            rows.append({"name": "_".join(group), "chains": [found[name] for name in group]})
     return {"arrangement": arrangement, "rows": rows, "dummies": DUMMIES}
 
 
@@ -216,7 +322,7 @@ TOPOLOGY = {
 }
 
 
-def record(sizes, command, extra=None, ib=100e-9, arrangement="seven rows"):
+def record(sizes, command, extra=None, ib=100e-9, arrangement="thin rows apart"):
     """The design record of the cell as a dict; its first field names the command."""
     def digits(value):
         return float(f"{value:.9g}")
@@ -225,12 +331,18 @@ def record(sizes, command, extra=None, ib=100e-9, arrangement="seven rows"):
               "trim": digits(sizes.s_trim()), "comparator": 2.0, "dc_level": digits(1 / sizes.dc_ng)}
     return {"sized_by": command, "cell": CELL, "kit": kit.KIT, "supply_v": 3.3, "ibias_na": round(1e9 * ib, 6),
             "s_ratio": ratios, "topology": TOPOLOGY, **(extra or {}), "pins": PINS, "probes": PROBES,
-            "devices": devices(sizes), "layout": layout(arrangement)}
+            "devices": split(devices(sizes)), "layout": layout(arrangement, sizes)}
 
 
 def sizes_of(design):
     """The Sizes of a cosine design record."""
-    one = design.device
+    folded = logical(design)
+
+    def one(name):
+        if name not in folded:
+            raise CosineError(f"{design.path}: no device {name}")
+        return folded[name]
+
     groups = (("NIN1A", "NIN1B", "NIN2A", "NIN2B"), ("NBIAS", "NTAILB", "NTAILR", "NDC"), ("PLB1", "PLB2", "PLR1", "PLR2"),
               ("PBMA1", "PBMA2", "PBMB1", "PBMB2", "PBCA1", "PBCA2", "PBCB1", "PBCB2"),
               ("PRMA1", "PRMA2", "PRMB1", "PRMB2"), ("PRTA1", "PRTA2", "PRTB1", "PRTB2"), ("NRP1", "NRP2"),
@@ -240,8 +352,8 @@ def sizes_of(design):
             drawn = {(one(name).w, one(name).l, one(name).ng) for name in group}
             if len(drawn) != 1:
                 raise CosineError(f"{design.path}: the devices {', '.join(group)} must be of one size")
-        if any(device.count != 1 for device in design.devices):
-            raise CosineError(f"{design.path}: every device of the cosine cell is one instance")
+        if repeated := sorted(one.name for one in design.devices if one.count != 1 and one.name not in REPEATED):
+            raise CosineError(f"{design.path}: {', '.join(repeated)} must be one instance; only {', '.join(REPEATED)} repeat")
         load, corr, ref, trim, dc, out = one("PLB1"), one("PBMA1"), one("PRMA1"), one("PRTA1"), one("PDC"), one("PDO")
     except Exception as error:
         if isinstance(error, CosineError):
@@ -258,7 +370,7 @@ def sizes_of(design):
     return Sizes(pair_w=pair.w, pair_l=pair.l, tail_w=tail.w, tail_l=tail.l, unit_w=load.finger_w, unit_l=load.l,
                  ref_w=ref.finger_w, ref_l=ref.l, comp_w=comp.w, comp_l=comp.l, load_ng=load.ng, corr_ng=corr.ng,
                  ref_ng=ref.ng, trim_ng=trim.ng, rpair_w=rpair.w, rpair_l=rpair.l, steer_w=steer.w, steer_l=steer.l,
-                 dc_w=dc.finger_w, dc_l=dc.l, dc_ng=dc.ng)
+                 dc_w=dc.finger_w, dc_l=dc.l, dc_ng=dc.ng, comp_fingers=comp.ng)
 
 
 # ------------------------------------------------------------------------------

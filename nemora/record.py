@@ -65,6 +65,15 @@ class Record:
         return dict(found)
 
 
+def instances(record):
+    """{instance name: device}: a device repeated count times gives NAME_0 to NAME_(count-1), as in the netlist."""
+    found = {}
+    for one in record.devices:
+        for copy in range(one.count):
+            found[one.name + (f"_{copy}" if one.count > 1 else "")] = one
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
@@ -171,8 +180,8 @@ def _check_names(record):
         if one.name.lower() in seen:
             raise RecordError(f"{record.path}: device {one.name} is named twice")
         seen.add(one.name.lower())
-    placed = [name for row in record.layout.get("rows", []) for name in row.get("devices", [])]
-    if missing := sorted(set(placed) - {one.name for one in record.devices}):
+    placed = [name for row in record.layout.get("rows", []) for chain in row.get("chains", []) for name in chain]
+    if missing := sorted(set(placed) - set(instances(record))):
         raise RecordError(f"{record.path}: the layout places {', '.join(missing)}, which the device list lacks")
 
 

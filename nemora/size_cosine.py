@@ -218,10 +218,9 @@ class Estimate:
 
     def area(self, sizes):
         rows = plans.rows_of(design(sizes, self.arrangement))
-        origin = plans.RING + plans.EDGE
         for row in rows:
-            plans.place_row(row, origin)
-        width = max(row.width for row in rows) + plans.EDGE + plans.RING + 60
+            plans.place_row(row, plans.RING + plans.margin(row))
+        width = max(row.width + plans.margin(row) for row in rows) + plans.RING + 60
         height = self.fixed_height + sum(row.top for row in rows)
         return width * height / 1e6
 
@@ -457,6 +456,10 @@ STARTS = {
                                               comp_l=4.0, ref_ng=3),
     "long pair, four fixed fingers":  replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=2.82, comp_w=6.0,
                                               comp_l=4.0, ref_ng=4),
+    # the cell that the row layout landed, redrawn with the comparator in two fingers
+    "landed on rows":              replace(START, pair_w=0.3, pair_l=8.03, tail_w=0.31, tail_l=9.27, unit_w=3.32, unit_l=1.0,
+                                           ref_w=0.74, ref_l=1.28, comp_w=6.82, comp_l=4.07, rpair_l=5.44, steer_w=0.82,
+                                           steer_l=1.25),
 }
 FAILED = (SizeError, cosine.CosineError, budget.BudgetError, plans.LayoutError)
 

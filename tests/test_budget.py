@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from nemora import budget, char, ekv, record
+from nemora import budget, char, cosine, ekv, record
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "cosine.json"
@@ -65,7 +65,7 @@ def test_sigma_of_each_device_against_hand_calculation():
     found = {one.name: one for one in budget.pelgrom(design, FITS)}
 
     ndb, pbca1 = design.device("NDB"), design.device("PBCA1")
-    assert found["NDB"].sigma_vt == pytest.approx(1e-3 * avt / math.sqrt(ndb.w * ndb.l))
+    assert found["NDB"].sigma_vt == pytest.approx(1e-3 * avt / math.sqrt(ndb.w * ndb.l * ndb.count))
     assert found["PBCA1"].sigma_beta == pytest.approx(1e-2 * abeta / math.sqrt(pbca1.w * pbca1.l))
 
 
@@ -182,7 +182,9 @@ def test_higher_threshold_moves_the_gate_away_from_conduction(device, sign):
     text = budget.bench_cell(record.load(DESIGN), (device, "vt", 0.002))
     shift = line_of(text, f"Vshift_{device} ")
     assert float(shift[3]) == pytest.approx(sign * 0.002)
-    assert line_of(text, f"X{device} ")[2] == f"gate_{device}"
+    for copy in range(record.load(DESIGN).device(device).count):
+        name = f"X{device}_{copy}" if record.load(DESIGN).device(device).count > 1 else f"X{device}"
+        assert line_of(text, f"{name} ")[2] == f"gate_{device}"
 
 
 def test_beta_source_sits_inside_the_diode_ammeter():
@@ -191,7 +193,8 @@ def test_beta_source_sits_inside_the_diode_ammeter():
     copy = line_of(text, "Fbeta_NDR ")
     assert sense[1:3] == ["nref", "sense_NDR"] and inner[1:3] == ["sense_NDR", "beta_NDR"]
     assert copy[1:5] == ["sense_NDR", "vss", "Vbeta_NDR", "0.01"]
-    assert line_of(text, "XNDR ")[1] == "beta_NDR"
+    # every finger of the repeated diode sits inside its ammeter and its beta source
+    assert [line_of(text, f"XNDR_{copy} ")[1] for copy in range(2)] == ["beta_NDR", "beta_NDR"]
 
 
 def test_bench_copy_refuses_an_unknown_device():
@@ -289,7 +292,7 @@ def test_the_steering_pair_at_balance_against_hand_calculation(slow_cold, device
     # of the trim into nref and lowers r, one of PSTD passes more
     found, _ = slow_cold
     design = record.load(DESIGN)
-    fixed, trim = design.device("PRMA1"), design.device("PRTA1")
+    fixed, trim = cosine.logical(design)["PRMA1"], design.device("PRTA1")
     share = (trim.ng / fixed.ng) / (1 + trim.ng / fixed.ng / 2)
     one = next(entry for entry in found.devices if entry.name == device)
     fits = char.load(FITS / "char_hv_pmos.json", "sg13_hv_pmos")

@@ -286,9 +286,22 @@ def test_a_garbled_specification_fails(tmp_path):
 # Record, area and layout
 # ------------------------------------------------------------------------------
 
-def test_the_record_gives_back_its_sizes():
-    design = size_cosine.design(size_cosine.START, "seven rows")
-    assert cosine.sizes_of(design) == size_cosine.START
+@pytest.mark.parametrize("ref_ng, comp_fingers", [(2, 2), (3, 2), (2, 4)])
+def test_the_record_gives_back_its_sizes(ref_ng, comp_fingers):
+    start = dataclasses.replace(size_cosine.START, ref_ng=ref_ng, comp_fingers=comp_fingers)
+    design = size_cosine.design(start, "thin rows apart")
+    assert cosine.sizes_of(design) == start
+    names = {one.name for one in design.devices}
+    assert {f"PRMA1_{k}" for k in range(ref_ng)} <= names and "PRMA1" not in names
+    assert {f"NCA2_{k}" for k in range(comp_fingers)} <= names and design.device("NDB").count == comp_fingers
+
+
+def test_a_split_stack_carries_a_middle_net_a_finger():
+    design = size_cosine.design(size_cosine.START, "thin rows apart")
+    for k in range(2):
+        assert design.device(f"NCA1_{k}").nets["d"] == design.device(f"NCA2_{k}").nets["s"] == f"cxa_{k}"
+        assert design.device(f"PRMB1_{k}").nets["d"] == design.device(f"PRMB2_{k}").nets["s"] == f"rmb_{k}"
+    assert design.device("PRTA1").nets["d"] == "rta" and design.device("PBMA2").nets["s"] == "bma"
 
 
 def test_a_record_of_unmatched_units_is_refused(tmp_path):
@@ -323,17 +336,18 @@ def test_a_trim_of_another_unit_is_refused(tmp_path, size):
 def test_the_estimate_follows_the_drawn_plan():
     start = size_cosine.START
     moved = dataclasses.replace(start, comp_w=4.5, comp_l=4.8, unit_w=2.0, tail_l=7.0, pair_l=6.0)
-    estimate = size_cosine.Estimate.of(start, "seven rows")
-    drawn = plans.plan(size_cosine.design(moved, "seven rows")).area_um2
-    assert estimate.area(start) == pytest.approx(size_cosine.area(start, "seven rows"))
+    estimate = size_cosine.Estimate.of(start, "thin rows apart")
+    drawn = plans.plan(size_cosine.design(moved, "thin rows apart")).area_um2
+    assert estimate.area(start) == pytest.approx(size_cosine.area(start, "thin rows apart"))
     assert estimate.area(moved) == pytest.approx(drawn, rel=0.15)
 
 
-def test_the_input_pair_stays_common_centroid_in_every_arrangement():
+def test_the_input_pair_stays_mirrored_about_its_tail_in_every_arrangement():
     for arrangement in cosine.ARRANGEMENTS:
         laid = plans.plan(size_cosine.design(size_cosine.START, arrangement))
-        where = {tile.name: x + tile.width / 2 for row in laid.rows for tile, x in zip(row.tiles, row.xs)}
-        assert where["NIN1A"] + where["NIN1B"] == pytest.approx(where["NIN2A"] + where["NIN2B"])
+        where = {cell.name: cell.x for cell in laid.cells}
+        assert where["NIN1A"] + where["NIN2A"] == pytest.approx(where["NIN1B"] + where["NIN2B"])
+        assert where["NIN1B"] < where["NIN1A"] < where["NIN2A"] < where["NIN2B"]
 
 
 def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditions, rows):

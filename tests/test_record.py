@@ -42,7 +42,7 @@ def test_sizes_and_pins_reach_the_netlist(raw):
     cards = lines_of(text)
     assert len(cards) == sum(entry["count"] for entry in raw["devices"])
     for entry in raw["devices"]:
-        words = cards[f"X{entry['name']}"]
+        words = cards[f"X{entry['name']}" + ("_0" if entry["count"] > 1 else "")]
         assert words[1:5] == [entry[terminal] for terminal in "dgsb"]
         assert words[5] == entry["model"]
         values = dict(word.split("=") for word in words[6:])
@@ -54,6 +54,11 @@ def test_sizes_and_pins_reach_the_netlist(raw):
 
 def test_parallel_copies_are_repeated_instances(tmp_path, raw):
     raw["devices"][0]["count"] = 3
+    for row in raw["layout"]["rows"]:
+        for chain in row["chains"]:
+            if raw["devices"][0]["name"] in chain:
+                at = chain.index(raw["devices"][0]["name"])
+                chain[at:at + 1] = [f"{raw['devices'][0]['name']}_{k}" for k in range(3)]
     text = netlist.text(records.load(write(tmp_path, raw)), "test")
     names = [name for name in lines_of(text) if name.startswith(f"X{raw['devices'][0]['name']}")]
     assert names == [f"X{raw['devices'][0]['name']}_{k}" for k in range(3)]
@@ -67,7 +72,7 @@ def test_committed_netlist_is_the_writers():
 
 def test_command_writes_the_netlist(tmp_path):
     assert cli.main(["netlist", "cosine", "--designs", str(ROOT / "designs"), "--out", str(tmp_path)]) == 0
-    assert (tmp_path / "nemora_cosine.spice").read_text().count("\nX") == len(records.load(RECORD).devices)
+    assert (tmp_path / "nemora_cosine.spice").read_text().count("\nX") == len(records.instances(records.load(RECORD)))
 
 
 def test_s_ratios_agree_with_the_sizes(raw):
@@ -80,8 +85,11 @@ def test_s_ratios_agree_with_the_sizes(raw):
     # each stack is S/2 of its diode; the record's bias ratio holds half the trim
     assert 2 * ratio("PBMA1") / ratio("PLB1") == pytest.approx(raw["s_ratio"]["bump"])
     assert 2 * ratio("PRTA1") / ratio("PLR1") == pytest.approx(raw["s_ratio"]["trim"])
-    assert 2 * ratio("PRMA1") / ratio("PLR1") + raw["s_ratio"]["trim"] / 2 == pytest.approx(raw["s_ratio"]["bias"])
-    assert 2 * ratio("NCA1") / ratio("NDB") == pytest.approx(raw["s_ratio"]["comparator"])
+    # the fixed stacks and the comparator are carried a finger each, so their fingers add up
+    fixed = sum(ratio(one.name) for one in record.devices if one.name.startswith("PRMA1_"))
+    assert 2 * fixed / ratio("PLR1") + raw["s_ratio"]["trim"] / 2 == pytest.approx(raw["s_ratio"]["bias"])
+    sink = sum(ratio(one.name) for one in record.devices if one.name.startswith("NCA1_"))
+    assert 2 * sink / (ratio("NDB") * record.device("NDB").count) == pytest.approx(raw["s_ratio"]["comparator"])
     # The drawn ratio is not r, because the replica's stacks have a length of their own;
     # the model's r at each corner lies between the plan's surround limit (0.2) and
     # the lobe width limit of its first cut (0.7).
@@ -95,7 +103,8 @@ def test_s_ratios_agree_with_the_sizes(raw):
 
 def test_missing_device_is_refused(tmp_path, raw):
     raw["devices"] = [entry for entry in raw["devices"] if entry["name"] != "PBMA2"]
-    raw["layout"]["rows"] = [dict(row, devices=[name for name in row["devices"] if name != "PBMA2"]) for row in raw["layout"]["rows"]]
+    raw["layout"]["rows"] = [dict(row, chains=[[name for name in chain if name != "PBMA2"] for chain in row["chains"]])
+                             for row in raw["layout"]["rows"]]
     with pytest.raises(records.RecordError, match="a device is missing"):
         records.load(write(tmp_path, raw))
 
@@ -154,6 +163,6 @@ def test_twice_named_device_is_refused(tmp_path, raw):
 
 
 def test_unplaced_name_in_rows_is_refused(tmp_path, raw):
-    raw["layout"]["rows"][0]["devices"].append("NGHOST")
+    raw["layout"]["rows"][0]["chains"][0].append("NGHOST")
     with pytest.raises(records.RecordError, match="NGHOST"):
         records.load(write(tmp_path, raw))

@@ -22,7 +22,7 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
+| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator and guard ring check, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
 | designs/ | design records, one JSON file a cell |
 | cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size cosine`) |
 | xschem/ | xschem schematics and symbols written from the records |
@@ -46,4 +46,4 @@ The matching budget of the comparison is printed by `nemora budget cosine` (`--c
 
 `make mc CORNER=slow_cold N=200 SEED=7` scores the extracted cell under mismatch. It runs the profile bench on build/extracted/nemora_cosine.spice for N samples from the given seed and prints, for each profile row of the specification, how many samples lie outside its limit. It is a score and gates nothing.
 
-The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
+The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then checks the guard ring with `nemora ringcheck cosine` and runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. The ring check prints `ring: PASS` when one closed ptap ring, on Activ and on Metal1, holds every transistor and every n-well holds an ntap on vdd, and `ring: FAIL` with the first gap, uncovered device or untied well otherwise. The layout packs each series stack onto one diffusion, draws the comparator and its diodes as a common-centroid array of two finger rows, and wires sources and drains over their own rows where the fingers are tall enough (doc/cosine.rst, section 5). GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
