@@ -662,7 +662,7 @@ a lower r the reverse.
 
 The box lies 477.0 um2 (31.8 %) under the first cut's 1500.7 um2, which the sizing
 step was to beat, and 498.6 um2 (32.8 %) under the 1521.6 um2 of the record sized on
-the seven-row layout. Most of that comes from the layout (section 5.5); the
+the seven-row layout. Most of that comes from the layout (section 5.5), and the
 re-sizing on the packed footprints took a further 11.5 um2 off the packed old sizes.
 
 6.4 Whole run of the sized cell
@@ -833,28 +833,30 @@ name the command and the engine that made them.
 8.1 Corners and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both runs passed every row with CACE. The worst of the 40 samples of each figure
-is given in the following table, at slow_cold unless another corner is named. The
-schematic and the extracted netlist draw their mismatch in a different order of
-devices, so a seed does not give the same sample on both.
+Both runs on the record of section 6 passed every row with CACE. The worst of the
+40 samples of each figure is given in the following table, at slow_cold unless
+another corner is named. The schematic and the extracted netlist draw their
+mismatch in a different order of devices, so a seed does not give the same sample
+on both.
 
 ===============================  ====================  ====================
 Figure                           Schematic             Extracted netlist
 ===============================  ====================  ====================
-centre lobe width, least         171 mV (seed 24)      210 mV (seed 5)
-centre peak, least               1.73 nA (seed 24)     3.13 nA (seed 25)
-surround, least                  15.2 % (seed 11)      12.7 % (seed 33)
-abs(mean) + 3 sigma of offset    24.4 mV               25.2 mV
-settling, slowest                33.6 us (seed 36)     36.5 us (seed 31)
-supply current, largest         0.384 uA (fast_hot)   0.401 uA (slow_cold)
+centre lobe width, least         195.7 mV (seed 25)    191.3 mV (seed 37)
+centre peak, least               2.46 nA (seed 25)     2.46 nA (seed 37)
+surround, least                  15.5 % (seed 21)      15.1 % (seed 36)
+abs(mean) + 3 sigma of offset    24.2 mV               27.6 mV
+settling, slowest                22.9 us (seed 25)     36.2 us (seed 25)
+supply current, largest          0.384 uA (fast_hot)   0.403 uA (slow_cold)
 ===============================  ====================  ====================
 
-The schematic run (``nemora verify cosine``) took 321 s and the extracted run
-(``nemora verify cosine --source extracted``) 495 s, each for 246 runs on eight
-cores. The smallest centre peak of the schematic, 1.73 nA, lies above the
-budget's 3 sigma bound of 1.06 nA at slow_cold. Settling under mismatch is not a
-row of the specification, and its slowest sample takes 37 us of the 50 us that the
-row allows without mismatch.
+The schematic run (``make verify JOBS=6``) took 572 s and the extracted run
+(``nemora verify cosine --source extracted -j 6``, after ``signoff extract
+signoff/cosine.toml``) 880 s, each for 246 runs on eight cores that other jobs
+shared. The smallest centre peak, 2.46 nA, lies above the budget's 3 sigma bound
+of 1.06 nA at slow_cold. Settling under mismatch is not a row of the
+specification, and its slowest sample takes 36 us of the 50 us that the row allows
+without mismatch.
 
 The first version of the profile testbench was a DC sweep with raised iteration
 limits. At slow_cold three samples of the schematic gave a single wrong point
@@ -900,10 +902,12 @@ netlist at the crossings of the ranges that are not corners of the specification
 slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
 3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
 typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
-Every row held at every crossing (194 s). The narrowest centre lobe is 214 mV and
-the slowest step 30.5 us, both fast and cold. The deepest surround is 31.2 % and
-the shallowest 25.1 %. No crossing was added to the project's own rows, because
-none missed.
+On the record of section 6 every row held at every crossing (``nemora verify
+cosine --crossings -j 6``, 316 s). The narrowest centre lobe is 222.6 mV (fast and
+cold at 3.0 V) and the slowest step 30.3 us (fast and cold at 3.6 V). The deepest
+surround is 30.2 % (slow and hot at 3.0 V) and the shallowest 25.8 % (fast and
+cold at 3.6 V). No crossing was added to the project's own rows, because none
+missed.
 
 8.4 Input range
 ~~~~~~~~~~~~~~~

@@ -32,8 +32,8 @@ The findings are listed in the order of the review.
        stacks of S/2 with the gate order swapped. The bump's main correlator sits
        around its copy on one diffusion (ABBA), the replica's fixed stacks around its
        trim stacks, and the comparator is a common-centroid array. The input pair's
-       halves lie on one diffusion, mirrored about the shared tail; it is not
-       common-centroid (``nemora:pair_centroid``).
+       halves lie on one diffusion, mirrored about the shared tail, so the pair is
+       not common-centroid (``nemora:pair_centroid``).
      - ``tests/test_benches.py`` (peak of the schematic's profile at tt within
        5 mV of zero) and the sign-off row ``peak_offset`` (40 samples at each corner).
    * - R2
@@ -180,11 +180,12 @@ The findings are listed in the order of the review.
        shared, contacted column. Two PCells of unequal width are placed 40 nm apart
        and joined by Activ and Metal1 across the gap, so the middle is one contacted
        diffusion and each gate keeps its own width.
-     - Signoff's LVS on the cell (whole run of section 6.4 of the cosine notes) and
-       on every fault copy, ``tests/test_layout.py`` (the drawn GDS of a stack of
+     - Signoff's LVS on the cell in its whole run (nemora_cosine, section 6.4),
+       signoff's DRC and LVS run once on both middle_wide fault copies outside the
+       whole run (section 6.5), ``tests/test_layout.py`` (the drawn GDS of a stack of
        equal widths and of unequal widths in both orders gives the record's W and L
-       on one contacted Activ; the common centroid of the array for 2, 4 and 6
-       fingers; an odd finger count refused) and ``tests/test_cosine.py`` (the split
+       on one contacted Activ, the common centroid of the array holds for 2, 4 and 6
+       fingers, and an odd finger count is refused) and ``tests/test_cosine.py`` (the split
        record gives back its sizes, a middle net a finger).
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and

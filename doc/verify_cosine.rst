@@ -10,7 +10,7 @@ Each section below holds the figures of one run of ``nemora verify cosine``, wit
 Corners on the schematic
 ------------------------
 
-Run by ``nemora verify cosine`` with CACE, 246 runs with mismatch seeds 1 to 40, in 321 s.
+Run by ``nemora verify cosine`` with CACE, 246 runs with mismatch seeds 1 to 40, in 572 s.
 
 The figures below were taken on the schematic (cells/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
 
@@ -19,9 +19,9 @@ Supply current (supply_current).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    0.3617 uA    <= 2 uA  pass     40       0.3832 uA (22)       <= 2 uA  pass
-slow_cold  0.359 uA     <= 2 uA  pass     40       0.3836 uA (22)       <= 2 uA  pass
-fast_hot   0.3649 uA    <= 2 uA  pass     40       0.3842 uA (22)       <= 2 uA  pass
+typical    0.3615 uA    <= 2 uA  pass     40       0.3825 uA (22)       <= 2 uA  pass
+slow_cold  0.3589 uA    <= 2 uA  pass     40       0.3829 uA (22)       <= 2 uA  pass
+fast_hot   0.3646 uA    <= 2 uA  pass     40       0.3835 uA (22)       <= 2 uA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Centre lobe width (FWHM) (fwhm).
@@ -29,9 +29,9 @@ Centre lobe width (FWHM) (fwhm).
 =========  ===========  =============  =======  =======  ===================  =============  =======
 corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
 =========  ===========  =============  =======  =======  ===================  =============  =======
-typical    253.2 mV     120 to 400 mV  pass     40       200.2 mV (24)        120 to 400 mV  pass
-slow_cold  232.1 mV     120 to 400 mV  pass     40       171 mV (24)          120 to 400 mV  pass
-fast_hot   277.9 mV     120 to 400 mV  pass     40       308.5 mV (12)        120 to 400 mV  pass
+typical    249.8 mV     120 to 400 mV  pass     40       215.8 mV (25)        120 to 400 mV  pass
+slow_cold  231.9 mV     120 to 400 mV  pass     40       195.7 mV (25)        120 to 400 mV  pass
+fast_hot   272.3 mV     120 to 400 mV  pass     40       297.6 mV (21)        120 to 400 mV  pass
 =========  ===========  =============  =======  =======  ===================  =============  =======
 
 Input offset of the peak (peak_offset).
@@ -39,9 +39,9 @@ Input offset of the peak (peak_offset).
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
 corner     no mismatch    limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
-typical    -0.0006444 mV  --     --       40       16.69 mV (18)        21.75 mV             <= 45 mV  pass
-slow_cold  -0.0004826 mV  --     --       40       18.03 mV (18)        24.43 mV             <= 45 mV  pass
-fast_hot   -0.0007825 mV  --     --       40       15.87 mV (18)        20.33 mV             <= 45 mV  pass
+typical    -0.0009875 mV  --     --       40       16.65 mV (18)        21.78 mV             <= 45 mV  pass
+slow_cold  -0.0009355 mV  --     --       40       17.84 mV (18)        24.2 mV              <= 45 mV  pass
+fast_hot   -0.00129 mV    --     --       40       15.9 mV (18)         20.44 mV             <= 45 mV  pass
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
 
 Centre lobe height (centre_peak).
@@ -49,9 +49,9 @@ Centre lobe height (centre_peak).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    4.191 nA     >= 1 nA  pass     40       2.121 nA (24)        >= 1 nA  pass
-slow_cold  4.161 nA     >= 1 nA  pass     40       1.727 nA (24)        >= 1 nA  pass
-fast_hot   4.337 nA     >= 1 nA  pass     40       2.499 nA (24)        >= 1 nA  pass
+typical    4.061 nA     >= 1 nA  pass     40       2.604 nA (25)        >= 1 nA  pass
+slow_cold  4.164 nA     >= 1 nA  pass     40       2.46 nA (25)         >= 1 nA  pass
+fast_hot   4.132 nA     >= 1 nA  pass     40       2.839 nA (25)        >= 1 nA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Surround depth (surround).
@@ -59,9 +59,9 @@ Surround depth (surround).
 =========  ===========  ======  =======  =======  ===================  ======  =======
 corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
 =========  ===========  ======  =======  =======  ===================  ======  =======
-typical    27.48 %      >= 5 %  pass     40       17.05 % (11)         >= 5 %  pass
-slow_cold  27.09 %      >= 5 %  pass     40       15.17 % (11)         >= 5 %  pass
-fast_hot   25.08 %      >= 5 %  pass     40       16.6 % (11)          >= 5 %  pass
+typical    28.82 %      >= 5 %  pass     40       18.21 % (21)         >= 5 %  pass
+slow_cold  26.87 %      >= 5 %  pass     40       15.54 % (21)         >= 5 %  pass
+fast_hot   27.24 %      >= 5 %  pass     40       18.13 % (21)         >= 5 %  pass
 =========  ===========  ======  =======  =======  ===================  ======  =======
 
 Settling after a 100 mV step (settling).
@@ -69,9 +69,9 @@ Settling after a 100 mV step (settling).
 =========  ===========  ========  =======  =======  ===================  ========  =======
 corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
 =========  ===========  ========  =======  =======  ===================  ========  =======
-typical    10.12 us     <= 50 us  pass     40       19.7 us (24)         <= 50 us  pass
-slow_cold  14.57 us     <= 50 us  pass     40       33.61 us (36)        <= 50 us  pass
-fast_hot   8.465 us     <= 50 us  pass     40       12.89 us (13)        <= 50 us  pass
+typical    9.443 us     <= 50 us  pass     40       16.84 us (13)        <= 50 us  pass
+slow_cold  13.54 us     <= 50 us  pass     40       22.88 us (25)        <= 50 us  pass
+fast_hot   7.877 us     <= 50 us  pass     40       11.6 us (13)         <= 50 us  pass
 =========  ===========  ========  =======  =======  ===================  ========  =======
 
 Every figure holds its limits.
@@ -81,7 +81,7 @@ Every figure holds its limits.
 Corners on the extracted netlist
 --------------------------------
 
-Run by ``nemora verify cosine --source extracted`` with CACE, 246 runs with mismatch seeds 1 to 40, in 495 s.
+Run by ``nemora verify cosine --source extracted`` with CACE, 246 runs with mismatch seeds 1 to 40, in 880 s.
 
 The figures below were taken on the extracted netlist (build/extracted/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
 
@@ -90,9 +90,9 @@ Supply current (supply_current).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    0.3617 uA    <= 2 uA  pass     40       0.3985 uA (39)       <= 2 uA  pass
-slow_cold  0.3594 uA    <= 2 uA  pass     40       0.401 uA (39)        <= 2 uA  pass
-fast_hot   0.3649 uA    <= 2 uA  pass     40       0.398 uA (39)        <= 2 uA  pass
+typical    0.3615 uA    <= 2 uA  pass     40       0.4013 uA (24)       <= 2 uA  pass
+slow_cold  0.3592 uA    <= 2 uA  pass     40       0.4029 uA (24)       <= 2 uA  pass
+fast_hot   0.3646 uA    <= 2 uA  pass     40       0.4011 uA (24)       <= 2 uA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Centre lobe width (FWHM) (fwhm).
@@ -100,9 +100,9 @@ Centre lobe width (FWHM) (fwhm).
 =========  ===========  =============  =======  =======  ===================  =============  =======
 corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
 =========  ===========  =============  =======  =======  ===================  =============  =======
-typical    253.1 mV     120 to 400 mV  pass     40       291.6 mV (33)        120 to 400 mV  pass
-slow_cold  232.3 mV     120 to 400 mV  pass     40       210.2 mV (5)         120 to 400 mV  pass
-fast_hot   276 mV       120 to 400 mV  pass     40       312.6 mV (33)        120 to 400 mV  pass
+typical    249.8 mV     120 to 400 mV  pass     40       214 mV (37)          120 to 400 mV  pass
+slow_cold  232.1 mV     120 to 400 mV  pass     40       191.3 mV (37)        120 to 400 mV  pass
+fast_hot   270.5 mV     120 to 400 mV  pass     40       308.1 mV (7)         120 to 400 mV  pass
 =========  ===========  =============  =======  =======  ===================  =============  =======
 
 Input offset of the peak (peak_offset).
@@ -110,9 +110,9 @@ Input offset of the peak (peak_offset).
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
 corner     no mismatch    limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
-typical    -0.0004773 mV  --     --       40       15.52 mV (29)        22.74 mV             <= 45 mV  pass
-slow_cold  -0.0003377 mV  --     --       40       16.67 mV (29)        25.22 mV             <= 45 mV  pass
-fast_hot   -0.001153 mV   --     --       40       14.87 mV (29)        21.44 mV             <= 45 mV  pass
+typical    -0.000925 mV   --     --       40       18.89 mV (19)        24.62 mV             <= 45 mV  pass
+slow_cold  -0.0008313 mV  --     --       40       20.95 mV (19)        27.56 mV             <= 45 mV  pass
+fast_hot   -0.00131 mV    --     --       40       17.73 mV (19)        23 mV                <= 45 mV  pass
 =========  =============  =====  =======  =======  ===================  ===================  ========  =======
 
 Centre lobe height (centre_peak).
@@ -120,9 +120,9 @@ Centre lobe height (centre_peak).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    4.19 nA      >= 1 nA  pass     40       3.33 nA (5)          >= 1 nA  pass
-slow_cold  4.166 nA     >= 1 nA  pass     40       3.134 nA (25)        >= 1 nA  pass
-fast_hot   4.285 nA     >= 1 nA  pass     40       3.505 nA (5)         >= 1 nA  pass
+typical    4.061 nA     >= 1 nA  pass     40       2.661 nA (37)        >= 1 nA  pass
+slow_cold  4.169 nA     >= 1 nA  pass     40       2.458 nA (37)        >= 1 nA  pass
+fast_hot   4.085 nA     >= 1 nA  pass     40       2.884 nA (37)        >= 1 nA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Surround depth (surround).
@@ -130,9 +130,9 @@ Surround depth (surround).
 =========  ===========  ======  =======  =======  ===================  ======  =======
 corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
 =========  ===========  ======  =======  =======  ===================  ======  =======
-typical    27.5 %       >= 5 %  pass     40       14.72 % (33)         >= 5 %  pass
-slow_cold  26.95 %      >= 5 %  pass     40       12.68 % (33)         >= 5 %  pass
-fast_hot   26.35 %      >= 5 %  pass     40       15.38 % (33)         >= 5 %  pass
+typical    28.85 %      >= 5 %  pass     40       18.46 % (36)         >= 5 %  pass
+slow_cold  26.77 %      >= 5 %  pass     40       15.08 % (36)         >= 5 %  pass
+fast_hot   28.52 %      >= 5 %  pass     40       19.74 % (17)         >= 5 %  pass
 =========  ===========  ======  =======  =======  ===================  ======  =======
 
 Settling after a 100 mV step (settling).
@@ -140,9 +140,9 @@ Settling after a 100 mV step (settling).
 =========  ===========  ========  =======  =======  ===================  ========  =======
 corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
 =========  ===========  ========  =======  =======  ===================  ========  =======
-typical    11.87 us     <= 50 us  pass     40       21.77 us (31)        <= 50 us  pass
-slow_cold  17.22 us     <= 50 us  pass     40       36.52 us (31)        <= 50 us  pass
-fast_hot   9.917 us     <= 50 us  pass     40       15.31 us (31)        <= 50 us  pass
+typical    12.13 us     <= 50 us  pass     40       17.92 us (25)        <= 50 us  pass
+slow_cold  17.63 us     <= 50 us  pass     40       36.17 us (25)        <= 50 us  pass
+fast_hot   10.05 us     <= 50 us  pass     40       13.43 us (25)        <= 50 us  pass
 =========  ===========  ========  =======  =======  ===================  ========  =======
 
 Every figure holds its limits.
@@ -152,21 +152,21 @@ Every figure holds its limits.
 Crossings
 ---------
 
-Run by ``nemora verify cosine --crossings`` with CACE, 16 runs with no mismatch samples, in 194 s.
+Run by ``nemora verify cosine --crossings`` with CACE, 16 runs with no mismatch samples, in 316 s.
 
 Each bench ran once, without mismatch, on build/extracted/nemora_cosine.spice at each crossing of the process, supply and temperature ranges that is not a corner of the specification, with the typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
 
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
 crossing       process  vdd    temp   supply_current (uA)  fwhm (mV)  peak_offset (mV)  centre_peak (nA)  surround (%)  settling (us)  missed
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
-slow_cold_3v6  ss       3.6 V  -40 C  0.3618               232.4      -0.0003783        4.216             26.69         17.34          none
-slow_hot_3v0   ss       3 V    85 C   0.36                 294.1      -0.0001858        4.385             25.14         8.105          none
-slow_hot_3v6   ss       3.6 V  85 C   0.362                293.8      -0.0001639        4.416             25.1          8.092          none
-fast_cold_3v0  ff       3 V    -40 C  0.3625               214.4      -0.000919         3.878             31.19         30.48          none
-fast_cold_3v6  ff       3.6 V  -40 C  0.3652               214.5      -0.0008791        3.925             30.93         30.11          none
-fast_hot_3v0   ff       3 V    85 C   0.3625               275.7      -0.0009502        4.242             26.71         9.95           none
-sf_27          sf       3.3 V  27 C   0.3614               255.1      -0.0005724        4.143             27.96         11.18          none
-fs_27          fs       3.3 V  27 C   0.362                251.4      -0.0003706        4.253             26.89         12.65          none
+slow_cold_3v6  ss       3.6 V  -40 C  0.3615               232.4      -0.000917         4.229             26.4          17.73          none
+slow_hot_3v0   ss       3 V    85 C   0.3603               281.5      -0.001402         3.931             30.21         8.398          none
+slow_hot_3v6   ss       3.6 V  85 C   0.3622               281.4      -0.001553         3.965             30.07         8.381          none
+fast_cold_3v0  ff       3 V    -40 C  0.3616               222.6      -0.0006989        4.282             26.11         29.83          none
+fast_cold_3v6  ff       3.6 V  -40 C  0.3642               222.9      -0.0006319        4.342             25.8          30.34          none
+fast_hot_3v0   ff       3 V    85 C   0.3624               270.1      -0.001083         4.038             28.98         10.08          none
+sf_27          sf       3.3 V  27 C   0.3612               253.6      -0.000818         4.09              28.41         11.36          none
+fs_27          fs       3.3 V  27 C   0.3619               246.3      -0.001169         4.045             29.11         13.02          none
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
 
 Every figure holds its limits.

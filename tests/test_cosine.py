@@ -167,7 +167,7 @@ def test_a_step_change_near_zero_is_refused_and_one_above_the_least_fall_met(fit
     sizes = cosine.sizes_of(design)
     slow = conditions[1]
     length = optimize.brentq(lambda l: fall_at(dataclasses.replace(sizes, ref_l=l), slow, fits) - fall,
-                             0.6 * sizes.ref_l, sizes.ref_l, xtol=1e-5)
+                             0.6 * sizes.ref_l, 1.5 * sizes.ref_l, xtol=1e-5)
     moved = dataclasses.replace(sizes, ref_l=length)
     assert low < fall_at(moved, slow, fits) < high
     found = size_cosine.corner_figures(moved, slow, fits)
