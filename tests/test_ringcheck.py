@@ -284,7 +284,8 @@ def test_layout_step_runs_the_ring_check_before_signoff(tmp_path, capsys, monkey
         assert code == 0 and calls[0][:2] == ["signoff", "run"] and "ring: PASS" in lines
 
 
-def test_built_cosine_layout_passes(capsys):
-    if not BUILT.is_file():
-        pytest.skip("build/gds/nemora_cosine.gds is not built; `python3 -m nemora layout cosine --no-check` builds it")
-    assert check(capsys, BUILT) == (0, "ring: PASS")
+@pytest.mark.klayout
+def test_the_drawn_cosine_layout_passes(tmp_path, capsys):
+    assert cli.main(["layout", "cosine", "--designs", str(ROOT / "designs"), "--out", str(tmp_path), "--no-check"]) == 0
+    capsys.readouterr()
+    assert check(capsys, tmp_path / "nemora_cosine.gds") == (0, "ring: PASS")
