@@ -671,33 +671,41 @@ re-sizing on the packed footprints took a further 11.5 um2 off the packed old si
 The whole run ``signoff run signoff/cosine.toml`` on the sized record passed DRC,
 LVS and all 11 binding rows of the specification on the extracted netlist, and the
 box is 1023.0 um2. The model's figures are set beside the run's in the following
-table, at typical, slow_cold and fast_hot. The model's mismatch figure is its 3 sigma
-bound, and the run's the worst of its 40 samples.
+table, at typical, slow_cold and fast_hot, and the last column repeats the whole run
+of the record sized on the seven-row layout, before the packing. The model's
+mismatch figure is its 3 sigma bound, and a run's the worst of its 40 samples.
 
-====================  ===================  ======================  ======================
-Row                   Limit                Model                   Whole run
-====================  ===================  ======================  ======================
-supply_current        <= 2 uA              0.358, 0.358, 0.358     0.362, 0.359, 0.365
-fwhm                  120-400 mV           242.9, 225.2, 262.8     249.8, 232.1, 270.5
-centre_peak           >= 1 nA              3.77, 3.75, 3.80        4.06, 4.17, 4.09
-surround              >= 5 %               30.6, 30.8, 30.2        28.9, 26.7, 28.5
-peak_offset           +-45 mV              25.8, 29.3, 24.0        24.6, 27.6, 23.0
-surround_mismatch     >= 5 %               8.86, 5.08, 11.29       18.5, 15.1, 19.8
-fwhm_mismatch         120-400 mV           187.3, 162.1, 211.3     214.0, 191.4, 238.5
-centre_peak_mismatch  >= 1 nA              1.57, 1.06, 1.90        2.66, 2.46, 2.88
-settling              <= 50 us             8.0, 12.5, 6.7          12.1, 17.6, 10.1
-area                  <= 2500 um2          1023.0                  1023.0
-area_stretch          <= 1200 um2          1023.0                  1023.0 (met)
-vdc_asymmetry         >= 2 (stretch)       2.76, 2.77, 2.74        2.62, 2.53, 2.67
-====================  ===================  ======================  ======================
+====================  ===============  ===================  ===================  ===================
+Row                   Limit            Model                Whole run            Whole run before
+====================  ===============  ===================  ===================  ===================
+supply_current        <= 2 uA          0.358, 0.358, 0.358  0.362, 0.359, 0.365  0.362, 0.359, 0.365
+fwhm                  120-400 mV       242.9, 225.2, 262.8  249.8, 232.1, 270.5  253.1, 232.3, 276.0
+centre_peak           >= 1 nA          3.77, 3.75, 3.80     4.06, 4.17, 4.09     4.19, 4.17, 4.29
+surround              >= 5 %           30.6, 30.8, 30.2     28.9, 26.7, 28.5     27.5, 26.9, 26.3
+peak_offset           +-45 mV          25.8, 29.3, 24.0     24.6, 27.6, 23.0     22.7, 25.2, 21.4
+surround_mismatch     >= 5 %           8.86, 5.08, 11.29    18.5, 15.1, 19.8     14.7, 12.5, 15.4
+fwhm_mismatch         120-400 mV       187.3, 162.1, 211.3  214.0, 191.4, 238.5  232.2, 210.3, 256.1
+centre_peak_mismatch  >= 1 nA          1.57, 1.06, 1.90     2.66, 2.46, 2.88     3.33, 3.13, 3.50
+settling              <= 50 us         8.0, 12.5, 6.7       12.1, 17.6, 10.1     11.9, 17.2, 9.9
+area                  <= 2500 um2      1023.0               1023.0               1521.6
+area_stretch          <= 1200 um2      1023.0               1023.0 (met)         1521.6 (missed)
+vdc_asymmetry         >= 2 (stretch)   2.76, 2.77, 2.74     2.62, 2.53, 2.67     2.55, 2.53, 2.58
+====================  ===============  ===================  ===================  ===================
 
 The model reads the centre peak 7 to 10 % low and the surround up to 15 % deep, as
 on the earlier record, because it reads r high on the narrow replica unit (section
-7). The budget's bounds lie under the worst samples at every corner. With the
-comparator split into two fingers a device, the worst surround of the 40 samples at
-slow_cold rose from 12.5 % to 15.1 % at a slightly smaller comparator (4.53/5.43 um
-against 6.82/4.07 um). The run's settling on the extracted netlist is 17.6 us at
-slow_cold. The stretch rows are both met.
+7). The budget's bounds lie under the worst samples at every corner. The worst
+surround of the 40 samples at slow_cold is 15.1 %, against 12.5 % before, with the
+comparator split into two fingers a device and slightly smaller (4.53/5.43 um
+against 6.82/4.07 um). The samples of the two records are not the same draws,
+because their device lists differ, so the change is not traced to the split. The
+run's settling on the extracted netlist is 17.6 us at slow_cold. The stretch rows
+are both met.
+
+The prediction check, ``nemora predict cosine``, compares the model with the profile
+bench on the schematic at tt. On this record it read a width of 242.9 against
+249.8 mV (-2.8 %), a centre peak of 3.77 against 4.06 nA (-7.2 %) and a surround
+depth of 1.15 against 1.17 nA (-1.5 %), all within its 25 %.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -867,27 +875,27 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
-``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
-schematic with CACE and with plain ngspice, and found every figure of every run
-equal in both (0 % difference against a bar of 1 %), because both engines run the
-same xschem netlist of the testbench with the same conditions. It then ran the
-typical corner on the extracted netlist with CACE and set each figure beside
-signoff's last whole run, whose mismatch samples use the same seeds 1 to 40 on the
-same netlist. The following table gives the differences, all under 0.1 % against a
-bar of 2 %.
+``nemora verify cosine --agreement -j 6`` ran the 82 runs of the typical corner on
+the schematic of the record of section 6 with CACE and with plain ngspice, and found
+every figure of every run equal in both (0 % difference against a bar of 1 %),
+because both engines run the same xschem netlist of the testbench with the same
+conditions. It then ran the typical corner on the extracted netlist with CACE and
+set each figure beside signoff's last whole run, whose mismatch samples use the same
+seeds 1 to 40 on the same netlist. The following table gives the differences, all
+under 0.1 % against a bar of 2 %.
 
 ==============================  ==========  ==========  ==========
 Row                             Verify      Signoff     Difference
 ==============================  ==========  ==========  ==========
-supply_current                  0.3617 uA   0.3617 uA   0 %
-fwhm                            253.15 mV   253.12 mV   0.009 %
-centre_peak                     4.190 nA    4.190 nA    0.017 %
-surround                        27.50 %     27.53 %     0.078 %
-settling                        11.868 us   11.868 us   0.002 %
-peak_offset (3 sigma)           22.744 mV   22.744 mV   0.000 %
-fwhm_mismatch (worst)           291.60 mV   291.58 mV   0.007 %
-centre_peak_mismatch (worst)    3.330 nA    3.329 nA    0.021 %
-surround_mismatch (worst)       14.72 %     14.73 %     0.089 %
+supply_current                  0.3615 uA   0.3615 uA   0 %
+fwhm                            249.8 mV    249.8 mV    0.010 %
+centre_peak                     4.061 nA    4.060 nA    0.018 %
+surround                        28.85 %     28.87 %     0.078 %
+settling                        12.13 us    12.14 us    0.007 %
+peak_offset (3 sigma)           24.62 mV    24.62 mV    0.000 %
+fwhm_mismatch (worst)           214.0 mV    214.0 mV    0.015 %
+centre_peak_mismatch (worst)    2.661 nA    2.660 nA    0.027 %
+surround_mismatch (worst)       18.46 %     18.48 %     0.087 %
 ==============================  ==========  ==========  ==========
 
 No difference reaches the bar, so none was traced. One known difference of method
@@ -913,17 +921,18 @@ missed.
 ~~~~~~~~~~~~~~~
 
 The cell will sit behind a pixel column whose source followers move the common
-mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1`` moved vcm, vc and vdc
-together at the typical corner on the schematic, from 0.9 V to 2.1 V in 100 mV
-steps with 1.65 V added, and ran both testbenches without mismatch and for the 40
-mismatch samples at each point (1148 runs, 1305 s).
+mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1 -j 6`` moved vcm, vc
+and vdc together at the typical corner on the schematic of the record of section
+6, from 0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches
+without mismatch and for the 40 mismatch samples at each point (1148 runs, 2643 s
+on eight cores that other jobs shared).
 
 Every row of the specification that the testbenches measure holds from
 vcm = 1.0 V to 2.1 V, the top of the sweep. This is the input range that the
 pixel column of the next release must hold its common mode in. At 0.9 V the worst
-sample's centre lobe is 114 mV wide and 0.50 nA high, so the rows fwhm_mismatch and
-centre_peak_mismatch fail there, while the cell without mismatch still reads
-186 mV and 1.65 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak
-by 10 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that
-fall was not traced. The range was taken at the typical corner only, so the
-pixel column must not rely on the ends of it at slow_cold or fast_hot.
+sample's centre lobe is 0.96 nA high, so the row centre_peak_mismatch fails there,
+while the cell without mismatch still reads 189 mV and 1.71 nA. Over 1.1 V to 2.1 V
+the figures move little (the centre peak by 9 %, the surround by 5 %), and below
+1.1 V they fall fast. The cause of that fall was not traced. The range was taken at
+the typical corner only, so the pixel column must not rely on the ends of it at
+slow_cold or fast_hot.

@@ -176,37 +176,37 @@ Every figure holds its limits.
 Input range
 -----------
 
-Run by ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 1305 s.
+Run by ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 2643 s.
 
 vcm, vc and vdc moved together at the typical corner on cells/nemora_cosine.spice, with the other levels of the corner, and the corner's own vcm of 1.65 V added to the sweep. Each cell gives the figure without mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).
 
-======  ===================  =============  ==================  ================  =============  =============  =================
+======  ===================  =============  ==================  ================  =============  =============  ===========
 vcm     supply_current (uA)  fwhm (mV)      peak_offset (mV)    centre_peak (nA)  surround (%)   settling (us)  missed
-======  ===================  =============  ==================  ================  =============  =============  =================
-0.9 V   0.3238 / 0.3419      186.3 / 114.3  -0.005592 / 23.2    1.651 / 0.5044    62.74 / 34.73  34.63 / 39.19  fwhm, centre_peak
-1 V     0.3406 / 0.3589      232.4 / 175.5  -0.001854 / 22.37   3.082 / 1.432     35.95 / 21.97  13.16 / 29.09  none
-1.1 V   0.3534 / 0.3738      248 / 194.2    -0.0008149 / 21.81  3.875 / 1.929     29.01 / 17.99  11.03 / 23.65  none
-1.2 V   0.3568 / 0.378       250.6 / 197.3  -0.000667 / 21.71   4.049 / 2.03      27.96 / 17.32  10.64 / 23.79  none
-1.3 V   0.3584 / 0.3797      251.5 / 198.3  -0.0006155 / 21.71  4.104 / 2.064     27.73 / 17.18  10.46 / 21.82  none
-1.4 V   0.3596 / 0.381       252.1 / 199    -0.0006457 / 21.72  4.137 / 2.085     27.62 / 17.12  10.34 / 20.94  none
-1.5 V   0.3605 / 0.382       252.6 / 199.6  -0.0006351 / 21.73  4.161 / 2.101     27.55 / 17.08  10.24 / 20.35  none
-1.6 V   0.3613 / 0.3828      253 / 200      -0.0006623 / 21.75  4.182 / 2.114     27.5 / 17.06   10.16 / 19.89  none
-1.65 V  0.3617 / 0.3832      253.2 / 200.2  -0.0006444 / 21.75  4.191 / 2.121     27.48 / 17.05  10.12 / 19.7   none
-1.7 V   0.362 / 0.3836       253.3 / 200.4  -0.0006234 / 21.76  4.199 / 2.126     27.46 / 17.04  10.08 / 19.5   none
-1.8 V   0.3627 / 0.3843      253.7 / 200.8  -0.0005349 / 21.78  4.214 / 2.137     27.43 / 17.02  10.01 / 19.15  none
-1.9 V   0.3633 / 0.3849      254.1 / 201.2  -0.0006614 / 21.8   4.228 / 2.147     27.4 / 17.01   9.933 / 18.91  none
-2 V     0.3638 / 0.3854      254.4 / 201.6  -0.0006306 / 21.81  4.241 / 2.156     27.37 / 17     9.862 / 18.7   none
-2.1 V   0.3643 / 0.386       254.8 / 202    -0.0006679 / 21.83  4.252 / 2.164     27.35 / 16.99  9.791 / 18.49  none
-======  ===================  =============  ==================  ================  =============  =============  =================
+======  ===================  =============  ==================  ================  =============  =============  ===========
+0.9 V   0.3198 / 0.3363      189.1 / 141    -0.005344 / 22.76   1.713 / 0.9649    58.9 / 32.74   34.46 / 36.68  centre_peak
+1 V     0.3394 / 0.3569      229.4 / 194.7  -0.00218 / 22.34    2.986 / 1.905     37.44 / 22.69  12.24 / 25.11  none
+1.1 V   0.3533 / 0.3732      244.9 / 211.2  -0.001296 / 21.84   3.762 / 2.415     30.36 / 19.02  10.22 / 18.58  none
+1.2 V   0.3569 / 0.3775      247.5 / 213.6  -0.001021 / 21.73   3.936 / 2.519     29.24 / 18.42  9.863 / 17.81  none
+1.3 V   0.3584 / 0.3792      248.3 / 214.4  -0.001147 / 21.73   3.986 / 2.551     29.02 / 18.3   9.72 / 17.5    none
+1.4 V   0.3595 / 0.3804      248.9 / 214.9  -0.001039 / 21.74   4.014 / 2.571     28.93 / 18.26  9.622 / 17.27  none
+1.5 V   0.3604 / 0.3813      249.3 / 215.3  -0.001102 / 21.75   4.036 / 2.586     28.87 / 18.24  9.543 / 17.08  none
+1.6 V   0.3612 / 0.3821      249.6 / 215.6  -0.001003 / 21.77   4.053 / 2.598     28.83 / 18.22  9.474 / 16.92  none
+1.65 V  0.3615 / 0.3825      249.8 / 215.8  -0.0009875 / 21.78  4.061 / 2.604     28.82 / 18.21  9.443 / 16.84  none
+1.7 V   0.3618 / 0.3828      249.9 / 215.9  -0.001081 / 21.79   4.068 / 2.609     28.8 / 18.21   9.411 / 16.77  none
+1.8 V   0.3624 / 0.3835      250.3 / 216.3  -0.0008957 / 21.8   4.081 / 2.619     28.78 / 18.2   9.35 / 16.62   none
+1.9 V   0.363 / 0.384        250.6 / 216.6  -0.001099 / 21.82   4.093 / 2.627     28.76 / 18.19  9.288 / 16.47  none
+2 V     0.3635 / 0.3846      250.9 / 216.9  -0.001011 / 21.84   4.103 / 2.635     28.74 / 18.19  9.231 / 16.32  none
+2.1 V   0.3639 / 0.385       251.2 / 217.2  -0.001155 / 21.86   4.113 / 2.642     28.72 / 18.19  9.171 / 16.17  none
+======  ===================  =============  ==================  ================  =============  =============  ===========
 
-Every row holds from vcm = 1 V to 2.1 V. Below, at 0.9 V, fwhm is the first row to fail. The sweep ends above before a row fails.
+Every row holds from vcm = 1 V to 2.1 V. Below, at 0.9 V, centre_peak is the first row to fail. The sweep ends above before a row fails.
 
 .. section: agreement
 
 Agreement
 ---------
 
-Run by ``nemora verify cosine --agreement``. CACE took 88 s and plain ngspice 78 s for the same 82 runs at the typical corner on the schematic, with mismatch seeds 1 to 40. The table gives the largest difference of each figure between the two, over every run, against a bar of 1 %.
+Run by ``nemora verify cosine --agreement``. CACE took 211 s and plain ngspice 160 s for the same 82 runs at the typical corner on the schematic, with mismatch seeds 1 to 40. The table gives the largest difference of each figure between the two, over every run, against a bar of 1 %.
 
 ==================  ==================  =========================================
 figure              largest difference  run
@@ -227,13 +227,13 @@ On the extracted netlist at typical, CACE ran the sheet's benches and the figure
 ====================  =========  =========  ==========  =======
 row                   verify     signoff    difference  verdict
 ====================  =========  =========  ==========  =======
-supply_current        0.3617 uA  0.3617 uA  0 %         within
-fwhm                  253.1 mV   253.1 mV   0.00948 %   within
-centre_peak           4.19 nA    4.19 nA    0.0167 %    within
-surround              27.5 %     27.53 %    0.0781 %    within
-settling              11.87 us   11.87 us   0.00169 %   within
-peak_offset           22.74 mV   22.74 mV   0.000139 %  within
-fwhm_mismatch         291.6 mV   291.6 mV   0.00652 %   within
-centre_peak_mismatch  3.33 nA    3.329 nA   0.0207 %    within
-surround_mismatch     14.72 %    14.73 %    0.0889 %    within
+supply_current        0.3615 uA  0.3615 uA  1.54e-14 %  within
+fwhm                  249.8 mV   249.8 mV   0.01 %      within
+centre_peak           4.061 nA   4.06 nA    0.0175 %    within
+surround              28.85 %    28.87 %    0.0783 %    within
+settling              12.13 us   12.14 us   0.00659 %   within
+peak_offset           24.62 mV   24.62 mV   7.61e-05 %  within
+fwhm_mismatch         214 mV     214 mV     0.0154 %    within
+centre_peak_mismatch  2.661 nA   2.66 nA    0.0274 %    within
+surround_mismatch     18.46 %    18.48 %    0.0871 %    within
 ====================  =========  =========  ==========  =======
