@@ -20,7 +20,6 @@ class Row:
     tiles: list
     xs: list = field(default_factory=list)
     base: int = 0
-    over: bool = False      # sources and drains wired on tracks over the row
 
     @property
     def top(self):
@@ -157,7 +156,6 @@ def _lanes(rows, origin, inner_right, forced):
         down = set(route.order_over(overs[k], {}, spill=True)) | forced[k]
         channels[k].down += [via for via in overs[k].vias if via.net in down]
         overs[k].vias = [via for via in overs[k].vias if via.net not in down]
-        row.over = bool(overs[k].vias)
     # the ring meets vss near both ends of the outer channels
     for channel, rising in ((channels[0], True), (channels[-1], False)):
         for x in (origin, inner_right - (origin - RING)):
