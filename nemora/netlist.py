@@ -30,8 +30,8 @@ def instances(device, nets=None):
     """The instance lines of one device, on its own nets or on the nets given."""
     nets = " ".join((nets or device.nets)[terminal] for terminal in records.TERMINALS)
     # parallel copies are repeated instances, since ngspice can drop m= on a subcircuit
-    return [f"X{device.name}" + (f"_{copy}" if device.count > 1 else "") +
-            f" {nets} {device.model} w={_um(device.w)} l={_um(device.l)} ng={device.ng}" for copy in range(device.count)]
+    return [f"X{records.instance_name(device, copy)} {nets} {device.model} w={_um(device.w)} l={_um(device.l)} ng={device.ng}"
+            for copy in range(device.count)]
 
 
 def _um(value):

@@ -65,13 +65,14 @@ class Record:
         return dict(found)
 
 
+def instance_name(device, copy):
+    """Name of one copy of a device: NAME alone, or NAME_0 to NAME_(count-1) when it repeats."""
+    return device.name + (f"_{copy}" if device.count > 1 else "")
+
+
 def instances(record):
-    """{instance name: device}: a device repeated count times gives NAME_0 to NAME_(count-1), as in the netlist."""
-    found = {}
-    for one in record.devices:
-        for copy in range(one.count):
-            found[one.name + (f"_{copy}" if one.count > 1 else "")] = one
-    return found
+    """{instance name: device} over every copy of every device, named as in the netlist."""
+    return {instance_name(one, copy): one for one in record.devices for copy in range(one.count)}
 
 
 # ------------------------------------------------------------------------------

@@ -135,8 +135,7 @@ def bump_core(ib):
         assert device.block == "bump", f"{name} is in block {device.block}"
         nets = " ".join(device.nets[terminal] for terminal in record.TERMINALS)
         for copy in range(device.count):
-            suffix = f"_{copy}" if device.count > 1 else ""
-            lines.append(f"X{device.name}{suffix} {nets} {device.model} w={device.w:g}u l={device.l:g}u ng={device.ng}")
+            lines.append(f"X{record.instance_name(device, copy)} {nets} {device.model} w={device.w:g}u l={device.l:g}u ng={device.ng}")
     return "\n".join([
         "Vsup   vdd    0      {vdd}",
         "Vss    vss    0      0",

@@ -19,6 +19,10 @@ class Piece:
     w: float
     l: float
     ng: int
+    # set by the chain that places it
+    x: int = 0
+    flipped: bool = False
+    shared: bool = False    # meets the piece before it on one column
 
     @property
     def kind(self):
@@ -114,9 +118,10 @@ def chain(name, pieces, ends=None, keep=()):
     x, before = 0, None
     for k, piece in enumerate(pieces):
         after = pieces[k + 1] if k + 1 < len(pieces) else None
-        flipped = _orientation(piece, before.columns(before.flipped)[-1] if before else None, after)
+        end_net = before.columns(before.flipped)[-1] if before else None
+        flipped = _orientation(piece, end_net, after)
         nets = piece.columns(flipped)
-        shared = before is not None and before.columns(before.flipped)[-1] == nets[0]
+        shared = before is not None and end_net == nets[0]
         if before is None:
             x = 0
         elif not shared:
@@ -146,8 +151,7 @@ def chain(name, pieces, ends=None, keep=()):
     # gate straps, once every neighbour is known
     for k, piece in enumerate(pieces):
         after = pieces[k + 1] if k + 1 < len(pieces) else None
-        nets = piece.columns(piece.flipped)
-        tie = _tie(piece, nets, piece.shared, after is not None and after.shared) if piece.nets["g"] in (piece.nets["d"], piece.nets["s"]) else None
+        tie = _tie(piece, piece.columns(piece.flipped), piece.shared, after is not None and after.shared)
         _strap(tile, piece, piece.x, tie)
     tile.width = before.x + before.width
     return tile
