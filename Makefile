@@ -6,7 +6,7 @@ PYTHON ?= python3
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump size-cosine predict verify
+.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump sine size-cosine predict verify
 
 # the main job on the default cell
 cosine: install netlist layout signoff
@@ -32,16 +32,22 @@ char:
 	$(NEMORA) char --dev sg13_hv_nmos --corners tt,ss,ff
 	$(NEMORA) char --dev sg13_hv_pmos --corners tt,ss,ff
 
-# the bump, sized on the fits, and the prediction check of its model
+# the bump, sized on the fits
 bump:
 	$(NEMORA) size bump --fwhm 0.25 --ib 100n
+
+# the sine cell, sized for least layout area on its model, from the bump
+sine:
+	$(NEMORA) size sine --fwhm 0.25 --ib 100n
 
 # the cosine cell, sized for least layout area on its model
 size-cosine:
 	$(NEMORA) size cosine --s-bump 0.5 --s-bias 0.48
 
+# the prediction check of every sized cell
 predict:
 	$(NEMORA) predict bump
+	$(NEMORA) predict sine
 	$(NEMORA) predict cosine
 
 # the datasheet's benches at every corner and over its mismatch seeds, with CACE

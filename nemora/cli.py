@@ -153,96 +153,115 @@ def quantity(text):
 def cmd_size(args):
     if args.cell == "cosine":
         return _size_cosine(args)
-    from . import bump, char, datasheet, schematic, size, sim
+    if args.cell == "sine":
+        return _size_sine(args)
+    from . import bump, char, datasheet, schematic, search, sim, spec
 
     if args.cell != "bump":
-        print(f"nemora size: the cells sized by this release are bump and cosine, not {args.cell!r}; nothing written",
-              file=sys.stderr)
+        print(f"nemora size: the cells sized by this release are bump, sine and cosine, not {args.cell!r}; "
+              "nothing written", file=sys.stderr)
         return 1
     if args.fwhm is None:
         print("nemora size: the bump needs --fwhm; nothing written", file=sys.stderr)
         return 1
-    target = size.Target(args.fwhm, args.ib, args.s)
+    target = bump.Target(args.fwhm, args.ib, args.s)
     try:
         fits = bump.load_fits()
-        conditions = bump.conditions(ib=args.ib)
-        sizes, found = size.size(target, fits, conditions)
-        written = size.write(target, sizes, found, Path(args.root))
-    except (size.SizeError, bump.BumpError, char.CharError, sim.SimError, schematic.SchematicError,
-            datasheet.DatasheetError, records.RecordError) as error:
+        conditions = spec.conditions(ib=args.ib)
+        result = bump.size(target, fits, conditions)
+        written = bump.write(target, result, Path(args.root))
+    except (search.SearchError, bump.SizeError, bump.BumpError, spec.SpecError, char.CharError, sim.SimError,
+            schematic.SchematicError, datasheet.DatasheetError, records.RecordError) as error:
         print(f"nemora size: {error}; nothing written", file=sys.stderr)
         return 1
-    print("\n".join(size.lines(target, sizes, found)))
+    print("\n".join(bump.lines(target, result)))
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _size_sine(args):
+    from . import bump, char, datasheet, schematic, search, sine, spec
+
+    if args.fwhm is None:
+        print("nemora size: the sine cell needs --fwhm, the width of each lobe; nothing written", file=sys.stderr)
+        return 1
+    target = sine.Target(args.fwhm, args.ib, args.s)
+    try:
+        fits = bump.load_fits()
+        conditions = spec.conditions(ib=args.ib)
+        result = sine.size(target, fits, conditions, spec.rows(), log=lambda text: print(f"  {text}", flush=True),
+                           jobs=args.jobs)
+        written = sine.write(target, result, Path(args.root))
+    except (search.SearchError, sine.SizeError, sine.SineError, bump.SizeError, spec.SpecError, char.CharError,
+            schematic.SchematicError, datasheet.DatasheetError, records.RecordError, LayoutError) as error:
+        print(f"nemora size: {error}; nothing written", file=sys.stderr)
+        return 1
+    print("\n".join(sine.lines(target, result)))
     for path in written:
         print(f"wrote {path}")
     return 0
 
 
 def _size_cosine(args):
-    from . import budget, bump, char, cosine, datasheet, schematic, size, size_cosine
+    from . import budget, bump, char, cosine, datasheet, schematic, search, spec
 
-    target = size_cosine.Target(args.s_bump, args.s_bias, args.ib)
+    target = cosine.Target(args.s_bump, args.s_bias, args.ib)
     try:
         fits = bump.load_fits()
-        conditions = bump.conditions(ib=args.ib)
-        start, report = size_cosine.ratio_report(target, fits, conditions)
-        print("\n".join(size_cosine.ratio_lines(target, start, report)), flush=True)
-        result = size_cosine.search_starts(target, fits, conditions, log=lambda text: print(f"  {text}", flush=True),
-                                           jobs=args.jobs)
-        prediction = size_cosine.predicted(result, conditions, fits)
-        written = size_cosine.write(target, result, report, prediction, Path(args.root))
-    except (size_cosine.SizeError, size.SizeError, cosine.CosineError, budget.BudgetError, bump.BumpError,
-            char.CharError, schematic.SchematicError, datasheet.DatasheetError, records.RecordError,
-            LayoutError) as error:
+        conditions = spec.conditions(ib=args.ib)
+        rows = spec.rows()
+        start, report = cosine.ratio_report(target, fits, conditions)
+        print("\n".join(cosine.ratio_lines(target, start, report)), flush=True)
+        result = cosine.size(target, fits, conditions, rows, log=lambda text: print(f"  {text}", flush=True),
+                             jobs=args.jobs)
+        prediction = cosine.predicted(result, conditions, fits)
+        written = cosine.write(target, result, report, prediction, Path(args.root))
+    except (search.SearchError, cosine.SizeError, bump.SizeError, cosine.CosineError, budget.BudgetError,
+            bump.BumpError, spec.SpecError, char.CharError, schematic.SchematicError, datasheet.DatasheetError,
+            records.RecordError, LayoutError) as error:
         print(f"nemora size: {error}; nothing written", file=sys.stderr)
         return 1
-    print("\n".join(size_cosine.lines(target, result, prediction)))
+    print("\n".join(cosine.lines(target, result, prediction)))
     for path in written:
         print(f"wrote {path}")
     return 0
 
 
-def cmd_predict(args):
-    from . import bump, char, predict, sim
+def models():
+    """{name: cell model} of the cells that the sizing and the prediction check know."""
+    from . import bump, cosine, sine
 
-    if args.cell == "cosine":
-        return _predict_cosine(args)
-    if args.cell != "bump":
-        print(f"predict: FAIL, the prediction check covers the bump and the cosine cell, not {args.cell!r}")
+    return {"bump": bump.CELL_MODEL, "sine": sine.CELL_MODEL, "cosine": cosine.CELL_MODEL}
+
+
+def cmd_predict(args):
+    from . import char, predict, sim
+
+    cell = models().get(args.cell)
+    if cell is None:
+        print(f"predict: FAIL, the prediction check covers {', '.join(models())}, not {args.cell!r}")
         return 1
-    args.record = args.record or "designs/bump.json"
+    if args.mc and not hasattr(cell, "mismatch_lines"):
+        print(f"predict: FAIL, --mc sets a figure's spread beside mismatch samples, which the {args.cell} cell has not")
+        return 1
+    record = args.record or f"designs/{args.cell}.json"
     try:
-        cases = predict.run(args.record, args.jobs)
-    except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, kit.KitError,
-            records.RecordError) as error:
+        cases = predict.run(cell, record, args.jobs, corner=args.corner)
+    except (predict.PredictError, char.CharError, sim.SimError, kit.KitError, records.RecordError) as error:
         print(f"predict: FAIL, {error}")
         return 1
     for case in cases:
-        print(predict.line(case))
+        print(predict.line(cell, case))
     if args.mc:
         seeds = range(args.seed, args.seed + args.mc)
         try:
-            found = predict.spread(args.record, seeds, args.jobs)
-        except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, records.RecordError) as error:
+            lines = cell.mismatch_lines(record, seeds, args.jobs)
+        except (predict.PredictError, *cell.errors, char.CharError, sim.SimError, records.RecordError) as error:
             print(f"predict: FAIL, {error}")
             return 1
-        print("\n".join(predict.spread_lines(found, list(seeds))))
+        print("\n".join(lines))
     final, passed = predict.verdict(cases)
-    print(final)
-    return 0 if passed else 1
-
-
-def _predict_cosine(args):
-    from . import bump, char, predict, predict_cosine, sim
-
-    try:
-        case = predict_cosine.run(args.record or "designs/cosine.json")
-    except (predict.PredictError, bump.BumpError, char.CharError, sim.SimError, kit.KitError,
-            records.RecordError) as error:
-        print(f"predict: FAIL, {error}")
-        return 1
-    print(predict_cosine.line(case))
-    final, passed = predict_cosine.verdict(case)
     print(final)
     return 0 if passed else 1
 
@@ -345,23 +364,27 @@ def parser():
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
 
-    one = steps.add_parser("size", help="size a cell on the device fits: the bump for least gate area, the cosine "
-                                        "cell for least layout area")
-    one.add_argument("cell", help="bump or cosine")
-    one.add_argument("--fwhm", type=quantity, help="bump width at half height at tt (V), such as 0.25; the bump only")
+    one = steps.add_parser("size", help="size a cell on the device fits: the bump for least gate area, the sine and "
+                                        "cosine cells for least layout area")
+    one.add_argument("cell", help="bump, sine or cosine")
+    one.add_argument("--fwhm", type=quantity, help="width at half height at tt (V), such as 0.25: the bump's, or each "
+                                                   "lobe's of the sine cell")
     one.add_argument("--ib", type=quantity, default=100e-9, help="tail current, such as 100n")
-    one.add_argument("--s", type=quantity, default=0.5, help="correlator ratio S of the bump")
+    one.add_argument("--s", type=quantity, default=0.5, help="correlator ratio S of the bump or the sine cell's bump")
     one.add_argument("--s-bump", type=quantity, default=0.5, help="correlator ratio S of the cosine cell's bump")
     one.add_argument("--s-bias", type=quantity, default=0.48,
                      help="the replica's S to report on before r is searched; the paper's 0.48")
     one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="starts of the cosine search at a time")
+    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="starts of the sine or cosine search at a time")
     one.set_defaults(run=cmd_size)
 
-    one = steps.add_parser("predict", help="check the sizing model's FWHM and peak against ngspice at tt")
-    one.add_argument("cell", help="bump or cosine")
+    one = steps.add_parser("predict", help="check the sizing model's widths and peak currents against ngspice at tt")
+    one.add_argument("cell", help="bump, sine or cosine")
     one.add_argument("--record", help="design record (default designs/CELL.json)")
-    one.add_argument("--mc", type=int, default=0, help="also set the model's offset beside this many mismatch samples")
+    one.add_argument("--corner", default="typical", help="the corner of the specification that the check runs at; "
+                                                         "its 25 %% holds at typical")
+    one.add_argument("--mc", type=int, default=0, help="also set the model's spread of the bump's peak or the sine "
+                                                      "cell's zero crossing beside this many mismatch samples")
     one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_predict)

@@ -1,17 +1,19 @@
 # ------------------------------------------------------------------------------
-# cosine.py : the cosine cell, its record and its sizing model
+# cosine.py : the cosine cell, its model, sizing and prediction
 # ------------------------------------------------------------------------------
 
 import math
 import re
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize, stats
 
-from . import budget, bump, char, ekv, kit, measure
-from .layout import array
+from . import budget, bump, circuit, ekv, kit, measure, record as records, search, sim, spec
+from .layout import array, plan as plans
+from .predict import PredictError
 
 CELL   = "nemora_cosine"
 RECORD = Path("designs") / "cosine.json"
@@ -374,29 +376,6 @@ def sizes_of(design):
 
 
 # ------------------------------------------------------------------------------
-# Vector EKV
-# ------------------------------------------------------------------------------
-
-def _f(v):
-    return np.logaddexp(0.0, np.asarray(v) / 2) ** 2
-
-
-def _f_inverse(ic):
-    root = np.sqrt(np.asarray(ic, dtype=float))
-    small = 2 * np.log(np.expm1(np.minimum(root, 20.0)))
-    large = 2 * (root + np.log(-np.expm1(-np.maximum(root, 1e-300))))
-    return np.where(root > 20, large, small)
-
-
-def _f_slope(v):
-    half = np.asarray(v) / 2
-    return np.logaddexp(0.0, half) * 0.5 * (1 + np.tanh(half / 2))
-
-
-NEWTON_STEPS = 12
-
-
-# ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 
@@ -404,83 +383,10 @@ SERIES   = {"NIN1": ("NIN1A", "NIN1B"), "NIN2": ("NIN2A", "NIN2B")}
 GRID_V   = 0.002     # V, the model's dV step
 SPAN_V   = 1.0       # V, either side of zero, as the profile bench
 
-FIGURES  = ("centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv", "r", "idd_ua")
 
-
-@dataclass
-class Model:
+class Model(circuit.Circuit):
     """The fitted devices of one sized cosine cell at one corner."""
-    sizes:     Sizes
-    condition: bump.Condition
-    devices:   dict
-    entries:   dict
-    sigma:     dict = field(default_factory=dict)
-    vc:        float = 1.65
-    vdc:       float = None
-
-    @property
-    def ut(self):
-        return ekv.ut(self.condition.temp)
-
-    def _device(self, name, shift):
-        if name in SERIES:
-            # two series halves act as one device of twice the length, with their mean shift
-            halves = [shift.get(half, (0.0, 0.0)) for half in SERIES[name]]
-            change = tuple(sum(part[k] for part in halves) / 2 for k in range(2))
-            device = self.devices[SERIES[name][0]]
-            return device["n"], device["vt0"] + change[0], device["ispec"] / 2 * (1 + change[1])
-        device = self.devices[name]
-        change = shift.get(name, (0.0, 0.0))
-        return device["n"], device["vt0"] + change[0], device["ispec"] * (1 + change[1])
-
-    def _current(self, name, gate, shift):
-        """Current of a saturated device with its source at the bulk."""
-        n, vt0, ispec = self._device(name, shift)
-        return ispec * _f((gate - vt0) / n / self.ut)
-
-    def _gate(self, name, current, shift):
-        n, vt0, ispec = self._device(name, shift)
-        return vt0 + n * self.ut * _f_inverse(current / ispec)
-
-    def _pair(self, names, gates, tail, shift):
-        """Limb currents of a pair with a common source, solved for that source by Newton's method.
-
-        The tail's excess is convex and falling in the source voltage, and the start,
-        the weak-inversion solution, lies at or above the root, so every step after the
-        first lands below it and the steps then rise to it without passing it.
-        """
-        ut_v = self.ut
-        parts = []
-        for name, gate in zip(names, gates):
-            n, vt0, ispec = self._device(name, shift)
-            parts.append(((np.asarray(gate) - vt0) / n / ut_v, ispec))
-        x = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(tail)
-        for _ in range(NEWTON_STEPS):
-            excess = sum(ispec * _f(vp - x) for vp, ispec in parts) - tail
-            slope = sum(ispec * _f_slope(vp - x) for vp, ispec in parts)
-            x = x + excess / slope
-        return [ispec * _f(vp - x) for vp, ispec in parts]
-
-    def _stack(self, lower, upper, gate_low, gate_high, vd, shift):
-        """Current of a series stack from the forward and reverse currents of both devices.
-
-        The mismatch of the two currents is concave and rising in the middle node's
-        voltage, so Newton's method from the weak-inversion solution never passes the
-        root after its first step.
-        """
-        ut_v = self.ut
-        n_low, vt_low, is_low = self._device(lower, shift)
-        n_high, vt_high, is_high = self._device(upper, shift)
-        a = (np.asarray(gate_low) - vt_low) / n_low / ut_v
-        b = (np.asarray(gate_high) - vt_high) / n_high / ut_v
-        d = vd / ut_v
-        x = np.logaddexp(0.0, np.log(is_high) + b - np.log(is_low) - a)
-        top = is_high * _f(b - d)
-        for _ in range(NEWTON_STEPS):
-            excess = is_low * (_f(a) - _f(a - x)) - is_high * _f(b - x) + top
-            slope = is_low * _f_slope(a - x) + is_high * _f_slope(b - x)
-            x = np.clip(x - excess / slope, 0.0, d)
-        return is_low * (_f(a) - _f(a - x))
+    series = SERIES
 
     def profile(self, shift=None, dv=None, held=None):
         """{column: array} of the cell over dV, as the profile bench writes it, with the diode currents.
@@ -636,20 +542,10 @@ class Model:
 
 def build(sizes, condition, fits, vdc=None):
     """The model of a sized cosine cell at one corner from the device fits {model name: fit record}."""
-    found, sigma, entries = {}, {}, {}
-    for entry in devices(sizes):
-        record = fits[entry["model"]]
-        finger = entry["w"] / entry["ng"]
-        try:
-            one = char.model_at(record, condition.process, condition.temp, finger, entry["l"])
-        except char.CharError as error:
-            raise CosineError(f"{entry['name']}: {error}") from None
-        one["ispec"] = one["ispec_sq"] * entry["w"] / entry["l"]
-        found[entry["name"]] = one
-        entries[entry["name"]] = entry
-        area = math.sqrt(entry["w"] * entry["l"])
-        constants = record["mismatch"]
-        sigma[entry["name"]] = (1e-3 * constants["avt_mv_um"] / area, 1e-2 * constants["abeta_pct_um"] / area)
+    try:
+        found, sigma, entries = circuit.fitted(devices(sizes), condition, fits)
+    except circuit.CircuitError as error:
+        raise CosineError(str(error)) from None
     return Model(sizes, condition, found, entries, sigma, vc=condition.vcm, vdc=vdc)
 
 
@@ -715,3 +611,486 @@ def offset(found_budget):
     return abs(found_budget.nominal["peak_mv"]) + 3 * found_budget.sigma("peak_mv")
 
 
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# the variables of the search and their bounds (um)
+VARIABLES = ("pair_w", "pair_l", "tail_w", "tail_l", "unit_w", "unit_l", "ref_w", "ref_l", "comp_w", "comp_l",
+             "rpair_l", "steer_w", "steer_l")
+LEAST     = (0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 0.3, 1.0, 1.0, 0.3, 1.0)
+MOST      = (12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 12.0, 10.0, 10.0, 12.0, 10.0)
+START     = Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, unit_l=1.5, ref_w=1.0, ref_l=4.28,
+                  comp_w=5.6, comp_l=5.6, rpair_l=6.0)
+
+# Margins on the model's nominal figures, from its run against ngspice on the first
+# start point, where it read the centre peak 4 to 5 % high and the centre lobe up to
+# 4 % narrow. The sigmas are scaled up as well, since the ngspice budget reads r about
+# 10 % under its Monte Carlo samples.
+CENTRE_MARGIN = 0.06
+FWHM_MARGIN   = 0.05
+OFFSET_MARGIN = 0.15
+SIGMA_SCALE   = 1.10
+WEAK_IC       = 0.5        # loads and comparator diodes at their largest current
+STEP_FALL     = 0.2        # nA, least fall of iout through each step of the step bench
+
+OUTER       = 12           # most relinearisations of the mismatch terms
+TRUST       = 0.25         # largest move of a pass, in ln of a size
+SETTLED     = 0.005        # a pass that changes the area by less ends the search
+SLACK       = 0.01         # least margin inside the search, for the rounding onto the grid
+
+
+class SizeError(Exception):
+    """A target that the devices cannot meet."""
+
+
+@dataclass
+class Target:
+    s_bump: float = 0.5
+    s_bias: float = 0.48
+    ib:     float = 100e-9
+
+    def command(self):
+        return f"nemora size cosine --s-bump {self.s_bump:g} --s-bias {self.s_bias:g}" + \
+            ("" if abs(self.ib - 100e-9) < 1e-15 else f" --ib {bump.si(self.ib)}")
+
+    @property
+    def ratio(self):
+        return self.s_bias / self.s_bump
+
+
+@dataclass
+class Corner:
+    """Model figures of one sized cell at one corner, with its budget."""
+    name:      str
+    nominal:   dict
+    budget:    budget.Budget
+    bounds:    dict              # figure: (low, high) at -+3 sigma
+    offset:    float             # mV
+    settle:    tuple             # (s, node, (from V, to V)) of the slowest step
+    inversion: dict
+    falls:     tuple             # nA, the fall of iout through each step of the step bench, away from the centre
+
+
+# ------------------------------------------------------------------------------
+# Figures of a point
+# ------------------------------------------------------------------------------
+
+def corner_figures(sizes, condition, fits, slopes=None):
+    """The figures of one corner; slopes are the mismatch sensitivities, computed here when not given."""
+    model = build(sizes, condition, fits)
+    nominal = model.figures()
+    if nominal["centre_na"] <= 0:
+        raise CosineError(f"the centre lobe has vanished at {condition.name} ({nominal['centre_na']:.3g} nA)")
+    slopes = sensitivities(model) if slopes is None else slopes
+    found = model_budget(model, nominal, slopes)
+    for figure in found.terms:
+        found.terms[figure] = {name: (SIGMA_SCALE * vt, SIGMA_SCALE * beta) for name, (vt, beta) in found.terms[figure].items()}
+    # The replica pair's change at the spread is itself a 3 sigma figure of a term
+    # independent of the others, so it adds to their spread in squares.
+    pair = replica_pair_shift(model, nominal)
+    bounds = {}
+    for figure in ("centre_na", "fwhm_mv", "surround_na", "r", "peak_mv"):
+        spread = budget.SPREAD * found.sigma(figure)
+        bounds[figure] = (nominal[figure] - math.hypot(spread, pair[figure][0]),
+                          nominal[figure] + math.hypot(spread, pair[figure][1]))
+    middle = nominal["surround_pct"]
+    bounds["surround_pct"] = (middle - math.hypot(middle - found.ratio_bound(-1), pair["surround_pct"][0]),
+                              middle + math.hypot(found.ratio_bound(1) - middle, pair["surround_pct"][1]))
+    return Corner(condition.name, nominal, found, bounds, offset(found), model.settling(), model.inversion(),
+                  model.falls())
+
+
+def margins(corners, rows):
+    """Each constraint as a margin, in units of its limit, that is zero or more when it is met."""
+    supply = spec.limit(rows, "supply_current", "max")
+    fwhm_low, fwhm_high = spec.limit(rows, "fwhm_mismatch", "min"), spec.limit(rows, "fwhm_mismatch", "max")
+    centre = spec.limit(rows, "centre_peak_mismatch", "min")
+    surround = spec.limit(rows, "surround_mismatch", "min")
+    peak_offset = spec.limit(rows, "peak_offset", "max")
+    settle = spec.limit(rows, "settling", "max")
+    found = {}
+    for one in corners:
+        bounds = one.bounds
+        found[f"supply_current_{one.name}"] = (supply - one.nominal["idd_ua"]) / supply
+        found[f"fwhm_low_{one.name}"] = (bounds["fwhm_mv"][0] - fwhm_low * (1 + FWHM_MARGIN)) / fwhm_low
+        found[f"fwhm_high_{one.name}"] = (fwhm_high / (1 + FWHM_MARGIN) - bounds["fwhm_mv"][1]) / fwhm_low
+        found[f"centre_peak_{one.name}"] = (bounds["centre_na"][0] - centre * (1 + CENTRE_MARGIN)) / centre
+        found[f"surround_{one.name}"] = (bounds["surround_pct"][0] - surround) / surround
+        found[f"peak_offset_{one.name}"] = (peak_offset / (1 + OFFSET_MARGIN) - one.offset) / peak_offset
+        found[f"settling_{one.name}"] = (settle - 1e6 * one.settle[0]) / settle
+        found[f"weak_loads_{one.name}"] = (WEAK_IC - one.inversion["loads"]) / WEAK_IC
+        found[f"weak_comparator_{one.name}"] = (WEAK_IC - one.inversion["comparator"]) / WEAK_IC
+        found[f"dc_level_{one.name}"] = (one.nominal["idc_na"] - bounds["surround_na"][1]) / one.nominal["idc_na"]
+        found[f"step_fall_{one.name}"] = (min(one.falls) - STEP_FALL) / STEP_FALL
+    return found
+
+
+def evaluate(sizes, conditions, fits, rows, slopes=None):
+    """(Corner of every condition, margins); slopes {corner: sensitivities} are computed afresh when not given."""
+    corners = [corner_figures(sizes, condition, fits, None if slopes is None else slopes[condition.name])
+               for condition in conditions]
+    return corners, margins(corners, rows)
+
+
+def corner_slopes(sizes, conditions, fits):
+    return {condition.name: sensitivities(build(sizes, condition, fits)) for condition in conditions}
+
+
+# ------------------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------------------
+
+def design(sizes, arrangement, command="nemora size cosine", ib=100e-9, extra=None):
+    return records.from_raw(record(sizes, command, extra, ib, arrangement), RECORD)
+
+
+def area(sizes, arrangement):
+    """The drawn bounding box (um2) of the layout that `nemora layout` would draw."""
+    return plans.drawn_area(design(sizes, arrangement))
+
+
+def best_arrangement(sizes):
+    try:
+        return plans.least_box({name: design(sizes, name) for name in ARRANGEMENTS})
+    except plans.LayoutError as error:
+        raise SizeError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Ratio report
+# ------------------------------------------------------------------------------
+
+def at_ratio(sizes, target, fits, condition):
+    """The sizes with the replica's unit at the bump's finger width and the length at which r, the replica's current
+    over the bump's at its peak with half the trim counted in, is S_bias / S_bump at the condition.
+
+    The drawn W/L of a unit of another length or width than the bump's does not give
+    its current ratio, so the given ratio is taken as the current ratio it stands for."""
+    def excess(length):
+        return build(replace(sizes, ref_w=sizes.unit_w, ref_l=length), condition, fits).figures()["r"] - target.ratio
+
+    low, high = LEAST[VARIABLES.index("ref_l")], MOST[VARIABLES.index("ref_l")]
+    try:
+        ends = excess(low), excess(high)
+        if not ends[0] > 0 > ends[1]:
+            raise SizeError(f"no replica length from {low:g} to {high:g} um gives r = {target.ratio:.3g} at "
+                            f"{condition.name} (r - ratio {ends[0]:+.3g} and {ends[1]:+.3g})")
+        length = optimize.brentq(excess, low, high, xtol=1e-4)
+    except CosineError as error:
+        raise SizeError(f"the replica at r = {target.ratio:.3g}: {error}") from None
+    return replace(sizes, ref_w=sizes.unit_w, ref_l=round(length, 4))
+
+
+@dataclass
+class RatioCase:
+    corner:   str
+    nominal:  dict
+    vanished: float     # share of mismatch samples without a centre lobe
+    broken:   list
+
+
+def ratio_report(target, fits, conditions, limits=spec.LIMITS):
+    """The model's figures at the given S_bias / S_bump on the start sizes, at every corner."""
+    rows = spec.rows(limits)
+    load_ng, corr_ng = bump.fingers(target.s_bump)
+    sizes = at_ratio(replace(START, load_ng=load_ng, corr_ng=corr_ng), target, fits, conditions[0])
+    cases = []
+    for condition in conditions:
+        model = build(sizes, condition, fits)
+        nominal = model.figures()
+        if nominal["centre_na"] <= 0:
+            cases.append(RatioCase(condition.name, nominal, 1.0, ["centre_peak", "fwhm", "centre_peak_mismatch",
+                                                                   "fwhm_mismatch", "surround_mismatch"]))
+            continue
+        found = model_budget(model, nominal, sensitivities(model))
+        sigma = found.sigma("centre_na")
+        vanished = float(stats.norm.cdf(-nominal["centre_na"] / sigma)) if sigma > 0 else 0.0
+        checks = {"centre_peak": nominal["centre_na"] >= spec.limit(rows, "centre_peak", "min"),
+                  "fwhm": spec.limit(rows, "fwhm", "min") <= nominal["fwhm_mv"] <= spec.limit(rows, "fwhm", "max"),
+                  "surround": nominal["surround_pct"] >= spec.limit(rows, "surround", "min"),
+                  "supply_current": nominal["idd_ua"] <= spec.limit(rows, "supply_current", "max")}
+        centre_low = nominal["centre_na"] - budget.SPREAD * sigma
+        fwhm_sigma = found.sigma("fwhm_mv")
+        checks["centre_peak_mismatch"] = centre_low >= spec.limit(rows, "centre_peak_mismatch", "min")
+        checks["fwhm_mismatch"] = (spec.limit(rows, "fwhm_mismatch", "min") <= nominal["fwhm_mv"] - budget.SPREAD * fwhm_sigma
+                                   and nominal["fwhm_mv"] + budget.SPREAD * fwhm_sigma <= spec.limit(rows, "fwhm_mismatch", "max"))
+        try:
+            checks["surround_mismatch"] = found.ratio_bound(-1) >= spec.limit(rows, "surround_mismatch", "min")
+        except budget.BudgetError:
+            checks["surround_mismatch"] = False
+        wrong = [name for name, passed in checks.items() if not passed]
+        cases.append(RatioCase(condition.name, nominal, vanished, wrong))
+    return sizes, cases
+
+
+def ratio_lines(target, sizes, cases):
+    lines = [f"the given ratio S_bias / S_bump = {target.s_bias:g} / {target.s_bump:g} = {target.ratio:.3g} "
+             f"as r on the start sizes (replica unit {sizes.ref_w:g}/{sizes.ref_l:g} um):",
+             f"  {'corner':10} {'centre nA':>10} {'fwhm mV':>8} {'surround %':>11} {'no lobe':>8}  rows broken"]
+    for case in cases:
+        f = case.nominal
+        lines.append(f"  {case.corner:10} {f['centre_na']:10.3f} {f['fwhm_mv']:8.1f} {f['surround_pct']:11.1f} "
+                     f"{100 * case.vanished:7.1f}%  {', '.join(case.broken) or 'none'}")
+    failing = sorted({name for case in cases for name in case.broken})
+    lines.append(f"  the ratio {target.ratio:.3g} " + (f"FAILS {', '.join(failing)}; r is recomputed by the search"
+                                                     if failing else "meets every row; r is still recomputed by the search"))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Starts and roundings
+# ------------------------------------------------------------------------------
+
+# The search is local, and the box is its widest row times its rows and channels,
+# so each start ends at another corner of that maximum. The starts differ in the
+# lengths of the pair and the unit and in the comparator's aspect, which set the
+# widths of the pair, bump and comparator rows, and in the fingers of the replica's
+# fixed stacks against the trim's one, which set the trim's share of the replica
+# current and the width of the replica row.
+STARTS = {
+    "first cut":                   START,
+    "short unit":                  replace(START, unit_w=2.4, unit_l=1.0, ref_l=1.82, comp_w=7.0, comp_l=4.5),
+    "short unit, wide tail":       replace(START, tail_w=0.5, tail_l=6.0, unit_w=2.4, unit_l=1.0, ref_l=1.82, comp_w=9.0,
+                                           comp_l=3.5),
+    "wide unit, short comparator": replace(START, pair_l=6.2, tail_l=8.5, unit_w=2.4, unit_l=1.12, ref_l=2.09, comp_w=9.0,
+                                           comp_l=3.6),
+    "widest unit":                 replace(START, pair_l=6.5, tail_l=8.5, unit_w=2.8, unit_l=1.0, ref_l=1.62, comp_w=7.0,
+                                           comp_l=4.4),
+    "long pair":                   replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=1.73, comp_w=6.0,
+                                           comp_l=4.0),
+    "long pair, widest unit":      replace(START, pair_w=0.35, pair_l=8.0, tail_l=9.0, unit_w=3.2, unit_l=1.0, ref_l=1.47,
+                                           comp_w=6.5, comp_l=3.8),
+    # the end of "wide unit, short comparator" with a wider, shorter comparator
+    "wide unit, short comparator, refined": replace(START, pair_l=7.99, tail_w=0.31, tail_l=9.59, unit_w=3.15, unit_l=1.0,
+                                                    ref_w=0.74, ref_l=1.33, comp_w=7.0, comp_l=4.0, rpair_l=5.95,
+                                                    steer_w=0.85, steer_l=1.12),
+    "long pair, three fixed fingers": replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=2.28, comp_w=6.0,
+                                              comp_l=4.0, ref_ng=3),
+    "long pair, four fixed fingers":  replace(START, pair_l=9.0, tail_l=8.5, unit_w=3.0, unit_l=1.1, ref_l=2.82, comp_w=6.0,
+                                              comp_l=4.0, ref_ng=4),
+    # the cell that the row layout landed, redrawn with the comparator in two fingers
+    "landed on rows":              replace(START, pair_w=0.3, pair_l=8.03, tail_w=0.31, tail_l=9.27, unit_w=3.32, unit_l=1.0,
+                                           ref_w=0.74, ref_l=1.28, comp_w=6.82, comp_l=4.07, rpair_l=5.44, steer_w=0.82,
+                                           steer_l=1.25),
+}
+
+REF_L_STEPS = (0, 1, -1, 2, -2)     # grid steps of the replica's length tried beside a rounding
+UP = {"nearest": (), "matched up": ("tail_w", "tail_l", "comp_w", "comp_l"), "all up": VARIABLES}
+
+
+def on_grid(x, rounding):
+    """The point on the 0.01 um grid, the sizes named by the rounding rounded up and the others to the nearest."""
+    values = []
+    for name, value, least, most in zip(VARIABLES, np.exp(x), LEAST, MOST):
+        steps = math.ceil(value / bump.GRID - 1e-9) if name in UP[rounding] else round(value / bump.GRID)
+        values.append(min(max(steps * bump.GRID, least), most))
+    return np.log(values)
+
+
+# ------------------------------------------------------------------------------
+# Stretch row
+# ------------------------------------------------------------------------------
+
+VDC_SWING = 0.3     # V about the corner's vdc, as the asym bench
+
+
+def vdc_asymmetry(sizes, condition, fits):
+    """The surround-to-peak ratio at vdc = vc + 0.3 V over the ratio at vc - 0.3 V, on the model."""
+    high = build(sizes, condition, fits, vdc=condition.vdc + VDC_SWING).figures()
+    low = build(sizes, condition, fits, vdc=condition.vdc - VDC_SWING).figures()
+    if not low["surround_pct"] > 0:
+        raise SizeError(f"the surround at the low vdc is {low['surround_pct']:.3g} % at {condition.name}, so there is no ratio")
+    return high["surround_pct"] / low["surround_pct"]
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def _round(value, digits=4):
+    return float(f"{float(value):.{digits}g}")
+
+
+def predicted(result, conditions, fits):
+    """{corner: {figure: value}} of the model at every corner, with the 3 sigma bounds of the budget."""
+    found = {}
+    for one, condition in zip(result.corners, conditions):
+        f, b = one.nominal, one.bounds
+        found[one.name] = {
+            "supply_current_ua": _round(f["idd_ua"]), "r": _round(f["r"]),
+            "centre_na": _round(f["centre_na"]), "centre_low_na": _round(b["centre_na"][0]),
+            "fwhm_mv": _round(f["fwhm_mv"]), "fwhm_low_mv": _round(b["fwhm_mv"][0]), "fwhm_high_mv": _round(b["fwhm_mv"][1]),
+            "surround_pct": _round(f["surround_pct"]), "surround_low_pct": _round(b["surround_pct"][0]),
+            "surround_na": _round(f["surround_na"]), "peak_offset_mv": _round(one.offset),
+            "settling_us": _round(1e6 * one.settle[0]), "slowest_node": one.settle[1],
+            "slowest_step_mv": [round(1e3 * level) for level in one.settle[2]],
+            "dc_level_na": _round(f["idc_na"]), "vdc_asymmetry": _round(vdc_asymmetry(result.sizes, condition, fits)),
+            "load_ic": _round(one.inversion["loads"], 3), "comparator_ic": _round(one.inversion["comparator"], 3)}
+    return found
+
+
+def extra(target, result, report, prediction):
+    return {
+        "targets":       {"s_bump": target.s_bump, "s_bias": target.s_bias, "ib_na": round(1e9 * target.ib, 6),
+                          "centre_margin": CENTRE_MARGIN, "fwhm_margin": FWHM_MARGIN, "offset_margin": OFFSET_MARGIN,
+                          "sigma_scale": SIGMA_SCALE, "spread_sigma": budget.SPREAD, "weak_ic": WEAK_IC},
+        "given_ratio":   {case.corner: {"r": _round(target.ratio), "centre_na": _round(case.nominal["centre_na"]),
+                                        "fwhm_mv": _round(case.nominal["fwhm_mv"]),
+                                        "no_lobe_pct": _round(100 * case.vanished), "rows_broken": case.broken}
+                          for case in report},
+        "area_estimate_um2": round(result.area, 2),
+        "predicted":     prediction,
+    }
+
+
+def write(target, result, report, prediction, root):
+    """The cell's views under root; every text is made before any is written."""
+    from . import datasheet, views
+
+    command = target.command()
+    raw = record(result.sizes, command, extra(target, result, report, prediction), target.ib, result.arrangement)
+
+    def sheet(design, folder, command, project):
+        return datasheet.cosine_text(design, prediction, folder, command, project=project)
+
+    return views.write(CELL_MODEL, raw, command, sheet, root)
+
+
+def lines(target, result, prediction):
+    """The sizes and the model's figures, as printed by the command."""
+    z = result.sizes
+    out = [f"{target.command()}: r = {prediction['typical']['r']:.3f} at tt, layout {result.area:.1f} um2 "
+           f"({result.arrangement})",
+           f"  pair NIN1/NIN2            {z.pair_w:g}/{z.pair_l:g} um",
+           f"  bias NBIAS/NTAIL*/NDC     {z.tail_w:g}/{z.tail_l:g} um",
+           f"  loads PLB*/PLR*           {z.load_ng} fingers of {z.unit_w:g}/{z.unit_l:g} um",
+           f"  bump correlators PB*      {z.corr_ng} finger of {z.unit_w:g}/{z.unit_l:g} um, two stacks swapped, twice",
+           f"  replica stacks PRM*       {z.ref_ng} fingers of {z.ref_w:g}/{z.ref_l:g} um",
+           f"  trim stacks PRT*          {z.trim_ng} finger of the same unit, steered by PSTC/PSTD {z.steer_w:g}/{z.steer_l:g} um",
+           f"  comparator ND*/NC*        {z.comp_w:g}/{z.comp_l:g} um",
+           f"  replica pair NRP1/NRP2    {z.rpair_w:g}/{z.rpair_l:g} um",
+           f"  DC leg PDC/PDO            {z.dc_ng} fingers and 1 finger of {z.dc_w:g}/{z.dc_l:g} um",
+           f"  {'corner':10} {'idd uA':>7} {'r':>6} {'centre nA':>16} {'fwhm mV':>20} {'surround %':>16} "
+           f"{'offset mV':>10} {'settle us':>10} {'asym':>6}"]
+    for name, f in prediction.items():
+        out.append(f"  {name:10} {f['supply_current_ua']:7.3f} {f['r']:6.3f} {f['centre_na']:7.2f} (>{f['centre_low_na']:6.2f}) "
+                   f"{f['fwhm_mv']:6.1f} ({f['fwhm_low_mv']:5.1f}-{f['fwhm_high_mv']:5.1f}) {f['surround_pct']:6.1f} "
+                   f"(>{f['surround_low_pct']:6.2f}) {f['peak_offset_mv']:10.1f} {f['settling_us']:10.1f} "
+                   f"{f['vdc_asymmetry']:6.2f}")
+    out.append("  (values in parentheses are the budget's 3 sigma bounds on the model)")
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Prediction
+# ------------------------------------------------------------------------------
+
+BENCH = Path("benches/profile.sp")
+
+
+def figures_of(profile):
+    """The three checked figures of a profile's figures."""
+    depth = max(profile["surround_left_na"], profile["surround_right_na"])
+    return {"fwhm": profile["fwhm_mv"], "centre": profile["centre_na"], "depth": depth}
+
+
+# ------------------------------------------------------------------------------
+# The cell
+# ------------------------------------------------------------------------------
+
+class Cell(search.Boxed):
+    """The cosine cell as the search, the prediction check and the writers see it."""
+    NAME   = "cosine"
+    CELL   = CELL
+    RECORD = RECORD
+    errors = (CosineError, budget.BudgetError, ValueError, ZeroDivisionError, FloatingPointError)
+    failures = (SizeError, bump.SizeError, spec.SpecError, plans.LayoutError)
+
+    plan = search.Plan(variables=VARIABLES, least=LEAST, most=MOST, iterations=300, step=0.1, tolerance=1e-4,
+                       passes=OUTER, trust=TRUST, settled=SETTLED, slack=SLACK)
+
+    # search
+    def check(self, target, fits, conditions):
+        if not target.ib > 0:
+            raise SizeError(f"the tail current must be above zero, not {target.ib:g} A")
+        bump.fingers(target.s_bump)
+
+    def starts(self, target):
+        return STARTS
+
+    def point(self, sizes):
+        return np.log([getattr(sizes, name) for name in self.plan.variables])
+
+    def sizes_at(self, x, target, start):
+        """The sizes at a point of the search, with the finger counts of start other than the bump's."""
+        values = dict(zip(self.plan.variables, (round(float(value), 6) for value in np.exp(x))))
+        load_ng, corr_ng = bump.fingers(target.s_bump)
+        return replace(start, **values, load_ng=load_ng, corr_ng=corr_ng)
+
+    def count(self, conditions):
+        return 11 * len(conditions)
+
+    def hold(self, sizes, target, fits, conditions, rows):
+        """The mismatch slopes of every corner, and the area estimate of the arrangement of least drawn area."""
+        return self.held(corner_slopes(sizes, conditions, fits), sizes)
+
+    def margins(self, sizes, target, fits, conditions, rows, held=None):
+        return evaluate(sizes, conditions, fits, rows, None if held is None else held.slopes)[1]
+
+    def failed_note(self, target):
+        return ""
+
+    def candidates(self, x, target, start):
+        """The point on the grid: the nearest rounding first, then the comparator and the
+        bias mirror rounded up, then every size up.
+
+        One grid step of the replica's length moves r by up to 1 %, which the slack
+        does not always cover, so each rounding also tries its neighbours in that length."""
+        for rounding in ("nearest", "matched up", "all up"):
+            rounded = self.sizes_at(on_grid(x, rounding), target, start)
+            for steps in REF_L_STEPS:
+                yield replace(rounded, ref_l=round(rounded.ref_l + steps * bump.GRID, 4))
+
+    def finish(self, sizes, target, fits, conditions, rows, margins):
+        corners, _ = evaluate(sizes, conditions, fits, rows)
+        arrangement, drawn = best_arrangement(sizes)
+        return search.Result(sizes, corners, drawn, arrangement, margins)
+
+    # records
+    def sizes_of(self, design):
+        return sizes_of(design)
+
+    def design(self, sizes, arrangement):
+        return design(sizes, arrangement)
+
+    def best_arrangement(self, sizes):
+        return best_arrangement(sizes)
+
+    # prediction: figure: (unit, scale to the unit, what it is)
+    FIGURES = {"fwhm": ("mV", 1, "centre lobe width"), "centre": ("nA", 1, "centre peak"),
+               "depth": ("nA", 1, "surround depth")}
+
+    def cases(self, design):
+        return [("sized cosine", None, sizes_of(design), None)]
+
+    def model_figures(self, sizes, condition, fits):
+        return figures_of(build(sizes, condition, fits).figures())
+
+    def simulate(self, cells, condition, folder):
+        try:
+            corner, params = spec.levels(condition)
+            run = sim.run(sim.body(BENCH), [cells], corner, params, folder=folder)
+            table = measure.read_table(run.folder / measure.PROFILE_FILE, measure.PROFILE_COLUMNS)
+            return figures_of(measure.profile_figures(table))
+        except (spec.SpecError, measure.MeasureError) as error:
+            raise PredictError(str(error)) from None
+
+
+CELL_MODEL = Cell()
+
+
+def size(target, fits, conditions, rows, log=None, jobs=1, names=None):
+    """The least-area sizes over the starts that meet every constraint on the model, one process a start;
+    returns a search.Result."""
+    return search.starts(CELL_MODEL, target, fits, conditions, rows, log, jobs, names)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# datasheet.py : CACE datasheet of the bump and its run
+# datasheet.py : CACE datasheets of the cells and their runs
 # ------------------------------------------------------------------------------
 
 import copy
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, mc, schematic
+from . import kit, schematic, spec
 
 ROOT     = Path(__file__).resolve().parents[1]
 FOLDER   = Path("cace")
@@ -41,7 +41,15 @@ BUMP = Sheet("bump_dc.sch", {
     "offset": {"unit": "mV", "scale": 1e-3, "display": "Input offset of the peak"},
 }, ("offset",), "Bump cell")
 
-SHEETS = {"nemora_bump": BUMP}
+SINE = Sheet("sine_dc.sch", {
+    "positive":      {"unit": "nA", "scale": 1e-9, "display": "Positive lobe height"},
+    "negative":      {"unit": "nA", "scale": 1e-9, "display": "Negative lobe depth"},
+    "positive_fwhm": {"unit": "mV", "scale": 1e-3, "display": "Positive lobe width (FWHM)"},
+    "negative_fwhm": {"unit": "mV", "scale": 1e-3, "display": "Negative lobe width (FWHM)"},
+    "zero":          {"unit": "mV", "scale": 1e-3, "display": "Zero crossing"},
+}, ("zero",), "Sine cell")
+
+SHEETS = {"nemora_bump": BUMP, "nemora_sine": SINE}
 
 # kept for the bump's callers
 TEMPLATE = BUMP.template
@@ -112,9 +120,9 @@ def _row(entry, corners, sheet=BUMP):
 
 def _conditions(limits, levels=BUMP.levels):
     try:
-        corners, _ = mc.load(limits)
-        corner, params = mc.corner(corners, TYPICAL)
-    except mc.MonteCarloError as error:
+        corners = spec.corners(limits)
+        corner, params = spec.corner(TYPICAL, limits)
+    except spec.SpecError as error:
         raise DatasheetError(str(error)) from None
     if missing := [key for key in levels if key not in params]:
         raise DatasheetError(f"{limits}: the corner {TYPICAL} sets no {', '.join(missing)}")
@@ -155,17 +163,17 @@ def datasheet(record, rows, root, limits=LIMITS, sheet=BUMP):
 
     parameters = {}
     for name, description, bounds, predicted in checked:
-        spec = {}
+        limits_of = {}
         if bounds["minimum"] is not None:
-            spec["minimum"] = {"value": bounds["minimum"]}
-        spec["typical"] = {"value": predicted[TYPICAL]}
+            limits_of["minimum"] = {"value": bounds["minimum"]}
+        limits_of["typical"] = {"value": predicted[TYPICAL]}
         if bounds["maximum"] is not None:
-            spec["maximum"] = {"value": bounds["maximum"]}
+            limits_of["maximum"] = {"value": bounds["maximum"]}
         parameters[name] = {
             "display":     sheet.measures[name]["display"],
             "description": description + (" " + SYSTEMATIC if name in sheet.systematic else ""),
             "unit":        sheet.measures[name]["unit"],
-            "spec":        {name: spec},
+            "spec":        {name: limits_of},
             "tool":        {"ngspice": {"template": sheet.template, "spiceinit_path": "cace/spiceinit",
                                         "format": "ascii", "suffix": ".data", "variables": list(sheet.measures)}},
         }
@@ -283,15 +291,11 @@ def spec_limits(limits=LIMITS):
 def corner_conditions(limits=LIMITS):
     """{corner name: {condition: value}} of every corner of the specification, in CACE's units."""
     try:
-        corners, _ = mc.load(limits)
-    except mc.MonteCarloError as error:
+        corners = spec.corners(limits)
+    except spec.SpecError as error:
         raise DatasheetError(str(error)) from None
     found = {}
-    for name in corners:
-        try:
-            corner, params = mc.corner(corners, name)
-        except (mc.MonteCarloError, ValueError) as error:
-            raise DatasheetError(str(error)) from None
+    for name, (corner, params) in corners.items():
         if missing := [key for key, _, _ in LEVELS.values() if key not in params]:
             raise DatasheetError(f"{limits}: the corner {name} sets no {', '.join(missing)}")
         levels = {condition: _number(params[key], f"{limits}: corner {name} {key}")
@@ -302,14 +306,14 @@ def corner_conditions(limits=LIMITS):
 
 
 def _spec(figure, bounds, typical=None):
-    spec = {"display": figure.display, "unit": figure.unit}
+    found = {"display": figure.display, "unit": figure.unit}
     if bounds is not None and bounds[0] is not None:
-        spec["minimum"] = {"value": bounds[0]}
+        found["minimum"] = {"value": bounds[0]}
     if typical is not None:
-        spec["typical"] = {"value": typical}
+        found["typical"] = {"value": typical}
     if bounds is not None and bounds[1] is not None:
-        spec["maximum"] = {"value": bounds[1]}
-    return spec
+        found["maximum"] = {"value": bounds[1]}
+    return found
 
 
 def _cosine_conditions(values, seeds=None):
@@ -345,36 +349,36 @@ def cosine_parameters(corners, limits, predicted=None, seeds=SEEDS, benches=tupl
 
             # The offset row of the specification is a statistic of the samples,
             # so the nominal offset is shown and not judged.
-            spec = {}
+            rows = {}
             for figure in figures:
                 bounds = None if figure.name == "peak_offset" else row_bounds(limits, figure.name, "nominal")
-                spec[figure.name] = _spec(figure, bounds, guess.get(PREDICTED.get(figure.name)))
+                rows[figure.name] = _spec(figure, bounds, guess.get(PREDICTED.get(figure.name)))
             parameters[f"{bench}_{corner}"] = {
                 "display":     f"{bench} {corner}",
                 "description": f"The {bench} bench at the {corner} corner ({about}) without mismatch. The typical "
                                "value is the sizing model's prediction.",
-                "spec":        spec,
+                "spec":        rows,
                 "conditions":  _cosine_conditions(values),
                 "tool":        {"ngspice": copy.deepcopy(tool)},
             }
             if seeds is None:
                 continue
 
-            spec = {}
+            rows = {}
             for figure in figures:
                 if figure.name == "peak_offset":
                     spread = Figure(SPREAD, bench, "", figure.unit, figure.scale, "Peak offset, abs(mean) + 3 sigma")
-                    spec[figure.name] = _spec(figure, None)
-                    spec[SPREAD] = _spec(spread, (None, row_bounds(limits, figure.name, "samples")[1]),
+                    rows[figure.name] = _spec(figure, None)
+                    rows[SPREAD] = _spec(spread, (None, row_bounds(limits, figure.name, "samples")[1]),
                                          guess.get("peak_offset_mv"))
                 else:
-                    spec[figure.name] = _spec(figure, row_bounds(limits, figure.name, "samples"))
+                    rows[figure.name] = _spec(figure, row_bounds(limits, figure.name, "samples"))
             script = {"script": SCRIPT, "script_variables": [SPREAD]} if bench == "profile" else {}
             parameters[f"{bench}_{corner}{MISMATCH}"] = {
                 "display":     f"{bench} {corner} mismatch",
                 "description": f"The {bench} bench at the {corner} corner ({about}) over the mismatch seeds "
                                f"{seeds[0]} to {seeds[1]}. Every sample is held to the limits.",
-                "spec":        spec,
+                "spec":        rows,
                 "conditions":  _cosine_conditions(values | {"corner": values["corner"] + MISMATCH}, seeds),
                 "tool":        {"ngspice": copy.deepcopy(tool) | {"collate": "seed"} | script},
             }

@@ -15,6 +15,8 @@ ASYM_FILES   = {"high": "asym_high.dat", "low": "asym_low.dat"}
 
 # columns that each file must hold
 PROFILE_COLUMNS = ("dv", "iout", "idd", "nref")
+SINE_COLUMNS    = ("dv", "iout", "idd")
+SINE_FILE       = "sine.dat"
 STEP_COLUMNS    = ("time", "dv", "iout")
 
 OUTER_V        = 0.8      # DC level from |dV| at or above this
@@ -26,6 +28,7 @@ STEPS          = 6        # steps of the step bench after its first level
 MIN_HOLD       = 20       # least samples on one level of the step bench
 MIN_CHANGE_A   = 1e-12    # least change of iout that a step can be timed by
 TAIL_FROM      = 0.8      # part of a hold after which the tail drift is read
+LEAST_LOBE     = 0.01     # least lobe of a sine sweep, as a part of the other
 
 
 class MeasureError(Exception):
@@ -177,6 +180,57 @@ def profile_figures(table):
     return figures | {"centre_na": 1e9 * centre, "peak_mv": 1e3 * peak, "fwhm_mv": 1e3 * (right - left),
                       "surround_pct": 100 * depth / centre, "fwhm_open": open_sides,
                       "surround_left_na": 1e9 * sides[0], "surround_right_na": 1e9 * sides[1]}
+
+
+# ------------------------------------------------------------------------------
+# Sine profile
+# ------------------------------------------------------------------------------
+
+def _lobe(dv, y, top, name):
+    """(height, position, width at half height) of the lobe whose extreme is sample top, y signed towards it."""
+    last = len(dv) - 1
+    if 0 < top < last:
+        position, height = vertex(dv[top - 1:top + 2], y[top - 1:top + 2])
+    else:
+        raise MeasureError(f"the {name} lobe peaks at an end of the sweep")
+    half = height / 2
+    i = top
+    while i > 0 and y[i - 1] >= half:
+        i -= 1
+    j = top
+    while j < last and y[j + 1] >= half:
+        j += 1
+    if i == 0 or j == last:
+        raise MeasureError(f"the {name} lobe does not fall to half its height before an end of the sweep")
+    return height, position, _crossing(dv, y, j, j + 1, half) - _crossing(dv, y, i - 1, i, half)
+
+
+def sine_figures(table):
+    """Figures of one sweep of the sine cell: each lobe's height above or depth below the DC level,
+    its position and width at half height, the zero crossing between the lobes and the supply current."""
+    part = read_part(table)
+    dv, iout, idd = part["dv"], part["iout"], part["idd"]
+
+    dc = statistics.median([i for x, i in zip(dv, iout) if abs(x) >= OUTER_V])
+    y = [i - dc for i in iout]
+    top = max(range(len(y)), key=y.__getitem__)
+    bottom = min(range(len(y)), key=y.__getitem__)
+    if y[top] <= 0 or y[bottom] >= 0 or min(y[top], -y[bottom]) < LEAST_LOBE * max(y[top], -y[bottom]):
+        raise MeasureError("the output does not swing both ways about its DC level, so there are no two lobes")
+    positive = _lobe(dv, y, top, "positive")
+    negative = _lobe(dv, [-value for value in y], bottom, "negative")
+
+    # the zero crossing between the lobes, the steepest one where noise gives several
+    low, high = sorted((top, bottom))
+    crossings = [i for i in range(low, high) if (y[i] > 0) != (y[i + 1] > 0)]
+    if not crossings:
+        raise MeasureError("the output never crosses its DC level between the lobes")
+    i = max(crossings, key=lambda k: abs(y[k + 1] - y[k]))
+    zero = _crossing(dv, y, i, i + 1, 0.0)
+
+    return {"idd_ua": 1e6 * max(idd), "dc_na": 1e9 * dc, "zero_mv": 1e3 * zero,
+            "positive_na": 1e9 * positive[0], "positive_mv": 1e3 * positive[1], "positive_fwhm_mv": 1e3 * positive[2],
+            "negative_na": 1e9 * negative[0], "negative_mv": 1e3 * negative[1], "negative_fwhm_mv": 1e3 * negative[2]}
 
 
 # ------------------------------------------------------------------------------

@@ -13,18 +13,19 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bump, predict, sim, size
+from . import bump, predict, sim, spec
+from .search import SearchError
 
-TARGET       = size.Target(0.25, 100e-9)
+TARGET       = bump.Target(0.25, 100e-9)
 SAMPLER_SEED = 1
 FAILED       = 10.0     # every constraint of a trial without figures, in units of its own tolerance
 
 # name, least and most value (um), as in the model sizing
 VARIABLES = (
-    ("pair_w", size.LEAST_W,      size.MOST_W),
-    ("pair_l", size.LEAST_L,      size.MOST_L),
-    ("unit_w", size.LEAST_W,      size.MOST_W),
-    ("unit_l", size.LEAST_UNIT_L, size.MOST_L),
+    ("pair_w", bump.LEAST_W,      bump.MOST_W),
+    ("pair_l", bump.LEAST_L,      bump.MOST_L),
+    ("unit_w", bump.LEAST_W,      bump.MOST_W),
+    ("unit_l", bump.LEAST_UNIT_L, bump.MOST_L),
 )
 
 
@@ -40,7 +41,7 @@ class BenchError(Exception):
 class Job:
     folder:    Path
     cell:      Path
-    condition: bump.Condition
+    condition: spec.Condition
     seed:      int | None
 
 
@@ -67,19 +68,19 @@ class Measured:
 def _run(job):
     start = time.perf_counter()
     try:
-        curve = predict.curve(job.cell, job.condition, job.folder, job.seed)
+        curve = bump.curve(job.cell, job.condition, job.folder, job.seed)
     except (sim.SimError, predict.PredictError, OSError) as error:
         return Outcome(None, str(error), None, time.perf_counter() - start)
     seconds = time.perf_counter() - start
     try:
-        return Outcome({key: float(value) for key, value in predict.curve_figures(*curve).items()}, None, None, seconds)
+        return Outcome({key: float(value) for key, value in bump.curve_figures(*curve).items()}, None, None, seconds)
     except predict.PredictError as error:
         return Outcome(None, None, str(error), seconds)
 
 
 def measure(sizes, folder, pool, seeds, conditions):
     """ngspice figures of one sized bump: a nominal run and one run a mismatch seed at every corner."""
-    cell = predict.cell_netlist(sizes, folder / "cell", "sizing bench")
+    cell = bump.cell_netlist(sizes, folder / "cell", "sizing bench")
     jobs = [Job(folder / f"{condition.name}_{'nominal' if seed is None else f'seed{seed}'}", cell, condition, seed)
             for condition in conditions for seed in (None, *range(1, seeds + 1))]
     outcomes = list(pool.map(_run, jobs))
@@ -93,14 +94,14 @@ def measure(sizes, folder, pool, seeds, conditions):
         found = [one.figures for job, one in zip(jobs, outcomes) if job.condition is condition]
         nominal, centres = found[0], [one["centre"] for one in found[1:]]
         mean, sigma = statistics.fmean(centres), statistics.stdev(centres)
-        measured.corners[condition.name] = size.Figures(condition.name, nominal["fwhm"], nominal["peak"], mean, sigma,
+        measured.corners[condition.name] = bump.Figures(condition.name, nominal["fwhm"], nominal["peak"], mean, sigma,
                                                         abs(mean) + 3 * sigma, math.nan)
     return measured
 
 
 def margins(measured):
     """The model sizing's margins less the loads' inversion bound, which only the model needs."""
-    rows = size.margins(list(measured.corners.values()), TARGET)
+    rows = bump.margins(list(measured.corners.values()), TARGET)
     return {name: margin for name, margin in rows.items() if not name.startswith("weak_loads")}
 
 
@@ -139,14 +140,14 @@ class Trial:
 def _tolerance(name):
     """The unit of a margin, as the model sizing scales it."""
     if name.startswith("fwhm"):
-        return TARGET.fwhm * size.FWHM_TOLERANCE if name.endswith("typical") else size.FWHM_RANGE[0]
-    return size.OFFSET_LIMIT
+        return TARGET.fwhm * bump.FWHM_TOLERANCE if name.endswith("typical") else bump.FWHM_RANGE[0]
+    return bump.OFFSET_LIMIT
 
 
 def snapped(values):
     """Sizes of a point of the search, each value on the grid and within its bounds."""
-    drawn = [min(max(round(value / size.GRID) * size.GRID, low), high) for value, (_, low, high) in zip(values, VARIABLES)]
-    load_ng, corr_ng = size.fingers(TARGET.s)
+    drawn = [min(max(round(value / bump.GRID) * bump.GRID, low), high) for value, (_, low, high) in zip(values, VARIABLES)]
+    load_ng, corr_ng = bump.fingers(TARGET.s)
     return bump.Sizes(*(round(value, 6) for value in drawn), load_ng=load_ng, corr_ng=corr_ng)
 
 
@@ -251,8 +252,8 @@ def report(args, model, ngspice, conditions, fits):
                          f"{ic[condition.name]:.3f}" if condition.name in ic else "-",
                          "no" if any(row.endswith(condition.name) for row in broken) else "yes"])
         verdicts.append(f"{name}: " + (f"breaks {', '.join(broken)}" if broken else "meets every constraint")
-                        + " in ngspice" + (f", loads above IC {size.WEAK_IC:g} at "
-                        f"{sum(value > size.WEAK_IC for value in ic.values())} of {len(conditions)} corners" if ic else ""))
+                        + " in ngspice" + (f", loads above IC {bump.WEAK_IC:g} at "
+                        f"{sum(value > bump.WEAK_IC for value in ic.values())} of {len(conditions)} corners" if ic else ""))
     lines += _table(rows) + [""] + verdicts
 
     done, chosen = ngspice["trials"], ngspice["trial"]
@@ -295,14 +296,14 @@ def run(args):
     except ImportError:
         raise BenchError("optuna is not installed; pip install '.[bench]'") from None
     fits = bump.load_fits()
-    conditions = bump.conditions()
+    conditions = spec.conditions()
 
     # model sizing, with every ngspice run counted
     calls = []
     original, sim.run = _counted(calls)
     try:
         start = time.perf_counter()
-        sizes, _ = size.size(TARGET, fits, conditions)
+        sizes = bump.size(TARGET, fits, conditions).sizes
         seconds = time.perf_counter() - start
     finally:
         sim.run = original
@@ -346,7 +347,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return run(args)
-    except (BenchError, size.SizeError, bump.BumpError, sim.SimError, predict.PredictError) as error:
+    except (BenchError, SearchError, bump.SizeError, bump.BumpError, spec.SpecError, sim.SimError,
+            predict.PredictError) as error:
         print(f"sizing_bench: FAIL, {error}", file=sys.stderr)
         return 1
 

@@ -1,10 +1,19 @@
 # ------------------------------------------------------------------------------
-# conftest.py : the package importable from a fresh clone
+# conftest.py : the package importable, and listed misses
 # ------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+
+def listed(miss):
+    """An expected failure while signoff/pending lists the miss, and a failure once it passes."""
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    return pytest.mark.xfail(f"nemora:miss:{miss}" in rows, reason=f"listed miss nemora:miss:{miss}", strict=True)

@@ -62,18 +62,24 @@ def profiles(tmp_path_factory, typical):
 
 # each source of a level and the corner parameter that it must read
 LEVELS = {"Vsup": "vdd", "Ibias": "iref", "Vc": "vcm", "Vdc": "vdc", "Vcm": "vcm", "Vout": "vout"}
+# sources that a deck needs only when its cell has the pin
+PINS = {"Vdc": "vdc"}
 
 
 def own_levels(text):
     """Sources of a deck that set a level of their own, or are missing."""
-    found = {}
+    found, pins = {}, set()
     for line in text.splitlines():
         parts = line.split()
         if parts and parts[0] in LEVELS:
             found[parts[0]] = parts[3] if len(parts) > 3 else ""
+        if parts and parts[0].lower() == "xdut":
+            pins = set(parts[1:-1])
     wrong = []
     for source, name in LEVELS.items():
         value = found.get(source)
+        if value is None and source in PINS and PINS[source] not in pins:
+            continue
         if value is None:
             wrong.append(f"{source} is missing")
         elif not re.fullmatch(rf"\{{{name}([+-][a-z]\w*)?\}}", value):
@@ -91,11 +97,19 @@ def test_every_bench_reads_its_levels_from_the_corner(deck):
     ("Vdc     vdc     0       {vdc}", "Vdc     vdc     0       1.65", "Vdc = 1.65, not the corner's vdc"),
     ("Vc      vc      0       {vcm}", "Vc      vc      0       {vdc}", "Vc = {vdc}, not the corner's vcm"),
     ("Vdc     vdc     0       {vdc}\n", "", "Vdc is missing"),
+    ("Vc      vc      0       {vcm}\n", "", "Vc is missing"),
 ])
 def test_a_bench_that_sets_a_level_itself_is_caught(old, new, wrong):
     text = (ROOT / "benches" / "profile.sp").read_text()
     assert old in text
     assert own_levels(text.replace(old, new)) == [wrong]
+
+
+def test_a_cell_without_the_vdc_pin_needs_no_vdc_source():
+    text = (ROOT / "benches" / "sine.sp").read_text()
+    assert "vdc" not in text
+    assert own_levels(text.replace("xdut vdd vss in_p in_n vc ibias", "xdut vdd vss in_p in_n vc vdc ibias")) == \
+        ["Vdc is missing"]
 
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import listed
 
 from nemora import budget, char, cosine, ekv, record
 
@@ -246,13 +247,6 @@ def slow_cold():
     design = record.load(DESIGN)
     workers = os.cpu_count()
     return budget.run(design, CORNER, workers), budget.monte_carlo(design, CORNER, SEEDS, workers)
-
-
-def listed(miss):
-    """An expected failure while signoff/pending lists the miss, and a failure once it passes."""
-    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    return pytest.mark.xfail(f"nemora:miss:{miss}" in rows, reason=f"listed miss nemora:miss:{miss}", strict=True)
 
 
 @pytest.mark.sim

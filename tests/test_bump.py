@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nemora import bump, char, ekv, predict, record, size
+from nemora import bump, char, ekv, predict, record, spec
 
 ROOT   = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "bump.json"
@@ -29,7 +29,7 @@ def fits():
 
 @pytest.fixture(scope="module")
 def corners():
-    return bump.conditions(limits=ROOT / bump.LIMITS)
+    return spec.conditions(limits=ROOT / spec.LIMITS)
 
 
 def nemora(*args, cwd=ROOT):
@@ -51,11 +51,11 @@ def project_copy(tmp_path):
 
 def test_weak_inversion_width_is_3_53_n_ut(fits, corners):
     typical = corners[0]
-    tiny = bump.Condition(typical.name, typical.process, typical.vdd, typical.temp, ib=1e-13)
+    tiny = spec.Condition(typical.name, typical.process, typical.vdd, typical.temp, ib=1e-13)
     model = bump.build(bump.Sizes(3.0, 1.0, 3.0, 1.5), tiny, fits)
     n, ut_v = model.devices["NIN1"]["n"], ekv.ut(typical.temp)
     assert model.fwhm() == pytest.approx(2 * math.acosh(3) * n * ut_v, rel=2e-3)
-    assert 2 * math.acosh(3) == pytest.approx(size.WEAK_WIDTH, abs=5e-3)
+    assert 2 * math.acosh(3) == pytest.approx(bump.WEAK_WIDTH, abs=5e-3)
 
 
 @pytest.mark.parametrize("load_ng, corr_ng", [(4, 1), (1, 1), (2, 3)])
@@ -122,45 +122,48 @@ def test_committed_record_reads_back_to_its_sizes():
 
 @pytest.fixture(scope="module")
 def sized(fits, corners):
-    target = size.Target(0.25, 100e-9)
-    return target, *size.size(target, fits, corners)
+    target = bump.Target(0.25, 100e-9)
+    return target, bump.size(target, fits, corners)
 
 
 def test_sizing_meets_every_constraint_it_was_given(sized, fits, corners):
-    target, sizes, found = sized
-    again = size.figures(sizes, corners, fits)
-    rows = size.margins(again, target)
+    target, result = sized
+    sizes, found = result.sizes, result.corners
+    again = bump.figures(sizes, corners, fits)
+    rows = bump.margins(again, target)
     assert len(rows) == 4 * len(corners)
     assert all(margin >= 0 for margin in rows.values()), rows
     typical = next(one for one in again if one.corner == "typical")
-    assert abs(typical.fwhm / target.fwhm - 1) <= size.FWHM_TOLERANCE
-    assert all(one.offset <= size.OFFSET_LIMIT for one in again)
+    assert abs(typical.fwhm / target.fwhm - 1) <= bump.FWHM_TOLERANCE
+    assert all(one.offset <= bump.OFFSET_LIMIT for one in again)
     assert [one.fwhm for one in again] == pytest.approx([one.fwhm for one in found])
 
 
 def test_sizes_land_on_the_grid_and_the_kit_limits(sized):
-    _, sizes, _ = sized
+    _, result = sized
+    sizes = result.sizes
     for value in (sizes.pair_w, sizes.pair_l, sizes.unit_w, sizes.unit_l):
-        assert abs(value / size.GRID - round(value / size.GRID)) < 1e-6
-    assert min(sizes.pair_w, sizes.unit_w) >= 0.3 and sizes.pair_l >= 0.45 and sizes.unit_l >= size.LEAST_UNIT_L
+        assert abs(value / bump.GRID - round(value / bump.GRID)) < 1e-6
+    assert min(sizes.pair_w, sizes.unit_w) >= 0.3 and sizes.pair_l >= 0.45 and sizes.unit_l >= bump.LEAST_UNIT_L
     assert sizes.s_total() == pytest.approx(0.5)
 
 
 def test_smaller_pair_breaks_a_constraint(sized, fits, corners):
     # the search ends on a constraint, so a step down in the pair's length breaks one
-    target, sizes, _ = sized
+    target, result = sized
+    sizes = result.sizes
     shorter = bump.Sizes(sizes.pair_w, sizes.pair_l - 0.2, sizes.unit_w, sizes.unit_l, sizes.load_ng, sizes.corr_ng)
-    assert size.broken(size.figures(shorter, corners, fits), target)
+    assert bump.broken(bump.figures(shorter, corners, fits), target)
 
 
 def test_margins_flag_just_past_each_limit():
-    target = size.Target(0.25, 100e-9)
+    target = bump.Target(0.25, 100e-9)
 
     def one(corner, fwhm, offset=0.03, load_ic=0.3):
-        return size.Figures(corner, fwhm, 12.5e-9, 0.0, offset / 3, offset, load_ic)
+        return bump.Figures(corner, fwhm, 12.5e-9, 0.0, offset / 3, offset, load_ic)
 
     good = [one("typical", 0.25), one("slow_cold", 0.2), one("fast_hot", 0.3)]
-    assert size.broken(good, target) == []
+    assert bump.broken(good, target) == []
     cases = {
         "fwhm_high_typical":    [one("typical", 0.2551)] + good[1:],
         "fwhm_low_typical":     [one("typical", 0.2449)] + good[1:],
@@ -170,24 +173,24 @@ def test_margins_flag_just_past_each_limit():
         "weak_loads_fast_hot":  good[:2] + [one("fast_hot", 0.3, load_ic=0.501)],
     }
     for name, found in cases.items():
-        assert size.broken(found, target) == [name]
+        assert bump.broken(found, target) == [name]
 
 
 def test_unreachable_width_is_refused_with_the_floor(fits, corners):
-    with pytest.raises(size.SizeError, match="weak-inversion floor"):
-        size.size(size.Target(0.05, 100e-9), fits, corners)
+    with pytest.raises(bump.SizeError, match="weak-inversion floor"):
+        bump.size(bump.Target(0.05, 100e-9), fits, corners)
 
 
 def test_s_that_is_no_finger_ratio_is_refused():
-    assert size.fingers(0.5) == (4, 1)
-    assert size.fingers(2.0) == (1, 1)
-    with pytest.raises(size.SizeError, match="finger counts"):
-        size.fingers(0.3)
+    assert bump.fingers(0.5) == (4, 1)
+    assert bump.fingers(2.0) == (1, 1)
+    with pytest.raises(bump.SizeError, match="finger counts"):
+        bump.fingers(0.3)
 
 
 def test_command_names_its_arguments():
-    assert size.Target(0.25, 100e-9).command() == "nemora size bump --fwhm 0.25 --ib 100n"
-    assert size.Target(0.3, 2e-6, 1.0).command() == "nemora size bump --fwhm 0.3 --ib 2u --s 1"
+    assert bump.Target(0.25, 100e-9).command() == "nemora size bump --fwhm 0.25 --ib 100n"
+    assert bump.Target(0.3, 2e-6, 1.0).command() == "nemora size bump --fwhm 0.3 --ib 2u --s 1"
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +213,7 @@ def test_size_writes_the_committed_files(tmp_path):
 
 @pytest.mark.parametrize("args, message", [
     (["--fwhm", "0.05"], "weak-inversion floor"),
-    (["--fwhm", "2"], "no sizes on the"),
+    (["--fwhm", "2"], "no sizes from any start on the"),
     (["--fwhm", "0.25", "--s", "0.3"], "finger counts"),
 ])
 def test_unreachable_target_writes_nothing(tmp_path, args, message):
@@ -244,9 +247,9 @@ def test_garbled_quantity_is_refused(tmp_path, value):
     assert not any((tmp_path / name).exists() for name in WRITTEN)
 
 
-def test_other_cells_are_not_sized_yet(tmp_path):
-    done = nemora("size", "sine", "--fwhm", "0.25", "--ib", "100n", "--root", str(tmp_path))
-    assert done.returncode == 1 and "bump and cosine" in done.stderr
+def test_unknown_cell_is_not_sized(tmp_path):
+    done = nemora("size", "nokit_cell", "--fwhm", "0.25", "--ib", "100n", "--root", str(tmp_path))
+    assert done.returncode == 1 and "the cells sized by this release are bump, sine and cosine" in done.stderr
 
 
 def test_the_bump_needs_its_width(tmp_path):
@@ -290,7 +293,7 @@ def test_curve_figures_of_the_weak_inversion_law():
     n_ut = 1.3 * ekv.ut(27.0)
     dv = np.linspace(-0.6, 0.6, 601)
     current = 100e-9 / (2 + 2 * np.cosh((dv - 0.0123) / n_ut))
-    found = predict.curve_figures(dv, current)
+    found = bump.curve_figures(dv, current)
     assert found["fwhm"] == pytest.approx(2 * math.acosh(3) * n_ut, rel=1e-3)
     assert found["peak"] == pytest.approx(25e-9, rel=1e-4)
     assert found["centre"] == pytest.approx(0.0123, abs=2e-4)
@@ -305,20 +308,20 @@ def test_curve_figures_of_the_weak_inversion_law():
 ])
 def test_garbled_curve_fails(dv, current, message):
     with pytest.raises(predict.PredictError, match=message):
-        predict.curve_figures(dv, current)
+        bump.curve_figures(dv, current)
 
 
 def test_unreadable_curve_fails(tmp_path):
     path = tmp_path / "bump.dat"
     path.write_text("0.1 2e-9\nnot a number\n")
     with pytest.raises(predict.PredictError, match="no bump curve"):
-        predict.read_curve(path)
+        bump.read_curve(path)
     with pytest.raises(predict.PredictError, match="no bump curve"):
-        predict.read_curve(tmp_path / "absent.dat")
+        bump.read_curve(tmp_path / "absent.dat")
 
 
 def test_test_correlators_hold_s_half_and_two():
-    assert sorted(one.s_total() for one in predict.TEST_CELLS.values()) == [0.5, 2.0]
+    assert sorted(one.s_total() for one in bump.TEST_CELLS.values()) == [0.5, 2.0]
 
 
 @pytest.mark.sim
@@ -332,7 +335,7 @@ def test_prediction_check_passes_on_the_sized_bump():
 @pytest.mark.sim
 def test_law_without_s_fails_on_both_test_correlators(monkeypatch):
     monkeypatch.setattr(bump, "law", lambda i1, i2, s: i1 * i2 / (i1 + i2))
-    cases = {one.name: one for one in predict.run(RECORD, 2)}
+    cases = {one.name: one for one in predict.run(bump.CELL_MODEL, RECORD, 2)}
     for name in ("test S=0.5", "test S=2"):
         assert abs(cases[name].error("peak")) > predict.TOLERANCE
     assert predict.verdict(list(cases.values()))[1] is False
@@ -361,13 +364,13 @@ def test_prediction_check_without_its_fits_fails(tmp_path, change):
         paths[bump.NMOS] = tmp_path / "nokit.json"
         paths[bump.NMOS].write_text(text)
     with pytest.raises(char.CharError):
-        predict.run(RECORD, 1, paths)
+        predict.run(bump.CELL_MODEL, RECORD, 1, paths)
 
 
 @pytest.mark.sim
 def test_model_sigma_of_the_peak_against_40_mismatch_samples():
     # a second simulation of the offset figure: seeds 1 to 40 of the kit's mismatch
-    found = predict.spread(RECORD, range(1, 41), 2)
+    found = bump.spread(RECORD, range(1, 41), 2)
     assert [one.corner for one in found] == ["typical", "slow_cold", "fast_hot"]
     for one in found:
         assert len(one.samples) == 40
@@ -386,7 +389,7 @@ def test_spread_figures_of_known_samples():
 @pytest.mark.parametrize("seeds, workers", [([1], 1), ([], 1), ([1, 2], 0)])
 def test_spread_needs_two_seeds_and_a_worker(seeds, workers):
     with pytest.raises(predict.PredictError, match="2 seeds or more"):
-        predict.spread(RECORD, seeds, workers)
+        bump.spread(RECORD, seeds, workers)
 
 
 @pytest.mark.parametrize("value", [None, "100n", 0, True])
@@ -399,4 +402,4 @@ def test_record_without_a_tail_current_fails_the_check(tmp_path, value):
     path = tmp_path / "bump.json"
     path.write_text(json.dumps(raw))
     with pytest.raises(predict.PredictError, match="ibias_na"):
-        predict.run(path, 1)
+        predict.run(bump.CELL_MODEL, path, 1)

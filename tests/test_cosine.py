@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 from scipy import optimize
 
-from nemora import budget, bump, char, cosine, datasheet, predict_cosine, record as records, size_cosine
+from nemora import budget, bump, char, cosine, predict, record as records, search, spec
 from nemora.layout import plan as plans
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -28,12 +28,12 @@ def fits():
 
 @pytest.fixture(scope="module")
 def conditions():
-    return bump.conditions(limits=ROOT / bump.LIMITS)
+    return spec.conditions(limits=ROOT / spec.LIMITS)
 
 
 @pytest.fixture(scope="module")
 def rows():
-    return size_cosine.spec_limits(ROOT / size_cosine.LIMITS)
+    return spec.rows(ROOT / spec.LIMITS)
 
 
 def nemora(*args, cwd=ROOT):
@@ -50,7 +50,7 @@ def test_centre_and_surround_follow_the_comparator_law(fits, conditions):
     # Iout - Idc = Ib (Ib - Iref) / (Ib + Iref): the centre is Ipk (1 - r) / (1 + r) and the
     # deepest surround 0.172 r Ipk, with Ipk the copy's peak; the stacks leave weak inversion
     # a little, so the hand figures hold to 10 %
-    model = cosine.build(size_cosine.START, conditions[0], fits)
+    model = cosine.build(cosine.START, conditions[0], fits)
     table = model.profile()
     found = model.figures()
     peak, r = 1e9 * max(table["ibump"]), found["r"]
@@ -59,14 +59,14 @@ def test_centre_and_surround_follow_the_comparator_law(fits, conditions):
 
 
 def test_ratio_sets_the_order_of_centre_and_surround(fits, conditions):
-    low = cosine.build(dataclasses.replace(size_cosine.START, ref_l=4.0), conditions[0], fits).figures()
-    high = cosine.build(dataclasses.replace(size_cosine.START, ref_l=2.5), conditions[0], fits).figures()
+    low = cosine.build(dataclasses.replace(cosine.START, ref_l=4.0), conditions[0], fits).figures()
+    high = cosine.build(dataclasses.replace(cosine.START, ref_l=2.5), conditions[0], fits).figures()
     assert low["r"] < high["r"]
     assert low["centre_na"] > high["centre_na"] and low["surround_pct"] < high["surround_pct"]
 
 
 def test_series_halves_act_as_one_device_of_their_mean_shift(fits, conditions):
-    model = cosine.build(size_cosine.START, conditions[0], fits)
+    model = cosine.build(cosine.START, conditions[0], fits)
     both = model._device("NIN1", {"NIN1A": (0.002, 0.01), "NIN1B": (0.0, 0.0)})
     plain = model._device("NIN1", {})
     assert both[1] - plain[1] == pytest.approx(0.001)
@@ -74,17 +74,17 @@ def test_series_halves_act_as_one_device_of_their_mean_shift(fits, conditions):
 
 
 def test_settling_follows_the_slowest_node(fits, conditions):
-    model = cosine.build(size_cosine.START, conditions[1], fits)
+    model = cosine.build(cosine.START, conditions[1], fits)
     seconds, node, step = model.settling()
     # the bump's diode carries the least current at the widest step level, and the
     # step out to it is the slowest
     assert node == "nbump" and step == pytest.approx((0.2, 0.3))
-    larger = cosine.build(dataclasses.replace(size_cosine.START, comp_w=11.2), conditions[1], fits).settling()[0]
+    larger = cosine.build(dataclasses.replace(cosine.START, comp_w=11.2), conditions[1], fits).settling()[0]
     assert larger == pytest.approx(2 * seconds, rel=0.15)
 
 
 def test_every_step_of_the_bench_is_timed_in_both_directions(fits, conditions):
-    steps = cosine.build(size_cosine.START, conditions[0], fits).step_settling()
+    steps = cosine.build(cosine.START, conditions[0], fits).step_settling()
     assert [step[:2] for step in steps] == [(0.0, 0.1), (0.1, 0.2), (0.2, 0.3), (0.3, 0.2), (0.2, 0.1), (0.1, 0.0)]
     for out, back in zip(steps[:3], steps[:2:-1]):
         assert back[4] == pytest.approx(-out[4])
@@ -95,7 +95,7 @@ def test_the_settling_follows_the_diode_law_by_hand(fits, conditions):
     # for the step out to 0.3 V, with the sink linear in the diode's current, the lag
     # is (I_old - I_new) / I_old of I_new times the sink's slope, and the time
     # tau ln(lag / 1 % of the change), with tau = C n UT / I_new in weak inversion
-    model = cosine.build(size_cosine.START, conditions[1], fits)
+    model = cosine.build(cosine.START, conditions[1], fits)
     table = model.profile(dv=[0.2, 0.3])
     old, new = table["ibump"]
     change = abs(table["iout"][1] - table["iout"][0])
@@ -109,7 +109,7 @@ def test_the_settling_follows_the_diode_law_by_hand(fits, conditions):
 
 
 def test_a_step_that_barely_moves_iout_cannot_be_timed(fits, conditions, monkeypatch):
-    model = cosine.build(size_cosine.START, conditions[0], fits)
+    model = cosine.build(cosine.START, conditions[0], fits)
     profile = model.profile
 
     def flat(shift=None, dv=None, held=None):
@@ -122,7 +122,7 @@ def test_a_step_that_barely_moves_iout_cannot_be_timed(fits, conditions, monkeyp
 
 
 def test_a_gate_adds_its_weak_inversion_part_and_overlaps_to_its_node(fits, conditions):
-    model = cosine.build(size_cosine.START, conditions[0], fits)
+    model = cosine.build(cosine.START, conditions[0], fits)
     entry, device = model.entries["NCA1"], model.devices["NCA1"]
     alone = {"NCA1": entry}
     model.entries = alone
@@ -134,7 +134,7 @@ def test_a_gate_adds_its_weak_inversion_part_and_overlaps_to_its_node(fits, cond
 
 
 def test_the_falls_follow_the_profile_at_the_step_levels(fits, conditions):
-    model = cosine.build(size_cosine.START, conditions[0], fits)
+    model = cosine.build(cosine.START, conditions[0], fits)
     table = model.profile()
     at = {round(level, 3): 1e9 * table["iout"][int(round((level + cosine.SPAN_V) / cosine.GRID_V))]
           for level in cosine.STEP_LEVELS}
@@ -147,10 +147,10 @@ def test_the_falls_follow_the_profile_at_the_step_levels(fits, conditions):
 
 def test_a_step_across_the_surround_minimum_is_refused(fits, conditions, rows):
     # a narrow bump puts the surround minimum inside 200 to 300 mV, where iout rises again
-    narrow = dataclasses.replace(size_cosine.START, pair_l=2.0)
-    found = size_cosine.corner_figures(narrow, conditions[0], fits)
-    assert found.falls[2] < size_cosine.STEP_FALL
-    assert "step_fall_typical" in size_cosine.broken(size_cosine.margins([found], rows))
+    narrow = dataclasses.replace(cosine.START, pair_l=2.0)
+    found = cosine.corner_figures(narrow, conditions[0], fits)
+    assert found.falls[2] < cosine.STEP_FALL
+    assert "step_fall_typical" in search.broken(cosine.margins([found], rows))
 
 
 def fall_at(sizes, condition, fits):
@@ -158,7 +158,7 @@ def fall_at(sizes, condition, fits):
 
 
 @pytest.mark.parametrize("fall, low, high, passes", [(0.02, 0.0, 0.03, False),
-                                                     (size_cosine.STEP_FALL + 0.01, size_cosine.STEP_FALL, 0.23, True)])
+                                                     (cosine.STEP_FALL + 0.01, cosine.STEP_FALL, 0.23, True)])
 def test_a_step_change_near_zero_is_refused_and_one_above_the_least_fall_met(fits, conditions, rows, fall, low, high,
                                                                               passes):
     # a higher r deepens the surround until the 200 to 300 mV change of iout passes
@@ -170,12 +170,12 @@ def test_a_step_change_near_zero_is_refused_and_one_above_the_least_fall_met(fit
                              0.6 * sizes.ref_l, 1.5 * sizes.ref_l, xtol=1e-5)
     moved = dataclasses.replace(sizes, ref_l=length)
     assert low < fall_at(moved, slow, fits) < high
-    found = size_cosine.corner_figures(moved, slow, fits)
-    assert ("step_fall_slow_cold" not in size_cosine.broken(size_cosine.margins([found], rows))) == passes
+    found = cosine.corner_figures(moved, slow, fits)
+    assert ("step_fall_slow_cold" not in search.broken(cosine.margins([found], rows))) == passes
 
 
 def test_the_replica_pair_lowers_r_at_either_sign_of_its_step(fits, conditions):
-    model = cosine.build(dataclasses.replace(size_cosine.START, rpair_l=1.0), conditions[1], fits)
+    model = cosine.build(dataclasses.replace(cosine.START, rpair_l=1.0), conditions[1], fits)
     nominal = model.figures()
     shift = cosine.replica_pair_shift(model, nominal)
     assert shift["r"][0] < -0.01 and shift["r"][1] == 0.0
@@ -189,14 +189,14 @@ def test_the_replica_pair_lowers_r_at_either_sign_of_its_step(fits, conditions):
 def test_a_longer_replica_pair_moves_r_less(fits, conditions, short, long):
     shifts = {}
     for length in (short, long):
-        model = cosine.build(dataclasses.replace(size_cosine.START, rpair_l=length), conditions[1], fits)
+        model = cosine.build(dataclasses.replace(cosine.START, rpair_l=length), conditions[1], fits)
         shifts[length] = cosine.replica_pair_shift(model, model.figures())["r"][0]
     assert abs(shifts[max(short, long)]) < abs(shifts[min(short, long)])
 
 
 def test_the_replica_pair_widens_the_bounds(fits, conditions):
-    found = size_cosine.corner_figures(size_cosine.START, conditions[1], fits)
-    model = cosine.build(size_cosine.START, conditions[1], fits)
+    found = cosine.corner_figures(cosine.START, conditions[1], fits)
+    model = cosine.build(cosine.START, conditions[1], fits)
     shift = cosine.replica_pair_shift(model, found.nominal)
     spread = budget.SPREAD * found.budget.sigma("centre_na")
     assert found.bounds["centre_na"][1] == pytest.approx(found.nominal["centre_na"] + math.hypot(spread, shift["centre_na"][1]))
@@ -212,21 +212,20 @@ def test_the_replica_pair_widens_the_bounds(fits, conditions):
 # ------------------------------------------------------------------------------
 
 def test_the_papers_ratio_is_reported_failing(fits, conditions):
-    target = size_cosine.Target(0.5, 0.48)
-    _, cases = size_cosine.ratio_report(target, fits, conditions, ROOT / size_cosine.LIMITS)
+    target = cosine.Target(0.5, 0.48)
+    _, cases = cosine.ratio_report(target, fits, conditions, ROOT / spec.LIMITS)
     assert [case.corner for case in cases] == ["typical", "slow_cold", "fast_hot"]
     # vdc sits at vc at every corner, so half the trim counts in and r stays near 0.96
     for case in cases:
         assert case.nominal["r"] == pytest.approx(0.96, abs=0.12)
         assert "centre_peak" in case.broken and case.vanished > 0.1
-    lines = size_cosine.ratio_lines(target, *size_cosine.ratio_report(target, fits, conditions[:1],
-                                                                     ROOT / size_cosine.LIMITS))
+    lines = cosine.ratio_lines(target, *cosine.ratio_report(target, fits, conditions[:1], ROOT / spec.LIMITS))
     assert "FAILS" in lines[-1] and "recomputed" in lines[-1]
 
 
 def test_an_equal_ratio_is_reported_as_a_vanished_lobe(fits, conditions):
-    target = size_cosine.Target(0.5, 0.5)
-    _, cases = size_cosine.ratio_report(target, fits, conditions[:1], ROOT / size_cosine.LIMITS)
+    target = cosine.Target(0.5, 0.5)
+    _, cases = cosine.ratio_report(target, fits, conditions[:1], ROOT / spec.LIMITS)
     assert {"centre_peak", "fwhm", "centre_peak_mismatch"} <= set(cases[0].broken)
     assert cases[0].vanished >= 0.3
 
@@ -240,46 +239,46 @@ def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4
     nominal = {"idd_ua": idd, "idc_na": 25.0}
     bounds = {"centre_na": (centre_low, 5.0), "fwhm_mv": fwhm, "surround_pct": (surround_low, 50.0),
               "surround_na": (0.5, 1.5)}
-    return size_cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", (0.2, 0.3)),
-                              {"loads": 0.1, "comparator": 0.1}, falls)
+    return cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", (0.2, 0.3)),
+                         {"loads": 0.1, "comparator": 0.1}, falls)
 
 
 @pytest.mark.parametrize("change, name", [
-    ({"centre_low": 1.0 * (1 + size_cosine.CENTRE_MARGIN) - 0.01}, "centre_peak_typical"),
+    ({"centre_low": 1.0 * (1 + cosine.CENTRE_MARGIN) - 0.01}, "centre_peak_typical"),
     ({"surround_low": 4.99}, "surround_typical"),
-    ({"offset": 45 / (1 + size_cosine.OFFSET_MARGIN) + 0.01}, "peak_offset_typical"),
+    ({"offset": 45 / (1 + cosine.OFFSET_MARGIN) + 0.01}, "peak_offset_typical"),
     ({"settle": 50.01e-6}, "settling_typical"),
     ({"idd": 2.001}, "supply_current_typical"),
-    ({"fwhm": (120 * (1 + size_cosine.FWHM_MARGIN) - 0.1, 250.0)}, "fwhm_low_typical"),
-    ({"fwhm": (200.0, 400 / (1 + size_cosine.FWHM_MARGIN) + 0.1)}, "fwhm_high_typical"),
-    ({"falls": (1.5, 2.5, size_cosine.STEP_FALL - 0.001)}, "step_fall_typical"),
-    ({"falls": (size_cosine.STEP_FALL - 0.001, 2.5, 0.5)}, "step_fall_typical"),
+    ({"fwhm": (120 * (1 + cosine.FWHM_MARGIN) - 0.1, 250.0)}, "fwhm_low_typical"),
+    ({"fwhm": (200.0, 400 / (1 + cosine.FWHM_MARGIN) + 0.1)}, "fwhm_high_typical"),
+    ({"falls": (1.5, 2.5, cosine.STEP_FALL - 0.001)}, "step_fall_typical"),
+    ({"falls": (cosine.STEP_FALL - 0.001, 2.5, 0.5)}, "step_fall_typical"),
     ({"falls": (1.5, 2.5, -0.3)}, "step_fall_typical"),
 ])
 def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
-    assert size_cosine.broken(size_cosine.margins([corner()], rows)) == []
-    assert size_cosine.broken(size_cosine.margins([corner(**change)], rows)) == [name]
+    assert search.broken(cosine.margins([corner()], rows)) == []
+    assert search.broken(cosine.margins([corner(**change)], rows)) == [name]
 
 
 def test_a_figure_just_inside_its_limit_passes(rows):
-    inside = corner(centre_low=1.0 * (1 + size_cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6,
-                    falls=(size_cosine.STEP_FALL + 0.001, 2.5, size_cosine.STEP_FALL + 0.001))
-    assert size_cosine.broken(size_cosine.margins([inside], rows)) == []
+    inside = corner(centre_low=1.0 * (1 + cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6,
+                    falls=(cosine.STEP_FALL + 0.001, 2.5, cosine.STEP_FALL + 0.001))
+    assert search.broken(cosine.margins([inside], rows)) == []
 
 
 def test_a_row_missing_from_the_specification_fails(tmp_path):
-    text = (ROOT / size_cosine.LIMITS).read_text().replace('name   = "settling"', 'name   = "settle_time"')
+    text = (ROOT / spec.LIMITS).read_text().replace('name   = "settling"', 'name   = "settle_time"')
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(size_cosine.SizeError, match="no row settling"):
-        size_cosine.margins([corner()], size_cosine.spec_limits(path))
+    with pytest.raises(spec.SpecError, match="no row settling"):
+        cosine.margins([corner()], spec.rows(path))
 
 
 def test_a_garbled_specification_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]\nname = ")
-    with pytest.raises(size_cosine.SizeError):
-        size_cosine.spec_limits(path)
+    with pytest.raises(spec.SpecError):
+        spec.rows(path)
 
 
 # ------------------------------------------------------------------------------
@@ -288,8 +287,8 @@ def test_a_garbled_specification_fails(tmp_path):
 
 @pytest.mark.parametrize("ref_ng, comp_fingers", [(2, 2), (3, 2), (2, 4)])
 def test_the_record_gives_back_its_sizes(ref_ng, comp_fingers):
-    start = dataclasses.replace(size_cosine.START, ref_ng=ref_ng, comp_fingers=comp_fingers)
-    design = size_cosine.design(start, "thin rows apart")
+    start = dataclasses.replace(cosine.START, ref_ng=ref_ng, comp_fingers=comp_fingers)
+    design = cosine.design(start, "thin rows apart")
     assert cosine.sizes_of(design) == start
     names = {one.name for one in design.devices}
     assert {f"PRMA1_{k}" for k in range(ref_ng)} <= names and "PRMA1" not in names
@@ -297,7 +296,7 @@ def test_the_record_gives_back_its_sizes(ref_ng, comp_fingers):
 
 
 def test_a_split_stack_carries_a_middle_net_a_finger():
-    design = size_cosine.design(size_cosine.START, "thin rows apart")
+    design = cosine.design(cosine.START, "thin rows apart")
     for k in range(2):
         assert design.device(f"NCA1_{k}").nets["d"] == design.device(f"NCA2_{k}").nets["s"] == f"cxa_{k}"
         assert design.device(f"PRMB1_{k}").nets["d"] == design.device(f"PRMB2_{k}").nets["s"] == f"rmb_{k}"
@@ -305,7 +304,7 @@ def test_a_split_stack_carries_a_middle_net_a_finger():
 
 
 def test_a_record_of_unmatched_units_is_refused(tmp_path):
-    raw = cosine.record(size_cosine.START, "test")
+    raw = cosine.record(cosine.START, "test")
     for entry in raw["devices"]:
         if entry["name"] == "PBCA2":
             entry["w"] = 4 * entry["w"]
@@ -315,7 +314,7 @@ def test_a_record_of_unmatched_units_is_refused(tmp_path):
 
 @pytest.mark.parametrize("ref_ng, trim_ng", [(3, 1), (4, 1), (2, 1)])
 def test_the_trim_carries_its_finger_ratio_at_every_corner_on_the_model(fits, conditions, ref_ng, trim_ng):
-    sizes = dataclasses.replace(size_cosine.STARTS["long pair"], ref_ng=ref_ng, trim_ng=trim_ng)
+    sizes = dataclasses.replace(cosine.STARTS["long pair"], ref_ng=ref_ng, trim_ng=trim_ng)
     assert sizes.s_trim() / sizes.s_reference() == pytest.approx(trim_ng / ref_ng)
     for condition in conditions:
         off = cosine.build(sizes, condition, fits, vdc=condition.vdc - 1.0).figures()["r"]
@@ -325,7 +324,7 @@ def test_the_trim_carries_its_finger_ratio_at_every_corner_on_the_model(fits, co
 
 @pytest.mark.parametrize("size", ["l", "w"])
 def test_a_trim_of_another_unit_is_refused(tmp_path, size):
-    raw = cosine.record(size_cosine.START, "test")
+    raw = cosine.record(cosine.START, "test")
     for entry in raw["devices"]:
         if entry["name"].startswith("PRT"):
             entry[size] = round(entry[size] + 0.5, 2)
@@ -334,17 +333,17 @@ def test_a_trim_of_another_unit_is_refused(tmp_path, size):
 
 
 def test_the_estimate_follows_the_drawn_plan():
-    start = size_cosine.START
+    start = cosine.START
     moved = dataclasses.replace(start, comp_w=4.5, comp_l=4.8, unit_w=2.0, tail_l=7.0, pair_l=6.0)
-    estimate = size_cosine.Estimate.of(start, "thin rows apart")
-    drawn = plans.plan(size_cosine.design(moved, "thin rows apart")).area_um2
-    assert estimate.area(start) == pytest.approx(size_cosine.area(start, "thin rows apart"))
-    assert estimate.area(moved) == pytest.approx(drawn, rel=0.15)
+    estimate = plans.Footprint.of(cosine.design(start, "thin rows apart"))
+    drawn = plans.plan(cosine.design(moved, "thin rows apart")).area_um2
+    assert estimate.area(cosine.design(start, "thin rows apart")) == pytest.approx(cosine.area(start, "thin rows apart"))
+    assert estimate.area(cosine.design(moved, "thin rows apart")) == pytest.approx(drawn, rel=0.15)
 
 
 def test_the_input_pair_stays_mirrored_about_its_tail_in_every_arrangement():
     for arrangement in cosine.ARRANGEMENTS:
-        laid = plans.plan(size_cosine.design(size_cosine.START, arrangement))
+        laid = plans.plan(cosine.design(cosine.START, arrangement))
         where = {cell.name: cell.x for cell in laid.cells}
         assert where["NIN1A"] + where["NIN2A"] == pytest.approx(where["NIN1B"] + where["NIN2B"])
         assert where["NIN1B"] < where["NIN1A"] < where["NIN2A"] < where["NIN2B"]
@@ -352,11 +351,11 @@ def test_the_input_pair_stays_mirrored_about_its_tail_in_every_arrangement():
 
 def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditions, rows):
     design = records.load(ROOT / cosine.RECORD)
-    assert design.raw["sized_by"] == size_cosine.Target().command()
-    corners, found = size_cosine.evaluate(cosine.sizes_of(design), conditions, fits, rows)
+    assert design.raw["sized_by"] == cosine.Target().command()
+    corners, found = cosine.evaluate(cosine.sizes_of(design), conditions, fits, rows)
     assert [one.name for one in corners] == ["typical", "slow_cold", "fast_hot"]
     assert len(found) == 11 * len(corners)
-    assert size_cosine.broken(found) == []
+    assert search.broken(found) == []
 
 
 # ------------------------------------------------------------------------------
@@ -364,46 +363,46 @@ def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditio
 # ------------------------------------------------------------------------------
 
 def fake_search(areas, failing=()):
-    def search(target, fits, conditions, limits, log, start):
-        name = next(key for key, value in size_cosine.STARTS.items() if value is start)
+    def one(cell, target, fits, conditions, rows, start, log):
+        name = next(key for key, value in cosine.STARTS.items() if value is start)
         log(f"pass 1 of {name}")
         if name in failing:
-            raise size_cosine.SizeError(f"{name} ended on broken sizes")
-        return size_cosine.Result(start, [], areas[name], "seven rows")
-    return search
+            raise cosine.SizeError(f"{name} ended on broken sizes")
+        return search.Result(start, [], areas[name], "seven rows")
+    return one
 
 
 @pytest.mark.parametrize("areas", [(1500.0, 1400.0), (1400.0, 1500.0)])
 def test_the_least_area_of_the_starts_is_kept(monkeypatch, areas):
-    names = list(size_cosine.STARTS)[:2]
-    monkeypatch.setattr(size_cosine, "search", fake_search(dict(zip(names, areas))))
+    names = list(cosine.STARTS)[:2]
+    monkeypatch.setattr(search, "one", fake_search(dict(zip(names, areas))))
     lines = []
-    found = size_cosine.search_starts(size_cosine.Target(), {}, [], log=lines.append, names=names)
+    found = cosine.size(cosine.Target(), {}, [], None, log=lines.append, names=names)
     kept = names[areas.index(min(areas))]
-    assert found.area == min(areas) and found.sizes is size_cosine.STARTS[kept]
+    assert found.area == min(areas) and found.sizes is cosine.STARTS[kept]
     assert lines[-1] == f"kept the start {kept!r}" and f"{names[0]}: pass 1 of {names[0]}" in lines
 
 
 def test_a_failed_start_is_reported_and_passed_over(monkeypatch):
-    names = list(size_cosine.STARTS)[:3]
+    names = list(cosine.STARTS)[:3]
     areas = dict(zip(names, (1300.0, 1500.0, 1400.0)))
-    monkeypatch.setattr(size_cosine, "search", fake_search(areas, failing=names[:1]))
+    monkeypatch.setattr(search, "one", fake_search(areas, failing=names[:1]))
     lines = []
-    found = size_cosine.search_starts(size_cosine.Target(), {}, [], log=lines.append, names=names)
+    found = cosine.size(cosine.Target(), {}, [], None, log=lines.append, names=names)
     assert found.area == 1400.0
     assert f"{names[0]}: no sizes, {names[0]} ended on broken sizes" in lines
 
 
 def test_no_start_that_ends_fails(monkeypatch):
-    names = list(size_cosine.STARTS)[:2]
-    monkeypatch.setattr(size_cosine, "search", fake_search({}, failing=names))
-    with pytest.raises(size_cosine.SizeError, match="from any start"):
-        size_cosine.search_starts(size_cosine.Target(), {}, [], names=names)
+    names = list(cosine.STARTS)[:2]
+    monkeypatch.setattr(search, "one", fake_search({}, failing=names))
+    with pytest.raises(search.SearchError, match="from any start"):
+        cosine.size(cosine.Target(), {}, [], None, names=names)
 
 
 def test_an_unknown_start_fails():
-    with pytest.raises(size_cosine.SizeError, match="no start named nowhere"):
-        size_cosine.search_starts(size_cosine.Target(), {}, [], names=["nowhere"])
+    with pytest.raises(search.SearchError, match="no start named nowhere"):
+        cosine.size(cosine.Target(), {}, [], None, names=["nowhere"])
 
 
 # ------------------------------------------------------------------------------
@@ -436,32 +435,32 @@ def test_an_s_bump_that_is_no_finger_ratio_writes_nothing(tmp_path):
 def prediction(fwhm=1.0, centre=1.0, depth=1.0):
     ngspice = {"fwhm": 200.0, "centre": 3.0, "depth": 1.0}
     model = {"fwhm": 200.0 * fwhm, "centre": 3.0 * centre, "depth": 1.0 * depth}
-    return predict_cosine.case("sized cosine", model, ngspice)
+    return predict.Case("sized cosine", None, model, ngspice, tuple(cosine.CELL_MODEL.FIGURES))
 
 
 @pytest.mark.parametrize("figure", ["fwhm", "centre", "depth"])
 @pytest.mark.parametrize("ratio", [1.2501, 0.7499])
 def test_prediction_just_past_25_percent_fails(figure, ratio):
-    final, passed = predict_cosine.verdict(prediction(**{figure: ratio}))
+    final, passed = predict.verdict([prediction(**{figure: ratio})])
     assert not passed and "1 of 3" in final
 
 
 @pytest.mark.parametrize("ratio", [1.2499, 0.7501])
 def test_prediction_just_inside_25_percent_passes(ratio):
-    final, passed = predict_cosine.verdict(prediction(fwhm=ratio, centre=ratio, depth=ratio))
+    final, passed = predict.verdict([prediction(fwhm=ratio, centre=ratio, depth=ratio)])
     assert passed and final.startswith("predict: PASS")
 
 
 def test_prediction_without_a_figure_fails():
     case = prediction()
     case.ngspice["depth"] = 0.0
-    final, passed = predict_cosine.verdict(case)
-    assert not passed and "surround depth" in final
+    final, passed = predict.verdict([case])
+    assert not passed and "no depth from ngspice" in final
 
 
 @pytest.mark.sim
 def test_the_committed_record_passes_the_prediction_check(monkeypatch):
     monkeypatch.chdir(ROOT)
-    case = predict_cosine.run(cosine.RECORD)
-    final, passed = predict_cosine.verdict(case)
-    assert passed, f"{final}: {predict_cosine.line(case)}"
+    case, = predict.run(cosine.CELL_MODEL, cosine.RECORD, 1)
+    final, passed = predict.verdict([case])
+    assert passed, f"{final}: {predict.line(cosine.CELL_MODEL, case)}"

@@ -13,7 +13,7 @@ import pytest
 
 from dataclasses import replace
 
-from nemora import cli, cosine, record as records, size_cosine
+from nemora import cli, cosine, record as records
 from nemora.layout import array, draw, geometry, plan as plans, route, stack
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,12 +157,12 @@ def test_the_sizing_estimate_holds_the_drawn_box_within_15_percent():
     drawn = plans.plan(design).area_um2
     arrangement = design.layout["arrangement"]
     # a pass of the search takes its estimate at its start and moves each size by at most TRUST
-    for factor in (math.exp(-size_cosine.TRUST), 1.0, math.exp(size_cosine.TRUST)):
+    for factor in (math.exp(-cosine.TRUST), 1.0, math.exp(cosine.TRUST)):
         moved = {name: min(max(getattr(sizes, name) * factor, least), most) for name, least, most
-                 in zip(size_cosine.VARIABLES, size_cosine.LEAST, size_cosine.MOST)}
+                 in zip(cosine.VARIABLES, cosine.LEAST, cosine.MOST)}
         start = replace(sizes, **moved)
-        estimate = size_cosine.Estimate.of(start, arrangement)
-        assert estimate.area(sizes) == pytest.approx(drawn, rel=0.15)
+        estimate = plans.Footprint.of(cosine.design(start, arrangement))
+        assert estimate.area(cosine.design(sizes, arrangement)) == pytest.approx(drawn, rel=0.15)
     assert design.raw["area_estimate_um2"] == pytest.approx(drawn, rel=0.15)
 
 

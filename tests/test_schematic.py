@@ -237,12 +237,14 @@ def test_xschem_writing_no_netlist_fails(tmp_path, monkeypatch):
         schematic.netlist(path, tmp_path / "netlist")
 
 
-def test_committed_cosine_schematic_netlists_to_the_committed_netlist(tmp_path):
-    out = schematic.netlist(ROOT / "xschem" / "nemora_cosine.sch", tmp_path)
-    assert schematic.compare(out.read_text(), (ROOT / "cells" / "nemora_cosine.spice").read_text()) == []
+@pytest.mark.parametrize("cell", ["cosine", "sine"])
+def test_committed_schematic_of_a_cell_netlists_to_the_committed_netlist(tmp_path, cell):
+    out = schematic.netlist(ROOT / "xschem" / f"nemora_{cell}.sch", tmp_path)
+    assert schematic.compare(out.read_text(), (ROOT / "cells" / f"nemora_{cell}.spice").read_text()) == []
 
 
-def test_cosine_record_and_its_schematic_hold_the_same_devices(tmp_path):
-    record = records.load(ROOT / "designs" / "cosine.json")
+@pytest.mark.parametrize("cell", ["cosine", "sine"])
+def test_record_of_a_cell_and_its_schematic_hold_the_same_devices(tmp_path, cell):
+    record = records.load(ROOT / "designs" / f"{cell}.json")
     out = schematic.netlist(schematic.write(record, tmp_path / "sch", "test"), tmp_path / "netlist")
     assert schematic.compare(out.read_text(), netlist.text(record, "test")) == []

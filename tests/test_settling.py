@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import listed
 
-from nemora import budget, bump, cosine, measure, record as records, sim
+from nemora import budget, bump, cosine, measure, record as records, sim, spec
 
 ROOT   = Path(__file__).resolve().parents[1]
 CELL   = ROOT / "cells" / "nemora_cosine.spice"
@@ -20,7 +21,7 @@ pytestmark = pytest.mark.sim
 @pytest.fixture(scope="module")
 def model():
     fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
-    condition = next(one for one in bump.conditions(limits=ROOT / bump.LIMITS) if one.name == CORNER)
+    condition = next(one for one in spec.conditions(limits=ROOT / spec.LIMITS) if one.name == CORNER)
     return cosine.build(cosine.sizes_of(records.load(ROOT / cosine.RECORD)), condition, fits)
 
 
@@ -28,13 +29,6 @@ def run(deck, folder, **params):
     corner, levels = budget.corner(CORNER, ROOT / budget.LIMITS)
     sim.run(sim.body(ROOT / "benches" / deck), CELL, corner, levels | params, folder=folder)
     return folder
-
-
-def listed(miss):
-    """An expected failure while signoff/pending lists the miss, and a failure once it passes."""
-    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    return pytest.mark.xfail(f"nemora:miss:{miss}" in rows, reason=f"listed miss nemora:miss:{miss}", strict=True)
 
 
 # ------------------------------------------------------------------------------
@@ -123,6 +117,6 @@ def test_the_trim_carries_its_finger_ratio_at_every_corner(replica):
 def test_the_model_r_against_the_budget_bench_at_every_corner(replica):
     fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
     sizes = cosine.sizes_of(records.load(ROOT / cosine.RECORD))
-    for condition in bump.conditions(limits=ROOT / bump.LIMITS):
+    for condition in spec.conditions(limits=ROOT / spec.LIMITS):
         r = cosine.build(sizes, condition, fits).figures()["r"]
         assert r == pytest.approx(replica[condition.name][1], rel=0.05), condition.name

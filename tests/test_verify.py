@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from nemora import cli, datasheet, engines, measure, predict_cosine, record as records, sim, verify
+from nemora import cli, cosine, datasheet, engines, measure, record as records, sim, spec, verify
 
 ROOT    = Path(__file__).resolve().parents[1]
 SHEET   = ROOT / "cace" / "nemora_cosine.yaml"
@@ -501,7 +501,8 @@ def test_cace_and_plain_ngspice_agree_and_the_benches_match_signoffs(tmp_path, m
         assert gap <= verify.ENGINE_AGREEMENT, f"{name} differs by {100 * gap:.3g} % in {key}"
 
     # the sheet's DC sweep against the ramp of signoff's profile bench
-    ramp = predict_cosine.simulate(ROOT / netlist, tmp_path / "ramp")
+    typical, = spec.conditions(("typical",), limits=LIMITS)
+    ramp = cosine.CELL_MODEL.simulate(ROOT / netlist, typical, tmp_path / "ramp")
     nominal = plain.values[("profile_typical", None)]
     assert nominal["fwhm"] * 1e3 == pytest.approx(ramp["fwhm"], rel=0.02)
     assert nominal["centre_peak"] * 1e9 == pytest.approx(ramp["centre"], rel=0.02)

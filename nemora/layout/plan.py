@@ -264,3 +264,49 @@ def _draw_labels(out, record, lanes):
                 break
         else:
             raise LayoutError(f"net {net} has no track to carry its label")
+
+
+# ------------------------------------------------------------------------------
+# Area estimate
+# ------------------------------------------------------------------------------
+
+UNDRAWN = 1e6     # um2, the box of a record that the generator cannot draw
+
+
+def drawn_area(record):
+    """um2 of the box that the generator would draw, or UNDRAWN."""
+    try:
+        return plan(record).area_um2
+    except LayoutError:
+        return UNDRAWN
+
+
+def least_box(arrangements):
+    """(arrangement, um2) of least drawn box of {arrangement: record}."""
+    found = {name: drawn_area(one) for name, one in arrangements.items()}
+    name = min(found, key=lambda key: (found[key], key))
+    if found[name] >= UNDRAWN:
+        raise LayoutError("the layout generator draws none of the row arrangements of these sizes")
+    return name, found[name]
+
+
+@dataclass
+class Footprint:
+    """A layout's box from its rows' footprints, with the height of the channels, the
+    well spacing and the ring taken from one drawn plan, so that it is smooth in the sizes."""
+    fixed_height: int    # nm
+
+    @classmethod
+    def of(cls, record):
+        drawn = plan(record)
+        x0, y0, x1, y1 = drawn.box
+        return cls((y1 - y0) - sum(row.top for row in drawn.rows))
+
+    def area(self, record):
+        """um2 of the record's box, its rows placed as the plan places them."""
+        rows = rows_of(record)
+        for row in rows:
+            place_row(row, RING + margin(row))
+        width = max(row.width + margin(row) for row in rows) + RING + 60
+        height = self.fixed_height + sum(row.top for row in rows)
+        return width * height / 1e6

@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------------------
+# circuit.py : vector EKV model of a cell's devices
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import char, ekv
+
+NEWTON_STEPS = 12
+
+
+class CircuitError(Exception):
+    """A device that the fits cannot model."""
+
+
+# ------------------------------------------------------------------------------
+# Normalised currents
+# ------------------------------------------------------------------------------
+
+def f(v):
+    return np.logaddexp(0.0, np.asarray(v) / 2) ** 2
+
+
+def f_inverse(ic):
+    root = np.sqrt(np.asarray(ic, dtype=float))
+    small = 2 * np.log(np.expm1(np.minimum(root, 20.0)))
+    large = 2 * (root + np.log(-np.expm1(-np.maximum(root, 1e-300))))
+    return np.where(root > 20, large, small)
+
+
+def f_slope(v):
+    half = np.asarray(v) / 2
+    return np.logaddexp(0.0, half) * 0.5 * (1 + np.tanh(half / 2))
+
+
+# ------------------------------------------------------------------------------
+# Devices of one corner
+# ------------------------------------------------------------------------------
+
+def fitted(entries, condition, fits):
+    """({name: fitted device}, {name: (sigma of VT in V, sigma of beta)}, {name: record entry}) of record entries."""
+    found, sigma, named = {}, {}, {}
+    for entry in entries:
+        record = fits[entry["model"]]
+        finger = entry["w"] / entry["ng"]
+        try:
+            one = char.model_at(record, condition.process, condition.temp, finger, entry["l"])
+        except char.CharError as error:
+            raise CircuitError(f"{entry['name']}: {error}") from None
+        one["ispec"] = one["ispec_sq"] * entry["w"] / entry["l"]
+        found[entry["name"]] = one
+        named[entry["name"]] = entry
+        area = math.sqrt(entry["w"] * entry["l"])
+        constants = record["mismatch"]
+        sigma[entry["name"]] = (1e-3 * constants["avt_mv_um"] / area, 1e-2 * constants["abeta_pct_um"] / area)
+    return found, sigma, named
+
+
+@dataclass
+class Circuit:
+    """The fitted devices of one sized cell at one corner, with the solvers of its pairs and stacks.
+
+    pMOS voltages are magnitudes from vdd. A shift is {device: (VT step in V, relative beta step)}."""
+    sizes:     object
+    condition: object
+    devices:   dict
+    entries:   dict
+    sigma:     dict = field(default_factory=dict)
+    vc:        float = 1.65
+    vdc:       float = None
+
+    # logical devices made of two series halves: {name: (half, half)}
+    series = {}
+
+    @property
+    def ut(self):
+        return ekv.ut(self.condition.temp)
+
+    def _device(self, name, shift):
+        if name in self.series:
+            # two series halves act as one device of twice the length, with their mean shift
+            halves = [shift.get(half, (0.0, 0.0)) for half in self.series[name]]
+            change = tuple(sum(part[k] for part in halves) / 2 for k in range(2))
+            device = self.devices[self.series[name][0]]
+            return device["n"], device["vt0"] + change[0], device["ispec"] / 2 * (1 + change[1])
+        device = self.devices[name]
+        change = shift.get(name, (0.0, 0.0))
+        return device["n"], device["vt0"] + change[0], device["ispec"] * (1 + change[1])
+
+    def _current(self, name, gate, shift):
+        """Current of a saturated device with its source at the bulk."""
+        n, vt0, ispec = self._device(name, shift)
+        return ispec * f((gate - vt0) / n / self.ut)
+
+    def _gate(self, name, current, shift):
+        n, vt0, ispec = self._device(name, shift)
+        return vt0 + n * self.ut * f_inverse(current / ispec)
+
+    def _pair(self, names, gates, tail, shift):
+        """Limb currents of a pair with a common source, solved for that source by Newton's method.
+
+        The tail's excess is convex and falling in the source voltage, and the start,
+        the weak-inversion solution, lies at or above the root, so every step after the
+        first lands below it and the steps then rise to it without passing it.
+        """
+        ut_v = self.ut
+        parts = []
+        for name, gate in zip(names, gates):
+            n, vt0, ispec = self._device(name, shift)
+            parts.append(((np.asarray(gate) - vt0) / n / ut_v, ispec))
+        x = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(tail)
+        for _ in range(NEWTON_STEPS):
+            excess = sum(ispec * f(vp - x) for vp, ispec in parts) - tail
+            slope = sum(ispec * f_slope(vp - x) for vp, ispec in parts)
+            x = x + excess / slope
+        return [ispec * f(vp - x) for vp, ispec in parts]
+
+    def _stack(self, lower, upper, gate_low, gate_high, vd, shift):
+        """Current of a series stack from the forward and reverse currents of both devices.
+
+        The mismatch of the two currents is concave and rising in the middle node's
+        voltage, so Newton's method from the weak-inversion solution never passes the
+        root after its first step.
+        """
+        ut_v = self.ut
+        n_low, vt_low, is_low = self._device(lower, shift)
+        n_high, vt_high, is_high = self._device(upper, shift)
+        a = (np.asarray(gate_low) - vt_low) / n_low / ut_v
+        b = (np.asarray(gate_high) - vt_high) / n_high / ut_v
+        d = vd / ut_v
+        x = np.logaddexp(0.0, np.log(is_high) + b - np.log(is_low) - a)
+        top = is_high * f(b - d)
+        for _ in range(NEWTON_STEPS):
+            excess = is_low * (f(a) - f(a - x)) - is_high * f(b - x) + top
+            slope = is_low * f_slope(a - x) + is_high * f_slope(b - x)
+            x = np.clip(x - excess / slope, 0.0, d)
+        return is_low * (f(a) - f(a - x))

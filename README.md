@@ -22,19 +22,23 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist and schematic writers, bump model and sizing, prediction check, layout generator and guard ring check, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
+| nemora/ | the package: design records, netlist and schematic writers, the models of the bump, sine and cosine cells, their one search and one prediction check, layout generator and guard ring check, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
 | designs/ | design records, one JSON file a cell |
-| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size cosine`) |
+| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size sine`, `nemora size cosine`) |
 | xschem/ | xschem schematics and symbols written from the records |
 | cace/ | CACE datasheets, their testbenches and the post-processing script of the offset's spread |
-| benches/ | ngspice benches for signoff (profile, step, asym) and for the matching budget (budget) |
+| benches/ | ngspice benches for signoff (profile, step, asym), for the matching budget (budget) and the sine cell's sweep (sine) |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | pytest; tests/faults holds the planted faults |
 | doc/ | design notes and the design review table |
 
 The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck --dev all`) compares the pMOS and nMOS fits and the correlator law with ngspice on stand-alone current correlators.
 
-`make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `make predict` (`nemora predict bump`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace. `nemora predict bump --mc 200` also sets the model's sigma and offset of the peak beside 200 mismatch samples at every corner.
+`make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `nemora predict bump` (one of the three checks of `make predict`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace. `nemora predict bump --mc 200` also sets the model's sigma and offset of the peak beside 200 mismatch samples at every corner.
+
+`make sine` (`nemora size sine --fwhm 0.25 --ib 100n`) sizes the sine cell nemora_sine, whose output is a DC level plus an odd, sine-like profile of two lobes against dV, for the least layout box on its model. The target is the width of each lobe at half its height at tt. It starts from the sized bump in designs/bump.json, holds the lobe widths, heights, the zero crossing's abs(mean) + 3 sigma, the DC level, the supply current and the devices' inversion at the three corners, and writes designs/sine.json, cells/nemora_sine.spice, xschem/nemora_sine.sch with its symbol, and cace/nemora_sine.yaml. It took 133 s on eight cores. `nemora predict sine` holds the model's height and width of each lobe against the sweep bench benches/sine.sp at tt, `--corner slow_cold` runs the same at another corner, and `--mc 40` sets the model's sigma of the zero crossing and of the other figures beside 40 mismatch samples at every corner. The cell is documented in doc/sine.rst. Its layout is not drawn in this release.
+
+The sizing of the three cells shares one search (nemora/search.py) and one prediction check (nemora/predict.py), and each cell's model, record and views live in its own module (nemora/bump.py, nemora/sine.py, nemora/cosine.py). The corners and the specification's rows are read by nemora/spec.py.
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
