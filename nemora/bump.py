@@ -650,8 +650,7 @@ class Cell:
         return search.Result(sizes, figures(sizes, conditions, fits), sizes.gate_area(), None, margins)
 
     # records
-    def sizes_of(self, design):
-        return sizes_of(design)
+    sizes_of = staticmethod(sizes_of)
 
     # prediction: figure: (unit, scale to the unit, what it is)
     FIGURES = {"fwhm": ("mV", 1e3, "width at half height"), "peak": ("nA", 1e9, "peak current")}

@@ -1057,15 +1057,10 @@ class Cell(search.Boxed):
         arrangement, drawn = best_arrangement(sizes)
         return search.Result(sizes, corners, drawn, arrangement, margins)
 
-    # records
-    def sizes_of(self, design):
-        return sizes_of(design)
-
-    def design(self, sizes, arrangement):
-        return design(sizes, arrangement)
-
-    def best_arrangement(self, sizes):
-        return best_arrangement(sizes)
+    # records and layout
+    sizes_of         = staticmethod(sizes_of)
+    design           = staticmethod(design)
+    best_arrangement = staticmethod(best_arrangement)
 
     # prediction: figure: (unit, scale to the unit, what it is)
     FIGURES = {"fwhm": ("mV", 1, "centre lobe width"), "centre": ("nA", 1, "centre peak"),
