@@ -649,11 +649,8 @@ class Cell:
     def finish(self, sizes, target, fits, conditions, rows, margins):
         return search.Result(sizes, figures(sizes, conditions, fits), sizes.gate_area(), None, margins)
 
-    # records
-    sizes_of = staticmethod(sizes_of)
-
-    # prediction: figure: (unit, scale to the unit, what it is)
-    FIGURES = {"fwhm": ("mV", 1e3, "width at half height"), "peak": ("nA", 1e9, "peak current")}
+    # prediction: figure: (unit, scale to the unit)
+    FIGURES = {"fwhm": ("mV", 1e3), "peak": ("nA", 1e9)}
 
     def cases(self, design):
         sizes = sizes_of(design)

@@ -1057,14 +1057,12 @@ class Cell(search.Boxed):
         arrangement, drawn = best_arrangement(sizes)
         return search.Result(sizes, corners, drawn, arrangement, margins)
 
-    # records and layout
-    sizes_of         = staticmethod(sizes_of)
+    # layout
     design           = staticmethod(design)
     best_arrangement = staticmethod(best_arrangement)
 
-    # prediction: figure: (unit, scale to the unit, what it is)
-    FIGURES = {"fwhm": ("mV", 1, "centre lobe width"), "centre": ("nA", 1, "centre peak"),
-               "depth": ("nA", 1, "surround depth")}
+    # prediction: figure: (unit, scale to the unit)
+    FIGURES = {"fwhm": ("mV", 1), "centre": ("nA", 1), "depth": ("nA", 1)}
 
     def cases(self, design):
         return [("sized cosine", None, sizes_of(design), None)]

@@ -79,9 +79,7 @@ def tail_current(design):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# A cell gives the check FIGURES {figure: (unit, scale to the unit, what it is)}
-# and these hooks:
-#   sizes_of(design)                        the sizes of a record
+# A cell gives the check FIGURES {figure: (unit, scale to the unit)} and these hooks:
 #   cases(design)                           [(name, S or None, sizes, netlist writer or None for the record's)]
 #   model_figures(sizes, condition, fits)   {figure: value} of the model
 #   simulate(netlist, condition, folder)    {figure: value} of one ngspice run
@@ -128,7 +126,7 @@ def run(cell, record_path, workers, fit_paths=None, limits=spec.LIMITS, corner=C
 def line(cell, case):
     parts = [f"{case.name:14}" + ("" if case.s is None else f" S={case.s:<6.4g}")]
     for figure in case.figures:
-        unit, scale, _ = cell.FIGURES[figure]
+        unit, scale = cell.FIGURES[figure]
         parts.append(f"{figure} model {scale * case.model[figure]:8.3f} {unit} ngspice {scale * case.ngspice[figure]:8.3f} "
                      f"{unit} ({100 * case.error(figure):+6.1f} %)")
     return "  ".join(parts) + ("  pass" if case.passed else "  FAIL")

@@ -73,13 +73,16 @@ def broken(margins):
 # One start
 # ------------------------------------------------------------------------------
 # A cell gives the search its plan and these hooks:
+#   check(target, fits, conditions), starts(target)       a target it can take, {name: start sizes}
 #   point(sizes), sizes_at(x, target, start)              ln sizes and back
 #   hold(sizes, target, fits, conditions, rows)           terms held through a pass, or None
 #   margins(sizes, target, fits, conditions, rows, held)  {constraint: margin, met at zero or more}
-#   objective(sizes, held)                                area to minimise
+#   count(conditions)                                     how many margins there are
+#   objective(sizes, held), note(held)                    area to minimise, and its label in the log
 #   candidates(x, target, start)                          sizes on the grid, in the order tried
 #   finish(sizes, target, fits, conditions, rows, margins) the Result
-#   errors                                                exceptions of a point without figures
+#   failed_note(target)                                   the target, in the message of a search that fails
+#   errors, failures                                      exceptions of a point without figures, of a failed start
 
 def _best_visited(cache, failed, objective):
     """The visited point of least objective that meets every constraint, or else the one nearest to meeting them."""

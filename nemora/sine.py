@@ -603,16 +603,13 @@ class Cell(search.Boxed):
         arrangement, drawn = best_arrangement(sizes)
         return search.Result(sizes, corners, drawn, arrangement, margins)
 
-    # records and layout
-    sizes_of         = staticmethod(sizes_of)
+    # layout
     design           = staticmethod(design)
     best_arrangement = staticmethod(best_arrangement)
 
-    # prediction: figure: (unit, scale to the unit, what it is)
-    FIGURES = {"positive_na":      ("nA", 1, "positive lobe height"),
-               "positive_fwhm_mv": ("mV", 1, "positive lobe width"),
-               "negative_na":      ("nA", 1, "negative lobe depth"),
-               "negative_fwhm_mv": ("mV", 1, "negative lobe width")}
+    # prediction: figure: (unit, scale to the unit)
+    FIGURES = {"positive_na": ("nA", 1), "positive_fwhm_mv": ("mV", 1), "negative_na": ("nA", 1),
+               "negative_fwhm_mv": ("mV", 1)}
 
     def cases(self, design):
         return [("sized sine", None, sizes_of(design), None)]
