@@ -138,3 +138,25 @@ class Circuit:
             slope = is_low * f_slope(a - x) + is_high * f_slope(b - x)
             x = np.clip(x - excess / slope, 0.0, d)
         return is_low * (f(a) - f(a - x))
+
+    # mismatch
+    def slopes(self, measure, names=None):
+        """{device: {figure: (change per volt of VT, change per unit of beta)}} of the figures that measure(shift)
+        gives, central differences at one sigma of each device."""
+        found = {}
+        for name in self.devices if names is None else names:
+            moved = []
+            for k, step in enumerate(self.sigma[name]):
+                change = [0.0, 0.0]
+                change[k] = step
+                plus = measure({name: tuple(change)})
+                change[k] = -step
+                minus = measure({name: tuple(change)})
+                moved.append({figure: (plus[figure] - minus[figure]) / (2 * step) for figure in plus})
+            found[name] = {figure: (moved[0][figure], moved[1][figure]) for figure in moved[0]}
+        return found
+
+    def spread(self, slopes):
+        """Sigma of one figure from its {device: (change per volt of VT, per unit of beta)}, added in squares."""
+        return math.sqrt(sum((vt * self.sigma[name][0]) ** 2 + (beta * self.sigma[name][1]) ** 2
+                             for name, (vt, beta) in slopes.items()))

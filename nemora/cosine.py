@@ -561,21 +561,11 @@ BUDGET_FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct", "p
 def sensitivities(model):
     """{device: {figure: (change per volt of VT, change per unit of beta)}}, central differences at
     one sigma, as the ngspice budget shifts them."""
-    found = {}
-    for name in model.devices:
-        if name in SILENT:
-            continue
-        vt_sigma, beta_sigma = model.sigma[name]
-        moved = []
-        for k, step in enumerate((vt_sigma, beta_sigma)):
-            change = [0.0, 0.0]
-            change[k] = step
-            plus = model.figures({name: tuple(change)})
-            change[k] = -step
-            minus = model.figures({name: tuple(change)})
-            moved.append({figure: (plus[figure] - minus[figure]) / (2 * step) for figure in BUDGET_FIGURES})
-        found[name] = {figure: (moved[0][figure], moved[1][figure]) for figure in BUDGET_FIGURES}
-    return found
+    def figures(shift):
+        found = model.figures(shift)
+        return {figure: found[figure] for figure in BUDGET_FIGURES}
+
+    return model.slopes(figures, [name for name in model.devices if name not in SILENT])
 
 
 def model_budget(model, nominal, slopes):

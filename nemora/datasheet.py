@@ -121,9 +121,11 @@ def _row(entry, corners, sheet=BUMP):
 def _conditions(limits, levels=BUMP.levels):
     try:
         corners = spec.corners(limits)
-        corner, params = spec.corner(TYPICAL, limits)
     except spec.SpecError as error:
         raise DatasheetError(str(error)) from None
+    if TYPICAL not in corners:
+        raise DatasheetError(f"no corner {TYPICAL!r}; the corners are {', '.join(map(str, corners))}")
+    corner, params = corners[TYPICAL]
     if missing := [key for key in levels if key not in params]:
         raise DatasheetError(f"{limits}: the corner {TYPICAL} sets no {', '.join(missing)}")
     conditions = {

@@ -343,40 +343,25 @@ class Model(circuit.Circuit):
         return found
 
     def figure_slopes(self):
-        """{figure: {device: (change per volt of VT, per unit of beta)}} of the budget's figures, central
+        """{device: {figure: (change per volt of VT, per unit of beta)}} of the budget's figures, central
         differences at one sigma."""
         def figures(shift):
-            return with_headroom(self.figures(shift))
+            found = with_headroom(self.figures(shift))
+            return {figure: found[figure] for figure in BUDGET}
 
-        slopes = {figure: {} for figure in BUDGET}
-        for name in self.devices:
-            moved = []
-            for k in range(2):
-                step = self.sigma[name][k]
-                change = [0.0, 0.0]
-                change[k] = step
-                plus = figures({name: tuple(change)})
-                change[k] = -step
-                minus = figures({name: tuple(change)})
-                moved.append({figure: (plus[figure] - minus[figure]) / (2 * step) for figure in BUDGET})
-            for figure in BUDGET:
-                slopes[figure][name] = (moved[0][figure], moved[1][figure])
-        return slopes
+        return self.slopes(figures)
 
     def sigmas(self, slopes=None):
         """{figure: sigma} of the budget's figures under mismatch, from the slopes (computed here when not given)
         and the devices' own sigmas, added in squares."""
         slopes = self.figure_slopes() if slopes is None else slopes
-        return {figure: math.sqrt(sum((vt * self.sigma[name][0]) ** 2 + (beta * self.sigma[name][1]) ** 2
-                                      for name, (vt, beta) in by_device.items()))
-                for figure, by_device in slopes.items()}
+        return {figure: self.spread({name: by_figure[figure] for name, by_figure in slopes.items()})
+                for figure in BUDGET}
 
     def zero_offset(self, zero, slopes=None):
         """(sigma of the zero crossing, abs(mean) + 3 sigma), in V, from the slopes (computed here when not given)
         and the devices' own sigmas."""
-        slopes = self.zero_slopes(zero) if slopes is None else slopes
-        sigma = math.sqrt(sum((vt * self.sigma[name][0]) ** 2 + (beta * self.sigma[name][1]) ** 2
-                              for name, (vt, beta) in slopes.items()))
+        sigma = self.spread(self.zero_slopes(zero) if slopes is None else slopes)
         return sigma, abs(zero) + SPREAD * sigma
 
 
