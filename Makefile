@@ -2,17 +2,25 @@
 # Makefile : builds, tests and sign-off of nemora cells
 # ------------------------------------------------------------------------------
 
-PYTHON ?= python3
+# The project's own Python is .venv, made with the system site packages so that
+# KLayout's module stays in reach; a copy of the project without it (such as
+# signoff's fault runs) falls back to python3 on PATH.
+VENV   ?= .venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
+VIEWS   = build/views
 
-.PHONY: cosine install build netlist gds layout test signoff char fit-check mc bump sine size-cosine predict verify
+.PHONY: cosine install build netlist gds layout views test signoff char fit-check mc bump sine size-cosine predict \
+        verify extract vacheck datasheet
 
 # the main job on the default cell
 cosine: install netlist layout signoff
 
 install:
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@echo "make install: $(VENV) with the system site packages, and nemora with its test packages in it"
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 
 # netlists and GDS from the design records, as every fault build needs them
 build: netlist gds
@@ -25,7 +33,28 @@ gds:
 
 # draw, then signoff's drc, lvs and pex
 layout:
+	@echo "make layout: draws build/gds/nemora_$(CELL).gds, checks its guard ring, then signoff's drc, lvs and pex (under a minute)"
 	$(NEMORA) layout $(CELL)
+
+# every committed view written again under build/views, for signoff's rebuilt check
+views: gds
+	@echo "make views: the bump and the sine cell sized again, the cosine cell's views from its record, its LEF and Verilog-A model (about 3 minutes)"
+	$(NEMORA) size bump --fwhm 0.25 --ib 100n --root $(VIEWS)
+	$(NEMORA) size sine --fwhm 0.25 --ib 100n --root $(VIEWS)
+	$(NEMORA) views cosine --root $(VIEWS)
+	$(NEMORA) lef cosine --out $(VIEWS)/lef
+	$(NEMORA) veriloga cosine --out $(VIEWS)/veriloga
+
+# the extracted netlist, then the Verilog-A model against it
+extract: gds
+	signoff extract signoff/$(CELL).toml
+
+vacheck: extract
+	$(NEMORA) vacheck $(CELL)
+
+# the datasheet from the last whole signoff run
+datasheet:
+	$(NEMORA) datasheet $(CELL)
 
 # device fits, written to tests/cases and committed
 char:
@@ -61,6 +90,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff:
+	@echo "make signoff: the whole run of signoff/$(CELL).toml, with every planted fault (about 15 to 20 minutes); its report is build/signoff/$(CELL)/report.json"
 	signoff run signoff/$(CELL).toml
 
 # Monte Carlo score of the extracted cell at one corner, not a gate

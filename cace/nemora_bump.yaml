@@ -1,4 +1,4 @@
-# written by `nemora size bump --fwhm 0.25 --ib 100n` from designs/bump.json; do not edit
+# written by nemora from designs/bump.json (sized by `nemora size bump --fwhm 0.25 --ib 100n`); do not edit
 name: nemora_bump
 description: Bump cell of 10 devices on ihp-sg13g2, measured by a DC sweep of the differential input at
   the typical corner (tt, 27 C, 3.3 V). The typical value of each parameter is the sizing model's prediction

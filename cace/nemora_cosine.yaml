@@ -1,4 +1,4 @@
-# written by `nemora size cosine --s-bump 0.5 --s-bias 0.48` from designs/cosine.json; do not edit
+# written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit
 name: nemora_cosine
 description: Cosine cell of 48 devices on ihp-sg13g2. Each bench runs at every corner of the specification
   without mismatch and over fixed mismatch seeds.

@@ -1,4 +1,4 @@
-# written by `nemora size sine --fwhm 0.25 --ib 100n` from designs/sine.json; do not edit
+# written by nemora from designs/sine.json (sized by `nemora size sine --fwhm 0.25 --ib 100n`); do not edit
 name: nemora_sine
 description: Sine cell of 27 devices on ihp-sg13g2, measured by a DC sweep of the differential input at
   the typical corner (tt, 27 C, 3.3 V). The typical value of each parameter is the sizing model's prediction

@@ -1,4 +1,4 @@
-* written by `nemora size bump --fwhm 0.25 --ib 100n` from designs/bump.json; do not edit
+* written by nemora from designs/bump.json (sized by `nemora size bump --fwhm 0.25 --ib 100n`); do not edit
 * nemora_bump: 10 devices, 10 instances
 .subckt nemora_bump vdd vss in_p in_n ibias iout
 * bias

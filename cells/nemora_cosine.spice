@@ -1,4 +1,4 @@
-* written by `nemora netlist cosine` from designs/cosine.json; do not edit
+* written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit
 * nemora_cosine: 48 devices, 50 instances
 .subckt nemora_cosine vdd vss in_p in_n vc vdc ibias iout
 * bias

@@ -1,4 +1,4 @@
-* written by `nemora size sine --fwhm 0.25 --ib 100n` from designs/sine.json; do not edit
+* written by nemora from designs/sine.json (sized by `nemora size sine --fwhm 0.25 --ib 100n`); do not edit
 * nemora_sine: 27 devices, 27 instances
 .subckt nemora_sine vdd vss in_p in_n vc ibias iout
 * bias

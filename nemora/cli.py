@@ -31,8 +31,25 @@ def _record(cell, folder):
 
 def cmd_netlist(args):
     record = _record(args.cell, args.designs)
-    path = netlist.write(record, args.out, f"nemora netlist {args.cell}")
+    path = netlist.write(record, args.out, record.raw.get("sized_by"))
     print(f"wrote {path}")
+    return 0
+
+
+def cmd_views(args):
+    from . import cosine, datasheet, schematic
+
+    if args.cell != "cosine":
+        print(f"nemora views: the views written again from a record are the cosine cell's, not {args.cell!r}; the "
+              "bump's and the sine cell's come from their sizing (make bump, make sine)", file=sys.stderr)
+        return 1
+    try:
+        written = cosine.rewrite(Path(args.root), Path(args.designs) / cosine.RECORD.name)
+    except (cosine.CosineError, schematic.SchematicError, datasheet.DatasheetError, records.RecordError) as error:
+        print(f"nemora views: {error}; nothing written", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
     return 0
 
 
@@ -72,6 +89,7 @@ def cmd_char(args):
     from . import char, sim
 
     processes = [name.strip() for name in args.corners.split(",") if name.strip()]
+    print(f"nemora char: sweeping {args.dev} at {', '.join(processes)} on {args.jobs} workers", file=sys.stderr, flush=True)
     try:
         path = char.run(args.dev, processes, args.jobs, args.out)
     except (char.CharError, sim.SimError, kit.KitError) as error:
@@ -85,6 +103,7 @@ def cmd_fitcheck(args):
     from . import char, fitcheck, sim
 
     devices = list(fitcheck.DEVICES) if args.dev == "all" else [args.dev]
+    print(f"nemora fitcheck: correlators of {', '.join(devices)} in ngspice on {args.jobs} workers", file=sys.stderr, flush=True)
     cases = []
     try:
         if args.fits is not None and len(devices) > 1:
@@ -107,6 +126,8 @@ def cmd_fitcheck(args):
 def cmd_mc(args):
     from . import mc, sim
 
+    print(f"nemora mc: {args.n} samples of the {args.cell} cell at {args.corner} from seed {args.seed} on {args.jobs} "
+          "workers", file=sys.stderr, flush=True)
     try:
         found = mc.run(args.cell, args.corner, args.n, args.seed, args.jobs, args.netlist, args.out)
     except (mc.MonteCarloError, sim.SimError, kit.KitError) as error:
@@ -124,9 +145,12 @@ def cmd_budget(args):
         names = [name.strip() for name in args.corners.split(",") if name.strip()] or list(budget.corners())
         bounds = budget.limits_of()
         for name in names:
+            print(f"nemora budget: {name}, every device shifted by one sigma of VT and beta on {args.jobs} workers",
+                  file=sys.stderr, flush=True)
             found = budget.run(design, name, args.jobs)
             print("\n".join(budget.lines(found, bounds, args.figure, args.most)))
             if args.mc:
+                print(f"nemora budget: {name}, {args.mc} mismatch samples from seed {args.seed}", file=sys.stderr, flush=True)
                 samples = budget.monte_carlo(design, name, range(args.seed, args.seed + args.mc), args.jobs)
                 print("\n" + "\n".join(budget.comparison(found, samples, args.seed)))
             print()
@@ -165,6 +189,7 @@ def cmd_size(args):
         print("nemora size: the bump needs --fwhm; nothing written", file=sys.stderr)
         return 1
     target = bump.Target(args.fwhm, args.ib, args.s)
+    print(f"nemora size bump: searching the least gate area at {target.fwhm * 1e3:g} mV", file=sys.stderr, flush=True)
     try:
         fits = bump.load_fits()
         conditions = spec.conditions(ib=args.ib)
@@ -187,6 +212,8 @@ def _size_sine(args):
         print("nemora size: the sine cell needs --fwhm, the width of each lobe; nothing written", file=sys.stderr)
         return 1
     target = sine.Target(args.fwhm, args.ib, args.s)
+    print(f"nemora size sine: every start searched for the least box, {args.jobs} at a time; each logs its passes",
+          file=sys.stderr, flush=True)
     try:
         fits = bump.load_fits()
         conditions = spec.conditions(ib=args.ib)
@@ -207,6 +234,8 @@ def _size_cosine(args):
     from . import budget, bump, char, cosine, datasheet, schematic, search, spec
 
     target = cosine.Target(args.s_bump, args.s_bias, args.ib)
+    print(f"nemora size cosine: the given ratio first, then every start searched for the least box, {args.jobs} at a "
+          "time; each logs its passes", file=sys.stderr, flush=True)
     try:
         fits = bump.load_fits()
         conditions = spec.conditions(ib=args.ib)
@@ -240,12 +269,21 @@ def cmd_predict(args):
 
     cell = models().get(args.cell)
     if cell is None:
-        print(f"predict: FAIL, the prediction check covers {', '.join(models())}, not {args.cell!r}")
+        print(f"nemora predict: the prediction check covers {', '.join(models())}, not {args.cell!r}", file=sys.stderr)
         return 1
     if args.mc and not hasattr(cell, "mismatch_lines"):
-        print(f"predict: FAIL, --mc sets a figure's spread beside mismatch samples, which the {args.cell} cell has not")
+        print(f"nemora predict: --mc sets a figure's spread beside mismatch samples, which the {args.cell} cell has "
+              "not", file=sys.stderr)
         return 1
     record = args.record or f"designs/{args.cell}.json"
+    try:
+        records.load(record)
+    except records.RecordError as error:
+        print(f"nemora predict: {error}", file=sys.stderr)
+        return 1
+
+    # a failed simulation or fit is the check's own verdict, on stdout
+    print(f"nemora predict {args.cell}: ngspice at {args.corner} on {args.jobs} workers", file=sys.stderr, flush=True)
     try:
         cases = predict.run(cell, record, args.jobs, corner=args.corner)
     except (predict.PredictError, char.CharError, sim.SimError, kit.KitError, records.RecordError) as error:
@@ -320,6 +358,86 @@ def cmd_verify(args):
     return 0 if not failed else 1
 
 
+def cmd_lef(args):
+    from . import lef
+
+    command = " ".join(["nemora lef", args.cell] + (["--designs", args.designs] if args.designs != "designs" else [])
+                       + (["--gds", args.gds] if args.gds else []) + (["--out", args.out] if args.out != lef.OUT else []))
+    try:
+        record = _record(args.cell, args.designs)
+        gds = Path(args.gds or lef.GDS.format(top=record.cell))
+        if gds.is_absolute() and gds.is_relative_to(Path.cwd()):
+            gds = gds.relative_to(Path.cwd())
+        path = lef.write(record, gds, args.out, command)
+    except (lef.LefError, records.RecordError) as error:
+        print(f"nemora lef: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_datasheet(args):
+    from . import sheet
+
+    if args.cell != "cosine":
+        print(f"nemora datasheet: the datasheet is written for cosine only, not {args.cell!r}", file=sys.stderr)
+        return 1
+    try:
+        written = sheet.write(args.folder, args.verify, args.out)
+    except sheet.SheetError as error:
+        print(f"nemora datasheet: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def cmd_veriloga(args):
+    from . import veriloga
+
+    if args.cell != "cosine":
+        print(f"nemora veriloga: the Verilog-A model is written for cosine only, not {args.cell!r}", file=sys.stderr)
+        return 1
+    try:
+        jobs = veriloga.whole(args.jobs)
+        print(f"nemora veriloga: the sweep and step benches on the schematic at every corner, {jobs} at a time, then "
+              "the fit", file=sys.stderr, flush=True)
+        path, errors = veriloga.write(args.record, args.out, workers=jobs)
+    except (veriloga.VerilogAError, veriloga.spec.SpecError, records.RecordError) as error:
+        print(f"nemora veriloga: {error}", file=sys.stderr)
+        return 1
+    print("largest iout error against the schematic's sweep, in % of its centre peak")
+    for corner, (model, law) in errors.items():
+        print(f"  {corner:10} sized model {model:6.2f} %, fitted law {law:5.2f} %")
+    print(f"wrote {path}")
+    return 0
+
+
+def cmd_vacheck(args):
+    from . import veriloga
+
+    if args.cell != "cosine":
+        print(f"nemora veriloga: the Verilog-A model is checked for cosine only, not {args.cell!r}", file=sys.stderr)
+        print("veriloga: FAIL")
+        return 1
+    try:
+        jobs = veriloga.whole(args.jobs)
+        print(f"nemora vacheck: the sweep and step benches on the model and on {args.netlist} at every corner, {jobs} "
+              "at a time", file=sys.stderr, flush=True)
+        rows = veriloga.check(args.va, args.netlist, workers=jobs)
+    except (veriloga.VerilogAError, veriloga.spec.SpecError) as error:
+        print(f"nemora veriloga: {error}", file=sys.stderr)
+        print("veriloga: FAIL")
+        return 1
+    print(f"{args.va} against {args.netlist}, limits {veriloga.LIMIT_PCT:g} % on iout and idd, "
+          f"{veriloga.SETTLE_PCT:g} % on the worst step's settling")
+    for row in rows:
+        print(veriloga.line(row))
+    final, passed = veriloga.verdict(rows)
+    print(final)
+    return 0 if passed else 1
+
+
 # ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
@@ -331,31 +449,38 @@ def parser():
     steps = top.add_subparsers(dest="step", required=True)
 
     one = steps.add_parser("netlist", help="write a cell's SPICE netlist from its design record")
-    one.add_argument("cell")
-    one.add_argument("--designs", default="designs")
-    one.add_argument("--out", default="cells")
+    one.add_argument("cell", help="the cell, such as cosine (its record is DESIGNS/CELL.json)")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
+    one.add_argument("--out", default="cells", help="folder of the written netlist")
     one.set_defaults(run=cmd_netlist)
+
+    one = steps.add_parser("views", help="write the cosine cell's record, netlist, schematic, symbol and CACE "
+                                         "datasheet again from its record, as its sizing wrote them")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
+    one.add_argument("--root", default="build/views", help="folder that gets designs/, cells/, xschem/ and cace/")
+    one.set_defaults(run=cmd_views)
 
     one = steps.add_parser("layout", help="draw a cell's layout from its design record, then check its guard ring and run "
                                           "signoff's drc, lvs and pex")
-    one.add_argument("cell")
-    one.add_argument("--designs", default="designs")
-    one.add_argument("--out", default="build/gds")
+    one.add_argument("cell", help="the cell, such as cosine (its record is DESIGNS/CELL.json)")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
+    one.add_argument("--out", default="build/gds", help="folder of the written GDS")
     one.add_argument("--no-check", action="store_true", help="draw only; run neither the ring check nor signoff")
     one.set_defaults(run=cmd_layout)
 
     one = steps.add_parser("ringcheck", help="check that one closed p+ guard ring, on Activ and Metal1, holds every "
                                              "device and that every n-well has an ntap on vdd")
-    one.add_argument("cell")
-    one.add_argument("--designs", default="designs")
+    one.add_argument("cell", help="the cell, such as cosine (its record is DESIGNS/CELL.json)")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
     one.add_argument("--gds", help="the GDS file (default build/gds/ and the record's cell, such as nemora_cosine.gds)")
     one.set_defaults(run=cmd_ringcheck)
 
     one = steps.add_parser("char", help="sweep single devices in ngspice at the corners and fit their EKV model")
     one.add_argument("--dev", required=True, help="sg13_hv_nmos or sg13_hv_pmos")
-    one.add_argument("--corners", default="tt,ss,ff")
+    one.add_argument("--corners", default="tt,ss,ff", help="process corners of the kit, comma separated")
     one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
-    one.add_argument("--out", default="tests/cases")
+    one.add_argument("--out", default="tests/cases", help="folder of the written fit file")
     one.set_defaults(run=cmd_char)
 
     one = steps.add_parser("fitcheck", help="check the device fits against ngspice on a current correlator")
@@ -390,8 +515,8 @@ def parser():
     one.set_defaults(run=cmd_predict)
 
     one = steps.add_parser("budget", help="rank each device's share of the mismatch spread of r, centre and surround")
-    one.add_argument("cell")
-    one.add_argument("--designs", default="designs")
+    one.add_argument("cell", help="the cell, such as cosine (its record is DESIGNS/CELL.json)")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
     one.add_argument("--corners", default="", help="corners of the specification, such as slow_cold,fast_hot (default every one)")
     one.add_argument("--figure", default="surround_pct", choices=budget.FIGURES,
                      help="the figure whose contributors are ranked")
@@ -402,13 +527,13 @@ def parser():
     one.set_defaults(run=cmd_budget)
 
     one = steps.add_parser("mc", help="count the mismatch samples of the extracted cell outside each profile row")
-    one.add_argument("cell")
+    one.add_argument("cell", help="the cell, such as cosine (its rows are signoff/CELL.limits.toml)")
     one.add_argument("--corner", required=True, help="a corner of signoff/CELL.limits.toml")
     one.add_argument("-n", default="40", help="mismatch samples")
     one.add_argument("--seed", default="1001", help="seed of the first sample; the others follow it")
     one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
     one.add_argument("--netlist", help="the cell's netlist (default build/extracted/nemora_CELL.spice)")
-    one.add_argument("--out", default="build/mc")
+    one.add_argument("--out", default="build/mc", help="folder of the runs, one folder a sample")
     one.set_defaults(run=cmd_mc)
 
     one = steps.add_parser("verify", help="characterise the cosine cell with CACE, or plain ngspice where CACE "
@@ -430,6 +555,44 @@ def parser():
                                                                         "rewritten")
     one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
     one.set_defaults(run=cmd_verify)
+
+    one = steps.add_parser("lef", help="write the LEF abstract of a cell's drawn GDS: its size, a pin on each labelled "
+                                       "pin shape and the rest of its metal as obstructions")
+    one.add_argument("cell", help="the cell, such as cosine (its record is DESIGNS/CELL.json)")
+    one.add_argument("--designs", default="designs", help="folder of the design records")
+    one.add_argument("--gds", help="the GDS file (default build/gds/ and the record's cell, such as nemora_cosine.gds)")
+    one.add_argument("--out", default="lef", help="folder of the LEF file")
+    one.set_defaults(run=cmd_lef)
+
+    one = steps.add_parser("datasheet", help="write a cell's datasheet and its plots from signoff's whole run and the "
+                                             "input range of its verification report")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--run", dest="folder", default="build/signoff/cosine", help="folder of signoff's whole run")
+    one.add_argument("--verify", default="doc/verify_cosine.rst", help="the verification report, whose range "
+                                                                        "section is plotted")
+    one.add_argument("--out", default="doc", help="folder of the datasheet; its plots go in OUT/nemora_cosine")
+    one.set_defaults(run=cmd_datasheet)
+
+    one = steps.add_parser("veriloga", help="fit the cell's behavioural law to the schematic's DC sweep at every corner "
+                                            "and write its Verilog-A model")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--record", default="designs/cosine.json", help="the design record")
+    one.add_argument("--out", default="veriloga", help="folder of the model")
+    one.add_argument("-j", "--jobs", default="4", help="ngspice runs at a time")
+    one.set_defaults(run=cmd_veriloga)
+
+    one = steps.add_parser("vacheck", help="compile the Verilog-A model with OpenVAF and check its DC sweep against the "
+                                           "extracted netlist at every corner")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--va", default="veriloga/nemora_cosine.va", help="the Verilog-A model")
+    one.add_argument("--netlist", default="build/extracted/nemora_cosine.spice",
+                     help="the reference netlist, written by `signoff extract signoff/cosine.toml`")
+    one.add_argument("-j", "--jobs", default="4", help="ngspice runs at a time")
+    one.set_defaults(run=cmd_vacheck)
+
+    # each command's own help opens with its line of the list
+    for action in steps._choices_actions:
+        steps.choices[action.dest].description = action.help
     return top
 
 

@@ -2,6 +2,7 @@
 # cosine.py : the cosine cell, its model, sizing and prediction
 # ------------------------------------------------------------------------------
 
+import json
 import math
 import re
 from collections import defaultdict
@@ -14,6 +15,7 @@ from scipy import optimize, stats
 from . import budget, bump, circuit, ekv, kit, measure, record as records, search, sim, spec
 from .layout import array, plan as plans
 from .predict import PredictError
+from .schematic import Source
 
 CELL   = "nemora_cosine"
 RECORD = Path("designs") / "cosine.json"
@@ -820,8 +822,11 @@ def ratio_lines(target, sizes, cases):
              f"  {'corner':10} {'centre nA':>10} {'fwhm mV':>8} {'surround %':>11} {'no lobe':>8}  rows broken"]
     for case in cases:
         f = case.nominal
-        lines.append(f"  {case.corner:10} {f['centre_na']:10.3f} {f['fwhm_mv']:8.1f} {f['surround_pct']:11.1f} "
-                     f"{100 * case.vanished:7.1f}%  {', '.join(case.broken) or 'none'}")
+        if 1e-9 * f["centre_na"] < LEAST_CHANGE:
+            shape = f"{'no centre lobe':>31}"
+        else:
+            shape = f"{f['centre_na']:10.3f} {f['fwhm_mv']:8.1f} {f['surround_pct']:11.1f}"
+        lines.append(f"  {case.corner:10} {shape} {100 * case.vanished:7.1f}%  {', '.join(case.broken) or 'none'}")
     failing = sorted({name for case in cases for name in case.broken})
     lines.append(f"  the ratio {target.ratio:.3g} " + (f"FAILS {', '.join(failing)}; r is recomputed by the search"
                                                      if failing else "meets every row; r is still recomputed by the search"))
@@ -947,6 +952,23 @@ def write(target, result, report, prediction, root):
     return views.write(CELL_MODEL, raw, command, sheet, root)
 
 
+def rewrite(root, path=RECORD):
+    """The views of a sized cell written again from its record under root, as its sizing wrote them."""
+    from . import datasheet, views
+
+    design = records.load(path)
+    command, prediction = design.raw.get("sized_by"), design.raw.get("predicted")
+    if not command or not isinstance(prediction, dict):
+        raise CosineError(f"{path} holds no sizing command or no predicted figures, so its views cannot be written "
+                          "again; size the cell with `nemora size cosine`")
+    raw = json.loads(Path(path).read_text())
+
+    def sheet(design, folder, command, project):
+        return datasheet.cosine_text(design, prediction, folder, command, project=project)
+
+    return views.write(CELL_MODEL, raw, command, sheet, root)
+
+
 def lines(target, result, prediction):
     """The sizes and the model's figures, as printed by the command."""
     z = result.sizes
@@ -973,6 +995,52 @@ def lines(target, result, prediction):
 
 
 # ------------------------------------------------------------------------------
+# Testbench
+# ------------------------------------------------------------------------------
+
+# the profile bench's sources, as symbols of xschem's devices library
+TESTBENCH_SOURCES = (
+    Source("vsource", "Vsup",  r"\{vdd\}",  "supply", "0"),
+    Source("ammeter", "Vidd",  None,        "supply", "vdd"),
+    Source("vsource", "Vss",   "0",         "vss",    "0"),
+    Source("isource", "Ibias", r"\{iref\}", "0",      "ibias"),
+    Source("vsource", "Vc",    r"\{vcm\}",  "vc",     "0"),
+    Source("vsource", "Vdc",   r"\{vdc\}",  "vdc",    "0"),
+    Source("vsource", "Vdv",   r'"PWL(0 -0.6 \{hold\} -0.6 \{hold+ramp\} 0.6)"', "dv", "0"),
+    Source("vsource", "Vcm",   r"\{vcm\}",  "cm",     "0"),
+    Source("vcvs",    "Ep",    "0.5",       "in_p",   "cm", ("dv", "0")),
+    Source("vcvs",    "En",    "-0.5",      "in_n",   "cm", ("dv", "0")),
+    Source("ammeter", "Vmeas", None,        "iout",   "iread"),
+    Source("vsource", "Vout",  r"\{vout\}", "iread",  "0"),
+)
+
+# A slow ramp rather than a DC sweep, as in signoff's profile bench, because gmin
+# stepping leaves wrong points at nA levels under mismatch.
+TESTBENCH_MODELS = r"""* kit models at the typical corner
+.lib $::MODELS_NGSPICE/cornerMOShv.lib mos_tt
+"""
+
+TESTBENCH_CODE = r"""* the levels of the specification's typical corner
+.temp 27
+.param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n
+.param hold=2m ramp=24m
+
+.option reltol=1e-5 abstol=1e-15 method=gear
+.tran \{ramp/1200\} \{hold+ramp\} 0 \{ramp/1200\}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let dv   = v(dv)
+let iout = i(vmeas)
+let idd  = i(vidd)
+wrdata nemora_cosine_tb.dat dv iout idd
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
 # Prediction
 # ------------------------------------------------------------------------------
 
@@ -991,9 +1059,10 @@ def figures_of(profile):
 
 class Cell(search.Boxed):
     """The cosine cell as the search, the prediction check and the writers see it."""
-    NAME   = "cosine"
-    CELL   = CELL
-    RECORD = RECORD
+    NAME      = "cosine"
+    CELL      = CELL
+    RECORD    = RECORD
+    TESTBENCH = (TESTBENCH_SOURCES, TESTBENCH_MODELS, TESTBENCH_CODE)
     errors = (CosineError, budget.BudgetError, ValueError, ZeroDivisionError, FloatingPointError)
     failures = (SizeError, bump.SizeError, spec.SpecError, plans.LayoutError)
 

@@ -54,7 +54,9 @@ class SchematicError(Exception):
 # ------------------------------------------------------------------------------
 
 def _header(record, command, properties="K {}"):
-    return [f"v {{{VERSION}", f"* written by `{command}` from {record.path.as_posix()}; do not edit", "}",
+    from .views import origin
+
+    return [f"v {{{VERSION}", f"* {origin(record, command)}", "}",
             "G {}", properties, "V {}", "S {}", "E {}"]
 
 
@@ -139,12 +141,58 @@ def write(record, folder=FOLDER, command=None):
     return path
 
 
+@dataclass(frozen=True)
+class Source:
+    """One source of a testbench: a symbol of xschem's devices library between two nets."""
+    symbol:   str             # vsource, isource, vcvs or ammeter
+    name:     str
+    value:    str | None      # with xschem's escapes, such as \{vdd\}
+    top:      str
+    bottom:   str
+    controls: tuple = ()      # the controlling nets of a vcvs
+
+
+def testbench_text(record, command, sources, models, code):
+    """An xschem testbench that instantiates the record's symbol, drives it from the sources and runs the code,
+    with the kit's models named through the kit's own xschem variables."""
+    kinds = _pin_kinds(record)
+    left = [pin for pin in record.pins if kinds[pin] != "output"]
+    right = [pin for pin in record.pins if kinds[pin] == "output"]
+    lines = _header(record, command)
+    lines.append(f"C {{{record.cell}.sym}} 0 0 0 0 {{name=xdut}}")
+    labels = 0
+    for pin in record.pins:
+        side = -1 if pin in left else 1
+        y = (left if side < 0 else right).index(pin) * 20 + 10
+        lines.append(_label(side * SYMBOL_HALF, y, pin, labels, 0 if side < 0 else 1))
+        labels += 1
+
+    # sources in rows under the cell, each with its nets labelled at its pins
+    for k, source in enumerate(sources):
+        x, y = PIN_X + (k % COLUMNS) * COLUMN_STEP // 2, 300 + (k // COLUMNS) * ROW_STEP
+        # an ammeter's .save line would keep its current only, and drop every node voltage
+        extra = " savecurrent=false" if source.symbol == "ammeter" else ""
+        value = f" value={source.value}" if source.value is not None else ""
+        lines.append(f"C {{{source.symbol}.sym}} {x} {y} 0 0 {{name={source.name}{value}{extra}}}")
+        for net, dy in ((source.top, -30), (source.bottom, 30)):
+            lines.append(_label(x, y + dy, net, labels, 0))
+            labels += 1
+        for net, dy in zip(source.controls, (-20, 20)):
+            lines.append(_label(x - 40, y + dy, net, labels, 0))
+            labels += 1
+    lines.append(f'C {{code_shown.sym}} {PIN_X} -900 0 0 {{name=models only_toplevel=true\nformat="tcleval( @value )"\n'
+                 f'value="{models}"}}')
+    lines.append(f'C {{code_shown.sym}} {PIN_X} -700 0 0 {{name=bench only_toplevel=false value="{code}"}}')
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # Netlisting
 # ------------------------------------------------------------------------------
 
-def netlist(sch_path, out_folder):
-    """The SPICE netlist that xschem writes of a schematic, as a subcircuit; returns its path."""
+def netlist(sch_path, out_folder, subcircuit=True):
+    """The SPICE netlist that xschem writes of a schematic, as a subcircuit or, for a testbench, as a top level;
+    returns its path."""
     sch_path, out_folder = Path(sch_path), Path(out_folder)
     if shutil.which("xschem") is None:
         raise SchematicError("xschem is not on PATH")
@@ -165,10 +213,12 @@ def netlist(sch_path, out_folder):
     with tempfile.TemporaryDirectory(prefix="nemora-xschem-") as home:
         (Path(home) / ".xschem").mkdir()
         command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
-                   "--tcl", "set top_is_subckt 1; set undo_type memory",
+                   "--tcl", f"set top_is_subckt {int(subcircuit)}; set undo_type memory",
                    "-o", str(out_folder.resolve()), "-N", out.name, str(sch_path.resolve())]
+        # the kit's xschemrc finds its model folder through PDK, which may name another kit here
+        environment = dict(os.environ, HOME=home, PDK=kit.KIT)
         try:
-            done = subprocess.run(command, cwd=sch_path.resolve().parent, env=dict(os.environ, HOME=home),
+            done = subprocess.run(command, cwd=sch_path.resolve().parent, env=environment,
                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   text=True, errors="replace", timeout=SECONDS)
         except subprocess.TimeoutExpired:

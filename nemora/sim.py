@@ -80,11 +80,16 @@ def deck(text, cells, corner, params=None, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    osdi = sorted((kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
+def spiceinit(folder, osdi=()):
+    """The run's .spiceinit, loading the kit's compiled models and the extra ones given."""
+    found = sorted((kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not found:
         raise SimError(f"the kit has no compiled models (*.osdi) under {kit.KIT}/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path.as_posix()}" for path in osdi]
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SimError(f"no compiled model {path}")
+    found += [Path(path).resolve() for path in osdi]
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path.as_posix()}" for path in found]
     path = Path(folder) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -98,8 +103,8 @@ def errors(log):
     return [line.strip()[:200] for line in log.splitlines() if ERROR.search(line)]
 
 
-def run(text, cells, corner=Corner(), params=None, seed=None, folder=None, seconds=900):
-    """Run a deck body in a fresh folder; returns the folder, deck and log."""
+def run(text, cells, corner=Corner(), params=None, seed=None, folder=None, seconds=900, osdi=()):
+    """Run a deck body in a fresh folder, with extra compiled models osdi; returns the folder, deck and log."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
     try:
@@ -119,7 +124,7 @@ def run(text, cells, corner=Corner(), params=None, seed=None, folder=None, secon
 
     path = folder / "run.sp"
     path.write_text(deck(text, cells, corner, params, seed))
-    spiceinit(folder)
+    spiceinit(folder, osdi)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     # The time-out is a last guard against a hung run, not a limit on a normal one.

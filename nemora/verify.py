@@ -569,7 +569,7 @@ def ensure_symbol(design, log=print):
     path = schematic.FOLDER / f"{CELL}.sym"
     if not path.is_file():
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(schematic.symbol_text(design, f"nemora verify cosine from {RECORD.as_posix()}"))
+        path.write_text(schematic.symbol_text(design, design.raw.get("sized_by")))
         log(f"wrote {path}")
     return path
 

@@ -8,6 +8,13 @@ import tempfile
 from pathlib import Path
 
 
+def origin(record, command):
+    """The first line of a view written from a record, without its comment mark: the same from every writer, so that
+    a view written again from the record equals the one that the sizing wrote."""
+    sized = f" (sized by `{command}`)" if command else ""
+    return f"written by nemora from {record.path.as_posix()}{sized}; do not edit"
+
+
 def write_record(raw, path):
     """The record, one device a line, written beside its final name and renamed."""
     lines = ["{"]
@@ -29,11 +36,14 @@ def paths(cell, root):
     """{view: path} of a cell's written views under root."""
     from . import datasheet, schematic
 
-    return {"record":    root / cell.RECORD,
-            "netlist":   root / "cells" / f"{cell.CELL}.spice",
-            "schematic": root / schematic.FOLDER / f"{cell.CELL}.sch",
-            "symbol":    root / schematic.FOLDER / f"{cell.CELL}.sym",
-            "datasheet": root / datasheet.FOLDER / f"{cell.CELL}.yaml"}
+    found = {"record":    root / cell.RECORD,
+             "netlist":   root / "cells" / f"{cell.CELL}.spice",
+             "schematic": root / schematic.FOLDER / f"{cell.CELL}.sch",
+             "symbol":    root / schematic.FOLDER / f"{cell.CELL}.sym",
+             "datasheet": root / datasheet.FOLDER / f"{cell.CELL}.yaml"}
+    if getattr(cell, "TESTBENCH", None):
+        found["testbench"] = root / schematic.FOLDER / f"{cell.CELL}_tb.sch"
+    return found
 
 
 def write(cell, raw, command, sheet, root):
@@ -52,6 +62,8 @@ def write(cell, raw, command, sheet, root):
                  "schematic": schematic.text(design, command),
                  "symbol":    schematic.symbol_text(design, command),
                  "datasheet": sheet(design, found["datasheet"].parent, command, root)}
+        if "testbench" in found:
+            texts["testbench"] = schematic.testbench_text(design, command, *cell.TESTBENCH)
     for name, path in found.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(texts[name])

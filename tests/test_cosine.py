@@ -230,6 +230,17 @@ def test_an_equal_ratio_is_reported_as_a_vanished_lobe(fits, conditions):
     assert cases[0].vanished >= 0.3
 
 
+def test_a_lobe_under_a_picoampere_is_printed_as_none():
+    target = cosine.Target(0.5, 0.5)
+    shape = {"fwhm_mv": 76.0, "surround_pct": 7.04e8}
+    gone = cosine.RatioCase("fast_hot", dict(shape, centre_na=0.9e-3), 0.5, ["centre_peak"])
+    kept = cosine.RatioCase("typical", dict(shape, centre_na=1.1e-3, surround_pct=56209.2), 0.5, ["centre_peak"])
+    lines = cosine.ratio_lines(target, cosine.START, [gone, kept])
+    assert "no centre lobe" in lines[2] and "%" not in lines[2].split("no centre lobe")[0]
+    assert "704351" not in lines[2]
+    assert "no centre lobe" not in lines[3] and "56209.2" in lines[3]
+
+
 # ------------------------------------------------------------------------------
 # Margins of the search
 # ------------------------------------------------------------------------------

@@ -52,7 +52,7 @@ def written(bump, rows, folder):
 def test_limits_and_predictions_reach_the_spec(tmp_path, bump, rows):
     path, sheet = written(bump, rows, tmp_path)
     assert path == tmp_path / "nemora_bump.yaml"
-    assert path.read_text().splitlines()[0] == f"# written by `{COMMAND}` from {RECORD.as_posix()}; do not edit"
+    assert path.read_text().splitlines()[0] == f"# written by nemora from {RECORD.as_posix()} (sized by `{COMMAND}`); do not edit"
     assert sheet["name"] == "nemora_bump" and sheet["PDK"] == "ihp-sg13g2"
     assert list(sheet["parameters"]) == ["fwhm", "peak", "offset"]
     fwhm, peak, offset = (sheet["parameters"][name] for name in ("fwhm", "peak", "offset"))

@@ -29,7 +29,7 @@ def test_every_fault_names_a_patch_and_a_check():
 def test_patch_says_what_it_is_and_applies(tmp_path, patch):
     text = (ROOT / patch).read_text()
     assert text.splitlines()[0].startswith("deliberate test bug:")
-    for folder in ("designs", "nemora"):
+    for folder in ("designs", "nemora", "veriloga"):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(ROOT / patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -36,8 +36,11 @@ def lines_of(text):
 
 def test_sizes_and_pins_reach_the_netlist(raw):
     record = records.load(RECORD)
-    text = netlist.text(record, "nemora netlist cosine")
-    assert text.splitlines()[0].startswith("* written by `nemora netlist cosine`")
+    record.path = Path("designs") / "cosine.json"
+    text = netlist.text(record, record.raw["sized_by"])
+    assert text.splitlines()[0] == ("* written by nemora from designs/cosine.json "
+                                    "(sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit")
+    assert netlist.text(record, None).splitlines()[0] == "* written by nemora from designs/cosine.json; do not edit"
     assert f".subckt nemora_cosine {' '.join(pin['name'] for pin in raw['pins'])}" in text
     cards = lines_of(text)
     assert len(cards) == sum(entry["count"] for entry in raw["devices"])

@@ -127,7 +127,7 @@ def test_schematic_names_its_command_after_the_version_line(tmp_path):
     path = schematic.write(records.load(RECORD), tmp_path, COMMAND)
     lines = path.read_text().splitlines()
     assert lines[0].startswith("v {xschem version=")
-    assert lines[1] == f"* written by `{COMMAND}` from {RECORD.as_posix()}; do not edit"
+    assert lines[1] == f"* written by nemora from {RECORD.as_posix()} (sized by `{COMMAND}`); do not edit"
     assert (tmp_path / "nemora_bump.sym").read_text().splitlines()[1] == lines[1]
 
 
@@ -248,3 +248,69 @@ def test_record_of_a_cell_and_its_schematic_hold_the_same_devices(tmp_path, cell
     record = records.load(ROOT / "designs" / f"{cell}.json")
     out = schematic.netlist(schematic.write(record, tmp_path / "sch", "test"), tmp_path / "netlist")
     assert schematic.compare(out.read_text(), netlist.text(record, "test")) == []
+
+
+# ------------------------------------------------------------------------------
+# The cosine cell's testbench
+# ------------------------------------------------------------------------------
+
+TESTBENCH = ROOT / "xschem" / "nemora_cosine_tb.sch"
+
+
+def _cell_block(text, cell):
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {cell} "))
+    end = next(k for k in range(start, len(lines)) if lines[k].startswith(".ends"))
+    return "\n".join(lines[start:end + 1]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def testbench_netlist(tmp_path_factory):
+    return schematic.netlist(TESTBENCH, tmp_path_factory.mktemp("tb"), subcircuit=False).read_text()
+
+
+def test_the_testbench_is_the_one_written_from_the_record():
+    from nemora import cosine
+
+    record = records.load(ROOT / "designs" / "cosine.json")
+    record.path = Path("designs") / "cosine.json"
+    text = schematic.testbench_text(record, record.raw["sized_by"], *cosine.CELL_MODEL.TESTBENCH)
+    assert TESTBENCH.read_text() == text
+
+
+def test_the_testbench_netlists_its_cell_and_the_kit_models(testbench_netlist):
+    lines = testbench_netlist.splitlines()
+    assert "xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine" in lines
+    assert not any(line.startswith(".subckt nemora_cosine_tb") for line in lines)
+    models = [line for line in lines if line.startswith(".lib ")]
+    assert len(models) == 1 and models[0].endswith("ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt")
+    written = (ROOT / "cells" / "nemora_cosine.spice").read_text()
+    assert schematic.compare(_cell_block(testbench_netlist, "nemora_cosine"), written) == []
+
+
+@pytest.mark.sim
+def test_the_testbench_runs_and_agrees_with_the_profile_bench(testbench_netlist, tmp_path):
+    import numpy as np
+    import subprocess
+
+    from nemora import cosine, measure, sim, spec
+
+    folder = tmp_path / "tb"
+    folder.mkdir()
+    (folder / "tb.sp").write_text("* nemora_cosine_tb\n" + testbench_netlist)
+    sim.spiceinit(folder)
+    done = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0 and not sim.errors(done.stdout), done.stdout[-2000:]
+    bench = np.loadtxt(folder / "nemora_cosine_tb.dat", skiprows=1)
+
+    # a second simulation: signoff's profile bench at the typical corner
+    condition = spec.conditions(("typical",), limits=ROOT / spec.LIMITS)[0]
+    corner, params = spec.levels(condition, ROOT / spec.LIMITS)
+    run = sim.run(sim.body(ROOT / cosine.BENCH), [ROOT / "cells" / "nemora_cosine.spice"], corner, params,
+                  folder=tmp_path / "profile")
+    table = measure.read_table(run.folder / measure.PROFILE_FILE, measure.PROFILE_COLUMNS)
+    reference = np.interp(bench[:, 1], np.array(table["dv"][1:]), np.array(table["iout"][1:]))
+    ramp = bench[:, 0] > 2.1e-3
+    assert np.max(np.abs(bench[ramp, 2] - reference[ramp])) < 0.04e-9
+    assert 20e-9 < bench[np.argmin(np.abs(bench[:, 1])), 2] < 40e-9

@@ -379,15 +379,16 @@ def test_predict_on_a_garbled_record_fails(tmp_path, text):
     path = tmp_path / "sine.json"
     path.write_text(text)
     done = nemora("predict", "sine", "--record", str(path), "-j", "1")
-    assert done.returncode == 1
-    assert done.stdout.splitlines()[-1].startswith("predict: FAIL")
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith("nemora predict: ") and "sine.json" in done.stderr
 
 
 def test_predict_of_an_unknown_cell_fails():
     done = nemora("predict", "nokit_cell", "-j", "1")
-    assert done.returncode == 1 and done.stdout.startswith("predict: FAIL")
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith("nemora predict: the prediction check covers")
 
 
 def test_mismatch_samples_of_a_cell_without_a_spread_are_refused():
     done = nemora("predict", "cosine", "--mc", "2", "-j", "1")
-    assert done.returncode == 1 and "which the cosine cell has not" in done.stdout
+    assert done.returncode == 1 and "which the cosine cell has not" in done.stderr

@@ -575,13 +575,12 @@ def test_the_specifications_rows_are_read_for_each_figure(tmp_path):
 def test_the_symbol_is_written_from_the_record_where_it_is_missing(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     design = records.load(RECORD)
+    design.path = Path("designs") / "cosine.json"
     path = verify.ensure_symbol(design, log=lambda text: None)
     text = path.read_text()
     assert path == Path("xschem") / "nemora_cosine.sym"
-    assert text.splitlines()[0].startswith("v {xschem") and "nemora verify cosine" in text
     assert all(f"name={pin} " in text or f"lab={pin}" in text for pin in design.pins)
-    committed = (ROOT / "xschem" / "nemora_cosine.sym").read_text()
-    assert text.split("\n", 2)[2] == committed.split("\n", 2)[2]
+    assert text == (ROOT / "xschem" / "nemora_cosine.sym").read_text()
 
 
 def test_a_table_keeps_every_column_at_least_one_wide():

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by `nemora size sine --fwhm 0.25 --ib 100n` from designs/sine.json; do not edit
+* written by nemora from designs/sine.json (sized by `nemora size sine --fwhm 0.25 --ib 100n`); do not edit
 }
 G {}
 K {type=subcircuit

@@ -1,0 +1,398 @@
+# ------------------------------------------------------------------------------
+# test_veriloga.py : the Verilog-A model of the cosine cell and its check
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nemora import cli, measure, sim, spec, veriloga
+
+ROOT   = Path(__file__).resolve().parents[1]
+MODEL  = ROOT / "veriloga" / "nemora_cosine.va"
+PATCH  = ROOT / "tests" / "faults" / "va_s_dropped.patch"
+DC_NA  = 26.0
+TOP_NA = 4.0
+IDD_NA = 340.0
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+# ------------------------------------------------------------------------------
+# Fixture sweeps
+# ------------------------------------------------------------------------------
+
+def reference_sweep():
+    """A lobe of TOP_NA on DC_NA with dips at +-0.3 V, flat beyond 0.5 V, and a flat supply."""
+    x = veriloga.grid()
+    iout = DC_NA + TOP_NA * np.exp(-(x / 0.12) ** 2) - 1.0 * np.exp(-((np.abs(x) - 0.3) / 0.06) ** 2)
+    return {"dv": x, "iout": 1e-9 * iout, "idd": np.full_like(x, 1e-9 * IDD_NA)}
+
+
+def moved(table, iout_na=(), idd_na=()):
+    """A copy of a sweep with (dV, nA) added to iout and to idd."""
+    found = {name: values.copy() for name, values in table.items()}
+    for column, changes in (("iout", iout_na), ("idd", idd_na)):
+        for at, change in changes:
+            found[column][int(np.argmin(np.abs(found["dv"] - at)))] += 1e-9 * change
+    return found
+
+
+def write_sweep(path, table, rows=None):
+    """The sweep as ngspice's wrdata writes it, with its scale column."""
+    lines = [" v-sweep         dv              iout            idd"]
+    for k in range(len(table["dv"])) if rows is None else rows:
+        values = [table["dv"][k], table["dv"][k], table["iout"][k], table["idd"][k]]
+        lines.append(" ".join(f"{value: .8e}" for value in values))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Error figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes, pct, at_mv", [
+    # the larger error first, then second, and of either sign
+    (((-0.3, -0.12), (0.2, 0.10)), 3.0, -300),
+    (((-0.3, 0.05), (0.2, -0.10)), 2.5, 200),
+])
+def test_iout_error_against_a_hand_calculation(tmp_path, changes, pct, at_mv):
+    reference = veriloga.read_sweep(write_sweep(tmp_path / "reference" / "sweep.dat", reference_sweep()))
+    model = veriloga.read_sweep(write_sweep(tmp_path / "model" / "sweep.dat", moved(reference_sweep(), changes)))
+    row = veriloga.compare("typical", model, reference)
+
+    # the centre peak is TOP_NA above the outer level, as the dips have gone by 0.5 V
+    assert row.centre_na == pytest.approx(TOP_NA, rel=1e-6)
+    assert row.iout_pct == pytest.approx(100 * max(abs(change) for _, change in changes) / TOP_NA, rel=1e-5)
+    assert row.iout_pct == pytest.approx(pct, rel=1e-5)
+    assert row.at_mv == pytest.approx(at_mv)
+    assert row.idd_pct == 0
+
+
+@pytest.mark.parametrize("changes, pct", [(((-0.5, 3.4), (0.1, -1.7)), 1.0), (((-0.5, 1.7), (0.1, -6.8)), 2.0)])
+def test_idd_error_against_a_hand_calculation(changes, pct):
+    row = veriloga.compare("typical", moved(reference_sweep(), idd_na=changes), reference_sweep())
+    assert row.idd_pct == pytest.approx(pct, rel=1e-6)
+    assert row.iout_pct == 0
+
+
+def test_centre_peak_as_the_profile_figures_define_it():
+    """The same lobe on the profile bench's ramp and on the sweep's grid gives one centre peak."""
+    def lobe(x):
+        return 1e-9 * (DC_NA + TOP_NA * math.exp(-((x - 0.013) / 0.11) ** 2)
+                       - 1.1 * math.exp(-((abs(x) - 0.32) / 0.07) ** 2))
+
+    ramp = [-1 + k / 1000 for k in range(2001)]
+    profile = {"dv": ramp, "iout": [lobe(x) for x in ramp], "idd": [3e-7] * len(ramp), "nref": [0.46] * len(ramp)}
+    expected = measure.profile_figures(profile)["centre_na"]
+    sweep = {"dv": veriloga.grid(), "iout": np.array([lobe(x) for x in veriloga.grid()])}
+    assert 1e9 * veriloga.centre_peak(sweep) == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx(TOP_NA, rel=2e-3)
+
+
+@pytest.mark.parametrize("column", ["iout", "idd"])
+@pytest.mark.parametrize("pct, passed", [(5.01, False), (4.99, True)])
+def test_limit(column, pct, passed):
+    change = pct / 100 * (TOP_NA if column == "iout" else IDD_NA)
+    model = moved(reference_sweep(), **{f"{column}_na": ((0.1, change),)})
+    row = replace(veriloga.compare("typical", model, reference_sweep()), settle_us=(10.0, 10.0))
+    assert getattr(row, f"{column}_pct") == pytest.approx(pct, rel=1e-6)
+    assert row.passed is passed
+    assert veriloga.verdict([row]) == (f"veriloga: {'PASS' if passed else 'FAIL'}", passed)
+
+
+@pytest.mark.parametrize("failing", [0, 2])
+def test_one_failing_corner_fails_the_check(failing):
+    rows = [veriloga.Row(name, 1.0, 1.0, TOP_NA, 0.0, (10.0, 10.0)) for name in spec.CORNERS]
+    assert veriloga.verdict(rows) == ("veriloga: PASS", True)
+    rows[failing].iout_pct = 6.0
+    assert veriloga.verdict(rows) == ("veriloga: FAIL", False)
+    assert veriloga.verdict([]) == ("veriloga: FAIL", False)
+
+
+@pytest.mark.parametrize("model_us, passed", [(12.51, False), (12.49, True), (7.49, False), (7.51, True)])
+def test_settling_limit_on_both_sides(model_us, passed):
+    row = veriloga.Row("typical", 1.0, 1.0, TOP_NA, 0.0, (model_us, 10.0))
+    assert row.settle_pct == pytest.approx(abs(model_us - 10.0) * 10, rel=1e-9)
+    assert row.passed is passed
+    assert ("pass" if passed else "FAIL") == veriloga.line(row).split()[-1]
+
+
+@pytest.mark.parametrize("settle", [(), (10.0, 0.0)])
+def test_a_row_without_a_settling_time_fails(settle):
+    row = veriloga.Row("typical", 1.0, 1.0, TOP_NA, 0.0, settle)
+    assert row.settle_pct is None and not row.passed
+    assert "no settling time" in veriloga.line(row)
+
+
+def test_reference_without_a_lobe_fails():
+    flat = dict(reference_sweep(), iout=np.full(veriloga.POINTS, 1e-9 * DC_NA))
+    with pytest.raises(veriloga.VerilogAError, match="no centre lobe"):
+        veriloga.compare("typical", reference_sweep(), flat)
+
+
+KNOWN = {"s": 6.0, "vs": 0.085, "vs_sink": 0.058, "x0": 0.0, "idc": 26.5e-9, "a": 19e-9, "b": 230e-9, "r": 0.033,
+         "p": 335e-9, "q": 43e-9, "tau": 1.7e-6}
+
+
+def test_the_fit_finds_a_known_law_from_the_model_start():
+    x = veriloga.grid()
+    iout, idd = veriloga.law(KNOWN, x)
+    initial = dict(KNOWN, s=18.0, vs=0.062, vs_sink=0.062, x0=0.0, idc=25e-9, a=15e-9, b=30e-9, r=0.45, p=0.0, q=0.0)
+    params, error = veriloga.fit(initial, {"dv": x, "iout": iout, "idd": idd})
+    assert error < 0.05
+    assert params["p"] == pytest.approx(KNOWN["p"], rel=1e-6) and params["q"] == pytest.approx(KNOWN["q"], rel=1e-6)
+    assert params["tau"] == KNOWN["tau"]
+
+
+# ------------------------------------------------------------------------------
+# Sweep files
+# ------------------------------------------------------------------------------
+
+def test_a_whole_sweep_is_read(tmp_path):
+    table = veriloga.read_sweep(write_sweep(tmp_path / "run" / "sweep.dat", reference_sweep()))
+    assert len(table["dv"]) == 121 and table["dv"][0] == -0.6 and table["dv"][-1] == 0.6
+    assert table["iout"][60] == pytest.approx(1e-9 * (DC_NA + TOP_NA), rel=1e-6)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([k for k in range(121) if k != 40], "120 points"),
+    (list(range(121)) + [120], "122 points"),
+    # one point missing and one doubled keep the count
+    ([k for k in range(121) if k != 40] + [120], "point 41: dV is -0.19 V where the sweep has -0.2 V"),
+])
+def test_a_missing_or_extra_point_fails(tmp_path, rows, message):
+    path = write_sweep(tmp_path / "run" / "sweep.dat", reference_sweep(), rows)
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(message)):
+        veriloga.read_sweep(path)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("2.60000000e-08", "2.6e-08x", 1), "not a number"),
+    (lambda text: text.replace("2.60000000e-08", "nan", 1), "iout is nan"),
+    (lambda text: text.replace(" 3.40000000e-07", "", 1), "3 fields"),
+    (lambda text: text.replace("idd", "isup", 1), "no column idd"),
+    (lambda text: "", "empty"),
+])
+def test_a_garbled_sweep_fails(tmp_path, garble, message):
+    path = write_sweep(tmp_path / "run" / "sweep.dat", reference_sweep())
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(veriloga.VerilogAError, match=message):
+        veriloga.read_sweep(path)
+
+
+def test_no_sweep_file_fails(tmp_path):
+    with pytest.raises(veriloga.VerilogAError, match="no such data file"):
+        veriloga.read_sweep(tmp_path / "run" / "sweep.dat")
+
+
+# ------------------------------------------------------------------------------
+# The written model
+# ------------------------------------------------------------------------------
+
+def written(path=MODEL):
+    """{corner: {name: value}} read from the model's text here, not by the package."""
+    found = {}
+    for name, corner, value in re.findall(r"parameter real (\w+?)_(typical|slow_cold|fast_hot)\s*=\s*([-+.\deE]+);",
+                                          path.read_text()):
+        found.setdefault(corner, {})[name] = float(value)
+    return found
+
+
+def by_hand(p, dv, iref=100e-9):
+    """(iout, idd) of the law at dV, worked out apart from the package."""
+    scale = iref / 100e-9
+    u = 1 / (1 + 4 / p["s"] * math.cosh((dv - p["x0"]) / (2 * p["vs"])) ** 2)
+    w = 1 / (1 + 4 / p["s"] * math.cosh((dv - p["x0"]) / (2 * p["vs_sink"])) ** 2)
+    return scale * (p["idc"] + p["a"] * u - p["b"] * w * p["r"] / (w + p["r"])), scale * (p["p"] + p["q"] * u)
+
+
+def test_the_model_names_its_generator_and_holds_three_sets():
+    lines = MODEL.read_text().splitlines()
+    assert lines[0] == ("// written by `nemora veriloga cosine` from designs/cosine.json and "
+                        "cells/nemora_cosine.spice; do not edit")
+    assert "/work" not in MODEL.read_text() and "/opt" not in MODEL.read_text()
+    found = written()
+    assert list(found) == list(spec.CORNERS)
+    for params in found.values():
+        assert set(params) == set(veriloga.NAMES)
+    assert re.search(r"parameter integer corner = 0 from \[0:2\];", MODEL.read_text())
+
+
+def test_the_written_law_matches_the_schematic_peak():
+    """The law's centre and DC level land near the cell's: 30.6 and 26.6 nA at typical on the schematic."""
+    p = written()["typical"]
+    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.62, abs=0.1)
+    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.56, abs=0.1)
+    # the S factor matters: the sink and the copy change by more than the limit without it
+    dropped = dict(p, s=4.0)
+    assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 4.06e-9
+
+
+@pytest.mark.sim
+def test_tau_from_the_schematics_worst_step(tmp_path):
+    condition = spec.conditions(("slow_cold",))[0]
+    corner, params = spec.levels(condition)
+    seconds = 1e-6 * veriloga.settling(((ROOT / veriloga.SCHEMATIC,), corner, params, tmp_path / "step", ()))
+    assert written()["slow_cold"]["tau"] == pytest.approx(seconds / math.log(100), rel=1e-5)
+
+
+def test_the_patch_drops_the_s_factor(tmp_path):
+    assert PATCH.read_text().splitlines()[0].startswith("deliberate test bug:")
+    (tmp_path / "veriloga").mkdir()
+    shutil.copy(MODEL, tmp_path / "veriloga")
+    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (tmp_path / "veriloga" / MODEL.name).read_text() == dropped_s(MODEL.read_text())
+
+
+def dropped_s(text):
+    assert text.count("4.0 / s * cosh") == 2
+    return text.replace("4.0 / s * cosh", "4.0 * cosh")
+
+
+# ------------------------------------------------------------------------------
+# Compiling
+# ------------------------------------------------------------------------------
+
+def test_openvaf_missing_from_path_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(veriloga.VerilogAError, match="openvaf is not on PATH"):
+        veriloga.compile_model(MODEL, tmp_path / "model.osdi")
+    assert cli.main(["vacheck", "cosine", "--netlist", "cells/nemora_cosine.spice"]) == 1
+    out, err = capsys.readouterr()
+    assert out.splitlines()[-1] == "veriloga: FAIL"
+    assert err.startswith("nemora veriloga: openvaf is not on PATH")
+
+
+def test_a_model_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "broken.va"
+    broken.write_text(MODEL.read_text().replace("endmodule", ""))
+    with pytest.raises(veriloga.VerilogAError, match="openvaf failed"):
+        veriloga.compile_model(broken, tmp_path / "broken.osdi")
+    assert not (tmp_path / "broken.osdi").exists()
+
+
+def test_input_errors_of_the_writer(capsys):
+    assert cli.main(["veriloga", "cosine", "--record", "designs/missing.json"]) == 1
+    assert capsys.readouterr().err.startswith("nemora veriloga: ")
+    assert cli.main(["veriloga", "sine"]) == 1
+    assert capsys.readouterr().err.startswith("nemora veriloga: the Verilog-A model is written for cosine only")
+    assert cli.main(["veriloga", "cosine", "-j", "0"]) == 1
+    assert "whole number" in capsys.readouterr().err
+
+
+def test_a_missing_extracted_netlist_names_its_command(tmp_path, monkeypatch):
+    missing = tmp_path / "extracted" / "nemora_cosine.spice"
+    monkeypatch.setattr(veriloga, "EXTRACTED", missing)
+    with pytest.raises(veriloga.VerilogAError, match=re.escape("`signoff extract signoff/cosine.toml` writes it")):
+        veriloga.check(MODEL, missing, folder=tmp_path / "check")
+
+
+# ------------------------------------------------------------------------------
+# Against ngspice
+# ------------------------------------------------------------------------------
+
+PINS = """
+Vsup    vdd     0       {vdd}
+Vss     vss     0       0
+Ibias   0       ibias   {iref}
+Vp      in_p    0       {vcm + dv / 2}
+Vn      in_n    0       {vcm - dv / 2}
+Vc      vc      0       {vcm}
+Vdc     vdc     0       {vcm}
+Vout    iout    0       {vcm}
+xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine
+.op
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let idd  = -i(vsup)
+let iout = i(vout)
+let inputs = abs(i(vp)) + abs(i(vn)) + abs(i(vc)) + abs(i(vdc))
+wrdata point.dat idd iout inputs
+.endc
+"""
+
+
+def compiled(folder):
+    osdi = veriloga.compile_model(MODEL, folder / "nemora_cosine.osdi")
+    return osdi, veriloga.wrapper(folder / "nemora_cosine_va.spice", "pytest")
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("iref", [100e-9, 50e-9])
+def test_the_law_by_hand_against_the_compiled_model(tmp_path, iref):
+    osdi, cells = compiled(tmp_path)
+    corner = sim.Corner("ff", 3.6, 85.0)
+    run = sim.run(PINS, [cells], corner, {"vcm": 1.65, "dv": 0.1, "iref": iref, "va_corner": 2},
+                  folder=tmp_path / "run", osdi=(osdi,))
+    table = measure.read_table(run.folder / "point.dat", ("idd", "iout", "inputs"))
+    iout, idd = by_hand(written()["fast_hot"], 0.1, iref)
+    assert table["iout"][0] == pytest.approx(iout, rel=5e-3)
+    assert table["idd"][0] == pytest.approx(idd, rel=5e-3)
+    assert table["inputs"][0] < 1e-15
+
+
+@pytest.mark.sim
+def test_the_output_settles_with_one_pole(tmp_path):
+    osdi, cells = compiled(tmp_path)
+    tau = written()["typical"]["tau"]
+    # dV steps from 0 to 0.1 V in 1 ns
+    body = (PINS.replace("{vcm + dv / 2}", "PWL(0 {vcm} 1n {vcm + 0.05})")
+            .replace("{vcm - dv / 2}", "PWL(0 {vcm} 1n {vcm - 0.05})")
+            .replace(".op", f".tran {tau / 200} {3 * tau} 0 {tau / 200}")
+            .replace("wrdata point.dat idd iout inputs", "wrdata step.dat iout"))
+    run = sim.run(body, [cells], sim.Corner(), {"vcm": 1.65, "dv": 0.0, "iref": 100e-9, "va_corner": 0},
+                  folder=tmp_path / "run", osdi=(osdi,))
+    rows = [line.split() for line in (run.folder / "step.dat").read_text().splitlines()[1:] if line.strip()]
+    time, iout = np.array([float(row[0]) for row in rows]), np.array([float(row[1]) for row in rows])
+    start, end = by_hand(written()["typical"], 0.0)[0], by_hand(written()["typical"], 0.1)[0]
+    part = (np.interp(tau, time, iout) - start) / (end - start)
+    assert part == pytest.approx(1 - math.exp(-1), abs=0.01)
+
+
+@pytest.mark.sim
+def test_the_model_passes_and_without_s_fails(tmp_path):
+    reference = ROOT / veriloga.SCHEMATIC
+    final, passed = veriloga.verdict(veriloga.check(MODEL, reference, folder=tmp_path / "clean"))
+    assert passed and final == "veriloga: PASS"
+
+    mutant = tmp_path / "mutant.va"
+    mutant.write_text(dropped_s(MODEL.read_text()))
+    rows = veriloga.check(mutant, reference, folder=tmp_path / "mutant")
+    assert veriloga.verdict(rows) == ("veriloga: FAIL", False)
+    assert all(row.iout_pct > 50 for row in rows)
+
+
+@pytest.mark.sim
+def test_an_ngspice_failure_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt nemora_other a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(veriloga.VerilogAError, match="ngspice failed"):
+        veriloga.check(MODEL, broken, corners=("typical",), folder=tmp_path / "check")
+
+
+@pytest.mark.sim
+def test_the_model_is_current_and_written_twice_alike(tmp_path):
+    first, _ = veriloga.write(out=tmp_path / "one", folder=tmp_path / "fit_one")
+    second, _ = veriloga.write(out=tmp_path / "two", folder=tmp_path / "fit_two")
+    assert first.read_bytes() == second.read_bytes()
+
+    fresh = written(first)
+    for corner, params in written().items():
+        for name, value in params.items():
+            slack = 1e-4 * abs(value)
+            assert abs(fresh[corner][name] - value) <= slack, f"{name}_{corner} is stale; run `nemora veriloga cosine`"

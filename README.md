@@ -4,17 +4,55 @@ nemora sizes, draws and signs off subthreshold bump, sine and cosine (on-centre 
 
 ## Set-up
 
-Install everything, write the cosine cell's netlist and layout from its design record, and sign it off:
+The project keeps its own Python environment in `.venv`. It is made with the system's site packages, so that KLayout's Python module, which is installed with the tools and not from a package registry, stays in reach. Make it, activate it and run the tests:
+
+    make install
+    source .venv/bin/activate
+    make test
+
+`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest), which took TEST_MINUTES minutes on eight cores.
+
+## Signing off the cosine cell
 
     make cosine
 
-Run the tests:
+`make cosine` installs as above, writes the netlist from the design record, draws the layout, checks its guard ring, runs signoff's drc, lvs and pex (under a minute), and then runs the whole sign-off, `signoff run signoff/cosine.toml`. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. It took SIGNOFF_MINUTES minutes on eight cores. Each step prints a line as it starts. The results land in these places:
 
-    make test
+| file | holds |
+|---|---|
+| build/gds/nemora_cosine.gds | the layout |
+| build/signoff/cosine/report.json | the verdict, every check with its items, and the main figures |
+| build/signoff/cosine/spec/table.md | each row of the specification with its limit, worst value, corner and status |
+| build/signoff/cosine/spec/values.csv | every figure at every corner and mismatch sample |
+| build/signoff/cosine/spec/BENCH/CORNER/ | each bench's deck, log and waveform table |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+
+## Views of the cosine cell
+
+The committed views of the cosine cell are listed in the following table with the command that writes each and the check that holds it.
+
+| view | file | written by | checked by |
+|---|---|---|---|
+| SPICE netlist | cells/nemora_cosine.spice | `nemora netlist cosine` | signoff's lvs |
+| schematic and symbol | xschem/nemora_cosine.sch, .sym | `nemora views cosine --root .` | tests: xschem's netlist equals the written one |
+| testbench | xschem/nemora_cosine_tb.sch | `nemora views cosine --root .` | tests: it netlists cleanly with `xschem -n` and runs in ngspice within 40 pA of the profile bench |
+| CACE datasheet | cace/nemora_cosine.yaml | `nemora views cosine --root .` | `make verify` |
+| LEF abstract | lef/nemora_cosine.lef | `nemora lef cosine` | signoff's lef |
+| Verilog-A model | veriloga/nemora_cosine.va | `nemora veriloga cosine` | `nemora vacheck cosine` |
+| datasheet | doc/nemora_cosine.rst and doc/nemora_cosine/*.png | `nemora datasheet cosine` | its own comparison with signoff's values |
+
+`nemora views cosine` writes the record's netlist, schematic, symbol, testbench and CACE datasheet exactly as `nemora size cosine` wrote them, without sizing again. `make views` writes every view again under build/views: the bump and the sine cell are sized again, the cosine cell's views come from its record, and its LEF and Verilog-A model are written from the layout and the schematic. signoff's rebuilt check then compares each committed view with the one just built, byte for byte.
+
+`nemora lef cosine` writes the LEF abstract of the drawn cell from build/gds/nemora_cosine.gds, so the cell is drawn first (`nemora layout cosine --no-check`). Each pin of the record is a PIN on its labelled Metal2 pin shape, and every other metal shape is an obstruction.
+
+`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level, the supply current and one pole on iout. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout 40 to 57 % of the centre peak off. The pole is set from the schematic's worst step of the step bench. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`.
+
+`nemora datasheet cosine` writes doc/nemora_cosine.rst and its plots from the last whole run in build/signoff/cosine and the input-range section of doc/verify_cosine.rst. It refuses a run that was not whole or that failed, and it recomputes every worst value of the specification table from values.csv.
 
 ## Tools
 
-The flow needs ngspice, KLayout, Magic and Netgen on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/cosine.toml` runs the kit's DRC and LVS, extracts parasitics, simulates the benches in `benches/` on the extracted netlist at the corners and under mismatch, and tries each planted fault. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+The flow needs ngspice, KLayout, Magic, Netgen, xschem and OpenVAF on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which is installed on the machine and not part of this repository.
 
 The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules are judged only by the kit's own DRC deck inside signoff's drc check. The project keeps no script of its own for them.
 
@@ -22,15 +60,19 @@ The kit's latch-up tie distances (LU.a, LU.b) and its wide-metal spacing rules a
 
 | folder | holds |
 |---|---|
-| nemora/ | the package: design records, netlist and schematic writers, the models of the bump, sine and cosine cells, their one search and one prediction check, layout generator and guard ring check, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice |
+| nemora/ | the package: design records, netlist and schematic writers, the models of the bump, sine and cosine cells, their one search and one prediction check, layout generator and guard ring check, LEF and Verilog-A writers, bench figures, matching budget, Monte Carlo score, verification with CACE and plain ngspice, the datasheet writer |
 | designs/ | design records, one JSON file a cell |
-| cells/ | SPICE netlists written from the records (`nemora netlist cosine`, `nemora size bump`, `nemora size sine`, `nemora size cosine`) |
-| xschem/ | xschem schematics and symbols written from the records |
+| cells/ | SPICE netlists written from the records |
+| xschem/ | xschem schematics, symbols and the cosine cell's testbench, written from the records |
 | cace/ | CACE datasheets, their testbenches and the post-processing script of the offset's spread |
-| benches/ | ngspice benches for signoff (profile, step, asym), for the matching budget (budget) and the sine cell's sweep (sine) |
+| lef/ | the LEF abstract of the cosine cell |
+| veriloga/ | the Verilog-A model of the cosine cell |
+| benches/ | ngspice benches for signoff (profile, step, asym), for the matching budget (budget), the sine cell's sweep (sine) and the Verilog-A check (sweep) |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | pytest; tests/faults holds the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | the cosine cell's datasheet, design notes and the design review table |
+
+## Sizing and characterisation
 
 The device fits that the sizing steps use are written by `make char` (`nemora char --dev sg13_hv_nmos --corners tt,ss,ff`, and the same for sg13_hv_pmos) to tests/cases, where they are committed. `make fit-check` (`nemora fitcheck --dev all`) compares the pMOS and nMOS fits and the correlator law with ngspice on stand-alone current correlators.
 
@@ -42,7 +84,7 @@ The sizing of the three cells shares one search (nemora/search.py) and one predi
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
-`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner, then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol, and the CACE datasheet cace/nemora_cosine.yaml. It took about 8 minutes on eight cores in one run and 3 minutes in another. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
+`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner (a centre lobe under 1 pA is printed as `no centre lobe`), then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol and testbench, and the CACE datasheet cace/nemora_cosine.yaml. It took about 8 minutes on eight cores in one run and 3 minutes in another. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
 
 `make verify` (`nemora verify cosine`) characterises the cosine cell with CACE. It runs the datasheet cace/nemora_cosine.yaml, whose xschem testbenches in cace/templates instantiate the cell's symbol: the profile (a slow ramp of dV, as in signoff's bench) and the step response, each at the three corners of the specification without mismatch and again for each of the mismatch seeds 1 to 40 that the datasheet names. Where CACE is not installed or stops, the same testbenches run in plain ngspice with the same conditions and seeds, and the report names the engine that ran. It writes one table a figure, with the value at each corner and the worst sample beside the specification's limit, to a section of doc/verify_cosine.rst, and every figure to build/verify/cosine_schematic.csv. It took 5.4 minutes on eight cores. `--source extracted` runs the netlist that `signoff extract signoff/cosine.toml` writes, `--crossings` runs each testbench once on it at the crossings of the process, supply and temperature ranges, `--vcm 0.9:2.1:0.1` moves vcm, vc and vdc together at typical and reports the input range over which every row holds, and `--agreement` sets CACE beside plain ngspice at typical and the extracted netlist's figures beside those of signoff's last whole run. CI runs the tests of these commands but not the commands themselves.
 
