@@ -361,8 +361,9 @@ def cmd_verify(args):
 def cmd_lef(args):
     from . import lef
 
+    # the folder written to changes nothing in the text, so the first line leaves it out
     command = " ".join(["nemora lef", args.cell] + (["--designs", args.designs] if args.designs != "designs" else [])
-                       + (["--gds", args.gds] if args.gds else []) + (["--out", args.out] if args.out != lef.OUT else []))
+                       + (["--gds", args.gds] if args.gds else []))
     try:
         record = _record(args.cell, args.designs)
         gds = Path(args.gds or lef.GDS.format(top=record.cell))

@@ -236,6 +236,8 @@ def test_the_command_writes_the_file_it_names(tmp_path, capsys):
     assert cli.main(["lef", "cosine", "--designs", str(DESIGNS), "--gds", str(gds), "--out", str(out)]) == 0
     assert capsys.readouterr().out == f"wrote {out / 'nemora_cosine.lef'}\n"
     assert parse((out / "nemora_cosine.lef").read_text())["pins"]
+    # the folder written to is left out, so that a copy under build/views equals the committed file
+    assert "--out" not in (out / "nemora_cosine.lef").read_text().splitlines()[0]
 
 
 def test_a_missing_gds_is_refused(tmp_path, capsys):
