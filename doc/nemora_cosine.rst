@@ -29,7 +29,7 @@ iout   output  output current into a node held near vdd/2
 3. Specification
 ----------------
 
-The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with a0819646f568 and d428b54bce9e. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
+The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with a0819646f568 and 97f14c4e3550. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
 
 =========  =======  =====  ===========
 Corner     Process  vdd    Temperature
@@ -92,7 +92,7 @@ The output current is shown below against dV, swept from -1000 mV to 1000 mV at 
 .. figure:: nemora_cosine/profile.png
    :alt: iout against dV at the three corners
 
-   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist d428b54bce9e).
+   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist 97f14c4e3550).
 
 5. Mismatch
 -----------
@@ -102,7 +102,7 @@ The centre peak and the surround depth of each of the 40 mismatch samples at eac
 .. figure:: nemora_cosine/mismatch.png
    :alt: surround depth against centre peak of the mismatch samples
 
-   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist d428b54bce9e).
+   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist 97f14c4e3550).
 
 6. Step response
 ----------------
@@ -112,7 +112,7 @@ The output current is shown below while dV is stepped between 0 mV and 300 mV an
 .. figure:: nemora_cosine/step.png
    :alt: iout and dV against time at the three corners
 
-   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist d428b54bce9e).
+   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a0819646f568, netlist 97f14c4e3550).
 
 7. Input range
 --------------

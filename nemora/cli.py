@@ -418,7 +418,7 @@ def cmd_vacheck(args):
     from . import veriloga
 
     if args.cell != "cosine":
-        print(f"nemora veriloga: the Verilog-A model is checked for cosine only, not {args.cell!r}", file=sys.stderr)
+        print(f"nemora vacheck: the Verilog-A model is checked for cosine only, not {args.cell!r}", file=sys.stderr)
         print("veriloga: FAIL")
         return 1
     try:
@@ -427,7 +427,7 @@ def cmd_vacheck(args):
               "at a time", file=sys.stderr, flush=True)
         rows = veriloga.check(args.va, args.netlist, workers=jobs)
     except (veriloga.VerilogAError, veriloga.spec.SpecError) as error:
-        print(f"nemora veriloga: {error}", file=sys.stderr)
+        print(f"nemora vacheck: {error}", file=sys.stderr)
         print("veriloga: FAIL")
         return 1
     print(f"{args.va} against {args.netlist}, limits {veriloga.LIMIT_PCT:g} % on iout and idd, "

@@ -273,7 +273,7 @@ def test_openvaf_missing_from_path_fails(tmp_path, monkeypatch, capsys):
     assert cli.main(["vacheck", "cosine", "--netlist", "cells/nemora_cosine.spice"]) == 1
     out, err = capsys.readouterr()
     assert out.splitlines()[-1] == "veriloga: FAIL"
-    assert err.startswith("nemora veriloga: openvaf is not on PATH")
+    assert err.splitlines()[-1].startswith("nemora vacheck: openvaf is not on PATH")
 
 
 def test_a_model_that_does_not_compile_fails(tmp_path):

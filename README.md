@@ -10,13 +10,13 @@ The project keeps its own Python environment in `.venv`. It is made with the sys
     source .venv/bin/activate
     make test
 
-`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest), which took TEST_MINUTES minutes on eight cores.
+`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest), which took 12 minutes on eight cores in one run (776 tests).
 
 ## Signing off the cosine cell
 
     make cosine
 
-`make cosine` installs as above, writes the netlist from the design record, draws the layout, checks its guard ring, runs signoff's drc, lvs and pex (under a minute), and then runs the whole sign-off, `signoff run signoff/cosine.toml`. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. It took SIGNOFF_MINUTES minutes on eight cores. Each step prints a line as it starts. The results land in these places:
+`make cosine` installs as above, writes the netlist from the design record, draws the layout, checks its guard ring, runs signoff's drc, lvs and pex (under a minute), and then runs the whole sign-off, `signoff run signoff/cosine.toml`. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. One whole run took 9.6 minutes on eight cores. Each step prints a line as it starts. The results land in these places:
 
 | file | holds |
 |---|---|
@@ -46,7 +46,7 @@ The committed views of the cosine cell are listed in the following table with th
 
 `nemora lef cosine` writes the LEF abstract of the drawn cell from build/gds/nemora_cosine.gds, so the cell is drawn first (`nemora layout cosine --no-check`). Each pin of the record is a PIN on its labelled Metal2 pin shape, and every other metal shape is an obstruction.
 
-`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level, the supply current and one pole on iout. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout 40 to 57 % of the centre peak off. The pole is set from the schematic's worst step of the step bench. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`.
+`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level, the supply current and one pole on iout. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout 40 to 57 % of the centre peak off. The pole is set from the schematic's worst step of the step bench. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`. On the committed model `nemora vacheck cosine` read iout errors of 0.75, 1.03 and 2.05 % of the centre peak and supply errors of 0.40, 0.36 and 0.49 % at typical, slow_cold and fast_hot. Its settling was 22.2, 23.1 and 21.7 % early (9.44 against 12.14 us at typical), because the pole comes from the schematic, which has no wiring capacitance.
 
 `nemora datasheet cosine` writes doc/nemora_cosine.rst and its plots from the last whole run in build/signoff/cosine and the input-range section of doc/verify_cosine.rst. It refuses a run that was not whole or that failed, and it recomputes every worst value of the specification table from values.csv.
 
