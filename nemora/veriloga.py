@@ -184,9 +184,9 @@ def law(params, x):
     return iout, params["p"] + params["q"] * u
 
 
-def start(model, x):
-    """Law parameters of the sized model at one corner: the bump's shape fitted to its main
-    correlator, the copy at that amplitude and the comparator's sink at twice it."""
+def start(model, x, tau):
+    """Law parameters of the sized model at one corner, with the pole's time constant tau: the bump's
+    shape fitted to its main correlator, the copy at that amplitude and the comparator's sink at twice it."""
     table = model.profile(dv=x)
     bump_na = table["ibump"] / NANO
 
@@ -200,7 +200,7 @@ def start(model, x):
     q, p = np.polyfit(u, table["idd"], 1)
     return {"s": s, "vs": vs, "vs_sink": vs, "x0": 0.0, "idc": float(table["idc"][0]), "a": amplitude * NANO,
             "b": 2 * amplitude * NANO, "r": float(table["ireplica"][0]) / (amplitude * NANO), "p": float(p),
-            "q": float(q), "tau": model.settling()[0] / math.log(1 / cosine.SETTLE_BAND)}
+            "q": float(q), "tau": tau}
 
 
 # Bounds on the fitted parameters: fixed ones, and factors on the model's start values.
@@ -313,16 +313,15 @@ def model_text(sets, command, record):
     return "\n".join(lines)
 
 
-def fitted(record, conditions, table_of, settle_of=None):
-    """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model and the
-    schematic sweeps, the errors the largest over the sweep in % of its centre peak."""
+def fitted(record, conditions, table_of, settle_of):
+    """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model, the
+    schematic sweeps and the schematic's settling (us) of its worst step, the errors the largest over the sweep
+    in % of its centre peak."""
     sizes, fits = cosine.sizes_of(record), bump.load_fits()
-    settle_of = settle_of or {}
     found = {}
     for condition in conditions:
-        initial = start(cosine.build(sizes, condition, fits), grid())
-        if condition.name in settle_of:
-            initial["tau"] = 1e-6 * settle_of[condition.name] / math.log(1 / cosine.SETTLE_BAND)
+        tau = 1e-6 * settle_of[condition.name] / math.log(1 / cosine.SETTLE_BAND)
+        initial = start(cosine.build(sizes, condition, fits), grid(), tau)
         table = table_of[condition.name]
         before = np.max(np.abs(law(initial, table["dv"])[0] - table["iout"])) / centre_peak(table)
         params, error = fit(initial, table)
