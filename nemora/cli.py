@@ -282,8 +282,9 @@ def cmd_predict(args):
         print(f"nemora predict: {error}", file=sys.stderr)
         return 1
 
-    # a failed simulation or fit is the check's own verdict, on stdout
     print(f"nemora predict {args.cell}: ngspice at {args.corner} on {args.jobs} workers", file=sys.stderr, flush=True)
+
+    # a failed simulation or fit is the check's own verdict, on stdout
     try:
         cases = predict.run(cell, record, args.jobs, corner=args.corner)
     except (predict.PredictError, char.CharError, sim.SimError, kit.KitError, records.RecordError) as error:
@@ -455,8 +456,8 @@ def parser():
     one.add_argument("--out", default="cells", help="folder of the written netlist")
     one.set_defaults(run=cmd_netlist)
 
-    one = steps.add_parser("views", help="write the cosine cell's record, netlist, schematic, symbol and CACE "
-                                         "datasheet again from its record, as its sizing wrote them")
+    one = steps.add_parser("views", help="write the cosine cell's record, netlist, schematic, symbol, testbench and "
+                                         "CACE datasheet again from its record, as its sizing wrote them")
     one.add_argument("cell", help="cosine")
     one.add_argument("--designs", default="designs", help="folder of the design records")
     one.add_argument("--root", default="build/views", help="folder that gets designs/, cells/, xschem/ and cace/")

@@ -2,7 +2,6 @@
 # cosine.py : the cosine cell, its model, sizing and prediction
 # ------------------------------------------------------------------------------
 
-import json
 import math
 import re
 from collections import defaultdict
@@ -961,12 +960,11 @@ def rewrite(root, path=RECORD):
     if not command or not isinstance(prediction, dict):
         raise CosineError(f"{path} holds no sizing command or no predicted figures, so its views cannot be written "
                           "again; size the cell with `nemora size cosine`")
-    raw = json.loads(Path(path).read_text())
 
     def sheet(design, folder, command, project):
         return datasheet.cosine_text(design, prediction, folder, command, project=project)
 
-    return views.write(CELL_MODEL, raw, command, sheet, root)
+    return views.write(CELL_MODEL, design.raw, command, sheet, root)
 
 
 def lines(target, result, prediction):
@@ -1014,12 +1012,12 @@ TESTBENCH_SOURCES = (
     Source("vsource", "Vout",  r"\{vout\}", "iread",  "0"),
 )
 
-# A slow ramp rather than a DC sweep, as in signoff's profile bench, because gmin
-# stepping leaves wrong points at nA levels under mismatch.
 TESTBENCH_MODELS = r"""* kit models at the typical corner
 .lib $::MODELS_NGSPICE/cornerMOShv.lib mos_tt
 """
 
+# A slow ramp rather than a DC sweep, as in signoff's profile bench, because gmin
+# stepping leaves wrong points at nA levels under mismatch.
 TESTBENCH_CODE = r"""* the levels of the specification's typical corner
 .temp 27
 .param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n

@@ -103,12 +103,21 @@ def text(record, command):
     return "\n".join(lines) + "\n"
 
 
-def symbol_text(record, command):
-    """The xschem symbol of the record's cell, its pins in the record's order."""
+def _pin_places(record):
+    """[(pin, side, y)] of the symbol's pins in the record's order, inputs and supplies on the left (side -1) and
+    outputs on the right (side 1), with the symbol's height."""
     kinds = _pin_kinds(record)
     left = [pin for pin in record.pins if kinds[pin] != "output"]
     right = [pin for pin in record.pins if kinds[pin] == "output"]
-    height = max(len(left), len(right)) * 20 + 20
+    places = [(pin, -1 if pin in left else 1, (left if pin in left else right).index(pin) * 20 + 10)
+              for pin in record.pins]
+    return places, max(len(left), len(right)) * 20 + 20
+
+
+def symbol_text(record, command):
+    """The xschem symbol of the record's cell, its pins in the record's order."""
+    kinds = _pin_kinds(record)
+    places, height = _pin_places(record)
     lines = _header(record, command, 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}')
     lines += [f"L 4 {-SYMBOL_HALF + 20} -10 {SYMBOL_HALF - 20} -10 {{}}",
               f"L 4 {-SYMBOL_HALF + 20} {height} {SYMBOL_HALF - 20} {height} {{}}",
@@ -118,9 +127,7 @@ def symbol_text(record, command):
               f"T {{@name}} 0 {height + 5} 0 0 0.2 0.2 {{hcenter=true}}"]
 
     # xschem orders the subcircuit's pins as the boxes come in the file
-    for pin in record.pins:
-        side = -1 if pin in left else 1
-        y = (left if side < 0 else right).index(pin) * 20 + 10
+    for pin, side, y in places:
         x = side * SYMBOL_HALF
         lines += [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={PIN_KINDS[kinds[pin]][1]}}}",
                   f"L 4 {x} {y} {x - side * 20} {y} {{}}",
@@ -155,15 +162,10 @@ class Source:
 def testbench_text(record, command, sources, models, code):
     """An xschem testbench that instantiates the record's symbol, drives it from the sources and runs the code,
     with the kit's models named through the kit's own xschem variables."""
-    kinds = _pin_kinds(record)
-    left = [pin for pin in record.pins if kinds[pin] != "output"]
-    right = [pin for pin in record.pins if kinds[pin] == "output"]
     lines = _header(record, command)
     lines.append(f"C {{{record.cell}.sym}} 0 0 0 0 {{name=xdut}}")
     labels = 0
-    for pin in record.pins:
-        side = -1 if pin in left else 1
-        y = (left if side < 0 else right).index(pin) * 20 + 10
+    for pin, side, y in _pin_places(record)[0]:
         lines.append(_label(side * SYMBOL_HALF, y, pin, labels, 0 if side < 0 else 1))
         labels += 1
 
