@@ -243,15 +243,6 @@ def build(sizes, condition, fits):
 # Fits and records
 # ------------------------------------------------------------------------------
 
-FITS   = {model: Path("tests/cases") / char.fit_file(model) for model in (NMOS, PMOS)}
-
-
-def load_fits(paths=None):
-    """{model name: fit record} of both devices."""
-    paths = paths or FITS
-    return {model: char.load(paths[model], model) for model in (NMOS, PMOS)}
-
-
 def sizes_of(record):
     """The Sizes of a bump design record."""
     one = record.device
@@ -560,7 +551,7 @@ def spread(record_path, seeds, workers, fit_paths=None):
         raise PredictError(f"the spread needs 2 seeds or more and -j of 1 or more, not {len(seeds)} and {workers}")
     design = records.load(record_path)
     sizes = sizes_of(design)
-    fits = load_fits(fit_paths)
+    fits = char.load_fits(fit_paths)
     conditions = spec.conditions(ib=predict.tail_current(design))
     work = Path(tempfile.mkdtemp(prefix="nemora-spread-"))
     try:

@@ -66,6 +66,16 @@ def fit_file(device):
     return f"char_{device.removeprefix('sg13_')}.json"
 
 
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+FITS    = {device: Path("tests/cases") / fit_file(device) for device in DEVICES}
+
+
+def load_fits(paths=None):
+    """{model name: fit record} of both devices, from the committed fits unless other paths are given."""
+    paths = paths or FITS
+    return {model: load(paths[model], model) for model in DEVICES}
+
+
 def command(device, processes):
     return f"nemora char --dev {device} --corners {','.join(processes)}"
 

@@ -191,7 +191,7 @@ def cmd_size(args):
     target = bump.Target(args.fwhm, args.ib, args.s)
     print(f"nemora size bump: searching the least gate area at {target.fwhm * 1e3:g} mV", file=sys.stderr, flush=True)
     try:
-        fits = bump.load_fits()
+        fits = char.load_fits()
         conditions = spec.conditions(ib=args.ib)
         result = bump.size(target, fits, conditions)
         written = bump.write(target, result, Path(args.root))
@@ -215,7 +215,7 @@ def _size_sine(args):
     print(f"nemora size sine: every start searched for the least box, {args.jobs} at a time; each logs its passes",
           file=sys.stderr, flush=True)
     try:
-        fits = bump.load_fits()
+        fits = char.load_fits()
         conditions = spec.conditions(ib=args.ib)
         result = sine.size(target, fits, conditions, spec.rows(), log=lambda text: print(f"  {text}", flush=True),
                            jobs=args.jobs)
@@ -237,7 +237,7 @@ def _size_cosine(args):
     print(f"nemora size cosine: the given ratio first, then every start searched for the least box, {args.jobs} at a "
           "time; each logs its passes", file=sys.stderr, flush=True)
     try:
-        fits = bump.load_fits()
+        fits = char.load_fits()
         conditions = spec.conditions(ib=args.ib)
         rows = spec.rows()
         start, report = cosine.ratio_report(target, fits, conditions)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, schematic, spec, views
+from . import kit, record as records, schematic, spec
 
 ROOT     = Path(__file__).resolve().parents[1]
 FOLDER   = Path("cace")
@@ -209,7 +209,7 @@ def cace_text(record, rows, folder=FOLDER, command=None, limits=LIMITS, sheet=BU
         raise DatasheetError(f"{record.path} names no command that sized it, so the datasheet needs one")
     root = Path(os.path.relpath(Path(project).resolve(), Path(folder).resolve())).as_posix()
     text = yaml.safe_dump(datasheet(record, rows, root, limits, sheet), sort_keys=False, allow_unicode=True, width=100)
-    return f"# {views.origin(record, command)}\n" + text
+    return f"# {records.origin(record, command)}\n" + text
 
 
 def write_cace(record, rows, folder=FOLDER, command=None, limits=LIMITS):
@@ -439,7 +439,7 @@ def cosine_text(record, predicted, folder=FOLDER, command=None, limits=LIMITS, p
     root = Path(os.path.relpath(Path(project).resolve(), Path(folder).resolve())).as_posix()
     text = yaml.safe_dump(cosine_sheet(record, predicted, root, limits, seeds), sort_keys=False, allow_unicode=True,
                           width=100)
-    return f"# {views.origin(record, command)}\n" + text
+    return f"# {records.origin(record, command)}\n" + text
 
 
 # ------------------------------------------------------------------------------

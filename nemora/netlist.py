@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from . import record as records, views
+from . import record as records
 
 ORDER = ("bias", "dc_level", "bump", "replica", "comparator")
 
@@ -12,7 +12,7 @@ ORDER = ("bias", "dc_level", "bump", "replica", "comparator")
 def text(record, command):
     """The subcircuit of the record's cell, as a SPICE file."""
     lines = [
-        f"* {views.origin(record, command)}",
+        f"* {records.origin(record, command)}",
         f"* {record.cell}: {len(record.devices)} devices, {sum(one.count for one in record.devices)} instances",
         f".subckt {record.cell} {' '.join(record.pins)}",
     ]

@@ -91,12 +91,10 @@ def _simulate(job):
 
 def run(cell, record_path, workers, fit_paths=None, limits=spec.LIMITS, corner=CORNER):
     """The cell's cases, model against ngspice at one corner of the specification, tt unless named."""
-    from . import bump
-
     if workers < 1:
         raise PredictError(f"-j must be 1 or more, not {workers}")
     design = records.load(record_path)
-    fits = bump.load_fits(fit_paths)
+    fits = char.load_fits(fit_paths)
     try:
         cases = cell.cases(design)
         condition, = spec.conditions((corner,), ib=tail_current(design), limits=limits)

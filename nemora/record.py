@@ -65,6 +65,13 @@ class Record:
         return dict(found)
 
 
+def origin(record, command):
+    """The first line of a view written from a record, without its comment mark: the same from every writer, so that
+    a view written again from the record equals the one that the sizing wrote."""
+    sized = f" (sized by `{command}`)" if command else ""
+    return f"written by nemora from {record.path.as_posix()}{sized}; do not edit"
+
+
 def instance_name(device, copy):
     """Name of one copy of a device: NAME alone, or NAME_0 to NAME_(count-1) when it repeats."""
     return device.name + (f"_{copy}" if device.count > 1 else "")

@@ -54,9 +54,7 @@ class SchematicError(Exception):
 # ------------------------------------------------------------------------------
 
 def _header(record, command, properties="K {}"):
-    from .views import origin
-
-    return [f"v {{{VERSION}", f"* {origin(record, command)}", "}",
+    return [f"v {{{VERSION}", f"* {records.origin(record, command)}", "}",
             "G {}", properties, "V {}", "S {}", "E {}"]
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bump, circuit, ekv, kit, measure, record as records, search, spec
+from . import bump, char, circuit, ekv, kit, measure, record as records, search, spec
 from .layout import plan as plans
 
 CELL   = "nemora_sine"
@@ -773,7 +773,7 @@ def samples(record_path, seeds, workers, fit_paths=None, corners=spec.CORNERS):
         sizes = sizes_of(design)
     except SineError as error:
         raise predict.PredictError(str(error)) from None
-    fits = bump.load_fits(fit_paths)
+    fits = char.load_fits(fit_paths)
     conditions = spec.conditions(corners, ib=predict.tail_current(design))
     work = Path(tempfile.mkdtemp(prefix="nemora-spread-"))
     try:

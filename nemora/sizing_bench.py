@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bump, predict, sim, spec
+from . import bump, char, predict, sim, spec
 from .search import SearchError
 
 TARGET       = bump.Target(0.25, 100e-9)
@@ -295,7 +295,7 @@ def run(args):
         import optuna  # noqa: F401
     except ImportError:
         raise BenchError("optuna is not installed; pip install '.[bench]'") from None
-    fits = bump.load_fits()
+    fits = char.load_fits()
     conditions = spec.conditions()
 
     # model sizing, with every ngspice run counted

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import bump, cosine, measure, record as records, sim, spec
+from . import char, cosine, measure, record as records, sim, spec
 
 CELL      = cosine.CELL
 RECORD    = cosine.RECORD
@@ -317,7 +317,7 @@ def fitted(record, conditions, table_of, settle_of):
     """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model, the
     schematic sweeps and the schematic's settling (us) of its worst step, the errors the largest over the sweep
     in % of its centre peak."""
-    sizes, fits = cosine.sizes_of(record), bump.load_fits()
+    sizes, fits = cosine.sizes_of(record), char.load_fits()
     found = {}
     for condition in conditions:
         tau = 1e-6 * settle_of[condition.name] / math.log(1 / cosine.SETTLE_BAND)

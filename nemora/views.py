@@ -7,12 +7,7 @@ import os
 import tempfile
 from pathlib import Path
 
-
-def origin(record, command):
-    """The first line of a view written from a record, without its comment mark: the same from every writer, so that
-    a view written again from the record equals the one that the sizing wrote."""
-    sized = f" (sized by `{command}`)" if command else ""
-    return f"written by nemora from {record.path.as_posix()}{sized}; do not edit"
+from . import datasheet, netlist, record as records, schematic
 
 
 def write_record(raw, path):
@@ -34,8 +29,6 @@ def write_record(raw, path):
 
 def paths(cell, root):
     """{view: path} of a cell's written views under root."""
-    from . import datasheet, schematic
-
     found = {"record":    root / cell.RECORD,
              "netlist":   root / "cells" / f"{cell.CELL}.spice",
              "schematic": root / schematic.FOLDER / f"{cell.CELL}.sch",
@@ -49,8 +42,6 @@ def paths(cell, root):
 def write(cell, raw, command, sheet, root):
     """The record, netlist, schematic, symbol and datasheet of a cell under root; sheet(design, folder, command,
     root) gives the datasheet's text. Every text is made before any is written."""
-    from . import netlist, record as records, schematic
-
     root = Path(root)
     found = paths(cell, root)
     with tempfile.TemporaryDirectory(prefix="nemora-size-") as folder:

@@ -24,7 +24,7 @@ WRITTEN = ("designs/bump.json", "cells/nemora_bump.spice", "xschem/nemora_bump.s
 
 @pytest.fixture(scope="module")
 def fits():
-    return bump.load_fits({model: ROOT / path for model, path in bump.FITS.items()})
+    return char.load_fits({model: ROOT / path for model, path in char.FITS.items()})
 
 
 @pytest.fixture(scope="module")
@@ -356,7 +356,7 @@ def test_planted_fault_is_caught(tmp_path):
 @pytest.mark.sim
 @pytest.mark.parametrize("change", ["missing", "nokit"])
 def test_prediction_check_without_its_fits_fails(tmp_path, change):
-    paths = {model: ROOT / path for model, path in bump.FITS.items()}
+    paths = {model: ROOT / path for model, path in char.FITS.items()}
     if change == "missing":
         paths[bump.PMOS] = tmp_path / "absent.json"
     else:

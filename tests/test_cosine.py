@@ -23,7 +23,7 @@ WRITTEN = ("designs/cosine.json", "cells/nemora_cosine.spice", "xschem/nemora_co
 
 @pytest.fixture(scope="module")
 def fits():
-    return bump.load_fits({model: ROOT / path for model, path in bump.FITS.items()})
+    return char.load_fits({model: ROOT / path for model, path in char.FITS.items()})
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from conftest import listed
 
-from nemora import budget, bump, cosine, measure, record as records, sim, spec
+from nemora import budget, char, cosine, measure, record as records, sim, spec
 
 ROOT   = Path(__file__).resolve().parents[1]
 CELL   = ROOT / "cells" / "nemora_cosine.spice"
@@ -20,7 +20,7 @@ pytestmark = pytest.mark.sim
 
 @pytest.fixture(scope="module")
 def model():
-    fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
+    fits = char.load_fits({name: ROOT / path for name, path in char.FITS.items()})
     condition = next(one for one in spec.conditions(limits=ROOT / spec.LIMITS) if one.name == CORNER)
     return cosine.build(cosine.sizes_of(records.load(ROOT / cosine.RECORD)), condition, fits)
 
@@ -115,7 +115,7 @@ def test_the_trim_carries_its_finger_ratio_at_every_corner(replica):
 
 @listed("model_r_narrow_unit")
 def test_the_model_r_against_the_budget_bench_at_every_corner(replica):
-    fits = bump.load_fits({name: ROOT / path for name, path in bump.FITS.items()})
+    fits = char.load_fits({name: ROOT / path for name, path in char.FITS.items()})
     sizes = cosine.sizes_of(records.load(ROOT / cosine.RECORD))
     for condition in spec.conditions(limits=ROOT / spec.LIMITS):
         r = cosine.build(sizes, condition, fits).figures()["r"]

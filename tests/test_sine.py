@@ -29,7 +29,7 @@ WEAK = sine.Sizes(pair_w=12.0, pair_l=1.0, tail_w=0.3, tail_l=8.0, unit_w=12.0, 
 
 @pytest.fixture(scope="module")
 def fits():
-    return bump.load_fits({model: ROOT / path for model, path in bump.FITS.items()})
+    return char.load_fits({model: ROOT / path for model, path in char.FITS.items()})
 
 
 @pytest.fixture(scope="module")
