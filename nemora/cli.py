@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import kit, netlist, record as records, ringcheck
+from . import kit, netlist, record as records, ringcheck, sim
 from .layout.plan import LayoutError
 
 SIGNOFF_CONFIG = "signoff/{cell}.toml"
@@ -86,7 +85,7 @@ def cmd_ringcheck(args):
 
 
 def cmd_char(args):
-    from . import char, sim
+    from . import char
 
     processes = [name.strip() for name in args.corners.split(",") if name.strip()]
     print(f"nemora char: sweeping {args.dev} at {', '.join(processes)} on {args.jobs} workers", file=sys.stderr, flush=True)
@@ -100,7 +99,7 @@ def cmd_char(args):
 
 
 def cmd_fitcheck(args):
-    from . import char, fitcheck, sim
+    from . import char, fitcheck
 
     devices = list(fitcheck.DEVICES) if args.dev == "all" else [args.dev]
     print(f"nemora fitcheck: correlators of {', '.join(devices)} in ngspice on {args.jobs} workers", file=sys.stderr, flush=True)
@@ -124,7 +123,7 @@ def cmd_fitcheck(args):
 
 
 def cmd_mc(args):
-    from . import mc, sim
+    from . import mc
 
     print(f"nemora mc: {args.n} samples of the {args.cell} cell at {args.corner} from seed {args.seed} on {args.jobs} "
           "workers", file=sys.stderr, flush=True)
@@ -138,7 +137,7 @@ def cmd_mc(args):
 
 
 def cmd_budget(args):
-    from . import budget, char, sim
+    from . import budget, char
 
     design = _record(args.cell, args.designs)
     try:
@@ -179,7 +178,7 @@ def cmd_size(args):
         return _size_cosine(args)
     if args.cell == "sine":
         return _size_sine(args)
-    from . import bump, char, datasheet, schematic, search, sim, spec
+    from . import bump, char, datasheet, schematic, search, spec
 
     if args.cell != "bump":
         print(f"nemora size: the cells sized by this release are bump, sine and cosine, not {args.cell!r}; "
@@ -265,7 +264,7 @@ def models():
 
 
 def cmd_predict(args):
-    from . import char, predict, sim
+    from . import char, predict
 
     cell = models().get(args.cell)
     if cell is None:
@@ -481,14 +480,14 @@ def parser():
     one = steps.add_parser("char", help="sweep single devices in ngspice at the corners and fit their EKV model")
     one.add_argument("--dev", required=True, help="sg13_hv_nmos or sg13_hv_pmos")
     one.add_argument("--corners", default="tt,ss,ff", help="process corners of the kit, comma separated")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
     one.add_argument("--out", default="tests/cases", help="folder of the written fit file")
     one.set_defaults(run=cmd_char)
 
     one = steps.add_parser("fitcheck", help="check the device fits against ngspice on a current correlator")
     one.add_argument("--dev", default="sg13_hv_pmos", help="sg13_hv_pmos, sg13_hv_nmos or all")
     one.add_argument("--fits", help="fit file of the device (default its own in tests/cases)")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_fitcheck)
 
     one = steps.add_parser("size", help="size a cell on the device fits: the bump for least gate area, the sine and "
@@ -502,7 +501,7 @@ def parser():
     one.add_argument("--s-bias", type=quantity, default=0.48,
                      help="the replica's S to report on before r is searched; the paper's 0.48")
     one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="starts of the sine or cosine search at a time")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="starts of the sine or cosine search at a time")
     one.set_defaults(run=cmd_size)
 
     one = steps.add_parser("predict", help="check the sizing model's widths and peak currents against ngspice at tt")
@@ -513,7 +512,7 @@ def parser():
     one.add_argument("--mc", type=int, default=0, help="also set the model's spread of the bump's peak or the sine "
                                                       "cell's zero crossing beside this many mismatch samples")
     one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_predict)
 
     one = steps.add_parser("budget", help="rank each device's share of the mismatch spread of r, centre and surround")
@@ -525,7 +524,7 @@ def parser():
     one.add_argument("--most", type=int, default=12, help="contributors listed")
     one.add_argument("--mc", type=int, default=0, help="also run this many mismatch samples and compare their spread")
     one.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
-    one.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_budget)
 
     one = steps.add_parser("mc", help="count the mismatch samples of the extracted cell outside each profile row")
@@ -533,7 +532,7 @@ def parser():
     one.add_argument("--corner", required=True, help="a corner of signoff/CELL.limits.toml")
     one.add_argument("-n", default="40", help="mismatch samples")
     one.add_argument("--seed", default="1001", help="seed of the first sample; the others follow it")
-    one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", default=str(sim.cores()), help="ngspice runs at a time")
     one.add_argument("--netlist", help="the cell's netlist (default build/extracted/nemora_CELL.spice)")
     one.add_argument("--out", default="build/mc", help="folder of the runs, one folder a sample")
     one.set_defaults(run=cmd_mc)
@@ -555,7 +554,7 @@ def parser():
     one.add_argument("--record", default="designs/cosine.json", help="the design record")
     one.add_argument("--report", default="doc/verify_cosine.rst", help="the report, whose section of this run is "
                                                                         "rewritten")
-    one.add_argument("-j", "--jobs", default=str(os.cpu_count()), help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", default=str(sim.cores()), help="ngspice runs at a time")
     one.set_defaults(run=cmd_verify)
 
     one = steps.add_parser("lef", help="write the LEF abstract of a cell's drawn GDS: its size, a pin on each labelled "
@@ -580,7 +579,7 @@ def parser():
     one.add_argument("cell", help="cosine")
     one.add_argument("--record", default="designs/cosine.json", help="the design record")
     one.add_argument("--out", default="veriloga", help="folder of the model")
-    one.add_argument("-j", "--jobs", default="4", help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", default=str(sim.cores()), help="ngspice runs at a time")
     one.set_defaults(run=cmd_veriloga)
 
     one = steps.add_parser("vacheck", help="compile the Verilog-A model with OpenVAF and check its DC sweep against the "
@@ -589,7 +588,7 @@ def parser():
     one.add_argument("--va", default="veriloga/nemora_cosine.va", help="the Verilog-A model")
     one.add_argument("--netlist", default="build/extracted/nemora_cosine.spice",
                      help="the reference netlist, written by `signoff extract signoff/cosine.toml`")
-    one.add_argument("-j", "--jobs", default="4", help="ngspice runs at a time")
+    one.add_argument("-j", "--jobs", default=str(sim.cores()), help="ngspice runs at a time")
     one.set_defaults(run=cmd_vacheck)
 
     # each command's own help opens with its line of the list

@@ -145,6 +145,12 @@ def run(text, cells, corner=Corner(), params=None, seed=None, folder=None, secon
     return Run(folder, path, done.stdout)
 
 
+def cores():
+    """How many cores this process may run on: its affinity, which taskset or a container can narrow below the
+    machine's count."""
+    return len(os.sched_getaffinity(0))
+
+
 def each(function, jobs, workers):
     """function over the jobs, in order, in a process pool of the given size."""
     if workers == 1:

@@ -272,7 +272,8 @@ def report(args, model, ngspice, conditions, fits):
 def parser():
     one = argparse.ArgumentParser(prog="python3 -m nemora.sizing_bench",
                                   description="size the bump on the model and with ngspice in the loop, and compare")
-    one.add_argument("-j", "--jobs", type=int, default=4, help="ngspice worker processes (4)")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice worker processes (default the cores "
+                                                                        "this process may use)")
     one.add_argument("--trials", type=int, default=120, help="trials of the ngspice search (120)")
     one.add_argument("--seeds", type=int, default=16, help="mismatch seeds a corner (16)")
     return one

@@ -38,7 +38,6 @@ SETTLE_PCT    = 25.0       # largest error of the worst step's settling time
 LIMIT_PCT     = 5.0        # largest error of iout and of idd
 IREF          = 100e-9     # A, the reference at which the law's currents hold
 NANO          = 1e-9
-WORKERS       = 4
 
 # The law: u = 1 / (1 + (4 / s) cosh^2((x - x0) / (2 vs))) and w, the same with vs_sink,
 # iout = idc + a u - b w r / (w + r), idd = p + q u. The copy correlator and the
@@ -156,15 +155,15 @@ def settling(job):
         raise VerilogAError(f"{folder.name}: {error}") from None
 
 
-def pooled(bench, jobs, workers=WORKERS):
-    """bench over the jobs, in order, in a pool of up to workers."""
+def pooled(bench, jobs, workers=None):
+    """bench over the jobs, in order, in a pool of up to workers (default the cores this process may use)."""
     try:
-        return sim.each(bench, jobs, max(1, min(workers, len(jobs))))
+        return sim.each(bench, jobs, max(1, min(workers or sim.cores(), len(jobs))))
     except sim.SimError as error:
         raise VerilogAError(str(error)) from None
 
 
-def sweeps(jobs, workers=WORKERS):
+def sweeps(jobs, workers=None):
     return pooled(sweep, jobs, workers)
 
 
@@ -329,7 +328,7 @@ def fitted(record, conditions, table_of, settle_of):
     return found
 
 
-def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=WORKERS):
+def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None):
     """Fit the law at every corner of the specification and write the model; returns
     (path, {corner: (error % of the sized model, error % of the fitted law)})."""
     record_path = Path(record_path)
@@ -398,7 +397,7 @@ def wrapper(path, command):
     return path
 
 
-def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=WORKERS, command="nemora vacheck cosine"):
+def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=None, command="nemora vacheck cosine"):
     """[Row] of the model against a reference netlist at each named corner."""
     folder = Path(folder)
     osdi = compile_model(source, folder / f"{CELL}.osdi")

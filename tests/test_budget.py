@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 from conftest import listed
 
-from nemora import budget, char, cosine, ekv, record
+from nemora import budget, char, cosine, ekv, record, sim
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "cosine.json"
@@ -245,7 +245,7 @@ def test_figures_read_r_at_the_bump_peak():
 @pytest.fixture(scope="module")
 def slow_cold():
     design = record.load(DESIGN)
-    workers = os.cpu_count()
+    workers = sim.cores()
     return budget.run(design, CORNER, workers), budget.monte_carlo(design, CORNER, SEEDS, workers)
 
 

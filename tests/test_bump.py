@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nemora import bump, char, ekv, predict, record, spec
+from nemora import bump, char, ekv, predict, record, sim, spec
 
 ROOT   = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "bump.json"
@@ -370,7 +370,7 @@ def test_prediction_check_without_its_fits_fails(tmp_path, change):
 @pytest.mark.sim
 def test_model_sigma_of_the_peak_against_40_mismatch_samples():
     # a second simulation of the offset figure: seeds 1 to 40 of the kit's mismatch
-    found = bump.spread(RECORD, range(1, 41), 2)
+    found = bump.spread(RECORD, range(1, 41), sim.cores())
     assert [one.corner for one in found] == ["typical", "slow_cold", "fast_hot"]
     for one in found:
         assert len(one.samples) == 40

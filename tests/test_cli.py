@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 
-from nemora import cli
+from nemora import cli, sim, sizing_bench, veriloga
 
 
 def _commands():
@@ -74,3 +75,22 @@ def test_views_from_a_record_without_predictions_fail(tmp_path, capsys):
     assert cli.main(["views", "cosine", "--designs", str(tmp_path / "designs"), "--root", str(tmp_path / "out")]) == 1
     assert "no predicted figures" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_every_jobs_default_is_the_cores_this_process_may_use():
+    cores = len(os.sched_getaffinity(0))
+    defaults = {name: action.default for name, command in _commands().items() for action in command._actions
+                if action.dest == "jobs"}
+    assert len(defaults) == 9
+    assert {name: int(value) for name, value in defaults.items()} == {name: cores for name in defaults}
+    assert sim.cores() == cores
+
+
+def test_the_sizing_benchmark_and_the_verilog_a_pool_default_to_the_same_cores(monkeypatch):
+    cores = len(os.sched_getaffinity(0))
+    assert sizing_bench.parser().get_default("jobs") == cores
+    seen = []
+    monkeypatch.setattr(veriloga.sim, "each", lambda function, jobs, workers: seen.append(workers) or [])
+    veriloga.pooled(len, list(range(64)))
+    veriloga.pooled(len, [1])
+    assert seen == [min(cores, 64), 1]

@@ -101,7 +101,7 @@ def replica():
     for name in names:
         corner, levels = budget.corner(name, ROOT / budget.LIMITS)
         jobs += [(text, corner, levels | {"vdc": levels["vdc"] + side}, None) for side in (-1.0, 0.0, 1.0)]
-    found = budget.simulate(jobs, 6)
+    found = budget.simulate(jobs, sim.cores())
     return {name: tuple(found[3 * k + j]["r"] for j in range(3)) for k, name in enumerate(names)}
 
 

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 from conftest import listed
 
-from nemora import bump, char, ekv, measure, predict, record as records, sine, spec
+from nemora import bump, char, ekv, measure, predict, record as records, sim, sine, spec
 
 ROOT    = Path(__file__).resolve().parents[1]
 RECORD  = ROOT / "designs" / "sine.json"
@@ -295,7 +295,7 @@ def test_a_record_of_another_cell_is_refused(tmp_path):
 
 @pytest.mark.sim
 def test_prediction_holds_on_the_committed_cell():
-    cases = predict.run(sine.CELL_MODEL, RECORD, 2)
+    cases = predict.run(sine.CELL_MODEL, RECORD, sim.cores())
     final, passed = predict.verdict(cases)
     assert passed, final
     assert all(abs(cases[0].error(figure)) < 0.05 for figure in cases[0].figures), predict.line(sine.CELL_MODEL, cases[0])
@@ -335,7 +335,7 @@ def test_either_lobe_under_its_height_breaks_the_sizing(fits, corners, design, f
 @pytest.mark.sim
 def test_model_sigma_of_the_zero_crossing_against_40_mismatch_samples():
     # a second simulation of the zero crossing's spread: seeds 1 to 40 of the kit's mismatch
-    found = sine.spread(RECORD, range(1, 41), 2)
+    found = sine.spread(RECORD, range(1, 41), sim.cores())
     assert [one.corner for one in found] == ["typical", "slow_cold", "fast_hot"]
     for one in found:
         assert len(one.samples) == 40
