@@ -10,12 +10,23 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 NEMORA  = $(PYTHON) -m nemora
 CELL    = cosine
 VIEWS   = build/views
+PHASES  = install netlist layout views vacheck signoff
 
-.PHONY: cosine install build netlist gds layout views test signoff char fit-check mc bump sine size-cosine predict \
-        verify extract vacheck datasheet
+# signoff's benches and fault commands call python3, which is then the project's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# the main job on the default cell
-cosine: install netlist layout signoff
+.PHONY: cosine install build netlist gds layout ringcheck views test signoff char fit-check mc bump sine size-cosine \
+        predict verify extract vacheck datasheet
+
+# The main job on the default cell: everything that the whole run reads, then the
+# whole run. Each phase is a make of its own, so that it reads the environment
+# that install made, and prints its wall time.
+cosine:
+	@for phase in $(PHASES); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$phase || exit 1; \
+	    echo "make $(CELL): $$phase took $$(( $$(date +%s) - start )) s"; \
+	done
 
 install:
 	@echo "make install: $(VENV) with the system site packages, and nemora with its test packages in it"
@@ -35,6 +46,10 @@ gds:
 layout:
 	@echo "make layout: draws build/gds/nemora_$(CELL).gds, checks its guard ring, then signoff's drc, lvs and pex (under a minute)"
 	$(NEMORA) layout $(CELL)
+
+# draw, then the guard ring check alone
+ringcheck: gds
+	$(NEMORA) ringcheck $(CELL)
 
 # every committed view written again under build/views, for signoff's rebuilt check
 views: gds

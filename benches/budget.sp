@@ -31,8 +31,10 @@ Vout    iread   0       {vout}
 
 xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine
 
-.option reltol=1e-5 abstol=1e-15 method=gear
-.tran {ramp/2000} {hold+ramp} 0 {ramp/2000}
+* rshunt gives the slow_cold operating point a conductance floor, and a point
+* every 2 mV of dV serves, as in the profile bench.
+.option reltol=1e-5 abstol=1e-15 method=gear rshunt=1e14
+.tran {ramp/1000} {hold+ramp} 0 {ramp/1000}
 
 .control
 set wr_singlescale

@@ -29,9 +29,15 @@ xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine
 
 * The first level lets the operating point settle and is not read. The
 * default reltol moves the surround at slow_cold by about 1 %, so it is
-* tightened here.
-.option reltol=1e-5 abstol=1e-15 method=gear
-.tran {ramp/2000} {hold+ramp} 0 {ramp/2000}
+* tightened here. At that reltol the slow_cold operating point does not
+* converge in DC, where the comparator's stack nodes carry femtoamperes, and
+* ngspice's transient fallback left starved nodes unsettled. rshunt puts
+* 100 Tohm from every node to ground, so that gmin stepping converges there;
+* in DC at slow_cold it moves iout by 0.03 pA and the supply current by 7 pA.
+* A point every 2 mV of dV moved no figure by more than 0.02 % against one
+* every 1 mV, over every corner and sample, and halves the run.
+.option reltol=1e-5 abstol=1e-15 method=gear rshunt=1e14
+.tran {ramp/1000} {hold+ramp} 0 {ramp/1000}
 
 .control
 set wr_singlescale

@@ -163,8 +163,30 @@ def pooled(bench, jobs, workers=None):
         raise VerilogAError(str(error)) from None
 
 
-def sweeps(jobs, workers=None):
-    return pooled(sweep, jobs, workers)
+def _bench(job):
+    kind, run = job
+    return sweep(run) if kind == "sweep" else settling(run)
+
+
+def benches(sweep_jobs, step_jobs, workers=None):
+    """(sweep tables, settling times in us) of both benches' runs, in one pool."""
+    found = pooled(_bench, [("sweep", job) for job in sweep_jobs] + [("step", job) for job in step_jobs], workers)
+    return found[:len(sweep_jobs)], found[len(sweep_jobs):]
+
+
+def schematic_runs(folder, workers=None):
+    """{corner: (sweep table, settling in us of the worst step)} of the schematic at every corner of the
+    specification: the runs that the fit reads, in folder/CORNER and folder/step_CORNER."""
+    conditions = spec.conditions()
+    folder = Path(folder)
+    jobs = []
+    for condition in conditions:
+        corner, params = spec.levels(condition)
+        jobs.append(((SCHEMATIC,), corner, params, folder / condition.name, ()))
+    steps = [(cells, corner, params, folder / f"step_{condition.name}", osdi)
+             for (cells, corner, params, _, osdi), condition in zip(jobs, conditions)]
+    tables, settle = benches(jobs, steps, workers)
+    return {condition.name: (table, us) for condition, table, us in zip(conditions, tables, settle)}
 
 
 # ------------------------------------------------------------------------------
@@ -328,25 +350,22 @@ def fitted(record, conditions, table_of, settle_of):
     return found
 
 
-def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None):
+def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=None):
     """Fit the law at every corner of the specification and write the model; returns
-    (path, {corner: (error % of the sized model, error % of the fitted law)})."""
+    (path, {corner: (error % of the sized model, error % of the fitted law)}). runs are the schematic's runs as
+    schematic_runs gives them, which are simulated here unless given."""
     record_path = Path(record_path)
     record = records.load(record_path)
     conditions = spec.conditions()
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    jobs = []
-    for condition in conditions:
-        corner, params = spec.levels(condition)
-        jobs.append(((SCHEMATIC,), corner, params, folder / condition.name, ()))
-    tables = dict(zip((condition.name for condition in conditions), sweeps(jobs, workers)))
+    if runs is None:
+        folder = Path(folder)
+        if folder.exists():
+            shutil.rmtree(folder)
+        runs = schematic_runs(folder, workers)
 
     # the pole from the schematic's worst step, since the model settles 30 to 50 % early
-    steps = [(cells, corner, params, folder / f"step_{condition.name}", osdi)
-             for (cells, corner, params, _, osdi), condition in zip(jobs, conditions)]
-    settle = dict(zip((condition.name for condition in conditions), pooled(settling, steps, workers)))
+    tables = {name: table for name, (table, _) in runs.items()}
+    settle = {name: us for name, (_, us) in runs.items()}
     try:
         found = fitted(record, conditions, tables, settle)
     except (cosine.CosineError, ValueError) as error:
@@ -397,8 +416,10 @@ def wrapper(path, command):
     return path
 
 
-def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=None, command="nemora vacheck cosine"):
-    """[Row] of the model against a reference netlist at each named corner."""
+def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=None, command="nemora vacheck cosine",
+          reference_runs=None):
+    """[Row] of the model against a reference netlist at each named corner. reference_runs, as schematic_runs gives
+    them for the schematic, stand in for the reference's own runs where given."""
     folder = Path(folder)
     osdi = compile_model(source, folder / f"{CELL}.osdi")
     reference = Path(reference)
@@ -414,18 +435,25 @@ def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=None, c
         conditions = spec.conditions(corners)
     except spec.SpecError as error:
         raise VerilogAError(str(error)) from None
+    if reference_runs is not None and (missing := [one.name for one in conditions if one.name not in reference_runs]):
+        raise VerilogAError(f"the reference runs hold no corner {', '.join(missing)}")
     jobs = []
     for condition in conditions:
         corner, params = spec.levels(condition)
         jobs.append(((cells,), corner, dict(params, va_corner=CORNER_INDEX[condition.name]),
                      runs / f"model_{condition.name}", (osdi,)))
-        jobs.append(((reference,), corner, params, runs / f"reference_{condition.name}", ()))
-    tables = sweeps(jobs, workers)
+        if reference_runs is None:
+            jobs.append(((reference,), corner, params, runs / f"reference_{condition.name}", ()))
     steps = [(cells, corner, params, job_folder.with_name(f"step_{job_folder.name}"), osdi)
              for cells, corner, params, job_folder, osdi in jobs]
-    settle = pooled(settling, steps, workers)
-    return [replace(compare(condition.name, tables[2 * k], tables[2 * k + 1]), settle_us=tuple(settle[2 * k:2 * k + 2]))
-            for k, condition in enumerate(conditions)]
+    tables, settle = benches(jobs, steps, workers)
+    if reference_runs is not None:
+        pairs = [((tables[k], reference_runs[one.name][0]), (settle[k], reference_runs[one.name][1]))
+                 for k, one in enumerate(conditions)]
+    else:
+        pairs = [((tables[2 * k], tables[2 * k + 1]), tuple(settle[2 * k:2 * k + 2])) for k in range(len(conditions))]
+    return [replace(compare(condition.name, *sweeps_of), settle_us=tuple(settles))
+            for condition, (sweeps_of, settles) in zip(conditions, pairs)]
 
 
 def line(row):

@@ -40,6 +40,11 @@ def typical():
 def bench(name, folder, typical, **params):
     """Run a bench deck at typical and its post; returns the printed figures."""
     sim.run(sim.body(ROOT / "benches" / f"{name}.sp"), CELL, typical.corner, typical.params | params, folder=folder)
+    return post(name, folder)
+
+
+def post(name, folder):
+    """The figures that a bench's post prints for a finished run in folder."""
     done = subprocess.run([sys.executable, "-m", "nemora.measure", name, str(folder)], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, f"the post of {name} failed: {done.stdout}{done.stderr}"
@@ -136,6 +141,15 @@ def test_profile_prints_every_figure_of_the_limits(profiles):
     assert wanted and wanted <= set(profiles["40m"])
 
 
+@pytest.mark.parametrize("name", ["profile", "asym"])
+def test_the_slow_cold_operating_point_converges_without_the_transient_fallback(tmp_path, name):
+    entry = next(one for one in tomllib.loads(LIMITS.read_text())["corner"] if one["name"] == "slow_cold")
+    corner = sim.Corner(entry["process"], entry["vdd"], entry["temp"])
+    run = sim.run(sim.body(ROOT / "benches" / f"{name}.sp"), CELL, corner, dict(entry["params"]), folder=tmp_path / "run")
+    assert run.log.count("Initial Transient Solution") == (2 if name == "asym" else 1)
+    assert "Transient op" not in run.log
+
+
 # ------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------
@@ -190,8 +204,10 @@ def test_bump_peak_against_hand_calculation(tmp_path, typical):
 # Step and asym
 # ------------------------------------------------------------------------------
 
-def test_step_bench_prints_its_settling(tmp_path, typical):
-    found = bench("step", tmp_path / "step", typical)
+def test_step_bench_prints_its_settling(schematic_benches):
+    # the session's shared run of the step bench on the schematic at typical
+    folder, _ = schematic_benches
+    found = post("step", folder / "step_typical")
     changes = [found[f"step{number}_change_na"] for number in range(1, 7)]
     assert all(abs(change) > 0.1 for change in changes), changes
     assert 0.5 < found["settle_us"] < 50, f"settle_us = {found['settle_us']}"

@@ -19,7 +19,8 @@ def test_every_fault_names_a_patch_and_a_check():
     for entry in FAULTS:
         assert (ROOT / entry["patch"]).is_file(), entry["patch"]
         if "command" in entry:
-            assert entry["says"] and "fails" not in entry
+            # the clean run of a command has no build step, so the command makes all that it reads
+            assert entry["says"] and "fails" not in entry and "build" not in entry
         else:
             assert entry["build"] == "make build"
             assert entry["fails"].split(":")[0] in ("spec", "lvs", "drc")

@@ -67,9 +67,10 @@ def test_the_time_constant_against_the_node_bench(model, node):
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = run("step.sp", tmp_path_factory.mktemp("step") / "run")
-    return measure.step_figures(measure.read_table(folder / measure.STEP_FILE, measure.STEP_COLUMNS))
+def bench(schematic_benches):
+    """The step bench's figures on the schematic at slow_cold, from the session's shared runs."""
+    folder, _ = schematic_benches
+    return measure.step_figures(measure.read_table(folder / f"step_{CORNER}" / measure.STEP_FILE, measure.STEP_COLUMNS))
 
 
 def test_the_slowest_step_against_the_step_bench(model, bench):

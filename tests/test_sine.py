@@ -346,7 +346,7 @@ def test_model_sigma_of_the_zero_crossing_against_40_mismatch_samples():
 @pytest.mark.sim
 @listed("sine_zero_seeds_41_80")
 def test_zero_crossing_of_40_further_samples_at_slow_cold():
-    one, = sine.spread(RECORD, range(41, 81), 2, corners=("slow_cold",))
+    one, = sine.spread(RECORD, range(41, 81), sim.cores(), corners=("slow_cold",))
     assert one.offset() <= 45e-3
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from nemora import cli, cosine, datasheet, engines, measure, record as records, sim, spec, verify
+from nemora import cli, cosine, datasheet, engines, measure, record as records, spec, verify
 
 ROOT    = Path(__file__).resolve().parents[1]
 SHEET   = ROOT / "cace" / "nemora_cosine.yaml"
@@ -486,7 +486,7 @@ def test_the_samples_that_broke_a_dc_sweep_hold_on_the_ramp(tmp_path, monkeypatc
 
 
 @pytest.mark.sim
-def test_cace_and_plain_ngspice_agree_and_the_benches_match_signoffs(tmp_path, monkeypatch):
+def test_cace_and_plain_ngspice_agree_and_the_benches_match_signoffs(tmp_path, monkeypatch, schematic_benches):
     monkeypatch.chdir(ROOT)
     names = ("profile_typical", "profile_typical_mismatch", "step_typical")
     found = small(tmp_path, names=names)
@@ -507,11 +507,10 @@ def test_cace_and_plain_ngspice_agree_and_the_benches_match_signoffs(tmp_path, m
     assert nominal["fwhm"] * 1e3 == pytest.approx(ramp["fwhm"], rel=0.02)
     assert nominal["centre_peak"] * 1e9 == pytest.approx(ramp["centre"], rel=0.02)
 
-    # the sheet's settling in ngspice's own measures against signoff's step bench and its figures in Python
-    corner = sim.Corner("tt", 3.3, 27.0)
-    params = {"vcm": 1.65, "vdc": 1.65, "vout": 1.65, "iref": 100e-9, "vstep": 0.1}
-    done = sim.run(sim.body(ROOT / "benches" / "step.sp"), ROOT / netlist, corner, params, folder=tmp_path / "step")
-    settle = measure.figures("step", done.folder)["settle_us"]
+    # the sheet's settling in ngspice's own measures against signoff's step bench and its figures in Python, from
+    # the session's shared run of the step bench on the schematic at typical
+    assert netlist == Path("cells") / "nemora_cosine.spice"
+    settle = measure.figures("step", schematic_benches[0] / "step_typical")["settle_us"]
     assert plain.values[("step_typical", None)]["settling"] * 1e6 == pytest.approx(settle, rel=0.01)
 
 

@@ -241,11 +241,10 @@ def test_the_written_law_matches_the_schematic_peak():
 
 
 @pytest.mark.sim
-def test_tau_from_the_schematics_worst_step(tmp_path):
-    condition = spec.conditions(("slow_cold",))[0]
-    corner, params = spec.levels(condition)
-    seconds = 1e-6 * veriloga.settling(((ROOT / veriloga.SCHEMATIC,), corner, params, tmp_path / "step", ()))
-    assert written()["slow_cold"]["tau"] == pytest.approx(seconds / math.log(100), rel=1e-5)
+def test_tau_from_the_schematics_worst_step(schematic_benches):
+    _, runs = schematic_benches
+    for corner, (_, settle_us) in runs.items():
+        assert written()[corner]["tau"] == pytest.approx(1e-6 * settle_us / math.log(100), rel=1e-5), corner
 
 
 def test_the_patch_drops_the_s_factor(tmp_path):
@@ -365,16 +364,24 @@ def test_the_output_settles_with_one_pole(tmp_path):
 
 
 @pytest.mark.sim
-def test_the_model_passes_and_without_s_fails(tmp_path):
+def test_the_model_passes_and_without_s_fails(tmp_path, schematic_benches):
     reference = ROOT / veriloga.SCHEMATIC
-    final, passed = veriloga.verdict(veriloga.check(MODEL, reference, folder=tmp_path / "clean"))
+    _, runs = schematic_benches
+    final, passed = veriloga.verdict(veriloga.check(MODEL, reference, folder=tmp_path / "clean", reference_runs=runs))
     assert passed and final == "veriloga: PASS"
 
     mutant = tmp_path / "mutant.va"
     mutant.write_text(dropped_s(MODEL.read_text()))
-    rows = veriloga.check(mutant, reference, folder=tmp_path / "mutant")
+    rows = veriloga.check(mutant, reference, folder=tmp_path / "mutant", reference_runs=runs)
     assert veriloga.verdict(rows) == ("veriloga: FAIL", False)
     assert all(row.iout_pct > 50 for row in rows)
+
+
+def test_the_reference_runs_must_hold_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(veriloga, "compile_model", lambda source, target: target)
+    with pytest.raises(veriloga.VerilogAError, match="the reference runs hold no corner fast_hot"):
+        veriloga.check(MODEL, ROOT / veriloga.SCHEMATIC, folder=tmp_path / "check",
+                       reference_runs={"typical": None, "slow_cold": None})
 
 
 @pytest.mark.sim
@@ -386,10 +393,19 @@ def test_an_ngspice_failure_fails(tmp_path):
 
 
 @pytest.mark.sim
-def test_the_model_is_current_and_written_twice_alike(tmp_path):
+def test_the_model_is_current_and_written_twice_alike(tmp_path, schematic_benches):
+    # once on fresh runs and once on the session's shared runs, which must give the same figures
     first, _ = veriloga.write(out=tmp_path / "one", folder=tmp_path / "fit_one")
-    second, _ = veriloga.write(out=tmp_path / "two", folder=tmp_path / "fit_two")
+    shared_folder, runs = schematic_benches
+    second, _ = veriloga.write(out=tmp_path / "two", runs=runs)
     assert first.read_bytes() == second.read_bytes()
+    for corner, (table, settle_us) in runs.items():
+        fresh = veriloga.read_sweep(tmp_path / "fit_one" / corner / veriloga.SWEEP_FILE)
+        assert all(np.array_equal(fresh[name], table[name]) for name in veriloga.SWEEP_COLUMNS), corner
+        steps = [measure.step_figures(measure.read_table(folder / f"step_{corner}" / measure.STEP_FILE,
+                                                         measure.STEP_COLUMNS))
+                 for folder in (tmp_path / "fit_one", shared_folder)]
+        assert steps[0] == steps[1] and steps[0]["settle_us"] == settle_us, corner
 
     fresh = written(first)
     for corner, params in written().items():

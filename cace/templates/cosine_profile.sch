@@ -44,8 +44,10 @@ Vout  iread  0      CACE\{vout\}
 * A DC sweep at nA levels leaves isolated wrong points under mismatch (gmin
 * stepping fails at slow_cold), so the profile is a slow ramp, as in signoff's
 * bench. The default reltol moves the surround at slow_cold by about 1 %.
-.option reltol=1e-5 abstol=1e-15 method=gear
-.tran \{ramp/2000\} \{hold+ramp\} 0 \{ramp/2000\}
+* rshunt gives the slow_cold operating point a conductance floor, and a point
+* every 2 mV of dV serves, as there.
+.option reltol=1e-5 abstol=1e-15 method=gear rshunt=1e14
+.tran \{ramp/1000\} \{hold+ramp\} 0 \{ramp/1000\}
 
 .control
 run
