@@ -10,6 +10,7 @@ import numpy as np
 from . import char, ekv
 
 NEWTON_STEPS = 12
+TRACKED      = 100     # least elements of a value whose cycles iterate finds one by one, as that costs more on fewer
 
 
 class CircuitError(Exception):
@@ -36,6 +37,62 @@ def f_slope(v):
     return np.logaddexp(0.0, half) * 0.5 * (1 + np.tanh(half / 2))
 
 
+def f_and_slope(v):
+    """(f(v), f_slope(v)) from one logaddexp, each bit for bit as the two functions give it."""
+    half = np.asarray(v) / 2
+    soft = np.logaddexp(0.0, half)
+    return soft ** 2, soft * 0.5 * (1 + np.tanh(half / 2))
+
+
+def exact(value):
+    """A key that only a value of the same type, shape and bits matches."""
+    data = np.asarray(value)
+    return type(value), data.dtype.str, data.shape, data.tobytes()
+
+
+def iterate(step, x, count):
+    """x after count steps of x = step(x), where x holds floats and step maps each element on its own, the same
+    way at every step.
+
+    A value that repeats an earlier one has entered a cycle, which gives its value
+    at the last step, so the steps stop once x has, or on a long x once every
+    element has; the result is bit for bit that of taking every step."""
+    if np.size(x) >= TRACKED:
+        return _iterate_elements(step, x, count)
+    seen, values = {}, []
+    for k in range(count):
+        key = exact(x)
+        if key in seen:
+            first = seen[key]
+            return values[first + (count - first) % (k - first)]
+        seen[key] = k
+        values.append(x)
+        x = step(x)
+    return x
+
+
+def _iterate_elements(step, x, count):
+    """iterate() on a long x, with the cycle of every element found on its own."""
+    values = np.empty((count + 1, np.size(x)))
+    values[0] = np.ravel(x)
+    bits = values.view(np.uint64)
+    entered = np.full(np.size(x), -1)           # first step of each element's cycle
+    repeated = np.zeros(np.size(x), dtype=int)  # step that repeated it
+    for k in range(1, count + 1):
+        x = step(x)
+        values[k] = np.ravel(x)
+        same = bits[:k] == bits[k]
+        new = np.flatnonzero(same.any(axis=0) & (entered < 0))
+        if new.size == 0:
+            continue
+        entered[new] = same[:, new].argmax(axis=0)
+        repeated[new] = k
+        if entered.min() >= 0:
+            last = entered + (count - entered) % (repeated - entered)
+            return values[last, np.arange(np.size(x))].reshape(np.shape(x))
+    return x
+
+
 # ------------------------------------------------------------------------------
 # Devices of one corner
 # ------------------------------------------------------------------------------
@@ -43,13 +100,18 @@ def f_slope(v):
 def fitted(entries, condition, fits):
     """({name: fitted device}, {name: (sigma of VT in V, sigma of beta)}, {name: record entry}) of record entries."""
     found, sigma, named = {}, {}, {}
+    # devices of one finger and length share their fitted parameters
+    shared = {}
     for entry in entries:
         record = fits[entry["model"]]
         finger = entry["w"] / entry["ng"]
-        try:
-            one = char.model_at(record, condition.process, condition.temp, finger, entry["l"])
-        except char.CharError as error:
-            raise CircuitError(f"{entry['name']}: {error}") from None
+        key = (entry["model"], finger, entry["l"])
+        if key not in shared:
+            try:
+                shared[key] = char.model_at(record, condition.process, condition.temp, finger, entry["l"])
+            except char.CharError as error:
+                raise CircuitError(f"{entry['name']}: {error}") from None
+        one = dict(shared[key])
         one["ispec"] = one["ispec_sq"] * entry["w"] / entry["l"]
         found[entry["name"]] = one
         named[entry["name"]] = entry
@@ -111,11 +173,15 @@ class Circuit:
         for name, gate in zip(names, gates):
             n, vt0, ispec = self._device(name, shift)
             parts.append(((np.asarray(gate) - vt0) / n / ut_v, ispec))
-        x = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(tail)
-        for _ in range(NEWTON_STEPS):
-            excess = sum(ispec * f(vp - x) for vp, ispec in parts) - tail
-            slope = sum(ispec * f_slope(vp - x) for vp, ispec in parts)
-            x = x + excess / slope
+        start = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(tail)
+
+        def step(x):
+            limbs = [(ispec, f_and_slope(vp - x)) for vp, ispec in parts]
+            excess = sum([ispec * current for ispec, (current, _) in limbs]) - tail
+            slope = sum([ispec * rise for ispec, (_, rise) in limbs])
+            return x + excess / slope
+
+        x = iterate(step, start, NEWTON_STEPS)
         return [ispec * f(vp - x) for vp, ispec in parts]
 
     def _stack(self, lower, upper, gate_low, gate_high, vd, shift):

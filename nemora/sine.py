@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -232,13 +233,36 @@ BUDGET  = ("positive_na", "positive_mv", "positive_fwhm_mv", "negative_na", "neg
            "headroom_na")
 
 
+@dataclass
 class Model(circuit.Circuit):
-    """The fitted devices of one sized sine cell at one corner."""
+    """The fitted devices of one sized sine cell at one corner.
+
+    The solutions of its pairs are kept by their exact inputs, since a mismatch
+    step of one device leaves most pairs as they were."""
     series = {"NIN1": ("NIN1A", "NIN1B"), "NIN2": ("NIN2A", "NIN2B")}
+    solved: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+
+    def _kept(self, kind, names, shift, values, solve):
+        """solve() once for all inputs of the same types and bits: the devices' parameters and the values."""
+        parameters = tuple(circuit.exact(value) for name in names for value in self._device(name, shift))
+        key = (kind, tuple(names), circuit.exact(self.ut), parameters, tuple(map(circuit.exact, values)))
+        if key not in self.solved:
+            self.solved[key] = solve()
+        return self.solved[key]
+
+    def _pair(self, names, gates, tail, shift):
+        solve = partial(super()._pair, names, gates, tail, shift)
+        return list(self._kept("pair", names, shift, (*gates, tail), solve))
 
     def _pair_on_tail(self, names, gates, tail, tail_gate, shift):
         """Limb currents and common source (V) of a pair whose tail is a device of its own, with the tail's
-        reverse current, so that a tail near the edge of saturation gives less than its mirror.
+        reverse current, so that a tail near the edge of saturation gives less than its mirror."""
+        solve = partial(self._solve_pair_on_tail, names, gates, tail, tail_gate, shift)
+        limbs, source = self._kept("pair on tail", (*names, tail), shift, (*gates, tail_gate), solve)
+        return list(limbs), source
+
+    def _solve_pair_on_tail(self, names, gates, tail, tail_gate, shift):
+        """_pair_on_tail by Newton's method in the common source.
 
         The excess of the pair over the tail is convex and falling in the source
         voltage, so Newton's method rises to the root once it is below it."""
@@ -249,12 +273,17 @@ class Model(circuit.Circuit):
             parts.append(((np.asarray(gate) - vt0) / n / ut_v, ispec))
         n, vt0, is_tail = self._device(tail, shift)
         a = (np.asarray(tail_gate) - vt0) / n / ut_v
-        start = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(is_tail * circuit.f(a))
-        x = np.maximum(start, 0.0)
-        for _ in range(TAIL_STEPS):
-            excess = sum(ispec * circuit.f(vp - x) for vp, ispec in parts) - is_tail * (circuit.f(a) - circuit.f(a - x))
-            slope = -sum(ispec * circuit.f_slope(vp - x) for vp, ispec in parts) - is_tail * circuit.f_slope(a - x)
-            x = np.maximum(x - excess / slope, 0.0)
+        forward = circuit.f(a)
+        start = np.logaddexp.reduce([np.log(ispec) + vp for vp, ispec in parts], axis=0) - np.log(is_tail * forward)
+
+        def step(x):
+            limbs = [(ispec, circuit.f_and_slope(vp - x)) for vp, ispec in parts]
+            reverse, reverse_slope = circuit.f_and_slope(a - x)
+            excess = sum([ispec * current for ispec, (current, _) in limbs]) - is_tail * (forward - reverse)
+            slope = -sum([ispec * rise for ispec, (_, rise) in limbs]) - is_tail * reverse_slope
+            return np.maximum(x - excess / slope, 0.0)
+
+        x = circuit.iterate(step, np.maximum(start, 0.0), TAIL_STEPS)
         return [ispec * circuit.f(vp - x) for vp, ispec in parts], x * ut_v
 
     def _correlator(self, limbs, loads, shift):
@@ -303,10 +332,14 @@ class Model(circuit.Circuit):
     def figures(self, shift=None):
         """The sweep bench's figures of the model, with the loads' inversion and the tanh tail's headroom."""
         table = self.profile(shift)
+
+        # measure reads Python floats faster than numpy scalars to the same values; its
+        # figures are made numpy scalars again, so that all that follows sees the same types
         try:
-            found = measure.sine_figures({key: list(table[key]) for key in measure.SINE_COLUMNS})
+            found = measure.sine_figures({key: table[key].tolist() for key in measure.SINE_COLUMNS})
         except measure.MeasureError as error:
             raise SineError(f"the model's profile at {self.condition.name} gives no figures: {error}") from None
+        found = {key: np.float64(value) for key, value in found.items()}
         centre = self.profile(shift, dv=np.array([0.0]))
         found["load_ic"] = float(centre["limbs"][0][0] / self.devices["PL1"]["ispec"])
         found["headroom_ut"] = float(centre["source"][0] / self.ut)
