@@ -936,3 +936,90 @@ the figures move little (the centre peak by 9 %, the surround by 5 %), and below
 1.1 V they fall fast. The cause of that fall was not traced. The range was taken at
 the typical corner only, so the pixel column must not rely on the ends of it at
 slow_cold or fast_hot.
+
+9. Profile bench
+----------------
+
+signoff's profile and asym benches ramp dV from -1 V to 1 V in 40 ms after a 2 ms
+hold at -1 V, at reltol = 1e-5. The matching budget's bench and the CACE profile
+testbench use the same ramp and options.
+
+9.1 Operating point
+~~~~~~~~~~~~~~~~~~~
+
+At slow_cold the operating point at dV = -1 V does not converge in DC at
+reltol = 1e-5. On the extracted netlist Newton's method, gmin stepping and source
+stepping all failed, also from a .nodeset of every node of a settled run, with
+itl1 up to 5000 and with gminsteps and srcsteps of 100, because the nodes inside
+the comparator's series stacks carry femtoamperes there. At reltol = 3e-4 it
+converges by gmin stepping. ngspice then fell back to a short transient from zero,
+which signoff notes, and that start left starved nodes off their DC values. With
+every node set by .ic from a separate DC solution at reltol = 3e-4, the slow_cold
+surround read 26.99 % on the same ramp, against 26.70 % from the fallback.
+
+The ramp benches therefore set rshunt = 1e14, which puts 100 Tohm from every node to
+ground. With it the operating point converges by gmin stepping at every corner and
+mismatch sample of the whole run, and signoff's note is gone. In DC at slow_cold and
+dV = -300 mV it moves iout by 0.03 pA and the supply current by 7 pA, and on the
+ramp from one .ic start it moves the surround by 0.005 %. rshunt = 1e15 left the
+second asym run at slow_cold (vdc below vc) on the fallback, and 1e16 and 1e18
+left the profile at slow_cold on it. A test runs both benches on the schematic at
+slow_cold and fails where the fallback is taken.
+
+9.2 Points of the ramp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp takes a point every 2 mV of dV. Against a point every 1 mV, with the
+operating point of section 9.1, no figure of any corner or mismatch sample of the
+profile and asym benches on the extracted netlist moved by more than 0.02 % (two
+runs each of ``signoff sim signoff/cosine.toml profile`` and ``asym``, 123 and 3
+runs). A run takes about half the time, for example 1.4 s against 2.0 s at typical.
+
+9.3 Lag of the ramp on the left flank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The profile at typical rises by about 20 pA on its left flank only, with 26.571 nA
+at dV = -500 mV, 26.592 nA at -460 mV and 26.570 nA at -450 mV on the extracted
+netlist, while the right flank is monotonic. A DC sweep and single operating
+points at the same inputs give a monotonic flank, with 26.553 nA at -500 mV and
+26.523 nA at -460 mV, and agree with the schematic netlist within 0.4 pA, so no
+device changes its region there. The rise is a lag of the bump's diode node nbump,
+which holds about 137 fF (the gates of the comparator's nbump side, the diodes NDB
+and 35 fF of wiring) and is charged only by the bump's few picoamperes after the
+hold at -1 V. At -460 mV the ramp leaves nbump 66 mV below its DC value, so the
+comparator sinks 12 pA instead of 83 pA. When nbump catches up near -450 mV the
+sink returns and the flank falls. On the right flank the diodes discharge any
+excess with a current that grows exponentially, so nbump follows within a few mV.
+These runs were made at typical with a point every 1 mV. A ten times finer time
+step left the figures within 0.1 pA, a ramp of 4 s instead of 40 ms matched the DC
+sweep within 0.2 pA, and a ramp from +1 V to -1 V moved the rise to the right
+flank (26.593 nA at +460 mV). The wiring raises the rise from 17.1 pA on the
+schematic to 27.8 pA on the extracted netlist. The same lag holds iout about
+15 pA above its DC value at -400 mV and below it at +400 mV, on surround lobes of
+about 1.1 nA. How far it moves the surround rows was not measured, since no DC
+profile of the whole cell was set beside the ramp's figures.
+
+9.4 Whole run with the new start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole run of commit a22629f, in CI's run on a fresh clone, took no fallback at
+any corner or sample. Its worst figures are set beside those of the whole run of
+commit 9d83996, the last with the fallback, in the following table. The rows read
+at typical and fast_hot moved by less than 0.03 % in any sample. The slow_cold
+figures moved by up to 1.4 %, the surround deeper and the centre peak lower,
+because the start now lies at the DC operating point.
+
+====================  ===========================  ===========================  ========
+Row                   Before                       After                        Change
+====================  ===========================  ===========================  ========
+supply_current        0.36461 uA (fast_hot)        0.36462 uA (fast_hot)        +0.003 %
+fwhm                  232.14 mV (slow_cold)        231.67 mV (slow_cold)        -0.20 %
+peak_offset           27.562 mV (slow_cold)        27.563 mV (slow_cold)        +0.004 %
+centre_peak           4.0598 nA (typical)          4.0598 nA (typical)          0
+surround              26.704 % (slow_cold)         27.032 % (slow_cold)         +1.23 %
+surround_mismatch     15.068 % (slow_cold, 36)     15.224 % (slow_cold, 36)     +1.04 %
+fwhm_mismatch         191.36 mV (slow_cold, 37)    190.78 mV (slow_cold, 37)    -0.30 %
+centre_peak_mismatch  2.4586 nA (slow_cold, 37)    2.4444 nA (slow_cold, 37)    -0.58 %
+settling              17.623 us (slow_cold)        17.623 us (slow_cold)        0
+vdc_asymmetry         2.5323 (slow_cold)           2.5321 (slow_cold)           -0.01 %
+====================  ===========================  ===========================  ========

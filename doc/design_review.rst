@@ -227,3 +227,25 @@ The findings are listed in the order of the review.
        ``tests/test_verify.py`` (seeds 26 to 36 at slow_cold on the schematic hold
        their width and surround, and the testbench's width and centre peak lie
        within 2 % of signoff's bench at typical without mismatch).
+   * - S4
+     - At slow_cold the operating point of the profile and asym benches did not
+       converge in DC at their reltol of 1e-5, and ngspice fell back to a short
+       transient from zero, whose start left starved nodes off their DC values. The
+       slow_cold surround read 26.70 % from that start against 26.99 % from a DC
+       solution, and signoff noted both benches.
+     - moderate
+     - The ramp benches set rshunt = 1e14, so that the operating point converges by
+       gmin stepping at every corner and sample. It moves DC currents by 7 pA at
+       most (nemora_cosine, section 9.1).
+     - ``tests/test_benches.py`` (both benches at slow_cold on the schematic take no
+       fallback) and the notes of the whole run.
+   * - S5
+     - The profile at typical rises by about 20 pA near dV = -460 mV on its left
+       flank only. DC points give a monotonic flank, so it is a lag of the ramp,
+       not a device changing region: nbump, charged by picoamperes after the hold at
+       -1 V, trails its DC value by 66 mV there.
+     - minor
+     - None; the ramp stays, because a DC sweep gave single wrong points (S3). The
+       cause is given in nemora_cosine, section 9.3.
+     - Not covered by a test. How far the lag moves the surround rows was not
+       measured.

@@ -44,14 +44,14 @@ The binding rows of the specification are given in the following table, each wit
 ====================  =============  ==========  =================================  ======
 Row                   Limit          Worst       Where                              Status
 ====================  =============  ==========  =================================  ======
-supply_current        <= 2 uA        0.36461 uA  fast_hot                           met
-fwhm                  120 to 400 mV  232.14 mV   slow_cold                          met
-peak_offset           -45 to 45 mV   27.562 mV   slow_cold, 3sigma of 40 samples    met
+supply_current        <= 2 uA        0.36462 uA  fast_hot                           met
+fwhm                  120 to 400 mV  231.67 mV   slow_cold                          met
+peak_offset           -45 to 45 mV   27.563 mV   slow_cold, 3sigma of 40 samples    met
 centre_peak           >= 1 nA        4.0598 nA   typical                            met
-surround              >= 5 %         26.704 %    slow_cold                          met
-surround_mismatch     >= 5 %         15.068 %    slow_cold sample 36                met
-fwhm_mismatch         120 to 400 mV  191.36 mV   slow_cold sample 37                met
-centre_peak_mismatch  >= 1 nA        2.4586 nA   slow_cold sample 37                met
+surround              >= 5 %         27.032 %    slow_cold                          met
+surround_mismatch     >= 5 %         15.224 %    slow_cold sample 36                met
+fwhm_mismatch         120 to 400 mV  190.78 mV   slow_cold sample 37                met
+centre_peak_mismatch  >= 1 nA        2.4444 nA   slow_cold sample 37                met
 settling              <= 50 us       17.623 us   slow_cold                          met
 area                  <= 2500 um2    1023 um2    the bounding box of nemora_cosine  met
 ====================  =============  ==========  =================================  ======
@@ -62,7 +62,7 @@ The stretch rows of the specification are not binding. The run gives the followi
 Row            Limit        Worst     Where                              Status
 =============  ===========  ========  =================================  =============
 area_stretch   <= 1200 um2  1023 um2  the bounding box of nemora_cosine  met (stretch)
-vdc_asymmetry  >= 2         2.5323    slow_cold                          met (stretch)
+vdc_asymmetry  >= 2         2.5321    slow_cold                          met (stretch)
 =============  ===========  ========  =================================  =============
 
 Each row is defined in the following table.

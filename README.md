@@ -10,13 +10,26 @@ The project keeps its own Python environment in `.venv`. It is made with the sys
     source .venv/bin/activate
     make test
 
-`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest), which took 12 minutes on eight cores in one run (776 tests).
+`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest). In CI's run of commit a22629f on a fresh clone pinned to two cores, its 839 tests took 9.0 minutes (836 passed, 3 listed misses). Tests that simulate the same deck share one run of the session: the sweep and step benches on the cosine cell's schematic at every corner run once, and the test of the Verilog-A writer also writes the model from fresh runs and holds the two alike.
 
 ## Signing off the cosine cell
 
     make cosine
 
-`make cosine` installs as above, writes the netlist from the design record, draws the layout, checks its guard ring, runs signoff's drc, lvs and pex (under a minute), and then runs the whole sign-off, `signoff run signoff/cosine.toml`. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. One whole run took 9.6 minutes on eight cores. Each step prints a line as it starts. The results land in these places:
+`make cosine` makes everything that the whole run reads and then runs it. Its phases are `make install` (as above), `make netlist` (the netlist from the design record), `make layout` (the layout drawn, its guard ring checked and signoff's drc, lvs and pex run, under a minute), `make views` (every committed view written again under build/views), `make vacheck` (the layout extracted and the Verilog-A model checked against it) and `make signoff`, the whole sign-off `signoff run signoff/cosine.toml`. The environment need not be activated, since make puts `.venv/bin` first on the PATH of every command it runs. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. Each phase prints a line as it starts and its wall time as it ends. CI runs the set-up, the tests and then `make cosine`, so that it signs off exactly as the README does.
+
+The phases of CI's run of commit a22629f on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), took the times in the following table, 21.1 minutes in all.
+
+| phase | two cores |
+|---|---|
+| system packages and install | 25 s |
+| tests | 537 s |
+| install, netlist and layout again | 21 s |
+| views | 118 s |
+| vacheck | 64 s |
+| signoff (spec 152 s, faults 347 s) | 500 s |
+
+The results land in these places:
 
 | file | holds |
 |---|---|
@@ -78,7 +91,7 @@ The device fits that the sizing steps use are written by `make char` (`nemora ch
 
 `make bump` (`nemora size bump --fwhm 0.25 --ib 100n`) sizes the bump cell nemora_bump for the least gate area on the fitted model and writes designs/bump.json, cells/nemora_bump.spice, xschem/nemora_bump.sch with its symbol, and the CACE datasheet cace/nemora_bump.yaml. A target that the devices cannot reach stops with a message and writes nothing. `nemora predict bump` (one of the three checks of `make predict`) holds the model's FWHM and peak current against ngspice at tt, on the sized bump and on two fixed test correlators (S = 0.5 and S = 2), and prints `predict: PASS` or `predict: FAIL`. CACE runs the datasheet's testbench at tt with `cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1` (HOME must hold a `.xschem` folder); its runs go to build/cace. `nemora predict bump --mc 200` also sets the model's sigma and offset of the peak beside 200 mismatch samples at every corner.
 
-`make sine` (`nemora size sine --fwhm 0.25 --ib 100n`) sizes the sine cell nemora_sine, whose output is a DC level plus an odd, sine-like profile of two lobes against dV, for the least layout box on its model. The target is the width of each lobe at half its height at tt. It starts from the sized bump in designs/bump.json, holds the lobe widths, heights, the zero crossing's abs(mean) + 3 sigma, the DC level, the supply current and the devices' inversion at the three corners, and writes designs/sine.json, cells/nemora_sine.spice, xschem/nemora_sine.sch with its symbol, and cace/nemora_sine.yaml. It took 133 s on eight cores. `nemora predict sine` holds the model's height and width of each lobe against the sweep bench benches/sine.sp at tt, `--corner slow_cold` runs the same at another corner, and `--mc 40` sets the model's sigma of the zero crossing and of the other figures beside 40 mismatch samples at every corner. The cell is documented in doc/sine.rst. Its layout is not drawn in this release.
+`make sine` (`nemora size sine --fwhm 0.25 --ib 100n`) sizes the sine cell nemora_sine, whose output is a DC level plus an odd, sine-like profile of two lobes against dV, for the least layout box on its model. The target is the width of each lobe at half its height at tt. It starts from the sized bump in designs/bump.json, holds the lobe widths, heights, the zero crossing's abs(mean) + 3 sigma, the DC level, the supply current and the devices' inversion at the three corners, and writes designs/sine.json, cells/nemora_sine.spice, xschem/nemora_sine.sch with its symbol, and cace/nemora_sine.yaml. It took 66 s with `-j 4` on two cores (`taskset -c 4,5`), against 210 s before the model kept the solutions of its pairs by their exact inputs, and wrote the same bytes. `nemora predict sine` holds the model's height and width of each lobe against the sweep bench benches/sine.sp at tt, `--corner slow_cold` runs the same at another corner, and `--mc 40` sets the model's sigma of the zero crossing and of the other figures beside 40 mismatch samples at every corner. The cell is documented in doc/sine.rst. Its layout is not drawn in this release.
 
 The sizing of the three cells shares one search (nemora/search.py) and one prediction check (nemora/predict.py), and each cell's model, record and views live in its own module (nemora/bump.py, nemora/sine.py, nemora/cosine.py). The corners and the specification's rows are read by nemora/spec.py.
 
