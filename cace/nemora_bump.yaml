@@ -115,7 +115,7 @@ parameters:
     spec:
       offset:
         typical:
-          value: 33.211
+          value: 33.41
         maximum:
           value: 45.0
     tool:

@@ -74,7 +74,7 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 6.007
+          value: 6.138
     tool:
       ngspice:
         template: sine_dc.sch
@@ -96,7 +96,7 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 6.007
+          value: 6.138
     tool:
       ngspice:
         template: sine_dc.sch
@@ -118,7 +118,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 245.012
+          value: 245.144
         maximum:
           value: 400.0
     tool:
@@ -142,7 +142,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 245.012
+          value: 245.144
         maximum:
           value: 400.0
     tool:

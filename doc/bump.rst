@@ -81,9 +81,10 @@ Sizes                      W at least 0.3 um, pair L 0.45 to 10 um, unit L 1 to
 
 The load bound keeps the correlator where its law holds. The unit's least length of
 1 um is there because the fits are taken at one VDS, so the model has no DIBL. With
-0.45 um units a sized bump peaked 6 % above the model in ngspice, against 1.4 % at
-1 um. The tail mirror is not a variable. It is held at 0.3/8 um, long enough that
-its copy of ibias does not depend on the pair's source voltage.
+0.45 um units a sized bump peaked 6 % above the model in ngspice, against 1.5 % for
+the present record at 1 um (section 5). The tail mirror is not a variable. It is
+held at 0.3/8 um, long enough that its copy of ibias does not depend on the pair's
+source voltage.
 
 scipy's COBYLA runs from three fixed starts on the logarithms of the sizes, with
 every constraint scaled by its own tolerance. Each result is rounded onto the
@@ -94,20 +95,24 @@ and a search that finds no sizes stops too. In both cases nothing is written.
 
 The command writes designs/bump.json (its first field names the command), the
 netlist cells/nemora_bump.spice, the xschem schematic xschem/nemora_bump.sch with
-its symbol, and the CACE datasheet cace/nemora_bump.yaml. The run takes about 7 s.
+its symbol, and the CACE datasheet cace/nemora_bump.yaml. The run takes about 8 s on
+two cores.
+
+The present record was sized again after the device fits took a third width of
+1 um (Device fits and the fit check, section 1).
 
 4. Sized cell
 -------------
 
 The sizes of ``nemora size bump --fwhm 0.25 --ib 100n`` are given in the following
-table. The summed gate area is 12.56 um2.
+table. The summed gate area is 12.44 um2.
 
 ==============  =========================================  ============
 Device          Size                                       Gate area
 ==============  =========================================  ============
 NIN1, NIN2      0.3/5.53 um                                1.66 um2 each
-PL1, PL2        four fingers of 0.37/1 um                  1.48 um2 each
-PCA1 to PCB2    one finger of 0.37/1 um                    0.37 um2 each
+PL1, PL2        four fingers of 0.36/1 um                  1.44 um2 each
+PCA1 to PCB2    one finger of 0.36/1 um                    0.36 um2 each
 NBIAS, NTAIL    0.3/8 um                                   2.4 um2 each
 ==============  =========================================  ============
 
@@ -118,9 +123,9 @@ not.
 ==========  =========  ========  ==========  ===========  ========
 Corner      FWHM (mV)  Peak      Sigma (mV)  Offset (mV)  Load IC
 ==========  =========  ========  ==========  ===========  ========
-typical     245.0      12.50 nA  11.07       33.2         0.359
-slow_cold   206.8      12.50 nA  11.54       34.6         0.490
-fast_hot    279.2      12.50 nA  10.78       32.3         0.288
+typical     245.0      12.50 nA  11.14       33.4         0.366
+slow_cold   206.8      12.50 nA  11.62       34.9         0.499
+fast_hot    279.2      12.50 nA  10.84       32.5         0.294
 ==========  =========  ========  ==========  ===========  ========
 
 5. Prediction check
@@ -131,7 +136,7 @@ DC sweep (dV from -0.6 to 0.6 V in 2 mV steps) at tt, each within 25 %. It runs 
 sized bump and two fixed test correlators on a 0.3/4 um pair and a 3/1.5 um unit,
 one with S = 0.5 (four fingers a load) and one with S = 2 (one finger a load). The
 check prints ``predict: PASS`` or ``predict: FAIL`` as its last line. The run of
-``nemora predict bump -j 3`` on the committed record gave the following figures.
+``nemora predict bump -j 2`` on the present record gave the following figures.
 
 ============  ===========  =============  =========  ===========  ============  =========
 Cell          FWHM model   FWHM ngspice   Error      Peak model   Peak ngspice  Error
@@ -149,19 +154,19 @@ patched copy and expects ``predict: FAIL``.
 The model's sigma of the peak position is set beside the kit's mismatch samples by
 ``nemora predict bump --mc 200 --seed 1``, which runs the same bench once for each
 seed at every corner. ``tests/test_bump.py`` holds the model within 25 % of seeds
-1 to 40 at tt. The runs with seeds 1 to 200 and 201 to 400 gave the following
-figures.
+1 to 40 at tt. The runs with seeds 1 to 200 and 201 to 400 (``--seed 201``), each
+with ``-j 2``, gave the following figures.
 
 ==========  ===========  ==============  ==============  ===========  ==============  ==============
 Corner      Model sigma  Seeds 1 to 200  Seeds 201 to    Model        Seeds 1 to 200  Seeds 201 to
             (mV)         sigma (mV)      400 sigma (mV)  offset (mV)  offset (mV)     400 offset (mV)
 ==========  ===========  ==============  ==============  ===========  ==============  ==============
-typical     11.07        12.28           11.67           33.2         36.9            35.1
-slow_cold   11.54        13.10           12.51           34.6         39.3            37.5
-fast_hot    10.78        11.79           11.16           32.3         35.4            33.5
+typical     11.14        12.36           11.75           33.4         37.1            35.3
+slow_cold   11.62        13.19           12.60           34.9         39.6            37.8
+fast_hot    10.84        11.86           11.23           32.5         35.7            33.8
 ==========  ===========  ==============  ==============  ===========  ==============  ==============
 
-The model reads 4 to 12 % low, so its offset is not a bound with margin. In this
+The model reads 3.5 to 12 % low, so its offset is not a bound with margin. In this
 cell the offset does not bind and the samples stay inside 45 mV. When the offset
 binds, the sizing holds it at 45 mV on the model, which at 12 % low would be about
 51 mV in ngspice.
@@ -176,4 +181,5 @@ cells/nemora_bump.spice and sweeps dV at tt. The offset that CACE measures is th
 systematic one only, since the bench has no mismatch. CACE 2.13 was run with
 ``cace cace/nemora_bump.yaml --source schematic -j 1 --parallel-parameters 1`` and
 measured a FWHM of 250.7 mV, a peak of 12.69 nA and an offset of 0.000 mV, all
-inside their limits.
+inside their limits. These figures were taken on the record sized on the earlier
+fits (two fitted widths) and were not run again on the present record.

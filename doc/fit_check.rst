@@ -20,13 +20,13 @@ Item                Value
 ==================  ==============================================================
 abs(VDS)            1.65 V
 abs(VGS)            -0.25 V to 2.5 V in 5 mV steps
-Widths              0.3 and 3 um
+Widths              0.3, 1 and 3 um
 Lengths             0.45, 1, 2, 5 and 10 um
 Corners             tt at 27 C, ss at -40 C and 27 C, ff at 85 C and 27 C
 Solver options      abstol = 1e-15 A, reltol = 1e-6
 ==================  ==============================================================
 
-One ngspice run holds all ten sizes of one corner and temperature, and the runs go
+One ngspice run holds all fifteen sizes of one corner and temperature, and the runs go
 through a process pool of ``-j`` workers (the core count by default). A curve whose
 current falls between two points above 1 pA is refused, and so is a run whose log
 shows gmin stepping, source stepping or a transient operating point, because such
@@ -44,8 +44,14 @@ whose inversion coefficient IC = ID / (Ispec_sq W/L) lies from 0.001 to 10 by th
 fit itself, and whose current is at least 1 pA. A fit that misses its own curve by
 more than 22 % at any point of that range is refused. The sizing step interpolates
 n, VT0 and ln Ispec_sq linearly in ln L between the fitted lengths, and in 1/W
-between the two widths. A width outside 0.3 to 3 um takes the figures of the nearer
-fitted width.
+between the two nearest fitted widths. A width outside 0.3 to 3 um takes the figures
+of the nearer fitted width.
+
+The width of 1 um was added because the threshold does not follow 1/W between 0.3
+and 3 um. With those two widths alone, a pMOS of 0.95/1.44 um (the cosine cell's
+replica unit) took a VT0 4.3 mV under its own fit at ss and -40 C, and 3.9 mV under
+it at tt, so the model read its current 11 to 14 % high and the cell's ratio r 7 to
+11 % high (nemora_cosine, section 7.2).
 
 The fits at tt and 27 C are given in the following table, from
 ``nemora char --dev sg13_hv_nmos --corners tt,ss,ff`` and
@@ -59,6 +65,11 @@ W/L (um)  nMOS n  Ispec_sq (nA)   VT0 (V)   pMOS n  Ispec_sq (nA)   VT0 (V)
 0.3/2     1.205   286.5           0.586     1.453   94.4            0.610
 0.3/5     1.225   218.7           0.569     1.453   89.9            0.616
 0.3/10    1.237   155.6           0.565     1.451   87.6            0.617
+1/0.45    1.262   358.7           0.589     1.399   84.7            0.574
+1/1       1.225   283.4           0.592     1.434   87.6            0.621
+1/2       1.246   196.2           0.568     1.438   83.6            0.633
+1/5       1.262   150.7           0.549     1.438   79.9            0.639
+1/10      1.270   139.0           0.543     1.435   77.3            0.639
 3/0.45    1.268   370.2           0.588     1.395   81.8            0.580
 3/1       1.234   205.7           0.593     1.429   83.5            0.625
 3/2       1.257   175.3           0.567     1.432   79.4            0.636
@@ -66,7 +77,7 @@ W/L (um)  nMOS n  Ispec_sq (nA)   VT0 (V)   pMOS n  Ispec_sq (nA)   VT0 (V)
 3/10      1.277   148.9           0.538     1.431   74.1            0.642
 ========  ======  ==============  ========  ======  ==============  ========
 
-The rms error of the fits on ln ID is 0.026 to 0.070 for the nMOS and 0.027 to
+The rms error of the fits on ln ID is 0.025 to 0.070 for the nMOS and 0.025 to
 0.034 for the pMOS over all corners. The slope factor of these devices falls as the
 gate voltage rises, so the fitted n, which is a mean over IC = 0.001 to 10, lies 6
 to 12 % under the slope between two sweep points in weak inversion. For the
@@ -100,7 +111,8 @@ The kit's mismatch section also draws W and L (3 nm each), so Abeta is more than
 factuo alone.
 
 One run of ``nemora char`` took 4.5 s for the nMOS and 4.3 s for the pMOS with six
-workers, and 9.2 s for the nMOS with two. Two runs of each command wrote identical
+workers, and 9.2 s for the nMOS with two, before the width of 1 um was added; with
+it, both commands took 8.1 s together on eight workers. Two runs of each command wrote identical
 files.
 
 2. Fit check
@@ -146,12 +158,12 @@ table.
 ====  ======  ======  =============  ==========  ==========  ========
 S     I1      I2      ngspice        EKV stack   Law         Result
 ====  ======  ======  =============  ==========  ==========  ========
-0.5   10 nA   40 nA   3.800 nA       -1.9 %      +5.3 %      pass
-0.5   40 nA   10 nA   3.724 nA       -3.0 %      +7.4 %      pass
-0.5   25 nA   25 nA   5.875 nA       -2.5 %      +6.4 %      pass
-1     10 nA   40 nA   7.600 nA       -1.9 %      +5.3 %      pass
-1     40 nA   10 nA   7.447 nA       -3.0 %      +7.4 %      pass
-1     25 nA   25 nA   11.751 nA      -2.5 %      +6.4 %      pass
+0.5   10 nA   40 nA   3.800 nA       -3.1 %      +5.3 %      pass
+0.5   40 nA   10 nA   3.724 nA       -4.3 %      +7.4 %      pass
+0.5   25 nA   25 nA   5.875 nA       -3.7 %      +6.4 %      pass
+1     10 nA   40 nA   7.600 nA       -3.1 %      +5.3 %      pass
+1     40 nA   10 nA   7.447 nA       -4.3 %      +7.4 %      pass
+1     25 nA   25 nA   11.751 nA      -3.7 %      +6.4 %      pass
 ====  ======  ======  =============  ==========  ==========  ========
 
 The law reads 5 to 7 % high. The diodes run at IC = 0.03 to 0.12, where the current

@@ -90,7 +90,8 @@ and beta are shifted by one Pelgrom sigma of the fitted AVT and Abeta, the move 
 the crossing is read from the output at and beside the crossing, and the moves add
 in squares. The model has no channel-length modulation, so it misses the systematic
 crossing that the output mirror leaves (its two drains sit at different voltages).
-On the sized cell CACE's testbench puts it at -2.9 mV at tt (section 7).
+On the record sized on the earlier fits CACE's testbench put it at -2.9 mV at tt
+(section 7).
 
 3. Sizing
 ---------
@@ -142,89 +143,98 @@ and nothing is written.
 The command writes designs/sine.json, the netlist cells/nemora_sine.spice, the xschem
 schematic xschem/nemora_sine.sch with its symbol, and the CACE datasheet
 cace/nemora_sine.yaml. CI runs it and holds the written views to the committed
-ones. The run took 133 s on eight cores.
+ones. The run took 45 s on two cores with ``-j 2``, two starts at a time.
+
+The present record was sized again after the device fits took a third width of
+1 um (Device fits and the fit check, section 1).
 
 4. Sized cell
 -------------
 
 The sizes of ``nemora size sine --fwhm 0.25 --ib 100n`` are given in the following
-table. The start with two copy fingers gave the least box, 1340.1 um2 in the
-arrangement with three pMOS rows, with 317.8 um2 of gate (24 %). The box is that of
+table. The start with four copy fingers gave the least box, 1226.4 um2 in the
+arrangement with three pMOS rows, with 289.4 um2 of gate (24 %). The box is that of
 the plan the layout generator would draw. The cell has not been drawn, checked or
 extracted.
 
 ================  =================================  ============
 Device            Size                               Gate area
 ================  =================================  ============
-NIN1A to NIN2B    0.3/9.58 um                        2.87 um2 each
-NBIAS, NTAIL,     0.33/8.24 um                       2.72 um2 each
+NIN1A to NIN2B    0.3/9.64 um                        2.89 um2 each
+NBIAS, NTAIL,     0.35/7.07 um                       2.47 um2 each
 NDC
-PL1, PL2          four fingers of 2.85/2.81 um       32.03 um2 each
-PCA1 to PCB2      one finger of 2.85/2.81 um         8.01 um2 each
-PM1, PM2          two fingers of 2.85/2.81 um        16.02 um2 each
-NDB, NTT          1.05/6.01 um                       6.31 um2 each
-NX1, NX2          2.12/10 um                         21.20 um2 each
-NT1, NT2          8.45/4.66 um                       39.38 um2 each
-PO1, PO2          3.8/3.34 um                        12.69 um2 each
-PDC               four fingers of 0.71/2.42 um       6.87 um2
-PDT               0.71/2.42 um                       1.72 um2
-PDA, PDB          0.59/1.94 um                       1.14 um2 each
+PL1, PL2          four fingers of 2.43/1.96 um       19.05 um2 each
+PCA1 to PCB2      one finger of 2.43/1.96 um         4.76 um2 each
+PM1, PM2          four fingers of 2.43/1.96 um       19.05 um2 each
+NDB, NTT          1.11/5.79 um                       6.43 um2 each
+NX1, NX2          3.44/10 um                         34.40 um2 each
+NT1, NT2          6.51/4.74 um                       30.86 um2 each
+PO1, PO2          2.53/3.83 um                       9.69 um2 each
+PDC               four fingers of 0.71/2.77 um       7.87 um2
+PDT               0.71/2.77 um                       1.97 um2
+PDA, PDB          0.59/2.14 um                       1.26 um2 each
 ================  =================================  ============
 
 Most of the gate goes to the devices of the zero crossing's budget. A copy, a
 diode, a load or a tanh device moves the crossing by a share of its own offset that
 grows as the pair moves into strong inversion, because t then grows slowly with dV.
-The binding constraints are the lobe width at typical and the zero crossing at
-slow_cold. The DC leg is sized by the DC level's headroom over the negative lobe.
+The binding constraints are the tanh tail's headroom at fast_hot and the DC level's
+headroom over the negative lobe at slow_cold, each about 1 % inside its limit, so
+the DC leg is sized by that headroom. The lobe width at typical (245.1 mV) sits at
+the lower edge of its band, and the zero crossing at slow_cold (39.6 mV) lies 1.3 mV
+under the 40.9 mV that the sizing holds on the model.
 
 5. Figures
 ----------
 
 The model's figures from the sizing run are given in the following table. The
-sigmas are the model's budget, before the factor of the constraints.
+sigmas are the model's budget, before the factor of the constraints. The lobe sigma
+is the positive lobe's, the larger of the two, as the written record holds it.
 
 ==========  ==========  ===========  ==========  ===========  ===========  ========  ========
 Corner      Lobe        Lobe at      Lobe width  Zero, 3      Lobe sigma   DC level  Supply
             height                               sigma
 ==========  ==========  ===========  ==========  ===========  ===========  ========  ========
-typical     6.007 nA    +-164.0 mV   245.0 mV    35.2 mV      0.75 nA      12.50 nA  0.302 uA
-slow_cold   6.372 nA    +-153.4 mV   229.5 mV    40.1 mV      0.95 nA      12.50 nA  0.303 uA
-fast_hot    5.808 nA    +-176.3 mV   264.3 mV    32.5 mV      0.62 nA      12.50 nA  0.302 uA
+typical     6.138 nA    +-163.3 mV   245.1 mV    34.7 mV      0.80 nA      12.50 nA  0.352 uA
+slow_cold   6.534 nA    +-152.5 mV   229.8 mV    39.6 mV      1.02 nA      12.50 nA  0.353 uA
+fast_hot    5.923 nA    +-175.6 mV   264.4 mV    32.1 mV      0.67 nA      12.50 nA  0.352 uA
 ==========  ==========  ===========  ==========  ===========  ===========  ========  ========
 
 The ngspice figures of the sweep bench (benches/sine.sp, on the schematic netlist)
 come from ``nemora predict sine`` and ``nemora predict sine --corner slow_cold`` and
-``--corner fast_hot``. They are set beside the model's in the following table.
+``--corner fast_hot``, each with ``-j 2``. They are set beside the model's in the
+following table.
 
 ==========  =========  =================  =================  =================  =================
 Corner      Source     Positive lobe      Positive width     Negative lobe      Negative width
 ==========  =========  =================  =================  =================  =================
-typical     model      6.007 nA           245.0 mV           6.007 nA           245.0 mV
-typical     ngspice    6.042 nA           244.7 mV           5.872 nA           241.6 mV
-slow_cold   model      6.372 nA           229.5 mV           6.372 nA           229.5 mV
-slow_cold   ngspice    6.252 nA           222.3 mV           6.150 nA           220.6 mV
-fast_hot    model      5.808 nA           264.3 mV           5.808 nA           264.3 mV
-fast_hot    ngspice    6.053 nA           268.2 mV           5.701 nA           261.1 mV
+typical     model      6.138 nA           245.1 mV           6.138 nA           245.1 mV
+typical     ngspice    6.206 nA           244.3 mV           6.048 nA           241.5 mV
+slow_cold   model      6.534 nA           229.8 mV           6.534 nA           229.8 mV
+slow_cold   ngspice    6.425 nA           221.8 mV           6.331 nA           220.2 mV
+fast_hot    model      5.923 nA           264.4 mV           5.923 nA           264.4 mV
+fast_hot    ngspice    6.204 nA           267.6 mV           5.877 nA           261.2 mV
 ==========  =========  =================  =================  =================  =================
 
-The negative lobe reads 2 to 6 % under the positive one in ngspice, since the output
-mirror PO1/PO2 runs at unequal drain voltages, which the model does not see.
+The negative lobe reads 1.5 to 5.3 % under the positive one in ngspice, since the
+output mirror PO1/PO2 runs at unequal drain voltages, which the model does not see.
 
 6. Prediction check
 -------------------
 
 ``nemora predict sine`` holds the model's height and width of each lobe against the
 sweep bench at tt, each within 25 %, and prints ``predict: PASS`` or
-``predict: FAIL`` as its last line. On the committed record it gave errors of -0.6 %
-and +0.1 % on the positive lobe's height and width, and +2.3 % and +1.4 % on the
-negative lobe's. At the other corners (``--corner``) the errors stay within 4.0 %.
+``predict: FAIL`` as its last line. On the present record it gave errors of -1.1 %
+and +0.4 % on the positive lobe's height and width, and +1.5 % and +1.5 % on the
+negative lobe's. At the other corners (``--corner``) the errors stay within 4.5 %,
+the largest being the positive lobe's height at fast_hot (-4.5 %).
 
 The planted fault ``s_factor_dropped`` drops S from the correlator law that the bump
 and the sine cell's models share. The sine cell's model then reads both lobes
-about twice as high (+92 % and +97 % against ngspice on the committed record, in a run of
-the patched copy), so the check fails. signoff's faults check runs
-``nemora predict sine`` on the patched copy as its entry ``s_factor_dropped_sine``
-and expects ``predict: FAIL``.
+about twice as high (+90.2 % and +95.2 % against ngspice on the present record, in a
+run of ``nemora predict sine -j 2`` on the patched copy), so the check fails.
+signoff's faults check runs ``nemora predict sine`` on the patched copy as its entry
+``s_factor_dropped_sine`` and expects ``predict: FAIL``.
 
 In weak inversion the model follows the hand calculation of section 1 within 3 % on
 the height, position and width of both lobes (tests/test_sine.py, at a 10 pA tail
@@ -232,30 +242,36 @@ with a wide pair).
 
 The model's mismatch budget is set beside the kit's mismatch samples by
 ``nemora predict sine --mc 40 --seed 1``, which runs the sweep bench once for each
-seed at every corner. The runs with seeds 1 to 40 and 41 to 80 gave the following
-figures for the zero crossing.
+seed at every corner. The runs with seeds 1 to 40 and 41 to 80 (``--seed 41``), each
+with ``-j 2``, gave the following figures for the zero crossing.
 
 ==========  ===========  =============  ==============  ===========  ==============  ==============
 Corner      Model sigma  Seeds 1 to 40  Seeds 41 to 80  Model        Seeds 1 to 40   Seeds 41 to 80
             (mV)         sigma (mV)     sigma (mV)      offset (mV)  offset (mV)     offset (mV)
 ==========  ===========  =============  ==============  ===========  ==============  ==============
-typical     11.72        11.30          13.39           35.2         34.1            43.8
-slow_cold   13.35        12.35          14.68           40.1         38.8            46.7
-fast_hot    10.82        10.62          12.58           32.5         34.5            43.8
+typical     11.58        11.82          13.89           34.7         36.3            45.2
+slow_cold   13.21        12.97          15.30           39.6         41.3            48.5
+fast_hot    10.70        11.09          13.03           32.1         35.0            44.8
 ==========  ===========  =============  ==============  ===========  ==============  ==============
 
-The model's sigma lies between the two sets. A 40-sample estimate of sigma spreads
-by about 11 % (one sigma), and the second set reads 46.7 mV at slow_cold, over the
-45 mV that the sizing holds. The 10 % margin on the model covers the systematic
-crossing of the output mirror but not that spread. The case is kept as the listed
-miss nemora:miss:sine_zero_seeds_41_80.
+The model's sigma lies between the two sets at slow_cold and under both at typical
+and fast_hot. A 40-sample estimate of sigma spreads by about 11 % (one sigma). The
+first set reads 41.3 mV at slow_cold, over the 40.9 mV that the sizing holds on the
+model but inside 45 mV. The second set reads 48.5 mV at slow_cold and 45.2 mV at
+typical, both over the 45 mV limit, and 44.8 mV at fast_hot. The 10 % margin on the
+model covers the systematic crossing of the output mirror but not that spread. The
+case is kept as the listed miss nemora:miss:sine_zero_seeds_41_80.
 
 The same runs give the sigma of the other figures. Over seeds 1 to 40 the model read
-the lobes' heights 7 to 16 % high, their widths 5 to 31 % high and the DC level 15
-to 18 % low. Over seeds 41 to 80 it read the lobes' heights 2 to 19 % low, their
-widths from 9 % low to 4 % high and the DC level 20 to 23 % low. The constraints scale the budget's sigmas of the lobes and
-the DC level by 1.2, which was set from the earlier sizing's run with seeds 1 to
-40 before the cell was sized again.
+the lobes' heights 6 to 13 % high, their widths 5 to 31 % high and the DC level 14
+to 16 % low. Over seeds 41 to 80 it read the lobes' heights 6 to 19 % low, their
+widths from 10 % low to 1 % high and the DC level 19 to 22 % low. The constraints
+scale the budget's sigmas of the lobes and the DC level by 1.2, a factor set from a
+run with seeds 1 to 40 on an earlier record of the cell. On the present record both
+sets put the sigma of the DC level's headroom over the negative lobe, which its
+constraint reads, at 1.13 to 1.19 times the model's, inside that factor. Over seeds
+41 to 80 the sigma of the lobes' heights reaches 1.24 times the model's and that of
+the DC level 1.28 times, over it.
 
 7. Datasheet
 ------------
@@ -271,7 +287,9 @@ figures to those of the sweep bench within 3 %.
 
 CACE 2.13 was run on the committed sheet with
 ``cace cace/nemora_sine.yaml --source schematic -j 1 --parallel-parameters 1`` and
-measured the figures in the following table, all inside their limits.
+measured the figures in the following table, all inside their limits. These figures
+were taken on the record sized on the earlier fits (two fitted widths) and were not
+run again on the present record.
 
 =========================  ==========  ===============  ==============
 Parameter                  Measured    Model at tt      Limits

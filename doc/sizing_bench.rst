@@ -64,6 +64,10 @@ command used Python 3.11.7 and optuna 5.1.0.
 
 The search figures and the sizes reached by the two methods are given in the
 following table. The check runs of the model's result are not part of its search.
+The benchmark ran on the device fits of two widths (0.3 and 3 um). On the present
+fits, which add a width of 1 um (Device fits and the fit check, section 1), the
+model sizing gives 12.44 um2 with a unit of 0.36/1 um, and the benchmark was not run
+again.
 
 =================================  ===================  ===================
 Item                               Model                ngspice search

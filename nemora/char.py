@@ -17,7 +17,7 @@ from . import ekv, kit, sim
 
 # sweeps, every voltage a magnitude from the source and bulk
 LENGTHS   = (0.45, 1.0, 2.0, 5.0, 10.0)  # um
-WIDTHS    = (0.3, 3.0)                   # um
+WIDTHS    = (0.3, 1.0, 3.0)              # um
 VDS       = 1.65                         # V
 VGS_START = -0.25                        # V
 VGS_STOP  = 2.5                          # V

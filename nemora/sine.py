@@ -456,13 +456,15 @@ HEADROOM_UT     = 4.0       # least drain voltage of the tanh tail NTT, in UT, a
 
 # The model has no channel-length modulation, so it misses the systematic zero
 # crossing that the output mirror PO1/PO2 leaves, its drains at different
-# voltages: -2.9 mV at tt and -5.4 mV at fast_hot in ngspice on the sized cell.
+# voltages: -2.9 mV at tt and -5.4 mV at fast_hot in ngspice on the cell sized on
+# the fits of two widths, -2.6 and -5.0 mV on the present one.
 # The zero crossing's budget is held under the limit by this part of it.
 ZERO_MARGIN     = 0.10
 
 # Against 40 mismatch samples (seeds 1 to 40) the model read the DC level's sigma
-# 13 to 18 % low and the lobes' 4 to 28 % high, so the budget's sigmas of the
-# lobes and the DC level are scaled up by this factor in the constraints.
+# 13 to 18 % low on the cell sized on the fits of two widths, so the budget's
+# sigmas of the lobes and the DC level are scaled up by this factor in the
+# constraints.
 SIGMA_SCALE     = 1.2
 
 # A pair in weak inversion splits its tail as t = tanh(dV / 2 n UT), and the
