@@ -24,7 +24,7 @@ BUMP_NET      = "nbump"
 REFERENCE_NET = "nref"
 
 # figures of the budget and the specification rows that bound them
-FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct")
+FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv")
 BOUNDED = {"centre_na": "centre_peak_mismatch", "fwhm_mv": "fwhm_mismatch", "surround_pct": "surround_mismatch"}
 SPREAD  = 3.0           # sigmas that must lie inside a row's limits
 
@@ -221,7 +221,8 @@ def figures(table):
         raise BudgetError(f"the centre lobe has vanished ({found['centre_na']:.3g} nA), so no budget is linear there")
     depth = (found["surround_left_na"] + found["surround_right_na"]) / 2
     return {"r": reference[top] / peak, "centre_na": found["centre_na"], "fwhm_mv": found["fwhm_mv"],
-            "surround_na": depth, "surround_pct": 100 * depth / found["centre_na"]}
+            "surround_na": depth, "surround_pct": 100 * depth / found["centre_na"], "peak_mv": found["peak_mv"],
+            "bump_na": 1e9 * peak}
 
 
 def _simulate(job):
@@ -320,7 +321,7 @@ def spread(samples, figure):
 # Report
 # ------------------------------------------------------------------------------
 
-UNITS = {"r": "", "centre_na": "nA", "fwhm_mv": "mV", "surround_na": "nA", "surround_pct": "%"}
+UNITS = {"r": "", "centre_na": "nA", "fwhm_mv": "mV", "surround_na": "nA", "surround_pct": "%", "peak_mv": "mV"}
 
 
 def inside(budget, bounds):

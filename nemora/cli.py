@@ -136,6 +136,55 @@ def cmd_mc(args):
     return 0
 
 
+def cmd_calibrate(args):
+    from . import budget, calibrate, char
+
+    if args.cell != "cosine":
+        print(f"nemora calibrate: the mismatch model calibrated on samples is the cosine cell's, not {args.cell!r}",
+              file=sys.stderr)
+        return 1
+    try:
+        names = [name.strip() for name in args.corners.split(",") if name.strip()] or list(budget.corners())
+        if args.draw:
+            print(f"nemora calibrate: {args.n} mismatch samples a corner from seed {args.seed} on {args.record}, "
+                  f"{args.jobs} at a time", file=sys.stderr, flush=True)
+            for path in calibrate.run(args.record, names, args.n, args.seed, args.jobs, args.samples):
+                print(f"wrote {path}", file=sys.stderr)
+        print("\n".join(calibrate.check(names, args.samples)))
+    except (calibrate.CalibrationError, budget.BudgetError, char.CharError, sim.SimError, kit.KitError,
+            records.RecordError) as error:
+        print(f"nemora calibrate: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_levers(args):
+    from . import budget, char, cosine, levers, search, spec
+
+    if args.cell != "cosine":
+        print(f"nemora levers: the area levers are the cosine cell's, not {args.cell!r}", file=sys.stderr)
+        return 1
+    if args.lower_bound:
+        print(f"nemora levers: the model searched for its least gate, {args.jobs} starts at a time", file=sys.stderr,
+              flush=True)
+    else:
+        print(f"nemora levers: each lever priced on the model and {args.n} samples a corner run on its schematic, "
+              f"{args.jobs} at a time", file=sys.stderr, flush=True)
+    try:
+        names = [name.strip() for name in args.only.split(";") if name.strip()] if args.only else None
+        if args.lower_bound:
+            found, gate, box = levers.lower_bound(args.jobs, names, log=lambda text: print(f"  {text}", flush=True))
+            print("\n".join(levers.bound_lines(found, gate, box)))
+            return 0
+        results = levers.run(args.record, args.jobs, args.n, args.seed, Path(args.out), names)
+    except (levers.LeverError, cosine.CosineError, cosine.SizeError, budget.BudgetError, char.CharError, spec.SpecError,
+            sim.SimError, kit.KitError, records.RecordError, LayoutError, search.SearchError) as error:
+        print(f"nemora levers: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(levers.lines(results, args.n, args.seed)))
+    return 0
+
+
 def cmd_budget(args):
     from . import budget, char
 
@@ -403,7 +452,7 @@ def cmd_veriloga(args):
         jobs = veriloga.whole(args.jobs)
         print(f"nemora veriloga: the sweep and step benches on the schematic at every corner, {jobs} at a time, then "
               "the fit", file=sys.stderr, flush=True)
-        path, errors = veriloga.write(args.record, args.out, workers=jobs)
+        path, errors = veriloga.write(args.record, args.out, workers=jobs, steps=args.steps)
     except (veriloga.VerilogAError, veriloga.spec.SpecError, records.RecordError) as error:
         print(f"nemora veriloga: {error}", file=sys.stderr)
         return 1
@@ -527,6 +576,35 @@ def parser():
     one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
     one.set_defaults(run=cmd_budget)
 
+    one = steps.add_parser("calibrate", help="set the sizing model's mean, sigma and 3 sigma bound of each mismatch "
+                                             "figure beside samples of the schematic")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--samples", default="tests/cases/calibration",
+                     help="folder of the sample files, one a corner, each naming the record it was drawn on")
+    one.add_argument("--corners", default="", help="corners of the specification, such as slow_cold,fast_hot "
+                                                   "(default every one)")
+    one.add_argument("--run", dest="draw", action="store_true", help="draw the samples first and write their files")
+    one.add_argument("--record", default="tests/cases/calibration/cosine.json",
+                     help="the design record that --run draws the samples on")
+    one.add_argument("-n", type=int, default=200, help="mismatch samples a corner, with --run")
+    one.add_argument("--seed", type=int, default=3001, help="seed of the first sample, with --run")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_calibrate)
+
+    one = steps.add_parser("levers", help="price each area lever of the cosine cell on the model and measure it on "
+                                          "mismatch samples of its schematic")
+    one.add_argument("cell", help="cosine")
+    one.add_argument("--record", default="designs/cosine.json", help="the design record whose sizes the levers move")
+    one.add_argument("--only", default="", help="levers by name, separated by semicolons (default every one), or "
+                                                "with --lower-bound the starts of the search")
+    one.add_argument("--lower-bound", action="store_true", help="search the model for the least gate instead, with "
+                                                               "the sizing's constraints and starts")
+    one.add_argument("-n", type=int, default=40, help="mismatch samples a corner")
+    one.add_argument("--seed", type=int, default=5001, help="seed of the first sample")
+    one.add_argument("--out", default="build/levers", help="folder of the candidates' design records")
+    one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="ngspice runs at a time")
+    one.set_defaults(run=cmd_levers)
+
     one = steps.add_parser("mc", help="count the mismatch samples of the extracted cell outside each profile row")
     one.add_argument("cell", help="the cell, such as cosine (its rows are signoff/CELL.limits.toml)")
     one.add_argument("--corner", required=True, help="a corner of signoff/CELL.limits.toml")
@@ -579,6 +657,8 @@ def parser():
     one.add_argument("cell", help="cosine")
     one.add_argument("--record", default="designs/cosine.json", help="the design record")
     one.add_argument("--out", default="veriloga", help="folder of the model")
+    one.add_argument("--steps", help="a netlist whose step bench gives the pole in place of the schematic's, such as "
+                                     "build/extracted/nemora_cosine.spice")
     one.add_argument("-j", "--jobs", default=str(sim.cores()), help="ngspice runs at a time")
     one.set_defaults(run=cmd_veriloga)
 

@@ -450,6 +450,7 @@ class Model(circuit.Circuit):
         found["r"] = float(reference[top] / bump_current[top])
         found["surround_na"] = (found["surround_left_na"] + found["surround_right_na"]) / 2
         found["idc_na"] = float(1e9 * table["idc"][0])
+        found["bump_na"] = float(1e9 * bump_current[top])
         return found
 
     # settling
@@ -616,13 +617,22 @@ START     = Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, un
 
 # Margins on the model's nominal figures, from its run against ngspice on the first
 # start point, where it read the centre peak 4 to 5 % high and the centre lobe up to
-# 4 % narrow. The sigmas are scaled up as well, since the ngspice budget reads r about
-# 10 % under its Monte Carlo samples.
+# 4 % narrow. The sigmas are the model's own, with no scale: 400 samples of the
+# schematic at slow_cold put each inside its 90 % interval.
 CENTRE_MARGIN = 0.06
 FWHM_MARGIN   = 0.05
 OFFSET_MARGIN = 0.15
-SIGMA_SCALE   = 1.10
-WEAK_IC       = 0.5        # loads and comparator diodes at their largest current
+WEAK_IC       = 0.5        # the bump's loads at their largest current
+
+# Every mismatch sample must hold the centre peak, width and surround rows: the 40
+# of signoff's run and the 120 of a fresh draw. At 3 sigma a row misses in 1.3e-3
+# of the samples and holds all 160 with a chance of 81 %, so the bounds lie at the
+# spread where that chance is 90 %, 3.21 sigma. The peak offset is a statistic of
+# the draw, abs(mean) + 3 sigma, and stays at 3.
+SAMPLES_HELD  = 160
+HELD_CHANCE   = 0.90
+SAMPLE_SPREAD = round(float(stats.norm.isf(1 - HELD_CHANCE ** (1 / SAMPLES_HELD))), 2)
+LAW_TOLERANCE = 0.10       # the centre peak and the surround against the comparator law
 STEP_FALL     = 0.2        # nA, least fall of iout through each step of the step bench
 
 OUTER       = 12           # most relinearisations of the mismatch terms
@@ -656,40 +666,81 @@ class Corner:
     name:      str
     nominal:   dict
     budget:    budget.Budget
-    bounds:    dict              # figure: (low, high) at -+3 sigma
+    bounds:    dict              # figure: (low, high) at -+ the spread in sigmas
     offset:    float             # mV
     settle:    tuple             # (s, node, (from V, to V)) of the slowest step
     inversion: dict
     falls:     tuple             # nA, the fall of iout through each step of the step bench, away from the centre
+    law:       dict              # the centre peak and the surround over the comparator law's, less one
 
 
 # ------------------------------------------------------------------------------
 # Figures of a point
 # ------------------------------------------------------------------------------
 
-def corner_figures(sizes, condition, fits, slopes=None):
-    """The figures of one corner; slopes are the mismatch sensitivities, computed here when not given."""
+# A bound is the figure at the point of the mismatch space, in sigmas of each
+# device, where the linear budget puts it the spread in sigmas from its nominal. A
+# figure that is linear in the mismatch gives nominal -+ the spread there, and one
+# that bends, such as the surround, whose samples lie log-normal, gives its own
+# value at that point.
+
+# the bounds that a row holds, taken at their worst point; the others are linear
+BOUNDED = {("centre_na", -1), ("fwhm_mv", -1), ("fwhm_mv", 1), ("surround_pct", -1), ("surround_na", 1)}
+
+
+def worst_point(model, found_budget, figure, side, spread=budget.SPREAD):
+    """The figure at the point spread sigmas from the nominal along its budget's gradient, to one side (-1 or 1)."""
+    sigma = found_budget.sigma(figure)
+    if not sigma > 0:
+        return found_budget.nominal[figure]
+    shift = {}
+    for name, (vt, beta) in found_budget.terms[figure].items():
+        vt_sigma, beta_sigma = model.sigma[name]
+        shift[name] = (side * spread * vt / sigma * vt_sigma, side * spread * beta / sigma * beta_sigma)
+    try:
+        return model.figures(shift)[figure]
+    except CosineError:
+        # the centre lobe has vanished at that point, and with it the lobe's figures
+        return 0.0
+
+
+def law(figures):
+    """The centre peak and the surround over their values by the comparator law, less one, from the bump's peak and r.
+
+    With matched subthreshold slopes, Iout - Idc = Ibump (Ibump - Iref) / (Ibump + Iref)
+    has its peak Ipk (1 - r) / (1 + r) and its deepest surround (3 - 2 sqrt(2)) r Ipk,
+    where Ibump = (sqrt(2) - 1) Iref."""
+    peak, r = figures["bump_na"], figures["r"]
+    if not peak > 0 or not 0 < r < 1:
+        raise CosineError(f"the comparator law needs a bump peak above zero and r between 0 and 1, not "
+                          f"{peak:.4g} nA and {r:.4g}")
+    centre = peak * (1 - r) / (1 + r)
+    surround = (3 - 2 * math.sqrt(2)) * r * peak
+    return {"centre": figures["centre_na"] / centre - 1, "surround": figures["surround_na"] / surround - 1}
+
+
+def corner_figures(sizes, condition, fits, slopes=None, spread=SAMPLE_SPREAD):
+    """The figures of one corner; slopes are the mismatch sensitivities, computed here when not given. The
+    bounds lie spread sigmas from the nominal."""
     model = build(sizes, condition, fits)
     nominal = model.figures()
     if nominal["centre_na"] <= 0:
         raise CosineError(f"the centre lobe has vanished at {condition.name} ({nominal['centre_na']:.3g} nA)")
     slopes = sensitivities(model) if slopes is None else slopes
     found = model_budget(model, nominal, slopes)
-    for figure in found.terms:
-        found.terms[figure] = {name: (SIGMA_SCALE * vt, SIGMA_SCALE * beta) for name, (vt, beta) in found.terms[figure].items()}
-    # The replica pair's change at the spread is itself a 3 sigma figure of a term
-    # independent of the others, so it adds to their spread in squares.
-    pair = replica_pair_shift(model, nominal)
+
+    # The replica pair's change at the spread is itself a bound of a term independent
+    # of the others, so it adds to their spread in squares.
+    pair = replica_pair_shift(model, nominal, spread)
     bounds = {}
-    for figure in ("centre_na", "fwhm_mv", "surround_na", "r", "peak_mv"):
-        spread = budget.SPREAD * found.sigma(figure)
-        bounds[figure] = (nominal[figure] - math.hypot(spread, pair[figure][0]),
-                          nominal[figure] + math.hypot(spread, pair[figure][1]))
-    middle = nominal["surround_pct"]
-    bounds["surround_pct"] = (middle - math.hypot(middle - found.ratio_bound(-1), pair["surround_pct"][0]),
-                              middle + math.hypot(found.ratio_bound(1) - middle, pair["surround_pct"][1]))
+    for figure in ("centre_na", "fwhm_mv", "surround_na", "surround_pct", "r", "peak_mv"):
+        middle, linear = nominal[figure], spread * found.sigma(figure)
+        low, high = ((worst_point(model, found, figure, side, spread) if (figure, side) in BOUNDED
+                      else middle + side * linear) for side in (-1, 1))
+        bounds[figure] = (middle - math.hypot(max(middle - low, 0.0), pair[figure][0]),
+                          middle + math.hypot(max(high - middle, 0.0), pair[figure][1]))
     return Corner(condition.name, nominal, found, bounds, offset(found), model.settling(), model.inversion(),
-                  model.falls())
+                  model.falls(), law(nominal))
 
 
 def margins(corners, rows):
@@ -711,7 +762,8 @@ def margins(corners, rows):
         found[f"peak_offset_{one.name}"] = (peak_offset / (1 + OFFSET_MARGIN) - one.offset) / peak_offset
         found[f"settling_{one.name}"] = (settle - 1e6 * one.settle[0]) / settle
         found[f"weak_loads_{one.name}"] = (WEAK_IC - one.inversion["loads"]) / WEAK_IC
-        found[f"weak_comparator_{one.name}"] = (WEAK_IC - one.inversion["comparator"]) / WEAK_IC
+        for part in ("centre", "surround"):
+            found[f"law_{part}_{one.name}"] = (LAW_TOLERANCE - abs(one.law[part])) / LAW_TOLERANCE
         found[f"dc_level_{one.name}"] = (one.nominal["idc_na"] - bounds["surround_na"][1]) / one.nominal["idc_na"]
         found[f"step_fall_{one.name}"] = (min(one.falls) - STEP_FALL) / STEP_FALL
     return found
@@ -907,7 +959,7 @@ def _round(value, digits=4):
 
 
 def predicted(result, conditions, fits):
-    """{corner: {figure: value}} of the model at every corner, with the 3 sigma bounds of the budget."""
+    """{corner: {figure: value}} of the model at every corner, with the budget's bounds at the samples' spread."""
     found = {}
     for one, condition in zip(result.corners, conditions):
         f, b = one.nominal, one.bounds
@@ -920,7 +972,8 @@ def predicted(result, conditions, fits):
             "settling_us": _round(1e6 * one.settle[0]), "slowest_node": one.settle[1],
             "slowest_step_mv": [round(1e3 * level) for level in one.settle[2]],
             "dc_level_na": _round(f["idc_na"]), "vdc_asymmetry": _round(vdc_asymmetry(result.sizes, condition, fits)),
-            "load_ic": _round(one.inversion["loads"], 3), "comparator_ic": _round(one.inversion["comparator"], 3)}
+            "load_ic": _round(one.inversion["loads"], 3), "comparator_ic": _round(one.inversion["comparator"], 3),
+            "law_centre_pct": _round(100 * one.law["centre"], 3), "law_surround_pct": _round(100 * one.law["surround"], 3)}
     return found
 
 
@@ -928,7 +981,7 @@ def extra(target, result, report, prediction):
     return {
         "targets":       {"s_bump": target.s_bump, "s_bias": target.s_bias, "ib_na": round(1e9 * target.ib, 6),
                           "centre_margin": CENTRE_MARGIN, "fwhm_margin": FWHM_MARGIN, "offset_margin": OFFSET_MARGIN,
-                          "sigma_scale": SIGMA_SCALE, "spread_sigma": budget.SPREAD, "weak_ic": WEAK_IC},
+                          "spread_sigma": SAMPLE_SPREAD, "weak_ic": WEAK_IC, "law_tolerance": LAW_TOLERANCE},
         "given_ratio":   {case.corner: {"r": _round(target.ratio), "centre_na": _round(case.nominal["centre_na"]),
                                         "fwhm_mv": _round(case.nominal["fwhm_mv"]),
                                         "no_lobe_pct": _round(100 * case.vanished), "rows_broken": case.broken}
@@ -988,7 +1041,7 @@ def lines(target, result, prediction):
                    f"{f['fwhm_mv']:6.1f} ({f['fwhm_low_mv']:5.1f}-{f['fwhm_high_mv']:5.1f}) {f['surround_pct']:6.1f} "
                    f"(>{f['surround_low_pct']:6.2f}) {f['peak_offset_mv']:10.1f} {f['settling_us']:10.1f} "
                    f"{f['vdc_asymmetry']:6.2f}")
-    out.append("  (values in parentheses are the budget's 3 sigma bounds on the model)")
+    out.append(f"  (values in parentheses are the budget's {SAMPLE_SPREAD:g} sigma bounds on the model)")
     return out
 
 
@@ -1086,7 +1139,7 @@ class Cell(search.Boxed):
         return replace(start, **values, load_ng=load_ng, corr_ng=corr_ng)
 
     def count(self, conditions):
-        return 11 * len(conditions)
+        return 12 * len(conditions)
 
     def hold(self, sizes, target, fits, conditions, rows):
         """The mismatch slopes of every corner, and the area estimate of the arrangement of least drawn area."""

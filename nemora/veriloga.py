@@ -350,28 +350,48 @@ def fitted(record, conditions, table_of, settle_of):
     return found
 
 
-def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=None):
+def step_runs(netlist, folder, workers=None):
+    """{corner: settling in us of the worst step} of the step bench on a netlist at every corner."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        extra = f"; `{EXTRACT}` writes it from the layout of `{LAYOUT}`" if netlist == EXTRACTED else ""
+        raise VerilogAError(f"no netlist {netlist}{extra}")
+    conditions = spec.conditions()
+    jobs = []
+    for condition in conditions:
+        corner, params = spec.levels(condition)
+        jobs.append(((netlist,), corner, params, Path(folder) / f"step_{condition.name}", ()))
+    return {condition.name: us for condition, us in zip(conditions, pooled(settling, jobs, workers))}
+
+
+def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=None, steps=None):
     """Fit the law at every corner of the specification and write the model; returns
     (path, {corner: (error % of the sized model, error % of the fitted law)}). runs are the schematic's runs as
-    schematic_runs gives them, which are simulated here unless given."""
+    schematic_runs gives them, which are simulated here unless given. steps, a netlist such as the extracted
+    one, gives the pole from its own step bench in place of the schematic's."""
     record_path = Path(record_path)
     record = records.load(record_path)
     conditions = spec.conditions()
+    folder = Path(folder)
     if runs is None:
-        folder = Path(folder)
         if folder.exists():
             shutil.rmtree(folder)
         runs = schematic_runs(folder, workers)
 
-    # the pole from the schematic's worst step, since the model settles 30 to 50 % early
+    # The pole comes from the worst step of a bench, since the sized model settles
+    # 30 to 50 % early. The extracted netlist's wiring slows a step by up to 50 %
+    # over the schematic's, so the pole of a model of the drawn cell is taken there.
     tables = {name: table for name, (table, _) in runs.items()}
     settle = {name: us for name, (_, us) in runs.items()}
+    if steps is not None:
+        settle = step_runs(steps, folder / "steps", workers)
     try:
         found = fitted(record, conditions, tables, settle)
     except (cosine.CosineError, ValueError) as error:
         raise VerilogAError(str(error)) from None
 
-    command = "nemora veriloga cosine" + ("" if record_path == RECORD else f" --record {record_path.as_posix()}")
+    command = ("nemora veriloga cosine" + ("" if record_path == RECORD else f" --record {record_path.as_posix()}")
+               + ("" if steps is None else f" --steps {Path(steps).as_posix()}"))
     path = Path(out) / f"{CELL}.va"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(model_text({name: params for name, (params, *_) in found.items()}, command, record_path))

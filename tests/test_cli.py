@@ -81,7 +81,7 @@ def test_every_jobs_default_is_the_cores_this_process_may_use():
     cores = len(os.sched_getaffinity(0))
     defaults = {name: action.default for name, command in _commands().items() for action in command._actions
                 if action.dest == "jobs"}
-    assert len(defaults) == 9
+    assert len(defaults) == 11
     assert {name: int(value) for name, value in defaults.items()} == {name: cores for name in defaults}
     assert sim.cores() == cores
 

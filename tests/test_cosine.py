@@ -197,14 +197,53 @@ def test_a_longer_replica_pair_moves_r_less(fits, conditions, short, long):
 def test_the_replica_pair_widens_the_bounds(fits, conditions):
     found = cosine.corner_figures(cosine.START, conditions[1], fits)
     model = cosine.build(cosine.START, conditions[1], fits)
-    shift = cosine.replica_pair_shift(model, found.nominal)
-    spread = budget.SPREAD * found.budget.sigma("centre_na")
-    assert found.bounds["centre_na"][1] == pytest.approx(found.nominal["centre_na"] + math.hypot(spread, shift["centre_na"][1]))
-    assert found.bounds["centre_na"][0] == pytest.approx(found.nominal["centre_na"] - spread)
-    middle = found.nominal["surround_pct"]
-    assert found.bounds["surround_pct"][0] == pytest.approx(
-        middle - math.hypot(middle - found.budget.ratio_bound(-1), shift["surround_pct"][0]))
-    assert found.bounds["surround_pct"][0] < found.budget.ratio_bound(-1)
+    spread = cosine.SAMPLE_SPREAD
+    shift = cosine.replica_pair_shift(model, found.nominal, spread)
+    for figure in ("centre_na", "surround_pct"):
+        middle = found.nominal[figure]
+        low = cosine.worst_point(model, found.budget, figure, -1, spread)
+        high = middle + spread * found.budget.sigma(figure)
+        assert found.bounds[figure][0] == pytest.approx(middle - math.hypot(middle - low, shift[figure][0]))
+        assert found.bounds[figure][1] == pytest.approx(middle + math.hypot(high - middle, shift[figure][1]))
+    assert found.bounds["surround_pct"][0] < cosine.worst_point(model, found.budget, "surround_pct", -1, spread)
+
+
+def test_the_sample_spread_holds_160_samples_with_a_chance_of_90_percent():
+    # by hand: 1 - 0.9 ** (1 / 160) = 6.58e-4, the normal tail beyond 3.21 sigma
+    tail = 0.5 * math.erfc(cosine.SAMPLE_SPREAD / math.sqrt(2))
+    assert tail == pytest.approx(6.58e-4, rel=0.02)
+    assert (1 - tail) ** 160 == pytest.approx(0.90, abs=0.002)
+    assert (1 - 0.5 * math.erfc(3 / math.sqrt(2))) ** 160 < 0.82
+
+
+def test_the_centre_peak_bound_lies_near_three_linear_sigmas(fits, conditions):
+    # the centre peak bends little with the mismatch, so its point lies near nominal - 3 sigma
+    found = cosine.corner_figures(cosine.START, conditions[1], fits)
+    model = cosine.build(cosine.START, conditions[1], fits)
+    low = cosine.worst_point(model, found.budget, "centre_na", -1)
+    linear = found.nominal["centre_na"] - budget.SPREAD * found.budget.sigma("centre_na")
+    assert low == pytest.approx(linear, rel=0.15)
+
+
+class Bent:
+    """A model of two devices whose figure x is linear in their VT steps and whose figure e is exp of it."""
+    sigma = {"NA": (1e-3, 1e-2), "NB": (2e-3, 1e-2)}
+
+    def figures(self, shift):
+        a = sum(shift.get(name, (0.0, 0.0))[0] / self.sigma[name][0] for name in ("NA", "NB"))
+        return {"x": 10.0 + a, "e": math.exp(0.2 * a)}
+
+
+@pytest.mark.parametrize("order", [("NA", "NB"), ("NB", "NA")])
+def test_the_worst_point_of_a_linear_figure_is_three_sigma_and_of_a_bent_one_its_own_value(order):
+    terms = {name: (1.0, 0.0) for name in order}
+    found = budget.Budget("typical", {"x": 10.0, "e": 1.0}, [], {"x": terms, "e": {name: (0.2, 0.0) for name in order}})
+    sigma = math.sqrt(2)
+    assert cosine.worst_point(Bent(), found, "x", -1) == pytest.approx(10.0 - 3 * sigma)
+    assert cosine.worst_point(Bent(), found, "x", 1) == pytest.approx(10.0 + 3 * sigma)
+    # a log-normal figure: the point's value, not 1 - 3 x 0.2 sqrt(2), which lies below zero
+    assert cosine.worst_point(Bent(), found, "e", -1) == pytest.approx(math.exp(-0.2 * 3 * sigma))
+    assert cosine.worst_point(Bent(), found, "e", 1) == pytest.approx(math.exp(0.2 * 3 * sigma))
 
 
 # ------------------------------------------------------------------------------
@@ -246,12 +285,12 @@ def test_a_lobe_under_a_picoampere_is_printed_as_none():
 # ------------------------------------------------------------------------------
 
 def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4, fwhm=(200.0, 250.0),
-           falls=(1.5, 2.5, 0.5)):
+           falls=(1.5, 2.5, 0.5), law=(0.0, 0.0)):
     nominal = {"idd_ua": idd, "idc_na": 25.0}
     bounds = {"centre_na": (centre_low, 5.0), "fwhm_mv": fwhm, "surround_pct": (surround_low, 50.0),
               "surround_na": (0.5, 1.5)}
     return cosine.Corner("typical", nominal, None, bounds, offset, (settle, "nbump", (0.2, 0.3)),
-                         {"loads": 0.1, "comparator": 0.1}, falls)
+                         {"loads": 0.1, "comparator": 0.1}, falls, {"centre": law[0], "surround": law[1]})
 
 
 @pytest.mark.parametrize("change, name", [
@@ -265,6 +304,10 @@ def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4
     ({"falls": (1.5, 2.5, cosine.STEP_FALL - 0.001)}, "step_fall_typical"),
     ({"falls": (cosine.STEP_FALL - 0.001, 2.5, 0.5)}, "step_fall_typical"),
     ({"falls": (1.5, 2.5, -0.3)}, "step_fall_typical"),
+    ({"law": (cosine.LAW_TOLERANCE + 0.0001, 0.0)}, "law_centre_typical"),
+    ({"law": (-cosine.LAW_TOLERANCE - 0.0001, 0.0)}, "law_centre_typical"),
+    ({"law": (0.0, cosine.LAW_TOLERANCE + 0.0001)}, "law_surround_typical"),
+    ({"law": (0.0, -cosine.LAW_TOLERANCE - 0.0001)}, "law_surround_typical"),
 ])
 def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
     assert search.broken(cosine.margins([corner()], rows)) == []
@@ -273,7 +316,8 @@ def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
 
 def test_a_figure_just_inside_its_limit_passes(rows):
     inside = corner(centre_low=1.0 * (1 + cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6,
-                    falls=(cosine.STEP_FALL + 0.001, 2.5, cosine.STEP_FALL + 0.001))
+                    falls=(cosine.STEP_FALL + 0.001, 2.5, cosine.STEP_FALL + 0.001),
+                    law=(cosine.LAW_TOLERANCE - 0.0001, -cosine.LAW_TOLERANCE + 0.0001))
     assert search.broken(cosine.margins([inside], rows)) == []
 
 
@@ -352,6 +396,19 @@ def test_the_estimate_follows_the_drawn_plan():
     assert estimate.area(cosine.design(moved, "thin rows apart")) == pytest.approx(drawn, rel=0.15)
 
 
+def test_the_estimate_holds_the_committed_record_within_15_percent():
+    design = records.load(ROOT / cosine.RECORD)
+    sizes, arrangement = cosine.sizes_of(design), design.layout["arrangement"]
+    drawn = plans.plan(design).area_um2
+    assert design.raw["area_estimate_um2"] == pytest.approx(drawn, abs=0.01)
+    # a pass takes its footprint at its start and moves each size by at most its trust step
+    for factor in (math.exp(-cosine.TRUST), math.exp(cosine.TRUST)):
+        moved = {name: min(max(getattr(sizes, name) * factor, least), most)
+                 for name, least, most in zip(cosine.VARIABLES, cosine.LEAST, cosine.MOST)}
+        footprint = plans.Footprint.of(cosine.design(dataclasses.replace(sizes, **moved), arrangement))
+        assert footprint.area(cosine.design(sizes, arrangement)) == pytest.approx(drawn, rel=0.15)
+
+
 def test_the_input_pair_stays_mirrored_about_its_tail_in_every_arrangement():
     for arrangement in cosine.ARRANGEMENTS:
         laid = plans.plan(cosine.design(cosine.START, arrangement))
@@ -365,7 +422,7 @@ def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditio
     assert design.raw["sized_by"] == cosine.Target().command()
     corners, found = cosine.evaluate(cosine.sizes_of(design), conditions, fits, rows)
     assert [one.name for one in corners] == ["typical", "slow_cold", "fast_hot"]
-    assert len(found) == 11 * len(corners)
+    assert len(found) == 12 * len(corners)
     assert search.broken(found) == []
 
 
