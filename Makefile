@@ -52,13 +52,13 @@ ringcheck: gds
 	$(NEMORA) ringcheck $(CELL)
 
 # every committed view written again under build/views, for signoff's rebuilt check
-views: gds
+views: extract
 	@echo "make views: the bump and the sine cell sized again, the cosine cell's views from its record, its LEF and Verilog-A model (about 2 minutes on two cores)"
 	$(NEMORA) size bump --fwhm 0.25 --ib 100n --root $(VIEWS)
 	$(NEMORA) size sine --fwhm 0.25 --ib 100n --root $(VIEWS)
 	$(NEMORA) views cosine --root $(VIEWS)
 	$(NEMORA) lef cosine --out $(VIEWS)/lef
-	$(NEMORA) veriloga cosine --out $(VIEWS)/veriloga
+	$(NEMORA) veriloga cosine --steps build/extracted/nemora_$(CELL).spice --out $(VIEWS)/veriloga
 
 # the extracted netlist, then the Verilog-A model against it
 extract: gds

@@ -90,7 +90,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.358
+          value: 0.3575
         maximum:
           value: 2.0
       fwhm:
@@ -99,7 +99,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 242.9
+          value: 256.5
         maximum:
           value: 400.0
       peak_offset:
@@ -111,14 +111,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.769
+          value: 4.168
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 30.6
+          value: 25.76
     conditions:
       corner:
         typical: tt
@@ -182,7 +182,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 25.75
+          value: 25.24
         maximum:
           value: 45.0
       centre_peak:
@@ -250,7 +250,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3581
+          value: 0.3576
         maximum:
           value: 2.0
       fwhm:
@@ -259,7 +259,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 225.2
+          value: 237.0
         maximum:
           value: 400.0
       peak_offset:
@@ -271,14 +271,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.754
+          value: 4.069
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 30.81
+          value: 26.88
     conditions:
       corner:
         typical: ss
@@ -342,7 +342,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 29.28
+          value: 29.14
         maximum:
           value: 45.0
       centre_peak:
@@ -410,7 +410,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.358
+          value: 0.3574
         maximum:
           value: 2.0
       fwhm:
@@ -419,7 +419,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 262.8
+          value: 278.1
         maximum:
           value: 400.0
       peak_offset:
@@ -431,14 +431,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 3.798
+          value: 4.248
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 30.2
+          value: 24.91
     conditions:
       corner:
         typical: ff
@@ -502,7 +502,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 23.95
+          value: 23.26
         maximum:
           value: 45.0
       centre_peak:
@@ -570,7 +570,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 8.035
+          value: 3.761
         maximum:
           value: 50.0
     conditions:
@@ -666,7 +666,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 12.45
+          value: 5.107
         maximum:
           value: 50.0
     conditions:
@@ -762,7 +762,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 6.68
+          value: 3.224
         maximum:
           value: 50.0
     conditions:

@@ -56,6 +56,7 @@ def test_the_node_capacitance_against_the_node_bench(model, node):
     assert model.capacitance("nbump") == pytest.approx(capacitance, rel=0.20)
 
 
+@listed("model_node_tau")
 def test_the_time_constant_against_the_node_bench(model, node):
     conductance, capacitance = node
     current = float(model.profile(dv=[LEVEL])["ibump"][0])
@@ -73,6 +74,7 @@ def bench(schematic_benches):
     return measure.step_figures(measure.read_table(folder / f"step_{CORNER}" / measure.STEP_FILE, measure.STEP_COLUMNS))
 
 
+@listed("model_slowest_step")
 def test_the_slowest_step_against_the_step_bench(model, bench):
     steps = model.step_settling()
     bench_times = [bench[f"step{number}_settle_us"] for number in range(1, len(steps) + 1)]
@@ -81,7 +83,6 @@ def test_the_slowest_step_against_the_step_bench(model, bench):
     assert 1e6 * steps[slowest][2] == pytest.approx(bench["settle_us"], rel=0.25)
 
 
-@listed("model_step_change")
 def test_the_changes_of_the_steps_against_the_step_bench(model, bench):
     for number, step in enumerate(model.step_settling(), start=1):
         assert 1e9 * step[4] == pytest.approx(bench[f"step{number}_change_na"], rel=0.25, abs=0.05)

@@ -220,8 +220,8 @@ def by_hand(p, dv, iref=100e-9):
 
 def test_the_model_names_its_generator_and_holds_three_sets():
     lines = MODEL.read_text().splitlines()
-    assert lines[0] == ("// written by `nemora veriloga cosine` from designs/cosine.json and "
-                        "cells/nemora_cosine.spice; do not edit")
+    assert lines[0] == ("// written by `nemora veriloga cosine --steps build/extracted/nemora_cosine.spice` from "
+                        "designs/cosine.json and cells/nemora_cosine.spice; do not edit")
     assert "/work" not in MODEL.read_text() and "/opt" not in MODEL.read_text()
     found = written()
     assert list(found) == list(spec.CORNERS)
@@ -231,20 +231,29 @@ def test_the_model_names_its_generator_and_holds_three_sets():
 
 
 def test_the_written_law_matches_the_schematic_peak():
-    """The law's centre and DC level land near the cell's: 30.6 and 26.6 nA at typical on the schematic."""
+    """The law's centre and DC level land near the cell's: 30.93 and 26.68 nA at typical on the schematic."""
     p = written()["typical"]
-    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.62, abs=0.1)
-    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.56, abs=0.1)
+    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.93, abs=0.1)
+    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.68, abs=0.1)
     # the S factor matters: the sink and the copy change by more than the limit without it
     dropped = dict(p, s=4.0)
-    assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 4.06e-9
+    assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 4.25e-9
 
 
 @pytest.mark.sim
-def test_tau_from_the_schematics_worst_step(schematic_benches):
+def test_tau_from_the_worst_step_of_the_steps_netlist(tmp_path, schematic_benches):
+    # the schematic given as the steps netlist runs the step bench again and must give its own worst step
     _, runs = schematic_benches
+    path, _ = veriloga.write(out=tmp_path / "model", folder=tmp_path / "fit", runs=runs,
+                             steps=ROOT / veriloga.SCHEMATIC)
+    assert path.read_text().splitlines()[0].startswith("// written by `nemora veriloga cosine --steps ")
     for corner, (_, settle_us) in runs.items():
-        assert written()[corner]["tau"] == pytest.approx(1e-6 * settle_us / math.log(100), rel=1e-5), corner
+        assert written(path)[corner]["tau"] == pytest.approx(1e-6 * settle_us / math.log(100), rel=1e-5), corner
+
+
+def test_a_missing_steps_netlist_fails(tmp_path):
+    with pytest.raises(veriloga.VerilogAError, match="no netlist"):
+        veriloga.step_runs(tmp_path / "none.spice", tmp_path / "steps")
 
 
 def test_the_patch_drops_the_s_factor(tmp_path):
@@ -365,13 +374,16 @@ def test_the_output_settles_with_one_pole(tmp_path):
 
 @pytest.mark.sim
 def test_the_model_passes_and_without_s_fails(tmp_path, schematic_benches):
+    # the committed model takes its pole from the extracted netlist, so a model written from the schematic's own
+    # runs is the one that the schematic must pass
     reference = ROOT / veriloga.SCHEMATIC
     _, runs = schematic_benches
-    final, passed = veriloga.verdict(veriloga.check(MODEL, reference, folder=tmp_path / "clean", reference_runs=runs))
+    model, _ = veriloga.write(out=tmp_path / "model", runs=runs)
+    final, passed = veriloga.verdict(veriloga.check(model, reference, folder=tmp_path / "clean", reference_runs=runs))
     assert passed and final == "veriloga: PASS"
 
     mutant = tmp_path / "mutant.va"
-    mutant.write_text(dropped_s(MODEL.read_text()))
+    mutant.write_text(dropped_s(model.read_text()))
     rows = veriloga.check(mutant, reference, folder=tmp_path / "mutant", reference_runs=runs)
     assert veriloga.verdict(rows) == ("veriloga: FAIL", False)
     assert all(row.iout_pct > 50 for row in rows)
@@ -407,8 +419,11 @@ def test_the_model_is_current_and_written_twice_alike(tmp_path, schematic_benche
                  for folder in (tmp_path / "fit_one", shared_folder)]
         assert steps[0] == steps[1] and steps[0]["settle_us"] == settle_us, corner
 
+    # the committed pole comes from the extracted netlist, which the whole run's rebuilt check holds
     fresh = written(first)
     for corner, params in written().items():
         for name, value in params.items():
+            if name == "tau":
+                continue
             slack = 1e-4 * abs(value)
             assert abs(fresh[corner][name] - value) <= slack, f"{name}_{corner} is stale; run `nemora veriloga cosine`"

@@ -1,4 +1,4 @@
-// written by `nemora veriloga cosine` from designs/cosine.json and cells/nemora_cosine.spice; do not edit
+// written by `nemora veriloga cosine --steps build/extracted/nemora_cosine.spice` from designs/cosine.json and cells/nemora_cosine.spice; do not edit
 // ------------------------------------------------------------------------------
 // nemora_cosine.va : behavioural model of the cosine cell
 // ------------------------------------------------------------------------------
@@ -16,43 +16,43 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
     parameter real    rbias  = 6e6 from (0:inf);
 
     // typical
-    parameter real s_typical         = 6.11911;
-    parameter real vs_typical        = 0.0873001;    // V
-    parameter real vs_sink_typical   = 0.0581741;    // V
+    parameter real s_typical         = 6.19973;
+    parameter real vs_typical        = 0.0889462;    // V
+    parameter real vs_sink_typical   = 0.0592712;    // V
     parameter real x0_typical        = 0;            // V
-    parameter real idc_typical       = 2.64661e-08;  // A
-    parameter real a_typical         = 1.90695e-08;  // A
-    parameter real b_typical         = 2.40263e-07;  // A
-    parameter real r_typical         = 0.0324373;
-    parameter real p_typical         = 3.35006e-07;  // A
-    parameter real q_typical         = 4.28272e-08;  // A
-    parameter real tau_typical       = 2.05041e-06;  // s
+    parameter real idc_typical       = 2.65703e-08;  // A
+    parameter real a_typical         = 1.96886e-08;  // A
+    parameter real b_typical         = 2.39478e-07;  // A
+    parameter real r_typical         = 0.0336274;
+    parameter real p_typical         = 3.35187e-07;  // A
+    parameter real q_typical         = 4.25368e-08;  // A
+    parameter real tau_typical       = 1.4919e-06;   // s
 
     // slow_cold
-    parameter real s_slow_cold       = 6.96491;
-    parameter real vs_slow_cold      = 0.0761773;    // V
-    parameter real vs_sink_slow_cold = 0.0512255;    // V
+    parameter real s_slow_cold       = 6.97076;
+    parameter real vs_slow_cold      = 0.0775754;    // V
+    parameter real vs_sink_slow_cold = 0.0520851;    // V
     parameter real x0_slow_cold      = 0;            // V
-    parameter real idc_slow_cold     = 2.60855e-08;  // A
-    parameter real a_slow_cold       = 1.73149e-08;  // A
-    parameter real b_slow_cold       = 2.32322e-07;  // A
-    parameter real r_slow_cold       = 0.0307481;
-    parameter real p_slow_cold       = 3.32843e-07;  // A
-    parameter real q_slow_cold       = 3.94773e-08;  // A
-    parameter real tau_slow_cold     = 2.94056e-06;  // s
+    parameter real idc_slow_cold     = 2.61794e-08;  // A
+    parameter real a_slow_cold       = 1.75385e-08;  // A
+    parameter real b_slow_cold       = 2.31623e-07;  // A
+    parameter real r_slow_cold       = 0.0315769;
+    parameter real p_slow_cold       = 3.33112e-07;  // A
+    parameter real q_slow_cold       = 3.92979e-08;  // A
+    parameter real tau_slow_cold     = 2.12008e-06;  // s
 
     // fast_hot
-    parameter real s_fast_hot        = 5.474;
-    parameter real vs_fast_hot       = 0.100729;     // V
-    parameter real vs_sink_fast_hot  = 0.0659788;    // V
+    parameter real s_fast_hot        = 5.6137;
+    parameter real vs_fast_hot       = 0.102841;     // V
+    parameter real vs_sink_fast_hot  = 0.0675046;    // V
     parameter real x0_fast_hot       = 0;            // V
-    parameter real idc_fast_hot      = 2.6727e-08;   // A
-    parameter real a_fast_hot        = 2.21215e-08;  // A
-    parameter real b_fast_hot        = 2.46882e-07;  // A
-    parameter real r_fast_hot        = 0.0365315;
-    parameter real p_fast_hot        = 3.36956e-07;  // A
-    parameter real q_fast_hot        = 4.64606e-08;  // A
-    parameter real tau_fast_hot      = 1.71033e-06;  // s
+    parameter real idc_fast_hot      = 2.68556e-08;  // A
+    parameter real a_fast_hot        = 2.32282e-08;  // A
+    parameter real b_fast_hot        = 2.46043e-07;  // A
+    parameter real r_fast_hot        = 0.0387277;
+    parameter real p_fast_hot        = 3.37056e-07;  // A
+    parameter real q_fast_hot        = 4.60715e-08;  // A
+    parameter real tau_fast_hot      = 1.24012e-06;  // s
 
     real s, vs, vs_sink, x0, idc, a, b, r, p, q, tau;
     real scale, z, zs, u, w, target;

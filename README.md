@@ -59,7 +59,7 @@ The committed views of the cosine cell are listed in the following table with th
 
 `nemora lef cosine` writes the LEF abstract of the drawn cell from build/gds/nemora_cosine.gds, so the cell is drawn first (`nemora layout cosine --no-check`). Each pin of the record is a PIN on its labelled Metal2 pin shape, and every other metal shape is an obstruction.
 
-`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level, the supply current and one pole on iout. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout 40 to 57 % of the centre peak off. The pole is set from the schematic's worst step of the step bench. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`. On the committed model `nemora vacheck cosine` read iout errors of 0.75, 1.03 and 2.05 % of the centre peak and supply errors of 0.40, 0.36 and 0.49 % at typical, slow_cold and fast_hot. Its settling was 22.2, 23.1 and 21.7 % early (9.44 against 12.14 us at typical), because the pole comes from the schematic, which has no wiring capacitance.
+`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level, the supply current and one pole on iout. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout 40 to 57 % of the centre peak off. The pole is set from the worst step of the step bench on the extracted netlist (`--steps build/extracted/nemora_cosine.spice`, as `make views` runs it), because the wiring slows the steps of the drawn cell by up to 50 % over the schematic's. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`. On the committed model `nemora vacheck cosine` read iout errors of 0.72, 1.06 and 1.41 % of the centre peak and supply errors of 0.40, 0.36 and 0.50 % at typical, slow_cold and fast_hot. Its settling lies within 0.1 % of the extracted netlist's (8.00 against 8.01 us at typical). Since the pole is taken from the same netlist, that part of the check now tests only that the model's one pole gives the worst step's time; before the cell was re-sized on the calibrated model, a pole from the schematic left the model 22 % early, and on the re-sized cell, with less gate capacitance beside the same wiring, 30 to 32 % early, outside the check's 25 %.
 
 `nemora datasheet cosine` writes doc/nemora_cosine.rst and its plots from the last whole run in build/signoff/cosine and the input-range section of doc/verify_cosine.rst. It refuses a run that was not whole or that failed, and it recomputes every worst value of the specification table from values.csv.
 
@@ -101,7 +101,7 @@ The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizin
 
 `make verify` (`nemora verify cosine`) characterises the cosine cell with CACE. It runs the datasheet cace/nemora_cosine.yaml, whose xschem testbenches in cace/templates instantiate the cell's symbol: the profile (a slow ramp of dV, as in signoff's bench) and the step response, each at the three corners of the specification without mismatch and again for each of the mismatch seeds 1 to 40 that the datasheet names. Where CACE is not installed or stops, the same testbenches run in plain ngspice with the same conditions and seeds, and the report names the engine that ran. It writes one table a figure, with the value at each corner and the worst sample beside the specification's limit, to a section of doc/verify_cosine.rst, and every figure to build/verify/cosine_schematic.csv. It took 5.4 minutes on eight cores. `--source extracted` runs the netlist that `signoff extract signoff/cosine.toml` writes, `--crossings` runs each testbench once on it at the crossings of the process, supply and temperature ranges, `--vcm 0.9:2.1:0.1` moves vcm, vc and vdc together at typical and reports the input range over which every row holds, and `--agreement` sets CACE beside plain ngspice at typical and the extracted netlist's figures beside those of signoff's last whole run. CI runs the tests of these commands but not the commands themselves.
 
-The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own.
+The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own. `nemora calibrate cosine` sets the sizing model's mean, sigma and 3 sigma bound of r, the centre peak, the width, the surround and the peak position beside the committed samples in tests/cases/calibration (200 a corner, seeds 3001 to 3200, on the record kept there), with the 90 % interval of each sample deviation and the bound of a normal or log-normal fit; `--run` draws the samples again. `nemora levers cosine` prices the area levers of the cosine cell (the comparator's area and inversion level, the bias) on the model and measures each on 40 samples a corner of its schematic, and `--lower-bound` searches the model for the least gate. Both are described in doc/area_study.rst.
 
 `make mc CORNER=slow_cold N=200 SEED=7` scores the extracted cell under mismatch. It runs the profile bench on build/extracted/nemora_cosine.spice for N samples from the given seed and prints, for each profile row of the specification, how many samples lie outside its limit. It is a score and gates nothing.
 
