@@ -486,15 +486,16 @@ Record and layout               Box (um2)    Gate (um2)   Share       Run
 repaired hand-sized, 7 rows     1763.4       369          21 %        signoff's whole run of the repair
 sized, 7 rows                   1521.6       285.5        18.8 %      signoff's whole run of that record
 same sizes, packed              1034.5       285.5        27.6 %      the plan of ``nemora layout`` on those sizes
-re-sized, packed                1023.0       270.2        26.4 %      signoff's whole run in section 6.4
+re-sized, packed                1023.0       270.2        26.4 %      signoff's whole run of commit c877a97
+calibrated model, packed        941.7        172.6        18.3 %      signoff's whole run in section 6.4
 ==============================  ===========  ===========  ==========  ==========================================
 
-The packed box is 39.82 by 25.69 um. The cell is 32.8 % under the sized record of
-the row layout and 42.0 % under the repaired cell, and it meets the stretch row's
-1200 um2. The remaining area lies in the channels (11.5 um of the height), the thin
-rows of the long bias, pair and replica pair devices (W of 0.3 um, L of 6.6 to 9.8
-um, three rows of 0.8 um and their channels), the dummies and gaps at the row ends,
-and the ring and well margins. The plan's target of a 40 % gate share and the aim of
+The packed box is 39.82 by 23.65 um. The cell is 38.1 % under the sized record of
+the row layout and 46.6 % under the repaired cell, and it meets the stretch row's
+1200 um2. The remaining area lies in the channels, ring and well margins (15.9 um of
+the height against 7.7 um of devices), the thin rows of the long bias, pair and
+replica pair devices (W of 0.3 um, L of 5.4 to 9.1 um), whose rows are as wide as the
+pMOS row, and the dummies and gaps at the row ends. The plan's target of a 40 % gate share and the aim of
 600 um2 are not met (section 5.6).
 
 5.6 What the packing leaves
@@ -508,7 +509,9 @@ times the distance of the two stacks' centroids, 16.8 um, which is 1.7 mV at
 g = 0.1 mV/um against the 45 mV of peak_offset. The pending row
 ``nemora:pair_centroid`` holds this open.
 
-The gate share of 26.4 % is under the plan's target of 40 %. The thin devices (W of
+The gate share of 18.3 % is under the plan's target of 40 %. It fell from 26.4 % when
+the calibrated model shrank the comparator, because the box follows the widest rows
+(Least area of the cosine cell, section 4.2). The thin devices (W of
 0.3 um) take three rows of their own, whose channels and margins cost about as much
 as their gates' length, and the search cannot widen them, since their W/L sets the
 bump's width and the mirror's current. A layout that turns them to run along the
@@ -532,7 +535,17 @@ reverse EKV currents of its two devices, the replica, the trim's steering pair a
 the comparator, over the profile bench's dV sweep in 2 mV steps, with vdc at the
 corner's vdc. Its profile is read by the same figure code as the bench. Its mismatch
 budget shifts every device by one sigma of VT and of beta, as the ngspice budget
-does.
+does. Each bound that a row holds is the model's figure at the point of the mismatch
+space where the linear budget puts the figure 3 sigma from its nominal, so that the
+bend of the surround, whose samples lie log-normal, is carried into its bound. The
+sigmas are the model's own. Both were set beside 200 samples at each corner (Least
+area of the cosine cell, section 1).
+
+The comparator law holds while the comparator's stacks stay in weak inversion. The
+search holds the model's centre peak and surround within 10 % of the law,
+Ipk (1 - r) / (1 + r) and (3 - 2 sqrt(2)) r Ipk, with Ipk the bump's peak and r
+read from the same profile, at every corner. This replaced a cap of the comparator's
+inversion coefficient at 0.5 (design review R20).
 
 Settling is taken for each of the six steps of the step bench (0 to 300 mV in
 100 mV steps and back). The slowest node is the bump's diode nbump. After a step the
@@ -594,11 +607,11 @@ mirror, the unit of the loads and bump correlators, the comparator, the replica 
 and the trim's steering pair, for the least box of the drawn plan. The replica's
 fixed stacks are two fingers of their unit by default and the trim's stacks one
 finger of it (section 7); two starts take three and four fixed fingers. Its
-constraints are every binding row at every corner, with the budget's 3 sigma bounds
-inside the mismatch rows. The margins on the model's nominal figures are 6 % on the
-centre peak, 5 % on the width and 15 % on the offset, and the sigmas are scaled by
-1.10. Each pass holds the mismatch terms of its start point and moves at most 0.25
-in ln of a size, because the terms change with r. A pass that ends on a point where
+constraints are every binding row at every corner, with the budget's bounds at
+3.21 sigma inside the mismatch rows (Least area of the cosine cell, section 4.1)
+and the comparator law within 10 %. The margins on the model's nominal figures are
+6 % on the centre peak, 5 % on the width and 15 % on the offset. Each pass holds the
+mismatch terms of its start point and moves at most 0.25 in ln of a size, because the terms change with r. A pass that ends on a point where
 the model has no figures (a vanished lobe) keeps the best point it evaluated, and
 each rounding onto the grid also tries the replica's length one and two grid steps
 either way, because one step moves r by up to 1 %.
@@ -618,23 +631,24 @@ within 15 % of the drawn box of the record from starts 0.25 in ln of a size eith
 way. The command runs eleven starts, one process each (``-j``), and keeps the least
 box. The start "landed on rows" is the record of the seven-row layout, with the
 comparator in two fingers. The run that wrote the record,
-``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 8``, took 9.8 minutes on eight
-cores while other jobs ran, and ended as the following table shows.
+``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 6``, took about 8 minutes on six
+cores, and ended as the following table shows. It is the second attempt of the
+least-area study (Least area of the cosine cell, section 4.2).
 
 ======================================  ==================================================
 Start                                   Result
 ======================================  ==================================================
-first cut                               1263.6 um2
-short unit                              1202.8 um2
-short unit, wide tail                   1158.6 um2
-wide unit, short comparator             1068.1 um2
-widest unit                             1023.0 um2, kept
-long pair                               1036.9 um2
-long pair, widest unit                  1030.1 um2
-wide unit, short comparator, refined    1115.0 um2
-long pair, three fixed fingers          1437.0 um2
-long pair, four fixed fingers           no sizes on the grid (centre peak and step fall at slow_cold)
-landed on rows                          1026.6 um2
+first cut                               1105.9 um2
+short unit                              1007.0 um2
+short unit, wide tail                   1069.9 um2
+wide unit, short comparator             1031.7 um2
+widest unit                             1036.1 um2
+long pair                               1007.6 um2
+long pair, widest unit                  962.4 um2
+wide unit, short comparator, refined    989.5 um2
+long pair, three fixed fingers          1377.8 um2
+long pair, four fixed fingers           1311.5 um2
+landed on rows                          941.7 um2, kept
 ======================================  ==================================================
 
 The sizes that it chose are given in the following table.
@@ -642,77 +656,77 @@ The sizes that it chose are given in the following table.
 =====================================  ===========================================
 Devices                                Size
 =====================================  ===========================================
-NIN1A to NIN2B (two halves a device)   0.3/8 um each
-NBIAS, NTAILB, NTAILR, NDC             0.32/9.8 um
-PLB1, PLB2, PLR1, PLR2                 4 fingers of the 3.19/1 um unit
+NIN1A to NIN2B (two halves a device)   0.3/8.18 um each
+NBIAS, NTAILB, NTAILR, NDC             0.3/9.09 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.44/1 um unit
 PBMA1 to PBCB2                         1 finger of the unit each
-PRMA1 to PRMB2                         2 fingers of the 0.95/1.44 um replica unit
+PRMA1 to PRMB2                         2 fingers of the 0.65/1.48 um replica unit
 PRTA1 to PRTB2                         1 finger of the replica unit
-PSTC, PSTD                             0.9/1.11 um
-NDB, NDR, NCA1 to NCB2                 4.53/5.43 um, 2 fingers of 2.265 um
-NRP1, NRP2                             0.3/6.63 um
+PSTC, PSTD                             0.67/1.33 um
+NDB, NDR, NCA1 to NCB2                 3.12/4.02 um, 2 fingers of 1.56 um
+NRP1, NRP2                             0.3/5.44 um
 PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
 =====================================  ===========================================
 
-r is 0.536 at typical, 0.537 at slow_cold and 0.533 at fast_hot on the model. The
-window is narrow at slow_cold, where the centre peak's lower bound (1.06 nA against
-the 1.06 nA that the margin asks) and the surround's lower bound (5.08 % against
+r is 0.499 at typical, 0.508 at slow_cold and 0.492 at fast_hot on the model. The
+window is narrow at slow_cold, where the centre peak's lower bound (1.08 nA against
+the 1.06 nA that the margin asks) and the surround's lower bound (5.04 % against
 5 %) both bind. A higher r would deepen the surround and lower the centre peak, and
-a lower r the reverse.
+a lower r the reverse. The gate is 172.6 um2 against 270.2 um2 before the
+calibration, and the comparator's share of it 75.3 um2 against 147.6 um2.
 
-The box lies 477.0 um2 (31.8 %) under the first cut's 1500.7 um2, which the sizing
-step was to beat, and 498.6 um2 (32.8 %) under the 1521.6 um2 of the record sized on
-the seven-row layout. Most of that comes from the layout (section 5.5), and the
-re-sizing on the packed footprints took a further 11.5 um2 off the packed old sizes.
+The record before this one, sized on the model before its calibration, kept
+"widest unit" at 1023.0 um2 (1500.7 um2 for the first cut), and the record sized on
+the seven-row layout 1521.6 um2. The box lies 81.3 um2 (7.9 %) under the former.
 
 6.4 Whole run of the sized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole run ``signoff run signoff/cosine.toml`` on the sized record passed DRC,
-LVS and all 11 binding rows of the specification on the extracted netlist, and the
-box is 1023.0 um2. The model's figures are set beside the run's in the following
-table, at typical, slow_cold and fast_hot, and the last column repeats the whole run
-of the record sized on the seven-row layout, before the packing. The model's
-mismatch figure is its 3 sigma bound, and a run's the worst of its 40 samples.
+The whole run ``signoff run signoff/cosine.toml`` on the record of section 6.3
+passed DRC, LVS and all 11 binding rows of the specification on the extracted
+netlist, and the box is 941.7 um2. Its only open items are the three planted faults
+that signoff/pending lists. The model's figures are set beside the run's in the
+following table, at typical, slow_cold and fast_hot, and the last column repeats
+the whole run of the record before the calibration (1023.0 um2). The model's
+mismatch figure is its bound at 3.21 sigma, and a run's the worst of its 40
+samples.
 
 ====================  ===============  ===================  ===================  ===================
-Row                   Limit            Model                Whole run            Whole run before
+Row                   Limit            Model                Whole run            Before
 ====================  ===============  ===================  ===================  ===================
-supply_current        <= 2 uA          0.358, 0.358, 0.358  0.362, 0.359, 0.365  0.362, 0.359, 0.365
-fwhm                  120-400 mV       242.9, 225.2, 262.8  249.8, 232.1, 270.5  253.1, 232.3, 276.0
-centre_peak           >= 1 nA          3.77, 3.75, 3.80     4.06, 4.17, 4.09     4.19, 4.17, 4.29
-surround              >= 5 %           30.6, 30.8, 30.2     28.9, 26.7, 28.5     27.5, 26.9, 26.3
-peak_offset           +-45 mV          25.8, 29.3, 24.0     24.6, 27.6, 23.0     22.7, 25.2, 21.4
-surround_mismatch     >= 5 %           8.86, 5.08, 11.29    18.5, 15.1, 19.8     14.7, 12.5, 15.4
-fwhm_mismatch         120-400 mV       187.3, 162.1, 211.3  214.0, 191.4, 238.5  232.2, 210.3, 256.1
-centre_peak_mismatch  >= 1 nA          1.57, 1.06, 1.90     2.66, 2.46, 2.88     3.33, 3.13, 3.50
-settling              <= 50 us         8.0, 12.5, 6.7       12.1, 17.6, 10.1     11.9, 17.2, 9.9
-area                  <= 2500 um2      1023.0               1023.0               1521.6
-area_stretch          <= 1200 um2      1023.0               1023.0 (met)         1521.6 (missed)
-vdc_asymmetry         >= 2 (stretch)   2.76, 2.77, 2.74     2.62, 2.53, 2.67     2.55, 2.53, 2.58
+supply_current        <= 2 uA          0.358, 0.358, 0.357  0.362, 0.359, 0.365  0.362, 0.359, 0.365
+fwhm                  120-400 mV       256.5, 237.0, 278.1  257.1, 234.3, 281.1  249.8, 232.1, 270.5
+centre_peak           >= 1 nA          4.17, 4.07, 4.25     4.25, 4.14, 4.40     4.06, 4.17, 4.09
+surround              >= 5 %           25.8, 26.9, 24.9     26.8, 27.2, 25.4     28.9, 26.7, 28.5
+peak_offset           +-45 mV          25.2, 29.1, 23.3     26.4, 30.5, 24.3     24.6, 27.6, 23.0
+surround_mismatch     >= 5 %           7.38, 5.04, 8.97     12.4, 9.9, 13.4      18.5, 15.1, 19.8
+fwhm_mismatch         120-400 mV       177.5, 132.7, 210.4  194.0, 155.8, 226.8  214.0, 191.4, 238.5
+centre_peak_mismatch  >= 1 nA          1.75, 1.08, 2.17     2.19, 1.62, 2.62     2.66, 2.46, 2.88
+settling              <= 50 us         3.8, 5.1, 3.2        6.9, 9.8, 5.7        12.1, 17.6, 10.1
+area                  <= 2500 um2      941.7                941.7                1023.0
+area_stretch          <= 1200 um2      941.7                941.7 (met)          1023.0 (met)
+vdc_asymmetry         >= 2 (stretch)   2.57, 2.61, 2.53     2.53, 2.53, 2.53     2.62, 2.53, 2.67
 ====================  ===============  ===================  ===================  ===================
 
-The model reads the centre peak 7 to 10 % low and the surround up to 15 % deep, as
-on the earlier record, because it reads r high on the narrow replica unit (section
-7). The budget's bounds lie under the worst samples at every corner. The worst
-surround of the 40 samples at slow_cold is 15.1 %, against 12.5 % before, with the
-comparator split into two fingers a device and slightly smaller (4.53/5.43 um
-against 6.82/4.07 um). The samples of the two records are not the same draws,
-because their device lists differ, so the change is not traced to the split. The
-run's settling on the extracted netlist is 17.6 us at slow_cold. The stretch rows
-are both met.
+The model's nominal figures lie within 4 % of the run's, where before the
+calibration it read the centre peak 7 to 10 % low and the surround up to 15 % deep.
+Its bounds lie under the worst samples at every corner, as they should for 40
+samples against bounds at 3.21 sigma. The peak offset reads 4 to 5 % over the
+model, which the 15 % margin on that row covers. The comparator's smaller gate
+halved the settling, which is set by the capacitance on nbump (9.8 us against
+17.6 us at slow_cold). The stretch rows are both met.
 
 The prediction check, ``nemora predict cosine``, compares the model with the profile
-bench on the schematic at tt. On this record it read a width of 242.9 against
-249.8 mV (-2.8 %), a centre peak of 3.77 against 4.06 nA (-7.2 %) and a surround
-depth of 1.15 against 1.17 nA (-1.5 %), all within its 25 %.
+bench on the schematic at tt. On this record it read a width of 256.5 against
+257.1 mV (-0.2 %), a centre peak of 4.17 against 4.25 nA (-1.9 %) and a surround
+depth of 1.07 against 1.14 nA (-5.6 %), all within its 25 %.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The three faults planted in the record were redrawn on the sized record. The patch
 of the replica's S gives the replica's unit the bump unit's length, 1 um, at the
-finger width (1.275 um) at which the replica's S at balance equals the bump's as
+finger width (0.975 um) at which the replica's S at balance equals the bump's as
 drawn. The three faults planted in the layout generator were redrawn on the
 structures of section 5: the gate contact of NCA1_0 is left out, the gate strap of
 every multi-finger PCell is cut into one strap a finger, and every vc terminal is
@@ -722,13 +736,13 @@ results of the whole run are given in the following table.
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (9184 % to 1.04e8 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 35.3 mV at typical
-replica S equal to bump's  spec:centre_peak     caught, 2.5e-6 nA at fast_hot
+replica S equal to bump's  spec:surround        escapes (13775 % to 1.04e8 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 25.4 mV at slow_cold
+replica S equal to bump's  spec:centre_peak     caught, 2.7e-6 nA at fast_hot
 PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.369 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (298 to 352 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 93.0 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (34.1 mV at slow_cold), listed
+PBCA2 four times wider     spec:fwhm            escapes (300 to 357 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 87.2 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     caught, 214.1 mV at slow_cold
 vc shorted to iout         lvs                  caught
 a gate contact opened      lvs                  caught
 a poly spacing cut         drc                  caught
@@ -736,6 +750,11 @@ guard ring removed         ringcheck command    caught
 S dropped from the law     fitcheck command     caught
 S dropped from the bump    predict command      caught
 =========================  ===================  =====================================================
+
+The fault on PBMA2 escaped the whole run of the record before the calibration, at
+34.1 mV at slow_cold, and is caught on the re-sized record, where the peak offset
+reads 214.1 mV at slow_cold and two of its six figures lie outside the row. Its
+pending row was removed.
 
 Both middle_wide copies build on the unequal join of section 5.1. Each copy, built
 with ``make build`` and checked with ``signoff run signoff/cosine.toml --only
@@ -778,9 +797,20 @@ Step of dV       Bench settling    Model settling    Bench change      Model cha
 ===============  ================  ================  ================  ================
 
 The slowest step is the same in both, and its time lies 6.5 % under the bench. The
-model's change of that step reads 43 % low, because the model reads r high
-(section 7.2); the test that holds the changes within 25 % is listed as
-``nemora:miss:model_step_change``.
+model's change of that step read 43 % low on that record, because the model read r
+high (section 7.2).
+
+On the record re-sized on the calibrated model (section 6.3), with the fits at
+three widths, the test that holds every step's change within 25 % (or 0.05 nA)
+passes. Its time constant of nbump (0.907 us against 1.135 us on the node bench,
+20.1 % low) and its slowest step (5.11 us against 6.86 us on the step bench at
+slow_cold, 25.6 % early) now fall just outside the 20 and 25 % of their tests,
+which are listed as ``nemora:miss:model_node_tau`` and
+``nemora:miss:model_slowest_step``. The node's capacitance still lies within 20 %,
+so the error is in the diode's gm, which the model takes from the fitted n, 6 to
+12 % under the slope of weak inversion (Device fits and the fit check, section 1).
+The settling row is not near its limit (9.76 us on the extracted netlist against
+50 us), so the search is not bound by this error.
 
 7.2 Trim
 ~~~~~~~~
@@ -804,10 +834,14 @@ fast_hot           0.550                    0.478
 trim share         0.133, 0.181, 0.109      0.491, 0.489, 0.491
 =================  =======================  =======================
 
-The model reads r 0.521, 0.533 and 0.513 on the new record, 9 to 12 % over the
-bench, where on the earlier record, whose stacks were 2.87 um wide, it read within
-2 %. The test that holds the model's r within 5 % of the bench is listed as
-``nemora:miss:model_r_narrow_unit``. The trim's share on the model is the finger ratio
+The model read r 0.521, 0.533 and 0.513 on that record, 9 to 12 % over the bench,
+where on the earlier record, whose stacks were 2.87 um wide, it read within 2 %.
+The cause was the fits, made at 0.3 and 3 um wide only, between which the threshold
+does not follow 1/W. With a fitted width of 1 um added, the record with the
+0.95/1.44 um unit read within 3.7 %, and the re-sized record of section 6.3, whose
+unit is 0.65/1.48 um, reads 0.499, 0.508 and 0.492 against 0.475, 0.482 and 0.469
+on the bench (5.0 to 5.4 % high). The test that holds the model's r within 5 % of
+the bench stays listed as ``nemora:miss:model_r_narrow_unit``. The trim's share on the model is the finger ratio
 exactly, and the bench reads it within 2 %.
 
 The steering pair PSTC/PSTD is a variable of the search, and the budget is taken at
@@ -841,7 +875,7 @@ name the command and the engine that made them.
 8.1 Corners and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both runs on the record of section 6 passed every row with CACE. The worst of the
+Both runs on the record of section 6.3 passed every row with CACE. The worst of the
 40 samples of each figure is given in the following table, at slow_cold unless
 another corner is named. The schematic and the extracted netlist draw their
 mismatch in a different order of devices, so a seed does not give the same sample
@@ -850,21 +884,21 @@ on both.
 ===============================  ====================  ====================
 Figure                           Schematic             Extracted netlist
 ===============================  ====================  ====================
-centre lobe width, least         195.7 mV (seed 25)    191.3 mV (seed 37)
-centre peak, least               2.46 nA (seed 25)     2.46 nA (seed 37)
-surround, least                  15.5 % (seed 21)      15.1 % (seed 36)
-abs(mean) + 3 sigma of offset    24.2 mV               27.6 mV
-settling, slowest                22.9 us (seed 25)     36.2 us (seed 25)
-supply current, largest          0.384 uA (fast_hot)   0.403 uA (slow_cold)
+centre lobe width, least         190.1 mV (seed 25)    155.8 mV (seed 40)
+centre peak, least               2.19 nA (seed 25)     1.62 nA (seed 40)
+surround, least                  14.5 % (seed 21)      9.93 % (seed 8)
+abs(mean) + 3 sigma of offset    26.7 mV               30.5 mV
+settling, slowest                13.1 us (seed 29)     25.7 us (seed 20)
+supply current, largest          0.385 uA (fast_hot)   0.391 uA (fast_hot)
 ===============================  ====================  ====================
 
-The schematic run (``make verify JOBS=6``) took 572 s and the extracted run
+The schematic run (``nemora verify cosine -j 6``) took 442 s and the extracted run
 (``nemora verify cosine --source extracted -j 6``, after ``signoff extract
-signoff/cosine.toml``) 880 s, each for 246 runs on eight cores that other jobs
-shared. The smallest centre peak, 2.46 nA, lies above the budget's 3 sigma bound
-of 1.06 nA at slow_cold. Settling under mismatch is not a row of the
-specification, and its slowest sample takes 36 us of the 50 us that the row allows
-without mismatch.
+signoff/cosine.toml``) 679 s, each for 246 runs on six cores while two other cores
+ran the test suite. The smallest centre peak, 1.62 nA, lies above the model's bound
+of 1.08 nA at slow_cold. Settling under mismatch is not a row of the
+specification, and its slowest sample takes 25.7 us of the 50 us that the row
+allows without mismatch.
 
 The first version of the profile testbench was a DC sweep with raised iteration
 limits. At slow_cold three samples of the schematic gave a single wrong point
@@ -875,27 +909,27 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
-``nemora verify cosine --agreement -j 6`` ran the 82 runs of the typical corner on
-the schematic of the record of section 6 with CACE and with plain ngspice, and found
-every figure of every run equal in both (0 % difference against a bar of 1 %),
-because both engines run the same xschem netlist of the testbench with the same
-conditions. It then ran the typical corner on the extracted netlist with CACE and
-set each figure beside signoff's last whole run, whose mismatch samples use the same
-seeds 1 to 40 on the same netlist. The following table gives the differences, all
-under 0.1 % against a bar of 2 %.
+``nemora verify cosine --agreement -j 8`` ran the 82 runs of the typical corner on
+the schematic of the record of section 6.3 with CACE and with plain ngspice, and
+found every figure of every run equal in both (0 % difference against a bar of
+1 %), because both engines run the same xschem netlist of the testbench with the
+same conditions. It then ran the typical corner on the extracted netlist with CACE
+and set each figure beside signoff's last whole run, whose mismatch samples use the
+same seeds 1 to 40 on the same netlist. The following table gives the differences,
+all under 0.1 % against a bar of 2 %. The run took 402 s on eight cores.
 
 ==============================  ==========  ==========  ==========
 Row                             Verify      Signoff     Difference
 ==============================  ==========  ==========  ==========
-supply_current                  0.3615 uA   0.3615 uA   0 %
-fwhm                            249.8 mV    249.8 mV    0.010 %
-centre_peak                     4.061 nA    4.060 nA    0.018 %
-surround                        28.85 %     28.87 %     0.078 %
-settling                        12.13 us    12.14 us    0.007 %
-peak_offset (3 sigma)           24.62 mV    24.62 mV    0.000 %
-fwhm_mismatch (worst)           214.0 mV    214.0 mV    0.015 %
-centre_peak_mismatch (worst)    2.661 nA    2.660 nA    0.027 %
-surround_mismatch (worst)       18.46 %     18.48 %     0.087 %
+supply_current                  0.3618 uA   0.3618 uA   0 %
+fwhm                            257.1 mV    257.1 mV    0.006 %
+centre_peak                     4.250 nA    4.249 nA    0.010 %
+surround                        26.77 %     26.78 %     0.048 %
+settling                        6.870 us    6.870 us    0.007 %
+peak_offset (3 sigma)           26.44 mV    26.44 mV    0.000 %
+fwhm_mismatch (worst)           194.1 mV    194.0 mV    0.012 %
+centre_peak_mismatch (worst)    2.189 nA    2.188 nA    0.021 %
+surround_mismatch (worst)       12.34 %     12.35 %     0.063 %
 ==============================  ==========  ==========  ==========
 
 No difference reaches the bar, so none was traced. One known difference of method
@@ -910,11 +944,11 @@ netlist at the crossings of the ranges that are not corners of the specification
 slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
 3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
 typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
-On the record of section 6 every row held at every crossing (``nemora verify
-cosine --crossings -j 6``, 316 s). The narrowest centre lobe is 222.6 mV (fast and
-cold at 3.0 V) and the slowest step 30.3 us (fast and cold at 3.6 V). The deepest
-surround is 30.2 % (slow and hot at 3.0 V) and the shallowest 25.8 % (fast and
-cold at 3.6 V). No crossing was added to the project's own rows, because none
+On the record of section 6.3 every row held at every crossing (``nemora verify
+cosine --crossings -j 3``, 239 s). The narrowest centre lobe is 221.9 mV (fast and
+cold at 3.0 V) and the slowest step 16.1 us (fast and cold at 3.6 V). The deepest
+surround is 28.2 % (fast and cold at 3.0 V) and the shallowest 25.6 % (slow and
+hot at 3.6 V). No crossing was added to the project's own rows, because none
 missed.
 
 8.4 Input range
@@ -923,19 +957,19 @@ missed.
 The cell will sit behind a pixel column whose source followers move the common
 mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1 -j 6`` moved vcm, vc
 and vdc together at the typical corner on the schematic of the record of section
-6, from 0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches
-without mismatch and for the 40 mismatch samples at each point (1148 runs, 2643 s
-on eight cores that other jobs shared).
+6.3, from 0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches
+without mismatch and for the 40 mismatch samples at each point (1148 runs, 2074 s
+on six cores while other jobs ran).
 
 Every row of the specification that the testbenches measure holds from
 vcm = 1.0 V to 2.1 V, the top of the sweep. This is the input range that the
 pixel column of the next release must hold its common mode in. At 0.9 V the worst
-sample's centre lobe is 0.96 nA high, so the row centre_peak_mismatch fails there,
-while the cell without mismatch still reads 189 mV and 1.71 nA. Over 1.1 V to 2.1 V
-the figures move little (the centre peak by 9 %, the surround by 5 %), and below
-1.1 V they fall fast. The cause of that fall was not traced. The range was taken at
-the typical corner only, so the pixel column must not rely on the ends of it at
-slow_cold or fast_hot.
+sample's lobe is 114 mV wide and 0.62 nA high, so the rows fwhm_mismatch and
+centre_peak_mismatch fail there, while the cell without mismatch still reads
+188 mV and 1.65 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak by
+10 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that fall
+was not traced. The range was taken at the typical corner only, so the pixel column
+must not rely on the ends of it at slow_cold or fast_hot.
 
 9. Profile bench
 ----------------

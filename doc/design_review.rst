@@ -4,8 +4,9 @@ Design review table
 1. Scope
 --------
 
-This table carries the findings of the design review of the plan (R1 to R12) and
-the cases found in the project's own work (S1 onwards) into the project. Each row
+This table carries the findings of the design review of the plan (R1 to R12, R19
+and R20) and the cases found in the project's own work (S1 onwards) into the
+project. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
 names the pending row that holds it open.
@@ -187,6 +188,33 @@ The findings are listed in the order of the review.
        on one contacted Activ, the common centroid of the array holds for 2, 4 and 6
        fingers, and an odd finger count is refused) and ``tests/test_cosine.py`` (the split
        record gives back its sizes, a middle net a finger).
+   * - R19
+     - The input pair runs at an inversion coefficient of about 13 to 28, and the
+       bump's width follows it. A larger bias at fixed sizes widens the centre lobe
+       by about 1.36 at fast_hot, so fwhm_mismatch fails at a supply current of
+       0.72 uA.
+     - serious
+     - The bias lever is priced only with the pair's W raised by the same factor.
+       With twice the mirror outputs and twice the pair's W the widest lobe of 40
+       samples reads 315 mV against 303 mV (Least area of the cosine cell,
+       section 2). The lever doubles the centre peak but leaves the surround's
+       bound, which binds, where it was, so the re-sized cell does not take it.
+     - ``nemora levers cosine`` (the bias lever measured at three corners with 40
+       samples), and the fwhm and fwhm_mismatch rows of the whole run.
+   * - R20
+     - The inversion-level lever was argued at the peak, where the comparator runs
+       at IC 0.07 to 0.16, while the surround is read at about a fifth of the peak
+       current. The sizing also capped the comparator at IC 0.5, so the search
+       could not reach higher levels.
+     - serious
+     - The cap is gone. The search holds instead the model's centre peak and
+       surround within 10 % of the comparator law, Ipk (1 - r) / (1 + r) and
+       (3 - 2 sqrt(2)) r Ipk, at every corner, and the levers measure the same
+       law on the schematic's budget bench. The samples were drawn and the bounds
+       set at the surround (Least area of the cosine cell, sections 1 and 2).
+     - ``tests/test_cosine.py`` (a law error just past 10 % on either side breaks
+       its margin) and ``tests/test_calibrate.py`` (the law by hand), the levers'
+       table, and the surround_mismatch row of the whole run.
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and
        120 mV while the rows that hold ``fwhm`` and ``centre_peak`` without mismatch

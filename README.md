@@ -10,24 +10,24 @@ The project keeps its own Python environment in `.venv`. It is made with the sys
     source .venv/bin/activate
     make test
 
-`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest). In CI's run of commit a22629f on a fresh clone pinned to two cores, its 839 tests took 9.0 minutes (836 passed, 3 listed misses). Tests that simulate the same deck share one run of the session: the sweep and step benches on the cosine cell's schematic at every corner run once, and the test of the Verilog-A writer also writes the model from fresh runs and holds the two alike.
+`make install` runs `python3 -m venv --system-site-packages .venv` and installs nemora into it with its test packages (`pip install -e '.[test]'`). Every `make` target runs `.venv/bin/python` once it exists, so only the `nemora` command itself needs the activated environment. `make test` runs the tests (pytest). In CI's run of commit be2e960 on a fresh clone pinned to two cores, its 892 tests took 8.3 minutes (888 passed, 4 listed misses). Tests that simulate the same deck share one run of the session: the sweep and step benches on the cosine cell's schematic at every corner run once, and the test of the Verilog-A writer also writes the model from fresh runs and holds the two alike.
 
 ## Signing off the cosine cell
 
     make cosine
 
-`make cosine` makes everything that the whole run reads and then runs it. Its phases are `make install` (as above), `make netlist` (the netlist from the design record), `make layout` (the layout drawn, its guard ring checked and signoff's drc, lvs and pex run, under a minute), `make views` (every committed view written again under build/views), `make vacheck` (the layout extracted and the Verilog-A model checked against it) and `make signoff`, the whole sign-off `signoff run signoff/cosine.toml`. The environment need not be activated, since make puts `.venv/bin` first on the PATH of every command it runs. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. Each phase prints a line as it starts and its wall time as it ends. CI runs the set-up, the tests and then `make cosine`, so that it signs off exactly as the README does.
+`make cosine` makes everything that the whole run reads and then runs it. Its phases are `make install` (as above), `make netlist` (the netlist from the design record), `make layout` (the layout drawn, its guard ring checked and signoff's drc, lvs and pex run, under a minute), `make views` (the layout extracted, then every committed view written again under build/views), `make vacheck` (the layout extracted and the Verilog-A model checked against it) and `make signoff`, the whole sign-off `signoff run signoff/cosine.toml`. The environment need not be activated, since make puts `.venv/bin` first on the PATH of every command it runs. The whole run simulates every bench on the extracted netlist at the three corners and over 40 mismatch samples, compares the committed views with fresh ones and plants every fault in a copy of the project. Each phase prints a line as it starts and its wall time as it ends. CI runs the set-up, the tests and then `make cosine`, so that it signs off exactly as the README does.
 
-The phases of CI's run of commit a22629f on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`), took the times in the following table, 21.1 minutes in all.
+The phases of CI's run of commit be2e960 on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`) while other jobs ran on the other six, took the times in the following table, 20.4 minutes in all.
 
 | phase | two cores |
 |---|---|
-| system packages and install | 25 s |
-| tests | 537 s |
-| install, netlist and layout again | 21 s |
-| views | 118 s |
-| vacheck | 64 s |
-| signoff (spec 152 s, faults 347 s) | 500 s |
+| system packages and install | 21 s |
+| tests | 499 s |
+| install, netlist and layout again | 20 s |
+| views, with the extraction that the Verilog-A pole reads | 158 s |
+| vacheck | 55 s |
+| signoff (spec 142 s, faults 329 s) | 471 s |
 
 The results land in these places:
 
