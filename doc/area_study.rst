@@ -135,7 +135,7 @@ The model's sigma of r and of the peak position was therefore not mended. The
 ngspice budget of the same record (``nemora budget cosine --designs
 tests/cases/calibration``), which shifts the kit's devices in the schematic rather
 than the model's, gave 8.72 mV for the peak position at slow_cold and 7.80 mV at
-typical, the model's figures within 0.2 %, so the model's sensitivities are not the
+typical, the model's figures within 0.2 and 1.2 %, so the model's sensitivities are not the
 cause either. The model's offset lies 5 % under the fitted 27.4 mV at slow_cold,
 inside the sizing's 15 % margin on that row.
 
@@ -147,7 +147,7 @@ sizes of the calibrated record one lever at a time, prices each candidate on the
 mended model (its gate, its drawn box and the model's bounds at 3 sigma over the
 three corners) and runs 40 mismatch samples of its schematic at each corner with
 the seeds 5001 to 5040, which no other run uses. The candidates' records are
-written to build/levers. The run took 25 minutes on two cores. The last row is the
+written to build/levers. The run took about 22 minutes on two cores. The last row is the
 re-sized record of section 4, from ``nemora levers cosine --only record`` on it. Its figures are given
 in the following table, each bound of the model beside the worst sample. The law
 column is the largest error of the centre peak or the surround against the
@@ -174,10 +174,10 @@ the model breaks the centre peak, the width and the surround at slow_cold, and t
 samples confirm the first two (0.66 nA and 99 mV).
 
 The same seed gives the least centre peak and the narrowest lobe of every
-candidate. On the record it lies 3.0 sigma of the model under the nominal, where
-the 200 samples of section 1 reached 2.6 sigma at most. A cell whose bounds sit
-exactly at 3 sigma would fail that sample, which is why the sizing holds its bounds
-at 3.21 sigma (section 4).
+candidate. On the record it lies 2.9 sigma of the model under the nominal, where
+the 200 samples of section 1 reached 2.5 sigma at most. On the cell sized to 3
+sigma bounds (section 4.2, first attempt) the same seed lay past the bound and
+failed the row, which is why the sizing holds its bounds at 3.21 sigma.
 
 The inversion level was swept at the same gate area by halving and thirding the
 comparator's W/L. On the record the comparator's diodes run at an inversion
@@ -253,7 +253,7 @@ search is ``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 6`` on six cores, a
    least centre peak of its 40 samples was 2.01 nA at slow_cold). On its schematic
    the 40 samples of seeds 5001 to 5040 read a least centre peak of 0.99 nA and a
    narrowest lobe of 122 mV at slow_cold, the first under its row. This is the
-   sample of section 2 that lies 3 sigma out, and it led to the spread of 4.1.
+   same seed as in section 2, and it led to the spread of 4.1.
 2. The same search with the bounds at 3.21 sigma kept "landed on rows" at
    941.7 um2 with 172.6 um2 of gate. The same seeds read a least centre peak of
    1.15 nA, a least surround of 11.62 % and lobes from 133 to 314 mV.
