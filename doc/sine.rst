@@ -143,7 +143,7 @@ and nothing is written.
 The command writes designs/sine.json, the netlist cells/nemora_sine.spice, the xschem
 schematic xschem/nemora_sine.sch with its symbol, and the CACE datasheet
 cace/nemora_sine.yaml. CI runs it and holds the written views to the committed
-ones. The run took 45 s on two cores with ``-j 2``, two starts at a time.
+ones. The run took 45 s with ``-j 8`` on eight cores.
 
 The present record was sized again after the device fits took a third width of
 1 um (Device fits and the fit check, section 1).
