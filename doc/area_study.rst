@@ -257,11 +257,15 @@ search is ``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 6`` on six cores, a
 2. The same search with the bounds at 3.21 sigma kept "landed on rows" at
    941.7 um2 with 172.6 um2 of gate. The same seeds read a least centre peak of
    1.15 nA, a least surround of 11.62 % and lobes from 133 to 314 mV.
-3. Three arrangements that put the pair's two halves in rows of their own, so that
-   the pair's row no longer sets the width, were drawn as plans on the sizes of
-   attempt 2. They gave 1000.7, 1053.9 and 1147.5 um2, because the pMOS row of the
-   loads and correlators (36.3 um) and the replica's row (35.8 um) then set the
-   width and each added row adds a channel. None was kept.
+3. Other arrangements of the thin rows were drawn as plans on the sizes of attempt
+   2, without a search of their own. Three that put the pair's two halves in rows
+   of their own, so that the pair's row no longer sets the width, gave 1000.7,
+   1053.9 and 1147.5 um2, because the pMOS row of the loads and correlators
+   (36.3 um) and the replica's row (35.8 um) then set the width and each added row
+   adds a channel. Three that save a row by pairing the thin chains (the tails
+   beside the mirror and the pair beside the replica pair, and two others) gave
+   1159.0 to 1349.8 um2, because the row they save is 1.0 um of height while the
+   width grows to 51 to 59 um. None was kept.
 
 The record of attempt 2 is the re-sized cell. Its box of 39.82 by 23.65 um misses
 800 um2. The width is set by the pair's row (four series halves of 0.3/8.18 um,
