@@ -11,7 +11,7 @@ from pathlib import Path
 
 from scipy import stats
 
-from . import budget, char, cosine, record as records, sim, spec
+from . import budget, char, cosine, mc, record as records, spec
 
 FOLDER  = Path("tests/cases/calibration")
 FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv")
@@ -167,11 +167,6 @@ def spread(values, ratio=False, spread_sigma=SPREAD):
                   "log-normal" if ratio else "normal")
 
 
-def offset(values, spread_sigma=SPREAD):
-    """abs(mean) + 3 sigma of the peak position, as the peak_offset row reads it."""
-    return abs(statistics.fmean(values)) + spread_sigma * statistics.stdev(values)
-
-
 # ------------------------------------------------------------------------------
 # Model beside samples
 # ------------------------------------------------------------------------------
@@ -246,7 +241,7 @@ def lines(corner, samples, compared):
         name, one, model = line.figure, line.samples, line.model
         side = BOUND_SIDE[name]
         if name == "peak_mv":
-            model_bound, fitted, least = model.offset, offset(samples.values[name]), max(map(abs, samples.values[name]))
+            model_bound, fitted, least = model.offset, mc.three_sigma(samples.values[name]), max(map(abs, samples.values[name]))
         elif side:
             model_bound = model.bounds[name][0 if side < 0 else 1]
             fitted, least = one.bound(side), one.least if side < 0 else one.most

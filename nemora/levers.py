@@ -4,11 +4,10 @@
 
 import json
 import math
-import statistics
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import budget, char, cosine, record as records, search, spec
+from . import budget, calibrate, char, cosine, mc, record as records, search, spec
 
 OUT      = Path("build/levers")
 SAMPLES  = 40
@@ -82,13 +81,14 @@ def gate_area(design):
 class Price:
     gate:      float                  # um2
     box:       float                  # um2 of the drawn plan, or nan where the candidate is not drawn as is
+    raw:       dict                   # the candidate's design record
     corners:   list                   # cosine.Corner of each corner, its bounds at 3 sigma
     margins:   dict
     broken:    list
 
 
-def price(lever, conditions, fits, rows):
-    """The candidate's gate, box and the model's figures and margins at every corner."""
+def price(lever, conditions, fits, rows, command="nemora levers cosine"):
+    """The candidate's gate, box, record and the model's figures and margins at every corner."""
     scaled = [replace(condition, ib=lever.bias * condition.ib) for condition in conditions]
     try:
         # the rows broken at the sizing's spread, the bounds shown at 3 sigma beside the samples
@@ -97,10 +97,12 @@ def price(lever, conditions, fits, rows):
     except cosine.CosineError as error:
         raise LeverError(f"{lever.name}: {error}") from None
     arrangement, box = cosine.best_arrangement(lever.sizes)
-    design = records.from_raw(lever_record(lever, arrangement, "nemora levers cosine"), cosine.RECORD)
+    raw = lever_record(lever, arrangement, command)
+    design = records.from_raw(raw, cosine.RECORD)
     if lever.bias > 1:
         box = math.nan
-    return Price(gate_area(design), box, corners, margins, sorted(name for name, value in margins.items() if value < 0))
+    return Price(gate_area(design), box, raw, corners, margins,
+                 sorted(name for name, value in margins.items() if value < 0))
 
 
 # ------------------------------------------------------------------------------
@@ -163,8 +165,7 @@ def summary(nominal, samples):
         raise LeverError(f"{len(samples)} samples give no spread")
     least = {name: min(one[name] for one in samples) for name in budget.FIGURES}
     most = {name: max(one[name] for one in samples) for name in budget.FIGURES}
-    peaks = [one["peak_mv"] for one in samples]
-    offset = abs(statistics.fmean(peaks)) + budget.SPREAD * statistics.stdev(peaks)
+    offset = mc.three_sigma(one["peak_mv"] for one in samples)
     try:
         errors = cosine.law(nominal)
     except cosine.CosineError as error:
@@ -177,8 +178,8 @@ def measure(design, corner_names, count, seed, workers):
     found = {}
     seeds = list(range(seed, seed + count))
     for name in corner_names:
-        runs = budget.monte_carlo(design, name, [None, *seeds], workers)
-        found[name] = summary(runs[0], runs[1:])
+        nominal, samples = calibrate.sample_runs(design, name, seeds, workers)
+        found[name] = summary(nominal, [figures for _, figures in samples])
     return found
 
 
@@ -237,15 +238,13 @@ def run(design_path, workers, count=SAMPLES, seed=SEED, out=OUT, names=None):
         if names and lever.name not in names:
             continue
         try:
-            priced = price(lever, conditions, fits, rows)
+            priced = price(lever, conditions, fits, rows, f"nemora levers cosine --record {design_path}")
         except LeverError as error:
             results.append((lever, error, None))
             continue
-        arrangement, _ = cosine.best_arrangement(lever.sizes)
-        raw = lever_record(lever, arrangement, f"nemora levers cosine --record {design_path}")
         path = Path(out) / (lever.name.replace(" ", "_").replace(",", "").replace("/", "_") + ".json")
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(raw, indent=1) + "\n")
-        measured = measure(records.from_raw(raw, path), CORNERS, count, seed, workers)
+        path.write_text(json.dumps(priced.raw, indent=1) + "\n")
+        measured = measure(records.from_raw(priced.raw, path), CORNERS, count, seed, workers)
         results.append((lever, priced, measured))
     return results

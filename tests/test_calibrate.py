@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from nemora import calibrate, cosine
+from nemora import calibrate, cosine, mc
 
 ROOT    = Path(__file__).resolve().parents[1]
 FOLDER  = ROOT / "tests" / "cases" / "calibration"
@@ -101,10 +101,11 @@ def test_a_ratio_with_a_sample_at_zero_fails():
         calibrate.spread([0.0, 1.0, 2.0], ratio=True)
 
 
-def test_offset_is_abs_mean_plus_three_sigma_on_either_side():
+def test_the_peak_offset_of_the_samples_is_abs_mean_plus_three_sigma_on_either_side():
+    # the comparison reads the peak offset as mc.three_sigma, the score's own figure
     values = [-5.0, -3.0, -1.0]
-    assert calibrate.offset(values) == pytest.approx(3.0 + 3 * 2.0)
-    assert calibrate.offset([-value for value in values]) == pytest.approx(3.0 + 3 * 2.0)
+    assert mc.three_sigma(values) == pytest.approx(3.0 + 3 * 2.0)
+    assert mc.three_sigma([-value for value in values]) == pytest.approx(3.0 + 3 * 2.0)
 
 
 # ------------------------------------------------------------------------------
