@@ -53,9 +53,12 @@ def cmd_views(args):
 
 
 def cmd_layout(args):
-    from .layout import draw
+    from .layout import draw, plan as plans, text
 
     record = _record(args.cell, args.designs)
+    if args.text:
+        print("\n".join(text.drawing(plans.plan(record), record)))
+        return 0
     gds = draw.run_klayout(record, Path(args.out) / f"{record.cell}.gds")
     print(f"wrote {gds}")
     if args.no_check:
@@ -172,6 +175,10 @@ def cmd_levers(args):
               f"{args.jobs} at a time", file=sys.stderr, flush=True)
     try:
         names = [name.strip() for name in args.only.split(";") if name.strip()] if args.only else None
+        if args.quad:
+            prices = levers.quad_price(args.record, names)
+            print("\n".join(levers.quad_lines(prices, records.load(args.record).raw["area_estimate_um2"])))
+            return 0
         if args.lower_bound:
             found, gate, box = levers.lower_bound(args.jobs, names, log=lambda text: print(f"  {text}", flush=True))
             print("\n".join(levers.bound_lines(found, gate, box)))
@@ -281,7 +288,8 @@ def _size_sine(args):
 def _size_cosine(args):
     from . import budget, bump, char, cosine, datasheet, schematic, search, spec
 
-    target = cosine.Target(args.s_bump, args.s_bias, args.ib)
+    arrangements = [name.strip() for name in args.arrangements.split(";") if name.strip()] or None
+    target = cosine.Target(args.s_bump, args.s_bias, args.ib, None if arrangements is None else tuple(arrangements))
     print(f"nemora size cosine: the given ratio first, then every start searched for the least box, {args.jobs} at a "
           "time; each logs its passes", file=sys.stderr, flush=True)
     try:
@@ -291,7 +299,7 @@ def _size_cosine(args):
         start, report = cosine.ratio_report(target, fits, conditions)
         print("\n".join(cosine.ratio_lines(target, start, report)), flush=True)
         result = cosine.size(target, fits, conditions, rows, log=lambda text: print(f"  {text}", flush=True),
-                             jobs=args.jobs)
+                             jobs=args.jobs, arrangements=target.arrangements)
         prediction = cosine.predicted(result, conditions, fits)
         written = cosine.write(target, result, report, prediction, Path(args.root))
     except (search.SearchError, cosine.SizeError, bump.SizeError, cosine.CosineError, budget.BudgetError,
@@ -517,6 +525,8 @@ def parser():
     one.add_argument("--designs", default="designs", help="folder of the design records")
     one.add_argument("--out", default="build/gds", help="folder of the written GDS")
     one.add_argument("--no-check", action="store_true", help="draw only; run neither the ring check nor signoff")
+    one.add_argument("--text", action="store_true", help="print a text drawing of the plan with the gate share of each "
+                                                        "group instead, and draw nothing")
     one.set_defaults(run=cmd_layout)
 
     one = steps.add_parser("ringcheck", help="check that one closed p+ guard ring, on Activ and Metal1, holds every "
@@ -551,6 +561,8 @@ def parser():
                      help="the replica's S to report on before r is searched; the paper's 0.48")
     one.add_argument("--root", default=".", help="folder that holds designs/, cells/, xschem/ and cace/")
     one.add_argument("-j", "--jobs", type=int, default=sim.cores(), help="starts of the sine or cosine search at a time")
+    one.add_argument("--arrangements", default="", help="the cosine cell's layout arrangements that the search may draw, "
+                                                          "separated by semicolons (default every one)")
     one.set_defaults(run=cmd_size)
 
     one = steps.add_parser("predict", help="check the sizing model's widths and peak currents against ngspice at tt")
@@ -599,6 +611,9 @@ def parser():
                                                 "with --lower-bound the starts of the search")
     one.add_argument("--lower-bound", action="store_true", help="search the model for the least gate instead, with "
                                                                "the sizing's constraints and starts")
+    one.add_argument("--quad", action="store_true", help="price the input pair as a common-centroid quad instead, "
+                                                        "in box and offset, in the arrangements named by --only "
+                                                        "(default the record's and every turned one)")
     one.add_argument("-n", type=int, default=40, help="mismatch samples a corner")
     one.add_argument("--seed", type=int, default=5001, help="seed of the first sample")
     one.add_argument("--out", default="build/levers", help="folder of the candidates' design records")

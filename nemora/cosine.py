@@ -287,6 +287,42 @@ def chains(sizes):
     return found
 
 
+def three_rows(sizes):
+    """The comparator array of two fingers a device in three rows, point-symmetric about its centre:
+    the diodes and the A stack's fingers in the outer rows, the B stack's two fingers in the middle one,
+    each row in two chains, so that every device's fingers have their centroid at the array's centre."""
+    if sizes.comp_fingers != 2:
+        raise plans.LayoutError(f"the comparator's three-row array takes two fingers a device, not {sizes.comp_fingers}")
+    return [[["NDB_0", "NCA1_0", "NCA2_0"], ["NDR_0"]],
+            [["NCB2_0", "NCB1_0"], ["NCB1_1", "NCB2_1"]],
+            [["NDR_1"], ["NCA2_1", "NCA1_1", "NDB_1"]]]
+
+
+# The thin nMOS devices turned as columns at the left of the comparator's rows: the
+# replica pair around its tail, the bias mirror's diode beside the DC level's copy,
+# and the input pair's halves mirrored about their tail. Those flipped have their
+# drain at the bottom, so that each pair stack's middle and the pair's tail each meet
+# in one channel.
+THIN_COLUMNS = ("NRP1", "NTAILR", "NRP2", "NDC", "NBIAS", "NIN1B", "NIN1A", "NTAILB", "NIN2A", "NIN2B")
+THIN_FLIPPED = ("NIN1A", "NIN2A")
+
+
+def centroid_groups(design):
+    """{group: {member: [instances]}} of the record's common-centroid groups: the comparator's devices and
+    diodes, the main correlator against its copy, and the replica's fixed stacks against its trim stacks."""
+    parts = defaultdict(list)
+    for name in records.instances(design):
+        found = SPLIT.fullmatch(name)
+        parts[found["base"] if found else name].append(name)
+    def gather(*bases):
+        return sorted(name for base in bases for name in parts.get(base, []))
+    return {"comparator": {base: gather(base) for base in ("NDB", "NDR", "NCA1", "NCA2", "NCB1", "NCB2")},
+            "correlators": {"main": gather("PBMA1", "PBMA2", "PBMB1", "PBMB2"),
+                            "copy": gather("PBCA1", "PBCA2", "PBCB1", "PBCB2")},
+            "replica": {"fixed": gather("PRMA1", "PRMA2", "PRMB1", "PRMB2"),
+                        "trim": gather("PRTA1", "PRTA2", "PRTB1", "PRTB2")}}
+
+
 # The nMOS rows lie below the pMOS rows, which share one n-well. Each arrangement
 # is a list of rows of chains; "compare" stands for the comparator array's rows. The
 # sizing keeps the arrangement of least drawn area.
@@ -297,19 +333,55 @@ ARRANGEMENTS = {
                                ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
     "three pMOS rows": [["tails", "rpair"], ["pair"], ["mirror"], ["compare"],
                         ["loads_bump", "correlators"], ["loads_replica", "steer"], ["replica", "dc"]],
+    "thin columns": [["compare3"], ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
+    "thin columns, three pMOS rows": [["compare3"], ["loads_bump", "correlators"], ["loads_replica", "steer", "dc"], ["replica"]],
+    "replica pair turned": [["tails", "mirror"], ["pair"], ["compare"], ["loads_bump", "correlators", "loads_replica"],
+                            ["replica", "steer", "dc"]],
+    "replica pair beside the comparator": [["tails", "mirror"], ["pair"], ["compare", "rpair"],
+                                           ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
 }
+# {arrangement: (the devices turned as columns, those with their drain at the bottom, those whose gate leaves at the
+# bottom, the rows beside them)}
+TURNED = {
+    "thin columns": (THIN_COLUMNS, THIN_FLIPPED, THIN_COLUMNS, ("compare_0", "compare_1", "compare_2")),
+    "thin columns, three pMOS rows": (THIN_COLUMNS, THIN_FLIPPED, THIN_COLUMNS, ("compare_0", "compare_1", "compare_2")),
+    "replica pair turned": (("NRP1", "NRP2"), (), (), ("compare_0", "compare_1")),
+}
+TURNED_DUMMIES = ("; the turned columns have one dummy column at each end of their block, of its neighbour's length, "
+                  "its gate and both ends joined in Metal1 and wired to vss")
 DUMMIES = ("one at each row end, of the neighbour's finger width, one gate of the neighbour's L but at most 0.45 um, its gate and "
            "both columns joined in Metal1 and tied to the ring (nMOS) or to vdd (pMOS)")
 
 
+PMOS_ROWS = {"_".join(group) for groups in ARRANGEMENTS.values() for group in groups
+             if group[0] in ("loads_bump", "loads_replica", "replica")}
+
+
 def layout(arrangement, sizes):
     found, rows = chains(sizes), []
+    out = {"arrangement": arrangement, "rows": rows}
     for group in ARRANGEMENTS[arrangement]:
-        if group == ["compare"]:
-            rows += [{"name": f"compare_{k}", "chains": [found[f"compare_{k}"]]} for k in range(sizes.comp_fingers)]
+        if group[0] == "compare":
+            # the array's rows, with any further chains after its first row's
+            rows += [{"name": f"compare_{k}", "chains": [found[f"compare_{k}"]] + ([found[name] for name in group[1:]] if k == 0
+                                                                                 else [])}
+                     for k in range(sizes.comp_fingers)]
+        elif group == ["compare3"]:
+            names = [f"compare_{k}" for k in range(3)]
+            rows += [{"name": name, "chains": row} for name, row in zip(names, three_rows(sizes))]
+            out["even"] = [names]
         else:
             rows.append({"name": "_".join(group), "chains": [found[name] for name in group]})
-    return {"arrangement": arrangement, "rows": rows, "dummies": DUMMIES}
+    # the n-well's tie row between the first two pMOS rows, shared by both
+    pmos = [row["name"] for row in rows if row["name"] in PMOS_ROWS]
+    if len(pmos) > 1:
+        out["tie_below"] = pmos[1]
+    if arrangement in TURNED:
+        columns, flipped, below, beside = TURNED[arrangement]
+        out["blocks"] = [{"name": "thin", "columns": list(columns), "flipped": list(flipped), "gates_below": list(below),
+                          "beside": list(beside)}]
+    out["dummies"] = DUMMIES if arrangement not in TURNED else DUMMIES + TURNED_DUMMIES
+    return out
 
 
 TOPOLOGY = {
@@ -650,10 +722,12 @@ class Target:
     s_bump: float = 0.5
     s_bias: float = 0.48
     ib:     float = 100e-9
+    arrangements: tuple = None     # the layout arrangements that the search may draw, or all
 
     def command(self):
         return f"nemora size cosine --s-bump {self.s_bump:g} --s-bias {self.s_bias:g}" + \
-            ("" if abs(self.ib - 100e-9) < 1e-15 else f" --ib {bump.si(self.ib)}")
+            ("" if abs(self.ib - 100e-9) < 1e-15 else f" --ib {bump.si(self.ib)}") + \
+            ("" if self.arrangements is None else f" --arrangements '{';'.join(self.arrangements)}'")
 
     @property
     def ratio(self):
@@ -793,9 +867,13 @@ def area(sizes, arrangement):
     return plans.drawn_area(design(sizes, arrangement))
 
 
-def best_arrangement(sizes):
+def best_arrangement(sizes, names=None):
+    """(arrangement, um2) of least drawn box among the named arrangements, or all of them."""
+    names = list(ARRANGEMENTS) if names is None else list(names)
+    if unknown := [name for name in names if name not in ARRANGEMENTS]:
+        raise SizeError(f"no arrangement named {', '.join(unknown)}; the arrangements are {', '.join(ARRANGEMENTS)}")
     try:
-        return plans.least_box({name: design(sizes, name) for name in ARRANGEMENTS})
+        return plans.least_box({name: design(sizes, name) for name in names})
     except plans.LayoutError as error:
         raise SizeError(str(error)) from None
 
@@ -1164,12 +1242,15 @@ class Cell(search.Boxed):
 
     def finish(self, sizes, target, fits, conditions, rows, margins):
         corners, _ = evaluate(sizes, conditions, fits, rows)
-        arrangement, drawn = best_arrangement(sizes)
+        arrangement, drawn = self.best_arrangement(sizes)
         return search.Result(sizes, corners, drawn, arrangement, margins)
 
-    # layout
-    design           = staticmethod(design)
-    best_arrangement = staticmethod(best_arrangement)
+    # layout: the search holds the arrangements named, or all of them
+    arrangements = None
+    design       = staticmethod(design)
+
+    def best_arrangement(self, sizes):
+        return best_arrangement(sizes, self.arrangements)
 
     # prediction: figure: (unit, scale to the unit)
     FIGURES = {"fwhm": ("mV", 1), "centre": ("nA", 1), "depth": ("nA", 1)}
@@ -1193,7 +1274,13 @@ class Cell(search.Boxed):
 CELL_MODEL = Cell()
 
 
-def size(target, fits, conditions, rows, log=None, jobs=1, names=None):
-    """The least-area sizes over the starts that meet every constraint on the model, one process a start;
-    returns a search.Result."""
-    return search.starts(CELL_MODEL, target, fits, conditions, rows, log, jobs, names)
+def size(target, fits, conditions, rows, log=None, jobs=1, names=None, arrangements=None):
+    """The least-area sizes over the starts that meet every constraint on the model, one process a start, each
+    drawn in the arrangement of least box among those named (default all); returns a search.Result."""
+    cell = CELL_MODEL
+    if arrangements is not None:
+        if unknown := [name for name in arrangements if name not in ARRANGEMENTS]:
+            raise SizeError(f"no arrangement named {', '.join(unknown)}; the arrangements are {', '.join(ARRANGEMENTS)}")
+        cell = Cell()
+        cell.arrangements = tuple(arrangements)
+    return search.starts(cell, target, fits, conditions, rows, log, jobs, names)

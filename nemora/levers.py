@@ -248,3 +248,142 @@ def run(design_path, workers, count=SAMPLES, seed=SEED, out=OUT, names=None):
         measured = measure(records.from_raw(priced.raw, path), CORNERS, count, seed, workers)
         results.append((lever, priced, measured))
     return results
+
+
+# ------------------------------------------------------------------------------
+# The common-centroid input pair, priced against the mirrored one
+# ------------------------------------------------------------------------------
+
+# Each input pair device (two series halves of pair_w/pair_l) as two parallel stacks,
+# each of four series segments of the half's size: a stack has half the device's W/L,
+# the two stacks its whole, and the pair's gate is four times as large. The stacks lie
+# A B B A, the second of each device mirrored, so that every segment rank has its
+# centroid at the middle.
+QUAD = {1: ("in_p", "bl1"), 2: ("in_n", "bl2")}
+SEGMENTS = 4
+PAIR_HALVES = ("NIN1A", "NIN1B", "NIN2A", "NIN2B")
+GRADIENT = 0.1    # mV/um, the linear VT gradient that the price is given at
+
+
+def quad_names(device, stack):
+    return [f"NQ{device}{stack}_{k}" for k in range(SEGMENTS)]
+
+
+def quad_raw(raw):
+    """A record's raw text with the input pair as the common-centroid quad, drawn in its arrangement: as turned
+    columns where the pair is turned, else as four rows in the pair row's place."""
+    halves = {entry["name"]: entry for entry in raw["devices"] if entry["name"] in PAIR_HALVES}
+    if sorted(halves) != sorted(PAIR_HALVES):
+        raise LeverError("the record has no input pair of halves NIN1A, NIN1B, NIN2A and NIN2B")
+    if len({(one["w"], one["l"]) for one in halves.values()}) != 1:
+        raise LeverError("the input pair's halves differ in size, so a quad of their segments is not the same pair")
+    half = halves["NIN1A"]
+    devices = [entry for entry in raw["devices"] if entry["name"] not in PAIR_HALVES]
+    for device, (gate, drain) in QUAD.items():
+        for stack in "AB":
+            names = quad_names(device, stack)
+            nets = ["tail_b"] + [f"q{device}{stack}_{k}" for k in range(1, SEGMENTS)] + [drain]
+            devices += [dict(half, name=name, s=nets[k], d=nets[k + 1], g=gate) for k, name in enumerate(names)]
+    out = json.loads(json.dumps(raw))
+    out["devices"] = devices
+    order = (quad_names(1, "A") + quad_names(2, "A") + quad_names(2, "B")[::-1] + quad_names(1, "B")[::-1])
+    layout = out["layout"]
+    turned = [block for block in layout.get("blocks", []) if set(PAIR_HALVES) & set(block["columns"])]
+    if turned:
+        block = turned[0]
+        first = min(block["columns"].index(name) for name in PAIR_HALVES)
+        rest = [name for name in block["columns"] if name not in PAIR_HALVES]
+        middle = [name for name in block["columns"][first:] if name not in PAIR_HALVES][:1]
+        # the tail's column, if it stood between the halves, stays at the middle of the quad
+        if middle and block["columns"].index(middle[0]) < max(block["columns"].index(name) for name in PAIR_HALVES):
+            rest.remove(middle[0])
+            quad = order[:2 * SEGMENTS] + middle + order[2 * SEGMENTS:]
+        else:
+            quad = order
+        block["columns"] = rest[:first] + quad + rest[first:]
+        # alternate segments have their drain at the bottom, so that each middle meets its neighbour's in one channel
+        block["flipped"] = [name for name in block.get("flipped", []) if name not in PAIR_HALVES] + \
+            [name for name in order if int(name.rsplit("_", 1)[1]) % 2 == 1]
+        block["gates_below"] = [name for name in block.get("gates_below", []) if name not in PAIR_HALVES] + \
+            (order if set(PAIR_HALVES) & set(block.get("gates_below", [])) else [])
+    else:
+        rows = layout["rows"]
+        where = [k for k, row in enumerate(rows) if any(set(chain) & set(PAIR_HALVES) for chain in row["chains"])]
+        if len(where) != 1 or any(name not in PAIR_HALVES for chain in rows[where[0]]["chains"] for name in chain):
+            raise LeverError("the input pair shares its row with other devices, so the quad's rows cannot take its place")
+        stacks = [quad_names(1, "A"), quad_names(2, "A"), quad_names(2, "B")[::-1], quad_names(1, "B")[::-1]]
+        rows[where[0]:where[0] + 1] = [{"name": f"pair_{k}", "chains": [stack]} for k, stack in enumerate(stacks)]
+        # the four rows at one pitch, so that the stacks' centroids meet along the columns too
+        layout.setdefault("even", []).append([f"pair_{k}" for k in range(len(stacks))])
+    return out
+
+
+def pair_members(design):
+    """{device: [instances]} of the input pair, as halves or as the quad's segments."""
+    names = records.instances(design)
+    quad = {f"NIN{device}": sorted(name for name in names if name.startswith(f"NQ{device}")) for device in QUAD}
+    if all(quad.values()):
+        return quad
+    return {f"NIN{device}": [f"NIN{device}A", f"NIN{device}B"] for device in QUAD}
+
+
+@dataclass
+class QuadPrice:
+    arrangement: str
+    box:         float     # um2, mirrored pair
+    quad_box:    float     # um2, the quad in the same arrangement
+    gate:        float
+    quad_gate:   float
+    distance:    float     # um between the two devices' centroids, mirrored
+    quad_distance: float
+    pair_share:  float     # of the peak position's variance at slow_cold, on the model
+    sigma_mv:    float     # of the peak position at slow_cold, mirrored
+    quad_sigma_mv: float
+    mean_mv:     float
+
+
+def quad_price(path, arrangements=None, fits=None, conditions=None):
+    """QuadPrice of the record's sizes in each arrangement named (default the record's own and every turned one)."""
+    from .layout import array, plan as plans
+
+    held = records.load(path)
+    sizes = cosine.sizes_of(held)
+    fits = fits or char.load_fits()
+    conditions = conditions or spec.conditions()
+    cold = [condition for condition in conditions if condition.name == "slow_cold"]
+    if not cold:
+        raise LeverError("the specification has no slow_cold corner, where the peak offset is priced")
+    corner = cosine.corner_figures(sizes, cold[0], fits, spread=budget.SPREAD)
+    share = sum(part for name, part in corner.budget.ranking("peak_mv") if name in PAIR_HALVES)
+    sigma, mean = corner.budget.sigma("peak_mv"), corner.budget.nominal["peak_mv"]
+    quad_sigma = sigma * math.sqrt(1 - share + share / 4)
+    names = arrangements or [held.layout.get("arrangement", "thin rows apart"), *cosine.TURNED]
+    out = []
+    for name in dict.fromkeys(names):
+        raw = cosine.record(sizes, "nemora levers cosine --quad", arrangement=name)
+        mirrored = records.from_raw(raw, cosine.RECORD)
+        quad = records.from_raw(quad_raw(raw), cosine.RECORD)
+        drawn, drawn_quad = plans.plan(mirrored), plans.plan(quad)
+        distance = array.centroid_spread(drawn.cells, pair_members(mirrored)) / 1000
+        quad_distance = array.centroid_spread(drawn_quad.cells, pair_members(quad)) / 1000
+        out.append(QuadPrice(name, drawn.area_um2, drawn_quad.area_um2, gate_area(mirrored), gate_area(quad), distance,
+                             quad_distance, share, sigma, quad_sigma, mean))
+    return out
+
+
+def quad_lines(prices, box):
+    """The price of the quad in each arrangement, against the signed-off box."""
+    out = [f"the input pair as a common-centroid quad (two parallel stacks a device, four segments a stack, A B B A), "
+           f"priced at the record's sizes against its mirrored pair; a gradient of {GRADIENT:g} mV/um",
+           f"{'arrangement':32}{'box':>8}{'quad box':>10}{'price':>8}{'of box':>8}{'gate':>7}{'quad':>7}"
+           f"{'shift mV':>10}{'quad':>7}{'offset mV':>11}{'quad':>7}"]
+    for one in prices:
+        offset = abs(one.mean_mv) + 3 * one.sigma_mv
+        quad_offset = abs(one.mean_mv) + 3 * one.quad_sigma_mv
+        out.append(f"{one.arrangement:32}{one.box:8.1f}{one.quad_box:10.1f}{one.quad_box - one.box:8.1f}"
+                   f"{100 * (one.quad_box - one.box) / box:7.1f}%{one.gate:7.1f}{one.quad_gate:7.1f}"
+                   f"{GRADIENT * one.distance:10.2f}{GRADIENT * one.quad_distance:7.2f}{offset:11.1f}{quad_offset:7.1f}")
+    if prices:
+        out.append(f"the pair holds {100 * prices[0].pair_share:.1f} % of the peak position's variance at slow_cold on "
+                   f"the model; the quad's four times the gate takes it to a quarter")
+    return out

@@ -189,6 +189,7 @@ def _check_names(record):
             raise RecordError(f"{record.path}: device {one.name} is named twice")
         seen.add(one.name.lower())
     placed = [name for row in record.layout.get("rows", []) for chain in row.get("chains", []) for name in chain]
+    placed += [name for block in record.layout.get("blocks", []) for name in block.get("columns", [])]
     if missing := sorted(set(placed) - set(instances(record))):
         raise RecordError(f"{record.path}: the layout places {', '.join(missing)}, which the device list lacks")
 

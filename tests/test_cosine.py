@@ -419,7 +419,8 @@ def test_the_input_pair_stays_mirrored_about_its_tail_in_every_arrangement():
 
 def test_the_committed_record_meets_every_constraint_on_the_model(fits, conditions, rows):
     design = records.load(ROOT / cosine.RECORD)
-    assert design.raw["sized_by"] == cosine.Target().command()
+    # the search over every arrangement, or over the turned ones
+    assert design.raw["sized_by"] in (cosine.Target().command(), cosine.Target(arrangements=tuple(cosine.TURNED)).command())
     corners, found = cosine.evaluate(cosine.sizes_of(design), conditions, fits, rows)
     assert [one.name for one in corners] == ["typical", "slow_cold", "fast_hot"]
     assert len(found) == 12 * len(corners)

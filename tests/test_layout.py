@@ -55,7 +55,9 @@ def test_every_device_instance_is_placed_once():
     laid = plans.plan(record)
     placed = [one.name for one in laid.cells if one.pcell in ("nmosHV", "pmosHV")]
     assert sorted(name for name in placed if "dummy" not in name) == sorted(records.instances(record))
-    assert sum("dummy" in name for name in placed) == 2 * sum(row.kind != "tap" for row in laid.rows)
+    # a pair of dummies a row and a pair a block of turned columns
+    assert sum("dummy" in name for name in placed) == 2 * sum(row.kind != "tap" for row in laid.rows) + \
+        2 * len(plans.blocks_of(laid.rows))
     assert {one.pcell for one in laid.cells} <= PCELLS
 
 
@@ -64,7 +66,11 @@ def test_rows_end_in_dummies_and_one_tap_line_ties_the_well():
     for row in laid.rows:
         if row.kind != "tap":
             assert "dummy_left" in row.tiles[0].name and "dummy_right" in row.tiles[-1].name
-    assert [row.kind for row in laid.rows].count("tap") == 1 and laid.rows[-1].kind == "tap"
+    kinds = [row.kind for row in laid.rows]
+    assert kinds.count("tap") == 1
+    # the tie row lies between the pMOS rows, shared by the rows on either side
+    tie = kinds.index("tap")
+    assert kinds[tie - 1] == "p" and kinds[tie + 1] == "p"
     assert [one.pcell for one in laid.cells].count("ntap1") == 1
     wells = [rect for rect in laid.rects if rect.layer == "NWell"]
     assert len(wells) == 1
@@ -87,6 +93,11 @@ def test_stack_middles_get_no_wire_and_every_other_net_does():
     routed = {net for lane in laid.lanes for net in lane.tracks}
     middles = {"in1_m", "in2_m", "bma", "bmb", "bca", "bcb", "rta", "rtb"} | {f"{net}_{k}" for net in ("cxa", "cxb", "rma", "rmb")
                                                                            for k in range(2)}
+    # the pair's halves as turned columns meet through a wire, not on one diffusion
+    turned = {name for block in record.layout.get("blocks", []) for name in block["columns"]}
+    if {"NIN1A", "NIN1B", "NIN2A", "NIN2B"} <= turned:
+        assert {"in1_m", "in2_m"} <= routed
+        middles -= {"in1_m", "in2_m"}
     assert middles <= set(record.nets()) and not middles & routed
     assert set(record.nets()) - middles - {"vss"} <= routed
 
@@ -171,10 +182,14 @@ def test_the_sizing_estimate_holds_the_drawn_box_within_15_percent():
 # ------------------------------------------------------------------------------
 
 def chain_with(raw, name):
+    """The chain, or the block's list of turned columns, that places the device."""
     for row in raw["layout"]["rows"]:
         for chain in row["chains"]:
             if name in chain:
                 return chain
+    for block in raw["layout"].get("blocks", []):
+        if name in block["columns"]:
+            return block["columns"]
     raise AssertionError(f"{name} is in no chain")
 
 
@@ -185,8 +200,8 @@ def test_mixed_row_is_refused(tmp_path, raw):
 
 
 def test_unplaced_device_is_refused(tmp_path, raw):
-    chain_with(raw, "NDC").remove("NDC")
-    refused(tmp_path, raw, "NDC is in no layout row")
+    chain_with(raw, "PDO").remove("PDO")
+    refused(tmp_path, raw, "PDO is in no layout row")
 
 
 def test_device_placed_twice_is_refused(tmp_path, raw):
@@ -210,7 +225,8 @@ def test_body_off_the_rail_is_refused(tmp_path, raw):
 
 
 def test_nmos_above_pmos_is_refused(tmp_path, raw):
-    raw["layout"]["rows"].append(raw["layout"]["rows"].pop(0))
+    # the top pMOS row moved under every nMOS row
+    raw["layout"]["rows"].insert(0, raw["layout"]["rows"].pop())
     refused(tmp_path, raw, "below the pMOS rows")
 
 

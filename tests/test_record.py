@@ -38,8 +38,9 @@ def test_sizes_and_pins_reach_the_netlist(raw):
     record = records.load(RECORD)
     record.path = Path("designs") / "cosine.json"
     text = netlist.text(record, record.raw["sized_by"])
+    assert record.raw["sized_by"].startswith("nemora size cosine --s-bump 0.5 --s-bias 0.48")
     assert text.splitlines()[0] == ("* written by nemora from designs/cosine.json "
-                                    "(sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit")
+                                    f"(sized by `{record.raw['sized_by']}`); do not edit")
     assert netlist.text(record, None).splitlines()[0] == "* written by nemora from designs/cosine.json; do not edit"
     assert f".subckt nemora_cosine {' '.join(pin['name'] for pin in raw['pins'])}" in text
     cards = lines_of(text)
@@ -57,11 +58,15 @@ def test_sizes_and_pins_reach_the_netlist(raw):
 
 def test_parallel_copies_are_repeated_instances(tmp_path, raw):
     raw["devices"][0]["count"] = 3
-    for row in raw["layout"]["rows"]:
-        for chain in row["chains"]:
-            if raw["devices"][0]["name"] in chain:
-                at = chain.index(raw["devices"][0]["name"])
-                chain[at:at + 1] = [f"{raw['devices'][0]['name']}_{k}" for k in range(3)]
+    name = raw["devices"][0]["name"]
+    # the device's place in its chain, or in a block's columns and their lists
+    places = [chain for row in raw["layout"]["rows"] for chain in row["chains"]]
+    places += [block[key] for block in raw["layout"].get("blocks", []) for key in ("columns", "flipped", "gates_below")
+               if key in block]
+    for chain in places:
+        if name in chain:
+            at = chain.index(name)
+            chain[at:at + 1] = [f"{name}_{k}" for k in range(3)]
     text = netlist.text(records.load(write(tmp_path, raw)), "test")
     names = [name for name in lines_of(text) if name.startswith(f"X{raw['devices'][0]['name']}")]
     assert names == [f"X{raw['devices'][0]['name']}_{k}" for k in range(3)]

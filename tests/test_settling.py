@@ -83,6 +83,7 @@ def test_the_slowest_step_against_the_step_bench(model, bench):
     assert 1e6 * steps[slowest][2] == pytest.approx(bench["settle_us"], rel=0.25)
 
 
+@listed("model_step_change")
 def test_the_changes_of_the_steps_against_the_step_bench(model, bench):
     for number, step in enumerate(model.step_settling(), start=1):
         assert 1e9 * step[4] == pytest.approx(bench[f"step{number}_change_na"], rel=0.25, abs=0.05)

@@ -17,7 +17,7 @@ SHEET   = ROOT / "cace" / "nemora_cosine.yaml"
 RECORD  = ROOT / "designs" / "cosine.json"
 LIMITS  = ROOT / "signoff" / "cosine.limits.toml"
 SIGNOFF = ROOT / "tests" / "fixtures" / "signoff_values.csv"
-COMMAND = "nemora size cosine --s-bump 0.5 --s-bias 0.48"
+COMMAND = records.load(ROOT / "designs" / "cosine.json").raw["sized_by"]
 
 
 @pytest.fixture

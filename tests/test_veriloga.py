@@ -231,10 +231,10 @@ def test_the_model_names_its_generator_and_holds_three_sets():
 
 
 def test_the_written_law_matches_the_schematic_peak():
-    """The law's centre and DC level land near the cell's: 30.93 and 26.68 nA at typical on the schematic."""
+    """The law's centre and DC level land near the cell's: 30.66 and 26.79 nA at typical on the schematic."""
     p = written()["typical"]
-    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.93, abs=0.1)
-    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.68, abs=0.1)
+    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.66, abs=0.1)
+    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.79, abs=0.1)
     # the S factor matters: the sink and the copy change by more than the limit without it
     dropped = dict(p, s=4.0)
     assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 4.25e-9

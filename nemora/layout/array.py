@@ -38,3 +38,45 @@ def gradient_error(rows, weights, slope_x, slope_y):
     for unit, (x, y) in centroids(rows).items():
         total += weights.get(unit, 0.0) * (slope_x * (x - centre[0]) + slope_y * (y - centre[1]))
     return total
+
+
+# ------------------------------------------------------------------------------
+# Centroids of a drawn plan
+# ------------------------------------------------------------------------------
+
+def gate_centre(cell):
+    """(x, y) nm of the middle of a transistor PCell's gates, as placed, with its quarter turns."""
+    from .geometry import CONT_EXTRA, GATE_START, nm
+
+    try:
+        width, length, fingers = nm(float(cell.params["w"][:-1])), nm(float(cell.params["l"][:-1])), int(cell.params["ng"])
+    except (KeyError, ValueError) as error:
+        raise LayoutError(f"{cell.name} is no transistor PCell with w, l and ng: {error}") from None
+    x = GATE_START + ((fingers - 1) * (length + CONT_EXTRA) + length) / 2
+    y = width / fingers / 2
+    for _ in range(cell.turns % 4):
+        x, y = -y, x
+    return cell.x + x, cell.y + y
+
+
+def drawn_centroids(cells, members):
+    """{member: (x, y)} nm, the mean gate centre of each member's instances among a plan's cells;
+    members is {member: [instance names]}."""
+    placed = {cell.name: cell for cell in cells}
+    found = {}
+    for member, names in members.items():
+        if not names:
+            raise LayoutError(f"{member} names no instance")
+        if missing := [name for name in names if name not in placed]:
+            raise LayoutError(f"{', '.join(missing)} of {member} is not drawn")
+        spots = [gate_centre(placed[name]) for name in names]
+        found[member] = (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+    return found
+
+
+def centroid_spread(cells, members):
+    """nm, the largest distance between the centroids of two members of a group."""
+    found = list(drawn_centroids(cells, members).values())
+    if len(found) < 2:
+        raise LayoutError("a common-centroid group needs two members or more")
+    return max(((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5 for k, (ax, ay) in enumerate(found) for bx, by in found[k + 1:])

@@ -60,6 +60,15 @@ DUMMY_L      = 0.45   # um, longest dummy gate
 WELL_TO_RING = 400    # n-well to the substrate ring
 FIRST_CHANNEL = 900   # ring to the first row, clear of the PCells' own ThickGateOx
 
+# turned devices: a PCell rotated a quarter turn, its gate length along y, drawn as a
+# column with its gate strap on its left; a block of such columns sits at the left of
+# a group of rows
+TURN_ACTIV   = 480    # column origin to its Activ: the strap, then the strap's gap to the Activ
+TURN_PAD     = (20, 280)    # its gate pad's Metal1 in x, over the strap
+TURN_CAP     = 180    # the rotated gate's end cap past the Activ
+TURN_SPACE   = 180    # the least poly space from one column's end cap to the next column's strap
+BLOCK_GAP    = 400    # a block's rightmost shape to the Activ of the rows beside it
+
 
 class LayoutError(Exception):
     """A record that this generator cannot draw."""
@@ -81,6 +90,7 @@ class Cell:
     x: int
     y: int
     name: str = ""
+    turns: int = 0      # quarter turns anticlockwise about the origin
 
 
 @dataclass
@@ -101,6 +111,7 @@ class Terminal:
     high: int = None
     owner: str = ""
     reach: int = 0    # height of a source or drain column's Metal1 above the row base
+    block: object = None   # a block's stub rises from that block's base, not from the row under its channel
 
 
 @dataclass

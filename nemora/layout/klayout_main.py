@@ -46,7 +46,7 @@ def build(record_path, gds_path):
         variant = layout.create_cell(one.pcell, LIBRARY, one.params)
         if variant is None:
             raise SystemExit(f"Error: {LIBRARY} has no PCell {one.pcell}")
-        top.insert(db.CellInstArray(variant.cell_index(), db.Trans(db.Point(one.x, one.y))))
+        top.insert(db.CellInstArray(variant.cell_index(), db.Trans(one.turns, False, one.x, one.y)))
 
     # own shapes and labels
     for rect in laid.rects:

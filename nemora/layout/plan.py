@@ -7,19 +7,15 @@ from dataclasses import dataclass, field
 
 from .. import record as records
 from . import rings, route, stack
-from .geometry import (CHANNEL_EDGE, CONT, CONT_EDGE, DEVICE_GAP, EDGE, EDGE_N, FIRST_CHANNEL, NWELL_OVER, RING, STUB,
-                       TRACK_W, WELL_SPACE, WELL_TO_RING, Cell, Label, LayoutError, Rect, Terminal, nm, snap)
+from .geometry import (BLOCK_GAP, CHANNEL_EDGE, CONT, CONT_EDGE, DEVICE_GAP, EDGE, EDGE_N, FIRST_CHANNEL, NWELL_OVER, RING,
+                       STUB, TRACK_W, TURN_SPACE, WELL_SPACE, WELL_TO_RING, Cell, Label, LayoutError, Rect, Terminal,
+                       nm, snap)
 
-__all__ = ["LayoutError", "Plan", "Row", "plan", "rows_of", "place_row", "nm"]
+__all__ = ["LayoutError", "Plan", "Row", "Block", "plan", "rows_of", "place", "place_row", "nm"]
 
 
-@dataclass
-class Row:
-    name: str
-    kind: str
-    tiles: list
-    xs: list = field(default_factory=list)
-    base: int = 0
+class Tiled:
+    """Tiles side by side, as high as the highest of them."""
 
     @property
     def top(self):
@@ -29,8 +25,42 @@ class Row:
     def height(self):
         return max(tile.height for tile in self.tiles)
 
+
+@dataclass
+class Row(Tiled):
+    name: str
+    kind: str
+    tiles: list
+    xs: list = field(default_factory=list)
+    base: int = 0
+    block: object = None    # the block of turned columns at the row's left, if any
+
     @property
     def width(self):
+        return self.xs[-1] + self.tiles[-1].width
+
+
+@dataclass
+class Block(Tiled):
+    """Turned columns side by side at the left of a group of consecutive rows, on the first one's base.
+    Their lower stubs fall to the channel under the group and their upper stubs rise to the channel over it."""
+    name: str
+    kind: str
+    tiles: list
+    rows: list              # indices of the rows beside it, in order
+    x: int = 0
+    base: int = 0
+
+    @property
+    def xs(self):
+        out, x = [], self.x
+        for tile in self.tiles:
+            out.append(x)
+            x += tile.width + TURN_SPACE
+        return out
+
+    @property
+    def right(self):
         return self.xs[-1] + self.tiles[-1].width
 
 
@@ -68,6 +98,13 @@ def rows_of(record):
             ends[device.nets[terminal]].add((name, terminal))
     keep = set(record.pins) | set(record.probes)
     placed, rows = [], []
+    beside = {}
+    blocks = record.layout.get("blocks", [])
+    for entry in blocks:
+        for name in entry.get("beside", []):
+            if name in beside:
+                raise LayoutError(f"row {name} is beside two blocks")
+            beside[name] = entry.get("name", "block")
     for entry in record.layout.get("rows", []):
         name = entry.get("name", f"row{len(rows)}")
         groups = entry.get("chains", [])
@@ -92,7 +129,8 @@ def rows_of(record):
         # nMOS dummies are tied to the ring beside them, pMOS dummies to a vdd column of
         # their neighbour, or else to vdd through a terminal of their own
         first, last = pieces[0][0], pieces[-1][-1]
-        tiles = [stack.dummy(f"{name}_dummy_left", first, rail, "left", kind == "p",
+        # beside a block the left dummy cannot reach the ring, so it takes a wire of its own
+        tiles = [stack.dummy(f"{name}_dummy_left", first, rail, "left", kind == "p" or name in beside,
                              first.columns(first.flipped)[0] == rail), *tiles,
                  stack.dummy(f"{name}_dummy_right", last, rail, "right", kind == "p",
                              last.columns(last.flipped)[-1] == rail)]
@@ -100,6 +138,8 @@ def rows_of(record):
         rows.append(Row(name, kind, tiles))
     if not rows:
         raise LayoutError(f"{record.path}: the record has no layout rows")
+    for entry in blocks:
+        placed += _block(entry, instances, rows)
     if twice := sorted({name for name in placed if placed.count(name) > 1}):
         raise LayoutError(f"{', '.join(twice)} placed twice")
     if unplaced := [name for name in instances if name not in placed]:
@@ -111,11 +151,78 @@ def rows_of(record):
         raise LayoutError("the cell needs the pins vss and vdd for its substrate ring and n-well tie")
     if "p" in kinds:
         pmos = [row for row in rows if row.kind == "p"]
-        for row in rows:
-            place_row(row, 0)
+        for row in pmos:
+            place_row(row, RING + margin(row))
         span = max(row.width for row in pmos) - min(row.xs[0] for row in pmos)
-        rows.append(Row("well_tie", "tap", [stack.ntap_line("well_tie", span, "vdd")]))
+        # one tie row over the pMOS rows, or under the pMOS row that the record names, shared by the rows on either side
+        tie = Row("well_tie", "tap", [stack.ntap_line("well_tie", span, "vdd")])
+        below = record.layout.get("tie_below")
+        if below is None:
+            rows.append(tie)
+        elif below in [row.name for row in pmos]:
+            rows.insert(rows.index(next(row for row in pmos if row.name == below)), tie)
+        else:
+            raise LayoutError(f"the tie row must lie under a pMOS row, not under {below!r}")
     return rows
+
+
+def _block(entry, instances, rows):
+    """A block of the record's layout as turned columns, with a dummy column at each end; returns the devices it places."""
+    name = entry.get("name", "block")
+    names = entry.get("columns", [])
+    if not names:
+        raise LayoutError(f"block {name} places no device")
+    for one in names:
+        if one not in instances:
+            raise LayoutError(f"block {name} places {one}, which is no device instance of the record")
+    pieces = [stack.piece_of(one, instances[one]) for one in names]
+    kinds = {piece.kind for piece in pieces}
+    if kinds != {"n"}:
+        raise LayoutError(f"block {name} holds {'pMOS' if 'p' in kinds else 'no'} devices; a block of turned columns "
+                          f"lies outside the n-well and holds nMOS devices only")
+    for piece in pieces:
+        if piece.nets["b"] != "vss":
+            raise LayoutError(f"device {piece.name} has its body on {piece.nets['b']}; a substrate device of this generator "
+                              f"has its body on vss")
+    order = {row.name: k for k, row in enumerate(rows)}
+    wanted = entry.get("beside", [])
+    if not wanted or any(one not in order for one in wanted):
+        raise LayoutError(f"block {name} must lie beside rows of the layout, not {wanted!r}")
+    indices = [order[one] for one in wanted]
+    if indices != list(range(indices[0], indices[0] + len(indices))) or any(rows[k].kind != "n" for k in indices):
+        raise LayoutError(f"block {name} must lie beside consecutive nMOS rows, not {', '.join(wanted)}")
+    below, flipped = set(entry.get("gates_below", [])), set(entry.get("flipped", []))
+    if stray := sorted((below | flipped) - set(names)):
+        raise LayoutError(f"block {name} turns {', '.join(stray)}, which it does not hold")
+    tiles = [stack.turned(piece.name, piece, piece.name not in below, piece.name in flipped) for piece in pieces]
+    tiles = [stack.turned_dummy(f"{name}_dummy_left", pieces[0], "vss"), *tiles,
+             stack.turned_dummy(f"{name}_dummy_right", pieces[-1], "vss")]
+    block = Block(name, "n", tiles, indices)
+    for k in indices:
+        rows[k].block = block
+    return names
+
+
+def blocks_of(rows):
+    found = []
+    for row in rows:
+        if row.block is not None and row.block not in found:
+            found.append(row.block)
+    return found
+
+
+def place(rows):
+    """Each row from its margin, or from the right of the block beside it, and the tie row from the pMOS rows' left."""
+    for block in blocks_of(rows):
+        block.x = RING + EDGE_N
+    for row in rows:
+        if row.kind == "tap":
+            continue
+        place_row(row, RING + margin(row) if row.block is None else row.block.right + BLOCK_GAP)
+    pmos = [row for row in rows if row.kind == "p"]
+    for row in rows:
+        if row.kind == "tap":
+            place_row(row, min(one.xs[0] for one in pmos))
 
 
 def margin(row):
@@ -132,9 +239,9 @@ def place_row(row, x0):
         x += tile.width
 
 
-def _moved(stub, x):
+def _moved(stub, x, block=None):
     return Terminal(stub.net, stub.x + x, stub.y, stub.up, None if stub.low is None else stub.low + x,
-                    None if stub.high is None else stub.high + x, stub.owner, stub.reach)
+                    None if stub.high is None else stub.high + x, stub.owner, stub.reach, block)
 
 
 # ------------------------------------------------------------------------------
@@ -156,6 +263,14 @@ def _lanes(rows, origin, inner_right, forced):
         down = set(route.order_over(overs[k], {}, spill=True)) | forced[k]
         channels[k].down += [via for via in overs[k].vias if via.net in down]
         overs[k].vias = [via for via in overs[k].vias if via.net not in down]
+    for block in blocks_of(rows):
+        first, last = block.rows[0], block.rows[-1]
+        for tile, x in zip(block.tiles, block.xs):
+            for stub in tile.terminals:
+                if stub.up:
+                    channels[last + 1].up.append(_moved(stub, x, block))
+                else:
+                    channels[first].down.append(_moved(stub, x))
     # the ring meets vss near both ends of the outer channels
     for channel, rising in ((channels[0], True), (channels[-1], False)):
         for x in (origin, inner_right - (origin - RING)):
@@ -168,16 +283,16 @@ def _lanes(rows, origin, inner_right, forced):
     return lanes + [channels[-1]]
 
 
+def inner_right_of(rows):
+    """The ring's inner right edge: a margin past the widest row."""
+    return max(row.width + margin(row) for row in rows)
+
+
 def plan(record):
     rows = rows_of(record)
     origin = RING + min(EDGE, EDGE_N)
-    for row in rows:
-        place_row(row, RING + margin(row))
-    pmos = [row for row in rows if row.kind == "p"]
-    for row in rows:
-        if row.kind == "tap":
-            place_row(row, min(one.xs[0] for one in pmos))
-    inner_right = max(row.width + margin(row) for row in rows)
+    place(rows)
+    inner_right = inner_right_of(rows)
 
     # a net that no longer fits over its row once its Metal3 column joins it goes down to stubs
     forced = defaultdict(set)
@@ -200,22 +315,43 @@ def plan(record):
             break
         forced[crowded[0]].add(crowded[1])
 
-    # heights: channels, rows and the well edge
+    # heights: channels, rows and the well edge; the channels between the rows of an even group
+    # are all as high as the highest of them, so that the group's rows lie at one pitch
     y = RING
     channels = lanes[0::2]
+    order = {row.name: k for k, row in enumerate(rows)}
+    even = {}
+    for group in record.layout.get("even", []):
+        if any(name not in order for name in group):
+            raise LayoutError(f"the even group {group!r} names a row that the layout lacks")
+        indices = [order[name] for name in group]
+        if len(indices) < 2 or indices != list(range(indices[0], indices[0] + len(indices))):
+            raise LayoutError(f"the even group {group!r} must name two or more consecutive rows")
+        inner = indices[1:]
+        for k in inner:
+            even[k] = max(channels[j].needed for j in inner)
     for k, row in enumerate(rows):
         channel = channels[k]
         channel.low = y
         need = channel.needed
         before = rows[k - 1] if k else None
         if before is not None and before.kind == "n" and row.kind == "p":
-            need = max(need, WELL_SPACE + before.height - before.top)
+            activ = before.base + before.height
+            if before.block is not None:
+                activ = max(activ, before.block.base + before.block.height)
+            need = max(need, WELL_SPACE - (y - activ))
         if k == 0:
             need = max(need, FIRST_CHANNEL)
+        need = max(need, even.get(k, 0))
         row.base = y + max(need, 2 * CHANNEL_EDGE)
         channel.high = row.base
         lanes[2 * k + 1].base = row.base
+        if row.block is not None and row.block.rows[0] == k:
+            row.block.base = row.base
         y = row.base + row.top
+        if row.block is not None and row.block.rows[-1] == k:
+            # the channel over the group starts over the block's tallest column
+            y = max(y, row.block.base + row.block.top)
     last = channels[-1]
     last.low = y
     top_well = rows[-1].base + rows[-1].height + NWELL_OVER if rows[-1].kind in ("p", "tap") else y
@@ -224,6 +360,7 @@ def plan(record):
 
     out = Plan(record.cell, rows=rows, lanes=lanes)
     _draw_rows(out, rows, inner_right)
+    _draw_blocks(out, rows)
     rings.well(out, rows)
     bases = [RING] + [row.base for row in rows]
     route.draw(out, lanes, [bases[k // 2] if k % 2 == 0 else 0 for k in range(len(lanes))], columns, reach)
@@ -239,16 +376,27 @@ def plan(record):
 def _draw_rows(out, rows, inner_right):
     for row in rows:
         if row.kind == "n":
-            # Metal1 from each end dummy's outer column to the ring
+            # Metal1 from each end dummy's outer column to the ring, but for a left dummy beside a block
             middle = snap(row.base + row.tiles[0].height / 2)
-            out.rects.append(Rect("Metal1", RING - 20, middle - STUB // 2, row.xs[0] + CONT_EDGE + CONT // 2, middle + STUB // 2))
+            if row.block is None:
+                out.rects.append(Rect("Metal1", RING - 20, middle - STUB // 2, row.xs[0] + CONT_EDGE + CONT // 2,
+                                      middle + STUB // 2))
             middle = snap(row.base + row.tiles[-1].height / 2)
             out.rects.append(Rect("Metal1", row.width - CONT_EDGE - CONT // 2, middle - STUB // 2, inner_right + 20, middle + STUB // 2))
-        for tile, x in zip(row.tiles, row.xs):
-            for one in tile.cells:
-                out.cells.append(Cell(one.pcell, one.params, one.x + x, one.y + row.base, one.name))
-            for rect in tile.rects:
-                out.rects.append(Rect(rect.layer, rect.x0 + x, rect.y0 + row.base, rect.x1 + x, rect.y1 + row.base))
+        _draw_tiles(out, row.tiles, row.xs, row.base)
+
+
+def _draw_tiles(out, tiles, xs, base):
+    for tile, x in zip(tiles, xs):
+        for one in tile.cells:
+            out.cells.append(Cell(one.pcell, one.params, one.x + x, one.y + base, one.name, one.turns))
+        for rect in tile.rects:
+            out.rects.append(Rect(rect.layer, rect.x0 + x, rect.y0 + base, rect.x1 + x, rect.y1 + base))
+
+
+def _draw_blocks(out, rows):
+    for block in blocks_of(rows):
+        _draw_tiles(out, block.tiles, block.xs, block.base)
 
 
 def _draw_labels(out, record, lanes):
@@ -295,18 +443,29 @@ class Footprint:
     """A layout's box from its rows' footprints, with the height of the channels, the
     well spacing and the ring taken from one drawn plan, so that it is smooth in the sizes."""
     fixed_height: int    # nm
+    inner: dict = field(default_factory=dict)   # block: nm of the channels between the rows beside it
 
     @classmethod
     def of(cls, record):
         drawn = plan(record)
         x0, y0, x1, y1 = drawn.box
-        return cls((y1 - y0) - sum(row.top for row in drawn.rows))
+        channels = drawn.lanes[0::2]
+        inner = {block.name: sum(channels[k].high - channels[k].low for k in block.rows[1:]) for block in blocks_of(drawn.rows)}
+        return cls((y1 - y0) - sum(row.top for row in drawn.rows) - _excess(drawn.rows, inner), inner)
 
     def area(self, record):
         """um2 of the record's box, its rows placed as the plan places them."""
         rows = rows_of(record)
-        for row in rows:
-            place_row(row, RING + margin(row))
-        width = max(row.width + margin(row) for row in rows) + RING + 60
-        height = self.fixed_height + sum(row.top for row in rows)
+        place(rows)
+        width = inner_right_of(rows) + RING + 60
+        height = self.fixed_height + sum(row.top for row in rows) + _excess(rows, self.inner)
         return width * height / 1e6
+
+
+def _excess(rows, inner):
+    """nm by which the blocks stand over the rows beside them and the channels between those rows."""
+    total = 0
+    for block in blocks_of(rows):
+        span = sum(rows[k].top for k in block.rows) + inner.get(block.name, 0)
+        total += max(0, block.top - span)
+    return total

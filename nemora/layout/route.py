@@ -198,7 +198,10 @@ def draw(out, lanes, bases, columns, reach):
     for k, lane in enumerate(lanes):
         for stub in lane.up:
             y = lane.track_y(lane.tracks[stub.net])
-            y0 = bases[k] + stub.y if stub.owner != "ring" else lane.low - RING
+            if stub.owner == "ring":
+                y0 = lane.low - RING
+            else:
+                y0 = (stub.block.base if stub.block is not None else bases[k]) + stub.y
             _stub(out, stub.x, y0, y + VIA_END, y)
         for stub in lane.down:
             y = lane.track_y(lane.tracks[stub.net])

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from .. import kit
 from .geometry import (ACTIV_ENDS, BAR_HIGH, BAR_LOW, COLUMN, COLUMN_M1, CONT, CONT_EDGE, CONT_EXTRA, DEVICE_GAP, DUMMY_L,
-                       GATE_START, GCONT_HIGH, GCONT_LOW, JOIN_GAP, PAD_HIGH, PAD_LOW, PRIVATE_M1, STUB, STUB_INTO, TAP_H, Cell,
-                       LANDING_W, LayoutError, Rect, Terminal, Tile, nm, snap, um_text)
+                       GATE_START, GCONT_HIGH, GCONT_LOW, JOIN_GAP, PAD_HIGH, PAD_LOW, PRIVATE_M1, STUB, STUB_INTO, TAP_H,
+                       TURN_ACTIV, TURN_CAP, TURN_PAD, Cell, LANDING_W, LayoutError, Rect, Terminal, Tile, nm, snap, um_text)
 
 
 @dataclass
@@ -214,4 +214,79 @@ def ntap_line(name, width, net):
     tile.terminals.append(Terminal(net, snap(width / 2), TAP_H // 2, False, snap(width / 2) - 2000, snap(width / 2) + 2000, name,
                                    reach=TAP_H))
     tile.top = TAP_H
+    return tile
+
+
+# ------------------------------------------------------------------------------
+# Turned columns
+# ------------------------------------------------------------------------------
+# A column is one single-finger PCell turned a quarter turn anticlockwise, so that
+# its gate length runs up the column: its source or drain contact lies at the
+# bottom and the other at the top, and its own gate strap runs along its left side.
+# In the column's frame the strap is at x 0 to BAR_HIGH - BAR_LOW, the Activ from
+# TURN_ACTIV for the finger's width, and the gate's end cap TURN_CAP past it; the
+# contacts' Metal1 is the PCell's own.
+
+def column_ends(piece, drain_below=False):
+    """Nets at the bottom and the top of a turned piece: its source at the bottom, or its drain where asked."""
+    bottom, top = ("d", "s") if drain_below else ("s", "d")
+    return piece.nets[bottom], piece.nets[top]
+
+
+def column_width(finger):
+    """nm from a column's strap to the end cap of its gate, for a finger of that width."""
+    return TURN_ACTIV + finger + TURN_CAP
+
+
+def _column(tile, piece, gate_top=True, gate_net=None):
+    """Shapes of one turned piece in its tile; returns the length of its Activ in y."""
+    if piece.ng != 1:
+        raise LayoutError(f"{piece.name} has {piece.ng} fingers; a turned column holds one")
+    length, finger = nm(piece.l), piece.finger
+    height = piece.width
+    origin = TURN_ACTIV + finger      # the rotated PCell's origin, at the Activ's right edge
+    tile.cells.append(Cell(kit.MODELS[piece.model]["pcell"], {"w": um_text(finger), "l": um_text(length), "ng": "1"},
+                           origin, 0, piece.name, turns=1))
+    # the strap, the gate contact at the middle of the gate and the pad along it
+    first, last = GATE_START, GATE_START + length
+    tile.rects.append(Rect("GatPoly", origin - finger - BAR_HIGH, first, origin - finger - BAR_LOW, last))
+    middle = snap(GATE_START + length / 2)
+    tile.rects.append(Rect("Cont", origin - finger - GCONT_HIGH, middle - CONT // 2, origin - finger - GCONT_LOW,
+                           middle + CONT // 2))
+    tile.rects.append(Rect("Metal1", TURN_PAD[0], first, TURN_PAD[1], last))
+    centre = snap((TURN_PAD[0] + TURN_PAD[1]) / 2)
+    if gate_net is not None:
+        tile.terminals.append(Terminal(gate_net, centre, last - STUB_INTO if gate_top else first + STUB_INTO, gate_top,
+                                       owner=piece.name))
+    tile.top = max(tile.top, height)
+    return height
+
+
+def turned(name, piece, gate_top=True, drain_below=False):
+    """One turned column: its source or drain stubs fall to the channel below from the bottom contact and
+    rise to the channel above from the top one, and its gate stub leaves the pad at the top or the bottom."""
+    tile = Tile(name, piece.kind, column_width(piece.finger), 0)
+    height = _column(tile, piece, gate_top, piece.nets["g"])
+    bottom, top = column_ends(piece, drain_below)
+    x = snap(TURN_ACTIV + piece.finger / 2)
+    tile.terminals.append(Terminal(bottom, x, CONT_EDGE + CONT // 2, False, owner=piece.name))
+    tile.terminals.append(Terminal(top, x, height - CONT_EDGE - CONT // 2, True, owner=piece.name))
+    tile.height = height
+    piece.flipped = drain_below
+    return tile
+
+
+def turned_dummy(name, neighbour, rail):
+    """A turned column of the neighbour's length with its gate and both ends joined in Metal1 to one stub
+    that falls to the rail in the channel below."""
+    piece = Piece(name, neighbour.model, dict.fromkeys("dgsb", rail), neighbour.finger / 1000, neighbour.l, 1)
+    tile = Tile(name, piece.kind, column_width(piece.finger), 0)
+    height = _column(tile, piece)
+    low, high = CONT_EDGE - CONT // 2, CONT_EDGE + CONT // 2
+    right = TURN_ACTIV + piece.finger
+    tile.rects.append(Rect("Metal1", TURN_PAD[0], low, TURN_PAD[1], height - low))
+    tile.rects.append(Rect("Metal1", TURN_PAD[0], low, right, high))
+    tile.rects.append(Rect("Metal1", TURN_PAD[0], height - high, right, height - low))
+    tile.terminals.append(Terminal(rail, snap(TURN_ACTIV + piece.finger / 2), high, False, owner=name))
+    tile.height = height
     return tile
