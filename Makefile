@@ -86,7 +86,7 @@ sine:
 
 # the cosine cell, sized for least layout area on its model
 size-cosine:
-	$(NEMORA) size cosine --s-bump 0.5 --s-bias 0.48
+	$(NEMORA) size cosine --s-bump 0.5 --s-bias 0.48 --arrangements 'thin columns;thin columns, three pMOS rows;replica pair turned'
 
 # the prediction check of every sized cell
 predict:

@@ -1,4 +1,4 @@
-# written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit
+# written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48 --arrangements 'thin columns;thin columns, three pMOS rows;replica pair turned'`); do not edit
 name: nemora_cosine
 description: Cosine cell of 48 devices on ihp-sg13g2. Each bench runs at every corner of the specification
   without mismatch and over fixed mismatch seeds.
@@ -99,7 +99,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 256.5
+          value: 268.4
         maximum:
           value: 400.0
       peak_offset:
@@ -111,14 +111,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.168
+          value: 4.128
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 25.76
+          value: 26.19
     conditions:
       corner:
         typical: tt
@@ -182,7 +182,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 25.24
+          value: 24.25
         maximum:
           value: 45.0
       centre_peak:
@@ -259,7 +259,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 237.0
+          value: 252.7
         maximum:
           value: 400.0
       peak_offset:
@@ -271,14 +271,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.069
+          value: 4.083
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 26.88
+          value: 26.71
     conditions:
       corner:
         typical: ss
@@ -342,7 +342,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 29.14
+          value: 28.18
         maximum:
           value: 45.0
       centre_peak:
@@ -410,7 +410,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3574
+          value: 0.3575
         maximum:
           value: 2.0
       fwhm:
@@ -419,7 +419,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 278.1
+          value: 288.5
         maximum:
           value: 400.0
       peak_offset:
@@ -431,14 +431,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.248
+          value: 4.189
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 24.91
+          value: 25.52
     conditions:
       corner:
         typical: ff
@@ -502,7 +502,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 23.26
+          value: 22.28
         maximum:
           value: 45.0
       centre_peak:
@@ -570,7 +570,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 3.761
+          value: 2.815
         maximum:
           value: 50.0
     conditions:
@@ -666,7 +666,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 5.107
+          value: 3.11
         maximum:
           value: 50.0
     conditions:
@@ -762,7 +762,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 3.224
+          value: 2.603
         maximum:
           value: 50.0
     conditions:

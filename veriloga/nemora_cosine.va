@@ -16,43 +16,43 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
     parameter real    rbias  = 6e6 from (0:inf);
 
     // typical
-    parameter real s_typical         = 6.19973;
-    parameter real vs_typical        = 0.0889462;    // V
-    parameter real vs_sink_typical   = 0.0592712;    // V
+    parameter real s_typical         = 6.13645;
+    parameter real vs_typical        = 0.0946273;    // V
+    parameter real vs_sink_typical   = 0.0624024;    // V
     parameter real x0_typical        = 0;            // V
-    parameter real idc_typical       = 2.65703e-08;  // A
-    parameter real a_typical         = 1.96886e-08;  // A
-    parameter real b_typical         = 2.39478e-07;  // A
-    parameter real r_typical         = 0.0336274;
-    parameter real p_typical         = 3.35187e-07;  // A
-    parameter real q_typical         = 4.25368e-08;  // A
-    parameter real tau_typical       = 1.4919e-06;   // s
+    parameter real idc_typical       = 2.66371e-08;  // A
+    parameter real a_typical         = 2.04905e-08;  // A
+    parameter real b_typical         = 2.37302e-07;  // A
+    parameter real r_typical         = 0.0376375;
+    parameter real p_typical         = 3.35659e-07;  // A
+    parameter real q_typical         = 4.28301e-08;  // A
+    parameter real tau_typical       = 1.11095e-06;  // s
 
     // slow_cold
-    parameter real s_slow_cold       = 6.97076;
-    parameter real vs_slow_cold      = 0.0775754;    // V
-    parameter real vs_sink_slow_cold = 0.0520851;    // V
+    parameter real s_slow_cold       = 6.86972;
+    parameter real vs_slow_cold      = 0.0823856;    // V
+    parameter real vs_sink_slow_cold = 0.0548379;    // V
     parameter real x0_slow_cold      = 0;            // V
-    parameter real idc_slow_cold     = 2.61794e-08;  // A
-    parameter real a_slow_cold       = 1.75385e-08;  // A
-    parameter real b_slow_cold       = 2.31623e-07;  // A
-    parameter real r_slow_cold       = 0.0315769;
-    parameter real p_slow_cold       = 3.33112e-07;  // A
-    parameter real q_slow_cold       = 3.92979e-08;  // A
-    parameter real tau_slow_cold     = 2.12008e-06;  // s
+    parameter real idc_slow_cold     = 2.62534e-08;  // A
+    parameter real a_slow_cold       = 1.80014e-08;  // A
+    parameter real b_slow_cold       = 2.29734e-07;  // A
+    parameter real r_slow_cold       = 0.0345368;
+    parameter real p_slow_cold       = 3.33443e-07;  // A
+    parameter real q_slow_cold       = 3.9463e-08;   // A
+    parameter real tau_slow_cold     = 1.41081e-06;  // s
 
     // fast_hot
-    parameter real s_fast_hot        = 5.6137;
-    parameter real vs_fast_hot       = 0.102841;     // V
-    parameter real vs_sink_fast_hot  = 0.0675046;    // V
+    parameter real s_fast_hot        = 5.61087;
+    parameter real vs_fast_hot       = 0.109707;     // V
+    parameter real vs_sink_fast_hot  = 0.0712379;    // V
     parameter real x0_fast_hot       = 0;            // V
-    parameter real idc_fast_hot      = 2.68556e-08;  // A
-    parameter real a_fast_hot        = 2.32282e-08;  // A
-    parameter real b_fast_hot        = 2.46043e-07;  // A
-    parameter real r_fast_hot        = 0.0387277;
-    parameter real p_fast_hot        = 3.37056e-07;  // A
-    parameter real q_fast_hot        = 4.60715e-08;  // A
-    parameter real tau_fast_hot      = 1.24012e-06;  // s
+    parameter real idc_fast_hot      = 2.68881e-08;  // A
+    parameter real a_fast_hot        = 2.45986e-08;  // A
+    parameter real b_fast_hot        = 2.43706e-07;  // A
+    parameter real r_fast_hot        = 0.0444044;
+    parameter real p_fast_hot        = 3.37521e-07;  // A
+    parameter real q_fast_hot        = 4.65492e-08;  // A
+    parameter real tau_fast_hot      = 9.76246e-07;  // s
 
     real s, vs, vs_sink, x0, idc, a, b, r, p, q, tau;
     real scale, z, zs, u, w, target;

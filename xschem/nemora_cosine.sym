@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48`); do not edit
+* written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48 --arrangements 'thin columns;thin columns, three pMOS rows;replica pair turned'`); do not edit
 }
 G {}
 K {type=subcircuit

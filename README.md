@@ -97,12 +97,12 @@ The sizing of the three cells shares one search (nemora/search.py) and one predi
 
 The sizing benchmark (`pip install -e '.[bench]'`, then `python3 -m nemora.sizing_bench -j 4 --trials 200 --seeds 16`) sets the model sizing beside an optuna search with ngspice in the loop. It takes about 16 minutes on 4 workers and is not part of the tests.
 
-`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits. It first reports what the given ratio S_bias / S_bump would do at each corner (a centre lobe under 1 pA is printed as `no centre lobe`), then searches r and every device size from ten starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol and testbench, and the CACE datasheet cace/nemora_cosine.yaml. It took about 8 minutes on eight cores in one run and 3 minutes in another. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
+`make size-cosine` (`nemora size cosine --s-bump 0.5 --s-bias 0.48 --arrangements 'thin columns;thin columns, three pMOS rows;replica pair turned'`) sizes the cosine cell for the least layout box on a model of the whole cell, built from the fits, drawn in the arrangements that turn the thin devices into columns; without `--arrangements` the search draws every arrangement that nemora/cosine.py lists. It first reports what the given ratio S_bias / S_bump would do at each corner (a centre lobe under 1 pA is printed as `no centre lobe`), then searches r and every device size from eleven starts, one process each (`-j`), against every binding row of the specification at every corner, with the matching budget's 3 sigma bounds inside the mismatch rows. It writes designs/cosine.json, cells/nemora_cosine.spice, xschem/nemora_cosine.sch with its symbol and testbench, and the CACE datasheet cace/nemora_cosine.yaml. The run that wrote the record took about 13 minutes with `-j 3` on three cores. `nemora predict cosine` holds the model's centre lobe width, centre peak and surround depth against the profile bench at tt.
 
 `make verify` (`nemora verify cosine`) characterises the cosine cell with CACE. It runs the datasheet cace/nemora_cosine.yaml, whose xschem testbenches in cace/templates instantiate the cell's symbol: the profile (a slow ramp of dV, as in signoff's bench) and the step response, each at the three corners of the specification without mismatch and again for each of the mismatch seeds 1 to 40 that the datasheet names. Where CACE is not installed or stops, the same testbenches run in plain ngspice with the same conditions and seeds, and the report names the engine that ran. It writes one table a figure, with the value at each corner and the worst sample beside the specification's limit, to a section of doc/verify_cosine.rst, and every figure to build/verify/cosine_schematic.csv. It took 5.4 minutes on eight cores. `--source extracted` runs the netlist that `signoff extract signoff/cosine.toml` writes, `--crossings` runs each testbench once on it at the crossings of the process, supply and temperature ranges, `--vcm 0.9:2.1:0.1` moves vcm, vc and vdc together at typical and reports the input range over which every row holds, and `--agreement` sets CACE beside plain ngspice at typical and the extracted netlist's figures beside those of signoff's last whole run. CI runs the tests of these commands but not the commands themselves.
 
-The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own. `nemora calibrate cosine` sets the sizing model's mean, sigma and 3 sigma bound of r, the centre peak, the width, the surround and the peak position beside the committed samples in tests/cases/calibration (200 a corner, seeds 3001 to 3200, on the record kept there), with the 90 % interval of each sample deviation and the bound of a normal or log-normal fit; `--run` draws the samples again. `nemora levers cosine` prices the area levers of the cosine cell (the comparator's area and inversion level, the bias) on the model and measures each on 40 samples a corner of its schematic, and `--lower-bound` searches the model for the least gate. Both are described in doc/area_study.rst.
+The matching budget of the comparison is printed by `nemora budget cosine` (`--corners slow_cold,fast_hot` for some corners only). For every device it shifts VT and beta by one Pelgrom sigma of the fitted AVT and Abeta, simulates the budget bench (benches/budget.sp) on a copy of the schematic, and ranks each device's share of the spread of r, the centre peak, the centre lobe width and the surround. With `--mc 40 --seed 1` it also runs 40 mismatch samples and sets their standard deviation beside its own. `nemora calibrate cosine` sets the sizing model's mean, sigma and 3 sigma bound of r, the centre peak, the width, the surround and the peak position beside the committed samples in tests/cases/calibration (200 a corner, seeds 3001 to 3200, on the record kept there), with the 90 % interval of each sample deviation and the bound of a normal or log-normal fit; `--run` draws the samples again. `nemora levers cosine` prices the area levers of the cosine cell (the comparator's area and inversion level, the bias) on the model and measures each on 40 samples a corner of its schematic, `--lower-bound` searches the model for the least gate, and `--quad` prices the input pair as a common-centroid quad, in box and in offset, against the mirrored pair. Both are described in doc/area_study.rst.
 
 `make mc CORNER=slow_cold N=200 SEED=7` scores the extracted cell under mismatch. It runs the profile bench on build/extracted/nemora_cosine.spice for N samples from the given seed and prints, for each profile row of the specification, how many samples lie outside its limit. It is a score and gates nothing.
 
-The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then checks the guard ring with `nemora ringcheck cosine` and runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. The ring check prints `ring: PASS` when one closed ptap ring, on Activ and on Metal1, holds every transistor and every n-well holds an ntap on vdd, and `ring: FAIL` with the first gap, uncovered device or untied well otherwise. The layout packs each series stack onto one diffusion, draws the comparator and its diodes as a common-centroid array of two finger rows, and wires sources and drains over their own rows where the fingers are tall enough (doc/cosine.rst, section 5). GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
+The layout is written to `build/gds/nemora_cosine.gds` by `nemora layout cosine`, which then checks the guard ring with `nemora ringcheck cosine` and runs `signoff run signoff/cosine.toml --only drc,lvs,pex`. The ring check prints `ring: PASS` when one closed ptap ring, on Activ and on Metal1, holds every transistor and every n-well holds an ntap on vdd, and `ring: FAIL` with the first gap, uncovered device or untied well otherwise. The layout packs each series stack onto one diffusion, turns the thin nMOS devices into columns of rotated PCells beside the comparator, draws the comparator and its diodes as a common-centroid array of three rows, ties the n-well with one tap line between the two pMOS rows, and wires sources and drains over their own rows where the fingers are tall enough (doc/cosine.rst, section 5). `nemora layout cosine --text` prints a text drawing of the plan with the gate share of each row and block, and draws nothing. GDS files, extracted netlists and waveforms stay in `build/` and are never committed.
