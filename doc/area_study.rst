@@ -79,7 +79,9 @@ The model was mended in three places, each for its own cause.
   at the three corners, inside the 5 % of the test that the listed miss
   ``nemora:miss:model_r_narrow_unit`` held open. The re-sized record of section 4
   has a replica unit of 0.65 um, between the fitted widths of 0.3 and 1 um, where
-  the model reads r 5.0 to 5.4 % high, so the miss stays listed with those figures.
+  the model reads r 5.0 to 5.4 % high, so the miss was listed with those figures.
+  On the record of part 2 (section 8), whose unit is 0.8/1.84 um, it reads r within
+  0.6 %, and the row was removed.
 * The global scale is gone. The sigmas are the model's own.
 * Each bound that a row holds is the model's figure at the point of the mismatch
   space, in sigmas of each device, where the linear budget puts the figure 3 sigma
@@ -320,3 +322,229 @@ and replica pair, the pMOS loads and correlators, and the replica's stacks) set 
 width, and the channels between seven rows take two thirds of the height. Turning
 the thin rows along the columns, sharing dummies and ties, and the common-centroid
 pair are the second part of the study.
+
+7. The drawing packed (part 2)
+------------------------------
+
+The second part of the study changes the drawing rather than the sizes. The
+generator gained three structures, each drawn, checked by signoff's DRC, LVS and
+extraction on a record of the re-sized cell's sizes (``nemora layout cosine`` on a
+copy of the record with the arrangement changed), and offered to the sizing's
+search as arrangements of its own.
+
+7.1 Turned columns
+~~~~~~~~~~~~~~~~~~
+
+A turned column is one single-finger PCell rotated a quarter turn, so that its gate
+length runs up the column. Its source or drain contact lies at the bottom and the
+other at the top, and its own poly strap, gate contact and Metal1 pad run along
+its left side. Columns of the least width stand 1.14 um apart: the rotated gate's
+end cap reaches 0.18 um past the Activ, and the next strap keeps the least poly
+spacing from it. A wider column keeps the same
+strap, gap, end cap and spacing around its finger; a copy of the record with the
+tails 0.385 um, the pair 0.45 um and the replica pair 0.5 um wide also passed
+signoff's DRC and LVS. A column of length L is L + 0.68 um tall.
+
+Columns side by side form a block at the left of a run of consecutive nMOS rows,
+on the first row's base. The rows beside the block start 0.4 um right of it, and
+the channels between those rows span only the rows. Each column's lower stubs fall
+into the channel under the run of rows, and its upper stubs rise into the channel
+over it, which starts above the block's tallest column. A stub leaves a column's
+gate pad at the top or the bottom, as the record asks, and a column may have its
+drain at the bottom, so that the middles of the pair's stacks and the pair's tail
+each meet in one channel. The block holds nMOS devices only and refuses a device of
+several fingers.
+
+Three arrangements use it:
+
+* "thin columns": the four bias mirror devices, the input pair's four halves and the
+  replica pair as ten columns (NRP1 NTAILR NRP2 NDC NBIAS NIN1B NIN1A NTAILB NIN2A
+  NIN2B) beside the comparator's array in three rows, under the two pMOS rows;
+* "thin columns, three pMOS rows": the same with three pMOS rows;
+* "replica pair turned": only the replica pair as columns beside the comparator's
+  two rows, with the tails beside the mirror in one row and the pair in its own.
+
+A fourth new arrangement, "replica pair beside the comparator", keeps every device
+in rows: the replica pair's chain follows the comparator's first row, and the tails
+share a row with the mirror.
+
+The comparator's array of two fingers a device takes a second form for the first
+two. In three rows, the diodes and the A stack lie in the outer rows, one finger
+each, in reversed order (NDB NCA1 NCA2 NDR over NDR NCA2 NCA1 NDB), and the B stack's
+two fingers fill the middle row (NCB2 NCB1 NCB1 NCB2), each row in two chains. Every
+device's fingers then lie point-symmetric about the array's centre. The channels
+between the three rows are made equally high, so that the rows lie at one pitch.
+
+7.2 Dummies and the tie row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten turned columns hold three groups (the replica pair, the bias mirror and the
+input pair) and share one dummy column at each end of the block, of the neighbour's
+length, with its gate and both ends joined in Metal1 and wired to vss. A row beside
+the block cannot reach the ring with its left dummy, so that dummy takes a wire of
+its own or is joined to its neighbour's outer column where that lies on vss. The
+rows keep their own end dummies. A dummy between two chains of one row would add a
+device where the chains now sit 0.22 um apart, so none was added.
+
+The n-well's single ntap1 line, which sat over the top pMOS row, now lies between
+the two pMOS rows, shared by the rows on either side. The first row's gates rise
+into the channel under the line and the second row's sources and drains fall into
+the channel over it, so no stub crosses the line. On the re-sized record this takes
+the box from 941.7 to 929.0 um2 (the plan of ``nemora layout cosine --text``). The
+line under both pMOS rows, at the well's lower edge, gave 946.5 um2 in the same
+probe. In the signed-off record, whose three pMOS rows hold the tie under the
+second, every P+ Activ of the well lies within 6.1 um of the tie in y, against the
+kit's 20 um rule for latch-up (LU.a, which the maximal deck holds and signoff's deck
+does not run).
+
+7.3 The common-centroid pair, priced
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A common-centroid input pair is two parallel stacks a device placed A B B A (design
+review R22). At the least width each stack takes half the device's W/L, so it is
+four series segments of one half's size, and the pair's gate is four times as large.
+The second stack of each device is mirrored, so that every segment rank has its
+centroid at the middle. ``nemora levers cosine --quad`` draws the quad in each
+arrangement (as turned columns where the pair is turned, else as four rows in the
+pair row's place, at one pitch) and sets it beside the mirrored pair.
+
+The prices at the signed-off record's sizes are given in the following table, from
+``nemora levers cosine --quad --only 'thin columns, three pMOS rows;thin
+columns;replica pair turned;thin rows apart'``. The shift is the peak's move under a
+gradient of 0.1 mV/um along the pair, mirrored and then as the quad, and the offset
+is the model's abs(mean) + 3 sigma of the peak position at slow_cold, mirrored and
+then with the pair's share of its variance quartered.
+
+==============================  ========  ========  ========  =======  ======  ======  ============  ============
+Arrangement                     Box       Quad box  Price     Of box   Gate    Quad    Shift mV      Offset mV
+==============================  ========  ========  ========  =======  ======  ======  ============  ============
+thin columns, three pMOS rows   878.1     1310.1    432.0     49.2%    183.9   215.5   0.34 / 0.00   28.2 / 25.8
+thin columns                    1075.8    1189.0    113.2     12.9%    183.9   215.5   0.34 / 0.00   28.2 / 25.8
+replica pair turned             1132.6    1346.9    214.2     24.4%    183.9   215.5   1.83 / 0.00   28.2 / 25.8
+thin rows apart                 1074.7    1288.9    214.2     24.4%    183.9   215.5   1.83 / 0.00   28.2 / 25.8
+==============================  ========  ========  ========  =======  ======  ======  ============  ============
+
+The quad removes the first-order gradient term, which is 1.83 mV at 0.1 mV/um in
+the pair's row and 0.34 mV in the turned block, and the pair's four times larger
+gate takes its 21.3 % of the peak position's variance at slow_cold to a quarter,
+which lowers the offset's figure from 28.2 to 25.8 mV on the model against the
+row's 45 mV. Its price is 12.9 to 49.2 % of the box, and 432.0 um2 (49.2 %) in the
+signed-off arrangement, far over the study's bar of 5 %, so it is not built, and
+``nemora:pair_centroid`` stays listed with that price.
+
+7.4 The footprint estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing's footprint takes the box's width from the rows as the plan places them,
+now with the block beside its rows, and the height from the sum of the rows' heights
+and the channels of one drawn plan. Where a block stands over the rows beside it and
+the channels between them, the estimate adds the block's excess over that span.
+``tests/test_turned.py`` holds the estimate of one plan within 15 % of the drawn box
+when the tails' length, which sets the block's height, moves from 6 to 10 um, and
+``tests/test_layout.py`` holds it for every size of the record moved by the
+search's trust region.
+
+8. Attempts and what sets the box
+---------------------------------
+
+8.1 Attempts
+~~~~~~~~~~~~
+
+Three attempts were made with the structures of section 7.
+
+1. The arrangements were drawn on the sizes of the record of section 4, with the
+   shared tie row, and set beside the arrangement of part 1 on the same sizes (the
+   generator's plan of each arrangement on those sizes, the box that ``nemora
+   layout cosine --text`` prints):
+
+   ====================================  ========
+   Arrangement                           Box um2
+   ====================================  ========
+   thin rows apart (part 1)              929.0
+   replica pair beside the comparator    967.8
+   thin columns                          1003.5
+   thin columns, three pMOS rows         1029.7
+   replica pair turned                   1041.3
+   ====================================  ========
+
+   None was smaller on those sizes. The turned block frees the three thin rows,
+   but its upper stubs need tracks in the channel between the nMOS and the pMOS
+   rows, which grew from 2 to 7 tracks (1.14 to 3.34 um), and the pMOS row of 24
+   gates still set the width.
+2. The search on every arrangement, ``nemora size cosine --s-bump 0.5 --s-bias
+   0.48 -j 3`` (eleven starts on three cores, about 17 minutes), kept "landed on
+   rows" at 927.0 um2 in the part 1 arrangement, with 181.0 um2 of gate (19.5 %).
+   Several starts held a turned arrangement or "replica pair beside the
+   comparator" for some of their passes (the run's log), and none ended under
+   927.0 um2. The search is local, and each pass holds the arrangement of least
+   box at its start, so a start that begins in the rows stays near them.
+3. The same search on the turned arrangements only, ``nemora size cosine --s-bump
+   0.5 --s-bias 0.48 -j 3 --arrangements 'thin columns;thin columns, three pMOS
+   rows;replica pair turned'``, kept "long pair, widest unit" at 878.1 um2 in "thin
+   columns, three pMOS rows", with 183.9 um2 of gate (20.9 %). Its pMOS devices
+   fill three rows of 26 to 30 um, so the nMOS band of the block and the
+   three-row array (31.4 um) sets the width, and the block's tallest column
+   (9.46 um, the pair's halves of 8.78 um) stands within the array's rows. A first run of this attempt, while the generator turned only
+   columns of the least width and so drew none of the search's wider candidates,
+   kept "short unit" at 927.6 um2 in "thin columns".
+
+The record of attempt 3 is the signed-off cell, 63.6 um2 (6.8 %) under the record
+of part 1 and 48.9 um2 under attempt 2. Its model bounds at slow_cold are a centre
+peak of 1.08 nA and a surround of 5.02 %, each inside its row at the sizing's
+spread of 3.21 sigma (nemora_cosine, section 6.3).
+
+8.2 What sets the box
+~~~~~~~~~~~~~~~~~~~~~
+
+The width of 32.36 um is set by the nMOS band: the block of ten turned columns and
+two dummies (13.5 um at 1.14 um a column), the 0.4 um gap, and the comparator's
+three-row array (16.6 um, four slots of 3.27 um with a chain gap and two dummies),
+with the margins and the ring. The pMOS rows reach 26.2 to 29.6 um.
+
+The height of 27.14 um is 14.6 um of rows, 0.6 um of tie row, and 11.3 um of eight
+channels with 0.7 um of ring. The router needs a channel at each end of every row
+and block, because gates leave upward, sources and drains that do not fit over
+their row leave downward, and every turned column leaves at both ends. With every
+channel at its least height (0.9 um over the ring, 0.7 um between rows and
+1.15 um at the well's edge) and the same rows, the box at this width would still be
+22.1 by 32.4 um, about 714 um2. The aim of 600 um2 is therefore out of reach with
+this router and these rows, and a gate share of 40 % (about 460 um2 at today's
+gate) would need both:
+
+* a narrower nMOS band, such as the comparator at a shorter length or in more
+  rows, or the block split over two groups of rows, each of which adds channels;
+  and
+* a router that carries the wiring over the devices in Metal2 and Metal3 instead
+  of in channels between the rows, so that rows of one well abut and a turned
+  column needs no channel of its own.
+
+Neither is built. The pending row ``nemora:gate_share`` holds the target open.
+
+9. Verification of the packed cell
+----------------------------------
+
+signoff's whole run of the record of attempt 3 (``signoff run signoff/cosine.toml``)
+passed DRC, LVS, the rebuilt views and all 11 binding rows on the extracted
+netlist, with only the listed fault escapes open (nemora_cosine, sections 6.4 and
+6.5). ``nemora verify cosine --crossings`` ran both testbenches on the extracted
+netlist at the eight crossings of the ranges that are not corners, and every row
+held (Verification of the cosine cell, section Crossings).
+
+A fresh draw of 120 samples at slow_cold on the extracted netlist, with the seeds
+9201 to 9320, which no other run uses (``nemora mc cosine --corner slow_cold -n 120
+--seed 9201 -j 4``), put no sample outside any row. Its worst figures are set
+beside the model's bounds in the following table.
+
+=====================  ===================  ===================  ============
+Row                    Model bound          Worst of 120 (seed)  Limit
+=====================  ===================  ===================  ============
+centre_peak_mismatch   1.08 nA              1.775 nA (9224)      >= 1 nA
+surround_mismatch      5.02 %               12.25 % (9271)       >= 5 %
+fwhm_mismatch          140.5 to 313.7 mV    163.8 mV (9224)      120-400 mV
+peak_offset, 3 sigma   28.2 mV              32.7 mV              +-45 mV
+supply_current         0.358 uA (nominal)   0.395 uA (9230)      <= 2 uA
+=====================  ===================  ===================  ============
+
+The worst samples lie inside the model's bounds. The peak offset of the draw reads
+16 % over the model, just past the 15 % margin that the sizing holds on that row
+(11 % over on the record of part 1), and 12.3 mV inside the row.

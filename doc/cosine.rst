@@ -344,9 +344,12 @@ peak by less. With the larger correlator devices of the repair it comes within
 ``nemora layout cosine`` draws the record with the kit's nmosHV, pmosHV, ptap1 and
 ntap1 PCells in KLayout. The structures are small functions of their own under
 nemora/layout/: chains of PCells on one diffusion (stack.py), the common-centroid
-finger array (array.py), the channel and over-row router (route.py), the ring and
-the n-well (rings.py), and the placement of the whole cell (plan.py). The record's
-layout field lists the rows, and each row lists its chains in diffusion order.
+finger array and the drawn centroids (array.py), the channel and over-row router
+(route.py), the ring and the n-well (rings.py), and the placement of the whole cell
+(plan.py). The record's layout field lists the rows, and each row lists its chains
+in diffusion order. It may also list a block of turned columns beside some of the
+rows, rows whose channels are made equally high, and the pMOS row that the n-well's
+tie row lies under.
 
 5.1 Stacks and chains
 ~~~~~~~~~~~~~~~~~~~~~
@@ -379,8 +382,9 @@ on vdd, and otherwise keep one terminal on vdd.
 
 The series stacks are drawn as follows.
 
-* The input pair is one chain, bl1 NIN1B in1_m NIN1A tail_b NIN2A in2_m NIN2B bl2,
-  mirrored about the shared tail column.
+* In the arrangements that keep the input pair in a row, it is one chain, bl1 NIN1B
+  in1_m NIN1A tail_b NIN2A in2_m NIN2B bl2, mirrored about the shared tail column.
+  The record turns it into columns (section 5.3).
 * The bump's main correlator and its copy form one chain of eight gates, with the
   main correlator's stacks at both ends and the copy's between them (ABBA), sharing
   the vdd and iout columns: nbump PBMA2 bma PBMA1 vdd PBCA1 bca PBCA2 iout PBCB2
@@ -398,51 +402,84 @@ R11). ``cosine.logical`` folds the fingers back into the devices of the sizing m
 ~~~~~~~~~~~~~~~~~~~~
 
 The comparator's stacks and its two diodes are split into F equal fingers (F = 2 in
-the record, each finger 2.265/5.43 um) and interleaved in one array of F rows. Row k
-holds finger k of every device as one chain, in order on even rows and reversed on
-odd rows, as the following drawing of the record's array shows (gates in capitals,
-shared columns between them, top row first).
+the record, each finger 1.965/2.89 um) and drawn as one common-centroid array. In
+the record's arrangement the array has three rows. The diodes and the A stack take
+one finger each in the outer rows, in reversed order, and the B stack's two fingers
+fill the middle row, each row in two chains, as the following drawing shows (gates
+in capitals, shared columns between them, top row first, | a gap of 0.22 um between
+two chains).
 
 ::
 
-    row 1:  nref  NDR_1 vss NCB1_1 cxb_1 NCB2_1 iout NCA2_1 cxa_1 NCA1_1 vss NDB_1 nbump
-    row 0:  nbump NDB_0 vss NCA1_0 cxa_0 NCA2_0 iout NCB2_0 cxb_0 NCB1_0 vss NDR_0 nref
-            slot:   0          1            2            3            4          5
+    row 2:  vss NDR_1 nref | iout NCA2_1 cxa_1 NCA1_1 vss NDB_1 nbump
+    row 1:  iout NCB2_0 cxb_0 NCB1_0 vss | vss NCB1_1 cxb_1 NCB2_1 iout
+    row 0:  nbump NDB_0 vss NCA1_0 cxa_0 NCA2_0 iout | vss NDR_0 nref
+            slot:   0          1            2                  3
 
-Every device has one finger in each row, so its centroid lies on the middle between
-the rows, and its slots in the two rows are s and 5 - s, so its centroid lies on the
-middle column. Each row is closed by a dummy at both ends. An odd F leaves one row
-without its reversed partner, so ``nemora.layout.array.interleave`` refuses it with
-a message, and ``tests/test_layout.py`` holds the centroid of every device's fingers
-within 5 nm (one grid step) of the array's centre for F = 2, 4 and 6 on the drawn
-plan.
+Each device's two fingers lie point-symmetric about the array's centre: NDB at
+slots 0 and 3 of the outer rows, NCA1 at 1 and 2, and so on, and the B stack's
+fingers mirrored in the middle row. Each row has one gap between its chains, at the
+same place in the slot order of its point-symmetric partner, so the gaps cancel as
+well. The two channels between the three rows are made equally high, so that the
+rows lie at one pitch. The other arrangements of the search keep the array of F
+rows, where row k holds finger k of every device as one chain, in order on even
+rows and reversed on odd rows (NDB NCA1 NCA2 NCB2 NCB1 NDR). An odd F leaves one
+row without its reversed partner, so ``nemora.layout.array.interleave`` refuses it
+with a message. ``tests/test_layout.py`` holds the centroid of every device's
+fingers within 5 nm (one grid step) of the array's centre for F = 2, 4 and 6 on the
+drawn plan, and ``tests/test_turned.py`` holds the centroids of every
+common-centroid group (the comparator's devices, the main correlator and its copy,
+and the replica's fixed and trim stacks) within one grid step of each other in
+every arrangement, and fails a group with one member moved by one device pitch.
 
-The effect of a linear VT gradient g across the array on r follows from the slot
-pitch p (the gate length plus 0.38 um, 5.81 um) and the row pitch q (3.885 um). A
-finger at (x, y) from the array's centre sees a shift g (x, y). Each device's two
-fingers lie at plus and minus (x, y), so the first-order term cancels in every
-device, and the only first-order residue is that of the centroid's grid error e
-(5 nm): g e / (n UT) = 1.9e-5 of r for g = 0.1 mV/um at slow_cold (n UT = 26 mV),
-which is 0.002 %. At second order a device's current grows by (g d / n UT)^2 / 2,
-where d is the distance of its fingers from the centre. NDB and NDR lie at the same
-distance (slots 0 and 5), and so do NCA1 and NCB1 (slots 1 and 4), and NCA2 and NCB2
-(slots 2 and 3), so the second-order terms also cancel between the bump's and the
-reference's side. What remains is a gain error of both stacks against their diodes,
-which shifts the comparator's balance as r would by 2 eps, with
-eps = ((1.5^2 + 0.5^2) / 2 - 2.5^2) (g p / n UT)^2 / 2 = -2.5 (g p / n UT)^2. For
-g = 0.01 mV/um along the rows (0.39 mV across the array) this is 5 (0.058 / 26)^2
-= 2.5e-5 of r, or 0.0025 %, and it stays under 0.1 % of r for any gradient under
-0.063 mV/um (2.4 mV across the array's 37.9 um). A gradient along the columns
-moves every device alike, since every device has one finger in each row.
+A linear VT gradient g across the array shifts a finger at (x, y) from the centre by
+g (x, y). Each device's two fingers lie at plus and minus (x, y), so the first-order
+term cancels in every device, and the only residue is that of the centroid's grid
+error e (5 nm): g e / (n UT) = 1.9e-5 of r for g = 0.1 mV/um at slow_cold (n UT =
+26 mV). At second order a device's current grows by (g d / n UT)^2 / 2, where d is
+the distance of its fingers from the centre. The diodes lie at one distance, and
+so do the A stack's two devices, so their terms cancel between the bump's side and
+the reference's. The B stack's NCB2 lies 1.5 slot pitches from the centre and its
+NCB1 0.5, so the B stack keeps a gain error of the order of (g p / n UT)^2 with the
+slot pitch p of 3.27 um, which is 1.6e-6 of r for g = 0.01 mV/um along the rows.
+A gradient along the columns moves the middle row's devices against the outer
+rows' by the same first-order amount on either side of the centre, so it also
+cancels in every device.
 
-5.3 Rows, tracks and channels
+5.3 Turned columns
+~~~~~~~~~~~~~~~~~~
+
+The ten thin nMOS devices (W of 0.3 um: the bias mirror, the input pair's halves and
+the replica pair) are drawn as turned columns, each one single-finger PCell rotated
+a quarter turn, so that its gate length runs up the column. A column's source or
+drain contact lies at its bottom and the other at its top, and its own poly strap,
+gate contact and Metal1 pad run along its left side. Columns of the least width
+stand 1.14 um apart, the rotated gate's end cap and the least poly spacing, and a
+wider column keeps the same strap, gap, end cap and poly space around its finger. A
+column of length L is L + 0.68 um tall. The ten columns form one block at the left
+of the comparator's three rows, from left to right NRP1 NTAILR NRP2 NDC NBIAS NIN1B
+NIN1A NTAILB NIN2A NIN2B, with one dummy column of its neighbour's length at each
+end, wired to vss.
+The replica pair lies around its tail, and the input pair's halves are mirrored
+about theirs.
+
+NIN1A and NIN2A have their drains at the bottom, so that each pair stack's middle
+(in1_m, in2_m) meets at the bottom and the pair's tail (tail_b) at the top. Every
+gate leaves its pad at the bottom. The lower stubs fall into the channel under the
+comparator's rows, and the upper stubs rise into the channel over them, which starts
+above the block's tallest column. The rows beside the block start 0.4 um right of
+it, and the left dummy of each takes a wire to vss or its neighbour's vss column,
+since no strap can reach the ring across the block.
+
+5.4 Rows, tracks and channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The record's rows are, from the bottom: the tail mirrors NTAILB and NTAILR beside the
-replica pair, the input pair, the bias diode NBIAS with NDC, the two rows of the
-comparator array, the pMOS row of the bump's loads, its correlators and the
-replica's loads, and the pMOS row of the replica's stacks, the steering pair and the
-DC leg. The sizing step picks this arrangement among three as the least box.
+The record's rows are, from the bottom: the comparator array's three rows beside the
+block of section 5.3, the pMOS row of the bump's loads and its correlators, the
+n-well's tie row, the pMOS row of the replica's loads, the steering pair and the DC
+leg, and the pMOS row of the replica's stacks. The sizing step picks this
+arrangement, "thin columns, three pMOS rows", among those of its search (Least
+area of the cosine cell, section 8).
 
 Sources and drains are wired on Metal2 tracks over their own row where the fingers
 are tall enough: a track needs 0.44 um of finger height, and every column carries a
@@ -455,13 +492,15 @@ for one row alone. Nets that reach more than one track are joined by Metal3 colu
 each of which keeps a lane's distance from a column of another net at the same x.
 
 Every pMOS row lies in one n-well, which reaches 0.62 um beyond the pMOS Activ and
-the tap line. One ntap1 line across the top of the well ties it to vdd. nMOS rows
-start 0.6 um from the ring and pMOS rows 1.0 um, which keeps the n-well and the
+the tap line. One ntap1 line between the first two pMOS rows ties it to vdd, shared
+by the rows on either side. The lower row's gates rise into the channel under the
+line and the upper row's sources and drains fall into the channel over it, so no
+stub crosses it. nMOS rows start 0.6 um from the ring and pMOS rows 1.0 um, which keeps the n-well and the
 PCells' thick oxide clear of the ring's Activ. The nMOS and pMOS Activ lie at least
 1.3 um apart across the well's edge. Four ptap1 bars, joined at the corners by Activ
 and Metal1, close one substrate ring around the cell.
 
-5.4 Guard ring check
+5.5 Guard ring check
 ~~~~~~~~~~~~~~~~~~~~
 
 ``nemora ringcheck cosine`` reads the GDS in KLayout's Python module and checks
@@ -474,7 +513,7 @@ fails with exit code 2. ``nemora layout cosine`` runs it after drawing, before
 signoff's checks. The planted fault guard_ring_removed draws the cell without the
 ring, and the check reports it.
 
-5.5 Area
+5.6 Area
 ~~~~~~~~
 
 The area and the gate share before and after the packing are given in the following
@@ -487,36 +526,64 @@ repaired hand-sized, 7 rows     1763.4       369          21 %        signoff's 
 sized, 7 rows                   1521.6       285.5        18.8 %      signoff's whole run of that record
 same sizes, packed              1034.5       285.5        27.6 %      the plan of ``nemora layout`` on those sizes
 re-sized, packed                1023.0       270.2        26.4 %      signoff's whole run of commit c877a97
-calibrated model, packed        941.7        172.6        18.3 %      signoff's whole run in section 6.4
+calibrated model, packed        941.7        172.6        18.3 %      signoff's whole run of commit 3232bdd
+turned columns, searched again  878.1        183.9        20.9 %      signoff's whole run in section 6.4
 ==============================  ===========  ===========  ==========  ==========================================
 
-The packed box is 39.82 by 23.65 um. The cell is 38.1 % under the sized record of
-the row layout and 46.6 % under the repaired cell, and it meets the stretch row's
-1200 um2. The remaining area lies in the channels, ring and well margins (15.9 um of
-the height against 7.7 um of devices), the thin rows of the long bias, pair and
-replica pair devices (W of 0.3 um, L of 5.4 to 9.1 um), whose rows are as wide as the
-pMOS row, and the dummies and gaps at the row ends. The plan's target of a 40 % gate share and the aim of
-600 um2 are not met (section 5.6).
+The record's plan is drawn below by ``nemora layout cosine --text``, from the top
+down. Each line gives a group's span in y, its span in x at one character a micron
+(bars mark the block of turned columns beside the rows it stands by), its box from
+its first Activ to its last and from its base to its highest shape, and the share
+of that box that is gate. The ring (0.3 um and 30 nm of margin on each side) lies
+outside the lines.
 
-5.6 What the packing leaves
+::
+
+    nemora_cosine: box 32.36 x 27.14 um = 878.1 um2, gate 183.9 um2, share 20.9 %
+             y um  group                                 x, one character a micron           box um2  gate um2   share
+     25.20- 26.77  channel, 3 tracks                     ---------------------------------      50.1
+     23.91- 25.20  replica                                ##############################        37.9      17.7   46.6%
+     22.77- 23.91  channel, 2 tracks                     ---------------------------------      36.1
+     19.80- 22.77  loads_replica_steer_dc                 ###########################           77.8      26.8   34.5%
+     18.66- 19.80  channel, 2 tracks                     ---------------------------------      36.1
+     18.07- 18.66  well_tie                               ##############################        17.8
+     16.93- 18.07  channel, 2 tracks                     ---------------------------------      36.1
+     13.96- 16.93  loads_bump_correlators                 #############################         84.1      46.6   55.4%
+     11.94- 13.96  channel, 4 tracks                     ---------------------------------      64.0
+      9.49- 11.94  compare_2                             |||||||||||||||#################       40.6      22.7   56.0%
+      2.32- 11.78  thin (turned)                         ###############                       127.7      24.7   19.3%
+      8.35-  9.49  channel, 2 tracks                     |||||||||||||||------------------      20.1
+      5.91-  8.35  compare_1                             |||||||||||||||#################       40.6      22.7   56.0%
+      4.76-  5.91  channel, 2 tracks                     |||||||||||||||------------------      20.1
+      2.32-  4.76  compare_0                             |||||||||||||||#################       40.6      22.7   56.0%
+      0.30-  2.32  channel, 4 tracks                     ---------------------------------      64.0
+
+The box is 32.36 by 27.14 um. Its width is set by the nMOS band, the block and the
+comparator's three rows, and the pMOS devices fill three rows of 26 to 30 um. Of
+its height, the rows take 14.6 um (the block stands within the comparator's rows
+and the channels between them), the tie row 0.6 um, and the eight channels and the
+ring the other 12.0 um. The plan's target of a 40 % gate share and the aim of
+600 um2 are not met (section 5.7).
+
+5.7 What the packing leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input pair is not common-centroid. Its two devices are each a series stack of two
-halves on the shared tail, and a stack on one shared diffusion cannot also be split
-across two rows, since the halves are one finger of the least width each. The pair is
-drawn mirrored about its tail, so a gradient g along the row moves the peak by g
-times the distance of the two stacks' centroids, 16.8 um, which is 1.7 mV at
-g = 0.1 mV/um against the 45 mV of peak_offset. The pending row
-``nemora:pair_centroid`` holds this open.
+The input pair is not common-centroid. Its halves are turned columns, mirrored
+about the tail's column (NIN1B NIN1A NTAILB NIN2A NIN2B), so a gradient g along the
+block moves the peak by g times the distance of the two devices' centroids, three
+column pitches or 3.42 um, which is 0.34 mV at g = 0.1 mV/um against the 45 mV of
+peak_offset. In a row at the same sizes it would be 1.83 mV. A common-centroid
+quad at the least width takes four times the pair's gate and costs 432.0 um2 of box
+in this arrangement, 49.2 % of it (Least area of the cosine cell, section 7.3), so
+it is not built, and the pending row ``nemora:pair_centroid`` holds it open with
+that price.
 
-The gate share of 18.3 % is under the plan's target of 40 %. It fell from 26.4 % when
-the calibrated model shrank the comparator, because the box follows the widest rows
-(Least area of the cosine cell, section 4.2). The thin devices (W of
-0.3 um) take three rows of their own, whose channels and margins cost about as much
-as their gates' length, and the search cannot widen them, since their W/L sets the
-bump's width and the mirror's current. A layout that turns them to run along the
-columns, or one that folds the pair, would be needed for the 40 % and the 600 um2
-aim, and neither is built (``nemora:gate_share``).
+The gate share of 20.9 % is under the plan's target of 40 %. The channel router
+sets the box: every row, and the block of turned columns, needs a channel of Metal2
+tracks at each end, and the eight channels with the ring take 44 % of the height. The second part of the least-area study built the turned columns,
+the shared tie row and the three-row array and searched the sizes on them, and
+three recorded attempts show where the box stands (Least area of the cosine cell,
+section 8). The pending row ``nemora:gate_share`` holds the target open.
 
 6. Sizing step
 --------------
@@ -630,25 +697,28 @@ taken from the plan drawn at the pass's start, and ``tests/test_layout.py`` hold
 within 15 % of the drawn box of the record from starts 0.25 in ln of a size either
 way. The command runs eleven starts, one process each (``-j``), and keeps the least
 box. The start "landed on rows" is the record of the seven-row layout, with the
-comparator in two fingers. The run that wrote the record,
-``nemora size cosine --s-bump 0.5 --s-bias 0.48 -j 6``, took about 8 minutes on six
-cores, and ended as the following table shows. It is the second attempt of the
-least-area study (Least area of the cosine cell, section 4.2).
+comparator in two fingers. ``--arrangements`` holds the search to the layout
+arrangements it names. The run that wrote the record, ``nemora size cosine --s-bump
+0.5 --s-bias 0.48 -j 3 --arrangements 'thin columns;thin columns, three pMOS
+rows;replica pair turned'``, took about 13 minutes on three cores, and ended as the
+following table shows. It is the third attempt of the second part of the
+least-area study (Least area of the cosine cell, section 8.1); the same search over
+every arrangement kept 927.0 um2.
 
 ======================================  ==================================================
 Start                                   Result
 ======================================  ==================================================
-first cut                               1105.9 um2
-short unit                              1007.0 um2
-short unit, wide tail                   1069.9 um2
-wide unit, short comparator             1031.7 um2
-widest unit                             1036.1 um2
-long pair                               1007.6 um2
-long pair, widest unit                  962.4 um2
-wide unit, short comparator, refined    989.5 um2
-long pair, three fixed fingers          1377.8 um2
-long pair, four fixed fingers           1311.5 um2
-landed on rows                          941.7 um2, kept
+first cut                               986.9 um2
+short unit                              921.4 um2
+short unit, wide tail                   897.9 um2
+wide unit, short comparator             1009.1 um2
+widest unit                             977.2 um2
+long pair                               964.0 um2
+long pair, widest unit                  878.1 um2, kept
+wide unit, short comparator, refined    1023.2 um2
+long pair, three fixed fingers          1107.3 um2
+long pair, four fixed fingers           1260.5 um2
+landed on rows                          949.9 um2
 ======================================  ==================================================
 
 The sizes that it chose are given in the following table.
@@ -656,93 +726,94 @@ The sizes that it chose are given in the following table.
 =====================================  ===========================================
 Devices                                Size
 =====================================  ===========================================
-NIN1A to NIN2B (two halves a device)   0.3/8.18 um each
-NBIAS, NTAILB, NTAILR, NDC             0.3/9.09 um
-PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.44/1 um unit
+NIN1A to NIN2B (two halves a device)   0.3/8.78 um each
+NBIAS, NTAILB, NTAILR, NDC             0.3/8.38 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.49/1.17 um unit
 PBMA1 to PBCB2                         1 finger of the unit each
-PRMA1 to PRMB2                         2 fingers of the 0.65/1.48 um replica unit
+PRMA1 to PRMB2                         2 fingers of the 0.8/1.84 um replica unit
 PRTA1 to PRTB2                         1 finger of the replica unit
-PSTC, PSTD                             0.67/1.33 um
-NDB, NDR, NCA1 to NCB2                 3.12/4.02 um, 2 fingers of 1.56 um
-NRP1, NRP2                             0.3/5.44 um
+PSTC, PSTD                             0.96/1.05 um
+NDB, NDR, NCA1 to NCB2                 3.93/2.89 um, 2 fingers of 1.965 um
+NRP1, NRP2                             0.3/6.83 um
 PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
 =====================================  ===========================================
 
-r is 0.499 at typical, 0.508 at slow_cold and 0.492 at fast_hot on the model. The
+r is 0.503 at typical, 0.507 at slow_cold and 0.498 at fast_hot on the model. The
 window is narrow at slow_cold, where the centre peak's lower bound (1.08 nA against
-the 1.06 nA that the margin asks) and the surround's lower bound (5.04 % against
+the 1.06 nA that the margin asks) and the surround's lower bound (5.02 % against
 5 %) both bind. A higher r would deepen the surround and lower the centre peak, and
-a lower r the reverse. The gate is 172.6 um2 against 270.2 um2 before the
-calibration, and the comparator's share of it 75.3 um2 against 147.6 um2.
+a lower r the reverse. The gate is 183.9 um2 against 172.6 um2 on the record
+before, and the comparator is shorter and wider (3.93/2.89 against 3.12/4.02 um),
+since its length now sets the width of the nMOS band.
 
-The record before this one, sized on the model before its calibration, kept
-"widest unit" at 1023.0 um2 (1500.7 um2 for the first cut), and the record sized on
-the seven-row layout 1521.6 um2. The box lies 81.3 um2 (7.9 %) under the former.
+The record before this one kept "landed on rows" at 941.7 um2 in the arrangement
+of thin rows, the record before the calibration 1023.0 um2, and the record sized on
+the seven-row layout 1521.6 um2. The box lies 63.6 um2 (6.8 %) under the first.
 
 6.4 Whole run of the sized cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole run ``signoff run signoff/cosine.toml`` on the record of section 6.3
 passed DRC, LVS and all 11 binding rows of the specification on the extracted
-netlist, and the box is 941.7 um2. Its only open items are the three planted faults
+netlist, and the box is 878.1 um2. Its only open items are the three planted faults
 that signoff/pending lists. The model's figures are set beside the run's in the
 following table, at typical, slow_cold and fast_hot, and the last column repeats
-the whole run of the record before the calibration (1023.0 um2). The model's
-mismatch figure is its bound at 3.21 sigma, and a run's the worst of its 40
-samples.
+the whole run of the record before (941.7 um2). The model's mismatch figure is its
+bound at 3.21 sigma, and a run's the worst of its 40 samples.
 
 ====================  ===============  ===================  ===================  ===================
 Row                   Limit            Model                Whole run            Before
 ====================  ===============  ===================  ===================  ===================
-supply_current        <= 2 uA          0.358, 0.358, 0.357  0.362, 0.359, 0.365  0.362, 0.359, 0.365
-fwhm                  120-400 mV       256.5, 237.0, 278.1  257.1, 234.3, 281.1  249.8, 232.1, 270.5
-centre_peak           >= 1 nA          4.17, 4.07, 4.25     4.25, 4.14, 4.40     4.06, 4.17, 4.09
-surround              >= 5 %           25.8, 26.9, 24.9     26.8, 27.2, 25.4     28.9, 26.7, 28.5
-peak_offset           +-45 mV          25.2, 29.1, 23.3     26.4, 30.5, 24.3     24.6, 27.6, 23.0
-surround_mismatch     >= 5 %           7.38, 5.04, 8.97     12.4, 9.9, 13.4      18.5, 15.1, 19.8
-fwhm_mismatch         120-400 mV       177.5, 132.7, 210.4  194.0, 155.8, 226.8  214.0, 191.4, 238.5
-centre_peak_mismatch  >= 1 nA          1.75, 1.08, 2.17     2.19, 1.62, 2.62     2.66, 2.46, 2.88
-settling              <= 50 us         3.8, 5.1, 3.2        6.9, 9.8, 5.7        12.1, 17.6, 10.1
-area                  <= 2500 um2      941.7                941.7                1023.0
-area_stretch          <= 1200 um2      941.7                941.7 (met)          1023.0 (met)
-vdc_asymmetry         >= 2 (stretch)   2.57, 2.61, 2.53     2.53, 2.53, 2.53     2.62, 2.53, 2.67
+supply_current        <= 2 uA          0.358, 0.358, 0.358  0.362, 0.359, 0.366  0.362, 0.359, 0.365
+fwhm                  120-400 mV       268.4, 252.7, 288.5  257.1, 235.7, 280.2  257.1, 234.3, 281.1
+centre_peak           >= 1 nA          4.13, 4.08, 4.19     3.87, 3.79, 3.98     4.25, 4.14, 4.40
+surround              >= 5 %           26.2, 26.7, 25.5     31.5, 31.6, 30.1     26.8, 27.2, 25.4
+peak_offset           +-45 mV          24.3, 28.2, 22.3     25.3, 29.2, 23.2     26.4, 30.5, 24.3
+surround_mismatch     >= 5 %           7.47, 5.02, 9.14     14.4, 11.3, 15.9     12.4, 9.9, 13.4
+fwhm_mismatch         120-400 mV       183.2, 140.5, 215.6  217.1, 186.8, 245.8  194.0, 155.8, 226.8
+centre_peak_mismatch  >= 1 nA          1.70, 1.08, 2.10     2.60, 2.22, 2.92     2.19, 1.62, 2.62
+settling              <= 50 us         2.8, 3.1, 2.6        5.1, 6.5, 4.5        6.9, 9.8, 5.7
+area                  <= 2500 um2      878.1                878.1                941.7
+area_stretch          <= 1200 um2      878.1                878.1 (met)          941.7 (met)
+vdc_asymmetry         >= 2 (stretch)   2.59, 2.61, 2.55     2.72, 2.71, 2.72     2.53, 2.53, 2.53
 ====================  ===============  ===================  ===================  ===================
 
-The model's nominal figures lie within 4 % of the run's, where before the
-calibration it read the centre peak 7 to 10 % low and the surround up to 15 % deep.
-Its bounds lie under the worst samples at every corner, as they should for 40
-samples against bounds at 3.21 sigma. The peak offset reads 4 to 5 % over the
-model, which the 15 % margin on that row covers. The comparator's smaller gate
-halved the settling, which is set by the capacitance on nbump (9.8 us against
-17.6 us at slow_cold). The stretch rows are both met.
+The model reads the width 3 to 7 % wide and the centre peak 5 to 8 % high against
+the run on the extracted netlist, and the surround 15 to 17 % shallow. Its bounds
+lie under the worst samples at every corner, as they should for 40 samples against
+bounds at 3.21 sigma. The peak offset reads within 4 % of the model. The shorter
+comparator (2.89 against 4.02 um) lowered the capacitance on nbump, and the
+settling fell from 9.8 to 6.5 us at slow_cold. The stretch rows are both met.
 
 The prediction check, ``nemora predict cosine``, compares the model with the profile
-bench on the schematic at tt. On this record it read a width of 256.5 against
-257.1 mV (-0.2 %), a centre peak of 4.17 against 4.25 nA (-1.9 %) and a surround
-depth of 1.07 against 1.14 nA (-5.6 %), all within its 25 %.
+bench on the schematic at tt. On this record it read a width of 268.4 against
+257.1 mV (+4.4 %), a centre peak of 4.13 against 3.87 nA (+6.8 %) and a surround
+depth of 1.08 against 1.22 nA (-11.1 %), all within its 25 %.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three faults planted in the record were redrawn on the sized record. The patch
-of the replica's S gives the replica's unit the bump unit's length, 1 um, at the
-finger width (0.975 um) at which the replica's S at balance equals the bump's as
+The three faults planted in the record were redrawn on the sized record by
+tests/faults/record_faults.py, which writes them from designs/cosine.json. The patch
+of the replica's S gives the replica's unit the bump unit's length, 1.17 um, at the
+finger width (0.995 um) at which the replica's S at balance equals the bump's as
 drawn. The three faults planted in the layout generator were redrawn on the
 structures of section 5: the gate contact of NCA1_0 is left out, the gate strap of
-every multi-finger PCell is cut into one strap a finger, and every vc terminal is
-wired to iout. The guard_ring_removed fault draws the cell without its ring. The
-results of the whole run are given in the following table.
+every multi-finger PCell is cut into one strap a finger, and every vc terminal,
+the replica pair's turned columns among them, is wired to iout. The
+guard_ring_removed fault draws the cell without its ring. The results of the whole
+run are given in the following table.
 
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (13775 % to 1.04e8 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 25.4 mV at slow_cold
-replica S equal to bump's  spec:centre_peak     caught, 2.7e-6 nA at fast_hot
-PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.369 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (300 to 357 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 87.2 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     caught, 214.1 mV at slow_cold
+replica S equal to bump's  spec:surround        escapes (14821 % to 5.67e7 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 23.8 mV at slow_cold
+replica S equal to bump's  spec:centre_peak     caught, 4.8e-6 nA at fast_hot
+PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.370 uA), listed
+PBCA2 four times wider     spec:fwhm            escapes (309 to 365 mV), listed
+PBCA2 four times wider     spec:peak_offset     caught, 94.4 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (-40.4 mV at slow_cold), listed
 vc shorted to iout         lvs                  caught
 a gate contact opened      lvs                  caught
 a poly spacing cut         drc                  caught
@@ -751,10 +822,11 @@ S dropped from the law     fitcheck command     caught
 S dropped from the bump    predict command      caught
 =========================  ===================  =====================================================
 
-The fault on PBMA2 escaped the whole run of the record before the calibration, at
-34.1 mV at slow_cold, and is caught on the re-sized record, where the peak offset
-reads 214.1 mV at slow_cold and two of its six figures lie outside the row. Its
-pending row was removed.
+The fault on PBMA2 was caught on the record before, where the peak offset read
+214.1 mV at slow_cold, and escapes on this one at -40.4 mV, 4.6 mV inside the row.
+Why the same fault moves the peak so much less on this record (its unit is
+1.17 um long against 1 um, and its comparator shorter) was not studied. The escape
+is listed in signoff/pending, and no other row of the whole run catches it.
 
 Both middle_wide copies build on the unequal join of section 5.1. Each copy, built
 with ``make build`` and checked with ``signoff run signoff/cosine.toml --only
@@ -812,6 +884,15 @@ so the error is in the diode's gm, which the model takes from the fitted n, 6 to
 The settling row is not near its limit (9.76 us on the extracted netlist against
 50 us), so the search is not bound by this error.
 
+On the record of the turned columns (section 6.3) the same tests read the time
+constant 0.610 against 0.832 us (26.7 % low) and the slowest step 3.11 against
+5.05 us (38.4 % early), with the node's capacitance 18.9 % low (41.1 against
+50.7 fF), and both stay listed with those figures. The change of the 200 to 300 mV
+step and of its return reads 0.947 against 0.669 nA on the step bench (41.5 %
+high), outside the test's 25 %, while the other four steps agree within 6 %; the
+test is listed as ``nemora:miss:model_step_change``. The whole run reads the
+settling at 6.50 us against the 50 us row.
+
 7.2 Trim
 ~~~~~~~~
 
@@ -840,9 +921,12 @@ The cause was the fits, made at 0.3 and 3 um wide only, between which the thresh
 does not follow 1/W. With a fitted width of 1 um added, the record with the
 0.95/1.44 um unit read within 3.7 %, and the re-sized record of section 6.3, whose
 unit is 0.65/1.48 um, reads 0.499, 0.508 and 0.492 against 0.475, 0.482 and 0.469
-on the bench (5.0 to 5.4 % high). The test that holds the model's r within 5 % of
-the bench stays listed as ``nemora:miss:model_r_narrow_unit``. The trim's share on the model is the finger ratio
-exactly, and the bench reads it within 2 %.
+on the bench (5.0 to 5.4 % high), and the test that holds the model's r within 5 %
+of the bench was listed as ``nemora:miss:model_r_narrow_unit``. The record of the
+turned columns, whose unit is 0.8/1.84 um, reads 0.503, 0.507 and 0.498 against
+0.505, 0.510 and 0.500 on the bench (within 0.6 %), so the test passes and its row
+was removed. The trim's share on the model is the finger ratio exactly, and the
+bench reads it within 2 % (0.496, 0.495 and 0.494 on this record).
 
 The steering pair PSTC/PSTD is a variable of the search, and the budget is taken at
 vdc = vc, where the pair splits the trim in halves. A VT step of one of its devices
@@ -884,21 +968,21 @@ on both.
 ===============================  ====================  ====================
 Figure                           Schematic             Extracted netlist
 ===============================  ====================  ====================
-centre lobe width, least         190.1 mV (seed 25)    155.8 mV (seed 40)
-centre peak, least               2.19 nA (seed 25)     1.62 nA (seed 40)
-surround, least                  14.5 % (seed 21)      9.93 % (seed 8)
-abs(mean) + 3 sigma of offset    26.7 mV               30.5 mV
-settling, slowest                13.1 us (seed 29)     25.7 us (seed 20)
-supply current, largest          0.385 uA (fast_hot)   0.391 uA (fast_hot)
+centre lobe width, least         182.3 mV (seed 25)    186.8 mV (seed 34)
+centre peak, least               1.83 nA (seed 25)     2.22 nA (seed 34)
+surround, least                  16.4 % (seed 38)      11.3 % (seed 26)
+abs(mean) + 3 sigma of offset    25.8 mV               29.2 mV
+settling, slowest                12.6 us (seed 36)     18.3 us (seed 16)
+supply current, largest          0.387 uA (fast_hot)   0.408 uA (slow_cold)
 ===============================  ====================  ====================
 
-The schematic run (``nemora verify cosine -j 6``) took 442 s and the extracted run
-(``nemora verify cosine --source extracted -j 6``, after ``signoff extract
-signoff/cosine.toml``) 679 s, each for 246 runs on six cores while two other cores
-ran the test suite. The smallest centre peak, 1.62 nA, lies above the model's bound
-of 1.08 nA at slow_cold. Settling under mismatch is not a row of the
-specification, and its slowest sample takes 25.7 us of the 50 us that the row
-allows without mismatch.
+The schematic run (``nemora verify cosine``) took 630 s and the extracted run
+(``nemora verify cosine --source extracted``, after ``signoff extract
+signoff/cosine.toml``) 966 s, each for 246 runs on four cores while the input range
+run and the test suite took the other cores. The smallest centre peak, 1.83 nA,
+lies above the model's bound of 1.08 nA at slow_cold. Settling under mismatch is
+not a row of the specification, and its slowest sample takes 18.3 us of the 50 us
+that the row allows without mismatch.
 
 The first version of the profile testbench was a DC sweep with raised iteration
 limits. At slow_cold three samples of the schematic gave a single wrong point
@@ -909,27 +993,28 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
-``nemora verify cosine --agreement -j 8`` ran the 82 runs of the typical corner on
-the schematic of the record of section 6.3 with CACE and with plain ngspice, and
-found every figure of every run equal in both (0 % difference against a bar of
-1 %), because both engines run the same xschem netlist of the testbench with the
-same conditions. It then ran the typical corner on the extracted netlist with CACE
-and set each figure beside signoff's last whole run, whose mismatch samples use the
+``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
+schematic of the record of section 6.3 with CACE and with plain ngspice, and found
+every figure of every run equal in both (0 % difference against a bar of 1 %),
+because both engines run the same xschem netlist of the testbench with the same
+conditions. It then ran the typical corner on the extracted netlist with CACE and
+set each figure beside signoff's last whole run, whose mismatch samples use the
 same seeds 1 to 40 on the same netlist. The following table gives the differences,
-all under 0.1 % against a bar of 2 %. The run took 402 s on eight cores.
+all under 0.05 % against a bar of 2 %. The run took 717 s on four cores while the
+input range run took the other four.
 
 ==============================  ==========  ==========  ==========
 Row                             Verify      Signoff     Difference
 ==============================  ==========  ==========  ==========
-supply_current                  0.3618 uA   0.3618 uA   0 %
+supply_current                  0.3625 uA   0.3625 uA   0 %
 fwhm                            257.1 mV    257.1 mV    0.006 %
-centre_peak                     4.250 nA    4.249 nA    0.010 %
-surround                        26.77 %     26.78 %     0.048 %
-settling                        6.870 us    6.870 us    0.007 %
-peak_offset (3 sigma)           26.44 mV    26.44 mV    0.000 %
-fwhm_mismatch (worst)           194.1 mV    194.0 mV    0.012 %
-centre_peak_mismatch (worst)    2.189 nA    2.188 nA    0.021 %
-surround_mismatch (worst)       12.34 %     12.35 %     0.063 %
+centre_peak                     3.866 nA    3.865 nA    0.010 %
+surround                        31.48 %     31.49 %     0.044 %
+settling                        5.116 us    5.116 us    0.003 %
+peak_offset (3 sigma)           25.34 mV    25.34 mV    0.000 %
+fwhm_mismatch (worst)           217.1 mV    217.1 mV    0.009 %
+centre_peak_mismatch (worst)    2.604 nA    2.604 nA    0.017 %
+surround_mismatch (worst)       14.41 %     14.42 %     0.048 %
 ==============================  ==========  ==========  ==========
 
 No difference reaches the bar, so none was traced. One known difference of method
@@ -945,29 +1030,30 @@ slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
 3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
 typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
 On the record of section 6.3 every row held at every crossing (``nemora verify
-cosine --crossings -j 3``, 239 s). The narrowest centre lobe is 221.9 mV (fast and
-cold at 3.0 V) and the slowest step 16.1 us (fast and cold at 3.6 V). The deepest
-surround is 28.2 % (fast and cold at 3.0 V) and the shallowest 25.6 % (slow and
-hot at 3.6 V). No crossing was added to the project's own rows, because none
+cosine --crossings``, 231 s on four cores). The narrowest centre lobe is 226.4 mV
+(fast and cold at 3.0 V) and the slowest step 9.26 us (fast and cold at 3.6 V). The
+deepest surround is 31.9 % (fs at 27 C) and the shallowest 30.5 % (fast and
+hot at 3.0 V). No crossing was added to the project's own rows, because none
 missed.
 
 8.4 Input range
 ~~~~~~~~~~~~~~~
 
 The cell will sit behind a pixel column whose source followers move the common
-mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1 -j 6`` moved vcm, vc
-and vdc together at the typical corner on the schematic of the record of section
-6.3, from 0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches
-without mismatch and for the 40 mismatch samples at each point (1148 runs, 2074 s
-on six cores while other jobs ran).
+mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1`` moved vcm, vc and vdc
+together at the typical corner on the schematic of the record of section 6.3, from
+0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches without
+mismatch and for the 40 mismatch samples at each point (1148 runs, 2921 s on four
+cores while other jobs ran). The run was made in a copy of the project's tree with
+the same record and netlists, and its section was set into the report.
 
 Every row of the specification that the testbenches measure holds from
 vcm = 1.0 V to 2.1 V, the top of the sweep. This is the input range that the
 pixel column of the next release must hold its common mode in. At 0.9 V the worst
-sample's lobe is 114 mV wide and 0.62 nA high, so the rows fwhm_mismatch and
+sample's lobe is 87 mV wide and 0.33 nA high, so the rows fwhm_mismatch and
 centre_peak_mismatch fail there, while the cell without mismatch still reads
-188 mV and 1.65 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak by
-10 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that fall
+183 mV and 1.40 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak by
+11 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that fall
 was not traced. The range was taken at the typical corner only, so the pixel column
 must not rely on the ends of it at slow_cold or fast_hot.
 

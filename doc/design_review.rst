@@ -4,8 +4,8 @@ Design review table
 1. Scope
 --------
 
-This table carries the findings of the design review of the plan (R1 to R12, R19
-and R20) and the cases found in the project's own work (S1 onwards) into the
+This table carries the findings of the design review of the plan (R1 to R12, R19,
+R20 and R22) and the cases found in the project's own work (S1 onwards) into the
 project. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test
 or sign-off run that covers it. A row whose cover is not built yet says so and
@@ -149,8 +149,9 @@ The findings are listed in the order of the review.
        hand, a change near zero refused and one just above 0.2 nA met, a step too
        small to time), ``tests/test_settling.py`` (the capacitance and time
        constant against the node bench, the slowest step against the step bench)
-       and the sign-off row ``settling``. The model's change of that step reads
-       43 % low (``nemora:miss:model_step_change``).
+       and the sign-off row ``settling``. The model's change of the 200 to
+       300 mV step read 43 % low on an earlier record and reads 41.5 % high on the
+       record of the turned columns (``nemora:miss:model_step_change``).
    * - R12
      - The trim stacks, 0.3/2.53 um beside fixed stacks of 2.87/1.61 um, carried
        0.133, 0.181 and 0.109 of the fixed current at typical, slow_cold and
@@ -215,6 +216,23 @@ The findings are listed in the order of the review.
      - ``tests/test_cosine.py`` (a law error just past 10 % on either side breaks
        its margin) and ``tests/test_calibrate.py`` (the law by hand), the levers'
        table, and the surround_mismatch row of the whole run.
+   * - R22
+     - A diagonal quad of series halves is not common-centroid in effect: the
+       drain-side half of each input pair device carries about 71 % of its stack's
+       VT sensitivity, so a diagonal placement cancels only about 58 % of a
+       gradient along the row, and it adds a row and a channel.
+     - moderate
+     - A common-centroid pair is two parallel stacks a device placed A B B A. At
+       the least width each stack takes half the device's W/L, so each is four
+       series segments of one half's size, and the pair's gate is four times as
+       large. ``nemora levers cosine --quad`` prices it against the mirrored pair
+       (Least area of the cosine cell, section 7.3). It costs 20 to 49 % of the
+       box in the arrangements the generator draws, against the 5 % that the study
+       set as the bar, so it is not built and ``nemora:pair_centroid`` stays listed
+       with that price.
+     - ``tests/test_turned.py`` (the quad keeps each device's W/L at four times its
+       gate, its drawn centroids meet within one grid step, and the mirrored pair's
+       centroids lie two pitches of a half apart, as by hand) and the pending row.
    * - S1
      - A mismatch sample that raises r can shrink the centre lobe under 1 nA and
        120 mV while the rows that hold ``fwhm`` and ``centre_peak`` without mismatch

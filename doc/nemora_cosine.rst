@@ -29,7 +29,7 @@ iout   output  output current into a node held near vdd/2
 3. Specification
 ----------------
 
-The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with 67f8899a2e3a and ed8e74cc10cc. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
+The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with 66707d80580c and 84e583c56a27. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
 
 =========  =======  =====  ===========
 Corner     Process  vdd    Temperature
@@ -44,16 +44,16 @@ The binding rows of the specification are given in the following table, each wit
 ====================  =============  ==========  =================================  ======
 Row                   Limit          Worst       Where                              Status
 ====================  =============  ==========  =================================  ======
-supply_current        <= 2 uA        0.36491 uA  fast_hot                           met
-fwhm                  120 to 400 mV  234.32 mV   slow_cold                          met
-peak_offset           -45 to 45 mV   -30.503 mV  slow_cold, 3sigma of 40 samples    met
-centre_peak           >= 1 nA        4.1408 nA   slow_cold                          met
-surround              >= 5 %         25.375 %    fast_hot                           met
-surround_mismatch     >= 5 %         9.93 %      slow_cold sample 8                 met
-fwhm_mismatch         120 to 400 mV  155.81 mV   slow_cold sample 40                met
-centre_peak_mismatch  >= 1 nA        1.6192 nA   slow_cold sample 40                met
-settling              <= 50 us       9.7633 us   slow_cold                          met
-area                  <= 2500 um2    941.74 um2  the bounding box of nemora_cosine  met
+supply_current        <= 2 uA        0.36583 uA  fast_hot                           met
+fwhm                  120 to 400 mV  235.69 mV   slow_cold                          met
+peak_offset           -45 to 45 mV   29.243 mV   slow_cold, 3sigma of 40 samples    met
+centre_peak           >= 1 nA        3.7949 nA   slow_cold                          met
+surround              >= 5 %         30.128 %    fast_hot                           met
+surround_mismatch     >= 5 %         11.306 %    slow_cold sample 26                met
+fwhm_mismatch         120 to 400 mV  186.75 mV   slow_cold sample 34                met
+centre_peak_mismatch  >= 1 nA        2.2217 nA   slow_cold sample 34                met
+settling              <= 50 us       6.497 us    slow_cold                          met
+area                  <= 2500 um2    878.09 um2  the bounding box of nemora_cosine  met
 ====================  =============  ==========  =================================  ======
 
 The stretch rows of the specification are not binding. The run gives the following.
@@ -61,8 +61,8 @@ The stretch rows of the specification are not binding. The run gives the followi
 =============  ===========  ==========  =================================  =============
 Row            Limit        Worst       Where                              Status
 =============  ===========  ==========  =================================  =============
-area_stretch   <= 1200 um2  941.74 um2  the bounding box of nemora_cosine  met (stretch)
-vdc_asymmetry  >= 2         2.5259      slow_cold                          met (stretch)
+area_stretch   <= 1200 um2  878.09 um2  the bounding box of nemora_cosine  met (stretch)
+vdc_asymmetry  >= 2         2.7077      slow_cold                          met (stretch)
 =============  ===========  ==========  =================================  =============
 
 Each row is defined in the following table.
@@ -92,7 +92,7 @@ The output current is shown below against dV, swept from -1000 mV to 1000 mV at 
 .. figure:: nemora_cosine/profile.png
    :alt: iout against dV at the three corners
 
-   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 67f8899a2e3a, netlist ed8e74cc10cc).
+   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
 
 5. Mismatch
 -----------
@@ -102,7 +102,7 @@ The centre peak and the surround depth of each of the 40 mismatch samples at eac
 .. figure:: nemora_cosine/mismatch.png
    :alt: surround depth against centre peak of the mismatch samples
 
-   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 67f8899a2e3a, netlist ed8e74cc10cc).
+   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
 
 6. Step response
 ----------------
@@ -112,7 +112,7 @@ The output current is shown below while dV is stepped between 0 mV and 300 mV an
 .. figure:: nemora_cosine/step.png
    :alt: iout and dV against time at the three corners
 
-   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 67f8899a2e3a, netlist ed8e74cc10cc).
+   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
 
 7. Input range
 --------------
@@ -122,4 +122,4 @@ Each row's figure is shown below against vcm from 0.9 V to 2.1 V, without mismat
 .. figure:: nemora_cosine/range.png
    :alt: each figure against vcm
 
-   Figures against vcm, from the run of ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 2074 s (Verification of the cosine cell, section Input range).
+   Figures against vcm, from the run of ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 2921 s (Verification of the cosine cell, section Input range).
