@@ -306,3 +306,35 @@ def test_the_text_drawing_of_a_plan_without_rows_fails():
 
     with pytest.raises(plans.LayoutError, match="no rows"):
         text.drawing(plans.Plan("empty"), None)
+
+
+def test_the_quad_s_price_is_drawn_and_its_offset_follows_the_pair_s_share(sizes, capsys):
+    (price,) = levers.quad_price(RECORD, ["thin rows apart"])
+    mirrored = design_of(sizes, "thin rows apart")
+    assert price.box == pytest.approx(plans.plan(mirrored).area_um2)
+    assert price.quad_box > price.box
+    halves = sum(one.w * one.l for one in mirrored.devices if one.name in levers.PAIR_HALVES)
+    assert price.quad_gate - price.gate == pytest.approx(3 * halves)
+    # hand calculation: the pair's share of the variance falls to a quarter
+    assert 0 < price.pair_share < 1
+    assert price.quad_sigma_mv == pytest.approx(price.sigma_mv * math.sqrt(1 - 0.75 * price.pair_share))
+    lines = levers.quad_lines([price], 1000.0)
+    assert lines[2].split()[5:7] == [f"{price.quad_box - price.box:.1f}", f"{(price.quad_box - price.box) / 10:.1f}%"]
+    assert cli.main(["levers", "cosine", "--quad", "--only", "thin rows apart"]) == 0
+    assert "thin rows apart" in capsys.readouterr().out
+
+
+def test_the_quad_of_an_unknown_arrangement_is_refused(capsys):
+    with pytest.raises(levers.LeverError, match="no arrangement named nowhere"):
+        levers.quad_price(RECORD, ["nowhere"])
+    assert cli.main(["levers", "cosine", "--quad", "--only", "nowhere"]) == 1
+    assert "no arrangement named nowhere" in capsys.readouterr().err
+
+
+def test_the_text_drawing_of_a_record_that_cannot_be_drawn_fails(sizes, tmp_path, capsys):
+    raw = raw_of(sizes, "thin columns")
+    raw["layout"]["blocks"][0]["beside"] = ["compare_0", "compare_2"]
+    (tmp_path / "cosine.json").write_text(json.dumps(raw))
+    assert cli.main(["layout", "cosine", "--designs", str(tmp_path), "--text"]) == 2
+    captured = capsys.readouterr()
+    assert "consecutive nMOS rows" in captured.err and not captured.out
