@@ -369,7 +369,7 @@ is then placed 40 nm past the end of the first, which keeps the two contact colu
 shorter column. The middle diffusion is then 0.64 um wide and contacted on both
 sides, and each gate keeps its own width, since the Activ under it is that of its
 own PCell. This is how the fault copies build where one device of a stack is four
-times wider (9.6 um against 2.4 um in the test, 12.76 um against 3.19 um in the
+times wider (9.6 um against 2.4 um in the test, 9.96 um against 2.49 um in the
 middle_wide faults). Bottom edges are aligned, so the taller column stands above the
 join.
 
@@ -872,9 +872,9 @@ The slowest step is the same in both, and its time lies 6.5 % under the bench. T
 model's change of that step read 43 % low on that record, because the model read r
 high (section 7.2).
 
-On the record re-sized on the calibrated model (section 6.3), with the fits at
-three widths, the test that holds every step's change within 25 % (or 0.05 nA)
-passes. Its time constant of nbump (0.907 us against 1.135 us on the node bench,
+On the record re-sized on the calibrated model (941.7 um2, the record before that
+of section 6.3), with the fits at three widths, the test that holds every step's
+change within 25 % (or 0.05 nA) passes. Its time constant of nbump (0.907 us against 1.135 us on the node bench,
 20.1 % low) and its slowest step (5.11 us against 6.86 us on the step bench at
 slow_cold, 25.6 % early) now fall just outside the 20 and 25 % of their tests,
 which are listed as ``nemora:miss:model_node_tau`` and
@@ -919,8 +919,8 @@ The model read r 0.521, 0.533 and 0.513 on that record, 9 to 12 % over the bench
 where on the earlier record, whose stacks were 2.87 um wide, it read within 2 %.
 The cause was the fits, made at 0.3 and 3 um wide only, between which the threshold
 does not follow 1/W. With a fitted width of 1 um added, the record with the
-0.95/1.44 um unit read within 3.7 %, and the re-sized record of section 6.3, whose
-unit is 0.65/1.48 um, reads 0.499, 0.508 and 0.492 against 0.475, 0.482 and 0.469
+0.95/1.44 um unit read within 3.7 %, and the record re-sized on the calibrated
+model (941.7 um2), whose unit is 0.65/1.48 um, reads 0.499, 0.508 and 0.492 against 0.475, 0.482 and 0.469
 on the bench (5.0 to 5.4 % high), and the test that holds the model's r within 5 %
 of the bench was listed as ``nemora:miss:model_r_narrow_unit``. The record of the
 turned columns, whose unit is 0.8/1.84 um, reads 0.503, 0.507 and 0.498 against

@@ -33,8 +33,8 @@ The findings are listed in the order of the review.
        stacks of S/2 with the gate order swapped. The bump's main correlator sits
        around its copy on one diffusion (ABBA), the replica's fixed stacks around its
        trim stacks, and the comparator is a common-centroid array. The input pair's
-       halves lie on one diffusion, mirrored about the shared tail, so the pair is
-       not common-centroid (``nemora:pair_centroid``).
+       halves are turned columns, mirrored about the tail's column, so the pair is
+       not common-centroid (``nemora:pair_centroid``, row R22).
      - ``tests/test_benches.py`` (peak of the schematic's profile at tt within
        5 mV of zero) and the sign-off row ``peak_offset`` (40 samples at each corner).
    * - R2
