@@ -867,11 +867,17 @@ def area(sizes, arrangement):
     return plans.drawn_area(design(sizes, arrangement))
 
 
+def check_arrangements(names, error=None):
+    """Refuses, with error (default SizeError), a name that is no arrangement."""
+    if unknown := [name for name in names if name not in ARRANGEMENTS]:
+        raise (error or SizeError)(f"no arrangement named {', '.join(unknown)}; the arrangements are "
+                                   f"{', '.join(ARRANGEMENTS)}")
+
+
 def best_arrangement(sizes, names=None):
     """(arrangement, um2) of least drawn box among the named arrangements, or all of them."""
     names = list(ARRANGEMENTS) if names is None else list(names)
-    if unknown := [name for name in names if name not in ARRANGEMENTS]:
-        raise SizeError(f"no arrangement named {', '.join(unknown)}; the arrangements are {', '.join(ARRANGEMENTS)}")
+    check_arrangements(names)
     try:
         return plans.least_box({name: design(sizes, name) for name in names})
     except plans.LayoutError as error:
@@ -1279,8 +1285,7 @@ def size(target, fits, conditions, rows, log=None, jobs=1, names=None, arrangeme
     drawn in the arrangement of least box among those named (default all); returns a search.Result."""
     cell = CELL_MODEL
     if arrangements is not None:
-        if unknown := [name for name in arrangements if name not in ARRANGEMENTS]:
-            raise SizeError(f"no arrangement named {', '.join(unknown)}; the arrangements are {', '.join(ARRANGEMENTS)}")
+        check_arrangements(arrangements)
         cell = Cell()
         cell.arrangements = tuple(arrangements)
     return search.starts(cell, target, fits, conditions, rows, log, jobs, names)

@@ -358,8 +358,7 @@ def quad_price(path, arrangements=None, fits=None, conditions=None):
     sigma, mean = corner.budget.sigma("peak_mv"), corner.budget.nominal["peak_mv"]
     quad_sigma = sigma * math.sqrt(1 - share + share / 4)
     names = arrangements or [held.layout.get("arrangement", "thin rows apart"), *cosine.TURNED]
-    if unknown := [name for name in names if name not in cosine.ARRANGEMENTS]:
-        raise LeverError(f"no arrangement named {', '.join(unknown)}; the arrangements are {', '.join(cosine.ARRANGEMENTS)}")
+    cosine.check_arrangements(names, LeverError)
     out = []
     for name in dict.fromkeys(names):
         raw = cosine.record(sizes, "nemora levers cosine --quad", arrangement=name)

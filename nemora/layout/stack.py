@@ -238,12 +238,12 @@ def column_width(finger):
     return TURN_ACTIV + finger + TURN_CAP
 
 
-def _column(tile, piece, gate_top=True, gate_net=None):
-    """Shapes of one turned piece in its tile; returns the length of its Activ in y."""
+def _column(name, piece, gate_top=True, gate_net=None):
+    """The tile of one turned piece, as tall as its Activ's length in y."""
     if piece.ng != 1:
         raise LayoutError(f"{piece.name} has {piece.ng} fingers; a turned column holds one")
     length, finger = nm(piece.l), piece.finger
-    height = piece.width
+    tile = Tile(name, piece.kind, column_width(finger), piece.width)
     origin = TURN_ACTIV + finger      # the rotated PCell's origin, at the Activ's right edge
     tile.cells.append(Cell(kit.MODELS[piece.model]["pcell"], {"w": um_text(finger), "l": um_text(length), "ng": "1"},
                            origin, 0, piece.name, turns=1))
@@ -258,20 +258,18 @@ def _column(tile, piece, gate_top=True, gate_net=None):
     if gate_net is not None:
         tile.terminals.append(Terminal(gate_net, centre, last - STUB_INTO if gate_top else first + STUB_INTO, gate_top,
                                        owner=piece.name))
-    tile.top = max(tile.top, height)
-    return height
+    tile.top = tile.height
+    return tile
 
 
 def turned(name, piece, gate_top=True, drain_below=False):
     """One turned column: its source or drain stubs fall to the channel below from the bottom contact and
     rise to the channel above from the top one, and its gate stub leaves the pad at the top or the bottom."""
-    tile = Tile(name, piece.kind, column_width(piece.finger), 0)
-    height = _column(tile, piece, gate_top, piece.nets["g"])
+    tile = _column(name, piece, gate_top, piece.nets["g"])
     bottom, top = column_ends(piece, drain_below)
     x = snap(TURN_ACTIV + piece.finger / 2)
     tile.terminals.append(Terminal(bottom, x, CONT_EDGE + CONT // 2, False, owner=piece.name))
-    tile.terminals.append(Terminal(top, x, height - CONT_EDGE - CONT // 2, True, owner=piece.name))
-    tile.height = height
+    tile.terminals.append(Terminal(top, x, tile.height - CONT_EDGE - CONT // 2, True, owner=piece.name))
     piece.flipped = drain_below
     return tile
 
@@ -280,13 +278,12 @@ def turned_dummy(name, neighbour, rail):
     """A turned column of the neighbour's length with its gate and both ends joined in Metal1 to one stub
     that falls to the rail in the channel below."""
     piece = Piece(name, neighbour.model, dict.fromkeys("dgsb", rail), neighbour.finger / 1000, neighbour.l, 1)
-    tile = Tile(name, piece.kind, column_width(piece.finger), 0)
-    height = _column(tile, piece)
+    tile = _column(name, piece)
+    height = tile.height
     low, high = CONT_EDGE - CONT // 2, CONT_EDGE + CONT // 2
     right = TURN_ACTIV + piece.finger
     tile.rects.append(Rect("Metal1", TURN_PAD[0], low, TURN_PAD[1], height - low))
     tile.rects.append(Rect("Metal1", TURN_PAD[0], low, right, high))
     tile.rects.append(Rect("Metal1", TURN_PAD[0], height - high, right, height - low))
     tile.terminals.append(Terminal(rail, snap(TURN_ACTIV + piece.finger / 2), high, False, owner=name))
-    tile.height = height
     return tile

@@ -9,18 +9,20 @@ from .plan import blocks_of
 SCALE = 1000    # nm a character
 
 
-def gate_of(design, names):
-    """um2 of W L over the named instances of the record."""
-    instances = records.instances(design)
+def gate_of(instances, tiled):
+    """um2 of W L over the record's instances drawn in a row's or a block's tiles."""
+    names = [cell.name for tile in tiled.tiles for cell in tile.cells]
     return sum(instances[name].w * instances[name].l for name in names if name in instances)
 
 
-def _row_names(row):
-    return [cell.name for tile in row.tiles for cell in tile.cells]
+def _channel(channel, left, right):
+    return (f"channel, {channel.count} track{'s' if channel.count != 1 else ''}", left, channel.low, right, channel.high,
+            0.0)
 
 
-def _block_names(block):
-    return [cell.name for tile in block.tiles for cell in tile.cells]
+def _columns(a, b, x0, width):
+    """Character columns of the span a to b nm, from x0."""
+    return range(max(0, (a - x0) // SCALE), min(width, (b - x0 + SCALE - 1) // SCALE))
 
 
 def groups(drawn, design):
@@ -30,21 +32,18 @@ def groups(drawn, design):
     ring's inside."""
     x0, y0, x1, y1 = drawn.box
     inner = (RING + x0 + 30, x1 - 30 - RING)
+    instances = records.instances(design)
     out = []
     channels = drawn.lanes[0::2]
     for k, row in enumerate(drawn.rows):
-        channel = channels[k]
         # a channel between the rows beside a block starts at the block's right
         left = row.block.right if row.block is not None and k in row.block.rows[1:] else inner[0]
-        out.append((f"channel, {channel.count} track{'s' if channel.count != 1 else ''}", left, channel.low,
-                    inner[1], channel.high, 0.0))
-        out.append((row.name, row.xs[0], row.base, row.width, row.base + row.top, gate_of(design, _row_names(row))))
-    last = channels[-1]
-    out.append((f"channel, {last.count} track{'s' if last.count != 1 else ''}", inner[0], last.low, inner[1], last.high,
-                0.0))
+        out.append(_channel(channels[k], left, inner[1]))
+        out.append((row.name, row.xs[0], row.base, row.width, row.base + row.top, gate_of(instances, row)))
+    out.append(_channel(channels[-1], inner[0], inner[1]))
     for block in blocks_of(drawn.rows):
         out.append((f"{block.name} (turned)", block.x, block.base, block.right, block.base + block.top,
-                    gate_of(design, _block_names(block))))
+                    gate_of(instances, block)))
     return sorted(out, key=lambda item: (-item[4], -item[2], item[1]))
 
 
@@ -63,12 +62,12 @@ def drawing(drawn, design):
            f"{'y um':>13}  {'group':38}{'x, one character a micron':{width}}  {'box um2':>8}  {'gate um2':>8}  {'share':>6}"]
     for name, a, low, b, high, part in found:
         bar = [" "] * width
-        for x in range(max(0, (a - x0) // SCALE), min(width, (b - x0 + SCALE - 1) // SCALE)):
+        for x in _columns(a, b, x0, width):
             bar[x] = "-" if name.startswith("channel") else "#"
         # a block beside this line's span shows as a column of bars
         for bx0, by0, bx1, by1 in blocks:
             if (a, low, b, high) != (bx0, by0, bx1, by1) and low < by1 and high > by0:
-                for x in range(max(0, (bx0 - x0) // SCALE), min(width, (bx1 - x0 + SCALE - 1) // SCALE)):
+                for x in _columns(bx0, bx1, x0, width):
                     bar[x] = "|"
         box = (b - a) * (high - low) / 1e6
         gate_text, share = (f"{part:8.1f}", f"{100 * part / box:5.1f}%") if part else ("", "")
