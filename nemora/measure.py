@@ -24,10 +24,15 @@ OUTER_POINTS   = 10       # least samples in each outer band
 MIN_POINTS     = 200      # least samples in the read part of a profile
 VOID_PCT       = 1.0      # largest move of the replica output
 SETTLE_BAND    = 0.01     # settled within this part of the change
-STEPS          = 6        # steps of the step bench after its first level
 MIN_HOLD       = 20       # least samples on one level of the step bench
 MIN_CHANGE_A   = 1e-12    # least change of iout that a step can be timed by
 TAIL_FROM      = 0.8      # part of a hold after which the tail drift is read
+COUNTED        = 0.05     # a step counts when it moves iout by this part of the centre peak
+
+# The step bench's levels of dV in half steps: the whole steps out to 6 and back,
+# the half steps out to 6.5 and back, then far out for the DC level. Each move of
+# two half steps is a step of the settling row.
+STEP_PATTERN = (0, 2, 4, 6, 8, 10, 12, 10, 8, 6, 4, 2, 0, 1, 3, 5, 7, 9, 11, 13, 11, 9, 7, 5, 3, 1, 20)
 LEAST_LOBE     = 0.01     # least lobe of a sine sweep, as a part of the other
 
 
@@ -250,37 +255,65 @@ def levels(dv):
     return found
 
 
-def step_figures(table, steps=STEPS):
-    """Settling of every step of dV after the first level, as {name: value}."""
+def step_levels(dv, pattern=STEP_PATTERN):
+    """(first, last) sample of each level of the step bench, and its half step in V, checked against the pattern."""
+    held = levels(dv)
+    if len(held) != len(pattern):
+        raise MeasureError(f"found {len(held)} levels of dV, held {MIN_HOLD} samples or more, where the bench has {len(pattern)}")
+    values = [dv[end] for _, end in held]
+    half = values[-1] / pattern[-1]
+    if not half > 0:
+        raise MeasureError(f"the last level of dV is {values[-1]:.6g} V, where the bench steps out to {pattern[-1]} half steps")
+    for number, (value, halves) in enumerate(zip(values, pattern)):
+        if abs(value - halves * half) > 1e-3 * half:
+            raise MeasureError(f"level {number} of dV is {value:.6g} V, not {halves} half steps of {half:.6g} V")
+    return held, half
+
+
+def step_figures(table, pattern=STEP_PATTERN):
+    """Settling of every step of two half steps of dV, as {name: value}; settle_us is the worst of those that move
+    iout by COUNTED of the centre peak or more, the peak read at dV = 0 against the last level's DC level."""
     time, dv, iout = (table[name] for name in STEP_COLUMNS)
     for i in range(1, len(time)):
         if time[i] < time[i - 1]:
             raise MeasureError(f"time runs back at {time[i]:.6g} s")
-    held = levels(dv)
-    if len(held) != steps + 1:
-        raise MeasureError(f"found {len(held)} levels of dV, held {MIN_HOLD} samples or more, where the bench has {steps + 1}")
+    held, half = step_levels(dv, pattern)
+    centre = iout[held[pattern.index(0)][1]] - iout[held[-1][1]]
+    if not centre > MIN_CHANGE_A:
+        raise MeasureError(f"iout at dV = 0 lies {1e9 * centre:.3g} nA above the DC level, so no step can be counted")
 
-    figures, worst, tail = {}, 0.0, 0.0
-    for number, ((_, before), (start, end)) in enumerate(zip(held, held[1:]), start=1):
+    figures, worst, tail, counted = {}, None, 0.0, 0
+    for (_, before), (start, end), first, last in zip(held, held[1:], pattern, pattern[1:]):
+        if abs(last - first) != 2:
+            continue
+        name = f"step_{round(1e3 * first * half)}_{round(1e3 * last * half)}"
         edge, final = time[before], iout[end]
         change = final - iout[before]
-        if abs(change) < MIN_CHANGE_A:
-            raise MeasureError(f"step {number} moves iout by {1e9 * change:.3g} nA, too little to time")
+        figures[f"{name}_change_na"] = 1e9 * change
+        if abs(change) < COUNTED * centre:
+            continue
         band = SETTLE_BAND * abs(change)
 
-        # last excursion outside the band
+        # last excursion outside the band, which must come before the tail of the hold
         outside = max(i for i in range(before, end + 1) if abs(iout[i] - final) > band)
+        tail_start = next(i for i in range(start, end + 1) if time[i] >= time[start] + TAIL_FROM * (time[end] - time[start]))
+        if outside >= tail_start:
+            raise MeasureError(f"the step of dV from {1e3 * first * half:.0f} to {1e3 * last * half:.0f} mV is still outside "
+                               f"its band at {100 * TAIL_FROM:.0f} % of its hold, so its settling is not decided")
         error = [abs(iout[i] - final) for i in (outside, outside + 1)]
         fraction = (error[0] - band) / (error[0] - error[1])
         settled = time[outside] + fraction * (time[outside + 1] - time[outside]) - edge
 
-        # drift over the end of the hold
-        tail_start = next(i for i in range(start, end + 1) if time[i] >= time[start] + TAIL_FROM * (time[end] - time[start]))
         drift = 100 * abs(final - iout[tail_start]) / abs(change)
-
-        figures |= {f"step{number}_settle_us": 1e6 * settled, f"step{number}_change_na": 1e9 * change}
-        worst, tail = max(worst, settled), max(tail, drift)
-    return {"settle_us": 1e6 * worst, "tail_pct": tail} | figures
+        figures[f"{name}_settle_us"] = 1e6 * settled
+        counted += 1
+        tail = max(tail, drift)
+        if worst is None or settled > worst[0]:
+            worst = (settled, first * half, last * half)
+    if worst is None:
+        raise MeasureError(f"no step moves iout by {100 * COUNTED:g} % of the centre peak ({1e9 * centre:.3g} nA)")
+    return {"settle_us": 1e6 * worst[0], "worst_from_mv": round(1e3 * worst[1], 3), "worst_to_mv": round(1e3 * worst[2], 3),
+            "centre_na": 1e9 * centre, "counted": counted, "tail_pct": tail} | figures
 
 
 # ------------------------------------------------------------------------------

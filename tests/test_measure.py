@@ -39,25 +39,35 @@ def profile(centre_na=4.5, fwhm_mv=270.0, peak_mv=0.0, left_pct=20.0, right_pct=
     return table
 
 
-def steps(settle_us, change_na, hold_us=200.0, dt_us=0.1, dc_na=18.0):
-    """dV levels, each after the first with an exponential settling of iout."""
+# iout above the DC level (nA) at each half step of the step bench's dV
+LEVELS_NA = {0: 4.0, 1: 3.5, 2: 2.5, 3: 1.2, 4: 0.3, 5: -0.5, 6: -0.8, 7: -0.7, 8: -0.5, 9: -0.3, 10: -0.15,
+             11: -0.05, 12: -0.01, 13: -0.005, 20: 0.0}
+
+
+def steps(settle_us=None, levels_na=None, hold_us=400.0, dt_us=0.5, dc_na=18.0, half_v=0.05, pattern=None):
+    """The step bench's levels of dV, each after the first with an exponential settling of iout; settle_us maps a
+    step (from, to) in half steps to its settling time, 1 us where it is not given."""
+    settle_us, levels_na = settle_us or {}, LEVELS_NA | (levels_na or {})
+    pattern = pattern or measure.STEP_PATTERN
     table = {name: [] for name in measure.STEP_COLUMNS}
     per_hold = round(hold_us / dt_us)
-    before = dc_na
 
     # first level, not timed
+    before = dc_na + levels_na[pattern[0]]
     for k in range(per_hold + 1):
         table["time"].append(1e-6 * k * dt_us)
-        table["dv"].append(0.0)
-        table["iout"].append(1e-9 * dc_na)
+        table["dv"].append(half_v * pattern[0])
+        table["iout"].append(1e-9 * before)
 
-    for number, (settle, change) in enumerate(zip(settle_us, change_na), start=1):
+    for number, (first, last) in enumerate(zip(pattern, pattern[1:]), start=1):
+        settle = settle_us.get((first, last), 1.0)
         tau = settle / math.log(1 / measure.SETTLE_BAND)
-        final = before + change
+        final = dc_na + levels_na[last]
+        change = final - before
         edge = number * hold_us
         for k in range(1, per_hold + 1):
             table["time"].append(1e-6 * (edge + k * dt_us))
-            table["dv"].append(0.1 * number)
+            table["dv"].append(half_v * last)
             table["iout"].append(1e-9 * (final - change * math.exp(-k * dt_us / tau)))
         before = final
     return table
@@ -309,49 +319,85 @@ def test_no_folder_fails(capsys, monkeypatch):
 
 @pytest.mark.parametrize("settle", [49.0, 51.0])
 def test_settle_either_side_of_50_us(settle):
-    found = measure.step_figures(steps([settle, 2.0], [-1.2, 1.2]), steps=2)
+    found = measure.step_figures(steps({(4, 6): settle}))
     assert found["settle_us"] == pytest.approx(settle, abs=0.01)
     assert (found["settle_us"] <= 50) == (settle < 50)
+    assert (found["worst_from_mv"], found["worst_to_mv"]) == (200, 300)
 
 
 @pytest.mark.parametrize("times", [(3.0, 7.0), (7.0, 3.0)])
 def test_settle_is_the_worst_step(times):
-    found = measure.step_figures(steps(times, [1.0, -1.0]), steps=2)
+    found = measure.step_figures(steps({(8, 10): times[0], (10, 8): times[1]}))
     assert found["settle_us"] == pytest.approx(7.0, abs=0.01)
-    assert found["step1_settle_us"] == pytest.approx(times[0], abs=0.01)
-    assert found["step2_settle_us"] == pytest.approx(times[1], abs=0.01)
-    assert found["step1_change_na"] == pytest.approx(1.0, rel=1e-9)
-    assert found["step2_change_na"] == pytest.approx(-1.0, rel=1e-9)
+    assert found["step_400_500_settle_us"] == pytest.approx(times[0], abs=0.01)
+    assert found["step_500_400_settle_us"] == pytest.approx(times[1], abs=0.01)
+    assert found["step_400_500_change_na"] == pytest.approx(0.35, rel=1e-6)
+    assert found["step_500_400_change_na"] == pytest.approx(-0.35, rel=1e-6)
+    assert (found["worst_from_mv"], found["worst_to_mv"]) == ((400, 500) if times[0] > times[1] else (500, 400))
+
+
+@pytest.mark.parametrize("change_na, counted", [(0.199, False), (0.201, True)])
+def test_a_step_counts_from_5_percent_of_the_centre_peak(change_na, counted):
+    # the centre peak is 4 nA, so a step counts from 0.2 nA; the step 550 to 650 mV is slow
+    found = measure.step_figures(steps({(11, 13): 150.0}, {11: -0.3, 13: -0.3 + change_na}))
+    assert found["centre_na"] == pytest.approx(4.0, rel=1e-6)
+    assert found["step_550_650_change_na"] == pytest.approx(change_na, rel=1e-4)
+    assert ("step_550_650_settle_us" in found) == counted
+    assert found["settle_us"] == pytest.approx(150.0 if counted else 1.0, abs=0.05)
+
+
+def test_every_step_of_the_row_is_timed():
+    found = measure.step_figures(steps())
+    starts = [round(50 * k) for k in range(12)]
+    names = {f"step_{a}_{a + 100}" for a in starts} | {f"step_{a + 100}_{a}" for a in starts}
+    assert {name[:-len("_change_na")] for name in found if name.endswith("_change_na")} == names
+    assert found["counted"] == sum(abs(LEVELS_NA[b] - LEVELS_NA[a]) >= 0.2 for a, b in
+                                   zip(measure.STEP_PATTERN, measure.STEP_PATTERN[1:]) if abs(b - a) == 2)
 
 
 def test_six_steps_from_a_file(tmp_path, capsys):
-    times = [2.0, 0.5, 3.3, 1.0, 0.4, 0.3]
-    write(tmp_path / measure.STEP_FILE, steps(times, [-1.35, -2.85, -1.36, 1.36, 2.85, 1.35]))
+    times = {(0, 2): 20.0, (2, 4): 5.0, (4, 6): 33.0, (6, 4): 10.0, (4, 2): 4.0, (2, 0): 3.0}
+    write(tmp_path / measure.STEP_FILE, steps(times))
     code, lines = run_main(capsys, "step", str(tmp_path))
     assert code == 0, lines
     found = figures_of(lines)
-    assert found["settle_us"] == pytest.approx(3.3, abs=0.01)
-    assert [found[f"step{n}_settle_us"] for n in range(1, 7)] == pytest.approx(times, abs=0.01)
+    assert found["settle_us"] == pytest.approx(33.0, abs=0.05)
+    assert [found[f"step_{50 * a}_{50 * b}_settle_us"] for a, b in times] == pytest.approx(list(times.values()), abs=0.05)
 
 
-def test_step_with_no_change_fails(tmp_path, capsys):
-    write(tmp_path / measure.STEP_FILE, steps([2.0] * 6, [-1.0, -1.0, 0.0, 1.0, 1.0, 1.0]))
+def test_a_step_unsettled_at_the_end_of_its_hold_fails(capsys, tmp_path):
+    write(tmp_path / measure.STEP_FILE, steps({(6, 8): 390.0}))
     code, lines = run_main(capsys, "step", str(tmp_path))
-    assert code != 0 and lines[0].startswith("Error: step 3 moves iout by 0 nA"), lines
+    assert code != 0 and "from 300 to 400 mV is still outside its band" in lines[0], lines
+
+
+def test_no_step_that_counts_fails(capsys, tmp_path):
+    flat = {k: 0.01 * k for k in LEVELS_NA}
+    write(tmp_path / measure.STEP_FILE, steps(levels_na=flat))
+    code, lines = run_main(capsys, "step", str(tmp_path))
+    assert code != 0 and lines[0].startswith("Error: iout at dV = 0 lies"), lines
+
+
+def test_levels_off_the_pattern_fail(capsys, tmp_path):
+    pattern = list(measure.STEP_PATTERN)
+    pattern[7] = 9
+    write(tmp_path / measure.STEP_FILE, steps(pattern=pattern, levels_na={9: -0.3}))
+    code, lines = run_main(capsys, "step", str(tmp_path))
+    assert code != 0 and lines[0].startswith("Error: level 7 of dV is 0.45 V, not 10 half steps"), lines
 
 
 def test_step_data_cut_short_fails(tmp_path, capsys):
-    table = steps([2.0] * 6, [-1.0, -1.0, -1.0, 1.0, 1.0, 1.0])
-    cut = {name: values[:len(values) * 5 // 7] for name, values in table.items()}
+    table = steps()
+    cut = {name: values[:len(values) * 20 // 27] for name, values in table.items()}
     write(tmp_path / measure.STEP_FILE, cut)
     code, lines = run_main(capsys, "step", str(tmp_path))
-    assert code != 0 and lines[0].startswith("Error: found 5 levels"), lines
+    assert code != 0 and lines[0].startswith("Error: found 20 levels"), lines
 
 
 @pytest.mark.parametrize("spoil", [None, _garbled, _nan])
 def test_bad_step_data_fail(tmp_path, capsys, spoil):
     if spoil:
-        table = steps([2.0] * 6, [-1.0, -1.0, -1.0, 1.0, 1.0, 1.0])
+        table = steps()
         if spoil is _nan:
             table["iout"][3000] = math.nan
             write(tmp_path / measure.STEP_FILE, table)
