@@ -1,10 +1,11 @@
-admittance of the bump's diode node of the nemora_cosine cell
+admittance of the bump diode's drain of the nemora_cosine cell
 * ------------------------------------------------------------------------------
-* node.sp : small-signal admittance of nbump at one level of dV
+* node.sp : small-signal admittance of nbd at one level of dV
 * ------------------------------------------------------------------------------
 
-* The settling model of the sizing takes the time constant of nbump as its
-* capacitance over the diode's gm. This deck drives a 1 A test current into
+* The settling model of the sizing takes the time constant of nbd, the drain of
+* the bump's diode NDB, as its capacitance over the diode's gm times the gain of
+* the follower NBF that drives NDB's gate. This deck drives a 1 A test current into
 * the node through its name inside the cell and writes the node's impedance,
 * so that G and C are read off at a low and a middle frequency. signoff does
 * not run it.
@@ -32,7 +33,7 @@ Vout    iout    0       {vout}
 xdut vdd vss in_p in_n vc vdc ibias iout nemora_cosine
 
 * test current into the node
-Itest   0       xdut.nbump  dc 0 ac 1
+Itest   0       xdut.nbd    dc 0 ac 1
 
 .ac dec 10 1 1e6
 
@@ -40,8 +41,8 @@ Itest   0       xdut.nbump  dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 run
-let z_re = real(v(xdut.nbump))
-let z_im = imag(v(xdut.nbump))
+let z_re = real(v(xdut.nbd))
+let z_im = imag(v(xdut.nbd))
 wrdata node.dat z_re z_im
 .endc
 

@@ -10,7 +10,7 @@ Step response of the nemora_cosine cell
 
 * defaults for a run by hand
 .param vdd=3.3 vcm=1.65 vdc=1.65 vout=1.65 iref=100n vstep=0.1
-.param hold=1m edge=10n
+.param hold=400u edge=10n
 
 * supply and bias
 Vsup    supply  0       {vdd}

@@ -1,6 +1,6 @@
 # written by nemora from designs/cosine.json (sized by `nemora size cosine --s-bump 0.5 --s-bias 0.48 --arrangements 'thin columns;thin columns, three pMOS rows;replica pair turned'`); do not edit
 name: nemora_cosine
-description: Cosine cell of 48 devices on ihp-sg13g2. Each bench runs at every corner of the specification
+description: Cosine cell of 50 devices on ihp-sg13g2. Each bench runs at every corner of the specification
   without mismatch and over fixed mismatch seeds.
 PDK: ihp-sg13g2
 cace_format: 5.2
@@ -90,7 +90,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3575
+          value: 1.392
         maximum:
           value: 2.0
       fwhm:
@@ -99,7 +99,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 268.4
+          value: 283.8
         maximum:
           value: 400.0
       peak_offset:
@@ -111,14 +111,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.128
+          value: 20.54
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 26.19
+          value: 26.62
     conditions:
       corner:
         typical: tt
@@ -182,7 +182,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 24.25
+          value: 29.06
         maximum:
           value: 45.0
       centre_peak:
@@ -250,7 +250,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3576
+          value: 1.315
         maximum:
           value: 2.0
       fwhm:
@@ -259,7 +259,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 252.7
+          value: 248.9
         maximum:
           value: 400.0
       peak_offset:
@@ -271,14 +271,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.083
+          value: 20.5
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 26.71
+          value: 23.78
     conditions:
       corner:
         typical: ss
@@ -342,7 +342,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 28.18
+          value: 30.38
         maximum:
           value: 45.0
       centre_peak:
@@ -410,7 +410,7 @@ parameters:
         display: Supply current
         unit: uA
         typical:
-          value: 0.3575
+          value: 1.406
         maximum:
           value: 2.0
       fwhm:
@@ -419,7 +419,7 @@ parameters:
         minimum:
           value: 120.0
         typical:
-          value: 288.5
+          value: 311.0
         maximum:
           value: 400.0
       peak_offset:
@@ -431,14 +431,14 @@ parameters:
         minimum:
           value: 1.0
         typical:
-          value: 4.189
+          value: 20.19
       surround:
         display: Surround depth
         unit: '%'
         minimum:
           value: 5.0
         typical:
-          value: 25.52
+          value: 27.98
     conditions:
       corner:
         typical: ff
@@ -502,7 +502,7 @@ parameters:
         display: Peak offset, abs(mean) + 3 sigma
         unit: mV
         typical:
-          value: 22.28
+          value: 27.89
         maximum:
           value: 45.0
       centre_peak:
@@ -570,7 +570,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 2.815
+          value: 36.69
         maximum:
           value: 50.0
     conditions:
@@ -666,7 +666,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 3.11
+          value: 20.2
         maximum:
           value: 50.0
     conditions:
@@ -762,7 +762,7 @@ parameters:
         display: Settling after a 100 mV step
         unit: us
         typical:
-          value: 2.603
+          value: 26.09
         maximum:
           value: 50.0
     conditions:

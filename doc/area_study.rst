@@ -548,3 +548,16 @@ supply_current         0.358 uA (nominal)   0.395 uA (9230)      <= 2 uA
 The worst samples lie inside the model's bounds. The peak offset of the draw reads
 16 % over the model, just past the 15 % margin that the sizing holds on that row
 (11 % over on the record of part 1), and 12.3 mV inside the row.
+
+10. The record after the settling repair
+----------------------------------------
+
+Sections 7 to 9 describe the record of 878.1 um2. The cell is now larger: the
+settling row times 100 mV steps of dV out into the surround, where the bump's
+currents are small, and the repair (nemora_cosine, sections 1 and 7.3) gives each
+tail six units of NBIAS' width, puts a follower and its sink on the bump's diode,
+and holds the model's slowest counted step 20 % inside the row. The search of
+nemora_cosine, section 6.3, kept 1137.2 um2 (41.58 x 27.35 um) with 205.7 um2 of
+gate, a share of 18.1 %, in the arrangement "thin columns, three pMOS rows". The
+block of turned columns holds two more columns (the follower and its sink), and the
+tails are 1.8 um wide. The fresh draw of section 9 was not run on this record.

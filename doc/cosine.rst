@@ -18,6 +18,20 @@ current-mode comparator needs no differential pair, so it has no headroom proble
 nA levels, and the law holds as long as the nMOS correlator stays in weak inversion.
 The DC level Idc is a fixed mirror of ibias (NDC, PDC and PDO).
 
+In the surround the bump carries little current, and two kinds of node are charged by
+it alone: the load of the limb that turns off (bl1 or bl2), and the node of the bump's
+diode, which holds the gates of the comparator. Each settles with C n UT / I at its
+current, so that a 100 mV step of dV out into the surround settles far slower than
+one near the centre (section 7.1). Two parts of the cell keep those nodes fast
+enough. Each tail, NTAILB and NTAILR, is one device six units of NBIAS wide, so every
+current of the bump, the replica and the comparator is six times ibias' share, and
+the shape of the law is kept by sizing the pair, the loads and the comparator for
+that current. The bump's diode NDB takes the main correlator's current on its drain
+nbd, and the follower NBF, sunk by NBS from ibias, drives its gate nbump from nbd, so
+that the gate load of NDB and of the comparator's NCA1 and NCB2 hangs on the
+follower and the bump current charges only the drain's small capacitance. NDB stays a
+diode in effect, with its drain one follower's gate-source voltage above its gate.
+
 vdc steers a trim correlator of the replica through the pMOS pair PSTC/PSTD, which
 compares vdc with vc. The part that passes PSTC adds to Iref. vdc is neutral at vc,
 where half the trim counts in, and the benches hold it at the corner's vdc, which is
@@ -527,7 +541,8 @@ sized, 7 rows                   1521.6       285.5        18.8 %      signoff's 
 same sizes, packed              1034.5       285.5        27.6 %      the plan of ``nemora layout`` on those sizes
 re-sized, packed                1023.0       270.2        26.4 %      signoff's whole run of commit c877a97
 calibrated model, packed        941.7        172.6        18.3 %      signoff's whole run of commit 3232bdd
-turned columns, searched again  878.1        183.9        20.9 %      signoff's whole run in section 6.4
+turned columns, searched again  878.1        183.9        20.9 %      signoff's whole run of commit 476402c
+settling repair, six-unit tail  1137.2       205.7        18.1 %      signoff's whole run in section 6.4
 ==============================  ===========  ===========  ==========  ==========================================
 
 The record's plan is drawn below by ``nemora layout cosine --text``, from the top
@@ -539,48 +554,48 @@ outside the lines.
 
 ::
 
-    nemora_cosine: box 32.36 x 27.14 um = 878.1 um2, gate 183.9 um2, share 20.9 %
-             y um  group                                 x, one character a micron           box um2  gate um2   share
-     25.20- 26.77  channel, 3 tracks                     ---------------------------------      50.1
-     23.91- 25.20  replica                                ##############################        37.9      17.7   46.6%
-     22.77- 23.91  channel, 2 tracks                     ---------------------------------      36.1
-     19.80- 22.77  loads_replica_steer_dc                 ###########################           77.8      26.8   34.5%
-     18.66- 19.80  channel, 2 tracks                     ---------------------------------      36.1
-     18.07- 18.66  well_tie                               ##############################        17.8
-     16.93- 18.07  channel, 2 tracks                     ---------------------------------      36.1
-     13.96- 16.93  loads_bump_correlators                 #############################         84.1      46.6   55.4%
-     11.94- 13.96  channel, 4 tracks                     ---------------------------------      64.0
-      9.49- 11.94  compare_2                             |||||||||||||||#################       40.6      22.7   56.0%
-      2.32- 11.78  thin (turned)                         ###############                       127.7      24.7   19.3%
-      8.35-  9.49  channel, 2 tracks                     |||||||||||||||------------------      20.1
-      5.91-  8.35  compare_1                             |||||||||||||||#################       40.6      22.7   56.0%
-      4.76-  5.91  channel, 2 tracks                     |||||||||||||||------------------      20.1
-      2.32-  4.76  compare_0                             |||||||||||||||#################       40.6      22.7   56.0%
-      0.30-  2.32  channel, 4 tracks                     ---------------------------------      64.0
+    nemora_cosine: box 41.58 x 27.35 um = 1137.2 um2, gate 205.7 um2, share 18.1 %
+             y um  group                                 x, one character a micron                    box um2  gate um2   share
+     25.41- 26.99  channel, 3 tracks                     ------------------------------------------      64.7
+     23.50- 25.41  replica                                ########################################       74.0      44.6   60.3%
+     22.80- 23.50  channel, 1 track                      ------------------------------------------      28.6
+     20.30- 22.80  loads_replica_steer_dc                 ##########################                     61.9      19.6   31.8%
+     18.72- 20.30  channel, 3 tracks                     ------------------------------------------      64.7
+     18.12- 18.72  well_tie                               ########################################       23.3
+     16.98- 18.12  channel, 2 tracks                     ------------------------------------------      46.6
+     14.48- 16.98  loads_bump_correlators                 ##########################                     64.0      32.3   50.5%
+     12.02- 14.48  channel, 5 tracks                     ------------------------------------------     100.7
+      9.84- 12.02  compare_2                             |||||||||||||||||||||####################       43.3      25.2   58.2%
+      3.20-  9.85  thin (turned)                         #####################                          129.5      33.6   26.0%
+      8.70-  9.84  channel, 2 tracks                     |||||||||||||||||||||---------------------      23.8
+      6.52-  8.70  compare_1                             |||||||||||||||||||||####################       43.3      25.2   58.2%
+      5.38-  6.52  channel, 2 tracks                     |||||||||||||||||||||---------------------      23.8
+      3.20-  5.38  compare_0                             |||||||||||||||||||||####################       43.3      25.2   58.2%
+      0.30-  3.20  channel, 6 tracks                     ------------------------------------------     118.7
 
-The box is 32.36 by 27.14 um. Its width is set by the nMOS band, the block and the
-comparator's three rows, and the pMOS devices fill three rows of 26 to 30 um. Of
-its height, the rows take 14.6 um (the block stands within the comparator's rows
-and the channels between them), the tie row 0.6 um, and the eight channels and the
-ring the other 12.0 um. The plan's target of a 40 % gate share and the aim of
-600 um2 are not met (section 5.7).
+The box is 41.58 by 27.35 um. Its width is set by the nMOS band, the block of twelve
+turned columns and their dummies beside the comparator's three rows, and by the
+replica's row of fixed and trim stacks; the other pMOS rows are 26 um wide. The
+block holds the follower NBF and its sink NBS, and the two tails are 1.8 um wide.
+The plan's target of a 40 % gate share and the aim of 600 um2 are not met
+(section 5.7).
 
 5.7 What the packing leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The input pair is not common-centroid. Its halves are turned columns, mirrored
 about the tail's column (NIN1B NIN1A NTAILB NIN2A NIN2B), so a gradient g along the
-block moves the peak by g times the distance of the two devices' centroids, three
-column pitches or 3.42 um, which is 0.34 mV at g = 0.1 mV/um against the 45 mV of
-peak_offset. In a row at the same sizes it would be 1.83 mV. A common-centroid
-quad at the least width takes four times the pair's gate and costs 432.0 um2 of box
-in this arrangement, 49.2 % of it (Least area of the cosine cell, section 7.3), so
-it is not built, and the pending row ``nemora:pair_centroid`` holds it open with
-that price.
+block moves the peak by g times the distance of the two devices' centroids, two
+pair pitches and one tail pitch or 5.2 um, which is 0.52 mV at g = 0.1 mV/um
+against the 45 mV of peak_offset. A common-centroid quad at the least width takes
+four times the pair's gate and costs 470.2 um2 of box in this arrangement, 41.3 %
+of it (``nemora levers cosine --quad`` on the record; Least area of the cosine
+cell, section 7.3, describes the quad), so it is not built, and the pending row
+``nemora:pair_centroid`` holds it open with that price.
 
-The gate share of 20.9 % is under the plan's target of 40 %. The channel router
+The gate share of 18.1 % is under the plan's target of 40 %. The channel router
 sets the box: every row, and the block of turned columns, needs a channel of Metal2
-tracks at each end, and the eight channels with the ring take 44 % of the height. The second part of the least-area study built the turned columns,
+tracks at each end. The second part of the least-area study built the turned columns,
 the shared tie row and the three-row array and searched the sizes on them, and
 three recorded attempts show where the box stands (Least area of the cosine cell,
 section 8). The pending row ``nemora:gate_share`` holds the target open.
@@ -614,19 +629,29 @@ Ipk (1 - r) / (1 + r) and (3 - 2 sqrt(2)) r Ipk, with Ipk the bump's peak and r
 read from the same profile, at every corner. This replaced a cap of the comparator's
 inversion coefficient at 0.5 (design review R20).
 
-Settling is taken for each of the six steps of the step bench (0 to 300 mV in
-100 mV steps and back). The slowest node is the bump's diode nbump. After a step the
-copy into iout follows at once, while the comparator's sink follows nbump. In the
-diode's log law the part (I - I_new) / I of its current that is still to go decays
-as exp(-t / tau), with tau = C / gm at the new level, so the step is settled after
+Settling is taken for each of the 24 steps of the step bench: a 100 mV step of dV up
+from every level 50 mV apart from 0 to 550 mV, and the same step back down. The
+bench counts a step that moves iout by 5 % of the centre peak or more; the model
+counts from 2.5 %, because it reads the far surround's shape a few points of the
+centre peak off and would otherwise leave out a slow step that the bench counts. Two
+kinds of node lag a step. The load of the limb that turns off is charged by that
+limb's current, and moves iout through both correlators by its share, which the
+model reads by moving the load's beta by 0.1 %. The bump diode's drain nbd is charged
+by the bump current, and moves the comparator's sink through the follower NBF. In
+the diode's log law the part (I - I_new) / I of a node's current that is still to go
+decays as exp(-t / tau), with tau = C / gm at the new level (C n / gm for nbd, whose
+loop holds the follower's gain 1 / n), so a node is settled after
 tau ln(excursion / 1 % of the change), where the excursion is that part at the
-step's start times I_new times the sink's slope against the diode current. The
-loads' nodes move both correlators, so all of a change lags them, and they count
-ln(100) of their time constants. C holds the weak-inversion gate, (n - 1) / n of the
-oxide's, the overlap of each gate edge and the junction of each diffusion on the
-node, with per-width constants read from the kit's models at the operating point
-(section 7). A step that moves iout by less than 1 pA cannot be timed, and the model
-fails on it as the bench's post does.
+step's start times the node's share of iout. The slowest node sets the step; the
+sum of the load's and nbd's times read the slowest steps of an earlier candidate 1.4
+to 3 times long on its extracted netlist. C holds the weak-inversion gate, (n - 1) /
+n of the oxide's, the overlap of each gate edge and the junction of each diffusion
+on the node, with per-width constants read from the kit's models at the operating
+point (section 7), and on bl1, bl2 and nbd the wiring, read off an extraction
+(section 7.3). The search holds the slowest
+counted step 20 % inside the settling row, for the model's error. A
+cell whose iout at dV = 0 does not lie above the DC level counts no step, and the
+model fails on it as the bench's post does.
 
 The replica's fixed stacks PRMA/PRMB and its trim stacks PRTA/PRTB are fingers of
 one unit, so the trim's share of the fixed current is the ratio of their finger
@@ -649,7 +674,7 @@ search.
 
 The command first reports the given ratio on the first start point. The given
 S_bias / S_bump stands for a current ratio, so the report sets the replica's unit to
-the bump's finger width and to the length at which r is 0.96 at typical (1.5/3.17 um
+the bump's finger width and to the length at which r is 0.96 at typical (1.5/3.2575 um
 in the run of section 6.3). A unit of another width or length than the bump's does
 not carry the current that its drawn W/L gives. The model then gives the figures of
 the following table, with the share of mismatch samples, from the budget's sigma of
@@ -658,13 +683,13 @@ the centre peak, in which the centre lobe would vanish.
 =========  =========  =========  ==========  =======
 Corner     Centre     Width      Surround    No lobe
 =========  =========  =========  ==========  =======
-typical    0.263 nA   53.9 mV    784 %       35.7 %
-slow_cold  0.502 nA   62.8 mV    396 %       28.4 %
-fast_hot   0.156 nA   46.9 mV    1349 %      39.5 %
+typical    1.516 nA   122.8 mV   792 %       31.0 %
+slow_cold  2.302 nA   131.3 mV   511 %       26.6 %
+fast_hot   1.136 nA   117.7 mV   1044 %      33.2 %
 =========  =========  =========  ==========  =======
 
-The ratio breaks centre_peak, centre_peak_mismatch, fwhm and fwhm_mismatch at every
-corner, and surround_mismatch at fast_hot, so r is recomputed by the search.
+The ratio breaks centre_peak_mismatch and fwhm_mismatch at every corner, and fwhm at
+fast_hot, so r is recomputed by the search.
 
 6.3 Search
 ~~~~~~~~~~
@@ -677,7 +702,8 @@ finger of it (section 7); two starts take three and four fixed fingers. Its
 constraints are every binding row at every corner, with the budget's bounds at
 3.21 sigma inside the mismatch rows (Least area of the cosine cell, section 4.1)
 and the comparator law within 10 %. The margins on the model's nominal figures are
-6 % on the centre peak, 5 % on the width and 15 % on the offset. Each pass holds the
+6 % on the centre peak, 5 % on the width, 15 % on the offset and 20 % on the
+settling. Each pass holds the
 mismatch terms of its start point and moves at most 0.25 in ln of a size, because the terms change with r. A pass that ends on a point where
 the model has no figures (a vanished lobe) keeps the best point it evaluated, and
 each rounding onto the grid also tries the replica's length one and two grid steps
@@ -699,26 +725,26 @@ way. The command runs eleven starts, one process each (``-j``), and keeps the le
 box. The start "landed on rows" is the record of the seven-row layout, with the
 comparator in two fingers. ``--arrangements`` holds the search to the layout
 arrangements it names. The run that wrote the record, ``nemora size cosine --s-bump
-0.5 --s-bias 0.48 -j 3 --arrangements 'thin columns;thin columns, three pMOS
-rows;replica pair turned'``, took about 13 minutes on three cores, and ended as the
-following table shows. It is the third attempt of the second part of the
-least-area study (Least area of the cosine cell, section 8.1); the same search over
-every arrangement kept 927.0 um2.
+0.5 --s-bias 0.48 -j 4 --arrangements 'thin columns;thin columns, three pMOS
+rows;replica pair turned'``, took 29 minutes on four cores, and ended as the
+following table shows. Only the start "first cut" met every constraint; the others
+ended on sizes that break the settling at slow_cold with the width at slow_cold or
+fast_hot, the loads' inversion level or the centre peak.
 
 ======================================  ==================================================
 Start                                   Result
 ======================================  ==================================================
-first cut                               986.9 um2
-short unit                              921.4 um2
-short unit, wide tail                   897.9 um2
-wide unit, short comparator             1009.1 um2
-widest unit                             977.2 um2
-long pair                               964.0 um2
-long pair, widest unit                  878.1 um2, kept
-wide unit, short comparator, refined    1023.2 um2
-long pair, three fixed fingers          1107.3 um2
-long pair, four fixed fingers           1260.5 um2
-landed on rows                          949.9 um2
+first cut                               1137.2 um2, kept
+short unit                              no sizes
+short unit, wide tail                   no sizes
+wide unit, short comparator             no sizes
+widest unit                             no sizes
+long pair                               no sizes
+long pair, widest unit                  no sizes
+wide unit, short comparator, refined    no sizes
+long pair, three fixed fingers          no sizes
+long pair, four fixed fingers           no sizes
+landed on rows                          no sizes
 ======================================  ==================================================
 
 The sizes that it chose are given in the following table.
@@ -726,15 +752,17 @@ The sizes that it chose are given in the following table.
 =====================================  ===========================================
 Devices                                Size
 =====================================  ===========================================
-NIN1A to NIN2B (two halves a device)   0.3/8.78 um each
-NBIAS, NTAILB, NTAILR, NDC             0.3/8.38 um
-PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.49/1.17 um unit
+NIN1A to NIN2B (two halves a device)   0.44/3.54 um each
+NBIAS, NBS, NDC                        0.3/5.23 um
+NTAILB, NTAILR                         1.8/5.23 um, six units of NBIAS' width
+NBF                                    0.3/1 um
+PLB1, PLB2, PLR1, PLR2                 4 fingers of the 2.02/1 um unit
 PBMA1 to PBCB2                         1 finger of the unit each
-PRMA1 to PRMB2                         2 fingers of the 0.8/1.84 um replica unit
+PRMA1 to PRMB2                         2 fingers of the 1.43/2.6 um replica unit
 PRTA1 to PRTB2                         1 finger of the replica unit
-PSTC, PSTD                             0.96/1.05 um
-NDB, NDR, NCA1 to NCB2                 3.93/2.89 um, 2 fingers of 1.965 um
-NRP1, NRP2                             0.3/6.83 um
+PSTC, PSTD                             0.99/1 um
+NDB, NDR, NCA1 to NCB2                 3.4/3.7 um, 2 fingers of 1.7 um
+NRP1, NRP2                             0.3/5.97 um
 PDC, PDO                               4 fingers and 1 finger of 0.3/1 um
 =====================================  ===========================================
 
@@ -755,48 +783,52 @@ the seven-row layout 1521.6 um2. The box lies 63.6 um2 (6.8 %) under the first.
 
 The whole run ``signoff run signoff/cosine.toml`` on the record of section 6.3
 passed DRC, LVS and all 11 binding rows of the specification on the extracted
-netlist, and the box is 878.1 um2. Its only open items are the three planted faults
-that signoff/pending lists. The model's figures are set beside the run's in the
+netlist, and the box is 1137.2 um2. Its only open items are the planted faults that
+signoff/pending lists. The model's figures are set beside the run's in the
 following table, at typical, slow_cold and fast_hot, and the last column repeats
-the whole run of the record before (941.7 um2). The model's mismatch figure is its
-bound at 3.21 sigma, and a run's the worst of its 40 samples.
+the whole run of the record before the settling repair (878.1 um2, commit 476402c),
+whose settling figures are those of the step bench of that time, out to 300 mV. The
+model's mismatch figure is its bound at 3.21 sigma, and a run's the worst of its 40
+samples.
 
 ====================  ===============  ===================  ===================  ===================
 Row                   Limit            Model                Whole run            Before
 ====================  ===============  ===================  ===================  ===================
-supply_current        <= 2 uA          0.358, 0.358, 0.358  0.362, 0.359, 0.366  0.362, 0.359, 0.365
-fwhm                  120-400 mV       268.4, 252.7, 288.5  257.1, 235.7, 280.2  257.1, 234.3, 281.1
-centre_peak           >= 1 nA          4.13, 4.08, 4.19     3.87, 3.79, 3.98     4.25, 4.14, 4.40
-surround              >= 5 %           26.2, 26.7, 25.5     31.5, 31.6, 30.1     26.8, 27.2, 25.4
-peak_offset           +-45 mV          24.3, 28.2, 22.3     25.3, 29.2, 23.2     26.4, 30.5, 24.3
-surround_mismatch     >= 5 %           7.47, 5.02, 9.14     14.4, 11.3, 15.9     12.4, 9.9, 13.4
-fwhm_mismatch         120-400 mV       183.2, 140.5, 215.6  217.1, 186.8, 245.8  194.0, 155.8, 226.8
-centre_peak_mismatch  >= 1 nA          1.70, 1.08, 2.10     2.60, 2.22, 2.92     2.19, 1.62, 2.62
-settling              <= 50 us         2.8, 3.1, 2.6        5.1, 6.5, 4.5        6.9, 9.8, 5.7
-area                  <= 2500 um2      878.1                878.1                941.7
-area_stretch          <= 1200 um2      878.1                878.1 (met)          941.7 (met)
-vdc_asymmetry         >= 2 (stretch)   2.59, 2.61, 2.55     2.72, 2.71, 2.72     2.53, 2.53, 2.53
+supply_current        <= 2 uA          1.392, 1.315, 1.406  1.444, 1.390, 1.456  0.362, 0.359, 0.366
+fwhm                  120-400 mV       283.8, 248.9, 311.0  297.4, 265.1, 323.9  257.1, 235.7, 280.2
+centre_peak           >= 1 nA          20.54, 20.50, 20.19  22.05, 22.95, 21.32  3.87, 3.79, 3.98
+surround              >= 5 %           26.6, 23.8, 28.0     25.4, 20.8, 28.1     31.5, 31.6, 30.1
+peak_offset           +-45 mV          29.1, 30.4, 27.9     24.7, 25.6, 23.9     25.3, 29.2, 23.2
+surround_mismatch     >= 5 %           8.17, 5.06, 10.47    13.0, 9.0, 15.8      14.4, 11.3, 15.9
+fwhm_mismatch         120-400 mV       209.1, 172.0, 239.9  238.7, 208.1, 266.0  217.1, 186.8, 245.8
+                                       to 339.1, 302.4,     to 341.4, 307.7,
+                                       366.1                367.6
+centre_peak_mismatch  >= 1 nA          9.95, 8.49, 10.89    12.19, 11.78, 12.58  2.60, 2.22, 2.92
+settling              <= 50 us         36.7, 20.2, 26.1     12.86, 23.31, 40.90  5.1, 6.5, 4.5
+area                  <= 2500 um2      1137.2               1137.2               878.1
+area_stretch          <= 1200 um2      1137.2               1137.2 (met)         878.1 (met)
+vdc_asymmetry         >= 2 (stretch)   2.60, 2.49, 2.64     2.51, 2.34, 2.61     2.72, 2.71, 2.72
 ====================  ===============  ===================  ===================  ===================
 
-The model reads the width 3 to 7 % wide and the centre peak 5 to 8 % high against
-the run on the extracted netlist, and the surround 15 to 17 % shallow. Its bounds
-lie under the worst samples at every corner, as they should for 40 samples against
-bounds at 3.21 sigma. The peak offset reads within 4 % of the model. The shorter
-comparator (2.89 against 4.02 um) lowered the capacitance on nbump, and the
-settling fell from 9.8 to 6.5 us at slow_cold. The stretch rows are both met.
+The six-unit tails raise every current of the bump, the replica and the comparator
+six times, so the centre peak is about 22 nA and the supply current 1.39 to
+1.46 uA, 73 % of its row. The model reads the width 4 to 6 % narrow and the centre
+peak 5 to 11 % low against the run on the extracted netlist. Its mismatch bounds lie
+under the worst samples at every corner. The settling is discussed in section 7.3.
+The stretch rows are both met.
 
 The prediction check, ``nemora predict cosine``, compares the model with the profile
-bench on the schematic at tt. On this record it read a width of 268.4 against
-257.1 mV (+4.4 %), a centre peak of 4.13 against 3.87 nA (+6.8 %) and a surround
-depth of 1.08 against 1.22 nA (-11.1 %), all within its 25 %.
+bench on the schematic at tt. On this record it read a width of 283.8 against
+297.4 mV (-4.6 %), a centre peak of 20.54 against 22.05 nA (-6.8 %) and a surround
+depth of 5.47 against 5.61 nA (-2.5 %), all within its 25 %.
 
 6.5 Faults on the sized record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The three faults planted in the record were redrawn on the sized record by
 tests/faults/record_faults.py, which writes them from designs/cosine.json. The patch
-of the replica's S gives the replica's unit the bump unit's length, 1.17 um, at the
-finger width (0.995 um) at which the replica's S at balance equals the bump's as
+of the replica's S gives the replica's unit the bump unit's length, 1 um, at the
+finger width (0.81 um) at which the replica's S at balance equals the bump's as
 drawn. The three faults planted in the layout generator were redrawn on the
 structures of section 5: the gate contact of NCA1_0 is left out, the gate strap of
 every multi-finger PCell is cut into one strap a finger, and every vc terminal,
@@ -807,13 +839,13 @@ run are given in the following table.
 =========================  ===================  =====================================================
 Fault                      Entry                Result
 =========================  ===================  =====================================================
-replica S equal to bump's  spec:surround        escapes (14821 % to 5.67e7 %), listed in signoff/pending
-replica S equal to bump's  spec:fwhm            caught, 23.8 mV at slow_cold
-replica S equal to bump's  spec:centre_peak     caught, 4.8e-6 nA at fast_hot
-PBCA2 four times wider     spec:supply_current  escapes (0.363 to 0.370 uA), listed
-PBCA2 four times wider     spec:fwhm            escapes (309 to 365 mV), listed
-PBCA2 four times wider     spec:peak_offset     caught, 94.4 mV at fast_hot
-PBMA2 four times wider     spec:peak_offset     escapes (-40.4 mV at slow_cold), listed
+replica S equal to bump's  spec:surround        escapes (161684 % to 6.3e7 %), listed in signoff/pending
+replica S equal to bump's  spec:fwhm            caught, 18.5 mV at slow_cold
+replica S equal to bump's  spec:centre_peak     caught, 2.2e-5 nA at fast_hot
+PBCA2 four times wider     spec:supply_current  escapes (1.410 to 1.477 uA), listed
+PBCA2 four times wider     spec:fwhm            caught, 407.9 mV at fast_hot
+PBCA2 four times wider     spec:peak_offset     caught, 99.8 mV at fast_hot
+PBMA2 four times wider     spec:peak_offset     escapes (-41.5 mV at fast_hot), listed
 vc shorted to iout         lvs                  caught
 a gate contact opened      lvs                  caught
 a poly spacing cut         drc                  caught
@@ -822,11 +854,10 @@ S dropped from the law     fitcheck command     caught
 S dropped from the bump    predict command      caught
 =========================  ===================  =====================================================
 
-The fault on PBMA2 was caught on the record before, where the peak offset read
-214.1 mV at slow_cold, and escapes on this one at -40.4 mV, 4.6 mV inside the row.
-Why the same fault moves the peak so much less on this record (its unit is
-1.17 um long against 1 um, and its comparator shorter) was not studied. The escape
-is listed in signoff/pending, and no other row of the whole run catches it.
+The fault on PBMA2 escapes at -41.5 mV, 3.5 mV inside the row; why it moves the
+peak so much less than the same fault on PBCA2 was not studied. The escape is
+listed in signoff/pending, and no other row of the whole run catches it. The
+faults in the layout generator and the model checks are caught as before.
 
 Both middle_wide copies build on the unequal join of section 5.1. Each copy, built
 with ``make build`` and checked with ``signoff run signoff/cosine.toml --only
@@ -936,6 +967,40 @@ test of the steering pair in the budget's tests). The pair did not rank among th
 fourteen largest terms of r, which are led by the tails NTAILR and NTAILB (13.8 and
 13.5 %).
 
+7.3 Steps into the surround
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling row times every 100 mV step of dV up from each level 50 mV apart from
+0 to 550 mV, and back down, and takes the worst of those that move iout by 5 % of
+the centre peak or more. The step bench (benches/step.sp) holds each level for
+400 us, the whole steps out to 600 mV and back first, then the half steps out to
+650 mV and back, and last 1 V for the DC level. Its post, ``python3 -m
+nemora.measure step``, fails a counted step that is still outside its 1 % band at
+80 % of its hold, so that a hold too short for a step gives no figure.
+
+In the surround the bump current is a few hundred pA or less, and a step's change
+of iout is about the change of the bump current itself. The slowest counted step is
+therefore one that ends where the bump current is least, near the 5 % bound, and
+its time is set by the nodes that this current charges: the load of the limb that
+turns off, and the bump diode's drain nbd with its wiring. On the extracted netlist
+of the record (``python3 -m nemora.measure step`` on signoff's runs, section 6.4) the
+worst counted steps are 400 to 500 mV at typical (12.86 us, a change of 13.0 % of
+the centre peak), 350 to 450 mV at slow_cold (23.31 us, 9.9 %) and 500 to 600 mV
+at fast_hot (40.90 us, 5.5 %). The fast_hot step lies just above the 5 % bound;
+the next step out, 550 to 650 mV, moves iout by less and does not count.
+
+On the extracted netlist the wiring roughly doubles the slowest steps over the
+schematic's, because the follower has taken the gates off nbd, which then holds
+about 4 fF of devices beside 17.0 fF of wiring, and the loads' nets hold 13.1 and
+11.8 fF of wiring beside about 30 fF of devices (the sums of the extracted
+capacitances on each net of the record). The model of section 6.1 adds wiring read
+off the extraction of an earlier candidate (16.1 fF on nbd, 13.0 fF on each load),
+and reads the slowest step at 36.7, 20.2 and 26.1 us at typical, slow_cold and
+fast_hot, against 12.86, 23.31 and 40.90 us on the extracted netlist: 2.9 times long
+at typical, where it takes a step further out than the bench counts, and 36 % short
+at fast_hot, on the same step. The 20 % margin of the search therefore did not
+cover the model's error at fast_hot; the row holds there with 9.1 us to spare.
+
 8. Verification
 ---------------
 
@@ -943,8 +1008,9 @@ fourteen largest terms of r, which are led by the tails NTAILR and NTAILB (13.8 
 which the sizing step writes. The datasheet holds two xschem testbenches that
 instantiate the cell's symbol. The profile testbench ramps dV from -1 V to 1 V in
 40 ms after a 2 ms hold at -1 V, as signoff's profile bench does, and the step
-testbench steps dV by 100 mV between 0 and 300 mV and times each step to 1 % of its
-change in ngspice's own measures. Each testbench runs at the three corners of the
+testbench holds the levels of the step bench (section 7.3) and times each counted
+step to 1 % of its change in ngspice's own measures, by the same rule as the
+bench's post. Each testbench runs at the three corners of the
 specification without mismatch and again for the mismatch seeds 1 to 40, which the
 datasheet names. The levels of every run (vdd, temperature, vcm, vc, vdc, vout,
 ibias and the step) are the corner's parameters in the specification, with vdc at
@@ -993,8 +1059,14 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
+This section and sections 8.3 and 8.4 were run on the record of 878.1 um2
+(commit 476402c), before the settling repair, with the step testbench of that time,
+and were not run again on the present record; so are the report's sections of
+agreement, crossings and input range, and the datasheet's plot of the input range,
+which is drawn from the last of them.
+
 ``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
-schematic of the record of section 6.3 with CACE and with plain ngspice, and found
+schematic of that record with CACE and with plain ngspice, and found
 every figure of every run equal in both (0 % difference against a bar of 1 %),
 because both engines run the same xschem netlist of the testbench with the same
 conditions. It then ran the typical corner on the extracted netlist with CACE and
@@ -1029,7 +1101,7 @@ netlist at the crossings of the ranges that are not corners of the specification
 slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
 3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
 typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
-On the record of section 6.3 every row held at every crossing (``nemora verify
+On the record of 878.1 um2 every row held at every crossing (``nemora verify
 cosine --crossings``, 231 s on four cores). The narrowest centre lobe is 226.4 mV
 (fast and cold at 3.0 V) and the slowest step 9.26 us (fast and cold at 3.6 V). The
 deepest surround is 31.9 % (fs at 27 C) and the shallowest 30.5 % (fast and
@@ -1041,7 +1113,7 @@ missed.
 
 The cell will sit behind a pixel column whose source followers move the common
 mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1`` moved vcm, vc and vdc
-together at the typical corner on the schematic of the record of section 6.3, from
+together at the typical corner on the schematic of the record of 878.1 um2, from
 0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches without
 mismatch and for the 40 mismatch samples at each point (1148 runs, 2921 s on four
 cores while other jobs ran). The run was made in a copy of the project's tree with

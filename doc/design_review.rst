@@ -295,3 +295,9 @@ The findings are listed in the order of the review.
        cause is given in nemora_cosine, section 9.3.
      - Not covered by a test. How far the lag moves the surround rows was not
        measured.
+   * - S6
+     - Steps of dV into the surround settled in up to 357 us; only steps to 300 mV
+       were timed.
+     - serious
+     - Six-unit tails and a follower on the bump diode (nemora_cosine, section 1).
+     - The whole run's step bench.

@@ -29,7 +29,7 @@ iout   output  output current into a node held near vdd/2
 3. Specification
 ----------------
 
-The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with 66707d80580c and 84e583c56a27. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
+The figures of this datasheet come from the whole run of ``signoff run signoff/cosine.toml`` by signoff 1.6c, on the GDS build/gds/nemora_cosine.gds and the netlist cells/nemora_cosine.spice, whose SHA-256 begin with a5d54526826d and a12bd469e198. Its verdict is OPEN, because every check that failed is on the project's pending list. The corners of the specification are listed in the following table.
 
 =========  =======  =====  ===========
 Corner     Process  vdd    Temperature
@@ -44,16 +44,16 @@ The binding rows of the specification are given in the following table, each wit
 ====================  =============  ==========  =================================  ======
 Row                   Limit          Worst       Where                              Status
 ====================  =============  ==========  =================================  ======
-supply_current        <= 2 uA        0.36583 uA  fast_hot                           met
-fwhm                  120 to 400 mV  235.69 mV   slow_cold                          met
-peak_offset           -45 to 45 mV   29.243 mV   slow_cold, 3sigma of 40 samples    met
-centre_peak           >= 1 nA        3.7949 nA   slow_cold                          met
-surround              >= 5 %         30.128 %    fast_hot                           met
-surround_mismatch     >= 5 %         11.306 %    slow_cold sample 26                met
-fwhm_mismatch         120 to 400 mV  186.75 mV   slow_cold sample 34                met
-centre_peak_mismatch  >= 1 nA        2.2217 nA   slow_cold sample 34                met
-settling              <= 50 us       6.497 us    slow_cold                          met
-area                  <= 2500 um2    878.09 um2  the bounding box of nemora_cosine  met
+supply_current        <= 2 uA        1.4562 uA   fast_hot                           met
+fwhm                  120 to 400 mV  323.91 mV   fast_hot                           met
+peak_offset           -45 to 45 mV   25.584 mV   slow_cold, 3sigma of 40 samples    met
+centre_peak           >= 1 nA        21.323 nA   fast_hot                           met
+surround              >= 5 %         20.822 %    slow_cold                          met
+surround_mismatch     >= 5 %         9.0072 %    slow_cold sample 4                 met
+fwhm_mismatch         120 to 400 mV  367.55 mV   fast_hot sample 4                  met
+centre_peak_mismatch  >= 1 nA        11.783 nA   slow_cold sample 9                 met
+settling              <= 50 us       40.899 us   fast_hot                           met
+area                  <= 2500 um2    1137.2 um2  the bounding box of nemora_cosine  met
 ====================  =============  ==========  =================================  ======
 
 The stretch rows of the specification are not binding. The run gives the following.
@@ -61,28 +61,28 @@ The stretch rows of the specification are not binding. The run gives the followi
 =============  ===========  ==========  =================================  =============
 Row            Limit        Worst       Where                              Status
 =============  ===========  ==========  =================================  =============
-area_stretch   <= 1200 um2  878.09 um2  the bounding box of nemora_cosine  met (stretch)
-vdc_asymmetry  >= 2         2.7077      slow_cold                          met (stretch)
+area_stretch   <= 1200 um2  1137.2 um2  the bounding box of nemora_cosine  met (stretch)
+vdc_asymmetry  >= 2         2.3418      slow_cold                          met (stretch)
 =============  ===========  ==========  =================================  =============
 
 Each row is defined in the following table.
 
-====================  ========================================================================================================================
+====================  ===========================================================================================================================================================================================
 Row                   Definition
-====================  ========================================================================================================================
+====================  ===========================================================================================================================================================================================
 supply_current        largest current into the vdd pin over the input sweep
 fwhm                  full width of the centre lobe at half its height above the DC level
 peak_offset           differential input at the output peak, \|mean\| + 3 sigma under mismatch
 centre_peak           height of the centre lobe above the DC level
-surround              depth of the surround lobe below the DC level, in percent of the peak above it
+surround              depth of the deeper surround lobe below the DC level, in percent of the peak above it
 surround_mismatch     the surround row held by every mismatch sample at every corner
 fwhm_mismatch         the fwhm row held by every mismatch sample at every corner
 centre_peak_mismatch  the centre_peak row held by every mismatch sample at every corner
-settling              settling to 1 % of the final change after 100 mV steps of dV between 0, 100, 200 and 300 mV, both directions, worst step
+settling              settling to 1 % of the final change after 100 mV steps of dV that start every 50 mV from 0 to 550 mV, both directions, worst step of those that move iout by 5 % of the centre peak or more
 area                  layout bounding box
 area_stretch          layout bounding box
 vdc_asymmetry         surround-to-peak ratio at vdc = vc + 0.3 V over the ratio at vdc = vc - 0.3 V
-====================  ========================================================================================================================
+====================  ===========================================================================================================================================================================================
 
 4. Output profile
 -----------------
@@ -92,7 +92,7 @@ The output current is shown below against dV, swept from -1000 mV to 1000 mV at 
 .. figure:: nemora_cosine/profile.png
    :alt: iout against dV at the three corners
 
-   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
+   iout against dV at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a5d54526826d, netlist a12bd469e198).
 
 5. Mismatch
 -----------
@@ -102,17 +102,17 @@ The centre peak and the surround depth of each of the 40 mismatch samples at eac
 .. figure:: nemora_cosine/mismatch.png
    :alt: surround depth against centre peak of the mismatch samples
 
-   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
+   Surround depth against centre peak of the mismatch samples at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a5d54526826d, netlist a12bd469e198).
 
 6. Step response
 ----------------
 
-The output current is shown below while dV is stepped between 0 mV and 300 mV and back, at each corner without mismatch. dV is drawn on the right axis.
+The output current is shown below while dV is stepped between 0 mV and 1000 mV and back, at each corner without mismatch. dV is drawn on the right axis.
 
 .. figure:: nemora_cosine/step.png
    :alt: iout and dV against time at the three corners
 
-   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS 66707d80580c, netlist 84e583c56a27).
+   iout against time at typical, slow_cold, fast_hot, from the whole run of ``signoff run signoff/cosine.toml`` (signoff 1.6c, verdict OPEN, GDS a5d54526826d, netlist a12bd469e198).
 
 7. Input range
 --------------

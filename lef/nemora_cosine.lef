@@ -7,14 +7,14 @@ MACRO nemora_cosine
   CLASS BLOCK ;
   FOREIGN nemora_cosine 0.000 0.000 ;
   ORIGIN 0.030 0.030 ;
-  SIZE 32.360 BY 27.135 ;
+  SIZE 41.580 BY 27.350 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 2.650 15.325 29.620 15.525 ;
+        RECT 7.440 1.430 13.990 1.630 ;
     END
   END vdd
   PIN vss
@@ -22,7 +22,7 @@ MACRO nemora_cosine
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0.750 0.550 31.550 0.750 ;
+        RECT 0.750 0.550 40.770 0.750 ;
     END
   END vss
   PIN in_p
@@ -30,7 +30,7 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.740 0.990 9.180 1.190 ;
+        RECT 11.520 2.310 13.100 2.510 ;
     END
   END in_p
   PIN in_n
@@ -38,7 +38,7 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.160 0.990 12.600 1.190 ;
+        RECT 16.720 1.430 18.300 1.630 ;
     END
   END in_n
   PIN vc
@@ -46,7 +46,7 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.040 0.990 4.620 1.190 ;
+        RECT 2.040 0.990 6.120 1.190 ;
     END
   END vc
   PIN vdc
@@ -54,7 +54,7 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 17.465 23.465 18.265 23.665 ;
+        RECT 16.030 23.050 16.830 23.250 ;
     END
   END vdc
   PIN ibias
@@ -62,7 +62,7 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.180 1.870 10.320 2.070 ;
+        RECT 3.180 1.870 14.380 2.070 ;
     END
   END ibias
   PIN iout
@@ -70,424 +70,438 @@ MACRO nemora_cosine
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.655 2.370 26.455 2.570 ;
+        RECT 26.730 3.250 34.670 3.450 ;
     END
   END iout
   OBS
     LAYER Metal1 ;
       RECT 0.770 0.000 1.030 0.020 ;
-      RECT 31.270 0.000 31.530 0.020 ;
-      RECT 0.020 0.020 32.280 0.280 ;
-      RECT 0.020 0.280 0.280 26.795 ;
+      RECT 40.490 0.000 40.750 0.020 ;
+      RECT 0.020 0.020 41.500 0.280 ;
+      RECT 0.020 0.280 0.280 27.010 ;
       RECT 0.770 0.280 1.030 0.800 ;
-      RECT 31.270 0.280 31.530 0.800 ;
-      RECT 32.020 0.280 32.280 27.055 ;
-      RECT 1.400 0.500 1.660 2.390 ;
-      RECT 3.680 0.500 3.940 2.390 ;
-      RECT 5.960 0.500 6.220 2.390 ;
-      RECT 7.100 0.500 7.360 2.390 ;
-      RECT 10.520 0.500 10.780 2.390 ;
-      RECT 13.940 0.500 14.200 2.390 ;
-      RECT 2.060 0.940 2.320 9.490 ;
-      RECT 4.340 0.940 4.600 9.490 ;
-      RECT 7.760 0.940 8.020 11.440 ;
-      RECT 8.900 0.940 9.160 11.440 ;
-      RECT 11.180 0.940 11.440 11.440 ;
-      RECT 12.320 0.940 12.580 11.440 ;
-      RECT 2.540 1.380 2.800 2.390 ;
-      RECT 4.820 1.380 5.080 2.390 ;
-      RECT 8.240 1.380 8.500 2.390 ;
-      RECT 9.380 1.380 9.640 2.390 ;
-      RECT 11.660 1.380 11.920 2.390 ;
-      RECT 12.800 1.380 13.060 2.390 ;
-      RECT 3.200 1.820 3.460 11.040 ;
-      RECT 5.480 1.820 5.740 11.040 ;
-      RECT 6.620 1.820 6.880 11.040 ;
-      RECT 10.040 1.820 10.300 11.040 ;
-      RECT 14.870 2.320 15.030 2.765 ;
-      RECT 15.700 2.320 15.860 4.485 ;
-      RECT 16.220 2.320 16.380 2.325 ;
-      RECT 19.490 2.320 19.650 2.765 ;
-      RECT 22.640 2.320 23.040 4.285 ;
-      RECT 26.030 2.320 26.190 4.285 ;
-      RECT 26.550 2.320 26.710 2.765 ;
-      RECT 29.820 2.320 29.980 3.205 ;
-      RECT 30.340 2.320 30.500 4.485 ;
-      RECT 31.170 2.320 31.330 3.170 ;
-      RECT 16.130 2.325 16.470 2.615 ;
-      RECT 25.940 2.325 26.030 2.615 ;
-      RECT 26.190 2.325 26.280 2.615 ;
-      RECT 0.920 2.390 1.680 2.550 ;
-      RECT 2.520 2.390 2.820 2.550 ;
-      RECT 3.660 2.390 3.960 2.550 ;
-      RECT 4.800 2.390 5.100 2.550 ;
-      RECT 5.940 2.390 6.240 2.550 ;
-      RECT 7.080 2.390 7.380 2.550 ;
-      RECT 8.220 2.390 8.520 2.550 ;
-      RECT 9.360 2.390 9.660 2.550 ;
-      RECT 10.500 2.390 10.800 2.550 ;
-      RECT 11.640 2.390 11.940 2.550 ;
-      RECT 12.780 2.390 13.080 2.550 ;
-      RECT 13.460 2.390 14.220 2.550 ;
-      RECT 0.920 2.550 1.180 9.600 ;
-      RECT 13.460 2.550 13.720 11.550 ;
-      RECT 16.220 2.615 16.380 4.745 ;
-      RECT 14.780 2.765 15.120 3.055 ;
-      RECT 19.400 2.765 19.740 3.055 ;
-      RECT 26.460 2.765 26.800 3.055 ;
-      RECT 14.870 3.055 15.030 4.485 ;
-      RECT 19.490 3.055 19.650 4.285 ;
-      RECT 26.550 3.055 26.710 4.285 ;
-      RECT 31.170 3.170 32.020 3.430 ;
-      RECT 29.730 3.205 30.070 3.495 ;
-      RECT 31.170 3.430 31.330 4.745 ;
-      RECT 29.820 3.495 29.980 4.745 ;
-      RECT 14.870 4.485 15.860 4.745 ;
-      RECT 16.380 4.485 19.380 4.745 ;
-      RECT 19.760 4.485 22.650 4.745 ;
-      RECT 23.030 4.485 25.920 4.745 ;
-      RECT 26.820 4.485 29.820 4.745 ;
-      RECT 30.340 4.485 31.170 4.745 ;
-      RECT 21.075 4.745 21.335 5.265 ;
-      RECT 24.345 4.745 24.605 5.705 ;
-      RECT 14.870 5.905 15.030 8.070 ;
-      RECT 15.700 5.905 15.860 8.070 ;
-      RECT 16.220 5.905 16.380 6.350 ;
-      RECT 19.370 5.905 19.770 7.870 ;
-      RECT 22.760 5.905 22.920 7.870 ;
-      RECT 23.280 5.905 23.440 7.870 ;
-      RECT 26.430 5.905 26.830 7.870 ;
-      RECT 29.820 5.905 29.980 6.350 ;
-      RECT 30.340 5.905 30.500 8.070 ;
-      RECT 31.170 5.905 31.330 6.760 ;
-      RECT 14.780 5.910 14.870 6.200 ;
-      RECT 15.030 5.910 15.120 6.200 ;
-      RECT 22.670 5.910 22.760 6.200 ;
-      RECT 22.920 5.910 23.010 6.200 ;
-      RECT 23.190 5.910 23.280 6.200 ;
-      RECT 23.440 5.910 23.530 6.200 ;
-      RECT 16.130 6.350 16.470 6.640 ;
-      RECT 29.730 6.350 30.070 6.640 ;
-      RECT 16.220 6.640 16.380 7.870 ;
-      RECT 29.820 6.640 29.980 7.870 ;
-      RECT 31.170 6.760 32.020 7.020 ;
-      RECT 31.170 7.020 31.330 8.330 ;
-      RECT 14.870 8.070 15.860 8.330 ;
-      RECT 16.490 8.070 19.380 8.330 ;
-      RECT 19.760 8.070 22.650 8.330 ;
-      RECT 23.550 8.070 26.440 8.330 ;
-      RECT 26.820 8.070 29.710 8.330 ;
-      RECT 30.340 8.070 31.170 8.330 ;
-      RECT 17.805 8.330 18.065 8.850 ;
-      RECT 21.075 8.330 21.335 9.290 ;
-      RECT 24.865 8.330 25.125 9.290 ;
-      RECT 28.135 8.330 28.395 8.850 ;
-      RECT 14.870 9.490 15.030 11.655 ;
-      RECT 15.700 9.490 15.860 11.655 ;
-      RECT 15.860 9.490 16.470 11.455 ;
-      RECT 19.490 9.490 19.650 9.495 ;
-      RECT 20.010 9.490 20.170 9.935 ;
-      RECT 23.160 9.490 23.560 11.455 ;
-      RECT 26.550 9.490 26.710 10.375 ;
-      RECT 29.820 9.490 29.980 9.495 ;
-      RECT 30.340 9.490 30.500 11.655 ;
-      RECT 31.170 9.490 31.330 10.340 ;
-      RECT 19.400 9.495 19.740 9.785 ;
-      RECT 29.730 9.495 30.070 9.785 ;
-      RECT 0.920 9.600 1.680 9.760 ;
-      RECT 2.520 9.600 2.820 9.760 ;
-      RECT 4.800 9.600 5.100 9.760 ;
-      RECT 2.540 9.760 2.800 12.435 ;
-      RECT 4.820 9.760 5.080 12.875 ;
-      RECT 19.490 9.785 19.650 11.915 ;
-      RECT 29.820 9.785 29.980 11.915 ;
-      RECT 19.920 9.935 20.260 10.225 ;
-      RECT 20.010 10.225 20.170 11.455 ;
-      RECT 31.170 10.340 32.020 10.600 ;
-      RECT 26.460 10.375 26.800 10.665 ;
-      RECT 31.170 10.600 31.330 11.915 ;
-      RECT 26.550 10.665 26.710 11.455 ;
-      RECT 3.660 11.150 3.960 11.310 ;
-      RECT 5.940 11.150 6.240 11.310 ;
-      RECT 7.080 11.150 7.380 11.310 ;
-      RECT 10.500 11.150 10.800 11.310 ;
-      RECT 3.680 11.310 3.940 12.875 ;
-      RECT 5.960 11.310 6.220 13.315 ;
-      RECT 7.100 11.310 7.360 13.755 ;
-      RECT 10.520 11.310 10.780 12.435 ;
-      RECT 8.220 11.550 8.520 11.710 ;
-      RECT 9.360 11.550 9.660 11.710 ;
-      RECT 11.640 11.550 11.940 11.710 ;
-      RECT 12.780 11.550 13.080 11.710 ;
-      RECT 13.460 11.550 14.220 11.710 ;
-      RECT 14.870 11.655 15.860 11.915 ;
-      RECT 16.490 11.655 19.490 11.915 ;
-      RECT 20.280 11.655 23.170 11.915 ;
-      RECT 23.550 11.655 26.440 11.915 ;
-      RECT 26.820 11.655 29.820 11.915 ;
-      RECT 30.340 11.655 31.170 11.915 ;
-      RECT 8.240 11.710 8.500 13.755 ;
-      RECT 9.380 11.710 9.640 12.435 ;
-      RECT 11.660 11.710 11.920 12.435 ;
-      RECT 12.800 11.710 13.060 12.435 ;
-      RECT 21.595 11.915 21.855 12.435 ;
-      RECT 24.865 11.915 25.125 12.435 ;
-      RECT 1.370 13.955 1.530 16.645 ;
-      RECT 2.200 13.955 2.360 16.645 ;
-      RECT 2.360 13.955 2.970 16.445 ;
-      RECT 4.270 13.955 4.430 14.400 ;
-      RECT 5.820 13.955 5.980 15.280 ;
-      RECT 7.370 13.955 7.530 14.400 ;
-      RECT 8.920 13.955 9.080 15.280 ;
-      RECT 10.470 13.955 10.630 13.960 ;
-      RECT 12.020 13.955 12.180 15.280 ;
-      RECT 13.570 13.955 13.730 16.445 ;
-      RECT 15.120 13.955 15.280 15.280 ;
-      RECT 15.640 13.955 15.800 14.840 ;
-      RECT 17.070 13.955 17.470 16.445 ;
-      RECT 18.740 13.955 18.900 15.280 ;
-      RECT 20.170 13.955 20.570 16.445 ;
-      RECT 21.840 13.955 22.000 16.445 ;
-      RECT 23.270 13.955 23.670 16.445 ;
-      RECT 24.940 13.955 25.100 15.280 ;
-      RECT 26.370 13.955 26.770 16.445 ;
-      RECT 28.040 13.955 28.200 14.840 ;
-      RECT 28.560 13.955 28.720 16.645 ;
-      RECT 29.390 13.955 29.550 15.280 ;
-      RECT 10.380 13.960 10.720 14.250 ;
-      RECT 13.480 13.960 13.570 14.250 ;
-      RECT 13.730 13.960 13.820 14.250 ;
-      RECT 21.750 13.960 21.840 14.250 ;
-      RECT 22.000 13.960 22.090 14.250 ;
-      RECT 10.470 14.250 10.630 16.645 ;
-      RECT 4.180 14.400 4.520 14.690 ;
-      RECT 7.280 14.400 7.620 14.690 ;
-      RECT 4.270 14.690 4.430 16.645 ;
-      RECT 7.370 14.690 7.530 16.445 ;
-      RECT 15.550 14.840 15.890 15.130 ;
-      RECT 27.950 14.840 28.290 15.130 ;
-      RECT 15.640 15.130 15.800 16.445 ;
-      RECT 28.040 15.130 28.200 16.445 ;
-      RECT 5.730 15.280 6.070 15.570 ;
-      RECT 8.830 15.280 9.170 15.570 ;
-      RECT 11.930 15.280 12.270 15.570 ;
-      RECT 15.030 15.280 15.370 15.570 ;
-      RECT 18.650 15.280 18.990 15.570 ;
-      RECT 24.850 15.280 25.190 15.570 ;
-      RECT 29.300 15.280 29.640 15.570 ;
-      RECT 5.820 15.570 5.980 16.445 ;
-      RECT 8.920 15.570 9.080 16.445 ;
-      RECT 12.020 15.570 12.180 16.445 ;
-      RECT 15.120 15.570 15.280 16.445 ;
-      RECT 18.740 15.570 18.900 16.445 ;
-      RECT 24.940 15.570 25.100 16.445 ;
-      RECT 29.390 15.570 29.550 16.905 ;
-      RECT 1.370 16.645 2.360 16.905 ;
-      RECT 2.990 16.645 8.810 16.905 ;
-      RECT 9.190 16.645 15.010 16.905 ;
-      RECT 15.910 16.645 17.080 16.905 ;
-      RECT 17.460 16.645 18.630 16.905 ;
-      RECT 19.010 16.645 20.180 16.905 ;
-      RECT 20.560 16.645 21.730 16.905 ;
-      RECT 22.110 16.645 23.280 16.905 ;
-      RECT 23.660 16.645 24.830 16.905 ;
-      RECT 25.210 16.645 26.380 16.905 ;
-      RECT 26.760 16.645 27.930 16.905 ;
-      RECT 28.560 16.645 29.390 16.905 ;
-      RECT 16.365 16.905 16.625 17.425 ;
-      RECT 17.915 16.905 18.175 17.865 ;
-      RECT 19.465 16.905 19.725 17.865 ;
-      RECT 21.015 16.905 21.275 17.425 ;
-      RECT 22.565 16.905 22.825 17.865 ;
-      RECT 24.115 16.905 24.375 17.425 ;
-      RECT 25.665 16.905 25.925 17.425 ;
-      RECT 27.215 16.905 27.475 17.865 ;
-      RECT 15.950 18.070 16.290 18.235 ;
-      RECT 1.420 18.235 30.820 18.495 ;
-      RECT 2.670 18.865 2.930 19.805 ;
-      RECT 5.770 18.865 6.030 19.905 ;
-      RECT 8.870 18.865 9.130 19.905 ;
-      RECT 11.970 18.865 12.230 19.905 ;
-      RECT 15.070 18.865 15.330 19.905 ;
-      RECT 18.970 18.865 19.230 19.905 ;
-      RECT 21.730 18.865 21.990 19.905 ;
-      RECT 24.490 18.865 24.750 19.905 ;
-      RECT 27.220 18.865 27.480 19.905 ;
-      RECT 15.590 19.305 15.850 19.905 ;
-      RECT 1.370 19.805 1.530 22.495 ;
-      RECT 2.200 19.805 2.360 22.495 ;
-      RECT 2.360 19.805 2.970 22.295 ;
-      RECT 4.270 19.805 4.430 19.810 ;
-      RECT 7.370 19.805 7.530 22.295 ;
-      RECT 10.470 19.805 10.630 19.810 ;
-      RECT 13.570 19.805 13.730 22.295 ;
-      RECT 17.070 19.805 17.230 20.765 ;
-      RECT 18.500 19.805 18.660 20.250 ;
-      RECT 20.400 19.805 20.560 19.810 ;
-      RECT 23.160 19.805 23.320 20.105 ;
-      RECT 25.920 19.805 26.080 20.105 ;
-      RECT 26.440 19.805 26.600 20.305 ;
-      RECT 4.180 19.810 4.520 20.100 ;
-      RECT 7.280 19.810 7.370 20.100 ;
-      RECT 7.530 19.810 7.620 20.100 ;
-      RECT 10.380 19.810 10.720 20.100 ;
-      RECT 13.480 19.810 13.570 20.100 ;
-      RECT 13.730 19.810 13.820 20.100 ;
-      RECT 16.980 19.810 17.070 20.100 ;
-      RECT 17.230 19.810 17.320 20.100 ;
-      RECT 20.310 19.810 20.650 20.100 ;
-      RECT 23.070 19.810 23.160 20.100 ;
-      RECT 23.320 19.810 23.410 20.100 ;
-      RECT 25.830 19.810 25.920 20.100 ;
-      RECT 26.080 19.810 26.170 20.100 ;
-      RECT 5.820 19.905 5.980 22.295 ;
-      RECT 8.920 19.905 9.080 22.295 ;
-      RECT 12.020 19.905 12.180 22.295 ;
-      RECT 15.120 19.905 15.280 22.295 ;
-      RECT 15.640 19.905 15.800 20.765 ;
-      RECT 19.020 19.905 19.180 20.105 ;
-      RECT 21.780 19.905 21.940 20.105 ;
-      RECT 24.540 19.905 24.700 20.105 ;
-      RECT 27.270 19.905 27.430 20.565 ;
-      RECT 4.270 20.100 4.430 22.495 ;
-      RECT 10.470 20.100 10.630 22.495 ;
-      RECT 20.400 20.100 20.560 20.305 ;
-      RECT 18.410 20.250 18.750 20.540 ;
-      RECT 19.290 20.305 24.430 20.565 ;
-      RECT 24.810 20.305 25.810 20.565 ;
-      RECT 26.440 20.305 27.270 20.565 ;
-      RECT 18.500 20.540 18.660 20.765 ;
-      RECT 25.180 20.565 25.440 23.715 ;
-      RECT 15.910 20.965 16.960 21.225 ;
-      RECT 17.340 20.965 18.390 21.225 ;
-      RECT 16.305 21.225 16.565 23.715 ;
-      RECT 17.735 21.225 17.995 23.715 ;
-      RECT 1.370 22.495 2.360 22.755 ;
-      RECT 2.990 22.495 8.810 22.755 ;
-      RECT 9.190 22.495 15.010 22.755 ;
-      RECT 2.670 22.975 2.930 23.915 ;
-      RECT 11.550 22.975 11.810 24.015 ;
-      RECT 20.430 22.975 20.690 24.015 ;
-      RECT 29.310 22.975 29.570 23.915 ;
-      RECT 1.370 23.915 1.530 24.915 ;
-      RECT 2.200 23.915 2.360 24.915 ;
-      RECT 2.360 23.915 2.970 24.715 ;
-      RECT 4.820 23.915 5.220 24.715 ;
-      RECT 7.160 23.915 7.320 24.360 ;
-      RECT 9.260 23.915 9.660 24.715 ;
-      RECT 13.700 23.915 14.100 24.715 ;
-      RECT 16.040 23.915 16.200 24.715 ;
-      RECT 18.140 23.915 18.540 24.715 ;
-      RECT 22.580 23.915 22.980 24.715 ;
-      RECT 24.920 23.915 25.080 24.360 ;
-      RECT 27.020 23.915 27.420 24.715 ;
-      RECT 29.270 23.915 29.880 24.715 ;
-      RECT 29.880 23.915 30.040 24.915 ;
-      RECT 30.710 23.915 30.870 25.175 ;
-      RECT 15.950 23.920 16.040 24.210 ;
-      RECT 16.200 23.920 16.290 24.210 ;
-      RECT 11.600 24.015 11.760 24.715 ;
-      RECT 20.480 24.015 20.640 24.715 ;
-      RECT 7.070 24.360 7.410 24.650 ;
-      RECT 24.830 24.360 25.170 24.650 ;
-      RECT 7.160 24.650 7.320 24.715 ;
-      RECT 24.920 24.650 25.080 24.715 ;
-      RECT 1.370 24.915 2.360 25.175 ;
-      RECT 2.990 24.915 4.830 25.175 ;
-      RECT 5.210 24.915 7.050 25.175 ;
-      RECT 7.430 24.915 9.270 25.175 ;
-      RECT 9.650 24.915 11.490 25.175 ;
-      RECT 11.870 24.915 13.710 25.175 ;
-      RECT 14.090 24.915 15.930 25.175 ;
-      RECT 16.310 24.915 18.150 25.175 ;
-      RECT 18.530 24.915 20.370 25.175 ;
-      RECT 20.750 24.915 22.590 25.175 ;
-      RECT 22.970 24.915 24.810 25.175 ;
-      RECT 25.190 24.915 27.030 25.175 ;
-      RECT 27.410 24.915 29.250 25.175 ;
-      RECT 29.880 24.915 30.710 25.175 ;
-      RECT 3.780 25.175 4.040 26.135 ;
-      RECT 6.000 25.175 6.260 26.575 ;
-      RECT 8.220 25.175 8.480 26.135 ;
-      RECT 10.440 25.175 10.700 26.575 ;
-      RECT 12.660 25.175 12.920 26.135 ;
-      RECT 14.880 25.175 15.140 26.575 ;
-      RECT 17.100 25.175 17.360 26.135 ;
-      RECT 19.320 25.175 19.580 26.575 ;
-      RECT 21.540 25.175 21.800 26.575 ;
-      RECT 23.760 25.175 24.020 26.135 ;
-      RECT 25.980 25.175 26.240 26.575 ;
-      RECT 28.200 25.175 28.460 26.135 ;
-      RECT 0.770 25.395 1.030 26.795 ;
-      RECT 31.270 25.395 31.530 26.795 ;
-      RECT 0.020 26.795 32.020 27.055 ;
-      RECT 0.770 27.055 1.030 27.075 ;
-      RECT 31.270 27.055 31.530 27.075 ;
+      RECT 40.490 0.280 40.750 0.800 ;
+      RECT 41.240 0.280 41.500 27.270 ;
+      RECT 1.400 0.500 1.660 3.270 ;
+      RECT 4.430 0.500 4.690 3.270 ;
+      RECT 8.600 0.500 8.860 3.270 ;
+      RECT 9.740 0.500 10.000 3.270 ;
+      RECT 10.880 0.500 11.140 3.270 ;
+      RECT 15.330 0.500 15.590 3.270 ;
+      RECT 19.850 0.500 20.110 3.270 ;
+      RECT 2.060 0.940 2.320 9.510 ;
+      RECT 5.840 0.940 6.100 9.510 ;
+      RECT 6.980 0.940 7.240 4.540 ;
+      RECT 2.540 1.380 2.800 3.270 ;
+      RECT 6.320 1.380 6.580 3.270 ;
+      RECT 7.460 1.380 7.720 3.270 ;
+      RECT 16.740 1.380 17.000 7.080 ;
+      RECT 18.020 1.380 18.280 7.080 ;
+      RECT 3.200 1.820 3.460 8.770 ;
+      RECT 8.120 1.820 8.380 8.770 ;
+      RECT 9.260 1.820 9.520 8.770 ;
+      RECT 10.400 1.820 10.660 8.770 ;
+      RECT 14.100 1.820 14.360 8.770 ;
+      RECT 17.290 1.820 17.550 3.270 ;
+      RECT 18.570 1.820 18.830 3.270 ;
+      RECT 11.540 2.260 11.800 7.080 ;
+      RECT 12.820 2.260 13.080 7.080 ;
+      RECT 12.090 2.700 12.350 3.270 ;
+      RECT 13.370 2.700 13.630 3.270 ;
+      RECT 20.850 3.200 21.010 3.645 ;
+      RECT 21.680 3.200 21.840 5.100 ;
+      RECT 22.200 3.200 22.360 4.900 ;
+      RECT 26.280 3.200 26.440 3.645 ;
+      RECT 30.240 3.200 30.640 4.900 ;
+      RECT 34.440 3.200 34.600 4.900 ;
+      RECT 34.960 3.200 35.120 3.645 ;
+      RECT 39.040 3.200 39.200 4.085 ;
+      RECT 39.560 3.200 39.720 5.100 ;
+      RECT 40.390 3.200 40.550 3.920 ;
+      RECT 22.110 3.205 22.200 3.495 ;
+      RECT 22.360 3.205 22.450 3.495 ;
+      RECT 34.350 3.205 34.440 3.495 ;
+      RECT 34.600 3.205 34.690 3.495 ;
+      RECT 0.920 3.270 1.680 3.430 ;
+      RECT 2.520 3.270 2.820 3.430 ;
+      RECT 3.660 3.270 5.460 3.430 ;
+      RECT 6.300 3.270 6.600 3.430 ;
+      RECT 7.440 3.270 7.740 3.430 ;
+      RECT 8.580 3.270 8.880 3.430 ;
+      RECT 9.720 3.270 10.020 3.430 ;
+      RECT 10.860 3.270 11.160 3.430 ;
+      RECT 12.000 3.270 12.440 3.430 ;
+      RECT 13.280 3.270 13.720 3.430 ;
+      RECT 14.560 3.270 16.360 3.430 ;
+      RECT 17.200 3.270 17.640 3.430 ;
+      RECT 18.480 3.270 18.920 3.430 ;
+      RECT 19.300 3.270 20.200 3.430 ;
+      RECT 0.920 3.430 1.180 9.620 ;
+      RECT 19.300 3.430 19.560 7.190 ;
+      RECT 20.760 3.645 21.100 3.935 ;
+      RECT 26.190 3.645 26.530 3.935 ;
+      RECT 34.870 3.645 35.210 3.935 ;
+      RECT 40.390 3.920 41.240 4.180 ;
+      RECT 20.850 3.935 21.010 5.100 ;
+      RECT 26.280 3.935 26.440 4.900 ;
+      RECT 34.960 3.935 35.120 4.900 ;
+      RECT 38.950 4.085 39.290 4.375 ;
+      RECT 40.390 4.180 40.550 5.360 ;
+      RECT 39.040 4.375 39.200 5.360 ;
+      RECT 7.440 4.650 7.740 4.810 ;
+      RECT 7.460 4.810 7.720 13.400 ;
+      RECT 20.850 5.100 21.840 5.360 ;
+      RECT 22.470 5.100 26.170 5.360 ;
+      RECT 26.550 5.100 30.250 5.360 ;
+      RECT 30.630 5.100 34.330 5.360 ;
+      RECT 35.230 5.100 39.040 5.360 ;
+      RECT 39.560 5.100 40.390 5.360 ;
+      RECT 24.190 5.360 24.450 5.880 ;
+      RECT 28.270 5.360 28.530 5.880 ;
+      RECT 32.350 5.360 32.610 6.320 ;
+      RECT 20.850 6.520 21.010 8.420 ;
+      RECT 21.680 6.520 21.840 8.420 ;
+      RECT 22.200 6.520 22.360 6.965 ;
+      RECT 26.160 6.520 26.560 8.220 ;
+      RECT 30.360 6.520 30.520 8.220 ;
+      RECT 30.880 6.520 31.040 8.220 ;
+      RECT 34.840 6.520 35.240 8.220 ;
+      RECT 39.040 6.520 39.200 6.965 ;
+      RECT 39.560 6.520 39.720 8.420 ;
+      RECT 40.390 6.520 40.550 7.240 ;
+      RECT 20.760 6.525 20.850 6.815 ;
+      RECT 21.010 6.525 21.100 6.815 ;
+      RECT 30.270 6.525 30.360 6.815 ;
+      RECT 30.520 6.525 30.610 6.815 ;
+      RECT 30.790 6.525 30.880 6.815 ;
+      RECT 31.040 6.525 31.130 6.815 ;
+      RECT 22.110 6.965 22.450 7.255 ;
+      RECT 38.950 6.965 39.290 7.255 ;
+      RECT 12.000 7.190 12.440 7.350 ;
+      RECT 13.280 7.190 13.720 7.350 ;
+      RECT 17.200 7.190 17.640 7.350 ;
+      RECT 18.480 7.190 18.920 7.350 ;
+      RECT 19.300 7.190 20.200 7.350 ;
+      RECT 40.390 7.240 41.240 7.500 ;
+      RECT 22.200 7.255 22.360 8.220 ;
+      RECT 39.040 7.255 39.200 8.220 ;
+      RECT 12.090 7.350 12.350 12.520 ;
+      RECT 13.370 7.350 13.630 14.280 ;
+      RECT 17.290 7.350 17.550 14.280 ;
+      RECT 18.570 7.350 18.830 12.520 ;
+      RECT 40.390 7.500 40.550 8.680 ;
+      RECT 20.850 8.420 21.840 8.680 ;
+      RECT 22.470 8.420 26.170 8.680 ;
+      RECT 26.550 8.420 30.250 8.680 ;
+      RECT 31.150 8.420 34.850 8.680 ;
+      RECT 35.230 8.420 38.930 8.680 ;
+      RECT 39.560 8.420 40.390 8.680 ;
+      RECT 24.190 8.680 24.450 9.200 ;
+      RECT 28.270 8.680 28.530 9.640 ;
+      RECT 32.870 8.680 33.130 9.640 ;
+      RECT 36.950 8.680 37.210 9.200 ;
+      RECT 3.660 8.880 5.460 9.040 ;
+      RECT 8.580 8.880 8.880 9.040 ;
+      RECT 9.720 8.880 10.020 9.040 ;
+      RECT 10.860 8.880 11.160 9.040 ;
+      RECT 14.560 8.880 16.360 9.040 ;
+      RECT 4.430 9.040 4.690 12.960 ;
+      RECT 8.600 9.040 8.860 13.400 ;
+      RECT 9.740 9.040 10.000 13.840 ;
+      RECT 10.880 9.040 11.140 14.280 ;
+      RECT 15.330 9.040 15.590 14.280 ;
+      RECT 0.920 9.620 1.680 9.780 ;
+      RECT 2.520 9.620 2.820 9.780 ;
+      RECT 6.300 9.620 6.600 9.780 ;
+      RECT 2.540 9.780 2.800 12.520 ;
+      RECT 6.320 9.780 6.580 12.960 ;
+      RECT 20.850 9.840 21.010 11.740 ;
+      RECT 21.680 9.840 21.840 11.740 ;
+      RECT 21.840 9.840 22.450 11.540 ;
+      RECT 26.280 9.840 26.440 10.285 ;
+      RECT 26.800 9.840 26.960 11.540 ;
+      RECT 30.760 9.840 31.160 11.540 ;
+      RECT 34.960 9.840 35.120 10.725 ;
+      RECT 39.040 9.840 39.200 11.165 ;
+      RECT 39.560 9.840 39.720 11.740 ;
+      RECT 40.390 9.840 40.550 10.560 ;
+      RECT 26.710 9.845 26.800 10.135 ;
+      RECT 26.960 9.845 27.050 10.135 ;
+      RECT 26.190 10.285 26.530 10.575 ;
+      RECT 40.390 10.560 41.240 10.820 ;
+      RECT 26.280 10.575 26.440 12.000 ;
+      RECT 34.870 10.725 35.210 11.015 ;
+      RECT 40.390 10.820 40.550 12.000 ;
+      RECT 34.960 11.015 35.120 11.540 ;
+      RECT 38.950 11.165 39.290 11.455 ;
+      RECT 39.040 11.455 39.200 11.540 ;
+      RECT 20.850 11.740 21.840 12.000 ;
+      RECT 22.470 11.740 26.280 12.000 ;
+      RECT 27.070 11.740 30.770 12.000 ;
+      RECT 31.150 11.740 34.850 12.000 ;
+      RECT 35.230 11.740 38.930 12.000 ;
+      RECT 39.560 11.740 40.390 12.000 ;
+      RECT 28.790 12.000 29.050 12.520 ;
+      RECT 32.870 12.000 33.130 13.400 ;
+      RECT 36.950 12.000 37.210 13.400 ;
+      RECT 1.370 14.480 1.530 16.700 ;
+      RECT 2.200 14.480 2.360 16.700 ;
+      RECT 2.360 14.480 2.970 16.500 ;
+      RECT 4.100 14.480 4.260 14.485 ;
+      RECT 5.480 14.480 5.640 15.805 ;
+      RECT 6.860 14.480 7.020 16.500 ;
+      RECT 8.240 14.480 8.400 15.805 ;
+      RECT 9.620 14.480 9.780 14.925 ;
+      RECT 11.000 14.480 11.160 15.805 ;
+      RECT 12.380 14.480 12.540 14.925 ;
+      RECT 13.760 14.480 13.920 15.805 ;
+      RECT 14.280 14.480 14.440 15.365 ;
+      RECT 15.540 14.480 15.940 16.500 ;
+      RECT 17.040 14.480 17.200 15.805 ;
+      RECT 18.300 14.480 18.700 16.500 ;
+      RECT 19.800 14.480 19.960 16.500 ;
+      RECT 21.060 14.480 21.460 16.500 ;
+      RECT 22.560 14.480 22.720 15.805 ;
+      RECT 23.820 14.480 24.220 16.500 ;
+      RECT 25.320 14.480 25.480 15.365 ;
+      RECT 25.840 14.480 26.000 16.700 ;
+      RECT 26.670 14.480 26.830 15.805 ;
+      RECT 4.010 14.485 4.350 14.775 ;
+      RECT 6.770 14.485 6.860 14.775 ;
+      RECT 7.020 14.485 7.110 14.775 ;
+      RECT 19.710 14.485 19.800 14.775 ;
+      RECT 19.960 14.485 20.050 14.775 ;
+      RECT 4.100 14.775 4.260 16.700 ;
+      RECT 9.530 14.925 9.870 15.215 ;
+      RECT 12.290 14.925 12.630 15.215 ;
+      RECT 9.620 15.215 9.780 16.700 ;
+      RECT 12.380 15.215 12.540 16.500 ;
+      RECT 14.190 15.365 14.530 15.655 ;
+      RECT 25.230 15.365 25.570 15.655 ;
+      RECT 14.280 15.655 14.440 16.500 ;
+      RECT 25.320 15.655 25.480 16.500 ;
+      RECT 5.390 15.805 5.730 16.095 ;
+      RECT 8.150 15.805 8.490 16.095 ;
+      RECT 10.910 15.805 11.250 16.095 ;
+      RECT 13.670 15.805 14.010 16.095 ;
+      RECT 16.950 15.805 17.290 16.095 ;
+      RECT 22.470 15.805 22.810 16.095 ;
+      RECT 26.580 15.805 26.920 16.095 ;
+      RECT 5.480 16.095 5.640 16.500 ;
+      RECT 8.240 16.095 8.400 16.500 ;
+      RECT 11.000 16.095 11.160 16.500 ;
+      RECT 13.760 16.095 13.920 16.500 ;
+      RECT 17.040 16.095 17.200 16.500 ;
+      RECT 22.560 16.095 22.720 16.500 ;
+      RECT 26.670 16.095 26.830 16.960 ;
+      RECT 1.370 16.700 2.360 16.960 ;
+      RECT 2.990 16.700 8.130 16.960 ;
+      RECT 8.510 16.700 13.650 16.960 ;
+      RECT 14.550 16.700 15.550 16.960 ;
+      RECT 15.930 16.700 16.930 16.960 ;
+      RECT 17.310 16.700 18.310 16.960 ;
+      RECT 18.690 16.700 19.690 16.960 ;
+      RECT 20.070 16.700 21.070 16.960 ;
+      RECT 21.450 16.700 22.450 16.960 ;
+      RECT 22.830 16.700 23.830 16.960 ;
+      RECT 24.210 16.700 25.210 16.960 ;
+      RECT 25.840 16.700 26.670 16.960 ;
+      RECT 14.920 16.960 15.180 17.480 ;
+      RECT 16.300 16.960 16.560 17.920 ;
+      RECT 17.680 16.960 17.940 17.920 ;
+      RECT 19.060 16.960 19.320 17.480 ;
+      RECT 20.440 16.960 20.700 17.920 ;
+      RECT 21.820 16.960 22.080 17.480 ;
+      RECT 23.200 16.960 23.460 17.480 ;
+      RECT 24.580 16.960 24.840 17.920 ;
+      RECT 20.510 18.125 20.850 18.290 ;
+      RECT 1.390 18.290 39.970 18.550 ;
+      RECT 2.670 18.920 2.930 20.300 ;
+      RECT 5.430 18.920 5.690 20.400 ;
+      RECT 8.190 18.920 8.450 20.400 ;
+      RECT 10.950 18.920 11.210 20.400 ;
+      RECT 13.710 18.920 13.970 20.400 ;
+      RECT 17.510 18.920 17.770 20.400 ;
+      RECT 20.270 18.920 20.530 20.400 ;
+      RECT 23.030 18.920 23.290 20.400 ;
+      RECT 25.760 18.920 26.020 20.400 ;
+      RECT 14.230 19.360 14.490 20.400 ;
+      RECT 16.990 19.800 17.250 20.400 ;
+      RECT 1.370 20.300 1.530 22.520 ;
+      RECT 2.200 20.300 2.360 22.520 ;
+      RECT 2.360 20.300 2.970 22.320 ;
+      RECT 4.100 20.300 4.260 20.305 ;
+      RECT 6.860 20.300 7.020 22.320 ;
+      RECT 9.620 20.300 9.780 20.745 ;
+      RECT 12.380 20.300 12.540 20.745 ;
+      RECT 15.660 20.300 15.820 20.745 ;
+      RECT 18.940 20.300 19.100 20.305 ;
+      RECT 21.700 20.300 21.860 20.600 ;
+      RECT 24.460 20.300 24.620 20.600 ;
+      RECT 24.980 20.300 25.140 20.800 ;
+      RECT 4.010 20.305 4.350 20.595 ;
+      RECT 6.770 20.305 6.860 20.595 ;
+      RECT 7.020 20.305 7.110 20.595 ;
+      RECT 18.850 20.305 19.190 20.595 ;
+      RECT 21.610 20.305 21.700 20.595 ;
+      RECT 21.860 20.305 21.950 20.595 ;
+      RECT 24.370 20.305 24.460 20.595 ;
+      RECT 24.620 20.305 24.710 20.595 ;
+      RECT 5.480 20.400 5.640 22.320 ;
+      RECT 8.240 20.400 8.400 22.320 ;
+      RECT 11.000 20.400 11.160 22.320 ;
+      RECT 13.760 20.400 13.920 22.320 ;
+      RECT 14.280 20.400 14.440 21.290 ;
+      RECT 17.040 20.400 17.200 21.290 ;
+      RECT 17.560 20.400 17.720 20.600 ;
+      RECT 20.320 20.400 20.480 20.600 ;
+      RECT 23.080 20.400 23.240 20.600 ;
+      RECT 25.810 20.400 25.970 21.060 ;
+      RECT 4.100 20.595 4.260 22.520 ;
+      RECT 18.940 20.595 19.100 20.800 ;
+      RECT 9.530 20.745 9.870 21.035 ;
+      RECT 12.290 20.745 12.630 21.035 ;
+      RECT 15.570 20.745 15.910 21.035 ;
+      RECT 17.830 20.800 22.970 21.060 ;
+      RECT 23.350 20.800 24.350 21.060 ;
+      RECT 24.980 20.800 25.810 21.060 ;
+      RECT 9.620 21.035 9.780 22.520 ;
+      RECT 12.380 21.035 12.540 22.320 ;
+      RECT 15.660 21.035 15.820 21.290 ;
+      RECT 23.720 21.060 23.980 23.300 ;
+      RECT 14.550 21.490 15.550 21.750 ;
+      RECT 15.930 21.490 16.930 21.750 ;
+      RECT 14.920 21.750 15.180 23.300 ;
+      RECT 16.300 21.750 16.560 23.300 ;
+      RECT 1.370 22.520 2.360 22.780 ;
+      RECT 2.990 22.520 8.130 22.780 ;
+      RECT 8.510 22.520 13.650 22.780 ;
+      RECT 1.370 23.500 1.530 25.130 ;
+      RECT 2.200 23.500 2.360 25.130 ;
+      RECT 2.360 23.500 2.970 24.930 ;
+      RECT 5.580 23.500 5.980 24.930 ;
+      RECT 8.680 23.500 8.840 23.945 ;
+      RECT 11.540 23.500 11.940 24.930 ;
+      RECT 14.640 23.500 14.800 24.385 ;
+      RECT 17.500 23.500 17.900 24.930 ;
+      RECT 20.600 23.500 20.760 24.930 ;
+      RECT 23.460 23.500 23.860 24.930 ;
+      RECT 26.560 23.500 26.720 24.385 ;
+      RECT 29.420 23.500 29.820 24.930 ;
+      RECT 32.520 23.500 32.680 23.945 ;
+      RECT 35.380 23.500 35.780 24.930 ;
+      RECT 38.390 23.500 39.000 24.930 ;
+      RECT 39.000 23.500 39.160 25.130 ;
+      RECT 39.830 23.500 39.990 25.130 ;
+      RECT 20.510 23.505 20.600 23.795 ;
+      RECT 20.760 23.505 20.850 23.795 ;
+      RECT 8.590 23.945 8.930 24.235 ;
+      RECT 32.430 23.945 32.770 24.235 ;
+      RECT 8.680 24.235 8.840 24.930 ;
+      RECT 32.520 24.235 32.680 24.930 ;
+      RECT 14.550 24.385 14.890 24.675 ;
+      RECT 26.470 24.385 26.810 24.675 ;
+      RECT 14.640 24.675 14.800 24.930 ;
+      RECT 26.560 24.675 26.720 24.930 ;
+      RECT 1.370 25.130 2.360 25.390 ;
+      RECT 2.990 25.130 5.590 25.390 ;
+      RECT 5.970 25.130 8.570 25.390 ;
+      RECT 8.950 25.130 11.550 25.390 ;
+      RECT 11.930 25.130 14.530 25.390 ;
+      RECT 14.910 25.130 17.510 25.390 ;
+      RECT 17.890 25.130 20.490 25.390 ;
+      RECT 20.870 25.130 23.470 25.390 ;
+      RECT 23.850 25.130 26.450 25.390 ;
+      RECT 26.830 25.130 29.430 25.390 ;
+      RECT 29.810 25.130 32.410 25.390 ;
+      RECT 32.790 25.130 35.390 25.390 ;
+      RECT 35.770 25.130 38.370 25.390 ;
+      RECT 39.000 25.130 39.990 25.390 ;
+      RECT 4.160 25.390 4.420 26.350 ;
+      RECT 7.140 25.390 7.400 26.790 ;
+      RECT 10.120 25.390 10.380 26.350 ;
+      RECT 13.100 25.390 13.360 26.790 ;
+      RECT 16.080 25.390 16.340 26.350 ;
+      RECT 19.060 25.390 19.320 26.790 ;
+      RECT 22.040 25.390 22.300 26.350 ;
+      RECT 25.020 25.390 25.280 26.790 ;
+      RECT 28.000 25.390 28.260 26.790 ;
+      RECT 30.980 25.390 31.240 26.350 ;
+      RECT 33.960 25.390 34.220 26.790 ;
+      RECT 36.940 25.390 37.200 26.350 ;
+      RECT 0.770 25.610 1.030 27.010 ;
+      RECT 40.490 25.610 40.750 27.010 ;
+      RECT 0.020 27.010 41.240 27.270 ;
+      RECT 0.770 27.270 1.030 27.290 ;
+      RECT 40.490 27.270 40.750 27.290 ;
     LAYER Metal2 ;
-      RECT 2.520 1.430 5.100 1.630 ;
-      RECT 8.220 1.430 9.660 1.630 ;
-      RECT 11.640 1.430 13.080 1.630 ;
-      RECT 16.150 2.370 25.145 2.570 ;
-      RECT 14.800 2.810 26.780 3.010 ;
-      RECT 21.575 3.250 30.050 3.450 ;
-      RECT 21.055 5.015 25.145 5.215 ;
-      RECT 21.575 5.455 24.625 5.655 ;
-      RECT 14.800 5.955 23.510 6.155 ;
-      RECT 16.150 6.395 30.050 6.595 ;
-      RECT 17.785 8.600 28.415 8.800 ;
-      RECT 21.055 9.040 25.145 9.240 ;
-      RECT 19.420 9.540 21.875 9.740 ;
-      RECT 24.845 9.540 30.050 9.740 ;
-      RECT 19.940 9.980 26.150 10.180 ;
-      RECT 14.800 10.420 26.780 10.620 ;
-      RECT 2.520 12.185 8.500 12.385 ;
-      RECT 9.360 12.185 11.940 12.385 ;
-      RECT 12.780 12.185 16.645 12.385 ;
-      RECT 21.325 12.185 22.125 12.385 ;
-      RECT 24.595 12.185 25.395 12.385 ;
-      RECT 3.410 12.625 4.210 12.825 ;
-      RECT 4.800 12.625 13.800 12.825 ;
-      RECT 5.940 13.065 23.390 13.265 ;
-      RECT 6.590 13.505 7.390 13.705 ;
-      RECT 8.220 13.505 18.195 13.705 ;
-      RECT 10.400 14.005 16.645 14.205 ;
-      RECT 21.770 14.005 26.150 14.205 ;
-      RECT 4.200 14.445 18.195 14.645 ;
-      RECT 15.570 14.885 28.270 15.085 ;
-      RECT 16.345 17.175 25.945 17.375 ;
-      RECT 17.895 17.615 27.495 17.815 ;
-      RECT 15.280 18.115 16.270 18.315 ;
-      RECT 2.650 18.915 27.500 19.115 ;
-      RECT 15.570 19.355 21.875 19.555 ;
-      RECT 4.200 19.855 8.500 20.055 ;
-      RECT 10.400 19.855 13.800 20.055 ;
-      RECT 16.750 19.855 17.550 20.055 ;
-      RECT 20.330 19.855 23.390 20.055 ;
-      RECT 25.600 19.855 26.400 20.055 ;
-      RECT 14.800 20.295 18.730 20.495 ;
-      RECT 2.650 23.025 29.590 23.225 ;
-      RECT 4.320 23.465 16.585 23.665 ;
-      RECT 23.090 23.465 25.460 23.665 ;
-      RECT 15.970 23.965 17.300 24.165 ;
-      RECT 7.090 24.405 25.150 24.605 ;
-      RECT 0.750 25.445 31.550 25.645 ;
-      RECT 3.760 25.885 28.480 26.085 ;
-      RECT 5.980 26.325 26.260 26.525 ;
+      RECT 6.960 0.990 22.430 1.190 ;
+      RECT 2.520 1.430 6.600 1.630 ;
+      RECT 17.270 1.870 18.850 2.070 ;
+      RECT 12.070 2.750 13.650 2.950 ;
+      RECT 21.880 3.250 22.680 3.450 ;
+      RECT 20.780 3.690 35.190 3.890 ;
+      RECT 28.770 4.130 39.270 4.330 ;
+      RECT 24.170 5.630 28.550 5.830 ;
+      RECT 28.770 6.070 32.630 6.270 ;
+      RECT 20.780 6.570 31.110 6.770 ;
+      RECT 22.130 7.010 39.270 7.210 ;
+      RECT 24.170 8.950 37.230 9.150 ;
+      RECT 28.250 9.390 33.150 9.590 ;
+      RECT 26.480 9.890 27.280 10.090 ;
+      RECT 26.210 10.330 29.070 10.530 ;
+      RECT 20.780 10.770 35.190 10.970 ;
+      RECT 22.130 11.210 39.270 11.410 ;
+      RECT 2.520 12.270 10.400 12.470 ;
+      RECT 12.070 12.270 16.580 12.470 ;
+      RECT 18.300 12.270 19.100 12.470 ;
+      RECT 28.520 12.270 29.320 12.470 ;
+      RECT 4.160 12.710 4.960 12.910 ;
+      RECT 6.300 12.710 13.380 12.910 ;
+      RECT 7.440 13.150 37.230 13.350 ;
+      RECT 9.720 13.590 21.930 13.790 ;
+      RECT 10.470 14.030 11.270 14.230 ;
+      RECT 13.350 14.030 17.570 14.230 ;
+      RECT 4.030 14.530 16.580 14.730 ;
+      RECT 19.730 14.530 27.030 14.730 ;
+      RECT 9.550 14.970 18.850 15.170 ;
+      RECT 14.210 15.410 25.550 15.610 ;
+      RECT 2.650 15.850 26.900 16.050 ;
+      RECT 14.900 17.230 23.480 17.430 ;
+      RECT 16.280 17.670 24.860 17.870 ;
+      RECT 13.690 18.170 20.830 18.370 ;
+      RECT 2.650 18.970 26.040 19.170 ;
+      RECT 14.210 19.410 29.070 19.610 ;
+      RECT 16.970 19.850 21.080 20.050 ;
+      RECT 4.030 20.350 10.400 20.550 ;
+      RECT 18.870 20.350 21.930 20.550 ;
+      RECT 24.390 20.350 27.030 20.550 ;
+      RECT 9.550 20.790 13.380 20.990 ;
+      RECT 15.590 20.790 20.600 20.990 ;
+      RECT 5.820 23.050 15.200 23.250 ;
+      RECT 21.630 23.050 24.000 23.250 ;
+      RECT 20.165 23.550 20.965 23.750 ;
+      RECT 8.610 23.990 32.750 24.190 ;
+      RECT 2.650 24.430 38.710 24.630 ;
+      RECT 0.750 25.660 40.770 25.860 ;
+      RECT 4.140 26.100 37.220 26.300 ;
+      RECT 7.120 26.540 34.240 26.740 ;
     LAYER Metal3 ;
-      RECT 14.850 0.500 15.050 25.695 ;
-      RECT 4.370 0.940 4.570 23.715 ;
-      RECT 3.710 1.380 3.910 12.875 ;
-      RECT 6.650 1.820 6.850 13.755 ;
-      RECT 24.895 2.320 25.095 15.135 ;
-      RECT 25.900 2.320 26.100 20.105 ;
-      RECT 21.625 3.200 21.825 24.655 ;
-      RECT 8.250 12.135 8.450 26.135 ;
-      RECT 16.395 12.135 16.595 17.425 ;
-      RECT 13.550 12.575 13.750 26.575 ;
-      RECT 23.140 13.015 23.340 23.715 ;
-      RECT 17.945 13.455 18.145 17.865 ;
-      RECT 15.330 15.275 15.530 23.275 ;
-      RECT 17.050 19.805 17.250 24.215 ;
+      RECT 20.830 0.500 21.030 25.910 ;
+      RECT 5.870 0.940 6.070 23.300 ;
+      RECT 22.180 0.940 22.380 15.660 ;
+      RECT 4.460 1.380 4.660 12.960 ;
+      RECT 13.740 1.380 13.940 24.680 ;
+      RECT 10.630 1.820 10.830 14.280 ;
+      RECT 26.780 3.200 26.980 20.600 ;
+      RECT 28.820 4.080 29.020 24.240 ;
+      RECT 28.300 5.580 28.500 13.400 ;
+      RECT 10.150 12.220 10.350 26.350 ;
+      RECT 16.330 12.220 16.530 17.920 ;
+      RECT 18.600 12.220 18.800 17.480 ;
+      RECT 13.130 12.660 13.330 26.790 ;
+      RECT 21.680 13.540 21.880 23.300 ;
+      RECT 20.350 20.740 20.550 23.800 ;
   END
 END nemora_cosine
 

@@ -159,7 +159,11 @@ def limits_of(limits=LIMITS):
 # ------------------------------------------------------------------------------
 
 def diode(design, net):
-    found = [one for one in design.devices if one.nets["d"] == net and one.nets["g"] == net]
+    """The device that sets net as a diode: its gate on net and its drain on net, or on the gate of a follower whose
+    source is net."""
+    followed = {one.nets["g"] for one in design.devices if one.nets["s"] == net and one.nets["g"] != net}
+    found = [one for one in design.devices
+             if one.nets["g"] == net and (one.nets["d"] == net or one.nets["d"] in followed)]
     if len(found) != 1:
         raise BudgetError(f"{design.path}: {len(found)} diodes sit on {net}, where the budget reads one")
     return found[0]

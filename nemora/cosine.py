@@ -48,12 +48,24 @@ OVERLAP  = {NMOS: 0.394e-15, PMOS: 0.166e-15}    # F per um of width, one edge
 JUNCTION = {NMOS: 0.908e-15, PMOS: 0.708e-15}    # F per um2 of diffusion
 DIFFUSION_Z = (0.34, 0.38)                       # um, the kit's z1 and z2
 
+# Wiring of the nodes that a step in the surround waits on, the sum of the extracted
+# netlist's capacitances on each net, read off the first record drawn with the
+# follower (1190.2 um2): 14.4 and 11.5 fF on bl1 and bl2, whose mean both take here,
+# and 16.1 fF on nbd, which runs from the pMOS correlator row to both ends of the
+# comparator array and to the follower. On that record the wiring doubled the slowest
+# step over the schematic's.
+WIRE = {"bl1": 13.0e-15, "bl2": 13.0e-15, "nbd": 16.1e-15}    # F
+
 SETTLE_BAND = 0.01                   # settled within this part of the step's change
 SETTLE_TAUS = math.log(1 / SETTLE_BAND)
-STEP_LEVELS = (0.0, 0.1, 0.2, 0.3)   # V, the levels of dV that the step bench holds
-# the steps of the step bench, out to 0.3 V and back
-STEPS = tuple(zip(STEP_LEVELS, STEP_LEVELS[1:])) + tuple(zip(STEP_LEVELS[:0:-1], STEP_LEVELS[-2::-1]))
+STEP_LEVELS = (0.0, 0.1, 0.2, 0.3)   # V, the levels of dV through which iout must fall (design review R10)
+HALF_STEP   = 0.05                   # V, the step bench's half step at the corners' vstep of 0.1 V
 LEAST_CHANGE = 1e-12                 # A, the least change of iout that the step bench can time
+NUDGE        = 1e-3                  # part of a limb's current by which its share of a step is read
+# The model reads the far surround's shape a few points of the centre peak off, so it
+# counts a step from half the bench's part of the centre peak, and a step near that
+# bound is not left out where the bench counts it.
+MODEL_COUNTED = measure.COUNTED / 2
 
 
 class CosineError(Exception):
@@ -96,6 +108,9 @@ class Sizes:
     dc_l:     float = 1.0
     dc_ng:    int   = 4
     comp_fingers: int = 2   # fingers of each comparator device, rows of its array
+    tail_ratio: int = 6     # each tail mirrors ibias this many times, one device of that many units' width
+    follow_w: float = 0.3   # the follower that drives the gates on nbump from the bump diode's drain
+    follow_l: float = 1.0
 
     def s_bump(self):
         return 2 * self.corr_ng / self.load_ng
@@ -130,8 +145,9 @@ def devices(sizes):
     return [
         # bias and DC level
         one("NBIAS",  "bias",       NMOS, "ibias",  "ibias", "vss",    z.tail_w, z.tail_l),
-        one("NTAILB", "bias",       NMOS, "tail_b", "ibias", "vss",    z.tail_w, z.tail_l),
-        one("NTAILR", "bias",       NMOS, "tail_r", "ibias", "vss",    z.tail_w, z.tail_l),
+        one("NTAILB", "bias",       NMOS, "tail_b", "ibias", "vss",    z.tail_w * z.tail_ratio, z.tail_l),
+        one("NTAILR", "bias",       NMOS, "tail_r", "ibias", "vss",    z.tail_w * z.tail_ratio, z.tail_l),
+        one("NBS",    "bias",       NMOS, "nbump",  "ibias", "vss",    z.tail_w, z.tail_l),
         one("NDC",    "dc_level",   NMOS, "dc_g",   "ibias", "vss",    z.tail_w, z.tail_l),
         one("PDC",    "dc_level",   PMOS, "dc_g",   "dc_g",  "vdd",    dc_w * z.dc_ng, z.dc_l, z.dc_ng),
         one("PDO",    "dc_level",   PMOS, "iout",   "dc_g",  "vdd",    dc_w, z.dc_l),
@@ -144,14 +160,15 @@ def devices(sizes):
         one("PLB1",   "bump",       PMOS, "bl1",    "bl1",   "vdd",    load_w, z.unit_l, z.load_ng),
         one("PLB2",   "bump",       PMOS, "bl2",    "bl2",   "vdd",    load_w, z.unit_l, z.load_ng),
         one("PBMA1",  "bump",       PMOS, "bma",    "bl1",   "vdd",    corr_w, z.unit_l, z.corr_ng),
-        one("PBMA2",  "bump",       PMOS, "nbump",  "bl2",   "bma",    corr_w, z.unit_l, z.corr_ng),
+        one("PBMA2",  "bump",       PMOS, "nbd",    "bl2",   "bma",    corr_w, z.unit_l, z.corr_ng),
         one("PBMB1",  "bump",       PMOS, "bmb",    "bl2",   "vdd",    corr_w, z.unit_l, z.corr_ng),
-        one("PBMB2",  "bump",       PMOS, "nbump",  "bl1",   "bmb",    corr_w, z.unit_l, z.corr_ng),
+        one("PBMB2",  "bump",       PMOS, "nbd",    "bl1",   "bmb",    corr_w, z.unit_l, z.corr_ng),
         one("PBCA1",  "bump",       PMOS, "bca",    "bl1",   "vdd",    corr_w, z.unit_l, z.corr_ng),
         one("PBCA2",  "bump",       PMOS, "iout",   "bl2",   "bca",    corr_w, z.unit_l, z.corr_ng),
         one("PBCB1",  "bump",       PMOS, "bcb",    "bl2",   "vdd",    corr_w, z.unit_l, z.corr_ng),
         one("PBCB2",  "bump",       PMOS, "iout",   "bl1",   "bcb",    corr_w, z.unit_l, z.corr_ng),
-        one("NDB",    "bump",       NMOS, "nbump",  "nbump", "vss",    comp_w, z.comp_l, fingers),
+        one("NDB",    "bump",       NMOS, "nbd",    "nbump", "vss",    comp_w, z.comp_l, fingers),
+        one("NBF",    "bump",       NMOS, "vdd",    "nbd",   "nbump",  z.follow_w, z.follow_l),
 
         # replica
         one("NRP1",   "replica",    NMOS, "rl1",    "vc",    "tail_r", z.rpair_w, z.rpair_l),
@@ -259,6 +276,8 @@ def chains(sizes):
     found = {
         "tails":  ["NTAILB", "NTAILR"],
         "mirror": ["NDC", "NBIAS"],
+        # the follower and its sink meet on nbump
+        "buffer": ["NBF", "NBS"],
         # the pair halves around their shared tail, mirrored
         "pair":   ["NIN1B", "NIN1A", "NIN2A", "NIN2B"],
         "rpair":  ["NRP1", "NRP2"],
@@ -303,8 +322,8 @@ def three_rows(sizes):
 # and the input pair's halves mirrored about their tail. Those flipped have their
 # drain at the bottom, so that each pair stack's middle and the pair's tail each meet
 # in one channel.
-THIN_COLUMNS = ("NRP1", "NTAILR", "NRP2", "NDC", "NBIAS", "NIN1B", "NIN1A", "NTAILB", "NIN2A", "NIN2B")
-THIN_FLIPPED = ("NIN1A", "NIN2A")
+THIN_COLUMNS = ("NRP1", "NTAILR", "NRP2", "NBF", "NBS", "NDC", "NBIAS", "NIN1B", "NIN1A", "NTAILB", "NIN2A", "NIN2B")
+THIN_FLIPPED = ("NIN1A", "NIN2A", "NBF")
 
 
 def centroid_groups(design):
@@ -327,17 +346,17 @@ def centroid_groups(design):
 # is a list of rows of chains; "compare" stands for the comparator array's rows. The
 # sizing keeps the arrangement of least drawn area.
 ARRANGEMENTS = {
-    "thin rows apart": [["tails", "rpair"], ["pair"], ["mirror"], ["compare"],
+    "thin rows apart": [["tails", "rpair"], ["pair"], ["mirror", "buffer"], ["compare"],
                         ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
-    "mirror beside the pair": [["tails", "rpair"], ["mirror", "pair"], ["compare"],
+    "mirror beside the pair": [["tails", "rpair"], ["mirror", "buffer", "pair"], ["compare"],
                                ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
-    "three pMOS rows": [["tails", "rpair"], ["pair"], ["mirror"], ["compare"],
+    "three pMOS rows": [["tails", "rpair"], ["pair"], ["mirror", "buffer"], ["compare"],
                         ["loads_bump", "correlators"], ["loads_replica", "steer"], ["replica", "dc"]],
     "thin columns": [["compare3"], ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
     "thin columns, three pMOS rows": [["compare3"], ["loads_bump", "correlators"], ["loads_replica", "steer", "dc"], ["replica"]],
-    "replica pair turned": [["tails", "mirror"], ["pair"], ["compare"], ["loads_bump", "correlators", "loads_replica"],
+    "replica pair turned": [["tails", "mirror", "buffer"], ["pair"], ["compare"], ["loads_bump", "correlators", "loads_replica"],
                             ["replica", "steer", "dc"]],
-    "replica pair beside the comparator": [["tails", "mirror"], ["pair"], ["compare", "rpair"],
+    "replica pair beside the comparator": [["tails", "mirror", "buffer"], ["pair"], ["compare", "rpair"],
                                            ["loads_bump", "correlators", "loads_replica"], ["replica", "steer", "dc"]],
 }
 # {arrangement: (the devices turned as columns, those with their drain at the bottom, those whose gate leaves at the
@@ -386,14 +405,15 @@ def layout(arrangement, sizes):
 
 TOPOLOGY = {
     "bump": "nMOS pair NIN1/NIN2, each two series halves A and B, on the tail NTAILB, pMOS diode loads PLB1 and PLB2, and two correlators of two "
-            "swapped stacks of the loads' unit: the main one into the diode NDB, a copy into iout",
+            "swapped stacks of the loads' unit: the main one into the drain nbd of NDB, a copy into iout; the follower NBF, sunk by NBS, "
+            "drives NDB's gate nbump from nbd, so that NDB is a diode whose gate load hangs on the follower",
     "replica": "the bump rebuilt with both inputs at vc and the tail NTAILR; its stacks PRMA/PRMB, fingers of a unit of "
                "their own length, feed the diode NDR and set r; its trim stacks PRTA/PRTB, fingers of the same unit, feed the pMOS pair PSTC/PSTD, which steers by "
                "vdc - vc between nref and vss",
     "comparator": "a correlator of two swapped nMOS stacks on the diodes NDB and NDR, of ratio 2, sinks "
                   "2 Ibump Iref / (Ibump + Iref) from iout, so that iout - Idc = Ibump (Ibump - Iref) / (Ibump + Iref)",
     "dc_level": "NDC mirrors ibias into the pMOS diode PDC of several fingers; PDO, one finger, sources the DC level into iout",
-    "bias": "every current is mirrored from the diode NBIAS, which sinks the ibias reference",
+    "bias": "every current is mirrored from the diode NBIAS, which sinks the ibias reference; each tail is one device of several units' width",
 }
 
 
@@ -418,7 +438,7 @@ def sizes_of(design):
             raise CosineError(f"{design.path}: no device {name}")
         return folded[name]
 
-    groups = (("NIN1A", "NIN1B", "NIN2A", "NIN2B"), ("NBIAS", "NTAILB", "NTAILR", "NDC"), ("PLB1", "PLB2", "PLR1", "PLR2"),
+    groups = (("NIN1A", "NIN1B", "NIN2A", "NIN2B"), ("NBIAS", "NBS", "NDC"), ("NTAILB", "NTAILR"), ("PLB1", "PLB2", "PLR1", "PLR2"),
               ("PBMA1", "PBMA2", "PBMB1", "PBMB2", "PBCA1", "PBCA2", "PBCB1", "PBCB2"),
               ("PRMA1", "PRMA2", "PRMB1", "PRMB2"), ("PRTA1", "PRTA2", "PRTB1", "PRTB2"), ("NRP1", "NRP2"),
               ("PSTC", "PSTD"), ("NDB", "NDR", "NCA1", "NCA2", "NCB1", "NCB2"))
@@ -441,11 +461,17 @@ def sizes_of(design):
                           f"(PRMA1 {ref.finger_w:g}/{ref.l:g} um, PRTA1 {trim.finger_w:g}/{trim.l:g} um)")
     if abs(dc.finger_w - out.w) > 1e-9 or abs(dc.l - out.l) > 1e-9 or out.ng != 1:
         raise CosineError(f"{design.path}: PDO must be one finger of PDC's unit")
-    pair, tail, rpair, steer, comp = one("NIN1A"), one("NTAILB"), one("NRP1"), one("PSTC"), one("NDB")
-    return Sizes(pair_w=pair.w, pair_l=pair.l, tail_w=tail.w, tail_l=tail.l, unit_w=load.finger_w, unit_l=load.l,
+    pair, bias, rpair, steer, comp, follow = one("NIN1A"), one("NBIAS"), one("NRP1"), one("PSTC"), one("NDB"), one("NBF")
+    tail = one("NTAILB")
+    ratio = round(tail.w / bias.w)
+    if ratio < 1 or abs(tail.w - ratio * bias.w) > 1e-6 or abs(tail.l - bias.l) > 1e-9 or tail.ng != 1:
+        raise CosineError(f"{design.path}: each tail must be one device a whole number of NBIAS's width and of its length "
+                          f"(NTAILB {tail.w:g}/{tail.l:g} um, NBIAS {bias.w:g}/{bias.l:g} um)")
+    return Sizes(pair_w=pair.w, pair_l=pair.l, tail_w=bias.w, tail_l=bias.l, unit_w=load.finger_w, unit_l=load.l,
                  ref_w=ref.finger_w, ref_l=ref.l, comp_w=comp.w, comp_l=comp.l, load_ng=load.ng, corr_ng=corr.ng,
                  ref_ng=ref.ng, trim_ng=trim.ng, rpair_w=rpair.w, rpair_l=rpair.l, steer_w=steer.w, steer_l=steer.l,
-                 dc_w=dc.finger_w, dc_l=dc.l, dc_ng=dc.ng, comp_fingers=comp.ng)
+                 dc_w=dc.finger_w, dc_l=dc.l, dc_ng=dc.ng, comp_fingers=comp.ng, tail_ratio=ratio, follow_w=follow.w,
+                 follow_l=follow.l)
 
 
 # ------------------------------------------------------------------------------
@@ -476,6 +502,7 @@ class Model(circuit.Circuit):
         tail_b = self._current("NTAILB", bias_gate, shift)
         tail_r = self._current("NTAILR", bias_gate, shift)
         dc_leg = self._current("NDC", bias_gate, shift)
+        follower = self._current("NBS", bias_gate, shift)
         dc_gate = self._gate("PDC", dc_leg, shift)
         idc = self._current("PDO", dc_gate, shift)
 
@@ -504,7 +531,7 @@ class Model(circuit.Circuit):
         sink = (self._stack("NCA1", "NCA2", nbump, nref, c.vout, shift)
                 + self._stack("NCB1", "NCB2", nref, nbump, c.vout, shift))
         iout = copy + idc - sink
-        idd = tail_b + tail_r + main + copy + fixed + trim + dc_leg + idc
+        idd = tail_b + tail_r + main + copy + fixed + trim + dc_leg + idc + follower
         ones = np.ones_like(dv)
         return {"dv": dv, "iout": iout, "idd": idd * ones, "nref": nref * ones,
                 "ibump": main, "ireplica": reference * ones, "idc": idc * ones, "nbump": nbump,
@@ -526,10 +553,10 @@ class Model(circuit.Circuit):
         return found
 
     # settling
-    def capacitance(self, node):
-        """Capacitance (F) of a node: weak-inversion gates, gate overlaps and diffusions."""
+    def capacitance(self, node, wiring=True):
+        """Capacitance (F) of a node: weak-inversion gates, gate overlaps and diffusions, and its wiring."""
         z1, z2 = DIFFUSION_Z
-        total = 0.0
+        total = WIRE.get(node, 0.0) if wiring else 0.0
         for name, entry in self.entries.items():
             model, w, ng = entry["model"], entry["w"], entry["ng"]
             if entry["g"] == node:
@@ -546,22 +573,40 @@ class Model(circuit.Circuit):
         device = self.devices[diode]
         return current * ekv.gm_over_id(current / device["ispec"], device["n"], self.ut)
 
-    def time_constant(self, node, diode, current):
-        """C / gm of a diode-loaded node at the diode's current."""
-        return self.capacitance(node) / self._gm(diode, current)
+    def time_constant(self, node, diode, current, follower=None, wiring=True):
+        """C / gm of a diode-loaded node at the diode's current; where a follower closes the diode from the node to
+        its gate, C / (gm / n) with the follower's slope factor n."""
+        gain = 1.0 if follower is None else 1 / self.devices[follower]["n"]
+        return self.capacitance(node, wiring) / (gain * self._gm(diode, current))
 
-    # The bump's diode NDB is the slowest node. After a step of dV the copy into iout
-    # follows at once, while the sink follows nbump; in the diode's log law the part
-    # (I - I_new) / I of its current that is still to go decays as exp(-t / tau) with
-    # tau at the new level. iout is settled once the sink's lag, that part times
-    # I_new d(sink)/d(I), is within 1 % of the step's change: t = tau ln(excursion /
-    # (1 % of the change)). The loads' nodes move both correlators, so all of a change
-    # lags them, which is ln(100) of their time constants.
+    # After a step of dV the copy into iout follows at once, while the sink follows
+    # nbump, which the follower NBF drives from the drain nbd of the bump's diode NDB.
+    # nbd is charged by the bump current alone, and its loop gain is NDB's gm times
+    # the follower's gain 1 / n, so its time constant is C(nbd) n / gm at the new
+    # level. In the diode's log law the part (I - I_new) / I of its current that is
+    # still to go decays as exp(-t / tau); iout is settled once the sink's lag, that
+    # part times I_new d(sink)/d(I), is within 1 % of the step's change: t = tau
+    # ln(excursion / (1 % of the change)). A load's node lags its limb's current in the
+    # same law, and moves iout through both correlators by its share, read by moving
+    # the load's beta by NUDGE. The follower's own node, driven by NBS, is taken as
+    # ln(100) of its time constant. The slowest node sets the step: on the extracted
+    # netlist of the first record with the follower, the sum of the load's and nbd's
+    # times read the slowest steps 1.4 to 3 times long, and the slower of the two
+    # within -15 to +104 % of the bench's. A step counts from MODEL_COUNTED of the
+    # centre peak.
     def step_settling(self):
-        """[(from V, to V, seconds, node, change of iout in A)] of every step of the step bench."""
-        levels = np.array(STEP_LEVELS)
+        """[(from V, to V, seconds or None where the step does not count, node, change of iout in A)] of every step
+        of the step bench."""
+        pattern = measure.STEP_PATTERN
+        values = sorted(set(pattern))
+        levels = np.array([HALF_STEP * value for value in values])
         table = self.profile(dv=levels)
         bump_current = table["ibump"]
+        at = {value: k for k, value in enumerate(values)}
+        centre = float(table["iout"][at[0]] - table["iout"][at[pattern[-1]]])
+        if centre < LEAST_CHANGE:
+            raise CosineError(f"the model's iout at dV = 0 lies {1e9 * centre:.3g} nA above the DC level at "
+                              f"{self.condition.name}, so no step counts")
 
         # the sink's slope against the diode's current at each level, with nbump held
         nudge = 1e-3 * bump_current
@@ -569,30 +614,40 @@ class Model(circuit.Circuit):
                             held=np.concatenate([bump_current, bump_current + nudge]))["iout"]
         slope = np.abs(held[len(levels):] - held[:len(levels)]) / nudge
         capacitance = {node: self.capacitance(node) for node in ("nbump", "bl1", "bl2")}
+        # iout's move for a part NUDGE of a limb's current, the load's beta lowered by as much
+        limb_slope = [np.abs(self.profile({diode: (0.0, -NUDGE)}, dv=levels)["iout"] - table["iout"]) / NUDGE
+                      for diode in ("PLB1", "PLB2")]
+        follower = self._current("NBS", self._gate("NBIAS", self.condition.ib, {}), {})
+        gate_seconds = SETTLE_TAUS * capacitance["nbump"] / self._gm("NBF", follower)
 
-        at = {round(level, 6): k for k, level in enumerate(STEP_LEVELS)}
         found = []
-        for start, end in STEPS:
-            a, b = at[round(start, 6)], at[round(end, 6)]
+        for first, last in zip(pattern, pattern[1:]):
+            if abs(last - first) != 2:
+                continue
+            a, b = at[first], at[last]
+            start, end = HALF_STEP * first, HALF_STEP * last
             change = float(table["iout"][b] - table["iout"][a])
-            if abs(change) < LEAST_CHANGE:
-                raise CosineError(f"the step of dV from {start:g} to {end:g} V moves iout by {1e12 * change:.3g} pA "
-                                  f"at {self.condition.name}, too little to time")
+            if abs(change) < MODEL_COUNTED * centre:
+                found.append((start, end, None, None, change))
+                continue
             band = SETTLE_BAND * abs(change)
-
             before, after = float(bump_current[a]), float(bump_current[b])
             excursion = abs((before - after) / before) * after * float(slope[b])
-            tau = capacitance["nbump"] / self._gm("NDB", after)
-            worst = (tau * math.log(excursion / band) if excursion > band else 0.0, "nbump")
+            tau = self.time_constant("nbd", "NDB", after, "NBF")
+            drain = max((tau * math.log(excursion / band) if excursion > band else 0.0, "nbd"), (gate_seconds, "nbump"))
+            load = (0.0, "bl1")
             for k, (node, diode) in enumerate((("bl1", "PLB1"), ("bl2", "PLB2"))):
-                seconds = SETTLE_TAUS * capacitance[node] / self._gm(diode, float(table["limbs"][k][b]))
-                worst = max(worst, (seconds, node))
-            found.append((start, end, worst[0], worst[1], change))
+                first_limb, last_limb = float(table["limbs"][k][a]), float(table["limbs"][k][b])
+                excursion = abs((first_limb - last_limb) / first_limb) * float(limb_slope[k][b])
+                seconds = capacitance[node] / self._gm(diode, last_limb) * math.log(excursion / band) if excursion > band else 0.0
+                load = max(load, (seconds, node))
+            slowest = max(drain, load)
+            found.append((start, end, slowest[0], slowest[1], change))
         return found
 
     def settling(self):
         """(seconds to settle within 1 %, node, (from V, to V)) of the slowest step of the step bench."""
-        slowest = max(self.step_settling(), key=lambda step: step[2])
+        slowest = max((step for step in self.step_settling() if step[2] is not None), key=lambda step: step[2])
         return slowest[2], slowest[3], slowest[:2]
 
     # The output must fall through every step of the step bench, away from the
@@ -627,8 +682,9 @@ def build(sizes, condition, fits, vdc=None):
 # Mismatch budget on the model
 # ------------------------------------------------------------------------------
 
-# devices whose mismatch moves no figure: the DC leg only sets the DC level
-SILENT = ("NDC", "PDC", "PDO")
+# devices whose mismatch moves no figure: the DC leg only sets the DC level, and the
+# follower and its sink sit inside the bump diode's loop
+SILENT = ("NDC", "PDC", "PDO", "NBF", "NBS")
 BUDGET_FIGURES = ("r", "centre_na", "fwhm_mv", "surround_na", "surround_pct", "peak_mv")
 
 
@@ -694,6 +750,7 @@ START     = Sizes(pair_w=0.3, pair_l=5.0, tail_w=0.3, tail_l=8.0, unit_w=1.5, un
 CENTRE_MARGIN = 0.06
 FWHM_MARGIN   = 0.05
 OFFSET_MARGIN = 0.15
+SETTLE_MARGIN = 0.20       # the model's settling against its error on the slowest steps (nemora_cosine, section 7.3)
 WEAK_IC       = 0.5        # the bump's loads at their largest current
 
 # Every mismatch sample must hold the centre peak, width and surround rows: the 40
@@ -834,7 +891,7 @@ def margins(corners, rows):
         found[f"centre_peak_{one.name}"] = (bounds["centre_na"][0] - centre * (1 + CENTRE_MARGIN)) / centre
         found[f"surround_{one.name}"] = (bounds["surround_pct"][0] - surround) / surround
         found[f"peak_offset_{one.name}"] = (peak_offset / (1 + OFFSET_MARGIN) - one.offset) / peak_offset
-        found[f"settling_{one.name}"] = (settle - 1e6 * one.settle[0]) / settle
+        found[f"settling_{one.name}"] = (settle * (1 - SETTLE_MARGIN) - 1e6 * one.settle[0]) / settle
         found[f"weak_loads_{one.name}"] = (WEAK_IC - one.inversion["loads"]) / WEAK_IC
         for part in ("centre", "surround"):
             found[f"law_{part}_{one.name}"] = (LAW_TOLERANCE - abs(one.law[part])) / LAW_TOLERANCE
@@ -1065,7 +1122,7 @@ def extra(target, result, report, prediction):
     return {
         "targets":       {"s_bump": target.s_bump, "s_bias": target.s_bias, "ib_na": round(1e9 * target.ib, 6),
                           "centre_margin": CENTRE_MARGIN, "fwhm_margin": FWHM_MARGIN, "offset_margin": OFFSET_MARGIN,
-                          "spread_sigma": SAMPLE_SPREAD, "weak_ic": WEAK_IC, "law_tolerance": LAW_TOLERANCE},
+                          "settle_margin": SETTLE_MARGIN, "spread_sigma": SAMPLE_SPREAD, "weak_ic": WEAK_IC, "law_tolerance": LAW_TOLERANCE},
         "given_ratio":   {case.corner: {"r": _round(target.ratio), "centre_na": _round(case.nominal["centre_na"]),
                                         "fwhm_mv": _round(case.nominal["fwhm_mv"]),
                                         "no_lobe_pct": _round(100 * case.vanished), "rows_broken": case.broken}

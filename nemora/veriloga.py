@@ -38,6 +38,10 @@ SETTLE_PCT    = 25.0       # largest error of the worst step's settling time
 LIMIT_PCT     = 5.0        # largest error of iout and of idd
 IREF          = 100e-9     # A, the reference at which the law's currents hold
 NANO          = 1e-9
+TAU_PROBE     = 1e-7       # s, the time constant of the model whose steps scale the fitted one
+LAG_FLOOR     = 1e-3       # the lag's least rate, in parts of its rate at the centre
+SCALED        = 0.01       # largest part by which the scaled model's worst step may miss the reference's
+SCALINGS      = 6          # most runs of the model while tau is scaled
 
 # The law: u = 1 / (1 + (4 / s) cosh^2((x - x0) / (2 vs))) and w, the same with vs_sink,
 # iout = idc + a u - b w r / (w + r), idd = p + q u. The copy correlator and the
@@ -45,9 +49,25 @@ NANO          = 1e-9
 # voltage for both leaves an error of 2 to 3 % of the centre peak on the schematic,
 # so the sink carries a slope voltage of its own. x0 is held at 0, since the cell
 # without mismatch is symmetric and a fitted x0 only takes up the fit's noise.
-NAMES = ("s", "vs", "vs_sink", "x0", "idc", "a", "b", "r", "p", "q", "tau")
+#
+# Settling: in the cell the slow nodes of a step into the surround are the load of
+# the limb that turns off and the bump diode's drain, each charged by a current that
+# follows the bump, so that their time constant grows as the bump falls, and a node
+# that falls from a high current to a low one starts fast and slows as it goes. The
+# model's shapes u and w lag their values at the present dV, each as
+# tau dx/dt = ((m / u0)^alpha + LAG_FLOOR) (target - x), with u0 the centre's u and
+# m the larger of the lagging u and its target, and the law is taken of the lagging
+# shapes. Near its target a shape settles with tau (u0 / u)^alpha at the level a step
+# ends on. The law's u is wider in its tail than the currents that charge the cell's
+# nodes, so alpha is fitted, as the slope of ln(settling) against ln(u0 / u) over the
+# reference's counted steps. Every settling time of the model then scales with tau,
+# which is set so that the model's worst step of the step bench settles as the
+# reference's does: a model at TAU_PROBE is run, tau is scaled by the two worst
+# steps' ratio, and the run is repeated until the ratio lies within SCALED.
+NAMES = ("s", "vs", "vs_sink", "x0", "idc", "a", "b", "r", "p", "q", "tau", "alpha")
 UNITS = {"s": "", "vs": "V", "vs_sink": "V", "x0": "V", "idc": "A", "a": "A", "b": "A", "r": "", "p": "A", "q": "A",
-         "tau": "s"}
+         "tau": "s", "alpha": ""}
+ALPHA = (0.5, 4.0)         # bounds of the pole's power of the bump's shape
 FITTED = ("s", "vs", "vs_sink", "idc", "a", "b", "r")
 CORNER_INDEX = {name: k for k, name in enumerate(spec.CORNERS)}
 
@@ -144,13 +164,14 @@ def sweep(job):
 
 
 def settling(job):
-    """Settling (us) of the worst step of the step bench; job is (cells, corner, params, folder, osdi)."""
+    """The step bench's figures, settle_us that of its worst counted step; job is (cells, corner, params, folder,
+    osdi)."""
     cells, corner, params, folder, osdi = job
     folder = Path(folder)
     sim.run(sim.body(STEPS), list(cells), corner, params, folder=folder, osdi=osdi)
     try:
         table = measure.read_table(folder / measure.STEP_FILE, measure.STEP_COLUMNS)
-        return measure.step_figures(table)["settle_us"]
+        return measure.step_figures(table)
     except measure.MeasureError as error:
         raise VerilogAError(f"{folder.name}: {error}") from None
 
@@ -168,15 +189,26 @@ def _bench(job):
     return sweep(run) if kind == "sweep" else settling(run)
 
 
+def _checked(job):
+    """As _bench, but a step bench whose figures cannot be read gives None, so that the check's row fails."""
+    kind, run = job
+    if kind == "sweep":
+        return sweep(run)
+    try:
+        return settling(run)
+    except VerilogAError:
+        return None
+
+
 def benches(sweep_jobs, step_jobs, workers=None):
-    """(sweep tables, settling times in us) of both benches' runs, in one pool."""
+    """(sweep tables, step figures) of both benches' runs, in one pool."""
     found = pooled(_bench, [("sweep", job) for job in sweep_jobs] + [("step", job) for job in step_jobs], workers)
     return found[:len(sweep_jobs)], found[len(sweep_jobs):]
 
 
 def schematic_runs(folder, workers=None):
-    """{corner: (sweep table, settling in us of the worst step)} of the schematic at every corner of the
-    specification: the runs that the fit reads, in folder/CORNER and folder/step_CORNER."""
+    """{corner: (sweep table, step figures)} of the schematic at every corner of the specification: the runs that
+    the fit reads, in folder/CORNER and folder/step_CORNER."""
     conditions = spec.conditions()
     folder = Path(folder)
     jobs = []
@@ -185,8 +217,8 @@ def schematic_runs(folder, workers=None):
         jobs.append(((SCHEMATIC,), corner, params, folder / condition.name, ()))
     steps = [(cells, corner, params, folder / f"step_{condition.name}", osdi)
              for (cells, corner, params, _, osdi), condition in zip(jobs, conditions)]
-    tables, settle = benches(jobs, steps, workers)
-    return {condition.name: (table, us) for condition, table, us in zip(conditions, tables, settle)}
+    tables, figures = benches(jobs, steps, workers)
+    return {condition.name: (table, found) for condition, table, found in zip(conditions, tables, figures)}
 
 
 # ------------------------------------------------------------------------------
@@ -206,7 +238,7 @@ def law(params, x):
 
 
 def start(model, x, tau):
-    """Law parameters of the sized model at one corner, with the pole's time constant tau: the bump's
+    """Law parameters of the sized model at one corner, with the pole's time constant tau at the centre: the bump's
     shape fitted to its main correlator, the copy at that amplitude and the comparator's sink at twice it."""
     table = model.profile(dv=x)
     bump_na = table["ibump"] / NANO
@@ -221,7 +253,7 @@ def start(model, x, tau):
     q, p = np.polyfit(u, table["idd"], 1)
     return {"s": s, "vs": vs, "vs_sink": vs, "x0": 0.0, "idc": float(table["idc"][0]), "a": amplitude * NANO,
             "b": 2 * amplitude * NANO, "r": float(table["ireplica"][0]) / (amplitude * NANO), "p": float(p),
-            "q": float(q), "tau": tau}
+            "q": float(q), "tau": tau, "alpha": 1.0}
 
 
 # Bounds on the fitted parameters: fixed ones, and factors on the model's start values.
@@ -282,7 +314,7 @@ def model_text(sets, command, record):
              "    inout      vdd, vss, ibias, iout;",
              "    input      in_p, in_n, vc, vdc;",
              "    electrical vdd, vss, in_p, in_n, vc, vdc, ibias, iout;",
-             "    electrical settle;",
+             "    electrical lagu, lagw;",
              "",
              "    // corner: " + ", ".join(f"{k} {name}" for k, name in enumerate(sets)),
              f"    parameter integer corner = 0 from [0:{len(sets) - 1}];",
@@ -295,7 +327,7 @@ def model_text(sets, command, record):
             lines.append(f"    parameter real {f'{name}_{corner}':{width}} = {value:13} // {UNITS[name]}".rstrip(" /"))
         lines.append("")
     lines += ["    real " + ", ".join(NAMES) + ";",
-              "    real scale, z, zs, u, w, target;",
+              "    real scale, z, zs, u, w, u0, ul, wl, rate, target;",
               "",
               "    analog begin",
               "        // parameter set",
@@ -319,30 +351,34 @@ def model_text(sets, command, record):
               "        zs = min(max((V(in_p, in_n) - x0) / (2.0 * vs_sink), -40.0), 40.0);",
               "        u  = 1.0 / (1.0 + 4.0 / s * cosh(z) * cosh(z));",
               "        w  = 1.0 / (1.0 + 4.0 / s * cosh(zs) * cosh(zs));",
-              "        target = scale * (idc + a * u - b * w * r / (w + r));",
+              "        u0 = 1.0 / (1.0 + 4.0 / s);",
               "",
-              "        // settling, one pole on iout, held in nA on the node settle",
-              f"        I(settle) <+ V(settle) - target / {number(NANO)};",
-              "        I(settle) <+ ddt(tau * V(settle));",
+              "        // settling: the shapes lag on the nodes lagu and lagw, at a rate that follows",
+              "        // the larger of the lagging u and its target, and the reference",
+              "        ul = max(V(lagu), 0.0);",
+              "        wl = max(V(lagw), 0.0);",
+              f"        rate = max(scale, {number(LAG_FLOOR)}) * (pow(max(ul, u) / u0, alpha) + {number(LAG_FLOOR)});",
+              "        I(lagu) <+ ddt(tau * V(lagu)) - rate * (u - V(lagu));",
+              "        I(lagw) <+ ddt(tau * V(lagw)) - rate * (w - V(lagw));",
+              "        target = scale * (idc + a * ul - b * wl * r / (wl + r));",
               "",
               "        // output and supply",
-              f"        I(vdd, iout) <+ {number(NANO)} * V(settle);",
-              f"        I(vdd, vss)  <+ scale * (p + q * u) - {number(NANO)} * V(settle);",
+              "        I(vdd, iout) <+ target;",
+              "        I(vdd, vss)  <+ scale * (p + q * u) - target;",
               "    end",
               "endmodule",
               ""]
     return "\n".join(lines)
 
 
-def fitted(record, conditions, table_of, settle_of):
-    """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model, the
-    schematic sweeps and the schematic's settling (us) of its worst step, the errors the largest over the sweep
-    in % of its centre peak."""
+def fitted(record, conditions, table_of):
+    """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model and the
+    schematic sweeps, with the pole's time constant at TAU_PROBE; the errors are the largest over the sweep in % of
+    its centre peak."""
     sizes, fits = cosine.sizes_of(record), char.load_fits()
     found = {}
     for condition in conditions:
-        tau = 1e-6 * settle_of[condition.name] / math.log(1 / cosine.SETTLE_BAND)
-        initial = start(cosine.build(sizes, condition, fits), grid(), tau)
+        initial = start(cosine.build(sizes, condition, fits), grid(), TAU_PROBE)
         table = table_of[condition.name]
         before = np.max(np.abs(law(initial, table["dv"])[0] - table["iout"])) / centre_peak(table)
         params, error = fit(initial, table)
@@ -351,7 +387,7 @@ def fitted(record, conditions, table_of, settle_of):
 
 
 def step_runs(netlist, folder, workers=None):
-    """{corner: settling in us of the worst step} of the step bench on a netlist at every corner."""
+    """{corner: step figures} of the step bench on a netlist at every corner."""
     netlist = Path(netlist)
     if not netlist.is_file():
         extra = f"; `{EXTRACT}` writes it from the layout of `{LAYOUT}`" if netlist == EXTRACTED else ""
@@ -361,14 +397,31 @@ def step_runs(netlist, folder, workers=None):
     for condition in conditions:
         corner, params = spec.levels(condition)
         jobs.append(((netlist,), corner, params, Path(folder) / f"step_{condition.name}", ()))
-    return {condition.name: us for condition, us in zip(conditions, pooled(settling, jobs, workers))}
+    return {condition.name: found for condition, found in zip(conditions, pooled(settling, jobs, workers))}
+
+
+def alpha_of(params, figures):
+    """The pole's power of the bump's shape: the least-squares slope of ln(settling) against ln(u0 / u) at the level
+    each counted step of the reference ends on, within ALPHA; 1 where fewer than two levels are counted."""
+    u0 = float(shape(np.array([params["x0"]]), params["s"], params["vs"], params["x0"])[0])
+    x, y = [], []
+    for name, value in figures.items():
+        found = re.fullmatch(r"step_(\d+)_(\d+)_settle_us", name)
+        if found and value > 0:
+            end = 1e-3 * float(found[2])
+            x.append(math.log(u0 / float(shape(np.array([end]), params["s"], params["vs"], params["x0"])[0])))
+            y.append(math.log(value))
+    if len(set(round(one, 9) for one in x)) < 2:
+        return 1.0
+    slope = float(np.polyfit(x, y, 1)[0])
+    return min(max(slope, ALPHA[0]), ALPHA[1])
 
 
 def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=None, steps=None):
     """Fit the law at every corner of the specification and write the model; returns
     (path, {corner: (error % of the sized model, error % of the fitted law)}). runs are the schematic's runs as
     schematic_runs gives them, which are simulated here unless given. steps, a netlist such as the extracted
-    one, gives the pole from its own step bench in place of the schematic's."""
+    one, gives the pole's time constant from its own step bench in place of the schematic's."""
     record_path = Path(record_path)
     record = records.load(record_path)
     conditions = spec.conditions()
@@ -378,17 +431,49 @@ def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=
             shutil.rmtree(folder)
         runs = schematic_runs(folder, workers)
 
-    # The pole comes from the worst step of a bench, since the sized model settles
-    # 30 to 50 % early. The extracted netlist's wiring slows a step by up to 50 %
-    # over the schematic's, so the pole of a model of the drawn cell is taken there.
+    # The pole's time constant comes from the worst step of a bench, since the sized
+    # model misreads the nodes' capacitance and the wiring. The extracted netlist's
+    # wiring slows a step over the schematic's, so the model of the drawn cell takes
+    # its steps there. A model at TAU_PROBE is run on the step bench, and tau is scaled
+    # by the reference's worst step over the probe's, as every time of the model
+    # scales with tau.
     tables = {name: table for name, (table, _) in runs.items()}
-    settle = {name: us for name, (_, us) in runs.items()}
+    reference = {name: figures for name, (_, figures) in runs.items()}
     if steps is not None:
-        settle = step_runs(steps, folder / "steps", workers)
+        reference = step_runs(steps, folder / "steps", workers)
     try:
-        found = fitted(record, conditions, tables, settle)
+        found = fitted(record, conditions, tables)
     except (cosine.CosineError, ValueError) as error:
         raise VerilogAError(str(error)) from None
+    for name, (params, *_) in found.items():
+        params["alpha"] = alpha_of(params, reference[name])
+    probe = folder / "probe"
+    if probe.exists():
+        shutil.rmtree(probe)
+    for run in range(SCALINGS):
+        source = probe / str(run) / f"{CELL}.va"
+        source.parent.mkdir(parents=True)
+        source.write_text(model_text({name: params for name, (params, *_) in found.items()}, "the probe", record_path))
+        osdi = compile_model(source, source.with_suffix(".osdi"))
+        cells = wrapper(source.parent / f"{WRAPPED}.spice", "the probe")
+        jobs = []
+        for condition in conditions:
+            corner, params = spec.levels(condition)
+            jobs.append(((cells,), corner, dict(params, va_corner=CORNER_INDEX[condition.name]),
+                         source.parent / f"step_{condition.name}", (osdi,)))
+        ratios = {}
+        for condition, figures in zip(conditions, pooled(settling, jobs, workers)):
+            if not figures["settle_us"] > 0:
+                raise VerilogAError(f"the model settles in {figures['settle_us']:g} us at {condition.name}, so tau "
+                                    "cannot be scaled")
+            ratios[condition.name] = reference[condition.name]["settle_us"] / figures["settle_us"]
+        if all(abs(ratio - 1) <= SCALED for ratio in ratios.values()):
+            break
+        for name, ratio in ratios.items():
+            found[name][0]["tau"] *= ratio
+    else:
+        raise VerilogAError("the model's worst step stays off the reference's after "
+                            f"{SCALINGS} runs: " + ", ".join(f"{name} {ratio:.3f}" for name, ratio in ratios.items()))
 
     command = ("nemora veriloga cosine" + ("" if record_path == RECORD else f" --record {record_path.as_posix()}")
                + ("" if steps is None else f" --steps {Path(steps).as_posix()}"))
@@ -466,13 +551,15 @@ def check(source, reference, corners=spec.CORNERS, folder=BUILD, workers=None, c
             jobs.append(((reference,), corner, params, runs / f"reference_{condition.name}", ()))
     steps = [(cells, corner, params, job_folder.with_name(f"step_{job_folder.name}"), osdi)
              for cells, corner, params, job_folder, osdi in jobs]
-    tables, settle = benches(jobs, steps, workers)
+    found = pooled(_checked, [("sweep", job) for job in jobs] + [("step", job) for job in steps], workers)
+    tables, settle = found[:len(jobs)], [None if one is None else one["settle_us"] for one in found[len(jobs):]]
     if reference_runs is not None:
-        pairs = [((tables[k], reference_runs[one.name][0]), (settle[k], reference_runs[one.name][1]))
+        pairs = [((tables[k], reference_runs[one.name][0]), (settle[k], reference_runs[one.name][1]["settle_us"]))
                  for k, one in enumerate(conditions)]
     else:
         pairs = [((tables[2 * k], tables[2 * k + 1]), tuple(settle[2 * k:2 * k + 2])) for k in range(len(conditions))]
-    return [replace(compare(condition.name, *sweeps_of), settle_us=tuple(settles))
+    # a step bench without a figure leaves the row without a settling time, which fails it
+    return [replace(compare(condition.name, *sweeps_of), settle_us=() if None in settles else tuple(settles))
             for condition, (sweeps_of, settles) in zip(conditions, pairs)]
 
 

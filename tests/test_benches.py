@@ -170,7 +170,7 @@ def bump_core(ib):
         f"Itail  tail_b 0      {ib:g}",
         "Vinp   in_p   0      {vcm}",
         "Vinn   in_n   0      {vcm}",
-        "Vmeas  nbump  hold   0",
+        "Vmeas  nbd    hold   0",
         "Vhold  hold   0      0.5",
         *lines,
         ".control",
@@ -181,8 +181,14 @@ def bump_core(ib):
     ])
 
 
+def tail_current():
+    """The bump's tail: ibias times NTAILB's width over NBIAS', at their one length."""
+    design = record.load(DESIGN)
+    return 1e-9 * design.raw["ibias_na"] * design.device("NTAILB").w / design.device("NBIAS").w
+
+
 def bump_current(folder, typical, seed=None):
-    ib = 1e-9 * record.load(DESIGN).raw["ibias_na"]
+    ib = tail_current()
     log = sim.run(bump_core(ib), [], typical.corner, typical.params, seed=seed, folder=folder).log
     match = re.search(r"(?m)^ibump\s*=\s*(\S+)", log)
     assert match, "the bump deck printed no ibump"
@@ -191,10 +197,10 @@ def bump_current(folder, typical, seed=None):
 
 def test_bump_peak_against_hand_calculation(tmp_path, typical):
     design = record.load(DESIGN)
-    hand = design.s_ratio["bump"] * 1e-9 * design.raw["ibias_na"] / 4
+    hand = design.s_ratio["bump"] * tail_current() / 4
     measured = bump_current(tmp_path / "bump", typical)
 
-    message = f"bump peak {1e9 * measured:.3f} nA against S_bump * Ib / 4 = {1e9 * hand:.3f} nA"
+    message = f"bump peak {1e9 * measured:.3f} nA against S_bump * Ib / 4 = {1e9 * hand:.3f} nA, Ib the tail"
     assert abs(measured / hand - 1) <= 0.25, message
     for wrong in (2 * hand, hand / 2):
         assert abs(measured / wrong - 1) > 0.25, message
@@ -208,10 +214,12 @@ def test_step_bench_prints_its_settling(schematic_benches):
     # the session's shared run of the step bench on the schematic at typical
     folder, _ = schematic_benches
     found = post("step", folder / "step_typical")
-    changes = [found[f"step{number}_change_na"] for number in range(1, 7)]
-    assert all(abs(change) > 0.1 for change in changes), changes
+    changes = [value for name, value in found.items() if name.endswith("_change_na")]
+    times = [value for name, value in found.items() if name.endswith("_settle_us") and name != "settle_us"]
+    assert len(changes) == 24 and len(times) == found["counted"]
+    assert all(abs(change) > 0.1 for change in changes[:6]), changes
     assert 0.5 < found["settle_us"] < 50, f"settle_us = {found['settle_us']}"
-    assert found["settle_us"] == max(found[f"step{number}_settle_us"] for number in range(1, 7))
+    assert found["settle_us"] == max(times)
 
 
 def test_asym_bench_prints_its_ratio(tmp_path, typical):

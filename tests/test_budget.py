@@ -198,6 +198,20 @@ def test_beta_source_sits_inside_the_diode_ammeter():
     assert [line_of(text, f"XNDR_{copy} ")[1] for copy in range(2)] == ["beta_NDR", "beta_NDR"]
 
 
+def test_the_bump_diode_closed_by_its_follower_is_sensed_at_its_drain():
+    design = record.load(DESIGN)
+    found = budget.diode(design, "nbump")
+    assert found.name == "NDB" and found.nets["d"] == "nbd"
+    text = budget.bench_cell(design)
+    assert line_of(text, "Vsense_nbump ")[1:3] == ["nbd", "sense_NDB"]
+    assert [line_of(text, f"XNDB_{copy} ")[1] for copy in range(2)] == ["sense_NDB", "sense_NDB"]
+
+
+def test_a_net_with_no_diode_and_no_follower_fails():
+    with pytest.raises(budget.BudgetError, match="0 diodes sit on cxa"):
+        budget.diode(record.load(DESIGN), "cxa")
+
+
 def test_bench_copy_refuses_an_unknown_device():
     with pytest.raises(budget.BudgetError, match="no device NOKIT"):
         budget.bench_cell(record.load(DESIGN), ("NOKIT", "vt", 0.001))
@@ -271,7 +285,8 @@ def test_tail_terms_of_r_against_hand_calculation(slow_cold):
 
     fits = char.load(FITS / "char_hv_nmos.json", "sg13_hv_nmos")
     model = char.model_at(fits, "ss", -40.0, tail.w, tail.l)
-    ic = 1e-9 * design.raw["ibias_na"] / (model["ispec_sq"] * tail.w / tail.l)
+    current = 1e-9 * design.raw["ibias_na"] * tail.w / design.device("NBIAS").w
+    ic = current / (model["ispec_sq"] * tail.w / tail.l)
     gm_id = ekv.gm_over_id(ic, model["n"], ekv.ut(-40.0))
 
     assert beta_term == pytest.approx(r * device.sigma_beta, rel=0.25)

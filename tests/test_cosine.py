@@ -73,42 +73,93 @@ def test_series_halves_act_as_one_device_of_their_mean_shift(fits, conditions):
     assert both[2] / plain[2] == pytest.approx(1.005)
 
 
-def test_settling_follows_the_slowest_node(fits, conditions):
+def only(model, monkeypatch, *nodes):
+    """The model with every node but those named taken as instant."""
+    real = model.capacitance
+    monkeypatch.setattr(model, "capacitance", lambda name, wiring=True: real(name, wiring) if name in nodes else 0.0)
+    return real
+
+
+def test_the_load_of_the_turned_off_limb_settles_by_the_diode_law_by_hand(fits, conditions, monkeypatch):
+    # with nbd and the follower's node taken as instant, the step out into the surround
+    # times the load of the limb that turns off: the part (I_old - I_new) / I_old of its
+    # current still to go moves iout by that part of its share, which decays with
+    # tau = C n UT / I_new in weak inversion
+    model = cosine.build(cosine.START, conditions[1], fits)
+    real = only(model, monkeypatch, "bl2")
+    table = model.profile(dv=[0.4, 0.5])
+    old, new = table["limbs"][1]
+    change = abs(table["iout"][1] - table["iout"][0])
+    share = abs(model.profile({"PLB2": (0.0, -1e-3)}, dv=[0.5])["iout"][0] - table["iout"][1]) / 1e-3
+    tau = real("bl2") * model.devices["PLB2"]["n"] * model.ut / new
+    hand = tau * math.log((old - new) / old * share / (0.01 * change))
+    step = next(step for step in model.step_settling() if step[:2] == pytest.approx((0.4, 0.5)))
+    assert step[3] == "bl2"
+    assert step[2] == pytest.approx(hand, rel=0.10)
+
+
+def test_the_slower_of_the_load_and_the_drain_sets_a_step(fits, conditions, monkeypatch):
+    whole = cosine.build(cosine.START, conditions[1], fits).step_settling()
+    parts = []
+    for nodes in (("bl1", "bl2"), ("nbd", "nbump")):
+        model = cosine.build(cosine.START, conditions[1], fits)
+        only(model, monkeypatch, *nodes)
+        parts.append(model.step_settling())
+        monkeypatch.undo()
+    for step, load, drain in zip(whole, *parts):
+        if step[2] is not None:
+            assert step[2] == pytest.approx(max(load[2], drain[2]), rel=1e-9), step[:2]
+            assert step[3] == (load if load[2] >= drain[2] else drain)[3]
+
+
+def test_settling_follows_the_slowest_step(fits, conditions):
     model = cosine.build(cosine.START, conditions[1], fits)
     seconds, node, step = model.settling()
-    # the bump's diode carries the least current at the widest step level, and the
-    # step out to it is the slowest
-    assert node == "nbump" and step == pytest.approx((0.2, 0.3))
-    larger = cosine.build(dataclasses.replace(cosine.START, comp_w=11.2), conditions[1], fits).settling()[0]
-    assert larger == pytest.approx(2 * seconds, rel=0.15)
+    counted = [one for one in model.step_settling() if one[2] is not None]
+    assert seconds == max(one[2] for one in counted)
+    # the slowest step leads out into the surround, where the bump current that
+    # charges the diode's drain and its wiring is least
+    assert node == "nbd" and step[1] > step[0] >= 0.3
 
 
 def test_every_step_of_the_bench_is_timed_in_both_directions(fits, conditions):
-    steps = cosine.build(cosine.START, conditions[0], fits).step_settling()
-    assert [step[:2] for step in steps] == [(0.0, 0.1), (0.1, 0.2), (0.2, 0.3), (0.3, 0.2), (0.2, 0.1), (0.1, 0.0)]
-    for out, back in zip(steps[:3], steps[:2:-1]):
-        assert back[4] == pytest.approx(-out[4])
-    assert all(step[2] > 0 for step in steps)
+    model = cosine.build(cosine.START, conditions[0], fits)
+    steps = model.step_settling()
+    pairs = [(round(a, 3), round(b, 3)) for a, b, *_ in steps]
+    starts = [round(0.05 * k, 3) for k in range(12)]
+    assert sorted(pairs) == sorted([(a, round(a + 0.1, 3)) for a in starts] + [(round(a + 0.1, 3), a) for a in starts])
+    changes = {pair: step[4] for pair, step in zip(pairs, steps)}
+    for (a, b), change in changes.items():
+        assert changes[(b, a)] == pytest.approx(-change)
+    table = model.profile(dv=[0.0, 1.0])
+    centre = table["iout"][0] - table["iout"][1]
+    for step in steps:
+        assert (step[2] is not None) == (abs(step[4]) >= cosine.MODEL_COUNTED * centre)
+        assert step[2] is None or step[2] > 0
 
 
-def test_the_settling_follows_the_diode_law_by_hand(fits, conditions):
-    # for the step out to 0.3 V, with the sink linear in the diode's current, the lag
-    # is (I_old - I_new) / I_old of I_new times the sink's slope, and the time
-    # tau ln(lag / 1 % of the change), with tau = C n UT / I_new in weak inversion
+def test_the_diode_drain_settles_by_the_diode_law_by_hand(fits, conditions, monkeypatch):
+    # with the loads' and the gates' nodes taken as instant, a step times the drain
+    # nbd: the lag (I_old - I_new) / I_old of I_new times the sink's slope decays with
+    # tau = C n UT / I_new over the follower's gain 1 / n_F, in weak inversion, where
+    # NDB sits at an inversion coefficient of 0.02 after the step from 400 to 500 mV
     model = cosine.build(cosine.START, conditions[1], fits)
-    table = model.profile(dv=[0.2, 0.3])
+    real = model.capacitance
+    monkeypatch.setattr(model, "capacitance", lambda node, wiring=True: real(node, wiring) if node == "nbd" else 0.0)
+    table = model.profile(dv=[0.4, 0.5])
     old, new = table["ibump"]
     change = abs(table["iout"][1] - table["iout"][0])
-    held = model.profile(dv=[0.3, 0.3], held=[new, 1.01 * new])["iout"]
-    slope = abs(held[1] - held[0]) / (0.01 * new)
-    device = model.devices["NDB"]
-    tau = model.capacitance("nbump") * device["n"] * model.ut / new
+    held = model.profile(dv=[0.5, 0.5], held=[new, 1.001 * new])["iout"]
+    slope = abs(held[1] - held[0]) / (0.001 * new)
+    n, follower = model.devices["NDB"]["n"], model.devices["NBF"]["n"]
+    tau = real("nbd") * n * follower * model.ut / new
     hand = tau * math.log((old - new) / old * new * slope / (0.01 * change))
-    seconds = next(step[2] for step in model.step_settling() if step[:2] == (0.2, 0.3))
-    assert seconds == pytest.approx(hand, rel=0.10)
+    step = next(step for step in model.step_settling() if step[:2] == pytest.approx((0.4, 0.5)))
+    assert step[3] == "nbd"
+    assert step[2] == pytest.approx(hand, rel=0.10)
 
 
-def test_a_step_that_barely_moves_iout_cannot_be_timed(fits, conditions, monkeypatch):
+def test_a_cell_with_no_centre_lobe_cannot_be_timed(fits, conditions, monkeypatch):
     model = cosine.build(cosine.START, conditions[0], fits)
     profile = model.profile
 
@@ -117,7 +168,7 @@ def test_a_step_that_barely_moves_iout_cannot_be_timed(fits, conditions, monkeyp
         table["iout"] = table["iout"] * 0 + 20e-9 + 1e-13 * (table["dv"] > 0.25)
         return table
     monkeypatch.setattr(model, "profile", flat)
-    with pytest.raises(cosine.CosineError, match="too little to time"):
+    with pytest.raises(cosine.CosineError, match="so no step counts"):
         model.step_settling()
 
 
@@ -146,8 +197,9 @@ def test_the_falls_follow_the_profile_at_the_step_levels(fits, conditions):
 
 
 def test_a_step_across_the_surround_minimum_is_refused(fits, conditions, rows):
-    # a narrow bump puts the surround minimum inside 200 to 300 mV, where iout rises again
-    narrow = dataclasses.replace(cosine.START, pair_l=2.0)
+    # a narrow bump, its pair in weak inversion on the six-unit tail, puts the surround
+    # minimum inside 200 to 300 mV, where iout rises again
+    narrow = dataclasses.replace(cosine.START, pair_w=1.0, pair_l=1.0)
     found = cosine.corner_figures(narrow, conditions[0], fits)
     assert found.falls[2] < cosine.STEP_FALL
     assert "step_fall_typical" in search.broken(cosine.margins([found], rows))
@@ -157,12 +209,13 @@ def fall_at(sizes, condition, fits):
     return cosine.build(sizes, condition, fits).falls()[2]
 
 
-@pytest.mark.parametrize("fall, low, high, passes", [(0.02, 0.0, 0.03, False),
-                                                     (cosine.STEP_FALL + 0.01, cosine.STEP_FALL, 0.23, True)])
+@pytest.mark.parametrize("fall, low, high, passes", [(0.02, 0.0, 0.04, False),
+                                                     (cosine.STEP_FALL + 0.04, cosine.STEP_FALL, 0.28, True)])
 def test_a_step_change_near_zero_is_refused_and_one_above_the_least_fall_met(fits, conditions, rows, fall, low, high,
                                                                               passes):
     # a higher r deepens the surround until the 200 to 300 mV change of iout passes
-    # through zero at slow_cold; the replica's length sets r, on the 0.01 um grid
+    # through zero at slow_cold; the replica's length sets r, on the 5 nm grid, whose
+    # step moves the fall by up to about 0.02 nA on the six-unit tails
     design = records.load(ROOT / cosine.RECORD)
     sizes = cosine.sizes_of(design)
     slow = conditions[1]
@@ -257,7 +310,7 @@ def test_the_papers_ratio_is_reported_failing(fits, conditions):
     # vdc sits at vc at every corner, so half the trim counts in and r stays near 0.96
     for case in cases:
         assert case.nominal["r"] == pytest.approx(0.96, abs=0.12)
-        assert "centre_peak" in case.broken and case.vanished > 0.1
+        assert "centre_peak_mismatch" in case.broken and case.vanished > 0.1
     lines = cosine.ratio_lines(target, *cosine.ratio_report(target, fits, conditions[:1], ROOT / spec.LIMITS))
     assert "FAILS" in lines[-1] and "recomputed" in lines[-1]
 
@@ -297,7 +350,7 @@ def corner(centre_low=3.0, surround_low=10.0, offset=20.0, settle=10e-6, idd=0.4
     ({"centre_low": 1.0 * (1 + cosine.CENTRE_MARGIN) - 0.01}, "centre_peak_typical"),
     ({"surround_low": 4.99}, "surround_typical"),
     ({"offset": 45 / (1 + cosine.OFFSET_MARGIN) + 0.01}, "peak_offset_typical"),
-    ({"settle": 50.01e-6}, "settling_typical"),
+    ({"settle": 50.01e-6 * (1 - cosine.SETTLE_MARGIN)}, "settling_typical"),
     ({"idd": 2.001}, "supply_current_typical"),
     ({"fwhm": (120 * (1 + cosine.FWHM_MARGIN) - 0.1, 250.0)}, "fwhm_low_typical"),
     ({"fwhm": (200.0, 400 / (1 + cosine.FWHM_MARGIN) + 0.1)}, "fwhm_high_typical"),
@@ -315,7 +368,8 @@ def test_a_figure_just_past_its_limit_breaks_its_row(rows, change, name):
 
 
 def test_a_figure_just_inside_its_limit_passes(rows):
-    inside = corner(centre_low=1.0 * (1 + cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01, settle=49.9e-6,
+    inside = corner(centre_low=1.0 * (1 + cosine.CENTRE_MARGIN) + 0.01, surround_low=5.01,
+                    settle=49.99e-6 * (1 - cosine.SETTLE_MARGIN),
                     falls=(cosine.STEP_FALL + 0.001, 2.5, cosine.STEP_FALL + 0.001),
                     law=(cosine.LAW_TOLERANCE - 0.0001, -cosine.LAW_TOLERANCE + 0.0001))
     assert search.broken(cosine.margins([inside], rows)) == []

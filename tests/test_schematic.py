@@ -313,4 +313,5 @@ def test_the_testbench_runs_and_agrees_with_the_profile_bench(testbench_netlist,
     reference = np.interp(bench[:, 1], np.array(table["dv"][1:]), np.array(table["iout"][1:]))
     ramp = bench[:, 0] > 2.1e-3
     assert np.max(np.abs(bench[ramp, 2] - reference[ramp])) < 0.04e-9
-    assert 20e-9 < bench[np.argmin(np.abs(bench[:, 1])), 2] < 40e-9
+    # the DC level of about 28 nA and the centre peak of about 22 nA at typical
+    assert 40e-9 < bench[np.argmin(np.abs(bench[:, 1])), 2] < 60e-9

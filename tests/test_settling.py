@@ -13,7 +13,7 @@ from nemora import budget, char, cosine, measure, record as records, sim, spec
 ROOT   = Path(__file__).resolve().parents[1]
 CELL   = ROOT / "cells" / "nemora_cosine.spice"
 CORNER = "slow_cold"
-LEVEL  = 0.3       # V of dV, where the bump's diode carries the least current of the step bench
+LEVEL  = 0.45      # V of dV, in the surround, where the bump's diode carries little current
 
 pytestmark = pytest.mark.sim
 
@@ -32,11 +32,11 @@ def run(deck, folder, **params):
 
 
 # ------------------------------------------------------------------------------
-# Time constant of nbump
+# Time constant of nbd
 # ------------------------------------------------------------------------------
 
 def admittance(folder):
-    """(G in S, C in F) of nbump from the node bench: G at its lowest frequency, C at 1 kHz."""
+    """(G in S, C in F) of nbd from the node bench: G at its lowest frequency, C at 1 kHz."""
     table = measure.read_table(folder / "node.dat", ("frequency", "z_re", "z_im"))
     frequency = np.array(table["frequency"])
     y = 1 / (np.array(table["z_re"]) + 1j * np.array(table["z_im"]))
@@ -50,17 +50,19 @@ def node(tmp_path_factory):
 
 
 def test_the_node_capacitance_against_the_node_bench(model, node):
-    # the model leaves out the gate's inversion charge beyond weak inversion and
-    # the fringe of the wires, so it reads somewhat low
+    # the schematic has no wiring, so the model's devices alone are set beside it;
+    # the model leaves out the gate's inversion charge beyond weak inversion, so it
+    # reads somewhat low
     _, capacitance = node
-    assert model.capacitance("nbump") == pytest.approx(capacitance, rel=0.20)
+    assert model.capacitance("nbd", wiring=False) == pytest.approx(capacitance, rel=0.20)
 
 
 @listed("model_node_tau")
 def test_the_time_constant_against_the_node_bench(model, node):
     conductance, capacitance = node
     current = float(model.profile(dv=[LEVEL])["ibump"][0])
-    assert model.time_constant("nbump", "NDB", current) == pytest.approx(capacitance / conductance, rel=0.20)
+    assert model.time_constant("nbd", "NDB", current, "NBF", wiring=False) == pytest.approx(capacitance / conductance,
+                                                                                      rel=0.20)
 
 
 # ------------------------------------------------------------------------------
@@ -74,19 +76,24 @@ def bench(schematic_benches):
     return measure.step_figures(measure.read_table(folder / f"step_{CORNER}" / measure.STEP_FILE, measure.STEP_COLUMNS))
 
 
+def name_of(step):
+    return f"step_{round(1e3 * step[0])}_{round(1e3 * step[1])}"
+
+
 @listed("model_slowest_step")
 def test_the_slowest_step_against_the_step_bench(model, bench):
-    steps = model.step_settling()
-    bench_times = [bench[f"step{number}_settle_us"] for number in range(1, len(steps) + 1)]
-    slowest = max(range(len(steps)), key=lambda k: steps[k][2])
-    assert slowest == max(range(len(steps)), key=bench_times.__getitem__)
-    assert 1e6 * steps[slowest][2] == pytest.approx(bench["settle_us"], rel=0.25)
+    counted = [step for step in model.step_settling() if step[2] is not None]
+    slowest = max(counted, key=lambda step: step[2])
+    assert (1e3 * slowest[0], 1e3 * slowest[1]) == pytest.approx((bench["worst_from_mv"], bench["worst_to_mv"]))
+    assert 1e6 * slowest[2] == pytest.approx(bench["settle_us"], rel=0.25)
 
 
 @listed("model_step_change")
 def test_the_changes_of_the_steps_against_the_step_bench(model, bench):
-    for number, step in enumerate(model.step_settling(), start=1):
-        assert 1e9 * step[4] == pytest.approx(bench[f"step{number}_change_na"], rel=0.25, abs=0.05)
+    # every step that the bench counts, where the change is at least 5 % of the centre peak
+    for step in model.step_settling():
+        if f"{name_of(step)}_settle_us" in bench:
+            assert 1e9 * step[4] == pytest.approx(bench[f"{name_of(step)}_change_na"], rel=0.25, abs=0.05), name_of(step)
 
 
 # ------------------------------------------------------------------------------

@@ -241,8 +241,8 @@ def test_the_quad_is_common_centroid_and_the_mirrored_pair_is_not(sizes, arrange
         assert distance == pytest.approx(2 * (plans.nm(sizes.pair_l) + geometry.CONT_EXTRA), rel=1e-3)
     else:
         # turned: NIN1B NIN1A, the tail, NIN2A NIN2B, each column 0.84 um plus its width from the next, so the
-        # centroids lie two pair pitches and one tail pitch apart (3.42 um at the least width)
-        pair, tail = 840 + plans.nm(sizes.pair_w), 840 + plans.nm(sizes.tail_w)
+        # centroids lie two pair pitches and one tail pitch apart, the tail tail_ratio units wide
+        pair, tail = 840 + plans.nm(sizes.pair_w), 840 + plans.nm(sizes.tail_w * sizes.tail_ratio)
         assert distance == pytest.approx(2 * pair + tail, rel=1e-3)
 
 

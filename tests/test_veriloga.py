@@ -231,24 +231,55 @@ def test_the_model_names_its_generator_and_holds_three_sets():
 
 
 def test_the_written_law_matches_the_schematic_peak():
-    """The law's centre and DC level land near the cell's: 30.66 and 26.79 nA at typical on the schematic."""
+    """The law's centre and DC level land near the cell's: 49.81 and 27.75 nA at typical on the schematic's sweep,
+    within about 1 % of its centre peak of 22 nA."""
     p = written()["typical"]
-    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(30.66, abs=0.1)
-    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(26.79, abs=0.1)
+    assert 1e9 * by_hand(p, 0.0)[0] == pytest.approx(49.81, abs=0.25)
+    assert 1e9 * by_hand(p, 0.6)[0] == pytest.approx(27.75, abs=0.25)
     # the S factor matters: the sink and the copy change by more than the limit without it
     dropped = dict(p, s=4.0)
-    assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 4.25e-9
+    assert abs(by_hand(dropped, 0.0)[0] - by_hand(p, 0.0)[0]) > 0.05 * 22e-9
 
 
 @pytest.mark.sim
 def test_tau_from_the_worst_step_of_the_steps_netlist(tmp_path, schematic_benches):
-    # the schematic given as the steps netlist runs the step bench again and must give its own worst step
+    # the schematic given as the steps netlist runs the step bench again; tau is scaled until the model's worst step
+    # settles as the netlist's, and the written model, run again by the check, does so
     _, runs = schematic_benches
     path, _ = veriloga.write(out=tmp_path / "model", folder=tmp_path / "fit", runs=runs,
                              steps=ROOT / veriloga.SCHEMATIC)
     assert path.read_text().splitlines()[0].startswith("// written by `nemora veriloga cosine --steps ")
-    for corner, (_, settle_us) in runs.items():
-        assert written(path)[corner]["tau"] == pytest.approx(1e-6 * settle_us / math.log(100), rel=1e-5), corner
+    rows = veriloga.check(path, ROOT / veriloga.SCHEMATIC, folder=tmp_path / "check", reference_runs=runs)
+    for row in rows:
+        assert row.settle_us[0] == pytest.approx(runs[row.corner][1]["settle_us"], rel=veriloga.SCALED), row.corner
+
+
+def settled(params, power, ends_mv, scale=1e-6):
+    """Step figures whose steps end at ends_mv and settle as scale (u0 / u)^power, u the law's shape."""
+    u0 = veriloga.shape(np.array([0.0]), params["s"], params["vs"], 0.0)[0]
+    found = {}
+    for end in ends_mv:
+        u = veriloga.shape(np.array([1e-3 * end]), params["s"], params["vs"], 0.0)[0]
+        found[f"step_{end - 100}_{end}_settle_us"] = 1e6 * scale * (u0 / u) ** power
+    return found
+
+
+@pytest.mark.parametrize("power", [0.8, 1.0, 1.9, 3.2])
+def test_alpha_is_the_slope_of_the_settling_on_the_bump(power):
+    figures = settled(KNOWN, power, [100, 300, 400, 500])
+    assert veriloga.alpha_of(KNOWN, figures | {"settle_us": 1.0, "step_500_600_change_na": 0.1}) == pytest.approx(power)
+    # the order of the steps does not matter
+    assert veriloga.alpha_of(KNOWN, dict(reversed(list(figures.items())))) == pytest.approx(power)
+
+
+@pytest.mark.parametrize("power, bound", [(0.2, veriloga.ALPHA[0]), (6.0, veriloga.ALPHA[1])])
+def test_alpha_is_held_within_its_bounds(power, bound):
+    assert veriloga.alpha_of(KNOWN, settled(KNOWN, power, [100, 300, 500])) == bound
+
+
+def test_alpha_of_one_level_is_one():
+    assert veriloga.alpha_of(KNOWN, settled(KNOWN, 2.0, [400])) == 1.0
+    assert veriloga.alpha_of(KNOWN, {"settle_us": 3.0}) == 1.0
 
 
 def test_a_missing_steps_netlist_fails(tmp_path):
@@ -354,22 +385,49 @@ def test_the_law_by_hand_against_the_compiled_model(tmp_path, iref):
     assert table["inputs"][0] < 1e-15
 
 
+def lagged(p, first, last, times):
+    """iout (A) of the law after dV steps from first to last at time 0, worked out apart from the package: the
+    shapes u and w each lag as tau dx/dt = ((m / u0)^alpha + floor) (target - x), m the larger of the lagging u and
+    its target."""
+    from scipy.integrate import solve_ivp
+
+    def shape(dv, vs):
+        return 1 / (1 + 4 / p["s"] * math.cosh((dv - p["x0"]) / (2 * vs)) ** 2)
+
+    u0, floor = 1 / (1 + 4 / p["s"]), veriloga.LAG_FLOOR
+    u, w = shape(last, p["vs"]), shape(last, p["vs_sink"])
+
+    def slope(_, y):
+        rate = ((max(y[0], u) / u0) ** p["alpha"] + floor) / p["tau"]
+        return [rate * (u - y[0]), rate * (w - y[1])]
+
+    ul, wl = solve_ivp(slope, (0, times[-1]), [shape(first, p["vs"]), shape(first, p["vs_sink"])], t_eval=times,
+                       method="LSODA", rtol=1e-9, atol=1e-12).y
+    return p["idc"] + p["a"] * ul - p["b"] * wl * p["r"] / (wl + p["r"])
+
+
 @pytest.mark.sim
-def test_the_output_settles_with_one_pole(tmp_path):
+@pytest.mark.parametrize("first, last", [(0.0, 0.1), (0.4, 0.5), (0.5, 0.4)])
+def test_the_output_lags_as_the_shapes_by_hand(tmp_path, first, last):
+    # after a step of dV the compiled model's iout follows the law of the lagging shapes, worked out by hand
     osdi, cells = compiled(tmp_path)
-    tau = written()["typical"]["tau"]
-    # dV steps from 0 to 0.1 V in 1 ns
-    body = (PINS.replace("{vcm + dv / 2}", "PWL(0 {vcm} 1n {vcm + 0.05})")
-            .replace("{vcm - dv / 2}", "PWL(0 {vcm} 1n {vcm - 0.05})")
-            .replace(".op", f".tran {tau / 200} {3 * tau} 0 {tau / 200}")
+    p = written()["typical"]
+    u0 = 1 / (1 + 4 / p["s"])
+    u = 1 / (1 + 4 / p["s"] * math.cosh((last - p["x0"]) / (2 * p["vs"])) ** 2)
+    span = min(8 * p["tau"] / ((u / u0) ** p["alpha"] + veriloga.LAG_FLOOR), 2e-3)
+    body = (PINS.replace("{vcm + dv / 2}", f"PWL(0 {{vcm + {first / 2}}} 1n {{vcm + {last / 2}}})")
+            .replace("{vcm - dv / 2}", f"PWL(0 {{vcm - {first / 2}}} 1n {{vcm - {last / 2}}})")
+            .replace(".op", f".tran {span / 2000} {span} 0 {span / 2000}")
             .replace("wrdata point.dat idd iout inputs", "wrdata step.dat iout"))
     run = sim.run(body, [cells], sim.Corner(), {"vcm": 1.65, "dv": 0.0, "iref": 100e-9, "va_corner": 0},
                   folder=tmp_path / "run", osdi=(osdi,))
     rows = [line.split() for line in (run.folder / "step.dat").read_text().splitlines()[1:] if line.strip()]
     time, iout = np.array([float(row[0]) for row in rows]), np.array([float(row[1]) for row in rows])
-    start, end = by_hand(written()["typical"], 0.0)[0], by_hand(written()["typical"], 0.1)[0]
-    part = (np.interp(tau, time, iout) - start) / (end - start)
-    assert part == pytest.approx(1 - math.exp(-1), abs=0.01)
+    times = np.linspace(span / 20, span, 20)
+    change = abs(by_hand(p, last)[0] - by_hand(p, first)[0])
+    assert np.max(np.abs(np.interp(times, time, iout) - lagged(p, first, last, times))) < 0.01 * change
+    # and it ends on the law at the last level
+    assert iout[-1] == pytest.approx(by_hand(p, last)[0], abs=0.02 * change)
 
 
 @pytest.mark.sim
@@ -411,19 +469,20 @@ def test_the_model_is_current_and_written_twice_alike(tmp_path, schematic_benche
     shared_folder, runs = schematic_benches
     second, _ = veriloga.write(out=tmp_path / "two", runs=runs)
     assert first.read_bytes() == second.read_bytes()
-    for corner, (table, settle_us) in runs.items():
+    for corner, (table, figures) in runs.items():
         fresh = veriloga.read_sweep(tmp_path / "fit_one" / corner / veriloga.SWEEP_FILE)
         assert all(np.array_equal(fresh[name], table[name]) for name in veriloga.SWEEP_COLUMNS), corner
         steps = [measure.step_figures(measure.read_table(folder / f"step_{corner}" / measure.STEP_FILE,
                                                          measure.STEP_COLUMNS))
                  for folder in (tmp_path / "fit_one", shared_folder)]
-        assert steps[0] == steps[1] and steps[0]["settle_us"] == settle_us, corner
+        assert steps[0] == steps[1] == figures, corner
 
-    # the committed pole comes from the extracted netlist, which the whole run's rebuilt check holds
+    # the committed settling (tau and alpha) comes from the extracted netlist's steps, which the whole run's rebuilt
+    # check holds
     fresh = written(first)
     for corner, params in written().items():
         for name, value in params.items():
-            if name == "tau":
+            if name in ("tau", "alpha"):
                 continue
             slack = 1e-4 * abs(value)
             assert abs(fresh[corner][name] - value) <= slack, f"{name}_{corner} is stale; run `nemora veriloga cosine`"

@@ -9,53 +9,56 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
     inout      vdd, vss, ibias, iout;
     input      in_p, in_n, vc, vdc;
     electrical vdd, vss, in_p, in_n, vc, vdc, ibias, iout;
-    electrical settle;
+    electrical lagu, lagw;
 
     // corner: 0 typical, 1 slow_cold, 2 fast_hot
     parameter integer corner = 0 from [0:2];
     parameter real    rbias  = 6e6 from (0:inf);
 
     // typical
-    parameter real s_typical         = 6.13645;
-    parameter real vs_typical        = 0.0946273;    // V
-    parameter real vs_sink_typical   = 0.0624024;    // V
+    parameter real s_typical         = 7.17498;
+    parameter real vs_typical        = 0.107885;     // V
+    parameter real vs_sink_typical   = 0.0704226;    // V
     parameter real x0_typical        = 0;            // V
-    parameter real idc_typical       = 2.66371e-08;  // A
-    parameter real a_typical         = 2.04905e-08;  // A
-    parameter real b_typical         = 2.37302e-07;  // A
-    parameter real r_typical         = 0.0376375;
-    parameter real p_typical         = 3.35659e-07;  // A
-    parameter real q_typical         = 4.28301e-08;  // A
-    parameter real tau_typical       = 1.11095e-06;  // s
+    parameter real idc_typical       = 2.59529e-08;  // A
+    parameter real a_typical         = 1.22035e-07;  // A
+    parameter real b_typical         = 1.17596e-06;  // A
+    parameter real r_typical         = 0.0500484;
+    parameter real p_typical         = 1.29383e-06;  // A
+    parameter real q_typical         = 2.23778e-07;  // A
+    parameter real tau_typical       = 1.01584e-07;  // s
+    parameter real alpha_typical     = 1.24228;
 
     // slow_cold
-    parameter real s_slow_cold       = 6.86972;
-    parameter real vs_slow_cold      = 0.0823856;    // V
-    parameter real vs_sink_slow_cold = 0.0548379;    // V
+    parameter real s_slow_cold       = 7.94994;
+    parameter real vs_slow_cold      = 0.0824146;    // V
+    parameter real vs_sink_slow_cold = 0.0554244;    // V
     parameter real x0_slow_cold      = 0;            // V
-    parameter real idc_slow_cold     = 2.62534e-08;  // A
-    parameter real a_slow_cold       = 1.80014e-08;  // A
-    parameter real b_slow_cold       = 2.29734e-07;  // A
-    parameter real r_slow_cold       = 0.0345368;
-    parameter real p_slow_cold       = 3.33443e-07;  // A
-    parameter real q_slow_cold       = 3.9463e-08;   // A
-    parameter real tau_slow_cold     = 1.41081e-06;  // s
+    parameter real idc_slow_cold     = 2.68057e-08;  // A
+    parameter real a_slow_cold       = 8.93157e-08;  // A
+    parameter real b_slow_cold       = 1.0809e-06;   // A
+    parameter real r_slow_cold       = 0.0351931;
+    parameter real p_slow_cold       = 1.25675e-06;  // A
+    parameter real q_slow_cold       = 1.9547e-07;   // A
+    parameter real tau_slow_cold     = 1.61816e-07;  // s
+    parameter real alpha_slow_cold   = 1.19147;
 
     // fast_hot
-    parameter real s_fast_hot        = 5.61087;
-    parameter real vs_fast_hot       = 0.109707;     // V
-    parameter real vs_sink_fast_hot  = 0.0712379;    // V
+    parameter real s_fast_hot        = 7.18928;
+    parameter real vs_fast_hot       = 0.135346;     // V
+    parameter real vs_sink_fast_hot  = 0.0870238;    // V
     parameter real x0_fast_hot       = 0;            // V
-    parameter real idc_fast_hot      = 2.68881e-08;  // A
-    parameter real a_fast_hot        = 2.45986e-08;  // A
-    parameter real b_fast_hot        = 2.43706e-07;  // A
-    parameter real r_fast_hot        = 0.0444044;
-    parameter real p_fast_hot        = 3.37521e-07;  // A
-    parameter real q_fast_hot        = 4.65492e-08;  // A
-    parameter real tau_fast_hot      = 9.76246e-07;  // s
+    parameter real idc_fast_hot      = 2.24558e-08;  // A
+    parameter real a_fast_hot        = 1.76729e-07;  // A
+    parameter real b_fast_hot        = 1.21254e-06;  // A
+    parameter real r_fast_hot        = 0.0802098;
+    parameter real p_fast_hot        = 1.28455e-06;  // A
+    parameter real q_fast_hot        = 2.52712e-07;  // A
+    parameter real tau_fast_hot      = 3.12435e-07;  // s
+    parameter real alpha_fast_hot    = 1.87635;
 
-    real s, vs, vs_sink, x0, idc, a, b, r, p, q, tau;
-    real scale, z, zs, u, w, target;
+    real s, vs, vs_sink, x0, idc, a, b, r, p, q, tau, alpha;
+    real scale, z, zs, u, w, u0, ul, wl, rate, target;
 
     analog begin
         // parameter set
@@ -72,6 +75,7 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
                 p       = p_slow_cold;
                 q       = q_slow_cold;
                 tau     = tau_slow_cold;
+                alpha   = alpha_slow_cold;
             end
             2: begin    // fast_hot
                 s       = s_fast_hot;
@@ -85,6 +89,7 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
                 p       = p_fast_hot;
                 q       = q_fast_hot;
                 tau     = tau_fast_hot;
+                alpha   = alpha_fast_hot;
             end
             default: begin    // typical
                 s       = s_typical;
@@ -98,6 +103,7 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
                 p       = p_typical;
                 q       = q_typical;
                 tau     = tau_typical;
+                alpha   = alpha_typical;
             end
         endcase
 
@@ -113,14 +119,19 @@ module nemora_cosine(vdd, vss, in_p, in_n, vc, vdc, ibias, iout);
         zs = min(max((V(in_p, in_n) - x0) / (2.0 * vs_sink), -40.0), 40.0);
         u  = 1.0 / (1.0 + 4.0 / s * cosh(z) * cosh(z));
         w  = 1.0 / (1.0 + 4.0 / s * cosh(zs) * cosh(zs));
-        target = scale * (idc + a * u - b * w * r / (w + r));
+        u0 = 1.0 / (1.0 + 4.0 / s);
 
-        // settling, one pole on iout, held in nA on the node settle
-        I(settle) <+ V(settle) - target / 1e-09;
-        I(settle) <+ ddt(tau * V(settle));
+        // settling: the shapes lag on the nodes lagu and lagw, at a rate that follows
+        // the larger of the lagging u and its target, and the reference
+        ul = max(V(lagu), 0.0);
+        wl = max(V(lagw), 0.0);
+        rate = max(scale, 0.001) * (pow(max(ul, u) / u0, alpha) + 0.001);
+        I(lagu) <+ ddt(tau * V(lagu)) - rate * (u - V(lagu));
+        I(lagw) <+ ddt(tau * V(lagw)) - rate * (w - V(lagw));
+        target = scale * (idc + a * ul - b * wl * r / (wl + r));
 
         // output and supply
-        I(vdd, iout) <+ 1e-09 * V(settle);
-        I(vdd, vss)  <+ scale * (p + q * u) - 1e-09 * V(settle);
+        I(vdd, iout) <+ target;
+        I(vdd, vss)  <+ scale * (p + q * u) - target;
     end
 endmodule

@@ -31,9 +31,9 @@ Ibias 0      ibias  CACE\{ibias\}
 Vc    vc     0      CACE\{vcm\}
 Vdc   vdc    0      CACE\{vdc\}
 
-* dV levels in half steps of vstep, each held 1 ms, with 10 ns edges:
+* dV levels in half steps of vstep, each held 400 us, with 10 ns edges:
 * 0 2 4 6 8 10 12 10 8 6 4 2 0, 1 3 5 7 9 11 13 11 9 7 5 3 1, 20
-.param vstep=CACE\{vstep\} hold=1m edge=10n
+.param vstep=CACE\{vstep\} hold=400u edge=10n
 Vdv   dv     0      PWL(0 0
 + \{1*hold\} 0            \{1*hold+edge\} \{2*vstep/2\}
 + \{2*hold\} \{2*vstep/2\}  \{2*hold+edge\} \{4*vstep/2\}
@@ -76,7 +76,7 @@ Vout  iread  0      CACE\{vout\}
 .control
 run
 let iout  = i(vmeas)
-let hold  = 1m
+let hold  = 400u
 let edge  = 10n
 let vstep = CACE\{vstep\}
 
