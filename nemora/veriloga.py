@@ -67,7 +67,7 @@ SCALINGS      = 6          # most runs of the model while tau is scaled
 NAMES = ("s", "vs", "vs_sink", "x0", "idc", "a", "b", "r", "p", "q", "tau", "alpha")
 UNITS = {"s": "", "vs": "V", "vs_sink": "V", "x0": "V", "idc": "A", "a": "A", "b": "A", "r": "", "p": "A", "q": "A",
          "tau": "s", "alpha": ""}
-ALPHA = (0.5, 4.0)         # bounds of the pole's power of the bump's shape
+ALPHA = (0.5, 4.0)         # bounds of the lag's power of the bump's shape
 FITTED = ("s", "vs", "vs_sink", "idc", "a", "b", "r")
 CORNER_INDEX = {name: k for k, name in enumerate(spec.CORNERS)}
 
@@ -238,7 +238,7 @@ def law(params, x):
 
 
 def start(model, x, tau):
-    """Law parameters of the sized model at one corner, with the pole's time constant tau at the centre: the bump's
+    """Law parameters of the sized model at one corner, with the lag's time constant tau at the centre: the bump's
     shape fitted to its main correlator, the copy at that amplitude and the comparator's sink at twice it."""
     table = model.profile(dv=x)
     bump_na = table["ibump"] / NANO
@@ -373,7 +373,7 @@ def model_text(sets, command, record):
 
 def fitted(record, conditions, table_of):
     """{corner: (params, error % of the sized model, error % of the fitted law)} from the sized model and the
-    schematic sweeps, with the pole's time constant at TAU_PROBE; the errors are the largest over the sweep in % of
+    schematic sweeps, with the lag's time constant at TAU_PROBE; the errors are the largest over the sweep in % of
     its centre peak."""
     sizes, fits = cosine.sizes_of(record), char.load_fits()
     found = {}
@@ -401,7 +401,7 @@ def step_runs(netlist, folder, workers=None):
 
 
 def alpha_of(params, figures):
-    """The pole's power of the bump's shape: the least-squares slope of ln(settling) against ln(u0 / u) at the level
+    """The lag's power of the bump's shape: the least-squares slope of ln(settling) against ln(u0 / u) at the level
     each counted step of the reference ends on, within ALPHA; 1 where fewer than two levels are counted."""
     u0 = float(shape(np.array([params["x0"]]), params["s"], params["vs"], params["x0"])[0])
     x, y = [], []
@@ -421,7 +421,7 @@ def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=
     """Fit the law at every corner of the specification and write the model; returns
     (path, {corner: (error % of the sized model, error % of the fitted law)}). runs are the schematic's runs as
     schematic_runs gives them, which are simulated here unless given. steps, a netlist such as the extracted
-    one, gives the pole's time constant from its own step bench in place of the schematic's."""
+    one, gives the lag's time constant and power from its own step bench in place of the schematic's."""
     record_path = Path(record_path)
     record = records.load(record_path)
     conditions = spec.conditions()
@@ -431,12 +431,10 @@ def write(record_path=RECORD, out=OUT, folder=BUILD / "fit", workers=None, runs=
             shutil.rmtree(folder)
         runs = schematic_runs(folder, workers)
 
-    # The pole's time constant comes from the worst step of a bench, since the sized
+    # The lag's power and time constant come from the steps of a bench, since the sized
     # model misreads the nodes' capacitance and the wiring. The extracted netlist's
     # wiring slows a step over the schematic's, so the model of the drawn cell takes
-    # its steps there. A model at TAU_PROBE is run on the step bench, and tau is scaled
-    # by the reference's worst step over the probe's, as every time of the model
-    # scales with tau.
+    # its steps there.
     tables = {name: table for name, (table, _) in runs.items()}
     reference = {name: figures for name, (_, figures) in runs.items()}
     if steps is not None:

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import listed
 
 from nemora import cli, measure, sim, spec, veriloga
 
@@ -445,6 +446,23 @@ def test_the_model_passes_and_without_s_fails(tmp_path, schematic_benches):
     rows = veriloga.check(mutant, reference, folder=tmp_path / "mutant", reference_runs=runs)
     assert veriloga.verdict(rows) == ("veriloga: FAIL", False)
     assert all(row.iout_pct > 50 for row in rows)
+
+
+@pytest.mark.sim
+@listed("va_step_follow")
+def test_the_model_follows_every_counted_step_within_a_factor_of_two(tmp_path, schematic_benches):
+    # the model written from the schematic's own runs counts the same steps as the schematic, and settles each of
+    # them within a factor of 2 of the schematic's time
+    _, runs = schematic_benches
+    model, _ = veriloga.write(out=tmp_path / "model", folder=tmp_path / "fit", runs=runs)
+    veriloga.check(model, ROOT / veriloga.SCHEMATIC, folder=tmp_path / "follow", reference_runs=runs)
+    for corner, (_, reference) in runs.items():
+        found = measure.step_figures(measure.read_table(tmp_path / "follow" / "check" / f"step_model_{corner}" /
+                                                        measure.STEP_FILE, measure.STEP_COLUMNS))
+        steps = {name for name in reference if name.startswith("step_") and name.endswith("_settle_us")}
+        assert steps == {name for name in found if name.startswith("step_") and name.endswith("_settle_us")}, corner
+        for name in steps:
+            assert 0.5 <= found[name] / reference[name] <= 2.0, f"{corner} {name}: {found[name]:.3g} against {reference[name]:.3g} us"
 
 
 def test_the_reference_runs_must_hold_every_corner(tmp_path, monkeypatch):

@@ -59,7 +59,7 @@ The committed views of the cosine cell are listed in the following table with th
 
 `nemora lef cosine` writes the LEF abstract of the drawn cell from build/gds/nemora_cosine.gds, so the cell is drawn first (`nemora layout cosine --no-check`). Each pin of the record is a PIN on its labelled Metal2 pin shape, and every other metal shape is an obstruction.
 
-`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level and the supply current. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout far off the centre peak. iout follows the law through one pole whose rate follows the bump: its time constant is tau at the centre and tau u0 / u at the level a step ends on, u being the bump's shape and u0 its value at the centre, as the cell's slow nodes in the surround are charged by currents that follow the bump. tau is set so that the model's worst step of the step bench settles as that of the extracted netlist does (`--steps build/extracted/nemora_cosine.spice`, as `make views` runs it): a model at a probe tau is run on the step bench, and tau is scaled by the two worst steps' ratio, since every time of the model scales with tau. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`. Since tau is taken from the same netlist, the settling part of the check tests only that the model's worst step is timed as the netlist's; the model's other steps follow the 1 / u law and are not held to the cell's one by one.
+`nemora veriloga cosine` writes a behavioural model of the cell. Its law is the bump's law, 1 / (1 + (4/S) cosh^2(dV / 2 Vs)), taken once for the output correlator and once, with its own slope voltage, for the comparator's sink, with the DC level and the supply current. The start values come from the sized model, and the law is fitted to a DC sweep of the schematic (benches/sweep.sp) at each corner of the specification, because the sized model alone reads iout far off the centre peak. The law is taken of lagging shapes: u and w each follow their value at the present dV at the rate ((m / u0)^alpha + 0.001) / tau, u0 being u at the centre and m the larger of the lagging u and its target, because the cell's slow nodes in the surround are charged by currents that follow the bump. alpha is the slope of ln(settling) against ln(u0 / u) over the counted steps of the step bench on the extracted netlist (`--steps build/extracted/nemora_cosine.spice`, as `make views` runs it), and tau is scaled, over a few runs of the model, until the model's worst step settles as the netlist's does. The model takes a parameter `corner` (0 typical, 1 slow_cold, 2 fast_hot), and its currents scale with the ibias current. It holds only with vc and vdc at vcm, as in the benches. `make vacheck` extracts the layout (`signoff extract signoff/cosine.toml`), compiles the model with OpenVAF into build/veriloga, and runs the sweep bench and the step bench on the model and on the extracted netlist at the three corners. It prints the largest error of iout in % of the centre peak and of the supply current (limit 5 % each), the error of the worst step's settling time (limit 25 %), and `veriloga: PASS` or `veriloga: FAIL`. Since tau is taken from the same netlist, the settling part of the check tests only that the model's worst step is timed as the netlist's; the model's other steps are not held to the cell's one by one (nemora_cosine, section 7.3).
 
 `nemora datasheet cosine` writes doc/nemora_cosine.rst and its plots from the last whole run in build/signoff/cosine and the input-range section of doc/verify_cosine.rst. It refuses a run that was not whole or that failed, and it recomputes every worst value of the specification table from values.csv.
 
