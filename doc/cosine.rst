@@ -1001,6 +1001,16 @@ at typical, where it takes a step further out than the bench counts, and 36 % sh
 at fast_hot, on the same step. The 20 % margin of the search therefore did not
 cover the model's error at fast_hot; the row holds there with 9.1 us to spare.
 
+The Verilog-A model (veriloga/nemora_cosine.va) takes its settling from the same
+steps on the extracted netlist. ``make vacheck`` reads its worst counted step at
+12.86, 23.31 and 40.95 us against the netlist's 12.86, 23.31 and 40.90 us. Its other
+steps do not follow the cell's one by one: over the steps that both count, the
+model takes 1.39, 2.64 and 3.81 times the cell's time at the median at typical,
+slow_cold and fast_hot (0.61 to 12.2 times in all), it counts the 450 to 550 mV step
+and its return at typical, which the cell does not, and leaves out four that the
+cell counts at fast_hot, among them the cell's worst, 500 to 600 mV. The miss is
+listed as ``nemora:miss:va_step_follow``.
+
 8. Verification
 ---------------
 
@@ -1025,30 +1035,29 @@ name the command and the engine that made them.
 8.1 Corners and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both runs on the record of section 6.3 passed every row with CACE. The worst of the
-40 samples of each figure is given in the following table, at slow_cold unless
-another corner is named. The schematic and the extracted netlist draw their
-mismatch in a different order of devices, so a seed does not give the same sample
-on both.
+The schematic run (``nemora verify cosine``, 246 runs with CACE in 1980 s on four
+cores while other jobs took the rest) on the record of section 6.3 passed every row.
+Its worst sample of each figure is given in the following table, at slow_cold unless
+another corner is named.
 
-===============================  ====================  ====================
-Figure                           Schematic             Extracted netlist
-===============================  ====================  ====================
-centre lobe width, least         182.3 mV (seed 25)    186.8 mV (seed 34)
-centre peak, least               1.83 nA (seed 25)     2.22 nA (seed 34)
-surround, least                  16.4 % (seed 38)      11.3 % (seed 26)
-abs(mean) + 3 sigma of offset    25.8 mV               29.2 mV
-settling, slowest                12.6 us (seed 36)     18.3 us (seed 16)
-supply current, largest          0.387 uA (fast_hot)   0.408 uA (slow_cold)
-===============================  ====================  ====================
+===============================  ======================
+Figure                           Schematic
+===============================  ======================
+centre lobe width, widest        354.4 mV (seed 39, fast_hot)
+centre peak, least               14.19 nA (seed 24)
+surround, least                  9.33 % (seed 2)
+abs(mean) + 3 sigma of offset    32.1 mV
+settling, slowest                47.99 us (seed 14)
+supply current, largest          1.584 uA (fast_hot, seed 26)
+===============================  ======================
 
-The schematic run (``nemora verify cosine``) took 630 s and the extracted run
-(``nemora verify cosine --source extracted``, after ``signoff extract
-signoff/cosine.toml``) 966 s, each for 246 runs on four cores while the input range
-run and the test suite took the other cores. The smallest centre peak, 1.83 nA,
-lies above the model's bound of 1.08 nA at slow_cold. Settling under mismatch is
-not a row of the specification, and its slowest sample takes 18.3 us of the 50 us
-that the row allows without mismatch.
+Settling under mismatch is not a row of the specification, but its slowest sample
+on the schematic, 47.99 us at slow_cold, lies 2 us under the 50 us that the row
+allows without mismatch, and the wiring slowed the record's steps about twice over
+the schematic's (section 7.3). On the extracted netlist some samples are therefore
+likely to take longer than 50 us; that run (``nemora verify cosine --source
+extracted``) was stopped at 212 of its 246 runs for want of time, so the report's
+section of the extracted netlist is still that of the record of 878.1 um2.
 
 The first version of the profile testbench was a DC sweep with raised iteration
 limits. At slow_cold three samples of the schematic gave a single wrong point
@@ -1061,9 +1070,12 @@ on the schematic.
 
 This section and sections 8.3 and 8.4 were run on the record of 878.1 um2
 (commit 476402c), before the settling repair, with the step testbench of that time,
-and were not run again on the present record; so are the report's sections of
-agreement, crossings and input range, and the datasheet's plot of the input range,
-which is drawn from the last of them.
+and were not run again on the present record; so are the report's sections of the
+extracted netlist, agreement, crossings and input range, and the datasheet's plot of
+the input range, which is drawn from the last of them. The step bench alone was run
+on the extracted netlist of the present record at three crossings that the corners
+leave out: ff at 3.0 V and 85 C (40.17 us, 500 to 600 mV), ss at 3.6 V and -40 C
+(24.22 us) and ff at 3.0 V and -40 C (33.72 us), each within the row.
 
 ``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
 schematic of that record with CACE and with plain ngspice, and found

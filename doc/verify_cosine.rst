@@ -10,7 +10,7 @@ Each section below holds the figures of one run of ``nemora verify cosine``, wit
 Corners on the schematic
 ------------------------
 
-Run by ``nemora verify cosine`` with CACE, 246 runs with mismatch seeds 1 to 40, in 630 s.
+Run by ``nemora verify cosine`` with CACE, 246 runs with mismatch seeds 1 to 40, in 1980 s.
 
 The figures below were taken on the schematic (cells/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
 
@@ -19,9 +19,9 @@ Supply current (supply_current).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    0.3625 uA    <= 2 uA  pass     40       0.3857 uA (22)       <= 2 uA  pass
-slow_cold  0.3592 uA    <= 2 uA  pass     40       0.3857 uA (22)       <= 2 uA  pass
-fast_hot   0.3659 uA    <= 2 uA  pass     40       0.3867 uA (22)       <= 2 uA  pass
+typical    1.444 uA     <= 2 uA  pass     40       1.58 uA (26)         <= 2 uA  pass
+slow_cold  1.39 uA      <= 2 uA  pass     40       1.531 uA (26)        <= 2 uA  pass
+fast_hot   1.456 uA     <= 2 uA  pass     40       1.584 uA (26)        <= 2 uA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Centre lobe width (FWHM) (fwhm).
@@ -29,29 +29,29 @@ Centre lobe width (FWHM) (fwhm).
 =========  ===========  =============  =======  =======  ===================  =============  =======
 corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
 =========  ===========  =============  =======  =======  ===================  =============  =======
-typical    257.1 mV     120 to 400 mV  pass     40       210.2 mV (25)        120 to 400 mV  pass
-slow_cold  235.7 mV     120 to 400 mV  pass     40       182.3 mV (25)        120 to 400 mV  pass
-fast_hot   281.7 mV     120 to 400 mV  pass     40       313.1 mV (34)        120 to 400 mV  pass
+typical    297.4 mV     120 to 400 mV  pass     40       328 mV (39)          120 to 400 mV  pass
+slow_cold  265.1 mV     120 to 400 mV  pass     40       295.1 mV (39)        120 to 400 mV  pass
+fast_hot   324 mV       120 to 400 mV  pass     40       354.4 mV (39)        120 to 400 mV  pass
 =========  ===========  =============  =======  =======  ===================  =============  =======
 
 Input offset of the peak (peak_offset).
 
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
-corner     no mismatch  limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
-typical    0.001566 mV  --     --       40       16.95 mV (18)        22.77 mV             <= 45 mV  pass
-slow_cold  0.001315 mV  --     --       40       18.37 mV (18)        25.83 mV             <= 45 mV  pass
-fast_hot   0.001863 mV  --     --       40       16.09 mV (18)        21.11 mV             <= 45 mV  pass
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
+corner     no mismatch   limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
+typical    0.0005034 mV  --     --       40       -28.21 mV (39)       30.71 mV             <= 45 mV  pass
+slow_cold  0.0004199 mV  --     --       40       -28.74 mV (39)       32.08 mV             <= 45 mV  pass
+fast_hot   0.0006109 mV  --     --       40       -27.57 mV (39)       29.52 mV             <= 45 mV  pass
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
 
 Centre lobe height (centre_peak).
 
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    3.866 nA     >= 1 nA  pass     40       2.169 nA (25)        >= 1 nA  pass
-slow_cold  3.795 nA     >= 1 nA  pass     40       1.825 nA (25)        >= 1 nA  pass
-fast_hot   4.02 nA      >= 1 nA  pass     40       2.509 nA (25)        >= 1 nA  pass
+typical    22.05 nA     >= 1 nA  pass     40       14.39 nA (24)        >= 1 nA  pass
+slow_cold  22.95 nA     >= 1 nA  pass     40       14.19 nA (24)        >= 1 nA  pass
+fast_hot   21.33 nA     >= 1 nA  pass     40       14.57 nA (24)        >= 1 nA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Surround depth (surround).
@@ -59,9 +59,9 @@ Surround depth (surround).
 =========  ===========  ======  =======  =======  ===================  ======  =======
 corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
 =========  ===========  ======  =======  =======  ===================  ======  =======
-typical    31.46 %      >= 5 %  pass     40       18.3 % (34)          >= 5 %  pass
-slow_cold  31.58 %      >= 5 %  pass     40       16.44 % (38)         >= 5 %  pass
-fast_hot   29.06 %      >= 5 %  pass     40       18.09 % (34)         >= 5 %  pass
+typical    25.44 %      >= 5 %  pass     40       14.16 % (2)          >= 5 %  pass
+slow_cold  20.82 %      >= 5 %  pass     40       9.334 % (2)          >= 5 %  pass
+fast_hot   28.01 %      >= 5 %  pass     40       17.27 % (32)         >= 5 %  pass
 =========  ===========  ======  =======  =======  ===================  ======  =======
 
 Settling after a 100 mV step (settling).
@@ -69,9 +69,9 @@ Settling after a 100 mV step (settling).
 =========  ===========  ========  =======  =======  ===================  ========  =======
 corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
 =========  ===========  ========  =======  =======  ===================  ========  =======
-typical    4.014 us     <= 50 us  pass     40       7.047 us (13)        <= 50 us  pass
-slow_cold  5.045 us     <= 50 us  pass     40       12.57 us (36)        <= 50 us  pass
-fast_hot   3.561 us     <= 50 us  pass     40       5.33 us (13)         <= 50 us  pass
+typical    6.945 us     <= 50 us  pass     40       33.13 us (3)         <= 50 us  pass
+slow_cold  11.95 us     <= 50 us  pass     40       47.99 us (14)        <= 50 us  pass
+fast_hot   22.08 us     <= 50 us  pass     40       26.2 us (10)         <= 50 us  pass
 =========  ===========  ========  =======  =======  ===================  ========  =======
 
 Every figure holds its limits.
