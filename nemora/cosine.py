@@ -534,7 +534,7 @@ class Model(circuit.Circuit):
         idd = tail_b + tail_r + main + copy + fixed + trim + dc_leg + idc + follower
         ones = np.ones_like(dv)
         return {"dv": dv, "iout": iout, "idd": idd * ones, "nref": nref * ones,
-                "ibump": main, "ireplica": reference * ones, "idc": idc * ones, "nbump": nbump,
+                "ibump": main, "ireplica": reference * ones, "idc": idc * ones, "ifollow": follower * ones, "nbump": nbump,
                 "limbs": limbs}
 
     def figures(self, shift=None):
@@ -617,8 +617,11 @@ class Model(circuit.Circuit):
         # iout's move for a part NUDGE of a limb's current, the load's beta lowered by as much
         limb_slope = [np.abs(self.profile({diode: (0.0, -NUDGE)}, dv=levels)["iout"] - table["iout"]) / NUDGE
                       for diode in ("PLB1", "PLB2")]
-        follower = self._current("NBS", self._gate("NBIAS", self.condition.ib, {}), {})
-        gate_seconds = SETTLE_TAUS * capacitance["nbump"] / self._gm("NBF", follower)
+        gate_seconds = SETTLE_TAUS * capacitance["nbump"] / self._gm("NBF", float(table["ifollow"][0]))
+
+        def lag(tau, excursion, band):
+            """Seconds until a lag of excursion, decaying with tau, lies within band."""
+            return tau * math.log(excursion / band) if excursion > band else 0.0
 
         found = []
         for first, last in zip(pattern, pattern[1:]):
@@ -634,13 +637,12 @@ class Model(circuit.Circuit):
             before, after = float(bump_current[a]), float(bump_current[b])
             excursion = abs((before - after) / before) * after * float(slope[b])
             tau = self.time_constant("nbd", "NDB", after, "NBF")
-            drain = max((tau * math.log(excursion / band) if excursion > band else 0.0, "nbd"), (gate_seconds, "nbump"))
+            drain = max((lag(tau, excursion, band), "nbd"), (gate_seconds, "nbump"))
             load = (0.0, "bl1")
             for k, (node, diode) in enumerate((("bl1", "PLB1"), ("bl2", "PLB2"))):
                 first_limb, last_limb = float(table["limbs"][k][a]), float(table["limbs"][k][b])
                 excursion = abs((first_limb - last_limb) / first_limb) * float(limb_slope[k][b])
-                seconds = capacitance[node] / self._gm(diode, last_limb) * math.log(excursion / band) if excursion > band else 0.0
-                load = max(load, (seconds, node))
+                load = max(load, (lag(capacitance[node] / self._gm(diode, last_limb), excursion, band), node))
             slowest = max(drain, load)
             found.append((start, end, slowest[0], slowest[1], change))
         return found
