@@ -53,7 +53,7 @@ ringcheck: gds
 
 # every committed view written again under build/views, for signoff's rebuilt check
 views: extract
-	@echo "make views: the bump and the sine cell sized again, the cosine cell's views from its record, its LEF and Verilog-A model (about 2 minutes on two cores)"
+	@echo "make views: the bump and the sine cell sized again, the cosine cell's views from its record, its LEF and Verilog-A model (about 6 minutes on two cores)"
 	$(NEMORA) size bump --fwhm 0.25 --ib 100n --root $(VIEWS)
 	$(NEMORA) size sine --fwhm 0.25 --ib 100n --root $(VIEWS)
 	$(NEMORA) views cosine --root $(VIEWS)
@@ -105,7 +105,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff:
-	@echo "make signoff: the whole run of signoff/$(CELL).toml, with every planted fault (about 8 minutes on two cores); its report is build/signoff/$(CELL)/report.json"
+	@echo "make signoff: the whole run of signoff/$(CELL).toml, with every planted fault (about 15 minutes on two cores); its report is build/signoff/$(CELL)/report.json"
 	signoff run signoff/$(CELL).toml
 
 # Monte Carlo score of the extracted cell at one corner, not a gate

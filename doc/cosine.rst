@@ -5,11 +5,14 @@ nemora_cosine
 ---------
 
 nemora_cosine gives an output current with a centre lobe above a DC level and a
-shallower surround below it, against the differential input dV = in_p - in_n. A
-Delbrueck bump gives Ibump(dV). A replica of the bump, whose inputs are both held at
-vc, gives the constant reference Iref = r Ibump(0). An nMOS current correlator of
-ratio 2 on the diodes of Ibump and Iref sinks 2 Ibump Iref / (Ibump + Iref) from the
-output, while a copy of the bump correlator sources Ibump into it, so that
+shallower surround below it, against the differential input dV = in_p - in_n. in_p
+and in_n are driven symmetrically about vcm (in_p = vcm + dV/2, in_n = vcm - dV/2),
+the common mode at which the benches also hold vc and vdc. Section 8.4 gives the
+offset when in_n is held and in_p moved alone. A Delbrueck bump gives Ibump(dV). A
+replica of the bump, whose inputs are both held at vc, gives the constant reference
+Iref = r Ibump(0). An nMOS current correlator of ratio 2 on the diodes of Ibump and
+Iref sinks 2 Ibump Iref / (Ibump + Iref) from the output, while a copy of the bump
+correlator sources Ibump into it, so that
 
     Iout - Idc = Ibump (Ibump - Iref) / (Ibump + Iref)
 
@@ -1068,14 +1071,13 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
-This section and sections 8.3 and 8.4 were run on the record of 878.1 um2
-(commit 476402c), before the settling repair, with the step testbench of that time,
-and were not run again on the present record; so are the report's sections of the
-extracted netlist, agreement, crossings and input range, and the datasheet's plot of
-the input range, which is drawn from the last of them. The step bench alone was run
-on the extracted netlist of the present record at three crossings that the corners
-leave out: ff at 3.0 V and 85 C (40.17 us, 500 to 600 mV), ss at 3.6 V and -40 C
-(24.22 us) and ff at 3.0 V and -40 C (33.72 us), each within the row.
+This section and section 8.3 were run on the record of 878.1 um2 (commit 476402c),
+before the settling repair, with the step testbench of that time, and were not run
+again on the present record. So were the report's sections of the extracted netlist,
+agreement and crossings. The step bench alone was run on the extracted netlist of
+the present record at three crossings that the corners leave out: ff at 3.0 V and
+85 C (40.17 us, 500 to 600 mV), ss at 3.6 V and -40 C (24.22 us) and ff at 3.0 V
+and -40 C (33.72 us), each within the row.
 
 ``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
 schematic of that record with CACE and with plain ngspice, and found
@@ -1125,21 +1127,55 @@ missed.
 
 The cell will sit behind a pixel column whose source followers move the common
 mode of its inputs. ``nemora verify cosine --vcm 0.9:2.1:0.1`` moved vcm, vc and vdc
-together at the typical corner on the schematic of the record of 878.1 um2, from
-0.9 V to 2.1 V in 100 mV steps with 1.65 V added, and ran both testbenches without
-mismatch and for the 40 mismatch samples at each point (1148 runs, 2921 s on four
-cores while other jobs ran). The run was made in a copy of the project's tree with
-the same record and netlists, and its section was set into the report.
+together at the typical corner on the schematic of the present record, from 0.9 V to
+2.1 V in 100 mV steps with 1.65 V added, with in_p and in_n driven symmetrically
+about vcm, and ran both testbenches without mismatch and for the 40 mismatch samples
+at each point (1148 runs with CACE, 7342 s with ``-j 5`` on five cores).
 
-Every row of the specification that the testbenches measure holds from
-vcm = 1.0 V to 2.1 V, the top of the sweep. This is the input range that the
-pixel column of the next release must hold its common mode in. At 0.9 V the worst
-sample's lobe is 87 mV wide and 0.33 nA high, so the rows fwhm_mismatch and
-centre_peak_mismatch fail there, while the cell without mismatch still reads
-183 mV and 1.40 nA. Over 1.1 V to 2.1 V the figures move little (the centre peak by
-11 %, the surround by 6 %), and below 1.1 V they fall fast. The cause of that fall
-was not traced. The range was taken at the typical corner only, so the pixel column
-must not rely on the ends of it at slow_cold or fast_hot.
+With symmetric drive every row of the specification that the testbenches measure
+holds over the whole sweep, from vcm = 0.9 V to 2.1 V. Over 1.1 V to 2.1 V the
+figures move little (the centre peak by 2.1 %, the surround by 4.8 %). Below 1.1 V
+the currents fall, likely as the tails leave saturation, which was not traced. At
+0.9 V the supply current is 1.06 uA, the centre peak 16.99 nA (12.63 nA in the worst
+sample), and the slowest step without mismatch takes 9.85 us against 6.95 us at
+1.65 V. The range was taken at the typical
+corner only, so the pixel column must not rely on its ends at slow_cold or fast_hot.
+
+A pixel column with a fixed reference would hold in_n and move in_p alone. That
+drive was run on a copy of the profile bench whose two input sources are replaced by
+``Ep in_p cm dv 0 1`` and ``Vnfix in_n cm 0``, so that in_n sits at vcm and in_p at
+vcm + dV, through the project's ``sim.run`` on cells/nemora_cosine.spice, without
+mismatch and with the mismatch seeds 1 to 40, at the points of the following table.
+The copy is not committed. Its symmetric runs, the same copy with the sources kept,
+read at typical exactly what the verification report gives at 1.0 V and 1.65 V
+(31.25 and 30.71 mV).
+
+=========  ======  ==========  ==================  ===================
+Corner     vcm     Drive       Peak, no mismatch   abs(mean) + 3 sigma
+=========  ======  ==========  ==================  ===================
+typical    0.9 V   one input   63.57 mV            88.74 mV
+typical    1.0 V   one input   33.81 mV            58.86 mV
+typical    1.0 V   symmetric   0.00 mV             31.25 mV
+typical    1.1 V   one input   7.98 mV             35.41 mV
+typical    1.65 V  one input   0.61 mV             31.29 mV
+typical    1.65 V  symmetric   0.00 mV             30.71 mV
+slow_cold  1.0 V   one input   43.14 mV            69.32 mV
+slow_cold  1.0 V   symmetric   0.00 mV             32.36 mV
+slow_cold  1.65 V  one input   0.56 mV             32.61 mV
+fast_hot   1.0 V   one input   19.33 mV            44.11 mV
+fast_hot   1.0 V   symmetric   0.00 mV             29.98 mV
+fast_hot   1.65 V  one input   0.59 mV             30.08 mV
+=========  ======  ==========  ==================  ===================
+
+With in_n held at vcm and in_p moved alone, peak_offset fails its row of 45 mV at
+vcm = 1.0 V at typical and at slow_cold, and holds at fast_hot by 0.9 mV. At typical
+it holds at every point from 1.1 V (35.41 mV) to 2.1 V (31.11 mV). At 1.65 V one-input drive moves the peak by under 1 mV at every corner.
+The peak moves as far without mismatch as the mean of the samples, so the shift is
+systematic and not a wider spread. One-input drive moves the bump pair's common mode
+by dV/2 while the replica stays at vc, and the bump's current likely follows the
+common mode once the tails near the edge of saturation. That cause was not traced.
+The other profile rows held at every point of these runs, and the step bench was not
+run with one-input drive.
 
 9. Profile bench
 ----------------

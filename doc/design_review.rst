@@ -301,3 +301,9 @@ The findings are listed in the order of the review.
      - serious
      - Six-unit tails and a follower on the bump diode (nemora_cosine, section 1).
      - The whole run's step bench.
+   * - S7
+     - No document said how the inputs are driven. With in_n held at 1.0 V and
+       in_p moved alone, the peak offset fails its row.
+     - minor
+     - The documents state symmetric drive (nemora_cosine, sections 1 and 8.4).
+     - No test.

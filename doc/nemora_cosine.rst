@@ -6,7 +6,7 @@ nemora_cosine datasheet
 1. Description
 --------------
 
-nemora_cosine is a subthreshold current-mode cell whose output current, against the differential input dV = in_p - in_n, has a centre lobe above a DC level and a shallower surround lobe below it on either side. A Delbrueck bump and a replica of it with both inputs at vc feed a current comparator, and the control vdc trims the balance of the two lobes. The cell runs on a bias reference sunk by ibias, and its output is a current into a node held near mid-supply.
+nemora_cosine is a subthreshold current-mode cell whose output current, against the differential input dV = in_p - in_n, has a centre lobe above a DC level and a shallower surround lobe below it on either side. in_p and in_n are driven symmetrically about their common mode vcm (in_p = vcm + dV/2, in_n = vcm - dV/2). A Delbrueck bump and a replica of it with both inputs at vc feed a current comparator, and the control vdc trims the balance of the two lobes. The cell runs on a bias reference sunk by ibias, and its output is a current into a node held near mid-supply.
 
 2. Pins
 -------
@@ -117,9 +117,9 @@ The output current is shown below while dV is stepped between 0 mV and 1000 mV a
 7. Input range
 --------------
 
-Each row's figure is shown below against vcm from 0.9 V to 2.1 V, without mismatch and as the worst of the mismatch samples (abs(mean) + 3 sigma for peak_offset). The range where every row holds is given in Verification of the cosine cell, section Input range.
+Each row's figure is shown below against vcm from 0.9 V to 2.1 V, with symmetric drive, without mismatch and as the worst of the mismatch samples (abs(mean) + 3 sigma for peak_offset). The range where every row holds is given in Verification of the cosine cell, section Input range.
 
 .. figure:: nemora_cosine/range.png
    :alt: each figure against vcm
 
-   Figures against vcm, from the run of ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 2921 s (Verification of the cosine cell, section Input range).
+   Figures against vcm, from the run of ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 7342 s (Verification of the cosine cell, section Input range).

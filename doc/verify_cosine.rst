@@ -176,30 +176,32 @@ Every figure holds its limits.
 Input range
 -----------
 
-Run by ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 2921 s.
+Run by ``nemora verify cosine --vcm 0.9:2.1:0.1`` with CACE, 1148 runs with mismatch seeds 1 to 40, in 7342 s.
 
-vcm, vc and vdc moved together at the typical corner on cells/nemora_cosine.spice, with the other levels of the corner, and the corner's own vcm of 1.65 V added to the sweep. Each cell gives the figure without mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).
+vcm, vc and vdc moved together at the typical corner on cells/nemora_cosine.spice, with the other levels of the corner, and the corner's own vcm of 1.65 V added to the sweep. in_p and in_n are driven symmetrically about vcm (in_p = vcm + dV/2, in_n = vcm - dV/2), as in every bench of the cell. Each cell gives the figure without mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).
 
-======  ===================  =============  ==================  ================  =============  =============  =================
-vcm     supply_current (uA)  fwhm (mV)      peak_offset (mV)    centre_peak (nA)  surround (%)   settling (us)  missed
-======  ===================  =============  ==================  ================  =============  =============  =================
-0.9 V   0.3208 / 0.3391      182.8 / 87.29  -0.0003058 / 24.39  1.396 / 0.3261    75.42 / 35.34  11.5 / 14.29   fwhm, centre_peak
-1 V     0.3384 / 0.3576      232.3 / 173.5  0.001204 / 23.56    2.719 / 1.468     42.54 / 23.06  5.356 / 9.729  none
-1.1 V   0.3528 / 0.3746      250.7 / 203.9  0.001584 / 22.84    3.532 / 1.972     33.42 / 19.16  4.448 / 7.916  none
-1.2 V   0.3567 / 0.3795      253.8 / 207    0.001563 / 22.7     3.717 / 2.076     32.04 / 18.54  4.269 / 7.585  none
-1.3 V   0.3586 / 0.3816      255 / 208.1    0.001638 / 22.7     3.774 / 2.11      31.75 / 18.41  4.186 / 7.415  none
-1.4 V   0.36 / 0.383         255.7 / 208.8  0.00156 / 22.72     3.809 / 2.132     31.62 / 18.36  4.127 / 7.288  none
-1.5 V   0.3611 / 0.3842      256.3 / 209.4  0.001583 / 22.74    3.835 / 2.149     31.54 / 18.33  4.078 / 7.184  none
-1.6 V   0.362 / 0.3852       256.9 / 209.9  0.001543 / 22.76    3.857 / 2.163     31.48 / 18.3   4.035 / 7.091  none
-1.65 V  0.3625 / 0.3857      257.1 / 210.2  0.001566 / 22.77    3.866 / 2.169     31.46 / 18.3   4.014 / 7.047  none
-1.7 V   0.3629 / 0.3861      257.3 / 210.4  0.001611 / 22.78    3.875 / 2.175     31.44 / 18.29  3.996 / 7.006  none
-1.8 V   0.3636 / 0.3869      257.8 / 210.8  0.001569 / 22.8     3.891 / 2.185     31.41 / 18.28  3.96 / 6.926   none
-1.9 V   0.3643 / 0.3877      258.2 / 211.2  0.001545 / 22.82    3.905 / 2.195     31.38 / 18.27  3.925 / 6.851  none
-2 V     0.365 / 0.3883       258.6 / 211.6  0.001567 / 22.85    3.918 / 2.203     31.36 / 18.27  3.893 / 6.778  none
-2.1 V   0.3656 / 0.389       259.1 / 212    0.001533 / 22.87    3.93 / 2.211      31.33 / 18.27  3.86 / 6.708   none
-======  ===================  =============  ==================  ================  =============  =============  =================
+======  ===================  =============  =================  ================  =============  =============  ======
+vcm     supply_current (uA)  fwhm (mV)      peak_offset (mV)   centre_peak (nA)  surround (%)   settling (us)  missed
+======  ===================  =============  =================  ================  =============  =============  ======
+0.9 V   1.059 / 1.135        289.1 / 310.9  0.0008865 / 30.62  16.99 / 12.63     19.23 / 10.15  9.846 / 33.7   none
+1 V     1.254 / 1.329        305 / 332      0.00069 / 31.25    21.12 / 15.11     21.49 / 11.49  7.015 / 30.78  none
+1.1 V   1.389 / 1.504        299.8 / 330.4  0.0005665 / 30.85  21.79 / 14.63     24.31 / 13.29  6.689 / 30.37  none
+1.2 V   1.419 / 1.551        297.5 / 328    0.0005292 / 30.75  21.74 / 14.25     25.22 / 13.99  6.698 / 30.83  none
+1.3 V   1.428 / 1.563        297.3 / 327.8  0.0005185 / 30.74  21.82 / 14.25     25.35 / 14.09  6.755 / 31.4   none
+1.4 V   1.434 / 1.569        297.3 / 327.8  0.0005273 / 30.73  21.89 / 14.29     25.39 / 14.12  6.817 / 31.95  none
+1.5 V   1.438 / 1.574        297.3 / 327.9  0.0005161 / 30.72  21.96 / 14.33     25.41 / 14.14  6.874 / 32.47  none
+1.6 V   1.442 / 1.578        297.4 / 328    0.0005144 / 30.71  22.02 / 14.37     25.43 / 14.15  6.924 / 32.93  none
+1.65 V  1.444 / 1.58         297.4 / 328    0.0005034 / 30.71  22.05 / 14.39     25.44 / 14.16  6.945 / 33.13  none
+1.7 V   1.446 / 1.582        297.5 / 328.1  0.0005129 / 30.71  22.07 / 14.41     25.44 / 14.16  6.964 / 33.32  none
+1.8 V   1.449 / 1.585        297.6 / 328.2  0.0005041 / 30.7   22.12 / 14.44     25.46 / 14.17  6.995 / 33.66  none
+1.9 V   1.451 / 1.588        297.7 / 328.3  0.0005093 / 30.7   22.16 / 14.47     25.46 / 14.18  7.015 / 33.93  none
+2 V     1.454 / 1.591        297.9 / 328.5  0.0005125 / 30.7   22.2 / 14.49      25.47 / 14.19  7.026 / 34.13  none
+2.1 V   1.456 / 1.594        298 / 328.7    0.0005109 / 30.71  22.24 / 14.52     25.48 / 14.19  7.026 / 34.28  none
+======  ===================  =============  =================  ================  =============  =============  ======
 
-Every row holds from vcm = 1 V to 2.1 V. Below, at 0.9 V, fwhm is the first row to fail. The sweep ends above before a row fails.
+With symmetric drive, every row holds from vcm = 0.9 V to 2.1 V. The sweep ends below before a row fails. The sweep ends above before a row fails.
+
+This run does not drive one input alone. nemora_cosine, section 8.4, gives the peak offset with in_n held at vcm and in_p moved alone.
 
 .. section: agreement
 

@@ -526,9 +526,10 @@ def document(source, run, rows, abouts, paired, corners, profiles, pairs, steps,
     lines += ["1. Description", "--------------", "",
               f"{cosine.CELL} is a subthreshold current-mode cell whose output current, against the differential "
               "input dV = in_p - in_n, has a centre lobe above a DC level and a shallower surround lobe below it on "
-              "either side. A Delbrueck bump and a replica of it with both inputs at vc feed a current comparator, "
-              "and the control vdc trims the balance of the two lobes. The cell runs on a bias reference sunk by "
-              "ibias, and its output is a current into a node held near mid-supply.", ""]
+              "either side. in_p and in_n are driven symmetrically about their common mode vcm (in_p = vcm + dV/2, "
+              "in_n = vcm - dV/2). A Delbrueck bump and a replica of it with both inputs at vc feed a current "
+              "comparator, and the control vdc trims the balance of the two lobes. The cell runs on a bias reference "
+              "sunk by ibias, and its output is a current into a node held near mid-supply.", ""]
     lines += ["2. Pins", "-------", "", "The cell's pins are listed in the following table.", ""]
     lines += grid(("Pin", "Kind", "Function"), [(pin["name"], pin["kind"], escape(pin["about"])) for pin in cosine.PINS])
     lines += ["", "3. Specification", "----------------", "",
@@ -576,8 +577,9 @@ def document(source, run, rows, abouts, paired, corners, profiles, pairs, steps,
                           f"iout against time at {', '.join(steps)}, from {made}.")
     lines += ["7. Input range", "--------------", "",
               f"Each row's figure is shown below against vcm from {min(found.vcm):g} V to {max(found.vcm):g} V, "
-              "without mismatch and as the worst of the mismatch samples (abs(mean) + 3 sigma for peak_offset). "
-              f"The range where every row holds is given in {found.title}, section {found.section}.", ""]
+              "with symmetric drive, without mismatch and as the worst of the mismatch samples (abs(mean) + 3 sigma "
+              f"for peak_offset). The range where every row holds is given in {found.title}, section "
+              f"{found.section}.", ""]
     lines += figure_block("range.png", "each figure against vcm",
                           f"Figures against vcm, from the run of ``{found.command}`` {found.text} ({found.title}, "
                           f"section {found.section}).")

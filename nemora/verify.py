@@ -683,7 +683,7 @@ def input_range(inputs, command, jobs, points, engine="auto", report=REPORT, log
     if low is None:
         summary = f"At vcm = {centre:g} V itself {', '.join(failing[centre])} fails, so there is no input range."
     else:
-        summary = f"Every row holds from vcm = {low:g} V to {high:g} V."
+        summary = f"With symmetric drive, every row holds from vcm = {low:g} V to {high:g} V."
         summary += (f" Below, at {points[points.index(low) - 1]:g} V, {below[0]} is the first row to fail."
                     if below else " The sweep ends below before a row fails.")
         summary += (f" Above, at {points[points.index(high) + 1]:g} V, {above[0]} is the first row to fail."
@@ -691,9 +691,12 @@ def input_range(inputs, command, jobs, points, engine="auto", report=REPORT, log
     body = [run_text(command, outcome, parameters), "",
             f"vcm, vc and vdc moved together at the typical corner on {inputs.netlist.as_posix()}, with the "
             f"other levels of the corner, and the corner's own vcm of {centre:g} V "
-            f"{'among the points' if points == given else 'added to the sweep'}. Each cell gives the figure without "
-            "mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).", "", table(header, rows),
-            "", summary]
+            f"{'among the points' if points == given else 'added to the sweep'}. in_p and in_n are driven "
+            "symmetrically about vcm (in_p = vcm + dV/2, in_n = vcm - dV/2), as in every bench of the cell. Each cell "
+            "gives the figure without mismatch, then the worst of the samples (abs(mean) + 3 sigma for the offset).",
+            "", table(header, rows), "", summary, "",
+            "This run does not drive one input alone. nemora_cosine, section 8.4, gives the peak offset with in_n "
+            "held at vcm and in_p moved alone."]
     write_section(report, "range", "Input range", body)
     write_csv(BUILD / "cosine_range.csv", parameters, outcome.values)
     return (low, high, below, above), found, outcome
