@@ -1040,27 +1040,33 @@ name the command and the engine that made them.
 
 The schematic run (``nemora verify cosine``, 246 runs with CACE in 1980 s on four
 cores while other jobs took the rest) on the record of section 6.3 passed every row.
-Its worst sample of each figure is given in the following table, at slow_cold unless
-another corner is named.
+The run on the extracted netlist (``nemora verify cosine --source extracted``, 246
+runs with CACE in 4056 s with ``-j 3`` on three cores) met every row of the
+specification. Its figures without mismatch and its worst samples of the mismatch
+rows equal those of signoff's whole run. The worst sample of each figure in both
+runs is given in the following table, at slow_cold unless another corner is named.
 
-===============================  ======================
-Figure                           Schematic
-===============================  ======================
-centre lobe width, widest        354.4 mV (seed 39, fast_hot)
-centre peak, least               14.19 nA (seed 24)
-surround, least                  9.33 % (seed 2)
-abs(mean) + 3 sigma of offset    32.1 mV
-settling, slowest                47.99 us (seed 14)
-supply current, largest          1.584 uA (fast_hot, seed 26)
-===============================  ======================
+=============================  ============================  ============================
+Figure                         Schematic                     Extracted
+=============================  ============================  ============================
+centre lobe width, widest      354.4 mV (seed 39, fast_hot)  367.6 mV (seed 4, fast_hot)
+centre peak, least             14.19 nA (seed 24)            11.78 nA (seed 9)
+surround, least                9.33 % (seed 2)               9.007 % (seed 4)
+abs(mean) + 3 sigma of offset  32.1 mV                       25.58 mV
+settling, slowest              47.99 us (seed 14)            87.85 us (seed 39, typical)
+supply current, largest        1.584 uA (fast_hot, seed 26)  1.542 uA (fast_hot, seed 35)
+=============================  ============================  ============================
 
-Settling under mismatch is not a row of the specification, but its slowest sample
-on the schematic, 47.99 us at slow_cold, lies 2 us under the 50 us that the row
-allows without mismatch, and the wiring slowed the record's steps about twice over
-the schematic's (section 7.3). On the extracted netlist some samples are therefore
-likely to take longer than 50 us; that run (``nemora verify cosine --source
-extracted``) was stopped at 212 of its 246 runs for want of time, so the report's
-section of the extracted netlist is still that of the record of 878.1 um2.
+The settling row of the specification is taken without mismatch, and the extracted
+netlist meets it at every corner (12.86, 23.31 and 40.90 us). Under mismatch the
+report also holds each sample to the row's 50 us, and there the extracted netlist
+misses it: 9 of the 40 samples take longer at typical, 3 at slow_cold and 2 at
+fast_hot, the slowest 87.85 us (typical, seed 39), 81.39 us (slow_cold, seed 8) and
+64.58 us (fast_hot, seed 39). The medians of the samples are 22.4, 27.2 and 30.6 us.
+On the schematic the slowest sample took 47.99 us, so the wiring roughly doubles
+the slow samples as it does the steps without mismatch (section 7.3). Which steps
+the slow samples count, and why mismatch slows them, was not traced. The miss is
+listed as ``nemora:settling_mismatch``.
 
 The first version of the profile testbench was a DC sweep with raised iteration
 limits. At slow_cold three samples of the schematic gave a single wrong point
@@ -1073,11 +1079,11 @@ on the schematic.
 
 This section and section 8.3 were run on the record of 878.1 um2 (commit 476402c),
 before the settling repair, with the step testbench of that time, and were not run
-again on the present record. So were the report's sections of the extracted netlist,
-agreement and crossings. The step bench alone was run on the extracted netlist of
-the present record at three crossings that the corners leave out: ff at 3.0 V and
-85 C (40.17 us, 500 to 600 mV), ss at 3.6 V and -40 C (24.22 us) and ff at 3.0 V
-and -40 C (33.72 us), each within the row.
+again on the present record. So were the report's sections of agreement and
+crossings. The step bench alone was run on the extracted netlist of the present
+record at three crossings that the corners leave out: ff at 3.0 V and 85 C (40.17
+us, 500 to 600 mV), ss at 3.6 V and -40 C (24.22 us) and ff at 3.0 V and -40 C
+(33.72 us), each within the row.
 
 ``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
 schematic of that record with CACE and with plain ngspice, and found

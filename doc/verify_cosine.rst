@@ -81,7 +81,7 @@ Every figure holds its limits.
 Corners on the extracted netlist
 --------------------------------
 
-Run by ``nemora verify cosine --source extracted`` with CACE, 246 runs with mismatch seeds 1 to 40, in 966 s.
+Run by ``nemora verify cosine --source extracted`` with CACE, 246 runs with mismatch seeds 1 to 40, in 4056 s.
 
 The figures below were taken on the extracted netlist (build/extracted/nemora_cosine.spice) at every corner of the specification, without mismatch and for each mismatch sample.
 
@@ -90,9 +90,9 @@ Supply current (supply_current).
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    0.3625 uA    <= 2 uA  pass     40       0.4055 uA (39)       <= 2 uA  pass
-slow_cold  0.3592 uA    <= 2 uA  pass     40       0.4075 uA (39)       <= 2 uA  pass
-fast_hot   0.3658 uA    <= 2 uA  pass     40       0.4049 uA (39)       <= 2 uA  pass
+typical    1.444 uA     <= 2 uA  pass     40       1.538 uA (35)        <= 2 uA  pass
+slow_cold  1.39 uA      <= 2 uA  pass     40       1.492 uA (35)        <= 2 uA  pass
+fast_hot   1.456 uA     <= 2 uA  pass     40       1.542 uA (35)        <= 2 uA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Centre lobe width (FWHM) (fwhm).
@@ -100,29 +100,29 @@ Centre lobe width (FWHM) (fwhm).
 =========  ===========  =============  =======  =======  ===================  =============  =======
 corner     no mismatch  limit          verdict  samples  worst sample (seed)  limit          verdict
 =========  ===========  =============  =======  =======  ===================  =============  =======
-typical    257.1 mV     120 to 400 mV  pass     40       217.1 mV (34)        120 to 400 mV  pass
-slow_cold  235.7 mV     120 to 400 mV  pass     40       186.8 mV (34)        120 to 400 mV  pass
-fast_hot   280.2 mV     120 to 400 mV  pass     40       310.3 mV (6)         120 to 400 mV  pass
+typical    297.4 mV     120 to 400 mV  pass     40       341.4 mV (4)         120 to 400 mV  pass
+slow_cold  265.1 mV     120 to 400 mV  pass     40       208.1 mV (9)         120 to 400 mV  pass
+fast_hot   323.9 mV     120 to 400 mV  pass     40       367.6 mV (4)         120 to 400 mV  pass
 =========  ===========  =============  =======  =======  ===================  =============  =======
 
 Input offset of the peak (peak_offset).
 
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
-corner     no mismatch  limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
-typical    0.0015 mV    --     --       40       15.78 mV (39)        25.34 mV             <= 45 mV  pass
-slow_cold  0.001271 mV  --     --       40       19.95 mV (39)        29.24 mV             <= 45 mV  pass
-fast_hot   0.001391 mV  --     --       40       14.96 mV (30)        23.23 mV             <= 45 mV  pass
-=========  ===========  =====  =======  =======  ===================  ===================  ========  =======
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
+corner     no mismatch   limit  verdict  samples  worst sample (seed)  abs(mean) + 3 sigma  limit     verdict
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
+typical    0.0005191 mV  --     --       40       23.02 mV (33)        24.7 mV              <= 45 mV  pass
+slow_cold  0.0004118 mV  --     --       40       23.95 mV (33)        25.58 mV             <= 45 mV  pass
+fast_hot   0.0005442 mV  --     --       40       22.08 mV (33)        23.92 mV             <= 45 mV  pass
+=========  ============  =====  =======  =======  ===================  ===================  ========  =======
 
 Centre lobe height (centre_peak).
 
 =========  ===========  =======  =======  =======  ===================  =======  =======
 corner     no mismatch  limit    verdict  samples  worst sample (seed)  limit    verdict
 =========  ===========  =======  =======  =======  ===================  =======  =======
-typical    3.866 nA     >= 1 nA  pass     40       2.604 nA (34)        >= 1 nA  pass
-slow_cold  3.795 nA     >= 1 nA  pass     40       2.222 nA (34)        >= 1 nA  pass
-fast_hot   3.983 nA     >= 1 nA  pass     40       2.919 nA (34)        >= 1 nA  pass
+typical    22.05 nA     >= 1 nA  pass     40       12.19 nA (9)         >= 1 nA  pass
+slow_cold  22.95 nA     >= 1 nA  pass     40       11.78 nA (9)         >= 1 nA  pass
+fast_hot   21.32 nA     >= 1 nA  pass     40       12.58 nA (9)         >= 1 nA  pass
 =========  ===========  =======  =======  =======  ===================  =======  =======
 
 Surround depth (surround).
@@ -130,9 +130,9 @@ Surround depth (surround).
 =========  ===========  ======  =======  =======  ===================  ======  =======
 corner     no mismatch  limit   verdict  samples  worst sample (seed)  limit   verdict
 =========  ===========  ======  =======  =======  ===================  ======  =======
-typical    31.48 %      >= 5 %  pass     40       14.41 % (26)         >= 5 %  pass
-slow_cold  31.58 %      >= 5 %  pass     40       11.3 % (26)          >= 5 %  pass
-fast_hot   30.13 %      >= 5 %  pass     40       15.86 % (26)         >= 5 %  pass
+typical    25.44 %      >= 5 %  pass     40       12.98 % (4)          >= 5 %  pass
+slow_cold  20.82 %      >= 5 %  pass     40       9.007 % (4)          >= 5 %  pass
+fast_hot   28.07 %      >= 5 %  pass     40       15.81 % (4)          >= 5 %  pass
 =========  ===========  ======  =======  =======  ===================  ======  =======
 
 Settling after a 100 mV step (settling).
@@ -140,12 +140,12 @@ Settling after a 100 mV step (settling).
 =========  ===========  ========  =======  =======  ===================  ========  =======
 corner     no mismatch  limit     verdict  samples  worst sample (seed)  limit     verdict
 =========  ===========  ========  =======  =======  ===================  ========  =======
-typical    5.116 us     <= 50 us  pass     40       7.622 us (16)        <= 50 us  pass
-slow_cold  6.497 us     <= 50 us  pass     40       18.26 us (16)        <= 50 us  pass
-fast_hot   4.496 us     <= 50 us  pass     40       6.037 us (16)        <= 50 us  pass
+typical    12.86 us     <= 50 us  pass     40       87.85 us (39)        <= 50 us  FAIL
+slow_cold  23.31 us     <= 50 us  pass     40       81.39 us (8)         <= 50 us  FAIL
+fast_hot   40.9 us      <= 50 us  pass     40       64.58 us (39)        <= 50 us  FAIL
 =========  ===========  ========  =======  =======  ===================  ========  =======
 
-Every figure holds its limits.
+Missed: settling at typical, settling at slow_cold, settling at fast_hot.
 
 .. section: crossings
 
