@@ -1077,36 +1077,28 @@ on the schematic.
 8.2 Agreement
 ~~~~~~~~~~~~~
 
-This section and section 8.3 were run on the record of 878.1 um2 (commit 476402c),
-before the settling repair, with the step testbench of that time, and were not run
-again on the present record. So were the report's sections of agreement and
-crossings. The step bench alone was run on the extracted netlist of the present
-record at three crossings that the corners leave out: ff at 3.0 V and 85 C (40.17
-us, 500 to 600 mV), ss at 3.6 V and -40 C (24.22 us) and ff at 3.0 V and -40 C
-(33.72 us), each within the row.
-
 ``nemora verify cosine --agreement`` ran the 82 runs of the typical corner on the
-schematic of that record with CACE and with plain ngspice, and found
-every figure of every run equal in both (0 % difference against a bar of 1 %),
-because both engines run the same xschem netlist of the testbench with the same
-conditions. It then ran the typical corner on the extracted netlist with CACE and
-set each figure beside signoff's last whole run, whose mismatch samples use the
-same seeds 1 to 40 on the same netlist. The following table gives the differences,
-all under 0.05 % against a bar of 2 %. The run took 717 s on four cores while the
-input range run took the other four.
+schematic of the present record with CACE and with plain ngspice, and found every
+figure of every run equal in both (0 % difference against a bar of 1 %), because
+both engines run the same xschem netlist of the testbench with the same conditions.
+It then ran the typical corner on the extracted netlist with CACE and set each
+figure beside signoff's last whole run, whose mismatch samples use the same seeds 1
+to 40 on the same netlist. The following table gives the differences, all under
+0.01 % against a bar of 2 %. The run took 1860 s with ``-j 5`` on five cores, while
+the crossings run (section 8.3) took three others for its first 784 s.
 
 ==============================  ==========  ==========  ==========
 Row                             Verify      Signoff     Difference
 ==============================  ==========  ==========  ==========
-supply_current                  0.3625 uA   0.3625 uA   0 %
-fwhm                            257.1 mV    257.1 mV    0.006 %
-centre_peak                     3.866 nA    3.865 nA    0.010 %
-surround                        31.48 %     31.49 %     0.044 %
-settling                        5.116 us    5.116 us    0.003 %
-peak_offset (3 sigma)           25.34 mV    25.34 mV    0.000 %
-fwhm_mismatch (worst)           217.1 mV    217.1 mV    0.009 %
-centre_peak_mismatch (worst)    2.604 nA    2.604 nA    0.017 %
-surround_mismatch (worst)       14.41 %     14.42 %     0.048 %
+supply_current                  1.444 uA    1.444 uA    0 %
+fwhm                            297.4 mV    297.4 mV    0.001 %
+centre_peak                     22.05 nA    22.05 nA    0.001 %
+surround                        25.44 %     25.44 %     0.007 %
+settling                        12.86 us    12.86 us    0.001 %
+peak_offset (3 sigma)           24.70 mV    24.70 mV    0.001 %
+fwhm_mismatch (worst)           341.4 mV    341.4 mV    0.001 %
+centre_peak_mismatch (worst)    12.19 nA    12.19 nA    0.002 %
+surround_mismatch (worst)       12.98 %     12.98 %     0.008 %
 ==============================  ==========  ==========  ==========
 
 No difference reaches the bar, so none was traced. One known difference of method
@@ -1121,12 +1113,14 @@ netlist at the crossings of the ranges that are not corners of the specification
 slow and cold at 3.6 V, slow and hot at 3.0 and 3.6 V, fast and cold at 3.0 and
 3.6 V, fast and hot at 3.0 V, and sf and fs at 27 C and 3.3 V, each with the
 typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
-On the record of 878.1 um2 every row held at every crossing (``nemora verify
-cosine --crossings``, 231 s on four cores). The narrowest centre lobe is 226.4 mV
-(fast and cold at 3.0 V) and the slowest step 9.26 us (fast and cold at 3.6 V). The
-deepest surround is 31.9 % (fs at 27 C) and the shallowest 30.5 % (fast and
-hot at 3.0 V). No crossing was added to the project's own rows, because none
-missed.
+On the present record every row held at every crossing (``nemora verify cosine
+--crossings``, 784 s with ``-j 3`` on three cores). The slowest step is 46.38 us
+(sf at 27 C), 3.6 us inside the settling row and slower than any corner of the
+specification, and the next are 40.17 us (fast and hot at 3.0 V) and 35.10 us (fast
+and cold at 3.6 V). The narrowest centre lobe is 265.1 mV (slow and cold at 3.6 V)
+and the widest 323.9 mV (fast and hot at 3.0 V). The shallowest surround is 16.0 %
+(fast and cold at 3.6 V) and the deepest 35.1 % (slow and hot at 3.0 V). No
+crossing was added to the project's own rows, because none missed.
 
 8.4 Input range
 ~~~~~~~~~~~~~~~

@@ -152,21 +152,21 @@ Missed: settling at typical, settling at slow_cold, settling at fast_hot.
 Crossings
 ---------
 
-Run by ``nemora verify cosine --crossings`` with CACE, 16 runs with no mismatch samples, in 231 s.
+Run by ``nemora verify cosine --crossings`` with CACE, 16 runs with no mismatch samples, in 784 s.
 
 Each bench ran once, without mismatch, on build/extracted/nemora_cosine.spice at each crossing of the process, supply and temperature ranges that is not a corner of the specification, with the typical corner's levels. Slow and cold at 3.0 V is the corner slow_cold itself.
 
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
 crossing       process  vdd    temp   supply_current (uA)  fwhm (mV)  peak_offset (mV)  centre_peak (nA)  surround (%)  settling (us)  missed
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
-slow_cold_3v6  ss       3.6 V  -40 C  0.3616               235.9      0.001325          3.837             31.32         6.515          none
-slow_hot_3v0   ss       3 V    85 C   0.3609               291.5      0.001609          3.833             31.69         3.833          none
-slow_hot_3v6   ss       3.6 V  85 C   0.363                291.5      0.001693          3.86              31.57         3.826          none
-fast_cold_3v0  ff       3 V    -40 C  0.3622               226.4      0.001304          3.915             30.86         9.204          none
-fast_cold_3v6  ff       3.6 V  -40 C  0.3648               226.5      0.001302          3.958             30.6          9.261          none
-fast_hot_3v0   ff       3 V    85 C   0.3634               279.9      0.001734          3.947             30.49         4.508          none
-sf_27          sf       3.3 V  27 C   0.362                261.4      0.00151           3.905             30.82         4.827          none
-fs_27          fs       3.3 V  27 C   0.363                253.2      0.001412          3.844             31.91         5.44           none
+slow_cold_3v6  ss       3.6 V  -40 C  1.396                265.1      0.000427          23.29             20.55         24.22          none
+slow_hot_3v0   ss       3 V    85 C   1.418                321.3      0.0004673         17.85             35.05         24.96          none
+slow_hot_3v6   ss       3.6 V  85 C   1.423                321.5      0.0005316         18.07             34.66         25.62          none
+fast_cold_3v0  ff       3 V    -40 C  1.441                269.2      0.000479          27.72             16.22         33.72          none
+fast_cold_3v6  ff       3.6 V  -40 C  1.447                269.1      0.0004741         28.1              16.02         35.1           none
+fast_hot_3v0   ff       3 V    85 C   1.451                323.9      0.0005547         21.08             28.37         40.17          none
+sf_27          sf       3.3 V  27 C   1.433                305.1      0.0005115         22.81             23.53         46.38          none
+fs_27          fs       3.3 V  27 C   1.456                289.9      0.0004645         21.34             27.43         14.14          none
 =============  =======  =====  =====  ===================  =========  ================  ================  ============  =============  ======
 
 Every figure holds its limits.
@@ -208,7 +208,7 @@ This run does not drive one input alone. nemora_cosine, section 8.4, gives the p
 Agreement
 ---------
 
-Run by ``nemora verify cosine --agreement``. CACE took 205 s and plain ngspice 189 s for the same 82 runs at the typical corner on the schematic, with mismatch seeds 1 to 40. The table gives the largest difference of each figure between the two, over every run, against a bar of 1 %.
+Run by ``nemora verify cosine --agreement``. CACE took 569 s and plain ngspice 492 s for the same 82 runs at the typical corner on the schematic, with mismatch seeds 1 to 40. The table gives the largest difference of each figure between the two, over every run, against a bar of 1 %.
 
 ==================  ==================  =========================================
 figure              largest difference  run
@@ -226,16 +226,16 @@ The engines agree within 1 %.
 
 On the extracted netlist at typical, CACE ran the sheet's benches and the figures are set beside those of signoff's last whole run (build/signoff/cosine/spec/values.csv), row by row, against a bar of 2 %. The mismatch rows give the worst sample of seeds 1 to 40, which both runs use.
 
-====================  =========  =========  ==========  =======
-row                   verify     signoff    difference  verdict
-====================  =========  =========  ==========  =======
-supply_current        0.3625 uA  0.3625 uA  0 %         within
-fwhm                  257.1 mV   257.1 mV   0.00622 %   within
-centre_peak           3.866 nA   3.865 nA   0.0103 %    within
-surround              31.48 %    31.49 %    0.0435 %    within
-settling              5.116 us   5.116 us   0.00254 %   within
-peak_offset           25.34 mV   25.34 mV   4.06e-05 %  within
-fwhm_mismatch         217.1 mV   217.1 mV   0.00921 %   within
-centre_peak_mismatch  2.604 nA   2.604 nA   0.0165 %    within
-surround_mismatch     14.41 %    14.42 %    0.0479 %    within
-====================  =========  =========  ==========  =======
+====================  ========  ========  ==========  =======
+row                   verify    signoff   difference  verdict
+====================  ========  ========  ==========  =======
+supply_current        1.444 uA  1.444 uA  1.54e-14 %  within
+fwhm                  297.4 mV  297.4 mV  0.000672 %  within
+centre_peak           22.05 nA  22.05 nA  0.00136 %   within
+surround              25.44 %   25.44 %   0.00668 %   within
+settling              12.86 us  12.86 us  0.000778 %  within
+peak_offset           24.7 mV   24.7 mV   0.000768 %  within
+fwhm_mismatch         341.4 mV  341.4 mV  0.000586 %  within
+centre_peak_mismatch  12.19 nA  12.19 nA  0.00246 %   within
+surround_mismatch     12.98 %   12.98 %   0.00847 %   within
+====================  ========  ========  ==========  =======
