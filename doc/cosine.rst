@@ -1138,8 +1138,8 @@ figures move little (the centre peak by 2.1 %, the surround by 4.8 %). Below 1.1
 the currents fall, likely as the tails leave saturation, which was not traced. At
 0.9 V the supply current is 1.06 uA, the centre peak 16.99 nA (12.63 nA in the worst
 sample), and the slowest step without mismatch takes 9.85 us against 6.95 us at
-1.65 V. The range was taken at the typical
-corner only, so the pixel column must not rely on its ends at slow_cold or fast_hot.
+1.65 V. The range was taken at the typical corner only, so the pixel column must not
+rely on its ends at slow_cold or fast_hot.
 
 A pixel column with a fixed reference would hold in_n and move in_p alone. That
 drive was run on a copy of the profile bench whose two input sources are replaced by
@@ -1169,13 +1169,14 @@ fast_hot   1.65 V  one input   0.59 mV             30.08 mV
 
 With in_n held at vcm and in_p moved alone, peak_offset fails its row of 45 mV at
 vcm = 1.0 V at typical and at slow_cold, and holds at fast_hot by 0.9 mV. At typical
-it holds at every point from 1.1 V (35.41 mV) to 2.1 V (31.11 mV). At 1.65 V one-input drive moves the peak by under 1 mV at every corner.
-The peak moves as far without mismatch as the mean of the samples, so the shift is
-systematic and not a wider spread. One-input drive moves the bump pair's common mode
-by dV/2 while the replica stays at vc, and the bump's current likely follows the
-common mode once the tails near the edge of saturation. That cause was not traced.
-The other profile rows held at every point of these runs, and the step bench was not
-run with one-input drive.
+it holds at every point from 1.1 V (35.41 mV) to 2.1 V (31.11 mV). At 1.65 V
+one-input drive moves the peak by under 1 mV at every corner. The peak moves as far
+without mismatch as the mean of the samples, so the shift is systematic and not a
+wider spread. One-input drive moves the bump pair's common mode by dV/2 while the
+replica stays at vc, and the bump's current likely follows the common mode once the
+tails near the edge of saturation. That cause was not traced. The other profile rows
+held at every point of these runs, and the step bench was not run with one-input
+drive.
 
 9. Profile bench
 ----------------
